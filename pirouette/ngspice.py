@@ -1,0 +1,114 @@
+import math
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+SPICEINIT = "set num_threads=1\n"
+ERROR_MARKERS = ("simulation(s) aborted", "doanalyses", "transient solution failed", "timestep too small")
+TAIL_LINES = 30
+
+
+class NgspiceError(RuntimeError):
+    """An ngspice run or its output could not be used."""
+
+
+def _tail(text, lines=TAIL_LINES):
+    return "\n".join(text.splitlines()[-lines:])
+
+
+def log_errors(text):
+    """Lines of ngspice output that report an error or a failed measure."""
+    found = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        lower = stripped.lower()
+        if lower.startswith("error") or any(marker in lower for marker in ERROR_MARKERS):
+            found.append(stripped)
+        elif "meas" in lower and "failed" in lower:
+            found.append(stripped)
+    return found
+
+
+# RUN
+
+def run(deck_text, folder, name, timeout=None):
+    """Run a deck in batch mode in folder and return the log text."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    if log.exists():
+        log.unlink()
+
+    # ngspice reads .spiceinit from its working folder, so one thread is set there
+    # unless the caller has put its own file in place
+    spiceinit = folder / ".spiceinit"
+    if not spiceinit.exists():
+        spiceinit.write_text(SPICEINIT)
+
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name, "-o", log.name],
+            cwd=folder,
+            capture_output=True,
+            text=True,
+            timeout=timeout,
+        )
+    except FileNotFoundError:
+        raise NgspiceError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise NgspiceError(f"{deck} did not finish within {timeout} s") from None
+
+    text = log.read_text(errors="replace") if log.exists() else ""
+    output = "\n".join((result.stdout, result.stderr, text))
+    if result.returncode != 0:
+        raise NgspiceError(f"ngspice exited with {result.returncode} on {deck}:\n{_tail(output)}")
+    if not text:
+        raise NgspiceError(f"ngspice wrote no log for {deck}:\n{_tail(output)}")
+    errors = log_errors(output)
+    if errors:
+        raise NgspiceError(f"ngspice reported an error on {deck}: {errors[0]}\n{_tail(output)}")
+    return text
+
+
+# WRDATA TABLES
+
+def _is_number(field):
+    try:
+        float(field)
+    except ValueError:
+        return False
+    return True
+
+
+def read_table(path):
+    """Read an ngspice wrdata file into a 2-D array, one column for each field."""
+    path = Path(path)
+    if not path.is_file():
+        raise NgspiceError(f"{path} does not exist")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines()]
+    lines = [(number, fields) for number, fields in enumerate(lines, 1) if fields]
+    if not lines:
+        raise NgspiceError(f"{path} is empty")
+
+    # a header line written under wr_vecnames is skipped, but only when no field in it is a number
+    first_number, first_fields = lines[0]
+    if len(lines) > 1 and not any(_is_number(field) for field in first_fields):
+        if len(first_fields) != len(lines[1][1]):
+            raise NgspiceError(f"{path}:{first_number}: the header does not match the data columns")
+        lines = lines[1:]
+
+    width = len(lines[0][1])
+    rows = []
+    for number, fields in lines:
+        if len(fields) != width:
+            raise NgspiceError(f"{path}:{number}: {len(fields)} fields where {width} were expected")
+        if not all(_is_number(field) for field in fields):
+            raise NgspiceError(f"{path}:{number}: a field is not a number")
+        values = [float(field) for field in fields]
+        if not all(math.isfinite(value) for value in values):
+            raise NgspiceError(f"{path}:{number}: a field is not finite")
+        rows.append(values)
+    return np.array(rows, dtype=float)
