@@ -1,0 +1,331 @@
+"""Closed loop at one corner: calibration, a settling run and ten reference cycles on transistors."""
+
+import argparse
+import csv
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from pirouette import measure, ngspice, vcobench
+
+ROOT = Path(__file__).resolve().parent.parent
+
+TARGET_HZ = 3.2e9
+RATIO = 32
+REFERENCE_PERIOD = 10e-9
+REFERENCE_EDGE = 100e-12
+PHASE_STEP = 1e-9
+HOLD_CYCLES = 20
+LOCK_TOLERANCE = 20e-12
+OUTPUT_LOAD = 150e-15
+
+TRIM_VD = 0.3                 # the controller's trim points, vd = +/-0.3 V
+ICP_STEP = 50e-6
+ICP_KVCO_TARGET = 250e-6 * 90e6   # pump current times oscillator gain of the loop design, A Hz/V
+
+TRANSISTOR_STEP = 6e-12       # 52 steps a cycle at 3.2 GHz
+SETTLING_STEP = 20e-12        # 500 steps a reference cycle; no oscillator waveform in the settling run
+START_TIME = 40e-9            # oscillator start and first divider edges
+SETTLE_BUDGET = 1.1e-6
+CHECK_CYCLES = 10
+CHECK_LEAD = 300e-12          # reference ahead of fb in the transistor run
+
+
+@dataclass
+class Corner:
+    folder: Path
+    header: Path
+    netlist: Path
+    name: str
+    vdd: float
+
+
+@dataclass
+class Calibration:
+    band: int
+    icp: int
+    vd: float                 # lock point
+    kvco: float               # chord gain over +/-0.3 V, Hz/V
+    coefficients: tuple       # f = c0 + c1 vd + c2 vd^2 in the chosen band
+
+
+def corner_from_environment():
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+               if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"loopbench: {', '.join(missing)} not set; run it through signoff")
+    return Corner(folder=Path(os.environ["SIGNOFF_DIR"]), header=Path(os.environ["SIGNOFF_HEADER"]),
+                  netlist=Path(os.environ["SIGNOFF_NETLIST"]), name=os.environ["SIGNOFF_CORNER"],
+                  vdd=float(os.environ["SIGNOFF_VDD"]))
+
+
+# CALIBRATION
+# The controller's own algorithm on the transistor oscillator: lock point of every band from the
+# two trim points, the band whose lock point is nearest vd = 0, and the pump code from the chord.
+
+def calibrate(corner):
+    folder = corner.folder / "calibration"
+    jobs = [(band, vd, 0.0, vcobench.TUNE_STOP, vcobench.WINDOW) for band in vcobench.BANDS for vd in (-TRIM_VD, TRIM_VD)]
+    frequencies = np.array(vcobench.run_all(folder, jobs)).reshape(-1, 2)
+    lock_points = -TRIM_VD + 2 * TRIM_VD * (TARGET_HZ - frequencies[:, 0]) / (frequencies[:, 1] - frequencies[:, 0])
+    band = int(np.argmin(np.abs(lock_points)))
+    if abs(lock_points[band]) > 0.56:
+        raise SystemExit(f"loopbench: calibration fails, the best band's lock point is {lock_points[band]:+.3f} V")
+    kvco = (frequencies[band, 1] - frequencies[band, 0]) / (2 * TRIM_VD)
+    code = int(round(ICP_KVCO_TARGET / kvco / ICP_STEP)) - 1
+    if not 0 <= code <= 7:
+        raise SystemExit(f"loopbench: calibration fails, the trim asks for pump code {code}")
+
+    # quadratic through the trim points and the centre, for the settling run's oscillator
+    centre = vcobench.run_point(folder, band, 0.0, 0.0, vcobench.TUNE_STOP, vcobench.WINDOW)
+    points = np.array([-TRIM_VD, 0.0, TRIM_VD])
+    c2, c1, c0 = np.polyfit(points, [frequencies[band, 0], centre, frequencies[band, 1]], 2)
+    roots = np.roots([c2, c1, c0 - TARGET_HZ])
+    roots = roots[np.isreal(roots)].real
+    if roots.size == 0:
+        raise SystemExit("loopbench: the fitted tuning curve never reaches the target")
+    vd = float(roots[np.argmin(np.abs(roots - lock_points[band]))])
+    return Calibration(band=band, icp=code, vd=vd, kvco=kvco, coefficients=(c0, c1, c2))
+
+
+# DECK PARTS
+
+def code_drivers(levels, vdd):
+    """Static register levels through kit buffers, standing for the controller's outputs."""
+    lines = []
+    for name, value in levels.items():
+        lines.append(f"vset_{name} set_{name} 0 {vdd if value else 0.0:.4f}")
+        lines.append(f"xreg_{name} set_{name} vss vss vdd vdd {name} sky130_fd_sc_hd__buf_2")
+    return lines
+
+
+def reference_source(rises, vdd):
+    """PWL reference with 100 ps edges, driven through 50 ohm."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        fall = rise + REFERENCE_PERIOD / 2
+        points += [(rise - REFERENCE_EDGE / 2, 0.0), (rise + REFERENCE_EDGE / 2, vdd),
+                   (fall - REFERENCE_EDGE / 2, vdd), (fall + REFERENCE_EDGE / 2, 0.0)]
+    body = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+    return [f"vref ref_source 0 pwl({body})", "rref ref_source ref_in 50"]
+
+
+def reference_rises(anchor, stop, shifts):
+    """Rising edges on the grid of anchor up to stop; shifts is a list of (from_time, delay)."""
+    first = int(np.ceil((2e-9 - anchor) / REFERENCE_PERIOD))
+    last = int(np.floor((stop - anchor) / REFERENCE_PERIOD))
+    rises = anchor + REFERENCE_PERIOD * np.arange(first, last + 1)
+    for start, delay in shifts:
+        rises = np.where(rises >= start, rises + delay, rises)
+    return rises
+
+
+def start_kick():
+    """A 1 ns current burst into both tanks with I leading Q.
+
+    ngspice's devices are silent and the operating point is balanced, so the oscillator needs
+    this bench stimulus in place of the noise that starts it on silicon.
+    """
+    tank = "xcore.xqvco"
+    burst = "4m*{}(2*pi*3.2e9*time)*(time<1n)"
+    return [f"bkick_i {tank}.in {tank}.ip i={burst.format('cos')}",
+            f"bkick_q {tank}.qn {tank}.qp i={burst.format('sin')}"]
+
+
+def deck(corner, calibration, rises, pfd_release, stop, settling, saves):
+    levels = {"en": 1, "div_rst_n": 1, "hold0": 0, "hold1": 0}
+    levels.update({f"band{bit}": calibration.band >> bit & 1 for bit in range(3)})
+    levels.update({f"icp{bit}": calibration.icp >> bit & 1 for bit in range(3)})
+    vdd = corner.vdd
+    vcm = vdd / 2
+    if settling:
+        c0, c1, c2 = calibration.coefficients
+        levels_above = ["spice/settling_core.spice"]
+        core = (f"xcore vdd vss en ref_in pfd_rst band0 band1 band2 icp0 icp1 icp2 hold0 hold1 div_rst_n"
+                f" ref_lost settling_core f0={c0:.6e} k1={c1:.6e} k2={c2:.6e}")
+        loads, step = [], SETTLING_STEP
+    else:
+        levels_above = ["spice/coil.spice", "spice/qvco.spice", "spice/divider.spice", "spice/core.spice"]
+        core = ("xcore vdd vss en ref_in pfd_rst band0 band1 band2 icp0 icp1 icp2 hold0 hold1 div_rst_n"
+                " out_ip out_in out_qp out_qn ref_lost qpll_core")
+        loads = [*start_kick()] + [f"cload_{pin} out_{pin} 0 {OUTPUT_LOAD}" for pin in ("ip", "in", "qp", "qn")]
+        step = TRANSISTOR_STEP
+    lines = [
+        "closed loop at one corner",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        *(f".include {ROOT / level}" for level in levels_above),
+        "vsupply vdd 0 {vdd}",
+        "vground vss 0 0",
+        *code_drivers(levels, vdd),
+        # detector held idle until the oscillator and divider run
+        f"vset_pfd_rst set_pfd_rst 0 pwl(0 {vdd:.4f} {pfd_release:.6e} {vdd:.4f} {pfd_release + 50e-12:.6e} 0)",
+        "xreg_pfd_rst set_pfd_rst vss vss vdd vdd pfd_rst sky130_fd_sc_hd__buf_2",
+        *reference_source(rises, vdd),
+        core,
+        *loads,
+        f".ic v(xcore.vctp)={vcm + calibration.vd / 2:.4f} v(xcore.vctn)={vcm - calibration.vd / 2:.4f}",
+        # direct Newton steps at the operating point overflow the varactor model's cosh, so gmin
+        # stepping starts at once
+        ".options method=trap noopiter",
+        ".control",
+        "set num_threads=1",
+        f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
+        "set wr_singlescale",
+        f"wrdata waves.txt {' '.join(saves)}",
+        "rusage all",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(corner, name, text, columns):
+    folder = corner.folder / name
+    log = ngspice.run(text, folder, name)
+    counts = dict(re.findall(r"^(Accepted timepoints|Total analysis time \(seconds\))\s*=\s*(\S+)", log, re.M))
+    if len(counts) < 2:
+        raise SystemExit(f"loopbench: {name} printed no time-point count or analysis time")
+    table = ngspice.read_table(folder / "waves.txt")
+    if table.shape[1] != columns + 1:
+        raise SystemExit(f"loopbench: {name} wrote {table.shape[1]} columns, expected {columns + 1}")
+    return table, int(counts["Accepted timepoints"]), float(counts["Total analysis time (seconds)"])
+
+
+def fb_edges(table, column, level, after):
+    edges = measure.crossings(table[:, 0], table[:, column], level, "rise")
+    return edges[edges > after]
+
+
+# SETTLING RUN
+# Transistor detector, pump, filter, bias and varactor ports around an oscillator and divider
+# that follow the tuning curve fitted above. The 1 ns step comes three cycles after release.
+
+def settling_run(corner, calibration):
+    saves = ["v(ref_in)", "v(xcore.fb)", "v(xcore.vctp)", "v(xcore.vctn)"]
+
+    # the behavioural divider starts its first edge at a known time, so no free run is needed
+    anchor = RATIO / TARGET_HZ * np.ceil(START_TIME * TARGET_HZ / RATIO)
+    pfd_release = anchor - REFERENCE_PERIOD / 2
+    step_time = anchor + 2.75 * REFERENCE_PERIOD
+    stop = step_time + SETTLE_BUDGET
+    rises = reference_rises(anchor, stop, [(step_time, PHASE_STEP)])
+    text = deck(corner, calibration, rises, pfd_release, stop, settling=True, saves=saves)
+    table, points, seconds = simulate(corner, "settling", text, len(saves))
+
+    figures = phase_figures(corner, table, pfd_release, step_time)
+    figures.update({"settling_points": points, "settling_cpu_s": seconds})
+    return figures
+
+
+def phase_figures(corner, table, release, step_time):
+    """Phase error at the detector's inputs from release on, with the lock plot's data."""
+    level = corner.vdd / 2
+    reference = measure.crossings(table[:, 0], table[:, 1], level, "rise")
+    feedback = fb_edges(table, 2, level, release)
+    reference = reference[(reference > release) & (reference < feedback[-1] + REFERENCE_PERIOD / 4)]
+    times, errors = measure.edge_errors(reference, feedback)
+    hold = measure.hold_error(errors, HOLD_CYCLES)
+    settle = measure.settling_time(times, errors, LOCK_TOLERANCE, step_time)
+    peak, sign = measure.peak_error(times, errors, step_time)
+
+    stride = max(1, len(table) // 4000)
+    with open(corner.folder / "lock.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["time_s", "vctp_v", "vctn_v"])
+        writer.writerows(table[::stride, [0, 3, 4]].tolist())
+    with open(corner.folder / "phase_error.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["time_s", "error_s"])
+        writer.writerows(zip(times.tolist(), errors.tolist()))
+    return {"hold_error_ps": hold * 1e12, "settle_us": settle * 1e6, "peak_error_ps": sign * peak * 1e12}
+
+
+# TRANSISTOR RUN
+# Every block as transistors, started at the calibrated lock point. A free run times the divider's
+# edges with the detector held, then ten reference cycles lead them by 300 ps: each fb period must
+# hold 32 oscillator cycles and the pump must raise vd.
+
+def transistor_run(corner, calibration, cycles=CHECK_CYCLES, name="transistor", lead=CHECK_LEAD, step_time=None):
+    level = corner.vdd / 2
+    saves = ["v(ref_in)", "v(xcore.fb)", "v(xcore.vctp)", "v(xcore.vctn)", "v(out_ip)-v(out_in)"]
+    free_stop = START_TIME + 2 * REFERENCE_PERIOD
+    idle = deck(corner, calibration, reference_rises(5e-9, free_stop, []), 1.0, free_stop, settling=False,
+                saves=saves)
+    table, free_points, free_seconds = simulate(corner, f"{name}_free", idle, len(saves))
+    edges = fb_edges(table, 2, level, START_TIME / 2)
+    if len(edges) < 2:
+        raise SystemExit("loopbench: the divider gave fewer than two edges in the free run")
+
+    anchor = edges[-1]
+    pfd_release = anchor - REFERENCE_PERIOD / 2
+    shifts = [(pfd_release, -lead)] + ([(anchor + step_time, PHASE_STEP)] if step_time else [])
+    stop = anchor + (cycles + 0.5) * REFERENCE_PERIOD
+    rises = reference_rises(anchor, stop, shifts)
+    text = deck(corner, calibration, rises, pfd_release, stop, settling=False, saves=saves)
+    table, points, seconds = simulate(corner, name, text, len(saves))
+
+    time = table[:, 0]
+    feedback = fb_edges(table, 2, level, pfd_release)
+    oscillator = measure.crossings(time, table[:, 5], 0.0, "rise")
+    counts = [int(np.count_nonzero((oscillator > a) & (oscillator <= b))) for a, b in zip(feedback, feedback[1:])]
+    if len(counts) < cycles - 1:
+        raise SystemExit(f"loopbench: {len(feedback)} fb edges in {cycles} reference cycles")
+    vd = table[:, 3] - table[:, 4]
+    release = int(np.searchsorted(time, pfd_release))
+    correction = float(vd[-1] - vd[release])
+    figures = {"fb_count_min": min(counts), "fb_count_max": max(counts), "correction_mv": correction * 1e3,
+               "transistor_points": free_points + points, "transistor_cpu_s": free_seconds + seconds}
+    if step_time:
+        figures.update(phase_figures(corner, table, pfd_release, anchor + step_time))
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--full", action="store_true",
+                        help="one whole closed loop on transistors with the 1 ns step, instead of the two runs")
+    arguments = parser.parse_args()
+    corner = corner_from_environment()
+    corner.folder.mkdir(parents=True, exist_ok=True)
+
+    calibration = calibrate(corner)
+    print(f"band = {calibration.band}")
+    print(f"icp = {calibration.icp}")
+    print(f"lock_vd = {calibration.vd:.4f}")
+    print(f"kvco_mhz_per_v = {calibration.kvco / 1e6:.2f}")
+
+    if arguments.full:
+        cycles = int((2.75 * REFERENCE_PERIOD + SETTLE_BUDGET) / REFERENCE_PERIOD)
+        figures = transistor_run(corner, calibration, cycles=cycles, name="full", lead=0.0,
+                                 step_time=2.75 * REFERENCE_PERIOD)
+        report(figures, ("hold_error_ps", "settle_us", "peak_error_ps", "fb_count_min", "fb_count_max",
+                         "transistor_points", "transistor_cpu_s"))
+        return
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settling_run, corner, calibration)
+        transistors = pool.submit(transistor_run, corner, calibration)
+        figures = settling.result()
+        figures.update(transistors.result())
+    report(figures, ("hold_error_ps", "settle_us", "peak_error_ps", "fb_count_min", "fb_count_max", "correction_mv",
+                     "settling_points", "settling_cpu_s", "transistor_points", "transistor_cpu_s"))
+
+
+def report(figures, keys):
+    for key in keys:
+        value = figures[key]
+        print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, ngspice.NgspiceError, vcobench.BenchError) as error:
+        print(f"loopbench: {error}".replace("=", ":"), file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,194 @@
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from pirouette import measure, ngspice
+
+BANDS = range(8)
+VD_GRID = np.round(np.linspace(-0.7, 0.7, 7), 4)
+CMRR_VD = (-0.56, -0.28, 0.0, 0.28, 0.56)
+CM_STEP = 0.05           # control common-mode step either way, V
+DM_STEP = 0.05           # differential step either way for Kdm, V
+TARGET_HZ = 3.2e9
+TIME_STEP = 5e-12        # at least 50 steps a cycle up to 4 GHz
+TUNE_STOP = 12e-9
+CM_STOP = 70e-9
+WINDOW = 3e-9
+CM_WINDOW = 15e-9
+KICK_STOP = 1e-9
+WORKERS = 2
+LEAD_RANGE = (45.0, 135.0)
+
+OUTPUT_LOAD = "150f"
+DIVIDER_LOAD = "18f"     # clock input of the first divider stage at 3.2 GHz
+
+
+class BenchError(RuntimeError):
+    """The oscillator bench could not produce a figure."""
+
+
+# DECK
+
+def deck(name, band, vd, vcm_step, stop):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    root = Path.cwd()
+    bits = [(band >> bit) & 1 for bit in range(3)]
+    lines = [
+        f"qvco tuning point {name}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {root / 'spice' / 'coil.spice'}",
+        f".include {root / 'spice' / 'qvco.spice'}",
+        "",
+        "* SUPPLY, CONTROLS AND BIAS",
+        "vsupply vdd 0 {vdd}",
+        "ven en 0 {vdd}",
+        "vvcm vcm 0 {vdd/2}",
+        f"vctp vctp 0 {{vdd/2+{vcm_step:g}+{vd / 2:g}}}",
+        f"vctn vctn 0 {{vdd/2+{vcm_step:g}-{vd / 2:g}}}",
+    ]
+    for bit in range(3):
+        lines.append(f"vband{bit} band{bit} 0 {'{vdd}' if bits[bit] else '0'}")
+    for pin in ("ib_vco_i", "ib_vco_q", "ib_buf_i", "ib_buf_q", "ib_dbuf_i", "ib_dbuf_q"):
+        lines.append(f"i{pin} vdd {pin} 50u")
+    lines += [
+        "",
+        "* OSCILLATOR AND LOADS",
+        "xq vdd 0 en vcm vctp vctn band0 band1 band2 ib_vco_i ib_vco_q ib_buf_i ib_buf_q ib_dbuf_i ib_dbuf_q",
+        "+ out_ip out_in out_qp out_qn div_p div_n qvco",
+        f"cload_ip out_ip 0 {OUTPUT_LOAD}",
+        f"cload_in out_in 0 {OUTPUT_LOAD}",
+        f"cload_qp out_qp 0 {OUTPUT_LOAD}",
+        f"cload_qn out_qn 0 {OUTPUT_LOAD}",
+        f"cload_dp div_p 0 {DIVIDER_LOAD}",
+        f"cload_dn div_n 0 {DIVIDER_LOAD}",
+        "",
+        "* START WITH Q LEADING I",
+        "* ngspice flattens the tank nodes to xq.ip and so on, so these stimulus sources reach them.",
+        "* The burst drives Q a quarter period ahead of I for 1 ns and then stops.",
+        f".param fkick={TARGET_HZ:g} tkick={KICK_STOP:g} akick=4m",
+        "bkick_i xq.in xq.ip i={akick}*sin(2*pi*fkick*time)*(time<tkick)",
+        "bkick_q xq.qn xq.qp i={akick}*cos(2*pi*fkick*time)*(time<tkick)",
+        "",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        f"tran {TIME_STEP:g} {stop:g} 0 {TIME_STEP:g}",
+        f"wrdata {name}.txt v(xq.ip)-v(xq.in) v(xq.qp)-v(xq.qn)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ONE RUN
+
+def run_point(folder, band, vd, vcm_step, stop, window):
+    name = f"b{band}_vd{vd:+.3f}_cm{vcm_step:+.3f}".replace("+", "p").replace("-", "m").replace(".", "_")
+    ngspice.run(deck(name, band, vd, vcm_step, stop), folder, name)
+    table = ngspice.read_table(Path(folder) / f"{name}.txt")
+    if table.shape[1] < 4:
+        raise BenchError(f"{name}: expected time and two waveforms in the wrdata file")
+    time, i_diff, q_diff = table[:, 0], table[:, 1], table[:, 3]
+
+    start = stop - window
+    lead = measure.lead_deg(time, i_diff, q_diff, start=start)
+    if not LEAD_RANGE[0] <= lead <= LEAD_RANGE[1]:
+        raise BenchError(
+            f"band {band}, vd {vd:+.3f} V, common-mode step {vcm_step:+.3f} V: I leads Q by {lead:.1f} deg "
+            f"after a start with Q leading, so the oscillator kept the wrong quadrature mode"
+        )
+    return measure.frequency(time, i_diff, start=start)
+
+
+def run_all(folder, jobs):
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(run_point, folder, *job) for job in jobs]
+        return [future.result() for future in futures]
+
+
+# FIGURES
+
+def band_figures(freq):
+    """freq[band][k] over VD_GRID. Returns low, high and the worst neighbour overlap in percent."""
+    centre = int(np.flatnonzero(np.isclose(VD_GRID, 0.0))[0])
+    low = min(min(curve) for curve in freq)
+    high = max(max(curve) for curve in freq)
+    overlaps = []
+    for band in range(len(freq) - 1):
+        step = freq[band + 1][centre] - freq[band][centre]
+        if step <= 0:
+            raise BenchError(f"band {band + 1} is not above band {band} at vd 0")
+        overlaps.append(100.0 * (max(freq[band]) - min(freq[band + 1])) / step)
+    return low, high, min(overlaps)
+
+
+def lock_band(freq):
+    """Band whose tuning curve holds the target with its crossing nearest vd 0."""
+    best = None
+    for band, curve in enumerate(freq):
+        curve = np.asarray(curve)
+        if np.any(np.diff(curve) <= 0):
+            raise BenchError(f"band {band} does not rise monotonically with vd")
+        if curve[0] <= TARGET_HZ <= curve[-1]:
+            crossing = float(np.interp(TARGET_HZ, curve, VD_GRID))
+            if best is None or abs(crossing) < abs(best[1]):
+                best = (band, crossing)
+    if best is None:
+        raise BenchError(f"no band reaches {TARGET_HZ / 1e9:g} GHz within vd {VD_GRID[0]:g} to {VD_GRID[-1]:g} V")
+    return best
+
+
+def main():
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if not os.environ.get(variable):
+            raise BenchError(f"{variable} is not set")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # TUNING CURVES
+    jobs = [(band, float(vd), 0.0, TUNE_STOP, WINDOW) for band in BANDS for vd in VD_GRID]
+    results = run_all(folder, jobs)
+    freq = [results[band * len(VD_GRID):(band + 1) * len(VD_GRID)] for band in BANDS]
+    with open(folder / "tuning.csv", "w") as handle:
+        handle.write("band,vd,f_hz\n")
+        for band in BANDS:
+            for vd, value in zip(VD_GRID, freq[band]):
+                handle.write(f"{band},{vd:.4f},{value:.6e}\n")
+    low, high, overlap = band_figures(freq)
+
+    # COMMON-MODE AND DIFFERENTIAL GAINS
+    # The common-mode runs are long because a start-up moves the tank common mode, which reaches
+    # the varactor bias lines through the blocking capacitors and takes tens of ns to fade.
+    band, crossing = lock_band(freq)
+    print(f"cmrr in band {band}, which reaches {TARGET_HZ / 1e9:g} GHz at vd {crossing:+.3f} V", file=sys.stderr)
+    dm_jobs = [(band, vd + sign * DM_STEP, 0.0, TUNE_STOP, WINDOW) for vd in CMRR_VD for sign in (-1, 1)]
+    cm_jobs = [(band, vd, sign * CM_STEP, CM_STOP, CM_WINDOW) for vd in CMRR_VD for sign in (-1, 1)]
+    results = run_all(folder, dm_jobs + cm_jobs)
+    dm = np.array(results[:len(dm_jobs)]).reshape(-1, 2)
+    cm = np.array(results[len(dm_jobs):]).reshape(-1, 2)
+    kdm = (dm[:, 1] - dm[:, 0]) / (2 * DM_STEP)
+    kcm = (cm[:, 1] - cm[:, 0]) / (2 * CM_STEP)
+    with open(folder / "gains.csv", "w") as handle:
+        handle.write("band,vd,kdm_hz_per_v,kcm_hz_per_v\n")
+        for vd, differential, common in zip(CMRR_VD, kdm, kcm):
+            handle.write(f"{band},{vd:.3f},{differential:.6e},{common:.6e}\n")
+    cmrr = measure.cmrr_db(kdm, kcm)
+
+    print(f"band_low_ghz = {low / 1e9:.4f}")
+    print(f"band_high_ghz = {high / 1e9:.4f}")
+    print(f"band_overlap_pct = {overlap:.1f}")
+    print(f"cmrr_db = {cmrr:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, ngspice.NgspiceError, OSError) as error:
+        # the sign-off tool reads any line with an equals sign as a figure
+        print(f"vco bench failed: {error}".replace("=", ":"), file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,29 @@
+.subckt divider vdd vss en rst_n inp inn fb ib_div1 ib_div2 ib_div3
+
+* CML STAGES
+xstage1 vdd vss en inp inn div2p div2n ib_div1 cml_div2
+xstage2 vdd vss en div2p div2n div4p div4n ib_div2 cml_div2
+
+* CML TO CMOS
+xconvert vdd vss en div4p div4n div4 cml2cmos
+
+* CMOS STAGES
+xstage3 vdd vss rst_n div4 div8 cmos_div2
+xstage4 vdd vss rst_n div8 div16 cmos_div2
+xstage5 vdd vss rst_n div16 fb cmos_div2
+
+* SPARE BIAS INPUT
+* Two CML stages are enough at every corner, so the third bias current ends in a
+* diode to keep the bias block's mirror in saturation.
+xspare ib_div3 ib_div3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+
+* WIRE LOADS
+cwire_div2p div2p vss 4f
+cwire_div2n div2n vss 4f
+cwire_div4p div4p vss 4f
+cwire_div4n div4n vss 4f
+cwire_div4 div4 vss 3f
+cwire_div8 div8 vss 3f
+cwire_div16 div16 vss 3f
+cwire_fb fb vss 10f
+.ends divider

@@ -1,0 +1,74 @@
+import numpy as np
+import pytest
+
+from pirouette import vcobench
+from pirouette.vcobench import BenchError, band_figures, lock_band
+
+
+def linear_bands(centres, gain=100e6):
+    return [[centre + gain * vd for vd in vcobench.VD_GRID] for centre in centres]
+
+
+# BAND FIGURES
+
+def test_band_figures_known_answer():
+    centres = [3.0e9 + 60e6 * band for band in range(8)]
+    low, high, overlap = band_figures(linear_bands(centres))
+    assert low == pytest.approx(3.0e9 - 70e6)
+    assert high == pytest.approx(3.42e9 + 70e6)
+    # each band reaches 70 MHz past its centre, so (70 - 60 + 70) / 60 of a step
+    assert overlap == pytest.approx(100 * 80 / 60)
+
+
+@pytest.mark.parametrize("wide_pair", [0, 6])
+def test_band_overlap_takes_the_worst_pair_in_either_position(wide_pair):
+    centres = [3.0e9 + 60e6 * band for band in range(8)]
+    for band in range(wide_pair + 1, 8):
+        centres[band] += 60e6
+    overlap = band_figures(linear_bands(centres))[2]
+    # the pair with a 120 MHz step overlaps by (70 - 120 + 70) / 120
+    assert overlap == pytest.approx(100 * 20 / 120)
+
+
+def test_band_figures_reject_a_band_below_its_neighbour():
+    centres = [3.0e9 + 60e6 * band for band in range(8)]
+    centres[4] = centres[3] - 10e6
+    with pytest.raises(BenchError):
+        band_figures(linear_bands(centres))
+
+
+# LOCK BAND
+
+def test_lock_band_picks_the_crossing_nearest_zero():
+    centres = [2.9e9 + 60e6 * band for band in range(8)]
+    band, crossing = lock_band(linear_bands(centres))
+    # band 5 sits at 3.2 GHz exactly, band 4 and 6 reach it at +0.6 and -0.6 V
+    assert band == 5
+    assert crossing == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("first_centre, band_wanted, crossing_wanted", [(2.94e9, 4, 0.2), (2.98e9, 4, -0.2)])
+def test_lock_band_takes_the_nearer_neighbour_on_either_side(first_centre, band_wanted, crossing_wanted):
+    centres = [first_centre + 60e6 * band for band in range(8)]
+    band, crossing = lock_band(linear_bands(centres))
+    assert band == band_wanted
+    assert crossing == pytest.approx(crossing_wanted)
+
+
+def test_lock_band_fails_when_no_band_reaches_the_target():
+    centres = [2.5e9 + 10e6 * band for band in range(8)]
+    with pytest.raises(BenchError):
+        lock_band(linear_bands(centres))
+
+
+def test_lock_band_fails_on_a_falling_curve():
+    curves = linear_bands([3.2e9] * 8)
+    curves[2] = list(reversed(curves[2]))
+    with pytest.raises(BenchError):
+        lock_band(curves)
+
+
+def test_grid_holds_zero_and_both_ends():
+    assert np.isclose(vcobench.VD_GRID, 0.0).sum() == 1
+    assert vcobench.VD_GRID[0] == pytest.approx(-0.7)
+    assert vcobench.VD_GRID[-1] == pytest.approx(0.7)

@@ -1,0 +1,89 @@
+# Divider
+
+The divider takes the 3.2 GHz CML clock from divbuf and returns the 100 MHz fb clock to the phase detector. Two CML divide-by-2 stages bring the clock down to 800 MHz, a converter turns it into a CMOS clock, and three static divide-by-2 stages of kit flip-flops finish the division by 32. The level is spice/divider.spice and the leaves are cml_div2, cml2cmos and cmos_div2.
+
+| Stage | Instance | Block | Output at 3.2 GHz in | Supply current (tt) |
+|---|---|---|---|---|
+| 1 | xstage1 | cml_div2 | 1.6 GHz, CML | 0.81 mA |
+| 2 | xstage2 | cml_div2 | 800 MHz, CML | 0.82 mA |
+| converter | xconvert | cml2cmos | 800 MHz, CMOS | 0.075 mA |
+| 3 to 5 | xstage3 to xstage5 | cmos_div2 | 400, 200, 100 MHz | 0.044 mA for all three |
+
+The currents come from a split-supply copy of the level at tt with a 3.2 GHz input (design run, 2026-12-20, schematic). The level draws 1.74 mA from vdd in all, plus the three 50 uA bias inputs.
+
+## Ports
+
+| Port | Use |
+|---|---|
+| vdd, vss | supply |
+| en | high to run. Low turns off both CML tails, the clock bias dividers and the converter tail, and the level then draws no supply current |
+| rst_n | active-low reset of the three flip-flops. The CML stages have no reset |
+| inp, inn | CML clock from divbuf. Any common mode from vdd-0.45 V to vdd-0.2 V is accepted, because the clock is AC-coupled inside cml_div2 |
+| fb | CMOS output to the phase detector |
+| ib_div1, ib_div2 | 50 uA from the bias block into each CML stage |
+| ib_div3 | unused. It ends in a diode-connected nfet_01v8_lvt (1/0.3) in the level, so the bias block still sees its usual load |
+
+The input looks like about 18 fF per side in parallel with about 55 uS at 3.2 GHz (fundamental of the source current in the div bench stimulus, tt, 2026-12-20, schematic). The small-signal value at the balanced operating point is 15 fF. The dummy load on the Q side's divider buffer should match the large-signal value.
+
+No initial condition is needed. Started from the operating point with no .ic, the level divides by 32 from the first fb period at tt, ss, ff and ss at -40 C (2.9 GHz, design copy of the div bench, 2026-12-20, schematic). The flip-flops count down from the reset state, so fb rises on the first rising edge of div4 after rst_n is released and then every 32 input periods.
+
+The CML stages need a few nanoseconds to start after en rises. With rst_n released 5 ns after en, every fb period holds 32 input periods at ss and ff, and the first fb edge follows rst_n by about 1 ns. With rst_n already high when en rose, the first fb period at ff held 30 input periods (2.9 GHz, design copy of the div bench, 2026-12-20, schematic), so rst_n should be released only after the CML stages are running.
+
+The chain still divides by 32 at ss with the source swing halved to 0.3 Vppd, at 2.9 and 3.5 GHz (design copy of the div bench, 2026-12-20, schematic).
+
+## CML divide-by-2
+
+Each stage is a master-slave pair of CML latches in a loop, all on nfet_01v8_lvt at L = 0.15 um. Each latch has its own tail, a 7x mirror (W = 7 um, L = 0.3 um) of the 50 uA diode, so a stage takes about 0.7 mA in its tails plus its clock bias. The loads are res_high_po, 0.69 um by 2 um (about 1.5 kohm), for a swing of about 0.5 V per side. Clock, sense and hold pairs are all 8 um wide.
+
+The clock reaches the clock pairs through 133 fF MIM capacitors, and each gate is biased through 20 kohm from a divider at 0.71 vdd (about 35 uA). The divider's foot switch opens with en low. AC coupling keeps the clock gates about 0.5 V below vdd whatever the common mode of the stage in front. At the top of divbuf's range a DC-coupled clock pair falls into triode (see the design failures below).
+
+## Converter
+
+cml2cmos is an NMOS differential pair (lvt, 2 um) with a PMOS mirror load and two inverters. The first inverter (0.42 um n, 2 um p) puts its trip point near the middle of the mirror output swing. The tail is a 0.42 um by 0.6 um nfet whose gate is en, so it needs no bias input and is off with en low. Its current moves over the corners (50 uA at ss, 117 uA at ff), and this sets the duty cycle of the converter output.
+
+| Corner, 3.5 GHz in | tt | ss | ff |
+|---|---|---|---|
+| duty cycle of the converter output | 50.6% | 53.7% | 46.6% |
+
+These come from a design copy of the div bench with the level (2026-12-20, schematic).
+
+## CMOS divide-by-2
+
+cmos_div2 is one sky130_fd_sc_hd__dfrbp_1 with Q_N fed back to D and RESET_B on rst_n. Q drives the next stage's clock, and the last Q is fb.
+
+## Boundary sweep
+
+The first static stage was placed after one, two and three CML stages, with the same leaves, at 3.5 GHz input, 0.6 Vppd behind 500 ohm per side. The kit's SPICE netlist of dfrbp_1 has no parasitic capacitance, so the sweep was also run with the flip-flop extracted from the kit's own layout with Magic (capacitance only, 16.6 fF of wiring in all).
+
+| Boundary after | Level current at tt | Toggles, kit netlist (tt, ss, ff) | Toggles, extracted flip-flop (tt, ss, ff) |
+|---|---|---|---|
+| 1 CML stage | 1.00 mA | yes, yes, yes | yes, no, yes |
+| 2 CML stages | 1.75 mA | yes, yes, yes | yes, yes, yes |
+| 3 CML stages | 2.53 mA | yes, yes, yes | yes, yes, yes |
+
+"Yes" means that every fb period after start-up held exactly 32 input periods. The currents are the level's vdd current at 3.5 GHz, without the bias inputs. All runs are design copies of the div bench on 2026-12-20, schematic.
+
+We place the boundary after two CML stages. After one stage the first flip-flop must toggle at 1.75 GHz. The kit netlist does that at ss, but only up to 2.0 GHz (4.0 GHz in), and with its layout capacitance the flip-flop fails at ss even at 2.9 GHz in. The kit's Liberty tells the same story, with a clock-to-Q_N delay of 0.76 to 0.89 ns at ss, 100 C and 1.6 V. After two stages the extracted flip-flop still divides correctly at ss up to 4.2 GHz in. It fails at 5.0 GHz in (2026-12-20, schematic).
+
+## Results
+
+| fin | tt | ss | ff | ss at -40 C | ff at 105 C, 1.71 V |
+|---|---|---|---|---|---|
+| 2.9 GHz | 32 | 32 | 32 | 32 | 32 |
+| 3.5 GHz | 32 | 32 | 32 | 32 | 32 |
+
+The tt, ss and ff columns are `signoff sim signoff/qpll.toml div` (2026-12-20, schematic). The two crossing corners are the same deck run directly with the corner's models at the other temperature and supply, on the same date.
+
+The level costs 16 s of CPU for 50 ns of simulated time at a 6 ps maximum step at tt, or 0.32 s per simulated ns (8348 time points, 1.9 ms each). About two thirds of the transistors are in the three flip-flops.
+
+## Design failures
+
+- **Latch that did not regenerate.** The first latches used 4 um devices at 0.4 mA per latch. Their hold pairs could not hold the full swing, the first stage's output sagged by half in every hold phase, and the second stage never divided (tt, 3.2 GHz, prototype deck, 2026-12-20, schematic). Widening the clock, sense and hold pairs to 8 um fixed it.
+- **Clock pair in triode.** With the clock DC-coupled, an input common mode of vdd-0.2 V put the clock pair's source within 0.05 V of its drain at ss. The latches stayed partly transparent in hold, and the first stage divided by 2 only near 3.5 GHz, locking like an injection-locked oscillator. At 2.9 GHz it gave no steady ratio (ss, prototype deck, 2026-12-20, schematic). AC coupling with the gates biased at 0.71 vdd fixed it at every corner and common mode.
+- **Converter duty cycle.** A 0.7 um by 0.5 um tail on en gave a converter duty cycle of 38.5% at ff because of its higher current there (ff, 3.5 GHz, design copy of the div bench, 2026-12-20, schematic). A 0.42 um by 0.6 um tail brought it to between 46.6% and 53.7% over the corners.
+- **Flip-flop speed in the kit netlist.** The boundary sweep with the kit's SPICE netlist showed a boundary after one CML stage toggling at ss. It fails with the layout capacitance included, as the sweep table shows. The boundary was chosen on the extracted flip-flop.
+
+## Open items
+
+- The div bench uses the kit's SPICE netlist of dfrbp_1 unless the sign-off configuration asks for the kit's extracted layout. The chosen boundary passes both ways.
+- The boundary sweep and the crossing runs are design runs, not a make target.

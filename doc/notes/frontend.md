@@ -1,0 +1,156 @@
+# Front end: detector, pump, filter, bias and reference monitor
+
+Every figure below comes from the schematic (xschem leaves netlisted by `make netlists`), simulated in ngspice with the block decks in `benches/blocks/` on 2026-12-20. The corners are the sign-off ones (tt, ss, ff) and the two crossings: slow and cold (ss models, 1.71 V, -40 C, named sscold below) and fast and hot at low supply (ff models, 1.71 V, 105 C, named ffhot). No block deck is a sign-off row yet, and none has been run on an extracted netlist.
+
+## Phase-frequency detector (pfd)
+
+Two kit flip-flops (dfrtp_1) are clocked by buffered ref and fb, with D tied high. Their outputs are ANDed, delayed by four kit inverters and fed to a NOR3 with rst and inverted en, whose output is the flip-flops' RESET_B. So rst high or en low holds up and dn low, and the cell draws no static current.
+
+Each flip-flop output is buffered once and then split into an inverting branch (our own ratioed inverter) and a non-inverting branch (an always-on transmission gate). A weak cross-coupled pair between the two branches pulls their crossings together, and two kit inv_2 cells drive the pump switches. The buffer is needed because the latch would otherwise load the flip-flop output directly.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| vdd, vss | supply | |
+| en | in | low holds the detector idle |
+| rst | in | high holds the detector idle |
+| ref | in | reference, 50 ohm source with 100 ps edges in the decks |
+| fb | in | divided clock, CMOS |
+| up, upb | out | up is set by a rising ref edge, upb is its complement |
+| dn, dnb | out | dn is set by a rising fb edge, dnb is its complement |
+
+Results from `benches/blocks/pfd.sp`, loaded with one pump-switch gate (nfet W=8 L=0.15) on each output:
+
+| Figure | tt | ss | ff | sscold | ffhot |
+|---|---|---|---|---|---|
+| minimum pulse width (ps) | 309 | 433 | 211 | 401 | 280 |
+| reset delay, AND output to RESET_B (ps) | 144 | 193 | 115 | 191 | 145 |
+| transfer slope at +/-5 ps | 1.01 | 1.01 | 1.03 | 1.01 | 1.01 |
+| transfer slope at +/-500 ps | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
+| worst up/upb or dn/dnb crossing skew (ps) | 5.0 | 4.5 | 2.0 | 11.1 | 1.4 |
+
+The transfer is linear down to 5 ps of offset, so there is no dead zone. The deck adds about 35 ps of its own skew because fb passes a kit inverter standing for the divider stage, so the widths at nominal zero offset differ by that amount. At sscold the skew is 11 ps, 1 ps over the target, and it is in the make-before-break direction (up rises before upb falls), which keeps the tail node of the pump conducting.
+
+## Charge pump (cp)
+
+The pump is fully differential. Two NMOS tails of (code + 1) x 50 uA are each steered by an NMOS switch pair: the up tail draws from vctp while idle and from vctn during up, and the dn tail draws from vctn while idle and from vctp during dn. So an up pulse raises vctp and lowers vctn by Icp each, and the control difference receives 2 Icp. Two cascoded LVT PMOS sources supply 7/8 of the tail current from a quarter-scale replica of the tails. A triode-sense CMFB supplies the remaining 1/8 through small trim devices.
+
+The tails are 2 um finger units at L = 1 um, switched at their sources by the code bits (gated with en by kit and2 cells) and cascoded at their drains. The 50 uA input from ib_cp enters a diode that has the same cascode, so the tail current does not depend on the drain voltage of the mirror. The CMFB amplifier compares two LVT triode devices driven by vctp and vctn with two driven by vcm, in a degenerated pair with its own replica bias, and is compensated by a 4 pF MIM at its output.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| vdd, vss | supply | |
+| en | in | low turns every current off, lines float |
+| up, upb, dn, dnb | in | from the detector |
+| icp0, icp1, icp2 | in | code, Icp = (code + 1) x 50 uA |
+| ib_cp | in | 50 uA sourced into the pin, about 0.75 V |
+| vcm | in | common-mode target, gates only |
+| vctp, vctn | out | control lines |
+
+| Figure | tt | ss | ff | sscold | ffhot |
+|---|---|---|---|---|---|
+| current error, all codes, lines at vcm +/-0.35 V (%) | 3.6 | 4.5 | 3.9 | 3.5 | 5.2 |
+| up/dn mismatch, same conditions (%) | 0.9 | 2.8 | 0.3 | 0.5 | 2.9 |
+| line leak at the held vd, code 4 (uA) | 0.35 | 0.54 | 0.24 | 0.58 | 0.27 |
+| vd at which the leak was read (V) | 0.21 | 0.23 | 0.12 | 0.32 | 0.11 |
+| common-mode error, settled (mV) | -27 | -7 | -58 | 4 | -33 |
+| vd drift with aligned 300 ps up and dn pulses, vd = 0.18 V (mV/us) | -66 | not run | not run | not run | not run |
+| output capacitance per line, idle, code 4 (fF) | 97 | 106 | 105 | not run | not run |
+
+The current figures come from `cp_current.sp`, where the lines are forced and each state is averaged over 8 ns. The leak and common-mode figures come from `cp_leak.sp`, where the pump drives the filter with the detector idle, and the pulse drift from `cp_share.sp`, where both switch pairs get aligned 300 ps pulses. The capacitance comes from `cp_cap.sp` at 100 MHz. The supply current at tt is 0.68 mA at code 4 and 1.00 mA at code 7.
+
+With the detector in the loop (`cp_loop.sp`, tt, code 4), ten cycles with fb 1 ns late raise vd by 15.2 mV a cycle and ten cycles with fb 1 ns early lower it by 15.9 mV a cycle, read after the R1-C2 pole has settled. The static current and the filter capacitance (24.9 pF a line with the port load) predict 20.1 mV, so the pump delivers about 78% of its static charge in short pulses. This bench ran at tt only, and the effective gain should be taken from it, not from the static current, until it is characterised against pulse width and corner.
+
+Note the following when the pump is used in a larger run:
+- With en low the ib_cp pin has no path to vss. An ideal 50 uA source in a bench then drives it to hundreds of volts, so such benches keep en high.
+- The CMFB output (net cmfb) floats while en is low, so that the pump restarts near its operating point. The node slews at about 1 V/us, so a run started from preset voltages should also preset it. Settled values at code 4 are 0.87 V (tt), 0.72 V (ss) and 1.01 V (ff).
+- The leak grows with vd and with the code (0.9 uA a line at code 7, tt, vd about 0.2 V). With the charge sharing of the detector's overlap pulses added, the detector will cancel it with a static offset of about 35 ps at tt, code 4 and vd = 0.2 V.
+
+## Loop filter (lf)
+
+Each half is R1 in series with C1 to vss, with C2 from the line to vss. R1 is four res_high_po units (W = 1.41 um, L = 11.9 um), C1 is eight MIM units of 38.5 x 38.5 um and C2 is three MIM units of 10 x 10 um. Each value changes with the unit count in the schematic. The hold code is decoded with kit gates into LVT transmission gates: 00 leaves the lines free, 01 ties both to vcm, 10 ties vctp to vhi and vctn to vlo, and 11 ties vctp to vlo and vctn to vhi.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| vdd, vss | supply | for the decoder and switches |
+| vctp, vctn | inout | control lines |
+| vcm, vhi, vlo | in | hold levels from the bias cell |
+| hold0, hold1 | in | hold code |
+
+Results from `benches/blocks/lf.sp` (one half, with 0.25 pF standing for the varactor port, levels from the bias cell):
+
+| Figure | tt | ss | ff | sscold | ffhot |
+|---|---|---|---|---|---|
+| R1 (kohm) | 12.07 | 14.21 | 10.11 | 13.26 | 10.84 |
+| C1 + C2 with port (pF) | 24.8 | 27.8 | 22.0 | 27.8 | 22.0 |
+| C2 with port (pF) | 0.89 | 1.01 | 0.78 | 1.01 | 0.78 |
+| zero (MHz) | 0.55 | 0.42 | 0.74 | 0.45 | 0.69 |
+| pole (MHz) | 15.4 | 11.5 | 21.0 | 12.4 | 19.6 |
+| vd held by code 10 (mV) | 299 | 284 | 315 | 284 | 284 |
+| vd held by code 11 (mV) | -299 | -284 | -315 | -284 | -284 |
+| settling of vd to 98% after 01 to 10 (us) | 0.97 | 1.33 | 0.68 | 1.34 | 0.77 |
+
+The total C2 a line is the listed value plus the pump's 0.1 pF, about 1.0 pF at tt. The held vd follows vdd because vhi and vlo are ratios of the supply. The droop of vd with the hold open was below 1 uV over 2.7 us at every corner.
+
+## Bias cell (bias)
+
+A Vgs/R cell sets the reference current. An NMOS's gate-source voltage appears across four res_high_po units of the same geometry as the R1 unit, and a PMOS mirror closes the loop. A weak PMOS pull-up and a kick device start the cell, and the kick turns off once the cell conducts. Eleven PMOS outputs (L = 1 um) each source about 50 uA. A ladder of twelve equal res_high_po units gives vcm at vdd/2 and vhi and vlo one unit either side, with 1.8 pF of MIM on each tap. en low opens the ladder, pulls the mirror gate to vdd and turns the start-up off.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| vdd, vss | supply | |
+| en | in | low turns every current off |
+| ib_cp, ib_vco_i, ib_vco_q, ib_buf_i, ib_buf_q, ib_dbuf_i, ib_dbuf_q, ib_div1, ib_div2, ib_div3, ib_c2c | out | 50 uA each into a diode-connected NMOS |
+| vcm, vhi, vlo | out | vdd/2 and vcm +/- vdd/12 |
+
+Results from `benches/blocks/bias.sp` (supply ramped from 0 over 2 us, ten outputs into NMOS diodes, one into a source stepped from 0.5 to 0.9 V):
+
+| Figure | tt | ss | ff | sscold | ffhot |
+|---|---|---|---|---|---|
+| output current (uA) | 51.7 | 43.7 | 63.2 | 35.8 | 55.9 |
+| output resistance, 0.5 to 0.9 V (kohm) | 712 | 765 | 617 | 959 | 577 |
+| total supply with all outputs loaded (mA) | 0.66 | 0.56 | 0.81 | 0.47 | 0.72 |
+| supply with en low (nA) | 1.2 | 1.8 | 0.9 | 1.0 | 1.7 |
+| vhi - vcm and vcm - vlo (mV) | 150 | 142 | 157 | 142 | 142 |
+| vcm - vdd/2 (mV) | 1.4 | 1.6 | 1.1 | 1.2 | 1.8 |
+
+The cell restarted after en was low for 2 us at every corner. The output current moves from -31% (sscold) to +22% (ff) around 50 uA, because the Vgs of the reference device moves with process and temperature as well as the resistor. The pump's Icp R1 product follows only that Vgs, not the resistor corner. The blocks that take ib_* must tolerate this range.
+
+## Reference monitor (refmon)
+
+Two RC timers (five res_high_po units of W = 0.35 um and L = 26 um, about 180 kohm, into 0.25 pF of MIM) charge from vdd. One is emptied while ref is high and the other while ref is low, so a reference stuck at either level is caught. A kit OR2 trips when either timer passes about half the supply and drives ref_lost. en low opens the timer supply and holds both timers empty, so ref_lost stays low.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| vdd, vss | supply | |
+| en | in | low holds ref_lost low, no current |
+| ref | in | reference |
+| ref_lost | out | high after the reference has stopped |
+
+Results from `benches/blocks/refmon.sp` (100 MHz reference through 50 ohm, stopped low, restarted, then stopped high):
+
+| Figure | tt | ss | ff | sscold | ffhot |
+|---|---|---|---|---|---|
+| ref_lost after the last rising edge, stopped low (ns) | 26.8 | 34.9 | 20.7 | 35.5 | 22.7 |
+| ref_lost after the last rising edge, stopped high (ns) | 21.5 | 29.5 | 15.5 | 30.3 | 17.1 |
+| ref_lost release after the first edge (ns) | 1.0 | 1.5 | 0.7 | 1.5 | 0.9 |
+| highest ref_lost while running (mV) | 0 | 0 | 0 | 0 | 0 |
+| supply while running (uA) | 26 | 21 | 31 | 23 | 26 |
+
+## Design failures and fixes
+
+- **Latch on the flip-flop output.** The first detector split each flip-flop output straight into the inverter, gate and latch. In pfd.sp at ff (2026-12-20, schematic) the latch held the flip-flop output at 0.63 V and no up pulse appeared. We buffered each output with a kit buf_2 before the split.
+- **Output skew of the detector.** With a kit inv_1 as the inverting branch the up/upb skew was 62 ps at tt, and with our own inverter at W = 0.42/1.6 it was 19 ps at ss (pfd.sp, 2026-12-20, schematic). A 0.55 um pull-down and an L = 0.3 um latch bring it to 5 ps or less at tt, ss, ff and ffhot. Before the buffer was added, a latch at L = 0.15 um stopped the branches from switching at tt, so the latch must stay weak.
+- **Uncascoded top sources.** The first pump had plain PMOS top sources. In cp_loop.sp at tt (2026-12-20, schematic) vd drifted by about 1.7 mV/ns at vd = 0.4 V, a leak of about 9% of Icp, which the detector would cancel with a static offset near 1 ns. We added cascodes.
+- **PMOS threshold.** The kit's pfet_01v8 needs about 1.2 V of Vsg for tens of uA at L = 1 um, so cascoded pfet_01v8 sources left no room for the line to reach vcm + 0.35 V. The top sources, cascodes, trim devices and their diodes are pfet_01v8_lvt.
+- **Mirror input.** Without a cascode on the input diode the pump current was 7% low at code 7 (cp_current.sp, tt, 2026-12-20, schematic) because the tails sat at 0.27 V of drain voltage and the diode at its gate voltage. The input diode now has the same cascode.
+- **CMFB restart.** Pulling the CMFB output to vdd while disabled made the common mode fall by several hundred millivolts after each enable, because the output slews at about 1 V/us. The trim devices now have series switches and the CMFB output floats while disabled.
+- **Charge sharing on the tail nodes.** With aligned 300 ps up and dn pulses every cycle the tail nodes swing between the two lines and pull vd towards zero. With 64 um tail cascodes the pulses raised the drift at vd = 0.2 V from 29 to 81 mV/us (cp_share.sp at tt, 2026-12-20, schematic). Cascodes of 24 um with 4 um switches halved the added drift but gave 17% current error at ss, code 7, so the tail cascodes are 40 um. The drift with pulses is now 66 mV/us at vd = 0.18 V, which is still more than the static leak.
+- **Kit model bins.** Three geometries stop ngspice with a negative model parameter: nfet_01v8 W = 4 nf = 2 L = 1 (every corner), W = 6 nf = 3 L = 0.5 (tt) and W = 6 nf = 2 L = 0.15 (ff). The kit delay cells (dlygate4sd*) use an HVT device whose ss bin fails in the same way. None of these remains in the blocks, and every transistor geometry in build/netlist passes an operating point at tt, ss, ff, sscold and ffhot.
+- **Reference monitor pulse.** The first monitor emptied one timer with a short pulse from each rising edge. The pulse from an and3 and three or five inverters did not empty the timer, the timer ratcheted up and ref_lost rose while the reference ran (refmon.sp at tt, 2026-12-20, schematic). The two level-reset timers need no pulse.
+- **Hold switches.** Transmission gates of nfet W = 1 and pfet W = 2 um did not pass mid-supply at sscold, and code 10 held only 189 mV of vd after 3 us (lf.sp, sscold, 2026-12-20, schematic). LVT gates (W = 2 and 4 um) hold 284 mV.
+
+## Not run
+
+- The pump's output capacitance was not run at the crossings, and cp_loop.sp ran at tt only.
+- No block has been simulated on an extracted netlist, and no mismatch samples were run.
+- The pump's short-pulse gain against pulse width and the spur with the loop locked are left to the spur and blocks benches.

@@ -1,0 +1,38 @@
+# Closed loop
+
+## Two runs in place of one
+
+The whole core on transistors (about 700 devices with the kit cells) runs at about 20 ms a time
+point in ngspice on one thread. At the 6 ps step that the 3.2 GHz oscillator needs, that is
+about 3.3 s of CPU for each simulated nanosecond. We measured it on the first integrated core at
+tt: 120 ns of free run took 395 s over 20,180 time points (3.5 Newton iterations a point, 69% of
+the time in device evaluation). A settled phase step needs about 1.3 us, so one corner would take
+about 75 minutes, well over the 30 minutes a corner that the sign-off allows. KLU and device
+bypass gained 7% and 15% on a 20 ns run.
+
+The loop bench therefore uses the two-run form of the specification at every corner:
+
+- Calibration. The controller's own algorithm runs on the transistor oscillator level at the
+  corner: each band at vd = -0.3 V and +0.3 V, the band whose lock point is nearest vd = 0, and
+  the pump code that puts Icp·Kvco on 250 uA × 90 MHz/V. A third point at vd = 0 gives a
+  quadratic tuning curve for the chosen band.
+- Settling run. Bias, monitor, detector, pump, filter and both varactor banks are transistors.
+  The oscillator and divider follow the fitted curve (spice/settling_core.spice). The loop is
+  released in phase at the calibrated lock point and a 1 ns reference step follows three cycles
+  later. The rows lock_typical and lock_corners come from this run.
+- Transistor run. Every block is transistors, started at the calibrated lock point with the
+  reference 300 ps ahead of fb for ten cycles. Each fb period must hold 32 oscillator cycles,
+  and the pump must raise vd. The project's own rows lock_count and lock_correction hold these.
+
+`make loop-full` runs the whole closed loop on transistors with the same step at tt, outside CI.
+
+## Failures met
+
+- The settling run first took ten Newton iterations a step. Its phase integrator put the
+  oscillator frequency in amperes on a 1 F capacitor, so gigaamperes sat in the matrix beside
+  the pump's microamperes. Scaling it to picoamperes per hertz on 1 pF brought it to 2.7
+  iterations a step.
+- Direct Newton iteration at the operating point overflowed the varactor model's cosh
+  ("3869.04 out of range for cosh"). ngspice recovers through gmin stepping, but the log then
+  carries an error line, which the bench rightly treats as a failed run. The decks set noopiter,
+  so gmin stepping starts at once.

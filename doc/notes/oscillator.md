@@ -1,0 +1,86 @@
+# Oscillator
+
+The quadrature oscillator is two complementary LC cores locked in quadrature by NMOS and PMOS coupling devices. Each core drives its own tank, a 2.0 nH coil (pi model, spice/coil.spice) with one copy of the varactor-and-bank cell, and each tank feeds an output buffer and a divider buffer. The level is spice/qvco.spice. Its leaves are qvco_core, varbank, varbias, outbuf and divbuf.
+
+Every figure below comes from the schematic (the leaves as netlisted by `make netlists`, with the levels' estimated wire loads). A run is named by its bench and corner, and all of them were made on 2026-12-20.
+
+## Core
+
+Each core is an NMOS cross-coupled pair (nfet_01v8_lvt, 60 um) and a PMOS pair (pfet_01v8, 90 um) on one NMOS tail. The coupling devices are half those widths, which sets the coupling ratio near 0.5, and they share the tail. The tail is a 48x mirror (L = 0.5 um) of the 50 uA from ib_vco_i or ib_vco_q.
+
+- The stack of a PMOS and an NMOS threshold leaves little room at 1.8 V, so we use the lvt NMOS for the pair and let the tail run at the edge of saturation (about 0.2 V). The core current is then set by the stack as much as by the mirror. It is 2.2 mA a core at the operating point and about 2.5 mA while oscillating (tt).
+- en low opens the pass switch on each ib input and pulls the tail gates to vss.
+
+The I core takes its coupling gates from Q directly and the Q core from I crossed. Each coupling gate is fed through 800 ohm of res_high_po, and the lag of that resistor into the gate capacitance gives the coupling current a phase shift. Only the mode with I leading Q then grows. The bench starts every run with a 1 ns current burst that puts Q a quarter period ahead of I, and the oscillator turns to I leading Q within about 8 ns at every corner.
+
+The operating point is exactly balanced, so ngspice needs a kick to start it. Because ngspice flattens subcircuit nodes to dotted names, a testbench source can reach the tank nodes as, for example, xq.ip. A burst with I leading Q gives a clean start:
+
+```
+.param fk=3.2g tk=1n ak=4m
+bkick_i xq.in xq.ip i={ak}*cos(2*pi*fk*time)*(time<tk)
+bkick_q xq.qn xq.qp i={ak}*sin(2*pi*fk*time)*(time<tk)
+```
+
+After this burst the frequency is within 0.2 MHz of its final value by 8 ns and the I/Q phase within 0.1 degree by 6 ns (design run of the level with the kick, tt, band 3). The coil also takes an optional initial current (istart_i, istart_q on the level), which only acts in a run with uic.
+
+## Varactor bank and bias
+
+All varactors are sky130_fd_pr__cap_var_lvt, 2 um by 0.18 um and 40 fingers (VM = 40). Short, narrow fingers are needed because the kit model's gate and well resistance gives a 0.5 um long device a Q of about 2 at 3.2 GHz in the middle of its C-V curve. At 2 um by 0.18 um the worst Q is about 10.
+
+- Pair A has its wells on vctp and its gates on the tank through 578 fF MIM blocking capacitors. Pair B has its gates on vctn and its wells on the tank through the same capacitors. A differential step then moves both pairs the same way and a common-mode step moves them in opposite directions.
+- The gate nodes of pair A are biased from vb1 and the well nodes of pair B from vb2, each through 10 k of res_high_po. A divider of 1 : 1.4 : 1 between vb1 and vb2 inside varbank gives the second sub-pair of each pair its own bias, which places the two sub-pairs 0.5 V apart in vd.
+- varbias is a string of matched res_high_po from vdd to vss with its middle on vcm, so vb1 + vb2 = 2 vcm holds whatever the corner. That equality is what keeps pair A and pair B on the same point of their curves, and it sets the common-mode rejection. At tt, vb1 = vcm + 0.43 V.
+- The stock xschem symbol writes VM both as the kit's multiplier and as m, and ngspice then applies it twice (VM = 4 gave 15 times the capacitance of one finger). The varactor instances therefore carry a format that leaves m out. Repeating the instance instead is correct but made the level about 15 times slower.
+
+The band bank is binary, with units of two 105 fF MIM capacitors and an NMOS switch between them (16 um a unit). A switch is on while its band bit is low, so the code raises the frequency as it counts up. The switch drivers are inverters inside varbank, which therefore has a vdd port ahead of the others (`vdd vss tp tn vctp vctn vb1 vb2 band0 band1 band2`). Resistors of 20 k tie the switch nodes to the band bit, so an open switch sits at vdd. The fixed tank capacitance is a 1.33 pF MIM from each tank node to vss.
+
+## Buffers
+
+| Block | Current (tt) | Load | Output |
+|---|---|---|---|
+| outbuf | 3.1 mA | 200 ohm, 150 fF per side | about 1.3 Vppd at 3.2 GHz (tt) |
+| divbuf | 1.2 mA | 450 ohm, 18 fF per side | about 1.2 Vppd, common mode vdd - 0.27 V (tt) |
+
+Both buffers are AC coupled from the tank through 128 fF, with their gates biased near 1.3 V, so that their tails see more than the tank common mode. The Q divider buffer drives a dummy load of 18 fF per side, the divider clock input as measured in the divider note.
+
+## Results
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Lowest frequency, band 0 at vd = -0.7 V (GHz) | 2.936 | 2.832 | 3.042 |
+| Highest frequency, band 7 at vd = +0.7 V (GHz) | 3.494 | 3.396 | 3.590 |
+| Worst overlap of neighbouring bands (% of step) | 90.8 | 50.3 | 119.1 |
+| Band step, band 0 to 1 and 6 to 7 (MHz) | 53, 73 | 56, 77 | 50, 69 |
+| Band holding 3.2 GHz, and its vd (V) | 4, -0.16 | 5, +0.01 | 2, +0.10 |
+| Kvco of that band at vd = 0 (MHz/V) | 106 | 92 | 103 |
+| Kvco over vd = +/-0.5 V (MHz/V) | 92 to 105 | 62 to 101 | 70 to 111 |
+| Tuning-gain CMRR over vd = +/-0.56 V (dB) | 31.5 | 30.9 | 37.3 |
+
+These come from the vco bench (`python3 -m pirouette.vcobench`) at each corner. The CMRR is taken in the band that holds 3.2 GHz nearest vd = 0 at that corner, from common-mode steps of +/-50 mV on both control lines with vcm held, against the differential gain from +/-50 mV steps of vd at the same points.
+
+Free-running frequency of each band at vd = 0 (vco bench, GHz):
+
+| Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.988 | 3.041 | 3.097 | 3.155 | 3.217 | 3.282 | 3.351 | 3.424 |
+| ss | 2.889 | 2.945 | 3.004 | 3.065 | 3.131 | 3.199 | 3.272 | 3.349 |
+| ff | 3.086 | 3.137 | 3.189 | 3.245 | 3.303 | 3.365 | 3.430 | 3.499 |
+
+The level draws 14.4 mA from vdd at tt while oscillating (cores, four buffers and varbias). The control lines each carry about 1.0 pF of varactor capacitance from both tanks at loop frequencies, because the 10 k bias resistors hold the far sides of the varactors at that rate.
+
+A transient of the level alone takes about 0.57 s of CPU for each simulated ns at a 6 ps step (tt). The vco bench runs 56 tuning transients of 12 ns and 20 gain transients (10 of 70 ns) at a 5 ps step, two at a time, and takes about 17 CPU minutes a corner.
+
+## Design failures we met
+
+- **No oscillation in the first netlists.** nrd and nrs were set to 0.29 um over the finger width rather than over the whole width, which put tens of ohms in series with every finger. The bank Q at 3.2 GHz fell to 5 with the switches on and the loaded tank Q to about 4 (AC run of varbank, tt). With nrd = nrs = 0.29 / W the bank Q is 30 and the level oscillates at about 2 Vppd.
+- **Varactor Q.** A first sizing of 5 um by 0.5 um fingers had a Q of 2.3 at the middle of the C-V curve (AC run of one varactor, tt). We moved to 2 um by 0.18 um fingers.
+- **Simulation time of repeated varactors.** 48 repeated instances a group made a 2 ns transient take 15 times longer than one instance with VM = 48. We kept VM and dropped m from the netlist format as described above.
+- **Starved tails in the buffers.** With the buffers DC coupled to the tank (common mode about 0.9 V), their tails had 0.1 to 0.2 V across them and carried half their current (1.5 mA instead of 3 mA in outbuf, op run of the level, tt). AC coupling with a 1.3 V gate bias fixed it.
+- **Unequal varactor biases.** A first varbias used a PMOS source and an NMOS sink around vcm. Their mismatch left vb1 + vb2 13 mV below 2 vcm, and the tuning-gain CMRR at vd = +/-0.4 V was 21 dB at small signal (AC run of varbank, tt). The resistor string fixed it.
+- **Slow bias lines.** When the oscillator starts, the tank common mode rises from about 0.93 V to 1.02 V. Through the blocking capacitors this pushes both vb1 and vb2 up, so pair A and pair B see opposite offsets until the lines recover. With a 27 k string the recovery took over 100 ns and a 12 ns bench read a CMRR of 7 dB at vd = +/-0.4 V (vco bench, tt). We lowered the string to about 0.6 k at each output (0.4 mA) and lengthened the common-mode runs to 70 ns. The error still decays with about 15 ns, so the bench figure slightly understates the settled CMRR.
+
+## Open points
+
+- The varactor bias does not follow the kit's varactor corner. The kit moves the C-V curve by 0.112 V at ss and ff, and the model is a pure charge with no DC behaviour, so no DC replica of it can sense the shift. The curve centre therefore moves by about 0.22 V in vd (to negative vd at ss and positive vd at ff), and the gain at the far end of the range drops (43 MHz/V at vd = +0.56 V at ss and 48 MHz/V at vd = -0.56 V at ff, against 70 to 78 MHz/V at tt). A bias that follows the varactor corner is still to be designed.
+- Kvco is 15 to 20% above the 90 MHz/V first cut at tt, and higher in the upper bands. The pump trim covers this.
+- The vco bench takes about 17 CPU minutes a corner, above the 5 minutes we aimed for. Most of it is the 16 varactor instances of the level.
