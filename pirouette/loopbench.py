@@ -25,6 +25,7 @@ LOCK_TOLERANCE = 20e-12
 OUTPUT_LOAD = 150e-15
 
 TRIM_VD = 0.3                 # the controller's trim points, vd = +/-0.3 V
+LOCK_RANGE = 0.56             # calibration fails beyond this lock point
 ICP_STEP = 50e-6
 ICP_KVCO_TARGET = 250e-6 * 90e6   # pump current times oscillator gain of the loop design, A Hz/V
 
@@ -34,6 +35,10 @@ START_TIME = 40e-9            # oscillator start and first divider edges
 SETTLE_BUDGET = 1.1e-6
 CHECK_CYCLES = 10
 CHECK_LEAD = 300e-12          # reference ahead of fb in the transistor run
+
+
+class CalibrationError(RuntimeError):
+    """The controller's calibration would fail at this corner."""
 
 
 @dataclass
@@ -68,18 +73,29 @@ def corner_from_environment():
 # The controller's own algorithm on the transistor oscillator: lock point of every band from the
 # two trim points, the band whose lock point is nearest vd = 0, and the pump code from the chord.
 
+def trim(frequencies):
+    """Band, lock point, chord gain and pump code from each band's frequencies at vd = -0.3 and +0.3 V."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.ndim != 2 or frequencies.shape[1] != 2 or not np.all(np.isfinite(frequencies)):
+        raise CalibrationError(f"trim needs a finite pair of frequencies for each band, got shape {frequencies.shape}")
+    gains = (frequencies[:, 1] - frequencies[:, 0]) / (2 * TRIM_VD)
+    if np.any(gains <= 0):
+        raise CalibrationError(f"band {int(np.argmin(gains))} does not rise with vd between the trim points")
+    lock_points = -TRIM_VD + (TARGET_HZ - frequencies[:, 0]) / gains
+    band = int(np.argmin(np.abs(lock_points)))
+    if abs(lock_points[band]) > LOCK_RANGE:
+        raise CalibrationError(f"calibration fails, the best band's lock point is {lock_points[band]:+.3f} V")
+    code = int(round(ICP_KVCO_TARGET / gains[band] / ICP_STEP)) - 1
+    if not 0 <= code <= 7:
+        raise CalibrationError(f"calibration fails, the trim asks for pump code {code}")
+    return band, float(lock_points[band]), float(gains[band]), code
+
+
 def calibrate(corner):
     folder = corner.folder / "calibration"
     jobs = [(band, vd, 0.0, vcobench.TUNE_STOP, vcobench.WINDOW) for band in vcobench.BANDS for vd in (-TRIM_VD, TRIM_VD)]
     frequencies = np.array(vcobench.run_all(folder, jobs)).reshape(-1, 2)
-    lock_points = -TRIM_VD + 2 * TRIM_VD * (TARGET_HZ - frequencies[:, 0]) / (frequencies[:, 1] - frequencies[:, 0])
-    band = int(np.argmin(np.abs(lock_points)))
-    if abs(lock_points[band]) > 0.56:
-        raise SystemExit(f"loopbench: calibration fails, the best band's lock point is {lock_points[band]:+.3f} V")
-    kvco = (frequencies[band, 1] - frequencies[band, 0]) / (2 * TRIM_VD)
-    code = int(round(ICP_KVCO_TARGET / kvco / ICP_STEP)) - 1
-    if not 0 <= code <= 7:
-        raise SystemExit(f"loopbench: calibration fails, the trim asks for pump code {code}")
+    band, lock_point, kvco, code = trim(frequencies)
 
     # quadratic through the trim points and the centre, for the settling run's oscillator
     centre = vcobench.run_point(folder, band, 0.0, 0.0, vcobench.TUNE_STOP, vcobench.WINDOW)
@@ -89,7 +105,7 @@ def calibrate(corner):
     roots = roots[np.isreal(roots)].real
     if roots.size == 0:
         raise SystemExit("loopbench: the fitted tuning curve never reaches the target")
-    vd = float(roots[np.argmin(np.abs(roots - lock_points[band]))])
+    vd = float(roots[np.argmin(np.abs(roots - lock_point))])
     return Calibration(band=band, icp=code, vd=vd, kvco=kvco, coefficients=(c0, c1, c2))
 
 
@@ -117,8 +133,8 @@ def reference_source(rises, vdd):
 
 def reference_rises(anchor, stop, shifts):
     """Rising edges on the grid of anchor up to stop; shifts is a list of (from_time, delay)."""
-    first = int(np.ceil((2e-9 - anchor) / REFERENCE_PERIOD))
-    last = int(np.floor((stop - anchor) / REFERENCE_PERIOD))
+    first = int(np.ceil((2e-9 - anchor) / REFERENCE_PERIOD - 1e-9))
+    last = int(np.floor((stop - anchor) / REFERENCE_PERIOD + 1e-9))
     rises = anchor + REFERENCE_PERIOD * np.arange(first, last + 1)
     for start, delay in shifts:
         rises = np.where(rises >= start, rises + delay, rises)
@@ -326,6 +342,6 @@ def report(figures, keys):
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, ngspice.NgspiceError, vcobench.BenchError) as error:
+    except (measure.MeasureError, ngspice.NgspiceError, vcobench.BenchError, CalibrationError) as error:
         print(f"loopbench: {error}".replace("=", ":"), file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,68 @@
+import numpy as np
+import pytest
+
+from pirouette import loopbench
+
+
+def bands(centres, gain=100e6):
+    """Frequencies at vd = -0.3 and +0.3 V for bands centred at the given frequencies."""
+    return [[centre - 0.3 * gain, centre + 0.3 * gain] for centre in centres]
+
+
+# TRIM
+
+def test_trim_picks_the_band_with_lock_point_nearest_zero():
+    # band 1 locks at +0.05 V, band 2 at -0.20 V
+    band, lock_point, gain, code = loopbench.trim(bands([3.10e9, 3.195e9, 3.22e9]))
+    assert band == 1
+    assert lock_point == pytest.approx(0.05, abs=1e-9)
+    assert gain == pytest.approx(100e6)
+
+
+def test_trim_worst_pick_in_both_orders():
+    # the nearer lock point wins wherever it stands in the list
+    first = loopbench.trim(bands([3.21e9, 3.17e9]))
+    second = loopbench.trim(bands([3.17e9, 3.21e9]))
+    assert first[0] == 0 and first[1] == pytest.approx(-0.1, abs=1e-9)
+    assert second[0] == 1 and second[1] == pytest.approx(-0.1, abs=1e-9)
+
+
+def test_trim_pump_code_follows_the_gain():
+    # 250 uA x 90 MHz/V: 90 MHz/V asks for 250 uA (code 4), 180 MHz/V for 125 uA, rounded to code 1 or 2
+    assert loopbench.trim(bands([3.2e9], gain=90e6))[3] == 4
+    assert loopbench.trim(bands([3.2e9], gain=60e6))[3] == 7
+    assert loopbench.trim(bands([3.2e9], gain=150e6))[3] == 2
+
+
+def test_trim_fails_when_no_band_reaches_the_target():
+    with pytest.raises(loopbench.CalibrationError, match="lock point"):
+        loopbench.trim(bands([3.0e9, 3.05e9]))
+
+
+def test_trim_fails_when_the_code_leaves_its_range():
+    with pytest.raises(loopbench.CalibrationError, match="pump code"):
+        loopbench.trim(bands([3.2e9], gain=30e6))
+
+
+def test_trim_fails_on_a_falling_band():
+    with pytest.raises(loopbench.CalibrationError, match="does not rise"):
+        loopbench.trim([[3.25e9, 3.15e9]])
+
+
+@pytest.mark.parametrize("garbled", [[], [[3.2e9]], [[3.2e9, float("nan")]], [[3.1e9, 3.3e9, 3.4e9]]])
+def test_trim_refuses_garbled_input(garbled):
+    with pytest.raises(loopbench.CalibrationError):
+        loopbench.trim(garbled)
+
+
+# REFERENCE EDGES
+
+def test_reference_rises_follow_the_anchor_and_the_step():
+    rises = loopbench.reference_rises(45e-9, 100e-9, [(70e-9, 1e-9)])
+    expected = np.array([5, 15, 25, 35, 45, 55, 65, 76, 86, 96]) * 1e-9
+    assert rises == pytest.approx(expected, abs=1e-15)
+
+
+def test_reference_rises_lead_is_a_negative_shift():
+    rises = loopbench.reference_rises(40e-9, 60e-9, [(35e-9, -300e-12)])
+    assert rises == pytest.approx(np.array([10e-9, 20e-9, 30e-9, 39.7e-9, 49.7e-9, 59.7e-9]), abs=1e-15)

@@ -53,12 +53,19 @@ The tails are 2 um finger units at L = 1 um, switched at their sources by the co
 | line leak at the held vd, code 4 (uA) | 0.35 | 0.54 | 0.24 | 0.58 | 0.27 |
 | vd at which the leak was read (V) | 0.21 | 0.23 | 0.12 | 0.32 | 0.11 |
 | common-mode error, settled (mV) | -27 | -7 | -58 | 4 | -33 |
-| vd drift with aligned 300 ps up and dn pulses, vd = 0.18 V (mV/us) | -66 | not run | not run | not run | not run |
-| output capacitance per line, idle, code 4 (fF) | 97 | 106 | 105 | not run | not run |
+| vd drift with aligned 300 ps up and dn pulses (mV/us) | -66 | -67 | -60 | -71 | -45 |
+| vd at which the pulse drift was read (V) | 0.18 | 0.20 | 0.11 | 0.27 | 0.10 |
+| output capacitance per line, idle, code 4 (fF) | 97 | 106 | 105 | 73 | 122 |
 
 The current figures come from `cp_current.sp`, where the lines are forced and each state is averaged over 8 ns. The leak and common-mode figures come from `cp_leak.sp`, where the pump drives the filter with the detector idle, and the pulse drift from `cp_share.sp`, where both switch pairs get aligned 300 ps pulses. The capacitance comes from `cp_cap.sp` at 100 MHz. The supply current at tt is 0.68 mA at code 4 and 1.00 mA at code 7.
 
-With the detector in the loop (`cp_loop.sp`, tt, code 4), ten cycles with fb 1 ns late raise vd by 15.2 mV a cycle and ten cycles with fb 1 ns early lower it by 15.9 mV a cycle, read after the R1-C2 pole has settled. The static current and the filter capacitance (24.9 pF a line with the port load) predict 20.1 mV, so the pump delivers about 78% of its static charge in short pulses. This bench ran at tt only, and the effective gain should be taken from it, not from the static current, until it is characterised against pulse width and corner.
+With the detector in the loop (`cp_loop.sp`, code 4), ten cycles with fb 1 ns late raise vd and ten cycles with fb 1 ns early lower it, read after the R1-C2 pole has settled. The static current and the filter capacitance a line (with the port load and the pump) predict the step in the table below, so the pump delivers only 65 to 80% of its static charge in these pulses. The loop model should take the gain from this bench, not from the static current, until it is characterised against pulse width.
+
+| Figure | tt | ss |
+|---|---|---|
+| vd step a cycle, fb 1 ns late (mV) | 15.2 | 11.6 |
+| vd step a cycle, fb 1 ns early (mV) | -15.9 | -12.5 |
+| step predicted from 250 uA and the filter capacitance (mV) | 20.1 | 17.9 |
 
 Note the following when the pump is used in a larger run:
 - With en low the ib_cp pin has no path to vss. An ideal 50 uA source in a bench then drives it to hundreds of volts, so such benches keep en high.
@@ -151,6 +158,6 @@ Results from `benches/blocks/refmon.sp` (100 MHz reference through 50 ohm, stopp
 
 ## Not run
 
-- The pump's output capacitance was not run at the crossings, and cp_loop.sp ran at tt only.
+- cp_loop.sp ran at tt and ss only.
 - No block has been simulated on an extracted netlist, and no mismatch samples were run.
 - The pump's short-pulse gain against pulse width and the spur with the loop locked are left to the spur and blocks benches.

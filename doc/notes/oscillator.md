@@ -8,10 +8,10 @@ Every figure below comes from the schematic (the leaves as netlisted by `make ne
 
 Each core is an NMOS cross-coupled pair (nfet_01v8_lvt, 60 um) and a PMOS pair (pfet_01v8, 90 um) on one NMOS tail. The coupling devices are half those widths, which sets the coupling ratio near 0.5, and they share the tail. The tail is a 48x mirror (L = 0.5 um) of the 50 uA from ib_vco_i or ib_vco_q.
 
-- The stack of a PMOS and an NMOS threshold leaves little room at 1.8 V, so we use the lvt NMOS for the pair and let the tail run at the edge of saturation (about 0.2 V). The core current is then set by the stack as much as by the mirror. It is 2.2 mA a core at the operating point and about 2.5 mA while oscillating (tt).
+- The stack of a PMOS and an NMOS threshold leaves little room at 1.8 V, so we use the lvt NMOS for the pair and let the tail run at the edge of saturation (about 0.2 V). The core current is then set by the stack as much as by the mirror. It is 2.2 mA a core at the operating point and about 2.6 mA while oscillating (tt).
 - en low opens the pass switch on each ib input and pulls the tail gates to vss.
 
-The I core takes its coupling gates from Q directly and the Q core from I crossed. Each coupling gate is fed through 800 ohm of res_high_po, and the lag of that resistor into the gate capacitance gives the coupling current a phase shift. Only the mode with I leading Q then grows. The bench starts every run with a 1 ns current burst that puts Q a quarter period ahead of I, and the oscillator turns to I leading Q within about 8 ns at every corner.
+The I core takes its coupling gates from Q directly and the Q core from I crossed. Each coupling gate is fed through 800 ohm of res_high_po, and the lag of that resistor into the gate capacitance gives the coupling current a phase shift. Only the mode with I leading Q then grows. The vco bench starts every run with a 1 ns current burst that puts Q a quarter period ahead of I. In every run at tt, ss and ff the oscillator had turned to I leading Q before the measurement window, which opens 9 ns after the start.
 
 The operating point is exactly balanced, so ngspice needs a kick to start it. Because ngspice flattens subcircuit nodes to dotted names, a testbench source can reach the tank nodes as, for example, xq.ip. A burst with I leading Q gives a clean start:
 
@@ -29,7 +29,7 @@ All varactors are sky130_fd_pr__cap_var_lvt, 2 um by 0.18 um and 40 fingers (VM 
 
 - Pair A has its wells on vctp and its gates on the tank through 578 fF MIM blocking capacitors. Pair B has its gates on vctn and its wells on the tank through the same capacitors. A differential step then moves both pairs the same way and a common-mode step moves them in opposite directions.
 - The gate nodes of pair A are biased from vb1 and the well nodes of pair B from vb2, each through 10 k of res_high_po. A divider of 1 : 1.4 : 1 between vb1 and vb2 inside varbank gives the second sub-pair of each pair its own bias, which places the two sub-pairs 0.5 V apart in vd.
-- varbias is a string of matched res_high_po from vdd to vss with its middle on vcm, so vb1 + vb2 = 2 vcm holds whatever the corner. That equality is what keeps pair A and pair B on the same point of their curves, and it sets the common-mode rejection. At tt, vb1 = vcm + 0.43 V.
+- varbias is a string of matched res_high_po from vdd to vss with its middle on vcm, so vb1 + vb2 stays near 2 vcm whatever the corner. That balance keeps pair A and pair B on the same point of their curves, and it sets the common-mode rejection. At tt, vb1 is 0.40 V above vcm and vb2 is 0.42 V below it (op run of the level). The 16 mV difference comes from the unequal drops of the two enable switches (see the open points).
 - The stock xschem symbol writes VM both as the kit's multiplier and as m, and ngspice then applies it twice (VM = 4 gave 15 times the capacitance of one finger). The varactor instances therefore carry a format that leaves m out. Repeating the instance instead is correct but made the level about 15 times slower.
 
 The band bank is binary, with units of two 105 fF MIM capacitors and an NMOS switch between them (16 um a unit). A switch is on while its band bit is low, so the code raises the frequency as it counts up. The switch drivers are inverters inside varbank, which therefore has a vdd port ahead of the others (`vdd vss tp tn vctp vctn vb1 vb2 band0 band1 band2`). Resistors of 20 k tie the switch nodes to the band bit, so an open switch sits at vdd. The fixed tank capacitance is a 1.33 pF MIM from each tank node to vss.
@@ -38,10 +38,10 @@ The band bank is binary, with units of two 105 fF MIM capacitors and an NMOS swi
 
 | Block | Current (tt) | Load | Output |
 |---|---|---|---|
-| outbuf | 3.1 mA | 200 ohm, 150 fF per side | about 1.3 Vppd at 3.2 GHz (tt) |
-| divbuf | 1.2 mA | 450 ohm, 18 fF per side | about 1.2 Vppd, common mode vdd - 0.27 V (tt) |
+| outbuf | 3.1 mA | 200 ohm, 150 fF per side | 1.24 Vppd at 3.2 GHz (tt), 1.13 Vppd at 3.28 GHz (ss) |
+| divbuf | 1.2 mA | 450 ohm, 18 fF per side | 1.20 Vppd, common mode vdd - 0.28 V (tt), 1.16 Vppd and vdd - 0.26 V (ss) |
 
-Both buffers are AC coupled from the tank through 128 fF, with their gates biased near 1.3 V, so that their tails see more than the tank common mode. The Q divider buffer drives a dummy load of 18 fF per side, the divider clock input as measured in the divider note.
+The swings come from design runs of the level (tt at 3.2 GHz, ss at 3.28 GHz). Both buffers are AC coupled from the tank through 128 fF, with their gates biased near 1.3 V, so that their tails see more than the tank common mode. The Q divider buffer drives a dummy load of 18 fF per side, the divider clock input as measured in the divider note.
 
 ## Results
 
@@ -66,9 +66,9 @@ Free-running frequency of each band at vd = 0 (vco bench, GHz):
 | ss | 2.889 | 2.945 | 3.004 | 3.065 | 3.131 | 3.199 | 3.272 | 3.349 |
 | ff | 3.086 | 3.137 | 3.189 | 3.245 | 3.303 | 3.365 | 3.430 | 3.499 |
 
-The level draws 14.4 mA from vdd at tt while oscillating (cores, four buffers and varbias). The control lines each carry about 1.0 pF of varactor capacitance from both tanks at loop frequencies, because the 10 k bias resistors hold the far sides of the varactors at that rate.
+The level draws 14.4 mA from vdd at tt while oscillating (cores, four buffers and varbias). Each control line carries about 1.0 pF of varactor capacitance from both tanks below 3 MHz, falling to 0.82 pF above 50 MHz, because the 10 k bias resistors hold the far sides of the varactors only at low frequency (AC run of the level at its operating point, tt, band 4). This is four times the 0.25 pF a line assumed for C2 of the loop filter.
 
-A transient of the level alone takes about 0.57 s of CPU for each simulated ns at a 6 ps step (tt). The vco bench runs 56 tuning transients of 12 ns and 20 gain transients (10 of 70 ns) at a 5 ps step, two at a time, and takes about 17 CPU minutes a corner.
+A transient of the level alone takes about 0.57 s of CPU for each simulated ns at a 6 ps step (tt). The vco bench runs 56 tuning transients of 12 ns and 20 gain transients (10 of 70 ns) at a 5 ps step, two at a time, and takes 15 to 17 CPU minutes a corner.
 
 ## Design failures we met
 
@@ -81,6 +81,7 @@ A transient of the level alone takes about 0.57 s of CPU for each simulated ns a
 
 ## Open points
 
+- The common-mode rejection depends on a small offset that we did not design. With the enable switches sized for equal drops, vb1 + vb2 came within 1.4 mV of 2 vcm, and the settled common-mode gain at vd = -0.56 V grew to -3.6 MHz/V (26 dB, settled value from a 150 ns run of the level, tt, band 4). With the present 16 mV offset the settled gain is -0.8 MHz/V at vd = -0.56 V and +1.5 MHz/V at +0.56 V (39 and 34 dB, 120 ns runs, same band). The running oscillator therefore holds an asymmetry between pair A and pair B worth about 20 mV of bias, which the varbank alone does not show (52 dB or more under an ideal sine drive of 4 Vppd, tt). Its cause is not found yet. The offset should then be set by the string resistors rather than by the switches, and checked at ss and ff.
 - The varactor bias does not follow the kit's varactor corner. The kit moves the C-V curve by 0.112 V at ss and ff, and the model is a pure charge with no DC behaviour, so no DC replica of it can sense the shift. The curve centre therefore moves by about 0.22 V in vd (to negative vd at ss and positive vd at ff), and the gain at the far end of the range drops (43 MHz/V at vd = +0.56 V at ss and 48 MHz/V at vd = -0.56 V at ff, against 70 to 78 MHz/V at tt). A bias that follows the varactor corner is still to be designed.
-- Kvco is 15 to 20% above the 90 MHz/V first cut at tt, and higher in the upper bands. The pump trim covers this.
-- The vco bench takes about 17 CPU minutes a corner, above the 5 minutes we aimed for. Most of it is the 16 varactor instances of the level.
+- Kvco is up to 20% above the 90 MHz/V first cut at tt, and higher in the upper bands. The pump trim covers this.
+- The vco bench takes about 15 to 17 CPU minutes a corner, above the 5 minutes we aimed for. Most of it is the 16 varactor instances of the level.
