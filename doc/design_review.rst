@@ -88,3 +88,55 @@ is on the pending list of the sign-off configuration until its bench exists.
      - A deliberate phase shift in the coupling path so that I leads Q at every corner.
      - vco bench (every run starts with Q leading I and must find I leading Q); pending: iq bench
        over mismatch samples
+
+Second review
+-------------
+
+A second reading of the plan and the specification, without simulation, gave five more cases.
+Each that held for the plan is kept below with its state in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The relock timeout (10 µs) expires before a 1024-cycle lock window (10.24 µs) can declare
+       lock, so every wake from standby abandons a good lock for a full search.
+     - high
+     - Default timeout of 16 µs, and a floor of the lock window plus 2 µs in the controller.
+     - pending: controller and its logic bench
+   * - S2
+     - After a 1 µs reference gap the oscillator runs on, fb gains about 100 edges over ref, and
+       a lock rule that needs the running difference at zero never declares lock again. A
+       single slip, or a count read one off across the clock domains, does the same.
+     - high
+     - A new baseline difference at the start of each lock window, with lock declared while the
+       difference stays within one count of it.
+     - pending: controller and its logic bench
+   * - S3
+     - In a long standby at 105 °C the held control lines leak, vd as well as the common mode,
+       because only vctp carries the varactor wells. The relock row started from undisturbed
+       voltages would pass whatever the real relock time is.
+     - medium
+     - The filter is held to vcm (hold 01) with vcm kept alive in standby, and the relock row
+       runs from vd = 0 to the furthest accepted lock point with the worst divider phase.
+     - pending: controller and the model's relock run
+   * - S4
+     - A band calibrated at −40 °C and warmed to 105 °C in lock can run out of tuning, because
+       each sign-off corner calibrates and runs at one temperature.
+     - medium
+     - The vco bench holds the locked band and vd from −40 to 105 °C at each corner and checks
+       that the band still covers the drift from the worst accepted lock point.
+     - vco bench row band_hold_temperature (the project's own)
+   * - S5
+     - The trim measures the gain on the ±0.3 V chord, but the bandwidth follows the gain at the
+       lock point, which within the allowed ±25% can put the bandwidth at 2.3 MHz.
+     - medium
+     - The varactor sub-pairs flatten Kvco (92 to 105 MHz/V over ±0.5 V at tt in the vco bench),
+       and the model must report the worst bandwidth and margin over every accepted lock point.
+     - pending: model rows loop_bandwidth and phase_margin

@@ -21,6 +21,7 @@ CM_WINDOW = 15e-9
 KICK_STOP = 1e-9
 WORKERS = 2
 LEAD_RANGE = (45.0, 135.0)
+HOLD_TEMPERATURES = (-40.0, 105.0)
 
 OUTPUT_LOAD = "150f"
 DIVIDER_LOAD = "18f"     # clock input of the first divider stage at 3.2 GHz
@@ -32,7 +33,7 @@ class BenchError(RuntimeError):
 
 # DECK
 
-def deck(name, band, vd, vcm_step, stop):
+def deck(name, band, vd, vcm_step, stop, temperature=None):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     root = Path.cwd()
@@ -40,6 +41,8 @@ def deck(name, band, vd, vcm_step, stop):
     lines = [
         f"qvco tuning point {name}",
         f".include {header}",
+        # a later .temp overrides the corner's, for the runs that hold one code across temperature
+        *([f".temp {temperature:g}"] if temperature is not None else []),
         f".include {netlist}",
         f".include {root / 'spice' / 'coil.spice'}",
         f".include {root / 'spice' / 'qvco.spice'}",
@@ -87,9 +90,11 @@ def deck(name, band, vd, vcm_step, stop):
 
 # ONE RUN
 
-def run_point(folder, band, vd, vcm_step, stop, window):
+def run_point(folder, band, vd, vcm_step, stop, window, temperature=None):
     name = f"b{band}_vd{vd:+.3f}_cm{vcm_step:+.3f}".replace("+", "p").replace("-", "m").replace(".", "_")
-    ngspice.run(deck(name, band, vd, vcm_step, stop), folder, name)
+    if temperature is not None:
+        name += f"_t{temperature:+.0f}".replace("+", "p").replace("-", "m")
+    ngspice.run(deck(name, band, vd, vcm_step, stop, temperature), folder, name)
     table = ngspice.read_table(Path(folder) / f"{name}.txt")
     if table.shape[1] < 4:
         raise BenchError(f"{name}: expected time and two waveforms in the wrdata file")
@@ -125,6 +130,23 @@ def band_figures(freq):
             raise BenchError(f"band {band + 1} is not above band {band} at vd 0")
         overlaps.append(100.0 * (max(freq[band]) - min(freq[band + 1])) / step)
     return low, high, min(overlaps)
+
+
+def hold_margin(curve, step, drift):
+    """Tuning left once a temperature drift has moved a band calibrated at its worst accepted lock point.
+
+    The search accepts a lock point up to half a band step from the band's frequency at vd = 0, so each
+    side of the curve keeps its reach beyond that point, less the drift either way.
+    """
+    curve = np.asarray(curve, dtype=float)
+    if curve.shape != VD_GRID.shape or not np.all(np.isfinite(curve)):
+        raise BenchError(f"hold_margin needs one frequency for each of the {len(VD_GRID)} vd points")
+    if not step > 0:
+        raise BenchError(f"hold_margin needs a positive band step, got {step}")
+    centre = curve[int(np.flatnonzero(np.isclose(VD_GRID, 0.0))[0])]
+    up = curve.max() - (centre + step / 2)
+    down = (centre - step / 2) - curve.min()
+    return min(up, down) - abs(drift)
 
 
 def lock_band(freq):
@@ -179,10 +201,21 @@ def main():
             handle.write(f"{band},{vd:.3f},{differential:.6e},{common:.6e}\n")
     cmrr = measure.cmrr_db(kdm, kcm)
 
+    # ONE CODE ACROSS TEMPERATURE
+    # A part calibrated cold may warm up in lock, and the reverse, with band and pump code held.
+    cold, hot = run_all(folder, [(band, crossing, 0.0, TUNE_STOP, WINDOW, temperature)
+                                 for temperature in HOLD_TEMPERATURES])
+    centre = int(np.flatnonzero(np.isclose(VD_GRID, 0.0))[0])
+    neighbours = [band + offset for offset in (-1, 1) if 0 <= band + offset < len(freq)]
+    step = max(abs(freq[other][centre] - freq[band][centre]) for other in neighbours)
+    margin = hold_margin(freq[band], step, hot - cold)
+
     print(f"band_low_ghz = {low / 1e9:.4f}")
     print(f"band_high_ghz = {high / 1e9:.4f}")
     print(f"band_overlap_pct = {overlap:.1f}")
     print(f"cmrr_db = {cmrr:.1f}")
+    print(f"temp_drift_mhz = {(hot - cold) / 1e6:.2f}")
+    print(f"temp_margin_mhz = {margin / 1e6:.2f}")
 
 
 if __name__ == "__main__":

@@ -72,3 +72,31 @@ def test_grid_holds_zero_and_both_ends():
     assert np.isclose(vcobench.VD_GRID, 0.0).sum() == 1
     assert vcobench.VD_GRID[0] == pytest.approx(-0.7)
     assert vcobench.VD_GRID[-1] == pytest.approx(0.7)
+
+
+# HOLD ACROSS TEMPERATURE
+
+def test_hold_margin_known_answer():
+    # 100 MHz/V over +/-0.7 V reaches 70 MHz either side; half of a 60 MHz step leaves 40 MHz
+    curve = linear_bands([3.2e9])[0]
+    assert vcobench.hold_margin(curve, 60e6, 15e6) == pytest.approx(25e6)
+    assert vcobench.hold_margin(curve, 60e6, -15e6) == pytest.approx(25e6)
+
+
+@pytest.mark.parametrize("short_side", ["up", "down"])
+def test_hold_margin_takes_the_shorter_side(short_side):
+    curve = np.array(linear_bands([3.2e9])[0])
+    centre = curve[np.flatnonzero(np.isclose(vcobench.VD_GRID, 0.0))[0]]
+    if short_side == "up":
+        curve = np.where(curve > centre, centre + (curve - centre) / 2, curve)
+    else:
+        curve = np.where(curve < centre, centre - (centre - curve) / 2, curve)
+    # the short side reaches 35 MHz, 5 MHz past half a step
+    assert vcobench.hold_margin(curve, 60e6, 0.0) == pytest.approx(5e6)
+
+
+@pytest.mark.parametrize("bad", [dict(curve=[3.2e9] * 3, step=60e6), dict(curve=None, step=0.0)])
+def test_hold_margin_refuses_bad_input(bad):
+    curve = bad["curve"] if bad["curve"] is not None else linear_bands([3.2e9])[0]
+    with pytest.raises(BenchError):
+        vcobench.hold_margin(curve, bad["step"], 0.0)

@@ -27,9 +27,9 @@ xreg1 h1_in 0 0 vdd vdd hold1 sky130_fd_sc_hd__buf_1
 
 xdut vdd 0 vctp vctn vcm vhi vlo hold0 hold1 lf
 
-* VARACTOR PORT LOADS AND AN AC PROBE
-xvar_p vctp 0 sky130_fd_pr__cap_mim_m3_1 W=11.1 L=11.1 MF=1 m=1
-xvar_n vctn 0 sky130_fd_pr__cap_mim_m3_1 W=11.1 L=11.1 MF=1 m=1
+* VARACTOR PORT LOADS, 1.0 PF A LINE, AND AN AC PROBE
+xvar_p vctp 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+xvar_n vctn 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 iprobe 0 vctp dc 0 ac 1
 bvd vd 0 v=v(vctp)-v(vctn)
 bcm cm 0 v=(v(vctp)+v(vctn))/2-v(vcm)

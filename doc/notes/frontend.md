@@ -1,5 +1,7 @@
 # Front end: detector, pump, filter, bias and reference monitor
 
+The five schematics are written by the scripts in `tools/schematics/frontend/` (one a block, with shared helpers in `leaf.py`). Edit a script and run it, never the .sch, and then run `make netlists`.
+
 Every figure below comes from the schematic (xschem leaves netlisted by `make netlists`), simulated in ngspice with the block decks in `benches/blocks/` on 2026-12-20. The corners are the sign-off ones (tt, ss, ff) and the two crossings: slow and cold (ss models, 1.71 V, -40 C, named sscold below) and fast and hot at low supply (ff models, 1.71 V, 105 C, named ffhot). No block deck is a sign-off row yet, and none has been run on an extracted netlist.
 
 ## Phase-frequency detector (pfd)
@@ -74,7 +76,7 @@ Note the following when the pump is used in a larger run:
 
 ## Loop filter (lf)
 
-Each half is R1 in series with C1 to vss, with C2 from the line to vss. R1 is four res_high_po units (W = 1.41 um, L = 11.9 um), C1 is eight MIM units of 38.5 x 38.5 um and C2 is three MIM units of 10 x 10 um. Each value changes with the unit count in the schematic. The hold code is decoded with kit gates into LVT transmission gates: 00 leaves the lines free, 01 ties both to vcm, 10 ties vctp to vhi and vctn to vlo, and 11 ties vctp to vlo and vctn to vhi.
+Each half is R1 in series with C1 to vss, with C2 from the line to vss. R1 is four res_high_po units (W = 1.41 um, L = 11.9 um), C1 is eight MIM units of 38.5 x 38.5 um and C2 is one MIM unit of 7 x 7 um (about 0.1 pF). The varactor ports load each line with about 1.0 pF, so the total C2 a line is about 1.2 pF with the pump's 0.1 pF. Each value changes with the unit count in the schematic. The hold code is decoded with kit gates into LVT transmission gates: 00 leaves the lines free, 01 ties both to vcm, 10 ties vctp to vhi and vctn to vlo, and 11 ties vctp to vlo and vctn to vhi.
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -83,7 +85,7 @@ Each half is R1 in series with C1 to vss, with C2 from the line to vss. R1 is fo
 | vcm, vhi, vlo | in | hold levels from the bias cell |
 | hold0, hold1 | in | hold code |
 
-Results from `benches/blocks/lf.sp` (one half, with 0.25 pF standing for the varactor port, levels from the bias cell):
+Results from `benches/blocks/lf.sp` with the earlier C2 of three 10 x 10 um units and 0.25 pF standing for the varactor port. The deck now loads each line with 1.0 pF, and it has not been rerun since C2 was cut, so the C2 and pole rows below are out of date.
 
 | Figure | tt | ss | ff | sscold | ffhot |
 |---|---|---|---|---|---|
@@ -96,7 +98,7 @@ Results from `benches/blocks/lf.sp` (one half, with 0.25 pF standing for the var
 | vd held by code 11 (mV) | -299 | -284 | -315 | -284 | -284 |
 | settling of vd to 98% after 01 to 10 (us) | 0.97 | 1.33 | 0.68 | 1.34 | 0.77 |
 
-The total C2 a line is the listed value plus the pump's 0.1 pF, about 1.0 pF at tt. The held vd follows vdd because vhi and vlo are ratios of the supply. The droop of vd with the hold open was below 1 uV over 2.7 us at every corner.
+The held vd follows vdd because vhi and vlo are ratios of the supply. The droop of vd with the hold open was below 1 uV over 2.7 us at every corner.
 
 ## Bias cell (bias)
 
@@ -156,8 +158,12 @@ Results from `benches/blocks/refmon.sp` (100 MHz reference through 50 ohm, stopp
 - **Reference monitor pulse.** The first monitor emptied one timer with a short pulse from each rising edge. The pulse from an and3 and three or five inverters did not empty the timer, the timer ratcheted up and ref_lost rose while the reference ran (refmon.sp at tt, 2026-12-20, schematic). The two level-reset timers need no pulse.
 - **Hold switches.** Transmission gates of nfet W = 1 and pfet W = 2 um did not pass mid-supply at sscold, and code 10 held only 189 mV of vd after 3 us (lf.sp, sscold, 2026-12-20, schematic). LVT gates (W = 2 and 4 um) hold 284 mV.
 
+- **Static phase offset.** The pump leaks differentially and pulls vd towards zero, so the loop settles with a static offset that grows with vd. `cp_offset.sp` (pfd, cp, lf and bias, lines preset to vcm +/- vd/2, fb 20 ps early and 20 ps late, drift of the C1 voltage over 200 ns) measured +11.4 ps at tt and vd = 0 on the current pump (2026-12-20, schematic). The operating point of the idle pump with a floating vd source and the CMFB closed gives a leak of 0.56 uA a line at vd = 0.3 V, tt, code 4, about 22 ps of offset on its own. Most of it comes through the PMOS side, where the cascode gain is only about 20.
+- **Cascoded steering switches (tried, not kept).** We moved the switches below the cascodes and gave each switch its own cascode, so no switched node follows a line. In `cp_offset.sp` at tt, code 4 the offset was +61.7 ps at vd = +0.3 V and -22.1 ps at vd = -0.3 V, the pulse gain fell from 2.07 to 1.44 mV/us a ps, and the idle leak rose to 0.73 uA. With L = 1 um PMOS cascodes, L = 2 um top sources and 24/2 um trim devices as well it was +43.1 and -3.2 ps (gain 1.53 mV/us a ps, leak 0.43 uA). Neither reaches +/-8 ps, so the pump is unchanged. The trim device size did not move the leak, so the remaining conductance still has to be found.
+
 ## Not run
 
 - cp_loop.sp ran at tt and ss only.
 - No block has been simulated on an extracted netlist, and no mismatch samples were run.
 - The pump's short-pulse gain against pulse width and the spur with the loop locked are left to the spur and blocks benches.
+- `cp_offset.sp` ran at tt only, and only at code 4. lf.sp has not been rerun with the smaller C2.
