@@ -35,6 +35,7 @@ START_TIME = 40e-9            # oscillator start and first divider edges
 SETTLE_BUDGET = 1.1e-6
 CHECK_CYCLES = 10
 CHECK_LEAD = 300e-12          # reference ahead of fb in the transistor run
+CORRECTION_CYCLES = 3
 
 
 class CalibrationError(RuntimeError):
@@ -247,8 +248,14 @@ def phase_figures(corner, table, release, step_time):
     reference = reference[(reference > release) & (reference < feedback[-1] + REFERENCE_PERIOD / 4)]
     times, errors = measure.edge_errors(reference, feedback)
     hold = measure.hold_error(errors, HOLD_CYCLES)
-    settle = measure.settling_time(times, errors, LOCK_TOLERANCE, step_time)
     peak, sign = measure.peak_error(times, errors, step_time)
+    figures = {"hold_error_ps": hold * 1e12, "peak_error_ps": sign * peak * 1e12}
+
+    # a loop that has not settled to 20 ps still has a hold error to report, which fails its row
+    try:
+        figures["settle_us"] = measure.settling_time(times, errors, LOCK_TOLERANCE, step_time) * 1e6
+    except measure.MeasureError as error:
+        print(f"loopbench: no settling time: {error}".replace("=", ":"), file=sys.stderr)
 
     stride = max(1, len(table) // 4000)
     with open(corner.folder / "lock.csv", "w", newline="") as handle:
@@ -259,17 +266,18 @@ def phase_figures(corner, table, release, step_time):
         writer = csv.writer(handle)
         writer.writerow(["time_s", "error_s"])
         writer.writerows(zip(times.tolist(), errors.tolist()))
-    return {"hold_error_ps": hold * 1e12, "settle_us": settle * 1e6, "peak_error_ps": sign * peak * 1e12}
+    return figures
 
 
 # TRANSISTOR RUN
 # Every block as transistors, started at the calibrated lock point. A free run times the divider's
 # edges with the detector held, then ten reference cycles lead them by 300 ps: each fb period must
-# hold 32 oscillator cycles and the pump must raise vd.
+# hold 32 oscillator cycles, and over the first three the pump must raise the C1 voltage difference.
 
 def transistor_run(corner, calibration, cycles=CHECK_CYCLES, name="transistor", lead=CHECK_LEAD, step_time=None):
     level = corner.vdd / 2
-    saves = ["v(ref_in)", "v(xcore.fb)", "v(xcore.vctp)", "v(xcore.vctn)", "v(out_ip)-v(out_in)"]
+    saves = ["v(ref_in)", "v(xcore.fb)", "v(xcore.vctp)", "v(xcore.vctn)", "v(out_ip)-v(out_in)",
+             "v(xcore.xlf.zero_p)-v(xcore.xlf.zero_n)"]
     free_stop = START_TIME + 2 * REFERENCE_PERIOD
     idle = deck(corner, calibration, reference_rises(5e-9, free_stop, []), 1.0, free_stop, settling=False,
                 saves=saves)
@@ -292,9 +300,13 @@ def transistor_run(corner, calibration, cycles=CHECK_CYCLES, name="transistor", 
     counts = [int(np.count_nonzero((oscillator > a) & (oscillator <= b))) for a, b in zip(feedback, feedback[1:])]
     if len(counts) < cycles - 1:
         raise SystemExit(f"loopbench: {len(feedback)} fb edges in {cycles} reference cycles")
-    vd = table[:, 3] - table[:, 4]
-    release = int(np.searchsorted(time, pfd_release))
-    correction = float(vd[-1] - vd[release])
+    # the integral path (C1) shows the net charge, free of the ripple on C2 and of the loop's
+    # own swing once the lead has been corrected
+    integral = table[:, 6]
+    release, settled = np.searchsorted(time, [pfd_release, pfd_release + CORRECTION_CYCLES * REFERENCE_PERIOD])
+    if settled >= len(time):
+        raise SystemExit("loopbench: the transistor run ended before the correction window")
+    correction = float(integral[settled] - integral[release])
     figures = {"fb_count_min": min(counts), "fb_count_max": max(counts), "correction_mv": correction * 1e3,
                "transistor_points": free_points + points, "transistor_cpu_s": free_seconds + seconds}
     if step_time:
@@ -335,6 +347,8 @@ def main():
 
 def report(figures, keys):
     for key in keys:
+        if key not in figures:
+            continue
         value = figures[key]
         print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")
 

@@ -5,14 +5,17 @@ TAIL_LENGTH = 1.0
 TAIL_CASCODE_WIDTH = 40
 TAIL_CASCODE_FINGERS = 20
 TAIL_CASCODE_LENGTH = 0.5
-SWITCH_WIDTH = 8
-SWITCH_FINGERS = 4
+SWITCH_WIDTH = 4
+SWITCH_FINGERS = 2
 TOP_WIDTH = 112
 TOP_FINGERS = 56
 TOP_LENGTH = 1.0
 TOP_CASCODE_WIDTH = 112
 TOP_CASCODE_FINGERS = 28
 TOP_CASCODE_LENGTH = 0.5
+REGULATOR_WIDTH = 16
+REGULATOR_FINGERS = 4
+REGULATOR_LENGTH = 0.5
 TRIM_WIDTH = 4
 TRIM_LENGTH = 1
 TRIODE_WIDTH = 1.0
@@ -55,7 +58,7 @@ for tail in ("up", "dn"):
 
 # STEERING SWITCHES
 devices.append(mosfet("n", "Msw_up", "vctn", "up", "tail_up", "vss", SWITCH_WIDTH, 0.15, nf=SWITCH_FINGERS,
-                      note="steering, 0.25 V overdrive at 400 uA"))
+                      note="steering, small to cut the tail-node charge that vd moves"))
 devices.append(mosfet("n", "Msw_upb", "vctp", "upb", "tail_up", "vss", SWITCH_WIDTH, 0.15, nf=SWITCH_FINGERS))
 devices.append(mosfet("n", "Msw_dn", "vctp", "dn", "tail_dn", "vss", SWITCH_WIDTH, 0.15, nf=SWITCH_FINGERS))
 devices.append(mosfet("n", "Msw_dnb", "vctn", "dnb", "tail_dn", "vss", SWITCH_WIDTH, 0.15, nf=SWITCH_FINGERS))
@@ -79,9 +82,9 @@ devices.append(mosfet("p", "Mtop_off", "top_bias", "en", "vdd", "vdd", 1, 0.15))
 devices.append(mosfet("p", "Mtop_p", "top_p", "top_bias", "vdd", "vdd", TOP_WIDTH, TOP_LENGTH, nf=TOP_FINGERS, lvt=True,
                       note="7/8 of the tail current, the CMFB trims the rest. LVT for headroom"))
 devices.append(mosfet("p", "Mtop_n", "top_n", "top_bias", "vdd", "vdd", TOP_WIDTH, TOP_LENGTH, nf=TOP_FINGERS, lvt=True))
-devices.append(mosfet("p", "Mcasc_p", "vctp", "pcasc", "top_p", "vdd", TOP_CASCODE_WIDTH, TOP_CASCODE_LENGTH,
+devices.append(mosfet("p", "Mcasc_p", "vctp", "pcasc_p", "top_p", "vdd", TOP_CASCODE_WIDTH, TOP_CASCODE_LENGTH,
                       nf=TOP_CASCODE_FINGERS, lvt=True, note="cascode, a line leak would otherwise follow vd"))
-devices.append(mosfet("p", "Mcasc_n", "vctn", "pcasc", "top_n", "vdd", TOP_CASCODE_WIDTH, TOP_CASCODE_LENGTH,
+devices.append(mosfet("p", "Mcasc_n", "vctn", "pcasc_n", "top_n", "vdd", TOP_CASCODE_WIDTH, TOP_CASCODE_LENGTH,
                       nf=TOP_CASCODE_FINGERS, lvt=True))
 
 # COMMON-MODE TRIM
@@ -105,13 +108,21 @@ devices.append(mosfet("n", "Mtri_b1", "amp_x", "vcm", "vss", "vss", TRIODE_WIDTH
                       note="triode, 0.1 V across"))
 devices.append(mosfet("n", "Mtri_b2", "amp_x", "vcm", "vss", "vss", TRIODE_WIDTH, TRIODE_LENGTH, lvt=True))
 
-# CASCODE BIAS
-devices.append(mosfet("n", "Mpcasc_src", "pcasc", "ib_cp", "pcasc_s", "vss", 2, TAIL_LENGTH, note="12.5 uA"))
-devices.append(mosfet("n", "Mpcasc_sw", "pcasc_s", "en", "vss", "vss", 1, 0.15))
-devices.append(mosfet("p", "Mpcasc_diode", "pcasc", "pcasc", "vdd", "vdd", 0.8, 1.0, lvt=True,
-                      note="about 0.95 V below vdd"))
+# REGULATED TOP CASCODES
+# Each cascode gate is driven by a PMOS amplifier that holds top_p (top_n) one Vsg below vdd. The plain
+# cascode let top_p follow the line by 1/20 of vd, and the top source and the trim device turned that into
+# most of the idle leak.
+for line in ("p", "n"):
+    devices.append(mosfet("p", f"Mreg_{line}", f"pcasc_{line}", f"top_{line}", "vdd", "vdd", REGULATOR_WIDTH,
+                          REGULATOR_LENGTH, nf=REGULATOR_FINGERS, lvt=True,
+                          note="weak inversion, 0.43 V Vsg at tt" if line == "p" else None))
+    devices.append(mosfet("n", f"Mreg_sink_{line}", f"pcasc_{line}", "ib_cp", "reg_s", "vss", 1, TAIL_LENGTH,
+                          note="6 uA" if line == "p" else None))
+devices.append(mosfet("n", "Mreg_sw", "reg_s", "en", "vss", "vss", 2, 0.15))
+
+# TAIL CASCODE BIAS
 devices.append(mosfet("p", "Mncasc_src", "ncasc", "amp_pbias", "vdd", "vdd", 4, 1))
-devices.append(mosfet("n", "Mncasc_diode", "ncasc", "ncasc", "vss", "vss", 0.5, 1.0, note="about 0.9 V"))
+devices.append(mosfet("n", "Mncasc_diode", "ncasc", "ncasc", "vss", "vss", 0.5, 1.0, note="about 1.07 V"))
 
 # CMFB SENSE AND REFERENCE
 devices.append(mosfet("p", "Msense_load", "sense_d", "sense_d", "vdd", "vdd", 4, 1))

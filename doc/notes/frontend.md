@@ -34,9 +34,9 @@ The transfer is linear down to 5 ps of offset, so there is no dead zone. The dec
 
 ## Charge pump (cp)
 
-The pump is fully differential. Two NMOS tails of (code + 1) x 50 uA are each steered by an NMOS switch pair: the up tail draws from vctp while idle and from vctn during up, and the dn tail draws from vctn while idle and from vctp during dn. So an up pulse raises vctp and lowers vctn by Icp each, and the control difference receives 2 Icp. Two cascoded LVT PMOS sources supply 7/8 of the tail current from a quarter-scale replica of the tails. A triode-sense CMFB supplies the remaining 1/8 through small trim devices.
+The pump is fully differential. Two NMOS tails of (code + 1) x 50 uA are each steered by an NMOS switch pair: the up tail draws from vctp while idle and from vctn during up, and the dn tail draws from vctn while idle and from vctp during dn. So an up pulse raises vctp and lowers vctn by Icp each, and the control difference receives 2 Icp. Two LVT PMOS sources with regulated cascodes supply 7/8 of the tail current from a quarter-scale replica of the tails. A triode-sense CMFB supplies the remaining 1/8 through small trim devices.
 
-The tails are 2 um finger units at L = 1 um, switched at their sources by the code bits (gated with en by kit and2 cells) and cascoded at their drains. The 50 uA input from ib_cp enters a diode that has the same cascode, so the tail current does not depend on the drain voltage of the mirror. The CMFB amplifier compares two LVT triode devices driven by vctp and vctn with two driven by vcm, in a degenerated pair with its own replica bias, and is compensated by a 4 pF MIM at its output.
+The tails are 2 um finger units at L = 1 um, switched at their sources by the code bits (gated with en by kit and2 cells) and cascoded at their drains. The 50 uA input from ib_cp enters a diode that has the same cascode, so the tail current does not depend on the drain voltage of the mirror. Each PMOS cascode gate is driven by its own LVT PMOS amplifier (W = 16 um, L = 0.5 um, 6 uA from an ib_cp mirror) whose gate is the cascode source. This holds top_p and top_n 0.38 V (ss) to 0.46 V (ff) below vdd whatever the line voltage, so neither the top source nor the trim device sees the line. The CMFB amplifier compares two LVT triode devices driven by vctp and vctn with two driven by vcm, in a degenerated pair with its own replica bias, and is compensated by a 4 pF MIM at its output.
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -50,16 +50,16 @@ The tails are 2 um finger units at L = 1 um, switched at their sources by the co
 
 | Figure | tt | ss | ff | sscold | ffhot |
 |---|---|---|---|---|---|
-| current error, all codes, lines at vcm +/-0.35 V (%) | 3.6 | 4.5 | 3.9 | 3.5 | 5.2 |
-| up/dn mismatch, same conditions (%) | 0.9 | 2.8 | 0.3 | 0.5 | 2.9 |
-| line leak at the held vd, code 4 (uA) | 0.35 | 0.54 | 0.24 | 0.58 | 0.27 |
-| vd at which the leak was read (V) | 0.21 | 0.23 | 0.12 | 0.32 | 0.11 |
-| common-mode error, settled (mV) | -27 | -7 | -58 | 4 | -33 |
+| current error, all codes, lines at vcm +/-0.35 V (%) | 3.7 | 4.7 | 3.9 | 3.5 | 5.2 |
+| up/dn mismatch, same conditions (%) | 1.1 | 3.2 | 0.3 | 0.5 | 2.9 |
+| line leak at the held vd, code 4 (uA) | 0.17 | 0.28 | 0.11 | 0.58 | 0.27 |
+| vd at which the leak was read (V) | 0.32 | 0.37 | 0.10 | 0.32 | 0.11 |
+| common-mode error, settled (mV) | -23 | -3 | -62 | 4 | -33 |
 | vd drift with aligned 300 ps up and dn pulses (mV/us) | -66 | -67 | -60 | -71 | -45 |
 | vd at which the pulse drift was read (V) | 0.18 | 0.20 | 0.11 | 0.27 | 0.10 |
 | output capacitance per line, idle, code 4 (fF) | 97 | 106 | 105 | 73 | 122 |
 
-The current figures come from `cp_current.sp`, where the lines are forced and each state is averaged over 8 ns. The leak and common-mode figures come from `cp_leak.sp`, where the pump drives the filter with the detector idle, and the pulse drift from `cp_share.sp`, where both switch pairs get aligned 300 ps pulses. The capacitance comes from `cp_cap.sp` at 100 MHz. The supply current at tt is 0.68 mA at code 4 and 1.00 mA at code 7.
+The current figures come from `cp_current.sp`, where the lines are forced and each state is averaged over 8 ns. The leak and common-mode figures come from `cp_leak.sp`, where the pump drives the filter with the detector idle, and the pulse drift from `cp_share.sp`, where both switch pairs get aligned 300 ps pulses. The capacitance comes from `cp_cap.sp` at 100 MHz. The supply current at tt is 0.68 mA at code 4 and 1.00 mA at code 7. The current rows at tt and ss and the leak and common-mode rows at tt, ss and ff were rerun with the regulated cascodes. The other cells, the pulse drift and the capacitance are from the pump before that change.
 
 With the detector in the loop (`cp_loop.sp`, code 4), ten cycles with fb 1 ns late raise vd and ten cycles with fb 1 ns early lower it, read after the R1-C2 pole has settled. The static current and the filter capacitance a line (with the port load and the pump) predict the step in the table below, so the pump delivers only 65 to 80% of its static charge in these pulses. The loop model should take the gain from this bench, not from the static current, until it is characterised against pulse width.
 
@@ -71,8 +71,22 @@ With the detector in the loop (`cp_loop.sp`, code 4), ten cycles with fb 1 ns la
 
 Note the following when the pump is used in a larger run:
 - With en low the ib_cp pin has no path to vss. An ideal 50 uA source in a bench then drives it to hundreds of volts, so such benches keep en high.
-- The CMFB output (net cmfb) floats while en is low, so that the pump restarts near its operating point. The node slews at about 1 V/us, so a run started from preset voltages should also preset it. Settled values at code 4 are 0.87 V (tt), 0.72 V (ss) and 1.01 V (ff).
-- The leak grows with vd and with the code (0.9 uA a line at code 7, tt, vd about 0.2 V). With the charge sharing of the detector's overlap pulses added, the detector will cancel it with a static offset of about 35 ps at tt, code 4 and vd = 0.2 V.
+- The CMFB output (net cmfb) floats while en is low, so that the pump restarts near its operating point. The node slews at about 1 V/us, so a run started from preset voltages should also preset it. Settled values at code 4 are 0.84 V (tt), 0.52 V (ss) and 1.03 V (ff).
+- The loop settles with a static phase offset that grows with vd (table below). Most of the slope now comes from charge sharing on the steered tail nodes, not from the idle leak.
+
+Static phase offset from `cp_offset.sp` (schematic, 2026-12-20). A positive offset means fb must arrive late for the lines to hold. The earlier pump had plain PMOS cascodes.
+
+| vd (V) | code | earlier pump, tt (ps) | tt (ps) | ss (ps) | ff (ps) |
+|---|---|---|---|---|---|
+| -0.3 | 4 | -30.2 | -16.9 | -20.3 | -7.5 |
+| 0 | 4 | +18.8 | +18.7 | | |
+| +0.3 | 4 | +58.5 | +46.2 | +27.9 | +17.0 |
+| -0.3 | 3 | -40.3 | -34.8 | | |
+| -0.16 | 3 | -9.8 | -4.0 | | |
+| 0 | 3 | | +18.7 | | |
+| +0.3 | 3 | +34.7 | +35.4 | | |
+
+The bench finds the offset from two runs at skews of about -16 and +22 ps. The drift is not linear in skew (the two-point gain ranges from 1.05 to 4.4 mV/us a ps, against 1.6 and 2.0 expected at codes 3 and 4), so values that lie far outside that window, such as those at vd = +/-0.3 V and code 3, are uncertain by several picoseconds.
 
 ## Loop filter (lf)
 
@@ -158,12 +172,20 @@ Results from `benches/blocks/refmon.sp` (100 MHz reference through 50 ohm, stopp
 - **Reference monitor pulse.** The first monitor emptied one timer with a short pulse from each rising edge. The pulse from an and3 and three or five inverters did not empty the timer, the timer ratcheted up and ref_lost rose while the reference ran (refmon.sp at tt, 2026-12-20, schematic). The two level-reset timers need no pulse.
 - **Hold switches.** Transmission gates of nfet W = 1 and pfet W = 2 um did not pass mid-supply at sscold, and code 10 held only 189 mV of vd after 3 us (lf.sp, sscold, 2026-12-20, schematic). LVT gates (W = 2 and 4 um) hold 284 mV.
 
-- **Static phase offset.** The pump leaks differentially and pulls vd towards zero, so the loop settles with a static offset that grows with vd. `cp_offset.sp` (pfd, cp, lf and bias, lines preset to vcm +/- vd/2, fb 20 ps early and 20 ps late, drift of the C1 voltage over 200 ns) measured +11.4 ps at tt and vd = 0 on the current pump (2026-12-20, schematic). The operating point of the idle pump with a floating vd source and the CMFB closed gives a leak of 0.56 uA a line at vd = 0.3 V, tt, code 4, about 22 ps of offset on its own. Most of it comes through the PMOS side, where the cascode gain is only about 20.
-- **Cascoded steering switches (tried, not kept).** We moved the switches below the cascodes and gave each switch its own cascode, so no switched node follows a line. In `cp_offset.sp` at tt, code 4 the offset was +61.7 ps at vd = +0.3 V and -22.1 ps at vd = -0.3 V, the pulse gain fell from 2.07 to 1.44 mV/us a ps, and the idle leak rose to 0.73 uA. With L = 1 um PMOS cascodes, L = 2 um top sources and 24/2 um trim devices as well it was +43.1 and -3.2 ps (gain 1.53 mV/us a ps, leak 0.43 uA). Neither reaches +/-8 ps, so the pump is unchanged. The trim device size did not move the leak, so the remaining conductance still has to be found.
+- **Static phase offset.** The pump leaks differentially and pulls vd towards zero, so the loop settles with a static offset that grows with vd. `cp_offset.sp` (pfd, cp, lf and bias, lines preset to vcm +/- vd/2, fb 20 ps early and 20 ps late, drift of the C1 voltage over 200 ns) measured +11.4 ps at tt and vd = 0 on the earlier pump (2026-12-20, schematic). The operating point of the idle pump with a floating vd source and the CMFB closed gives a leak of 0.56 uA a line at vd = 0.3 V, tt, code 4, about 22 ps of offset on its own. Most of it comes through the PMOS side, where the cascode gain is only about 20.
+- **Cascoded steering switches (tried, not kept).** We moved the switches below the cascodes and gave each switch its own cascode, so no switched node follows a line. In `cp_offset.sp` at tt, code 4 the offset was +61.7 ps at vd = +0.3 V and -22.1 ps at vd = -0.3 V, the pulse gain fell from 2.07 to 1.44 mV/us a ps, and the idle leak rose to 0.73 uA. With L = 1 um PMOS cascodes, L = 2 um top sources and 24/2 um trim devices as well it was +43.1 and -3.2 ps (gain 1.53 mV/us a ps, leak 0.43 uA). Neither reaches +/-8 ps, so the pump was left unchanged.
+- **Source of the idle leak.** We put a 0 V source in series with the drain of every device of cp and of the lf hold switches and read the operating point at vd = -0.3, 0 and +0.3 V (tt, code 4, detector idle, CMFB closed through a floating vd source, schematic, 2026-12-20). Between vd = -0.3 and +0.3 V the current into vctp changed by 1.13 uA relative to vctn. The PMOS cascode carried 0.93 uA of it, made of 0.70 uA from the top source and 0.23 uA from the trim device, because top_p moved by 16 mV while the line moved by 300 mV. The NMOS tails carried 0.20 uA, and the hold switches of lf less than 1 pA. With the lines forced instead and the CMFB open, its output fell to 0.46 V, the trim devices went into triode and carried 1.23 of 2.13 uA. The steering switches always conduct in triode, the tails sit only 30 mV above their saturation voltage at every corner, and the trim devices were in triode at tt and ss. At ss the PMOS cascode of the higher line was 66 mV into triode at vd = 0.3 V, which is why the leak there was 1.03 uA. With the regulated cascodes that cascode keeps 80 mV of margin at ss, and the trim devices no longer matter because top_p does not move.
+- **Regulated top cascodes.** Each PMOS cascode gate is now driven by an LVT PMOS amplifier that senses top_p (top_n), with a 6 uA sink from the ib_cp mirror. The shared cascode bias branch was removed, so the pump has two devices more. top_p now moves by 0.7 mV over the same 600 mV of vd. The idle leak at vd = 0.3 V, code 4, fell from 0.57 to 0.13 uA a line at tt, from 1.03 to 0.22 uA at ss and from 0.52 to 0.13 uA at ff (operating point, schematic, 2026-12-20). The first amplifier (W = 32 um) held top_p only 0.33 V below vdd at ss, which left the top source 50 mV from triode and the CMFB output at 0.31 V. At W = 16 um these are 0.10 V and 0.52 V. In `cp_offset.sp` at tt the offset moved from -30.2 to -16.9 ps at vd = -0.3 V and from +58.5 to +46.2 ps at vd = +0.3 V (code 4), and from -9.8 to -4.0 ps at the lock point of vd = -0.16 V and code 3. The current error stayed at 3.7% (tt) and 4.7% (ss) in `cp_current.sp`.
+- **Higher tail cascode bias (tried, not kept).** An L = 1.5 um cascode bias diode raised the tail drain voltage by 75 mV, which halved the NMOS share of the leak and brought the total to 0.086 uA a line at tt. At ss the tail cascode then went into triode at vd = -0.3 V and the leak rose to 0.41 uA, so the diode is back at L = 1 um.
+- **Remaining slope.** With the regulated cascodes the offset still moves by about 100 ps/V of vd at tt, code 4 (table in the pump section). The static leak now accounts for about 5 ps at vd = 0.3 V. The rest is charge sharing on the tail nodes, which follow the conducting line because the steering switches are in triode, and so move by vd at every pulse edge. The same pump netlisted without junction areas gave +35.9 and -3.3 ps at vd = +0.3 and -0.3 V instead of +47.1 and -19.1 ps (W = 32 um amplifier, tt, code 4, 2026-12-20, schematic), so the drain and source junctions on those nodes carry about half of it. Any NMOS switch driven to vdd is in triode below a line voltage of about 1.3 V, so the swing can only be reduced by a smaller tail node or by reduced-swing switch drive.
+- **Offset at vd = 0.** `cp_offset.sp` gives +18.8 ps at vd = 0 on the earlier pump and +18.7 ps on the present one (tt, code 4, 2026-12-20, schematic). At the lock skew the up and dn pulses at the pump inputs have equal width, so the pump and the up/dn overlap add less than 2 ps. With ref driven through the same inv_2 and 50 ohm path as fb, the offset at vd = 0 fell to -0.6 ps. The vd-independent part therefore comes from the different ref and fb edges at the detector inputs, not from the pump.
+
+- **Smaller steering switches.** The closed loop's settling run at tt (signoff sim loop, 2026-12-20, schematic, lock point vd = -0.16 V, code 3) held a static error of -30 ps with the earlier pump and -23.7 ps with the regulated cascodes, against the 20 ps of the lock rows. The steering switches are now 4 um (2 fingers) in place of 8 um, with the 40 um tail cascodes kept, which takes the switch junctions and gate charge off half of each tail node. In `cp_offset.sp` at tt (2026-12-20, schematic) the offset at vd = -0.16 V, code 3 moved from -4.0 to +5.2 ps, at vd = -0.3 V, code 4 from -16.9 to -1.6 ps, and at vd = +0.3 V from +46.2 to +44.3 ps, so the slope fell from about 105 to 76 ps/V. `cp_current.sp` at ss gives 9.4% current error at code 7 (was 4.7%) and 4.0% up/dn mismatch, inside the 10% target but with little margin. The 24 um cascode with the same switches halved the slope again but gave 11.8% (tt) and 17.1% (ss) at code 7, so it was not kept.
 
 ## Not run
 
 - cp_loop.sp ran at tt and ss only.
 - No block has been simulated on an extracted netlist, and no mismatch samples were run.
 - The pump's short-pulse gain against pulse width and the spur with the loop locked are left to the spur and blocks benches.
-- `cp_offset.sp` ran at tt only, and only at code 4. lf.sp has not been rerun with the smaller C2.
+- `cp_offset.sp` ran at ss and ff only at code 4 and vd = +/-0.3 V. lf.sp has not been rerun with the smaller C2.
+- The regulation loop of the top cascodes has had no AC check, only the transient benches above.
