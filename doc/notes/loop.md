@@ -25,6 +25,14 @@ The loop bench therefore uses the two-run form of the specification at every cor
   and the pump must raise vd. The project's own rows lock_count and lock_correction hold these.
 
 `make loop-full` runs the whole closed loop on transistors with the same step at tt, outside CI.
+Its first run, on the first-cut pump and filter (before the regulated cascodes, the 4 um steering
+switches and the smaller C2), took 3,458 s of analysis over 197,595 time points after a 164 s free
+run (loopbench --full, tt, 2026-12-20, schematic). The loop locked with exactly 32 oscillator
+cycles in every fb period and recovered from the 1 ns step, but it held a static error of -72 ps
+over the last 20 cycles, where the settling run of the same blocks held -30 ps. The two runs
+differ in the oscillator, the divider's fb edge and the varactor ports, which see the tank swing
+only in the whole core. The second run, on the present blocks, is recorded under Static phase
+offset below.
 
 ## Failures met
 
@@ -36,3 +44,22 @@ The loop bench therefore uses the two-run form of the specification at every cor
   ("3869.04 out of range for cosh"). ngspice recovers through gmin stepping, but the log then
   carries an error line, which the bench rightly treats as a failed run. The decks set noopiter,
   so gmin stepping starts at once.
+
+## Static phase offset
+
+The lock rows hold the worst phase error at the detector's input pins over the last 20 cycles, so
+a static offset counts in full. The pump pulls vd towards zero through its output conductance and
+through charge sharing on the steered tail nodes, and the loop answers with an offset that grows
+with the lock point's vd. Three attempts are recorded, each as the settling run at tt (band 4,
+pump code 3, lock point vd = -0.16 V, schematic, 2026-12-20):
+
+| Attempt | Pump | Hold error at tt (ps) |
+|---|---|---|
+| 1 | first cut, plain PMOS cascodes, 8 um steering switches | 30.2 |
+| 2 | regulated PMOS cascodes (doc/notes/frontend.md) | 23.7 |
+| 3 | regulated cascodes and 4 um steering switches | 19.4 |
+
+At ss and ff the calibrated lock points lie near vd = 0 (+0.01 V and +0.10 V). Attempt 2 held
+3.1 ps and 6.9 ps there and attempt 3 held 3.0 ps and 0.6 ps (signoff sim loop, ss and ff,
+2026-12-20). Attempt 3 meets the tt row with 0.6 ps to spare, which is no margin for the mismatch
+or the extracted bank that are still to come.
