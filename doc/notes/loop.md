@@ -31,8 +31,11 @@ run (loopbench --full, tt, 2026-12-20, schematic). The loop locked with exactly 
 cycles in every fb period and recovered from the 1 ns step, but it held a static error of -72 ps
 over the last 20 cycles, where the settling run of the same blocks held -30 ps. The two runs
 differ in the oscillator, the divider's fb edge and the varactor ports, which see the tank swing
-only in the whole core. The second run, on the present blocks, is recorded under Static phase
-offset below.
+only in the whole core. The second run, on the present blocks (regulated cascodes, 4 um switches,
+smaller C2), took 4,566 s over 207,681 time points with its free run (loopbench --full, tt,
+2026-12-20, schematic). It locked with 32 cycles in every fb period and held 61.3 ps over the last
+20 cycles, against 19.4 ps in the settling run, so the whole loop on transistors does not yet meet
+the 20 ps of the lock rows (doc/plots/lock_full_tt.png).
 
 ## Failures met
 
