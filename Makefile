@@ -2,6 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
+SHELL := /bin/bash
 
 .PHONY: all setup netlists test loop loop-full tuning clean
 
@@ -27,7 +28,7 @@ test: setup netlists
 loop: setup netlists
 	signoff sim signoff/qpll.toml loop --corner tt
 	$(PYTHON) doc/plots/make_plots.py lock build/signoff/qpll.sim.loop/spec/loop/tt \
-		"signoff sim loop, tt" doc/plots/lock_tt.png
+		"signoff sim loop, settling run, tt" doc/plots/lock_tt.png
 
 # WHOLE LOOP ON TRANSISTORS
 # About 75 CPU minutes at tt, so it stays outside CI. It reuses the models and cells that the
@@ -35,7 +36,7 @@ loop: setup netlists
 LOOP_TT := build/signoff/qpll.sim.loop/spec/loop/tt
 loop-full: loop
 	mkdir -p build/loop_full
-	SIGNOFF_HEADER=$(LOOP_TT)/header.spice SIGNOFF_NETLIST=$(LOOP_TT)/cells.spice \
+	set -o pipefail; SIGNOFF_HEADER=$(LOOP_TT)/header.spice SIGNOFF_NETLIST=$(LOOP_TT)/cells.spice \
 		SIGNOFF_DIR=$(CURDIR)/build/loop_full SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 \
 		$(PYTHON) -m pirouette.loopbench --full | tee build/loop_full/figures.txt
 	$(PYTHON) doc/plots/make_plots.py lock build/loop_full "loop-full, all transistors, tt" \
