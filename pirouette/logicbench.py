@@ -14,9 +14,11 @@ LOGIC_DIR = ROOT / "tests" / "logic"
 RESET_BENCH = LOGIC_DIR / "reset_tb.sv"
 SCENARIO_MODULE = "scenarios"
 SCENARIOS = (
-    "cold_start_tt", "cold_start_ss", "cold_start_ff", "band_edge", "end_bands", "cal_fail_lock_point",
-    "cal_fail_trim_code", "slow_slip", "drift", "reference_gap", "reference_absent", "standby_relock",
-    "standby_reference_gap", "standby_fallback", "registers", "reset_mid_search",
+    "cold_start_tt", "cold_start_ss", "cold_start_ff", "band_edge_tt", "band_edge_ss", "band_edge_ff",
+    "between_bands_ss", "end_bands", "cal_fail_lock_point", "unreachable_ss", "cal_fail_trim_code", "slow_slip",
+    "slip_after_wake", "drift", "reference_gap", "lol_through_reset", "reference_absent", "standby_relock",
+    "standby_reference_gap", "standby_through_bias", "standby_fallback", "registers", "calibration_writes",
+    "reset_mid_search",
 )
 RESET_TIMEOUT_S = 120
 SCENARIO_TIMEOUT_S = 900
@@ -43,22 +45,26 @@ def tool(name):
 # RESET TEST
 
 def parse_reset_log(text):
-    """Unknown output bits counted by the reset test. The log must end its run and count checkpoints."""
+    """Unknown output bits and wrong values counted by the reset test.
+
+    The log must end its run and count its checkpoints.
+    """
     counts = re.findall(r"^reset_unknown_bits = (\S+)\s*$", text, re.MULTILINE)
     checkpoints = re.findall(r"^checkpoints (\S+)\s*$", text, re.MULTILINE)
-    if len(counts) != 1:
-        raise BenchError(f"the reset test printed {len(counts)} unknown-bit counts, expected one")
-    if len(checkpoints) != 1:
-        raise BenchError(f"the reset test printed {len(checkpoints)} checkpoint counts, expected one")
+    wrong = re.findall(r"^wrong_values (\S+)\s*$", text, re.MULTILINE)
+    for name, found in (("unknown-bit", counts), ("checkpoint", checkpoints), ("wrong-value", wrong)):
+        if len(found) != 1:
+            raise BenchError(f"the reset test printed {len(found)} {name} counts, expected one")
     if not re.search(r"^reset test done\s*$", text, re.MULTILINE):
         raise BenchError("the reset test did not finish")
     try:
-        unknown, passed = int(counts[0]), int(checkpoints[0])
+        unknown, passed, wrong_values = int(counts[0]), int(checkpoints[0]), int(wrong[0])
     except ValueError:
-        raise BenchError(f"unreadable reset counts {counts[0]!r}, {checkpoints[0]!r}") from None
-    if unknown < 0 or passed <= 0:
-        raise BenchError(f"reset test counted {unknown} unknown bits over {passed} checkpoints")
-    return unknown
+        raise BenchError(f"unreadable reset counts {counts[0]!r}, {checkpoints[0]!r}, {wrong[0]!r}") from None
+    if unknown < 0 or wrong_values < 0 or passed <= 0:
+        raise BenchError(f"reset test counted {unknown} unknown bits and {wrong_values} wrong values "
+                         f"over {passed} checkpoints")
+    return unknown, wrong_values
 
 
 def run_reset_test(folder):
@@ -161,7 +167,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     status = 0
     try:
-        unknown_bits = run_reset_test(folder / "reset")
+        unknown_bits, wrong_values = run_reset_test(folder / "reset")
         failures, scenarios, crashed, records = run_scenarios(folder / "scenarios")
     except (BenchError, subprocess.TimeoutExpired, OSError) as error:
         print(f"logic bench error: {error}", file=sys.stderr)
@@ -177,9 +183,11 @@ def main():
         print(f"logic bench error: scenario {', '.join(crashed)} crashed", file=sys.stderr)
         status = 1
 
+    print(f"reset test: {wrong_values} wrong values")
+
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"CPU time of the simulations: {usage.ru_utime + usage.ru_stime:.1f} s")
-    print(f"failures = {failures}")
+    print(f"failures = {failures + wrong_values}")
     print(f"scenarios = {scenarios}")
     print(f"reset_unknown_bits = {unknown_bits}")
     return status

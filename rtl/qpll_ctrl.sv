@@ -16,7 +16,6 @@ module qpll_ctrl (
     output logic [1:0] hold,
     output logic       pfd_rst,
     output logic       cp_en,
-    output logic       cmfb_en,
     output logic       osc_en,
     output logic       div_en,
     output logic       buf_en,
@@ -45,16 +44,18 @@ module qpll_ctrl (
         BIAS      = 4'd0,
         START     = 4'd1,
         SEARCH    = 4'd2,
-        TRIM_HIGH = 4'd3,
-        TRIM_LOW  = 4'd4,
-        CHOOSE    = 4'd5,
-        PREPARE   = 4'd6,
-        RELEASE   = 4'd7,
-        ACQUIRE   = 4'd8,
-        LOCKED    = 4'd9,
-        STANDBY   = 4'd10,
-        WAKE      = 4'd11,
-        CAL_FAIL  = 4'd12
+        TRIM_MID  = 4'd3,
+        TRIM_HIGH = 4'd4,
+        TRIM_LOW  = 4'd5,
+        SOLVE     = 4'd6,
+        CHOOSE    = 4'd7,
+        PREPARE   = 4'd8,
+        RELEASE   = 4'd9,
+        ACQUIRE   = 4'd10,
+        LOCKED    = 4'd11,
+        STANDBY   = 4'd12,
+        WAKE      = 4'd13,
+        CAL_FAIL  = 4'd14
     } state_t;
 
     typedef enum logic [1:0] {
@@ -68,6 +69,7 @@ module qpll_ctrl (
     logic standby_sync;
     logic gap_flag;
     logic gap_seen;
+    logic gap_held;
 
     qpll_reset_sync reset_sync (
         .clk   (ref_clk),
@@ -82,19 +84,18 @@ module qpll_ctrl (
         .q     (standby_sync)
     );
 
-    // ref_lost rises while the reference is stopped, so it is caught by an asynchronous load
-    // and cleared only after the synchroniser has passed it on. This flop and lol load from en
-    // directly, because the synchronised reset never releases without a reference. refmon
-    // holds ref_lost low while en is low, so the load value is 0 under reset and 1 on a gap.
-    logic lost_load;
+    // ref_lost rises while the reference is stopped, so the gap flag is clocked by ref_lost itself
+    // and cleared once the synchroniser has passed it on. Its clear takes en directly, because the
+    // synchronised reset never releases without a reference.
+    logic flag_clear_n;
 
-    assign lost_load = !en || ref_lost;
+    assign flag_clear_n = en && !gap_seen;
 
-    always_ff @(posedge ref_clk or posedge lost_load) begin
-        if (lost_load)
-            gap_flag <= en;
-        else if (gap_seen)
+    always_ff @(posedge ref_lost or negedge flag_clear_n) begin
+        if (!flag_clear_n)
             gap_flag <= 1'b0;
+        else
+            gap_flag <= 1'b1;
     end
 
     qpll_sync gap_sync_stage (
@@ -170,7 +171,7 @@ module qpll_ctrl (
         .reg_rdata     (reg_rdata),
         .lock          (lock),
         .lol           (lol),
-        .ref_lost      (gap_seen),
+        .ref_lost      (gap_held),
         .cal_fail      (cal_fail),
         .state         (state),
         .band_found    (band_found),
@@ -209,68 +210,81 @@ module qpll_ctrl (
     logic [COUNT_BITS-1:0] window_count;
     logic [COUNT_BITS-1:0] fb_start;
 
-    assign search_window = COUNT_BITS'(1) << search_log2;
-    assign trim_window   = COUNT_BITS'(1) << trim_log2;
+    logic [3:0] search_shift;  // settings taken in START
+    logic [3:0] trim_shift;
+    logic [7:0] trim_goal;
+    logic       force_band_set;
+    logic       force_icp_set;
+    logic       skip_trim_set;
+    logic [2:0] icp_override_set;
+
+    assign search_window = COUNT_BITS'(1) << search_shift;
+    assign trim_window   = COUNT_BITS'(1) << trim_shift;
     assign window_count  = fb_count - fb_start;
 
     // LOCK POINT OF THE TRIMMED BAND
-    // With counts H at vd = +0.3 V and L at -0.3 V over a window of W, the lock point is
-    // 0.3 V * (2W - H - L) / (H - L) on the straight line through both counts.
+    logic [COUNT_BITS-1:0] count_mid;
     logic [COUNT_BITS-1:0] count_high;
     logic [COUNT_BITS-1:0] count_low;
-    logic signed [COUNT_BITS+2:0] offset_twice;
-    logic signed [COUNT_BITS+2:0] chord_signed;
-    logic [COUNT_BITS+2:0] offset_magnitude;
-    logic [9:0]  magnitude;       // |2W - H - L|, saturated
-    logic [9:0]  chord;           // H - L, saturated
-    logic        chord_valid;
-    logic        raise;
+    logic                  solve_start;
+    logic                  solve_done;
+    logic                  point_valid;
+    logic                  point_above;
+    logic [7:0]            point;
+    logic [16:0]           point_slope;
+
+    qpll_lock_point #(.WIDTH(COUNT_BITS)) lock_point (
+        .clk        (ref_clk),
+        .rst_n      (rst_n),
+        .start      (solve_start),
+        .window     (trim_window),
+        .count_low  (count_low),
+        .count_mid  (count_mid),
+        .count_high (count_high),
+        .done       (solve_done),
+        .valid      (point_valid),
+        .above      (point_above),
+        .point      (point),
+        .slope      (point_slope)
+    );
+
+    // The neighbour is trimmed once the lock point lies beyond 0.15 V. Half a band step is
+    // 0.26 V or more at every corner, so a nearer neighbour is never missed.
+    localparam logic [7:0] NEIGHBOUR_POINT = 8'd64;   // 0.15 V
+    localparam logic [7:0] POINT_LIMIT     = 8'd238;  // 0.56 V
+
     logic [2:0]  band_candidate;
     logic [2:0]  neighbour_band;
     logic        neighbour_exists;
     logic        neighbour_pass;
     logic        try_neighbour;
 
-    assign offset_twice     = $signed({2'b00, trim_window, 1'b0}) - $signed({3'b000, count_high})
-                              - $signed({3'b000, count_low});
-    assign chord_signed     = $signed({3'b000, count_high}) - $signed({3'b000, count_low});
-    assign offset_magnitude = offset_twice[COUNT_BITS+2] ? -offset_twice : offset_twice;
-    assign magnitude        = (offset_magnitude > 1023) ? 10'd1023 : offset_magnitude[9:0];
-    assign chord_valid      = !chord_signed[COUNT_BITS+2] && chord_signed != 0;
-    assign chord            = !chord_valid ? 10'd0 : (chord_signed > 1023) ? 10'd1023 : chord_signed[9:0];
-    assign raise            = !offset_twice[COUNT_BITS+2] && offset_twice != 0;
-    assign neighbour_band   = raise ? band_candidate + 3'd1 : band_candidate - 3'd1;
-    assign neighbour_exists = raise ? band_candidate != 3'd7 : band_candidate != 3'd0;
-
-    // The neighbour is trimmed once the lock point lies beyond a quarter of the chord
-    // (0.15 V). Half a band step is 0.26 V or more at every corner, so a nearer neighbour
-    // is never missed.
-    assign try_neighbour = !neighbour_pass && !force_band && neighbour_exists
-                           && (!chord_valid || {magnitude, 1'b0} > {1'b0, chord});
+    assign neighbour_band   = point_above ? band_candidate + 3'd1 : band_candidate - 3'd1;
+    assign neighbour_exists = point_above ? band_candidate != 3'd7 : band_candidate != 3'd0;
+    assign try_neighbour    = !neighbour_pass && !force_band_set && neighbour_exists
+                              && (!point_valid || point >= NEIGHBOUR_POINT);
 
     // BAND CHOICE
     logic [2:0]  saved_band;
-    logic [9:0]  saved_magnitude;
-    logic [9:0]  saved_chord;
+    logic [7:0]  saved_point;
+    logic [16:0] saved_slope;
     logic        saved_valid;
     logic        current_nearer;
     logic [2:0]  final_band;
-    logic [9:0]  final_magnitude;
-    logic [9:0]  final_chord;
+    logic [7:0]  final_point;
+    logic [16:0] final_slope;
     logic        final_valid;
 
-    assign current_nearer  = !neighbour_pass
-                             || (chord_valid && (!saved_valid
-                                 || 20'(magnitude) * 20'(saved_chord) < 20'(saved_magnitude) * 20'(chord)));
-    assign final_band      = current_nearer ? band_candidate : saved_band;
-    assign final_magnitude = current_nearer ? magnitude : saved_magnitude;
-    assign final_chord     = current_nearer ? chord : saved_chord;
-    assign final_valid     = current_nearer ? chord_valid : saved_valid;
+    assign current_nearer = !neighbour_pass || (point_valid && (!saved_valid || point < saved_point));
+    assign final_band     = current_nearer ? band_candidate : saved_band;
+    assign final_point    = current_nearer ? point : saved_point;
+    assign final_slope    = current_nearer ? point_slope : saved_slope;
+    assign final_valid    = current_nearer ? point_valid : saved_valid;
 
     // PUMP CODE
-    // The target is the chord at which code 4 (250 uA) is right, so the code is
-    // round(5 * target / chord) - 1.
-    logic [11:0] target_ten;
+    // code + 1 = round(T / D), with D the count difference across 0.6 V at the lock point and
+    // T the trim target, so the code follows the local gain and not the chord.
+    logic [21:0] target_scaled;   // 128 T against 64 D
     logic [3:0]  steps;
     logic        steps_over;
     logic        icp_in_range;
@@ -278,20 +292,20 @@ module qpll_ctrl (
     logic        lock_point_ok;
     logic        calibration_fails;
 
-    assign target_ten = 12'(trim_target) * 12'd10;
+    assign target_scaled = {7'd0, trim_goal, 7'd0};
 
     always_comb begin
         steps = 4'd0;
         for (int j = 1; j <= 8; j++)
-            if (16'(2 * j - 1) * 16'(final_chord) <= 16'(target_ten))
+            if (22'(2 * j - 1) * 22'(final_slope) <= target_scaled)
                 steps = steps + 4'd1;
     end
 
-    assign steps_over        = 16'd17 * 16'(final_chord) <= 16'(target_ten);
+    assign steps_over        = 22'd17 * 22'(final_slope) <= target_scaled;
     assign icp_in_range      = steps != 4'd0 && !steps_over;
     assign icp_code          = (steps == 4'd0) ? 3'd0 : steps_over ? 3'd7 : 3'(steps - 4'd1);
-    assign lock_point_ok     = 16'd15 * 16'(final_magnitude) <= 16'd28 * 16'(final_chord);
-    assign calibration_fails = !final_valid || !lock_point_ok || (!force_icp && !icp_in_range);
+    assign lock_point_ok     = final_point <= POINT_LIMIT;
+    assign calibration_fails = !final_valid || !lock_point_ok || (!force_icp_set && !icp_in_range);
 
     // SEQUENCER
     phase_t      phase;
@@ -304,9 +318,12 @@ module qpll_ctrl (
     logic        codes_valid;
     logic [6:0]  prescale;
     logic [7:0]  elapsed_us;
+    logic        slipped;    // lock lost once since the last release
+    logic        counting;
     logic [COUNT_BITS-1:0] window_length;
 
     assign search_next   = (window_count <= search_window) ? (search_result | search_mask) : search_result;
+    assign counting      = state == SEARCH || state == TRIM_MID || state == TRIM_HIGH || state == TRIM_LOW;
     assign window_length = (state == SEARCH) ? search_window : trim_window;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -316,6 +333,14 @@ module qpll_ctrl (
             timer            <= 16'(BIAS_WAIT - 1);
             search_result    <= 3'd0;
             search_mask      <= 3'b100;
+            search_shift     <= 4'd8;
+            trim_shift       <= 4'd11;
+            trim_goal        <= 8'd169;
+            force_band_set   <= 1'b0;
+            force_icp_set    <= 1'b0;
+            skip_trim_set    <= 1'b0;
+            icp_override_set <= 3'd4;
+            slipped          <= 1'b0;
             band_candidate   <= 3'd0;
             band_select      <= 3'd0;
             icp_select       <= 3'd4;
@@ -323,11 +348,13 @@ module qpll_ctrl (
             icp_found        <= 3'd0;
             neighbour_pass   <= 1'b0;
             saved_band       <= 3'd0;
-            saved_magnitude  <= 10'd0;
-            saved_chord      <= 10'd0;
+            saved_point      <= 8'd0;
+            saved_slope      <= 17'd0;
             saved_valid      <= 1'b0;
+            count_mid        <= '0;
             count_high       <= '0;
             count_low        <= '0;
+            solve_start      <= 1'b0;
             fb_start         <= '0;
             last_count       <= 8'd0;
             codes_valid      <= 1'b0;
@@ -337,6 +364,7 @@ module qpll_ctrl (
             elapsed_us       <= 8'd0;
         end else begin
             detector_restart <= 1'b0;
+            solve_start      <= 1'b0;
 
             // relock timeout
             if (state == ACQUIRE) begin
@@ -349,7 +377,9 @@ module qpll_ctrl (
                 end
             end
 
-            if (standby_sync && state != BIAS && state != STANDBY) begin
+            if (standby_sync && state != STANDBY && (state != BIAS || timer == 16'd0)) begin
+                // Standby held through the bias wait goes straight to STANDBY, so the oscillator
+                // and divider enables never pulse for the one cycle of START.
                 state <= STANDBY;
 
             end else if (gap_seen && state != BIAS && state != STANDBY && state != CAL_FAIL) begin
@@ -378,10 +408,18 @@ module qpll_ctrl (
                     end
 
                     START: begin
-                        codes_valid    <= 1'b0;
-                        cal_fail       <= 1'b0;
-                        neighbour_pass <= 1'b0;
-                        phase          <= SETTLE;
+                        // Settings are taken here, so a write during the calibration waits for the next one.
+                        codes_valid      <= 1'b0;
+                        cal_fail         <= 1'b0;
+                        neighbour_pass   <= 1'b0;
+                        phase            <= SETTLE;
+                        search_shift     <= search_log2;
+                        trim_shift       <= trim_log2;
+                        trim_goal        <= trim_target;
+                        force_band_set   <= force_band;
+                        force_icp_set    <= force_icp;
+                        skip_trim_set    <= skip_trim;
+                        icp_override_set <= icp_override;
                         if (timer != 16'd0) begin
                             timer <= timer - 16'd1;
                         end else if (force_band) begin
@@ -393,7 +431,7 @@ module qpll_ctrl (
                                 codes_valid <= 1'b1;
                                 state       <= PREPARE;
                             end else begin
-                                state <= TRIM_HIGH;
+                                state <= TRIM_MID;
                             end
                             timer <= 16'(HOLD_SETTLE - 1);
                         end else begin
@@ -405,7 +443,7 @@ module qpll_ctrl (
                         end
                     end
 
-                    SEARCH, TRIM_HIGH, TRIM_LOW: begin
+                    SEARCH, TRIM_MID, TRIM_HIGH, TRIM_LOW: begin
                         if (timer != 16'd0) begin
                             timer <= timer - 16'd1;
                         end else begin
@@ -422,49 +460,62 @@ module qpll_ctrl (
                                 default: begin
                                     last_count <= window_count[7:0];
                                     phase      <= SETTLE;
-                                    if (state == SEARCH) begin
-                                        if (search_mask == 3'b001) begin
-                                            band_candidate <= search_next;
-                                            band_select    <= search_next;
-                                            if (skip_trim) begin
-                                                band_found  <= search_next;
-                                                icp_select  <= icp_override;
-                                                codes_valid <= 1'b1;
-                                                state       <= PREPARE;
+                                    timer      <= 16'(HOLD_SETTLE - 1);
+                                    case (state)
+                                        SEARCH: begin
+                                            if (search_mask == 3'b001) begin
+                                                band_candidate <= search_next;
+                                                band_select    <= search_next;
+                                                if (skip_trim_set) begin
+                                                    band_found  <= search_next;
+                                                    icp_select  <= icp_override_set;
+                                                    codes_valid <= 1'b1;
+                                                    state       <= PREPARE;
+                                                end else begin
+                                                    state <= TRIM_MID;
+                                                end
                                             end else begin
-                                                state <= TRIM_HIGH;
+                                                search_result <= search_next;
+                                                search_mask   <= search_mask >> 1;
+                                                band_select   <= search_next | (search_mask >> 1);
+                                                timer         <= 16'(BAND_SETTLE - 1);
                                             end
-                                            timer <= 16'(HOLD_SETTLE - 1);
-                                        end else begin
-                                            search_result <= search_next;
-                                            search_mask   <= search_mask >> 1;
-                                            band_select   <= search_next | (search_mask >> 1);
-                                            timer         <= 16'(BAND_SETTLE - 1);
                                         end
-                                    end else if (state == TRIM_HIGH) begin
-                                        count_high <= window_count;
-                                        state      <= TRIM_LOW;
-                                        timer      <= 16'(HOLD_SETTLE - 1);
-                                    end else begin
-                                        count_low <= window_count;
-                                        state     <= CHOOSE;
-                                    end
+                                        TRIM_MID: begin
+                                            count_mid <= window_count;
+                                            state     <= TRIM_HIGH;
+                                        end
+                                        TRIM_HIGH: begin
+                                            count_high <= window_count;
+                                            state      <= TRIM_LOW;
+                                        end
+                                        default: begin
+                                            count_low   <= window_count;
+                                            solve_start <= 1'b1;
+                                            state       <= SOLVE;
+                                        end
+                                    endcase
                                 end
                             endcase
                         end
                     end
 
+                    SOLVE: begin
+                        if (solve_done)
+                            state <= CHOOSE;
+                    end
+
                     CHOOSE: begin
+                        timer <= 16'(HOLD_SETTLE - 1);
                         if (try_neighbour) begin
-                            saved_band      <= band_candidate;
-                            saved_magnitude <= magnitude;
-                            saved_chord     <= chord;
-                            saved_valid     <= chord_valid;
-                            neighbour_pass  <= 1'b1;
-                            band_candidate  <= neighbour_band;
-                            band_select     <= neighbour_band;
-                            state           <= TRIM_HIGH;
-                            timer           <= 16'(HOLD_SETTLE - 1);
+                            saved_band     <= band_candidate;
+                            saved_point    <= point;
+                            saved_slope    <= point_slope;
+                            saved_valid    <= point_valid;
+                            neighbour_pass <= 1'b1;
+                            band_candidate <= neighbour_band;
+                            band_select    <= neighbour_band;
+                            state          <= TRIM_MID;
                         end else begin
                             band_found <= final_band;
                             icp_found  <= icp_code;
@@ -473,10 +524,9 @@ module qpll_ctrl (
                                 state    <= CAL_FAIL;
                             end else begin
                                 band_select <= final_band;
-                                icp_select  <= force_icp ? icp_override : icp_code;
+                                icp_select  <= force_icp_set ? icp_override_set : icp_code;
                                 codes_valid <= 1'b1;
                                 state       <= PREPARE;
-                                timer       <= 16'(HOLD_SETTLE - 1);
                             end
                         end
                     end
@@ -490,6 +540,7 @@ module qpll_ctrl (
 
                     RELEASE: begin
                         state            <= ACQUIRE;
+                        slipped          <= 1'b0;
                         detector_restart <= 1'b1;
                         prescale         <= 7'd0;
                         elapsed_us       <= 8'd0;
@@ -505,10 +556,19 @@ module qpll_ctrl (
                     end
 
                     LOCKED: begin
+                        // A false lock on a band that cannot hold the target slips again after one lock
+                        // window, which is shorter than the relock timeout. A second slip since the
+                        // release therefore starts a full calibration.
                         if (detector_slip || !detector_locked) begin
-                            state      <= ACQUIRE;
-                            prescale   <= 7'd0;
-                            elapsed_us <= 8'd0;
+                            if (slipped) begin
+                                state <= START;
+                                timer <= 16'(HOLD_SETTLE - 1);
+                            end else begin
+                                state      <= ACQUIRE;
+                                slipped    <= 1'b1;
+                                prescale   <= 7'd0;
+                                elapsed_us <= 8'd0;
+                            end
                         end
                     end
 
@@ -548,7 +608,6 @@ module qpll_ctrl (
             hold      <= HOLD_MID;
             pfd_rst_q <= 1'b1;
             cp_en     <= 1'b0;
-            cmfb_en   <= 1'b0;
             osc_en    <= 1'b0;
             div_en    <= 1'b0;
             buf_en    <= 1'b0;
@@ -556,17 +615,16 @@ module qpll_ctrl (
         end else begin
             band      <= band_select;
             icp       <= icp_select;
-            cmfb_en   <= state != BIAS;
             osc_en    <= state != BIAS && state != STANDBY;
             div_en    <= state != BIAS && state != STANDBY;
             buf_en    <= state != BIAS && state != STANDBY;
             pfd_rst_q <= !(state == ACQUIRE || state == LOCKED);
             cp_en     <= state == RELEASE || state == ACQUIRE || state == LOCKED;
             div_rst_n <= state == RELEASE || state == ACQUIRE || state == LOCKED
-                         || ((state == SEARCH || state == TRIM_HIGH || state == TRIM_LOW) && phase == COUNT);
+                         || (counting && phase == COUNT);
             case (state)
                 TRIM_HIGH:                 hold <= HOLD_HIGH;
-                TRIM_LOW, CHOOSE:          hold <= HOLD_LOW;
+                TRIM_LOW, SOLVE, CHOOSE:   hold <= HOLD_LOW;
                 RELEASE, ACQUIRE, LOCKED:  hold <= HOLD_LOOP;
                 default:                   hold <= HOLD_MID;
             endcase
@@ -592,13 +650,40 @@ module qpll_ctrl (
 
     assign lock = lock_q;
 
-    always_ff @(posedge ref_clk or posedge lost_load) begin
-        if (lost_load)
-            lol <= en;
+    // lol is split so that each flop has a single asynchronous control. The ref_lost half is
+    // cleared by en low even while ref_lost is still high, and needs no reference to be set.
+    logic lol_slip;
+    logic lol_lost;
+    logic lost_clear_n;
+
+    assign lost_clear_n = en && !clear_lol;
+
+    always_ff @(posedge ref_lost or negedge lost_clear_n) begin
+        if (!lost_clear_n)
+            lol_lost <= 1'b0;
+        else
+            lol_lost <= 1'b1;
+    end
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            lol_slip <= 1'b0;
         else if (state == LOCKED && detector_slip)
-            lol <= 1'b1;
+            lol_slip <= 1'b1;
         else if (clear_lol)
-            lol <= 1'b0;
+            lol_slip <= 1'b0;
+    end
+
+    assign lol = lol_slip || lol_lost;
+
+    // status bit 2 holds a gap until clear_lol, as lol does
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            gap_held <= 1'b0;
+        else if (gap_seen)
+            gap_held <= 1'b1;
+        else if (clear_lol)
+            gap_held <= 1'b0;
     end
 
     assign status = state;

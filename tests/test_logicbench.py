@@ -9,11 +9,12 @@ from pirouette.logicbench import BenchError, parse_reset_log, parse_results
 from pirouette.model import TuningCurves
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "logic"))
-from predict import chord_counts, icp_codes, lock_point, nearest_band  # noqa: E402
+from predict import lock_point, nearest_band, solve_counts, trim_counts, trim_outcomes  # noqa: E402
 
 RESET_LOG = """checkpoint 0 en low, no reference: 0 unknown of 39
 checkpoint 1 en released, no reference: 2 unknown of 39
 checkpoints 2
+wrong_values 1
 reset_unknown_bits = 2
 reset test done
 """
@@ -30,9 +31,10 @@ def results(**failures):
 
 # RESET LOG
 
-def test_reset_log_counts_unknown_bits():
-    assert parse_reset_log(RESET_LOG) == 2
-    assert parse_reset_log(RESET_LOG.replace("= 2", "= 0")) == 0
+def test_reset_log_counts_unknown_bits_and_wrong_values():
+    assert parse_reset_log(RESET_LOG) == (2, 1)
+    assert parse_reset_log(RESET_LOG.replace("= 2", "= 0").replace("values 1", "values 0")) == (0, 0)
+    assert parse_reset_log(RESET_LOG.replace("= 2", "= 0")) == (0, 1)
 
 
 @pytest.mark.parametrize("text", [
@@ -43,6 +45,10 @@ def test_reset_log_counts_unknown_bits():
     RESET_LOG.replace("reset test done\n", ""),
     RESET_LOG.replace("checkpoints 2", "checkpoints 0"),
     RESET_LOG.replace("checkpoints 2\n", ""),
+    RESET_LOG.replace("wrong_values 1\n", ""),
+    RESET_LOG.replace("values 1", "values one"),
+    RESET_LOG.replace("values 1", "values -1"),
+    RESET_LOG + "wrong_values 0\n",
 ])
 def test_reset_log_garbled_or_cut_fails(text):
     with pytest.raises(BenchError):
@@ -52,7 +58,7 @@ def test_reset_log_garbled_or_cut_fails(text):
 # SCENARIO RESULTS
 
 def test_results_sum_failures_and_count_scenarios():
-    failures, scenarios, crashed, _ = parse_results(results(slow_slip=1, band_edge=3))
+    failures, scenarios, crashed, _ = parse_results(results(slow_slip=1, band_edge_tt=3))
     assert (failures, scenarios, crashed) == (4, len(logicbench.SCENARIOS), [])
 
 
@@ -123,11 +129,38 @@ def test_nearest_band_in_both_orders():
     assert nearest_band(curves, offset_hz=-1e9)[0] is None
 
 
-def test_chord_counts_of_a_straight_band():
-    assert chord_counts(straight_curves(), 2, 11) == pytest.approx(2048 * 60e6 / 3.2e9)
+def test_trim_counts_of_a_straight_band():
+    low, middle, high = trim_counts(straight_curves(), 2, 11)
+    assert middle == pytest.approx(2048 * 3.12e9 / 3.2e9)
+    assert high - low == pytest.approx(2048 * 60e6 / 3.2e9)
 
 
-def test_pump_codes_round_to_the_nearest():
-    assert icp_codes(35.0, 35) == {4}
-    assert icp_codes(70.0, 35) == {1, 2}
-    assert icp_codes(17.5, 35) == {8, 9, 10}
+# Counts 100, 110 and 118 lie on 110 + 9 x - x^2 with x = vd / 0.3 V.
+
+def test_lock_point_from_the_quadratic_on_both_sides():
+    vd, code = solve_counts(100, 110, 118, 115, 80)
+    assert vd == pytest.approx(0.3 * (9 - 61 ** 0.5) / 2, abs=1e-9)       # +0.178 V; the chord gives +0.167 V
+    assert code == 4                                                        # 80 / 15.62
+    vd, code = solve_counts(100, 110, 118, 104, 80)
+    assert vd == pytest.approx(0.3 * (9 - 105 ** 0.5) / 2, abs=1e-9)      # -0.187 V
+    assert code == 3                                                        # 80 / 20.49
+
+
+def test_lock_point_of_a_straight_band_and_its_code():
+    low, middle, high = trim_counts(straight_curves(), 3, 11)
+    vd, code = solve_counts(low, middle, high, 2048, 169)
+    assert vd == pytest.approx(0.2, abs=1e-9)
+    assert code == 3                                                        # 169 / 38.4
+
+
+def test_counts_that_cannot_calibrate():
+    assert solve_counts(110, 110, 100, 105, 80) == (None, None)            # falling with vd
+    assert solve_counts(100, 110, 112, 120, 80) == (None, None)            # turns over short of the window
+    assert solve_counts(100, 110, 118, 115, 255)[1] is None                # code above 7
+
+
+def test_trim_outcomes_cover_each_rounding():
+    points, codes = trim_outcomes(straight_curves(), 3, 11, 169)
+    assert len(points) == 8
+    assert all(abs(vd - 0.2) < 0.03 for vd in points)
+    assert 3 in codes and codes <= {3, 4}                                  # 169 / (38.4 +- 1.5)

@@ -6,7 +6,7 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import ReadOnly, Timer
 
 from pirouette.model import Controls, LoopParameters, PhaseDomainLoop
-from predict import chord_counts, icp_codes, nearest_band
+from predict import nearest_band, trim_outcomes
 
 PERIOD_PS = 10_000
 REFMON_TRIP_PS = 30_000       # refmon stand-in: ref_lost after the last rising edge
@@ -33,17 +33,17 @@ SKIP_TRIM = 0x4
 CLEAR_LOL = 0x8
 
 # SEQUENCER STATES
-STATES = ("BIAS", "START", "SEARCH", "TRIM_HIGH", "TRIM_LOW", "CHOOSE", "PREPARE", "RELEASE",
-          "ACQUIRE", "LOCKED", "STANDBY", "WAKE", "CAL_FAIL")
+STATES = ("BIAS", "START", "SEARCH", "TRIM_MID", "TRIM_HIGH", "TRIM_LOW", "SOLVE", "CHOOSE", "PREPARE",
+          "RELEASE", "ACQUIRE", "LOCKED", "STANDBY", "WAKE", "CAL_FAIL")
 STATE = {name: code for code, name in enumerate(STATES)}
-CALIBRATING = {STATE[name] for name in ("SEARCH", "TRIM_HIGH", "TRIM_LOW", "CHOOSE")}
+CALIBRATING = {STATE[name] for name in ("SEARCH", "TRIM_MID", "TRIM_HIGH", "TRIM_LOW", "SOLVE", "CHOOSE")}
 
-OUTPUTS = ("band", "icp", "hold", "pfd_rst", "cp_en", "cmfb_en", "osc_en", "div_en", "buf_en",
+OUTPUTS = ("band", "icp", "hold", "pfd_rst", "cp_en", "osc_en", "div_en", "buf_en",
            "div_rst_n", "lock", "lol", "status", "reg_rdata")
-RESET_OUTPUTS = {"hold": 1, "pfd_rst": 1, "cp_en": 0, "cmfb_en": 0, "osc_en": 0, "div_en": 0, "buf_en": 0,
+RESET_OUTPUTS = {"hold": 1, "pfd_rst": 1, "cp_en": 0, "osc_en": 0, "div_en": 0, "buf_en": 0,
                  "div_rst_n": 0, "lock": 0, "lol": 0, "status": 0}
 
-DEFAULT_TRIM_TARGET = 35      # chord counts for code 4 over 2048 cycles
+DEFAULT_TRIM_TARGET = 169     # (code + 1) times the count difference over 2048 cycles
 DEFAULT_TRIM_LOG2 = 11
 
 
@@ -76,6 +76,8 @@ class Bench:
         self.cycle = 0
         self.outputs = {}
         self.history = []
+        self.enables = []
+        self.bands = []
         self.checks = 0
         self.failures = []
         self.notes = []
@@ -179,14 +181,16 @@ class Bench:
         else:
             raise ValueError(f"unknown bench event {action}")
 
-    def set_en_now(self, value):
+    def set_en_now(self, value, refmon_lag_ps=0):
+        """Drive en. refmon is emptied while en is low, refmon_lag_ps after en falls."""
         if value and not self.en:
             self.en_cycle = self.cycle
         self.en = value
         self.dut.en.value = value
         if not value:
-            # refmon is held empty while en is low
-            if self.ref_lost:
+            if self.ref_lost and refmon_lag_ps:
+                self.schedule(self.now_ps + refmon_lag_ps, "ref_lost", 0)
+            elif self.ref_lost:
                 self.ref_lost = 0
                 self.dut.ref_lost.value = 0
             self.trip_pending = False
@@ -276,6 +280,8 @@ class Bench:
             self.last_fb_ps = rise
 
         self.history.append((values["status"], values["lock"], values["lol"]))
+        self.enables.append((values["osc_en"], values["div_en"], values["buf_en"], values["cp_en"]))
+        self.bands.append(values["band"])
         self.cycle += 1
         self.next_ps = start + PERIOD_PS
         await Timer(1, "ps")
@@ -292,12 +298,12 @@ class Bench:
 
     # SET-UP
 
-    async def power_up(self, settings=(), reference=True, low_cycles=4):
+    async def power_up(self, settings=(), reference=True, low_cycles=4, standby=0):
         """en low for a few cycles, then high, with register settings written during the bias wait."""
         self.reference_on = reference
         await self.run_events(self.now_ps + 1)
         self.set_en_now(0)
-        self.dut.standby.value = 0
+        self.dut.standby.value = standby
         self.dut.reg_we.value = 0
         self.dut.reg_addr.value = 0
         self.dut.reg_wdata.value = 0
@@ -336,12 +342,11 @@ class Bench:
         text = ", ".join(f"{b}: {'none' if v is None else f'{v:+.3f}'}" for b, v in sorted(points.items()))
         self.note(f"band {band}, icp {icp}; lock points from the curves (V) {text}")
         if self.expect(chosen is not None, f"band {band} cannot reach the target"):
-            chord = chord_counts(self.curves, band, trim_log2, offset_hz)
-            slack = tolerance + 0.6 / max(chord, 1.0)
+            estimates, codes = trim_outcomes(self.curves, band, trim_log2, trim_target, offset_hz)
+            slack = tolerance + max(abs(vd - chosen) for vd in estimates)
             self.expect(abs(chosen) <= abs(points[best]) + slack,
                         f"band {band} locks at {chosen:+.3f} V where band {best} locks at {points[best]:+.3f} V")
-            codes = icp_codes(chord, trim_target)
-            self.expect(icp in codes, f"icp {icp} for a chord of {chord:.1f} counts, expected one of {sorted(codes)}")
+            self.expect(icp in codes, f"icp {icp} at a lock point of {chosen:+.3f} V, expected one of {sorted(codes)}")
         return band
 
     async def check_locked(self, settle_cycles=200, limit_s=20e-12):

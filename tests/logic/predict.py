@@ -1,3 +1,4 @@
+import itertools
 import math
 from pathlib import Path
 
@@ -43,17 +44,49 @@ def nearest_band(curves, offset_hz=0.0):
     return min(reachable, key=lambda band: abs(reachable[band])), points
 
 
-def chord_counts(curves, band, trim_log2, offset_hz=0.0):
+def trim_counts(curves, band, trim_log2, offset_hz=0.0):
+    """Ideal counts over the trim window at vd = -0.3 V, 0 and +0.3 V."""
     window = 1 << trim_log2
-    high = curves.frequency(band, HOLD_LEVEL) + offset_hz
-    low = curves.frequency(band, -HOLD_LEVEL) + offset_hz
-    return window * (high - low) / TARGET_HZ
+    return tuple(window * (curves.frequency(band, vd) + offset_hz) / TARGET_HZ
+                 for vd in (-HOLD_LEVEL, 0.0, HOLD_LEVEL))
 
 
-def icp_codes(chord, target):
-    """Codes that the trim may pick for an ideal chord, one count either way."""
-    codes = set()
-    for value in (chord - 1.0, chord, chord + 1.0):
-        if value > 0:
-            codes.add(int(math.floor(5.0 * target / value + 0.5)) - 1)
-    return codes
+def solve_counts(low, middle, high, window, target):
+    """Lock point (V) and pump code from three counts, as the controller takes them.
+
+    The quadratic through the counts gives the lock point nearest vd = 0 and the count
+    difference D across 0.6 V at that point, and code + 1 = round(target / D). The code is
+    None when it falls outside 0 to 7, the lock point None when the band never reaches the window.
+    """
+    slope = (high - low) / 2
+    bend = (high + low - 2 * middle) / 2
+    if slope <= 0:
+        return None, None
+    if abs(bend) < 1e-12:
+        roots = [(window - middle) / slope]
+    else:
+        discriminant = slope * slope - 4 * bend * (middle - window)
+        if discriminant < 0:
+            return None, None
+        roots = [(-slope + sign * math.sqrt(discriminant)) / (2 * bend) for sign in (1, -1)]
+    x = min(roots, key=abs)
+    local = 2 * (slope + 2 * bend * x)
+    if local <= 0:
+        return None, None
+    code = int(math.floor(target / local + 0.5)) - 1
+    return x * HOLD_LEVEL, code if 0 <= code <= 7 else None
+
+
+def trim_outcomes(curves, band, trim_log2, target, offset_hz=0.0):
+    """Lock points and codes for every rounding of the three counts (each one up or down)."""
+    window = 1 << trim_log2
+    ideal = trim_counts(curves, band, trim_log2, offset_hz)
+    points, codes = [], set()
+    for phases in itertools.product((0.0, 0.999), repeat=3):
+        counts = [math.floor(value + phase) for value, phase in zip(ideal, phases)]
+        vd, code = solve_counts(*counts, window, target)
+        if vd is not None:
+            points.append(vd)
+        if code is not None:
+            codes.add(code)
+    return points, codes

@@ -18,7 +18,6 @@ module reset_tb;
     logic [1:0] hold;
     logic       pfd_rst;
     logic       cp_en;
-    logic       cmfb_en;
     logic       osc_en;
     logic       div_en;
     logic       buf_en;
@@ -42,7 +41,6 @@ module reset_tb;
         .hold      (hold),
         .pfd_rst   (pfd_rst),
         .cp_en     (cp_en),
-        .cmfb_en   (cmfb_en),
         .osc_en    (osc_en),
         .div_en    (div_en),
         .buf_en    (buf_en),
@@ -57,11 +55,12 @@ module reset_tb;
     // UNKNOWN BIT COUNT
     integer unknown_bits = 0;
     integer checkpoints = 0;
+    integer wrong_values = 0;
 
     task automatic check(input string name);
-        logic [38:0] outputs;
+        logic [37:0] outputs;
         integer count;
-        outputs = {reg_rdata, band, icp, hold, pfd_rst, cp_en, cmfb_en, osc_en, div_en, buf_en,
+        outputs = {reg_rdata, band, icp, hold, pfd_rst, cp_en, osc_en, div_en, buf_en,
                    div_rst_n, lock, lol, status};
         count = 0;
         for (int i = 0; i < $bits(outputs); i++)
@@ -70,6 +69,13 @@ module reset_tb;
         $display("checkpoint %0d %s: %0d unknown of %0d", checkpoints, name, count, $bits(outputs));
         unknown_bits += count;
         checkpoints++;
+    endtask
+
+    task automatic expect_bit(input string name, input logic actual, input logic expected);
+        if (actual !== expected) begin
+            $display("wrong value: %s is %b, expected %b", name, actual, expected);
+            wrong_values++;
+        end
     endtask
 
     task automatic read_every_register(input string name);
@@ -83,15 +89,30 @@ module reset_tb;
         // power-up state, no reference
         #5 en = 1'b0;
         #1 check("en low, no reference");
+        expect_bit("lol with en low", lol, 1'b0);
 
         #20 en = 1'b1;
         #200 check("en released, no reference");
         ref_lost = 1'b1;
         #1 check("en released, reference flagged missing");
+        expect_bit("lol with ref_lost high", lol, 1'b1);
+        expect_bit("lock with ref_lost high", lock, 1'b0);
 
+        // refmon empties 2 ns after en falls
         #50 en = 1'b0;
-        ref_lost = 1'b0;
+        #1 check("en low, ref_lost still high");
+        expect_bit("lol with en low and ref_lost high", lol, 1'b0);
+        #1 ref_lost = 1'b0;
         #1 check("en low again, no reference");
+        expect_bit("lol with en low after ref_lost fell", lol, 1'b0);
+
+        // en and ref_lost rise together, then en falls before refmon empties
+        #10 en = 1'b1;
+        ref_lost = 1'b1;
+        #10 en = 1'b0;
+        #2 ref_lost = 1'b0;
+        #1 check("en pulsed with ref_lost high");
+        expect_bit("lol after an en pulse with ref_lost high", lol, 1'b0);
 
         // reference running
         ref_running = 1'b1;
@@ -100,8 +121,14 @@ module reset_tb;
         #2 check("en released mid-cycle");
         repeat (3) @(posedge ref_clk);
         #1 check("en released, three reference edges");
+        expect_bit("lol with the reference running", lol, 1'b0);
         repeat (150) @(posedge ref_clk);
         #1 check("en released, bias wait over");
+        expect_bit("lol after the bias wait", lol, 1'b0);
+        reg_addr = 4'h8;
+        repeat (2) @(posedge ref_clk);
+        #1 expect_bit("status lol bit after the bias wait", reg_rdata[1], 1'b0);
+        expect_bit("status ref_lost bit after the bias wait", reg_rdata[2], 1'b0);
         read_every_register("running");
         repeat (300) @(posedge ref_clk);
         #1 check("en released, oscillator started");
@@ -111,6 +138,7 @@ module reset_tb;
         read_every_register("en low");
 
         $display("checkpoints %0d", checkpoints);
+        $display("wrong_values %0d", wrong_values);
         $display("reset_unknown_bits = %0d", unknown_bits);
         $display("reset test done");
         $finish;

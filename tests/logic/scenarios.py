@@ -6,20 +6,21 @@ import cocotb
 from harness import (BAND_FOUND, BAND_OVERRIDE, CALIBRATING, CLEAR_LOL, CONTROL, DEFAULT_TRIM_LOG2,
                      DEFAULT_TRIM_TARGET, FORCE_BAND, FORCE_ICP, ICP_FOUND, ICP_OVERRIDE, LAST_COUNT, PERIOD_PS,
                      RELOCK_TIMEOUT, SEARCH_LOG2, SKIP_TRIM, STATE, STATUS, TRIM_LOG2, TRIM_TARGET, Bench)
-from predict import ROOT, TARGET_HZ, curves_for, lock_point, nearest_band
+from predict import ROOT, TARGET_HZ, curves_for, lock_point, nearest_band, trim_outcomes
 
 LOCK_WINDOW = 1024
 CYCLES_PER_US = 100
 TIMEOUT_FLOOR = LOCK_WINDOW + 2 * CYCLES_PER_US
+NEIGHBOUR_VD = 0.15
 
 # Short windows for scenarios that do not depend on them: search over 256 cycles as by default,
-# trim over 512 cycles with the target scaled from 35 counts over 2048.
+# trim over 512 cycles with the target scaled from 169 over 2048.
 SHORT_TRIM_LOG2 = 9
-SHORT_TRIM_TARGET = 9
+SHORT_TRIM_TARGET = 42
 SHORT = [(TRIM_LOG2, SHORT_TRIM_LOG2), (TRIM_TARGET, SHORT_TRIM_TARGET)]
 
-COLD_LOCK_CYCLES = 14_000     # default windows with the neighbour trimmed take about 11,000
-SHORT_LOCK_CYCLES = 7_000
+COLD_LOCK_CYCLES = 19_000     # default windows with the neighbour trimmed take about 15,500
+SHORT_LOCK_CYCLES = 9_000
 
 
 def scenario(function):
@@ -98,8 +99,19 @@ async def cold_start_ff(dut, opened):
 
 # 2. TARGET AT A BAND EDGE
 
+def expected_trims(curves, band, offset):
+    """Bands trimmed when the search ends on band: the neighbour is added beyond 0.15 V, and either
+    count is right where the count roundings put the lock point on both sides of 0.15 V."""
+    points, _ = trim_outcomes(curves, band, SHORT_TRIM_LOG2, SHORT_TRIM_TARGET, offset)
+    if not points:
+        return {2}
+    outward = [vd for vd in points if (band < 7 if vd > 0 else band > 0)]
+    beyond = {abs(vd) >= NEIGHBOUR_VD for vd in outward}
+    return {2 if far else 1 for far in beyond} | ({1} if len(outward) < len(points) else set())
+
+
 async def calibrate_to(bench, offset, expected_band, lock):
-    """Calibrate on a shifted oscillator and check the band. Returns the bands trimmed."""
+    """Calibrate on a shifted oscillator and check the band. Returns the bands trimmed and the first of them."""
     bench.new_loop(frequency_offset_hz=offset)
     await bench.power_up(SHORT)
     start = bench.cycle
@@ -108,36 +120,75 @@ async def calibrate_to(bench, offset, expected_band, lock):
     else:
         done = await bench.run(SHORT_LOCK_CYCLES, until=lambda values: values["status"] == STATE["RELEASE"])
     trims = bench.entries(start, "TRIM_HIGH")
+    first = next((band for (state, _, _), band in zip(bench.history[start:], bench.bands[start:])
+                  if state == STATE["TRIM_HIGH"]), None)
     if bench.expect(done is not None, f"calibration for band {expected_band} did not end"):
         bench.check_calibration(offset, SHORT_TRIM_LOG2, SHORT_TRIM_TARGET)
         bench.expect(bench.outputs["band"] == expected_band,
                      f"band {bench.outputs['band']}, expected band {expected_band}")
         if lock:
             await bench.check_locked()
-    return trims
+    return trims, first
+
+
+async def band_edge(dut, opened, corner, deltas=(10e6, 0.0, -10e6)):
+    bench = open_bench(dut, opened, f"band_edge_{corner}", corner)
+    curves = bench.curves
+    native = min(b for b in curves.bands if curves.frequency(b, 0.0) > TARGET_HZ)
+    for edge_band in curves.bands[1:]:
+        for delta in deltas:
+            offset = TARGET_HZ + delta - curves.frequency(edge_band, 0.0)
+            best, points = nearest_band(curves, offset)
+            bench.expect(best == edge_band, f"bench error: band {best} nearest at the edge of band {edge_band}")
+            trims, first = await calibrate_to(bench, offset, edge_band, lock=edge_band == native)
+            # 10 MHz above the target, the search ends one band low and the neighbour must be tried
+            expected = expected_trims(curves, first, offset) if first is not None else {0}
+            bench.expect(first == (edge_band - 1 if delta > 0 else edge_band),
+                         f"search ended on band {first} with band {edge_band} {delta / 1e6:+.0f} MHz off")
+            bench.expect(trims in expected, f"{trims} bands trimmed with band {edge_band} {delta / 1e6:+.0f} MHz off, "
+                                            f"expected {' or '.join(map(str, sorted(expected)))}")
+    bench.note(f"{len(deltas) * (len(curves.bands) - 1)} targets calibrated, lock awaited at band {native}")
 
 
 @scenario
-async def band_edge(dut, opened):
+async def band_edge_tt(dut, opened):
     """Target 10 MHz below, on and 10 MHz above the vd = 0 frequency of each band from 1 to 7 (tt).
 
     The search window stays at 256 cycles (12.5 MHz a count), so that the search ends on either
     side of the edge, and the trim uses the short window. The run ends once the loop is released,
     except at the band that holds the target without an offset, where lock is awaited too.
     """
-    bench = open_bench(dut, opened, "band_edge")
-    curves = bench.curves
-    native = min(b for b in curves.bands if curves.frequency(b, 0.0) > TARGET_HZ)
-    for edge_band in curves.bands[1:]:
-        for delta in (10e6, 0.0, -10e6):
-            offset = TARGET_HZ + delta - curves.frequency(edge_band, 0.0)
-            best, points = nearest_band(curves, offset)
-            bench.expect(best == edge_band, f"bench error: band {best} nearest at the edge of band {edge_band}")
-            trims = await calibrate_to(bench, offset, edge_band, lock=edge_band == native)
-            # 10 MHz above the target, the search ends one band low and the neighbour must be tried
-            bench.expect(trims == (2 if delta > 0 else 1),
-                         f"{trims} bands trimmed with band {edge_band} {delta / 1e6:+.0f} MHz off")
-    bench.note(f"21 targets calibrated, lock awaited at band {native}")
+    await band_edge(dut, opened, "tt")
+
+
+@scenario
+async def band_edge_ss(dut, opened):
+    """Targets 10 MHz either side of the band edges of band_edge_tt on the ss curves, short trim window."""
+    await band_edge(dut, opened, "ss", (10e6, -10e6))
+
+
+@scenario
+async def band_edge_ff(dut, opened):
+    """Targets 10 MHz either side of the band edges of band_edge_tt on the ff curves, short trim window."""
+    await band_edge(dut, opened, "ff", (10e6, -10e6))
+
+
+@scenario
+async def between_bands_ss(dut, opened):
+    """Target where band 6 locks at +0.488 V and band 7 at -0.397 V (ss curves, default windows).
+
+    A straight line through the outer trim counts reads band 6 nearer. The run ends at the release.
+    """
+    bench = open_bench(dut, opened, "between_bands_ss", "ss")
+    offset = TARGET_HZ - bench.curves.frequency(6, 0.488)
+    best, points = nearest_band(bench.curves, offset)
+    bench.expect(best == 7, f"bench error: band {best} nearest between bands 6 and 7")
+    bench.new_loop(frequency_offset_hz=offset)
+    await bench.power_up()
+    done = await bench.run(COLD_LOCK_CYCLES, until=lambda values: values["status"] == STATE["RELEASE"])
+    if bench.expect(done is not None, "calibration between bands 6 and 7 did not end"):
+        bench.check_calibration(offset, DEFAULT_TRIM_LOG2, DEFAULT_TRIM_TARGET)
+        bench.expect(bench.outputs["band"] == 7, f"band {bench.outputs['band']}, expected band 7")
 
 
 @scenario
@@ -156,10 +207,10 @@ async def end_bands(dut, opened):
 
 # 3. CALIBRATION THAT CANNOT SUCCEED
 
-async def expect_calibration_failure(bench, settings, reason):
+async def expect_calibration_failure(bench, settings, reason, cycles=SHORT_LOCK_CYCLES):
     await bench.power_up(settings)
     start = bench.cycle
-    taken = await bench.run(SHORT_LOCK_CYCLES, until=lambda values: values["status"] == STATE["CAL_FAIL"])
+    taken = await bench.run(cycles, until=lambda values: values["status"] == STATE["CAL_FAIL"])
     bench.expect(taken is not None, f"{reason}: calibration did not fail")
     await bench.run(300)
     status = await bench.read_register(STATUS)
@@ -180,8 +231,23 @@ async def cal_fail_lock_point(dut, opened):
 
 
 @scenario
+async def unreachable_ss(dut, opened):
+    """ss curves with the top of band 7 2 MHz short of the target, default windows: no band can lock.
+
+    A straight line through the outer trim counts puts the lock point at +0.55 V, inside the limit.
+    """
+    bench = open_bench(dut, opened, "unreachable_ss", "ss")
+    curves = bench.curves
+    offset = TARGET_HZ - 2e6 - curves.frequency(7, curves.vd_range)
+    best, _ = nearest_band(curves, offset)
+    bench.expect(best is None, f"bench error: band {best} still reaches the target")
+    bench.new_loop(frequency_offset_hz=offset)
+    await expect_calibration_failure(bench, [], "no band reaches the target", cycles=COLD_LOCK_CYCLES)
+
+
+@scenario
 async def cal_fail_trim_code(dut, opened):
-    """Trim target of 255 counts over 512 cycles (tt), which asks for a pump code far above 7."""
+    """Trim target of 255 over 512 cycles (tt), which asks for a pump code far above 7."""
     bench = open_bench(dut, opened, "cal_fail_trim_code")
     await expect_calibration_failure(bench, [(TRIM_LOG2, SHORT_TRIM_LOG2), (TRIM_TARGET, 255)],
                                      "pump code out of range")
@@ -189,25 +255,52 @@ async def cal_fail_trim_code(dut, opened):
 
 # 4. SLOWLY SLIPPING OSCILLATOR
 
-async def expect_no_false_lock(bench, start, cycles, reason):
-    """Lock must not be declared, or lol must rise within four lock windows of it. start is the en cycle."""
-    first_lock = None
+async def expect_no_false_lock(bench, cycles, reason, after_lol=8000):
+    """Lock must not be declared, or lol must rise within four lock windows of it.
+
+    Once lol has risen it must stay set, and the sequencer must give up the held codes for a
+    full calibration (START) within after_lol cycles.
+    """
+    start = bench.cycle
+    run = longest = 0
+    outside = 0
+    first_lock = first_lol = lol_dropped = None
     for _ in range(cycles):
         values = await bench.step()
+        if values["lock"] and values["status"] != STATE["LOCKED"]:
+            outside += 1
+        run = run + 1 if values["lock"] else 0
+        longest = max(longest, run)
         if values["lock"] and first_lock is None:
             first_lock = bench.cycle
-            bench.note(f"{reason}: lock declared {first_lock - start} cycles after en")
-        if first_lock is not None and values["lol"]:
-            bench.note(f"{reason}: lol rose {bench.cycle - first_lock} cycles after lock, vd {bench.loop.vd:+.3f} V")
-            bench.expect(values["lock"] == 0, f"{reason}: lock and lol both high")
-            return
-        if first_lock is not None and bench.cycle - first_lock > 4 * LOCK_WINDOW:
+            bench.note(f"{reason}: lock declared after {first_lock - start} cycles")
+        if values["lol"] and first_lol is None:
+            first_lol = bench.cycle
+            bench.note(f"{reason}: lol rose {first_lol - (first_lock or start)} cycles after lock, "
+                       f"vd {bench.loop.vd:+.3f} V")
+            bench.expect(values["lock"] == 0, f"{reason}: lock and lol both high as lol rose")
+        if first_lol is not None and not values["lol"] and lol_dropped is None:
+            lol_dropped = bench.cycle
+        if first_lol is not None and (values["status"] == STATE["START"] or bench.cycle - first_lol >= after_lol):
             break
+        if first_lock is not None and first_lol is None and bench.cycle - first_lock > 4 * LOCK_WINDOW:
+            break
+
+    locks = sum(1 for before, after in zip(bench.history[start:], bench.history[start + 1:])
+                if after[1] and not before[1])
+    bench.note(f"{reason}: {locks} lock declarations, longest lock {longest} cycles")
+    bench.expect(outside == 0, f"{reason}: lock high for {outside} cycles outside LOCKED")
+    bench.expect(longest <= 4 * LOCK_WINDOW, f"{reason}: lock held for {longest} cycles while the loop slipped")
     if first_lock is None:
-        bench.note(f"{reason}: lock never declared in {cycles} cycles")
-        bench.expect(bench.outputs["lol"] == 0 or bench.outputs["lock"] == 0, f"{reason}: inconsistent flags")
-    else:
-        bench.expect(False, f"{reason}: lock held for four windows while the loop slipped, lol never rose")
+        bench.expect(first_lol is None, f"{reason}: lol rose although lock was never declared")
+        return
+    if not bench.expect(first_lol is not None, f"{reason}: lol never rose after lock"):
+        return
+    bench.expect(lol_dropped is None, f"{reason}: lol fell without clear_lol after it rose")
+    fallback = bench.entries(first_lol, "START")
+    bench.expect(fallback > 0, f"{reason}: no full calibration within {after_lol} cycles of lol")
+    if fallback:
+        bench.note(f"{reason}: full calibration {bench.cycle - first_lol} cycles after lol")
 
 
 @scenario
@@ -218,7 +311,36 @@ async def slow_slip(dut, opened):
     offset = TARGET_HZ - 2.5e6 - bench.curves.frequency(band, bench.curves.vd_range)
     bench.new_loop(frequency_offset_hz=offset)
     await bench.power_up([(CONTROL, FORCE_BAND | FORCE_ICP | SKIP_TRIM), (BAND_OVERRIDE, band), (ICP_OVERRIDE, 4)])
-    await expect_no_false_lock(bench, bench.en_cycle, 12_000, "slip of 0.8 count a lock window")
+    await expect_no_false_lock(bench, 12_000, "slip of 0.8 count a lock window")
+
+
+@scenario
+async def slip_after_wake(dut, opened):
+    """Lock at tt, standby, then the oscillator is 82.6 MHz lower so the held band tops out 2.5 MHz short.
+
+    The relock from the held codes locks falsely and slips, and must end in a full calibration
+    and a lock on the band that now holds the target.
+    """
+    bench = open_bench(dut, opened, "slip_after_wake")
+    if await calibrate_and_lock(bench, SHORT) is None:
+        return
+    band = bench.outputs["band"]
+    await enter_standby(bench, 100)
+    offset = TARGET_HZ - 2.5e6 - bench.curves.frequency(band, bench.curves.vd_range)
+    bench.loop.frequency_offset_hz += offset
+    best, points = nearest_band(bench.curves, offset)
+    bench.note(f"held band {band}, offset {offset / 1e6:+.1f} MHz, band {best} now locks at {points[best]:+.3f} V")
+
+    await bench.standby(0)
+    wake = bench.cycle
+    await expect_no_false_lock(bench, 12_000, "held band short of the target")
+    bench.expect(bench.outputs["lock"] == 0, "lock high at the fallback")
+    taken = await bench.until_lock(SHORT_LOCK_CYCLES)
+    if bench.expect(taken is not None, "no lock after the fallback"):
+        bench.note(f"lock on band {bench.outputs['band']} {bench.cycle - wake} cycles after wake")
+        bench.check_calibration(offset, SHORT_TRIM_LOG2, SHORT_TRIM_TARGET)
+        await bench.write(CONTROL, CLEAR_LOL)
+        await bench.check_locked()
 
 
 @scenario
@@ -278,10 +400,39 @@ async def reference_gap(dut, opened):
     bench.expect(not bench.states_seen(back) & CALIBRATING, "calibration rerun after a short gap")
     bench.expect((bench.outputs["band"], bench.outputs["icp"]) == (band, icp), "codes changed by the gap")
     bench.expect(bench.outputs["lol"] == 1, "lol did not stay set until cleared")
+    status = await bench.read_register(STATUS)
+    bench.expect(status & 0x07 == 0x07, f"status register {status:#04x} in lock after a gap, expected lock, lol "
+                                        "and ref_lost")
     await bench.write(CONTROL, CLEAR_LOL)
     await bench.run(2)
     bench.expect(bench.outputs["lol"] == 0, "clear_lol did not clear lol")
+    status = await bench.read_register(STATUS)
+    bench.expect(status & 0x07 == 0x01, f"status register {status:#04x} after clear_lol, expected lock alone")
     await bench.check_locked()
+
+
+@scenario
+async def lol_through_reset(dut, opened):
+    """en high without a reference until ref_lost rises, then en low with refmon emptied 2 ns later (tt).
+
+    lol must fall with en and stay low once en returns with the reference running.
+    """
+    bench = open_bench(dut, opened, "lol_through_reset")
+    await bench.power_up(reference=False)
+    await bench.run(20)
+    bench.expect(bench.outputs["lol"] == 1 and bench.ref_lost == 1, "lol or ref_lost low without a reference")
+    bench.set_en_now(0, refmon_lag_ps=2000)
+    await bench.run(3)
+    bench.expect_reset_outputs("en low after a missing reference")
+
+    bench.reference_on = True
+    bench.set_en_now(1)
+    start = bench.cycle
+    await bench.run(400)
+    raised = sum(lol for _, _, lol in bench.history[start:])
+    bench.expect(raised == 0, f"lol high for {raised} cycles after en returned with the reference")
+    status = await bench.read_register(STATUS)
+    bench.expect(status & 0x06 == 0, f"status register {status:#04x}: lol or ref_lost kept through en low")
 
 
 # 6. REFERENCE THAT NEVER STARTS
@@ -317,7 +468,7 @@ async def enter_standby(bench, cycles):
     await bench.standby(1)
     await bench.run(cycles)
     values = bench.outputs
-    asleep = {"osc_en": 0, "div_en": 0, "buf_en": 0, "cp_en": 0, "cmfb_en": 1, "pfd_rst": 1, "hold": 1,
+    asleep = {"osc_en": 0, "div_en": 0, "buf_en": 0, "cp_en": 0, "pfd_rst": 1, "hold": 1,
               "div_rst_n": 0, "lock": 0, "band": band, "icp": icp, "status": STATE["STANDBY"]}
     wrong = [f"{name} {values[name]}" for name, level in asleep.items() if values[name] != level]
     bench.expect(not wrong, f"outputs in standby: {', '.join(wrong)}")
@@ -380,6 +531,27 @@ async def standby_reference_gap(dut, opened):
     await bench.check_locked()
 
 
+@scenario
+async def standby_through_bias(dut, opened):
+    """standby high before en and held through the bias wait for 5 us, then released (tt).
+
+    No block may be enabled while standby is held, and release must run a full calibration.
+    """
+    bench = open_bench(dut, opened, "standby_through_bias")
+    await bench.power_up(SHORT, standby=1)
+    start = bench.en_cycle
+    await bench.run(500)
+    enabled = sum(1 for values in bench.enables[start:] if any(values))
+    bench.expect(enabled == 0, f"blocks enabled for {enabled} cycles while standby was held")
+    bench.expect(bench.outputs["status"] == STATE["STANDBY"], f"state {bench.outputs['status']} with standby held")
+    await bench.standby(0)
+    release = bench.cycle
+    taken = await bench.until_lock(SHORT_LOCK_CYCLES)
+    if bench.expect(taken is not None, "no lock after standby was released"):
+        bench.expect(STATE["SEARCH"] in bench.states_seen(release), "no band search after standby")
+        bench.check_calibration(0.0, SHORT_TRIM_LOG2, SHORT_TRIM_TARGET)
+
+
 # 8. STANDBY WHOSE RELOCK FAILS
 
 @scenario
@@ -420,7 +592,7 @@ async def registers(dut, opened):
     bench = open_bench(dut, opened, "registers")
     await bench.power_up()
     defaults = {CONTROL: 0x00, BAND_OVERRIDE: 0x00, ICP_OVERRIDE: 0x04, SEARCH_LOG2: 0x08, TRIM_LOG2: 0x0B,
-                TRIM_TARGET: 0x23, RELOCK_TIMEOUT: 0x10}
+                TRIM_TARGET: 0xA9, RELOCK_TIMEOUT: 0x10}
     for address, value in defaults.items():
         read = await bench.read_register(address)
         bench.expect(read == value, f"register {address:#x} reads {read:#04x} after reset, expected {value:#04x}")
@@ -445,6 +617,48 @@ async def registers(dut, opened):
     for address in (0x7, 0xC, 0xD, 0xE, 0xF):
         read = await bench.read_register(address)
         bench.expect(read == 0, f"unused address {address:#x} reads {read:#04x}")
+
+
+@scenario
+async def calibration_writes(dut, opened):
+    """Register writes during a calibration, which must wait for the next one (tt).
+
+    Run 1 writes the search window log2 to 4 during the second search window. Run 2 puts the lock
+    point at +0.1 V in band 4 and writes the default trim window and target while the low trim
+    count settles, after the short ones were set. Both runs end at the release.
+    """
+    bench = open_bench(dut, opened, "calibration_writes")
+    await bench.power_up(SHORT)
+    await bench.run(2000, until=lambda values: values["status"] == STATE["SEARCH"])
+    windows = 0
+    for _ in range(2000):
+        previous = bench.outputs["div_rst_n"]
+        values = await bench.step()
+        windows += values["div_rst_n"] and not previous
+        if windows == 2:
+            break
+    bench.expect(windows == 2, "second search window not seen")
+    await bench.run(100)
+    bench.writes.append((SEARCH_LOG2, 4))
+    done = await bench.run(SHORT_LOCK_CYCLES, until=lambda values: values["status"] in (STATE["RELEASE"],
+                                                                                        STATE["CAL_FAIL"]))
+    if bench.expect(done is not None and bench.outputs["status"] == STATE["RELEASE"],
+                    "calibration failed after a search window write"):
+        bench.check_calibration(0.0, SHORT_TRIM_LOG2, SHORT_TRIM_TARGET)
+    read = await bench.read_register(SEARCH_LOG2)
+    bench.expect(read == 4, f"search window register reads {read} after the write")
+
+    offset = TARGET_HZ - bench.curves.frequency(4, 0.1)
+    bench.new_loop(frequency_offset_hz=offset)
+    await bench.power_up(SHORT)
+    await bench.run(SHORT_LOCK_CYCLES, until=lambda values: values["status"] == STATE["TRIM_LOW"])
+    bench.writes.extend([(TRIM_LOG2, DEFAULT_TRIM_LOG2), (TRIM_TARGET, DEFAULT_TRIM_TARGET)])
+    done = await bench.run(SHORT_LOCK_CYCLES, until=lambda values: values["status"] in (STATE["RELEASE"],
+                                                                                        STATE["CAL_FAIL"]))
+    if bench.expect(done is not None and bench.outputs["status"] == STATE["RELEASE"],
+                    "calibration failed after trim writes"):
+        bench.check_calibration(offset, SHORT_TRIM_LOG2, SHORT_TRIM_TARGET)
+        bench.expect(bench.outputs["band"] == 4, f"band {bench.outputs['band']} after trim writes, expected band 4")
 
 
 # 9. RESET IN THE MIDDLE OF A SEARCH

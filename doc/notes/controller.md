@@ -9,6 +9,7 @@ The controller is synthesisable SystemVerilog in rtl/, clocked by the 100 MHz re
 | qpll_sync | two-flop synchroniser |
 | qpll_fb_counter | Gray-coded count of fb rising edges, in fb's own domain |
 | qpll_lock_detect | lock window and slip detection on the reference and fb edge counts |
+| qpll_lock_point | lock point and local slope of a trimmed band from its three counts |
 | qpll_regs | register block |
 
 Every analog control is a flop output, decoded from the sequencer state one cycle late, so no control can glitch on a state change.
@@ -28,31 +29,34 @@ Every analog control is a flop output, decoded from the sequencer state one cycl
 | hold[1:0] | out | 00 loop, 01 vd = 0, 10 vd = +0.3 V, 11 vd = −0.3 V |
 | pfd_rst | out | detector held idle, also forced high by ref_lost |
 | cp_en | out | pump enable |
-| cmfb_en | out | pump CMFB amplifier enable, high from the end of the bias wait, standby included |
 | osc_en, div_en, buf_en | out | oscillator, divider and buffer enables |
 | div_rst_n | out | low holds the divider |
 | lock, lol | out | lock, and sticky loss of lock |
 | status[3:0] | out | sequencer state |
 
+The pump has no CMFB enable from the controller. Its CMFB amplifier stays biased whenever the bias cell runs, so it is kept alive through standby by the pump itself.
+
 ## Sequence
 
-After en rises we wait for the bias cell, start the oscillator with the lines held at vd = 0, search the band, trim the pump on the chosen band, return the lines to vd = 0 and release the loop.
+After en rises we wait for the bias cell, start the oscillator with the lines held at vd = 0, search the band, trim the pump on the chosen band, return the lines to vd = 0 and release the loop. The settings of registers 0x0 to 0x5 are taken in START, so a write during a calibration applies to the next one. The relock timeout is read as it runs.
 
 | Code | State | Activity | hold | Oscillator |
 |---|---|---|---|---|
 | 0 | BIAS | 128 cycles for the bias cell | 01 | off |
 | 1 | START | 160 cycles for the oscillator and the hold to settle | 01 | on |
 | 2 | SEARCH | three counting windows, one band bit each, MSB first | 01 | on |
-| 3 | TRIM_HIGH | counting window at vd = +0.3 V after 160 cycles of settling | 10 | on |
-| 4 | TRIM_LOW | counting window at vd = −0.3 V after 160 cycles of settling | 11 | on |
-| 5 | CHOOSE | neighbour decision, band choice, pump code and calibration check | 11 | on |
-| 6 | PREPARE | 160 cycles back to vd = 0 with the final codes | 01 | on |
-| 7 | RELEASE | hold opened, pump and divider enabled, detector still in reset | 00 | on |
-| 8 | ACQUIRE | detector released, lock window running, relock timeout running | 00 | on |
-| 9 | LOCKED | lock high, slip detection | 00 | on |
-| 10 | STANDBY | codes kept, oscillator, divider, buffers and pump off | 01 | off |
-| 11 | WAKE | 16 cycles for the oscillator after standby | 01 | on |
-| 12 | CAL_FAIL | cal_fail set, loop held | 01 | on |
+| 3 | TRIM_MID | counting window at vd = 0 after 160 cycles of settling | 01 | on |
+| 4 | TRIM_HIGH | counting window at vd = +0.3 V after 160 cycles of settling | 10 | on |
+| 5 | TRIM_LOW | counting window at vd = −0.3 V after 160 cycles of settling | 11 | on |
+| 6 | SOLVE | lock point and slope from the three counts, 11 cycles | 11 | on |
+| 7 | CHOOSE | neighbour decision, band choice, pump code and calibration check | 11 | on |
+| 8 | PREPARE | 160 cycles back to vd = 0 with the final codes | 01 | on |
+| 9 | RELEASE | hold opened, pump and divider enabled, detector still in reset | 00 | on |
+| 10 | ACQUIRE | detector released, lock window running, relock timeout running | 00 | on |
+| 11 | LOCKED | lock high, slip detection | 00 | on |
+| 12 | STANDBY | codes kept, oscillator, divider, buffers and pump off | 01 | off |
+| 13 | WAKE | 16 cycles for the oscillator after standby | 01 | on |
+| 14 | CAL_FAIL | cal_fail set, loop held | 01 | on |
 
 pfd_rst is high and cp_en low in every state except RELEASE (cp_en high), ACQUIRE and LOCKED, so the detector is in reset and the pump off whenever hold is not 00. The detector is released on the first reference edge after the hold opens.
 
@@ -62,43 +66,49 @@ The hold time constant is 0.25 µs, so 160 cycles (6.4 time constants) leave und
 
 The divider is held by div_rst_n between windows. A window releases it on a reference edge and holds it again W edges later, so the first fb rise comes 16 oscillator cycles after the window opens and the count is W × fosc / 3.2 GHz rounded to the nearest integer. fb edges are counted in fb's domain by a Gray counter that crosses through a two-flop synchroniser and is decoded in the reference domain. Because fb is stopped while the count is read, the start and end values are exact. We wait 6 cycles after each window for the last edge to pass the synchroniser.
 
-The search compares the count at the trial band with W (register 0x3, default 256 cycles, 12.5 MHz a count) and keeps the bit when the count is not above W. The trim windows (register 0x4, default 2048 cycles, 1.56 MHz a count) give counts H at vd = +0.3 V and L at −0.3 V.
+The search compares the count at the trial band with W (register 0x3, default 256 cycles, 12.5 MHz a count) and keeps the bit when the count is not above W. The trim windows (register 0x4, default 2048 cycles, 1.56 MHz a count) give counts M at vd = 0, H at +0.3 V and L at −0.3 V.
 
 ## Band choice and pump trim
 
-The lock point of a trimmed band is taken on the straight line through its two counts, vd = 0.3 V × (2W − H − L) / (H − L). The search ends on the highest band whose frequency at vd = 0 lies at or below the target, which is not always the band whose lock point is nearest vd = 0 (design review, R1). We therefore trim the neighbour on the side of the lock point whenever the lock point lies beyond a quarter of the chord (0.15 V), and keep whichever of the two has its lock point nearer vd = 0. Half a band step is 0.26 to 0.43 V of vd over the fitted curves of tt, ss and ff, so a nearer neighbour is never skipped. The comparison of the two lock points is exact, by cross-multiplication of the counts.
+With x = vd / 0.3 V, the quadratic through the three counts is M + (a/2) x + (b/2) x², where a = H − L and b = H + L − 2M. The lock point is its root nearest x = 0 at the count W, and D = a + 2 b x is the count difference across 0.6 V at the slope there. The phase-domain model trims with the same quadratic, so its loop figures follow the codes the controller picks.
 
-The pump code is round(5 × T / (H − L)) − 1, where T is the trim target (register 0x5, default 35). T is the chord in counts at which code 4 (250 µA) is right, 90 MHz/V over 0.6 V at 2048 cycles. Calibration fails and sets cal_fail when:
+qpll_lock_point solves for the lock point without a divider. It finds n = ⌊128 |x|⌋ by successive approximation, one bit a cycle over 0 ≤ n < 256, keeping a bit while 128 a n + b′ n² ≤ 32768 |W − M| (b′ is b with the sign of x) and the local slope 64 a + b′ n is still positive. A trial past the vertex of the quadratic therefore counts as beyond the lock point, and a band that turns over before it reaches W ends with a slope that is not positive and is refused. One more cycle gives 64 D at n + 1. The counts must give 0 < a ≤ 255, |W − M| ≤ 255 and |b| ≤ 255, about three times the chord of any band over the longest window of 4,096 cycles. The resolution is 2.3 mV of vd.
 
-- the chosen band's lock point lies beyond ±0.56 V (15 × |2W − H − L| > 28 × (H − L));
+The search ends on the highest band whose frequency at vd = 0 lies at or below the target, which is not always the band whose lock point is nearest vd = 0 (design review, R1). We therefore trim the neighbour on the side of the lock point whenever the lock point lies beyond 0.15 V (n ≥ 64), and keep whichever of the two has the smaller n. Half a band step is 0.26 to 0.43 V of vd over the fitted curves of tt, ss and ff, so a nearer neighbour is never skipped.
+
+The pump code is round(T / D) − 1, where T is the trim target (register 0x5, default 169, the value the model's loop figures use). The comparison is made on 64 D against 128 T for each code. Calibration fails and sets cal_fail when:
+
+- the chosen band's lock point lies beyond ±0.56 V (n > 238);
 - the trim asks for a code outside 0 to 7;
-- H is not above L.
+- the counts give no lock point (H not above L, a band that turns over short of W, or counts out of range).
 
-force_band skips the search and the neighbour, force_icp replaces the trimmed code by the override, and skip_trim skips both trim windows and takes the icp override.
+force_band skips the search and the neighbour, force_icp replaces the trimmed code by the override, and skip_trim skips the trim windows and takes the icp override.
 
 ## Lock detection
 
 The lock detector works on the difference between a count of reference edges and the synchronised fb count. It is armed when the detector is released. Lock is declared when the difference stays within one count of its value at the start of a 1024-cycle window, and any larger step restarts the window with a new baseline. One count of jitter is allowed because fb's edge lands on the reference edge in lock, where the synchroniser may see either value.
 
-Once lock is declared, the baseline is kept from that moment, and loss of lock is a drift of two counts from it. A fresh baseline every window would pass a loop that slips 0.8 count a window (2.5 MHz short at a band edge, a slip every 12.8 µs), because no single window moves by two (design review, T4). On a slip, lol is set, lock falls and the sequencer returns to ACQUIRE with a new window and a new relock timeout.
+Once lock is declared, the baseline is kept from that moment, and loss of lock is a drift of two counts from it. A fresh baseline every window would pass a loop that slips 0.8 count a window (2.5 MHz short at a band edge, a slip every 12.8 µs), because no single window moves by two (design review, T4). On the first slip after a release, lol is set, lock falls and the sequencer returns to ACQUIRE with a new window and a new relock timeout. A second slip before the next release starts a full calibration. A railed loop that slips slowly is declared locked again within 1,024 to 1,480 cycles, always before the 13 µs timeout, so without this rule it would never leave the held codes.
 
 lol is sticky. It is cleared by writing clear_lol, or by en.
 
 ## Loss of reference
 
-refmon raises ref_lost about 30 ns after the last reference edge and releases it about 1 ns after the first edge back. ref_lost clears lock asynchronously and sets lol through an asynchronous load, in every state and without a reference clock. It also forces pfd_rst high at once, so the filter keeps its charge through the gap and the loop resumes near its lock point.
+refmon raises ref_lost about 30 ns after the last reference edge and releases it about 1 ns after the first edge back. ref_lost clears lock asynchronously and forces pfd_rst high at once, so the filter keeps its charge through the gap and the loop resumes near its lock point.
 
-A gap flag, set by ref_lost and cleared once the synchroniser has passed it on, tells the sequencer that a gap happened. Counts in flight are then spoiled, so a calibration starts again from START, and a loop in ACQUIRE or LOCKED starts a new lock window and timeout with its codes unchanged.
+lol is the OR of two flops, each with a single asynchronous control. One is clocked by the rising edge of ref_lost and cleared while en is low or clear_lol is high, so it is set without a reference and cleared by en even while ref_lost is still high. The other is set by a slip on the reference clock and reset with the synchronised reset.
+
+A gap flag, also clocked by ref_lost and cleared while en is low or once the synchroniser has passed it on, tells the sequencer that a gap happened. Counts in flight are then spoiled, so a calibration starts again from START, and a loop in ACQUIRE or LOCKED starts a new lock window and timeout with its codes unchanged. Status bit 2 records the gap until clear_lol, as lol does.
 
 ## Standby
 
-Standby keeps band and icp, turns off the oscillator, divider, buffers and pump, and holds the filter at 01. vcm stays up because the bias cell follows en alone, and cmfb_en stays high so that the pump's CMFB output does not float (design review, T5). Leaving standby restarts the oscillator, waits 16 cycles and releases the loop with the held codes. A standby that interrupts a calibration ends in a full calibration.
+Standby keeps band and icp, turns off the oscillator, divider, buffers and pump, and holds the filter at 01. vcm stays up because the bias cell follows en alone, and the pump keeps its CMFB amplifier biased from the bias cell, so its output does not float (design review, T5). Leaving standby restarts the oscillator, waits 16 cycles and releases the loop with the held codes. A standby that interrupts a calibration, or that is held through the bias wait, ends in a full calibration. In the second case the sequencer goes from BIAS straight to STANDBY, so no block is enabled while standby is held.
 
 If lock is not declared within the relock timeout (register 0x6, default 16 µs), the sequencer falls back to a full search. The timeout counts from the release and never goes below 13 µs, the 10.24 µs lock window plus 2 µs rounded up, because a shorter one would send every wake into a search.
 
 ## Reset
 
-en low resets every register asynchronously, through a reset synchroniser whose release follows two reference edges. The gap flag and lol take en directly, so that ref_lost can set lol while the synchronised reset is still held for want of a reference. The fb counter shares the synchronised reset, and needs no synchroniser of its own because div_rst_n holds fb low while the reset releases.
+en low resets every register asynchronously, through a reset synchroniser whose release follows two reference edges. The gap flag and the ref_lost half of lol take en directly, so that ref_lost can set lol while the synchronised reset is still held for want of a reference. The fb counter shares the synchronised reset, and needs no synchroniser of its own because div_rst_n holds fb low while the reset releases.
 
 ## Registers
 
@@ -111,9 +121,9 @@ Writes take effect on the reference edge with reg_we high. Reads are registered,
 | 0x2 | icp override | 2:0 | rw | 4 |
 | 0x3 | search window, log2 of reference cycles; 4 to 12, values outside taken as the nearest | 7:0 | rw | 8 |
 | 0x4 | trim window, log2 of reference cycles; 4 to 12 as above | 7:0 | rw | 11 |
-| 0x5 | trim target, chord counts at which code 4 is right | 7:0 | rw | 35 |
+| 0x5 | trim target T, (code + 1) × D in counts over the trim window | 7:0 | rw | 169 |
 | 0x6 | relock timeout in µs, values below 13 taken as 13 | 7:0 | rw | 16 |
-| 0x8 | status | 0 lock, 1 lol, 2 ref_lost, 3 cal_fail, 7:4 state | r | |
+| 0x8 | status | 0 lock, 1 lol, 2 reference gap seen (cleared by clear_lol), 3 cal_fail, 7:4 state | r | |
 | 0x9 | band found | 2:0 | r | 0 |
 | 0xA | icp found | 2:0 | r | 0 |
 | 0xB | last count, low byte | 7:0 | r | 0 |
@@ -127,56 +137,74 @@ With the default windows, a cold lock takes these reference cycles:
 | bias wait | 128 |
 | oscillator start and hold settling | 160 |
 | band search, 3 × (8 + 256 + 6) | 810 |
-| trim, 2 × (160 + 2048 + 6) | 4,428 |
-| trim of the neighbour, when tried | 4,428 |
-| choice, return to vd = 0 and release | 162 |
+| trim, 3 × (160 + 2048 + 6) | 6,642 |
+| lock point and choice | 12 |
+| trim, lock point and choice of the neighbour, when tried | 6,654 |
+| return to vd = 0 and release | 161 |
 | lock window from the release | 1,031 |
 
-In the logic bench the cold lock took 6,719 cycles (67.2 µs) at ss and ff and 11,148 cycles (111.5 µs) at tt, where the neighbour was trimmed (`signoff sim signoff/qpll.toml logic --corner tt`, 2026-12-20, model). A relock from standby at tt was declared 1,049 cycles after standby fell, and the model's phase error was within 20 ps after 136 cycles (1.36 µs) in the same run. The lock flag always needs the full 10.24 µs window, so it comes well after the loop has settled.
+The third trim count adds one trim window of 2,214 cycles to every band trimmed. In the logic bench the cold lock took 8,944 cycles (89.4 µs) at ss and ff and 15,598 cycles (156.0 µs) at tt, where the neighbour was trimmed (`signoff sim signoff/qpll.toml logic --corner tt --out build/signoff/logic_fix`, 2026-12-20, model). A relock from standby at tt was declared 1,049 cycles after standby fell, and the model's phase error was within 20 ps after 130 cycles (1.30 µs) in the same run. The lock flag always needs the full 10.24 µs window, so it comes well after the loop has settled.
 
 ## Verification
 
-The logic bench (`python3 -m pirouette.logicbench`) runs two simulations in Icarus Verilog 13. The cocotb bench (tests/logic/scenarios.py) closes the controller's loops around the phase-domain model. Each reference cycle it reads the controller's outputs just after the edge, when they hold for the cycle that follows, calls the model's advance for that cycle and drives fb with the returned edges (high for 5 ns). A refmon stand-in raises ref_lost 30 ns after the last reference edge. The tuning curves are the committed fits of tt, ss and ff (tests/cases). In every cycle of every scenario the bench checks that the outputs are known and that pfd_rst is high and cp_en low whenever hold is not 00 (design review, R7). Band and pump code are checked against the curves: the chosen band's lock point must be within 0.05 V plus one count of the nearest band's, and the code must be one that one count either way of the ideal chord would give.
+The logic bench (`python3 -m pirouette.logicbench`) runs two simulations in Icarus Verilog 13. The cocotb bench (tests/logic/scenarios.py) closes the controller's loops around the phase-domain model. Each reference cycle it reads the controller's outputs just after the edge, when they hold for the cycle that follows, calls the model's advance for that cycle and drives fb with the returned edges (high for 5 ns). A refmon stand-in raises ref_lost 30 ns after the last reference edge. The tuning curves are the committed fits of tt, ss and ff (tests/cases). In every cycle of every scenario the bench checks that the outputs are known and that pfd_rst is high and cp_en low whenever hold is not 00 (design review, R7).
 
-Scenarios that do not depend on the trim resolution use a trim window of 512 cycles with a target of 9, and their descriptions say so. The cold starts use the default windows.
+Band and pump code are checked against the curves. The bench rounds each of the three ideal counts up and down (eight sets) and solves each set as the controller does. The chosen band's lock point must then be within 0.05 V, plus the spread of those estimates, of the nearest band's, and the code must be one of the codes the eight sets give.
+
+Scenarios that do not depend on the trim resolution use a trim window of 512 cycles with a target of 42, and their descriptions say so. The cold starts, between_bands_ss and unreachable_ss use the default windows.
 
 | Scenario | What it does | Checks |
 |---|---|---|
 | cold_start_tt, _ss, _ff | cold start on each corner's curves | lock, band and code against the curves, phase error within 20 ps, status register |
-| band_edge | target 10 MHz below, on and 10 MHz above the frequency at vd = 0 of each band from 1 to 7 (tt), search window 256; lock awaited at band 4 only | band nearest vd = 0 in all 21 cases, neighbour trimmed in the first case of each band only |
+| band_edge_tt | target 10 MHz below, on and 10 MHz above the frequency at vd = 0 of each band from 1 to 7, search window 256, lock awaited at band 4 only | band nearest vd = 0 in all 21 cases, search result, bands trimmed as the counts predict |
+| band_edge_ss, _ff | as band_edge_tt on the ss and ff curves, 10 MHz below and above only | as band_edge_tt |
+| between_bands_ss | band 6 locks at +0.488 V and band 7 at −0.397 V | band 7 chosen |
 | end_bands | lock points at −0.18 V in band 0 and +0.18 V in band 7 | calibration succeeds, band, lock |
 | cal_fail_lock_point | oscillator 40 MHz short at the top of band 7 | cal_fail, no lock, loop held |
+| unreachable_ss | top of band 7 2 MHz short at ss | cal_fail, no lock, loop held |
 | cal_fail_trim_code | trim target 255 | cal_fail, no lock, loop held |
-| slow_slip | band 4 forced with its top 2.5 MHz short (0.8 count a window) | no lock, or lol within four windows of lock |
+| slow_slip | band 4 forced with its top 2.5 MHz short (0.8 count a window) | lock only in LOCKED and never for four windows, lol within four windows of lock and kept, full calibration after lol |
+| slip_after_wake | lock, standby, oscillator moved so the held band tops out 2.5 MHz short, wake | as slow_slip, then lock on the new band |
 | drift | lock, then a drift of −5 MHz/µs | lock held while tracking, lol within 10 µs of the rail |
-| reference_gap | 1 µs gap in lock | lock low and lol high as ref_lost rises, lock back with the same codes and no search, clear_lol |
+| reference_gap | 1 µs gap in lock | lock low and lol high as ref_lost rises, lock back with the same codes and no search, status bits until clear_lol |
+| lol_through_reset | en falls 2 ns before refmon releases ref_lost | reset outputs, lol low once en returns |
 | reference_absent | en high with no reference for 3 µs, then the reference starts | reset outputs with lol high, then lock |
 | standby_relock | 2 µs of standby in lock | standby outputs, relock from the held codes, no search |
 | standby_reference_gap | 1 µs reference gap inside 3 µs of standby | lol set in standby, standby kept, relock from the held codes |
+| standby_through_bias | standby high from before en for 5 µs | no block enabled, then a full calibration and lock |
 | standby_fallback | oscillator moved 120 MHz during standby, timeout register 5 µs | fallback between 12.24 and 13.6 µs, new band, lock |
 | registers | reset values, write and read back, read-only and unused addresses | register contents |
+| calibration_writes | search window written during the search, trim window and target written during the trim | the settings of the calibration in flight are kept |
 | reset_mid_search | en falls 3 ns after an edge during the search | reset outputs before the next edge, lock after en returns |
 
-The reset test (tests/logic/reset_tb.sv) counts output bits that are x or z at 42 checkpoints: en low from an unknown power-up state, en high without a reference and with ref_lost raised, en released mid-cycle with the reference running, every register address read, and en low while running.
+The reset test (tests/logic/reset_tb.sv) counts output bits that are x or z at 44 checkpoints: en low from an unknown power-up state, en high without a reference and with ref_lost raised, en low while ref_lost is still high, en released mid-cycle with the reference running, every register address read, and en low while running. It also checks lol and the status bits at these points, and the bench adds every wrong value to its failures.
 
-Results of `signoff sim signoff/qpll.toml logic --corner tt` on 2026-12-20 (model):
+Results of `signoff sim signoff/qpll.toml logic --corner tt --out build/signoff/logic_fix` on 2026-12-20 (model):
 
 | Figure | Value |
 |---|---|
 | failures | 0 |
-| scenarios | 16 |
+| scenarios | 24 |
 | reset_unknown_bits | 0 |
-| CPU time of both simulations | 61.3 s |
+| CPU time of both simulations | 114.8 s |
 
-A pytest case (tests/logic/test_synthesis.py) runs a generic yosys synthesis with read_slang and fails on any error, latch or problem that `check` reports. The controller maps to about 4,300 generic gates and 350 flops. The planted fault (tests/faults/logic_window_baseline.patch) renews the baseline every window once lock is declared, and the slow_slip scenario catches it (failures = 1, `python3 -m pirouette.logicbench` on a patched copy of the tree, 2026-12-20).
+Two pytest cases stand beside the bench. tests/logic/test_synthesis.py runs a generic yosys synthesis with read_slang and fails on any error, latch or problem that `check` reports. The controller maps to about 5,600 generic gates and 440 flops, against 4,300 gates before the third count, because the solver's multipliers replace the cross-multiplication of the straight-line version. tests/logic/test_lock_point.py runs qpll_lock_point in Icarus on eight sets of counts with known lock points and slopes, on both sides of vd = 0, and on counts that must be refused.
+
+The planted fault (tests/faults/logic_window_baseline.patch) renews the baseline every window once lock is declared, and the slow_slip and slip_after_wake scenarios catch it (7 failures, 2 in slow_slip and 5 in slip_after_wake, `python3 -m pirouette.logicbench` on a patched copy of the tree, 2026-12-20).
 
 ## Design failures
 
-- **Two asynchronous controls on one flop.** lol and the gap flag were first written with an asynchronous reset from en and an asynchronous set from ref_lost. yosys's read_slang refused the process ("multiple asynchronous loads unsupported"). Both flops now take a single asynchronous load, active while en is low or ref_lost is high, that loads en. refmon holds ref_lost low while en is low, so the load gives 0 under reset and 1 on a gap.
-- **Drift check aimed at the wrong moment.** The first drift scenario expected lol within four lock windows of lock. At 2 MHz/µs the loop was still tracking inside the band then, and the check failed on a correct design. The drift is now 5 MHz/µs, lock must hold while the loop tracks, and lol must rise within 10 µs of the rail (it rose after 427 cycles).
+- **Two asynchronous controls on one flop.** lol and the gap flag were first written with an asynchronous reset from en and an asynchronous set from ref_lost. yosys's read_slang refused the process ("multiple asynchronous loads unsupported"). They were then given a single asynchronous load from en or ref_lost. That load fired only on its rising edge, so lol and the gap flag survived en low while ref_lost was still high, and Icarus and the mapped netlist disagreed. Each flop now has one asynchronous control (see Loss of reference).
+- **Drift check aimed at the wrong moment.** The first drift scenario expected lol within four lock windows of lock. At 2 MHz/µs the loop was still tracking inside the band then, and the check failed on a correct design. The drift is now 5 MHz/µs, lock must hold while the loop tracks, and lol must rise within 10 µs of the rail (it rose after 425 cycles).
+- **False lock after a slip reset the timeout.** LOCKED returned to ACQUIRE with a fresh relock timeout. A loop held on a band that cannot reach the target locked falsely within 1,024 to 1,480 cycles, slipped and locked again, and never reached the 13 µs timeout (12 lock declarations in 300 µs after a wake). A second slip since the release now starts a full calibration.
+- **Straight-line lock point.** The first version took the lock point on a straight line through the counts at ±0.3 V. At ss it read a target that no band reaches as +0.55 V in band 7 and accepted it, and between bands 6 and 7 it kept band 6 at +0.488 V over band 7 at −0.397 V. The third count at vd = 0 and the quadratic fixed both.
+- **Settings read during the calibration.** The window and target registers were read live, so a write during the search or trim gave cal_fail or the wrong band. They are now taken in START.
+- **Enables pulsed in standby.** Standby held through the bias wait let START run for one cycle, which pulsed osc_en, div_en and buf_en. BIAS now goes straight to STANDBY.
+- **Status bit 2 lasted three cycles.** It showed the synchronised gap pulse only. It is now held until clear_lol.
+- **Bench checks that could not fail.** The slow-slip check of consistent flags ran only when lock had never been declared, and stopped at the first lol. It now checks every cycle and keeps watching after lol.
+- **Band-edge expectation tuned at tt.** band_edge expected one band trimmed at 10 MHz below an edge. At ss that lock point is 0.13 V, and the count rounding puts the estimate on either side of the 0.15 V neighbour threshold. The bench now takes the bands trimmed from the same rounding of the counts.
 
 ## Open points
 
-- The pump has one enable, so cmfb_en has nothing to drive yet. The pump's CMFB amplifier needs its own enable in the cp leaf, tied to cmfb_en in the core level, or it floats in standby as the design review found (T5).
-- The lock point comes from a straight line through the two trim counts. Against the fitted curves it reads between 0.19 V low (ss, positive vd) and 0.16 V high (ff) over ±0.65 V (computed from the committed tuning curves, 2026-12-20), so the ±0.56 V limit of the calibration check is applied to that estimate. A third trim count at vd = 0 and a quadratic would halve the error at the cost of 20 µs a band.
+- The quadratic through the counts at −0.3, 0 and +0.3 V reads lock points beyond ±0.45 V nearer vd = 0 than the fitted curves, by up to 0.059 V at ±0.56 V (ss and tt, 0.044 V at ff) and 0.097 V at ±0.65 V (computed from the committed tuning curves, 2026-12-20). The curves bend more steeply there than the quadratic. A target just outside the tuning range can therefore be accepted with a lock point up to about 0.62 V. Only bands 0 and 7 are affected, because inside the range a neighbour is always nearer.
 - The model holds no static phase offset, so the bench's 20 ps limit in lock checks only that the loop settled.
