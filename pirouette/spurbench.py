@@ -1,0 +1,370 @@
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from pirouette import iqbench, measure, ngspice, spectrum, vcobench
+
+REFERENCE_HZ = 100e6
+REFERENCE_PERIOD = 1 / REFERENCE_HZ
+REFERENCE_EDGE = 100e-12
+REFERENCE_FIRST = 5e-9           # first rising reference edge
+DIVIDER_RELEASE = 13e-9          # between two divider clock edges, so fb rises with the reference grid
+DETECTOR_RELEASE = 21e-9         # while ref and fb are low
+STOP = 111e-9                    # 9 reference cycles after release
+TIME_STEP = 20e-12               # 500 steps a reference cycle
+HARMONICS = 3
+RIPPLE_CYCLES = 6
+DRIFT_CYCLES = 6
+
+# Pump trim of the loop design: Icp times the chord gain over vd = +/-0.3 V.
+TRIM_VD = 0.3
+ICP_STEP = 50e-6
+ICP_KVCO_TARGET = 250e-6 * 90e6
+GAIN_STEP = 0.05                 # vd step either side of the lock point for Kvco
+
+# Phase search on the fb clock. A short run times the divider's delay first, so that the search
+# can start from two skews at the detector pins.
+DELAY_SHIFT = -0.85e-9           # two flip-flops and two kit buffers
+DELAY_STOP = 36e-9
+SEARCH_SKEWS = (-35e-12, -5e-12)
+SEARCH_RUNS = 5
+STILL_DRIFT = 4e3                # V/s, 1 to 2 ps of detector offset
+BRACKET_SKEW = 5e-12             # runs either side of the balance point, at most this far apart
+WORKERS = 2
+
+SINKS = ("ib_vco_i", "ib_vco_q", "ib_buf_i", "ib_buf_q", "ib_dbuf_i", "ib_dbuf_q", "ib_div1", "ib_div2", "ib_div3",
+         "ib_c2c")
+
+
+class BenchError(RuntimeError):
+    """The spur bench could not produce a figure."""
+
+
+# DECK
+
+def code_drivers(levels):
+    """Static register levels through kit buffers, standing for the controller's outputs."""
+    lines = []
+    for name, value in levels.items():
+        lines.append(f"vset_{name} set_{name} 0 {'{vdd}' if value else '0'}")
+        lines.append(f"xreg_{name} set_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
+    return lines
+
+
+def step_driver(name, time, rising):
+    """A level that steps at time, through a kit buffer."""
+    before, after = ("0", "{vdd}") if rising else ("{vdd}", "0")
+    return [f"vset_{name} set_{name} 0 pwl(0 {before} {time:.4e} {before} {time + 50e-12:.4e} {after})",
+            f"xreg_{name} set_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2"]
+
+
+def circuit(header, netlist, band, icp, clock_shift):
+    levels = {"en": 1, "hold0": 0, "hold1": 0}
+    levels.update({f"band{bit}": band >> bit & 1 for bit in range(3)})
+    levels.update({f"icp{bit}": icp >> bit & 1 for bit in range(3)})
+    clock_period = REFERENCE_PERIOD / 4
+    clock_first = REFERENCE_FIRST + clock_shift
+    lines = [
+        "spur bench: detector, pump and filter at the lock point",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {Path.cwd() / 'spice' / 'divider.spice'}",
+        "",
+        "* SUPPLY AND CODES",
+        "vsupply vdd 0 {vdd}",
+        *code_drivers(levels),
+        *step_driver("pfd_rst", DETECTOR_RELEASE, rising=False),
+        *step_driver("div_rst_n", DIVIDER_RELEASE, rising=True),
+        "",
+        "* BIAS AND ITS OTHER LOADS",
+        "xbias vdd 0 en ib_cp ib_vco_i ib_vco_q ib_buf_i ib_buf_q ib_dbuf_i ib_dbuf_q ib_div1 ib_div2 ib_div3",
+        "+ ib_c2c vcm vhi vlo bias",
+    ]
+    for number, pin in enumerate(SINKS, 1):
+        lines.append(f"xsink{number} {pin} {pin} 0 0 sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 "
+                     "pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1")
+    lines += [
+        "",
+        "* DETECTOR, PUMP, FILTER AND VARACTOR PORTS",
+        "* The tank sides of both banks sit at the tank common mode, taken as vcm.",
+        "xpfd vdd 0 en pfd_rst ref_in fb up upb dn dnb pfd",
+        "xcp vdd 0 en up upb dn dnb icp0 icp1 icp2 ib_cp vcm vctp vctn cp",
+        "xlf vdd 0 vctp vctn vcm vhi vlo hold0 hold1 lf",
+        "xbank_i vdd 0 vcm vcm vctp vctn vb1 vb2 band0 band1 band2 varbank",
+        "xbank_q vdd 0 vcm vcm vctp vctn vb1 vb2 band0 band1 band2 varbank",
+        "xvarbias vdd 0 en vcm vb1 vb2 varbias",
+        "",
+        "* REFERENCE THROUGH 50 OHM",
+        f"vref ref_source 0 pulse(0 {{vdd}} {REFERENCE_FIRST - REFERENCE_EDGE / 2:.4e} {REFERENCE_EDGE:g} "
+        f"{REFERENCE_EDGE:g} {REFERENCE_PERIOD / 2 - REFERENCE_EDGE:.4e} {REFERENCE_PERIOD:g})",
+        "rref ref_source ref_in 50",
+        "",
+        "* FB FROM THE LAST TWO DIVIDER STAGES",
+        "* A 400 MHz clock through 50 ohm and a kit buffer stands for the stage in front of them.",
+        f"vclock clock_source 0 pulse(0 {{vdd}} {clock_first - clock_period - 50e-12:.5e} 100p 100p "
+        f"{clock_period / 2 - 100e-12:.4e} {clock_period:.4e})",
+        "rclock clock_source clock_in 50",
+        "xclock clock_in 0 0 vdd vdd div8 sky130_fd_sc_hd__buf_2",
+        "xstage4 vdd 0 div_rst_n div8 div16 cmos_div2",
+        "xoutput vdd 0 div_rst_n div16 fb divider_output",
+        "",
+        "* WIRE LOADS",
+        "cwire_vctp vctp 0 30f",
+        "cwire_vctn vctn 0 30f",
+        "cwire_up up 0 5f",
+        "cwire_upb upb 0 5f",
+        "cwire_dn dn 0 5f",
+        "cwire_dnb dnb 0 5f",
+        "cwire_fb fb 0 15f",
+        "cwire_div16 div16 0 3f",
+        "cwire_vcm vcm 0 40f",
+        "",
+        ".options method=trap",
+    ]
+    return lines
+
+
+def preset_deck(header, netlist, band, icp, vd):
+    """Operating point with the detector idle and vd held by a floating source, so the CMFB sets the common mode."""
+    lines = circuit(header, netlist, band, icp, 0.0)
+    lines += [
+        f"vhold vctp vctn {vd:.4f}",
+        "* Gmin stepping overflows the varactor model's cosh here, so Newton starts from a guess at the",
+        "* lock point instead.",
+        f".nodeset v(vctp)={{vdd/2{vd / 2:+.4f}}} v(vctn)={{vdd/2{-vd / 2:+.4f}}} v(vcm)={{vdd/2}}",
+        "+ v(vb1)={vdd/2+0.4} v(vb2)={vdd/2-0.4}",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "print v(vctp) v(vctn) v(xcp.cmfb)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def deck(header, netlist, band, icp, clock_shift, preset, stop=STOP):
+    lines = circuit(header, netlist, band, icp, clock_shift)
+    vctp, vctn, cmfb = preset
+    lines += [
+        "* Direct Newton steps at the operating point overflow the varactor model's cosh.",
+        ".options noopiter",
+        "* The CMFB output slews slowly, so it starts from its settled value with the lines.",
+        f".ic v(vctp)={vctp:.5f} v(vctn)={vctn:.5f} v(xcp.cmfb)={cmfb:.5f}",
+        ".control",
+        "set num_threads=1",
+        f"tran {TIME_STEP:g} {stop:.4e} 0 {TIME_STEP:g}",
+        "set wr_singlescale",
+        "wrdata waves.txt v(ref_in) v(fb) v(vctp) v(vctn)",
+        "rusage all",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# OSCILLATOR GAIN AND PUMP CODE
+
+def oscillator(folder, band, vd):
+    """Kvco at the lock point and the pump code that the trim picks from the chord over +/-0.3 V."""
+    points = (-TRIM_VD, TRIM_VD, vd - GAIN_STEP, vd + GAIN_STEP)
+    jobs = [(band, point, 0.0, vcobench.TUNE_STOP, vcobench.WINDOW) for point in points]
+    chord_low, chord_high, low, high = vcobench.run_all(folder / "oscillator", jobs)
+    chord = (chord_high - chord_low) / (2 * TRIM_VD)
+    gain = (high - low) / (2 * GAIN_STEP)
+    if chord <= 0 or gain <= 0:
+        raise BenchError(f"band {band} does not rise with vd around the lock point")
+    code = int(round(ICP_KVCO_TARGET / chord / ICP_STEP)) - 1
+    if not 0 <= code <= 7:
+        raise BenchError(f"the trim asks for pump code {code}")
+    return gain, code
+
+
+# LOCKED RUN
+
+def preset(folder, header, netlist, band, icp, vd):
+    try:
+        log = ngspice.run(preset_deck(header, netlist, band, icp, vd), folder / "preset", "preset")
+    except ngspice.NgspiceError:
+        # Gmin or source stepping can overflow the varactor model's cosh on its way and still
+        # converge. That message alone is accepted, and only once the stepping has completed.
+        log = (folder / "preset" / "preset.log").read_text(errors="replace")
+        errors = ngspice.log_errors(log)
+        if not errors or not all("out of range for cosh" in line for line in errors) \
+                or "stepping completed" not in log:
+            raise
+    values = {}
+    for name in ("vctp", "vctn", "xcp.cmfb"):
+        match = re.search(rf"^v\({re.escape(name)}\)\s*=\s*(\S+)", log, re.M)
+        if not match:
+            raise BenchError(f"the preset run printed no value for v({name})")
+        values[name] = float(match.group(1))
+    return values["vctp"], values["vctn"], values["xcp.cmfb"]
+
+
+def divider_delay(folder, header, netlist, band, icp, lines):
+    """Delay from a divider clock edge to fb at the detector pin, taken against ref's own path."""
+    name = "delay"
+    ngspice.run(deck(header, netlist, band, icp, DELAY_SHIFT, lines, stop=DELAY_STOP), folder / name, name)
+    table = ngspice.read_table(folder / name / "waves.txt")
+    if table.shape[1] != 5:
+        raise BenchError(f"{name}: waves.txt has {table.shape[1]} columns, expected time and four waveforms")
+    return pin_skew(table, DIVIDER_RELEASE) - DELAY_SHIFT
+
+
+def pin_skew(table, after):
+    """Mean time by which fb follows ref at the detector pins, over the edges after a time."""
+    time, reference, feedback = table[:, 0], table[:, 1], table[:, 2]
+    level = 0.5 * max(reference.max(), feedback.max())
+    rises = measure.crossings(time, reference, level)
+    edges = measure.crossings(time, feedback, level)
+    rises = rises[(rises > after) & (rises < time[-1] - REFERENCE_PERIOD / 2)]
+    edges = edges[edges > after - REFERENCE_PERIOD / 2]
+    if rises.size < 2 or edges.size < 2:
+        raise BenchError(f"fewer than two reference or fb edges after {after:g} s")
+    _, errors = measure.edge_errors(rises, edges)
+    return float(np.mean(errors))
+
+
+def locked_run(folder, header, netlist, band, icp, clock_shift, lines):
+    name = f"shift_{clock_shift * 1e12:+.1f}ps".replace("+", "p").replace("-", "m").replace(".", "_")
+    log = ngspice.run(deck(header, netlist, band, icp, clock_shift, lines), folder / name, name)
+    cpu = re.search(r"^Total analysis time \(seconds\)\s*=\s*(\S+)", log, re.M)
+    table = ngspice.read_table(folder / name / "waves.txt")
+    if table.shape[1] != 5:
+        raise BenchError(f"{name}: waves.txt has {table.shape[1]} columns, expected time and four waveforms")
+    time = table[:, 0]
+    if time[-1] < STOP * (1 - 1e-6):
+        raise BenchError(f"{name}: the run stopped at {time[-1]:g} s")
+    return {"shift": clock_shift, "cpu": float(cpu.group(1)) if cpu else None, **lock_figures(table)}
+
+
+def lock_figures(table):
+    """Skew at the detector pins, drift of vd and its tones over the last cycles of a locked run."""
+    time, vd = table[:, 0], table[:, 3] - table[:, 4]
+    return {
+        "skew": pin_skew(table, time[-1] - DRIFT_CYCLES * REFERENCE_PERIOD),
+        "drift": spectrum.drift(time, vd, REFERENCE_HZ, DRIFT_CYCLES),
+        "vd": float(np.mean(spectrum.cycle_means(time, vd, REFERENCE_HZ, RIPPLE_CYCLES))),
+        "amplitudes": spectrum.tone_amplitudes(time, vd, REFERENCE_HZ, HARMONICS, RIPPLE_CYCLES),
+    }
+
+
+# PHASE SEARCH
+
+def next_skew(points):
+    """Skew at which the drift should vanish.
+
+    The secant runs through the nearest runs on either side of zero drift once there are such,
+    and otherwise through the two runs nearest zero drift.
+    """
+    if len(points) < 2:
+        raise BenchError("the phase search needs two runs to start")
+    rising = [point for point in points if point["drift"] > 0]
+    falling = [point for point in points if point["drift"] < 0]
+    if rising and falling:
+        pair = [min(rising, key=lambda point: point["drift"]), max(falling, key=lambda point: point["drift"])]
+    else:
+        pair = sorted(points, key=lambda point: abs(point["drift"]))[:2]
+    (skew_a, drift_a), (skew_b, drift_b) = [(point["skew"], point["drift"]) for point in pair]
+    if skew_a == skew_b or drift_a == drift_b:
+        raise BenchError("two runs of the phase search gave the same skew or drift")
+    slope = (drift_b - drift_a) / (skew_b - skew_a)
+    return skew_a - drift_a / slope
+
+
+def shift_for(points, skew):
+    """Clock shift that puts fb at skew, taken from the run whose skew lies nearest."""
+    nearest = min(points, key=lambda point: abs(point["skew"] - skew))
+    return nearest["shift"] + skew - nearest["skew"]
+
+
+def balance(points):
+    """Runs that pin the balance point: one that holds the lines still, or a close pair either side of it."""
+    best = min(points, key=lambda point: abs(point["drift"]))
+    if abs(best["drift"]) <= STILL_DRIFT:
+        return [best]
+    rising = [point for point in points if point["drift"] > 0]
+    falling = [point for point in points if point["drift"] < 0]
+    if rising and falling:
+        above = min(rising, key=lambda point: point["drift"])
+        below = max(falling, key=lambda point: point["drift"])
+        if abs(above["skew"] - below["skew"]) <= BRACKET_SKEW:
+            return [above, below]
+    return None
+
+
+def search(run, first_shifts):
+    """Bounded secant search for the clock shift that holds the lines still.
+
+    Near the balance point the drift can change steeply with skew, so two runs that lie either
+    side of it and close together also end the search. Returns the runs that pin the balance
+    point and every run made.
+    """
+    points = list(run(first_shifts))
+    while len(points) < SEARCH_RUNS and balance(points) is None:
+        points += run([shift_for(points, next_skew(points))])
+    found = balance(points)
+    if found is None:
+        best = min(points, key=lambda point: abs(point["drift"]))
+        raise BenchError(f"after {len(points)} runs vd still drifts by {best['drift'] * 1e-3:.2f} mV/us")
+    return found, points
+
+
+# RUN
+
+def main():
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
+                                 "SIGNOFF_PROCESS") if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; run it through signoff")
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        band, vd = iqbench.lock_point(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"], folder)
+    except iqbench.BenchError as error:
+        raise BenchError(str(error)) from None
+
+    gain, icp = oscillator(folder, band, vd)
+    lines = preset(folder, header, netlist, band, icp, vd)
+
+    def run(shifts):
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            return list(pool.map(lambda shift: locked_run(folder, header, netlist, band, icp, shift, lines), shifts))
+
+    delay = divider_delay(folder, header, netlist, band, icp, lines)
+    found, points = search(run, [skew - delay for skew in SEARCH_SKEWS])
+    with open(folder / "search.csv", "w") as handle:
+        handle.write("shift_s,skew_s,drift_v_per_s,vd_v\n")
+        for point in points:
+            handle.write(f"{point['shift']:.4e},{point['skew']:.4e},{point['drift']:.4e},{point['vd']:.5f}\n")
+
+    # the worse of the runs that pin the balance point
+    spurs = [spectrum.worst_spur(gain, point["amplitudes"], REFERENCE_HZ) for point in found]
+    worst = int(np.argmax([level for level, _ in spurs]))
+    level, harmonic = spurs[worst]
+    offset = found[0]["skew"] if len(found) == 1 else next_skew(found)
+    print(f"spur_dbc = {level:.2f}")
+    print(f"spur_harmonic = {harmonic}")
+    print(f"ripple_mv = {found[worst]['amplitudes'][0] * 1e3:.4f}")
+    print(f"kvco_mhz_per_v = {gain / 1e6:.2f}")
+    print(f"icp = {icp}")
+    print(f"offset_ps = {offset * 1e12:.2f}")
+    print(f"drift_mv_per_us = {found[worst]['drift'] * 1e-3:.3f}")
+    print(f"divider_delay_ps = {delay * 1e12:.1f}")
+    print(f"search_runs = {len(points)}")
+    if all(point["cpu"] is not None for point in points):
+        print(f"locked_cpu_s = {sum(point['cpu'] for point in points):.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, ngspice.NgspiceError, vcobench.BenchError, OSError) as error:
+        # the sign-off tool reads any line with an equals sign as a figure
+        print(f"spur bench failed: {error}".replace("=", ":"), file=sys.stderr)
+        sys.exit(1)

@@ -76,6 +76,28 @@ The tt, ss and ff columns are `signoff sim signoff/qpll.toml div` (2026-12-20, s
 
 The level costs 16 s of CPU for 50 ns of simulated time at a 6 ps maximum step at tt, or 0.32 s per simulated ns (8348 time points, 1.9 ms each). About two thirds of the transistors are in the three flip-flops.
 
+## Crossing runs
+
+The crossings put the passives at the corner opposite the transistors, which the two crossing columns above do not. We ran the div bench through `signoff sim` with a configuration that adds two corners to the sign-off ones:
+
+| Corner | Models | Supply | Temperature | Resistors and capacitors | coil_q |
+|---|---|---|---|---|---|
+| sscold | ss | 1.71 V | -40 C | low | 12 |
+| ffhot | ff | 1.71 V | 105 C | high | 10 |
+
+The configuration is signoff/qpll.toml with these two [[corner]] entries appended, kept outside the project so that CI does not run it. The command was `signoff sim CONFIG div --corner sscold,ffhot -j 1` (2026-12-20, schematic, with the divider level that ends in the fb buffer of the output stage).
+
+| fin | sscold | ffhot |
+|---|---|---|
+| 2.9 GHz | 32 | 32 |
+| 3.5 GHz | 32 | 32 |
+
+The divider keeps its ratio at both crossings.
+
+## Planted fault
+
+The sign-off configuration carries one divider fault, tests/faults/divider_reset_on_clock.patch. It gives the reset pin of the flip-flop in cmos_div2 the clock's label, as a copied label would. RESET_B then follows the clock, so each CMOS stage passes its clock on instead of dividing it, and the div bench counts 4 input cycles in an fb period. `signoff run` with only the faults check, on a copy of the project with this entry, found the ratio at 4 for both input frequencies at tt, ss and ff, against 32 on the clean copy (2026-12-20, schematic).
+
 ## Design failures
 
 - **Latch that did not regenerate.** The first latches used 4 um devices at 0.4 mA per latch. Their hold pairs could not hold the full swing, the first stage's output sagged by half in every hold phase, and the second stage never divided (tt, 3.2 GHz, prototype deck, 2026-12-20, schematic). Widening the clock, sense and hold pairs to 8 um fixed it.

@@ -70,6 +70,57 @@ The level draws 14.4 mA from vdd at tt while oscillating (cores, four buffers an
 
 A transient of the level alone takes about 0.57 s of CPU for each simulated ns at a 6 ps step (tt). The vco bench runs 56 tuning transients of 12 ns and 20 gain transients (10 of 70 ns) at a 5 ps step, two at a time, and takes 15 to 17 CPU minutes a corner.
 
+## Quadrature error and output swing
+
+The iq bench (`python3 -m pirouette.iqbench`) runs the level with all four buffers into 150 fF per side and the divider buffer into 18 fF per side, at the band and vd that hold 3.2 GHz at the corner (band 4 at vd = -0.16 V at tt, band 5 at +0.01 V at ss, band 2 at +0.10 V at ff). The bias leaf feeds the level, and its other outputs end in diode loads. A 1 ns burst starts the tanks with Q leading I, so the run passes only if the coupling turns the oscillator to I leading Q. The I/Q error is taken from the rising zero crossings of out_ip - out_in and out_qp - out_qn from 16 to 24 ns. The run fails with no figure when I does not lead Q by 45 to 135 degrees, or when the lead moves by more than 0.25 degree between the two halves of that window. The swing is the smallest peak-to-peak value of any cycle of either output in the same window.
+
+The mode check was tried on a copy of the tt netlist in which the coupling connections of both cores were mirrored (the I core taking Q crossed, the Q core taking I directly). That oscillator settled with Q leading I by 90 degrees, and the bench exited with an error and printed no figure (tt, 2026-12-20, schematic copy).
+
+At tt the mode has turned by 5 ns, and the I/Q phase is within 0.1 degree of its final value by 12 ns (ss by 14 ns). The phase error at 16 to 24 ns is up to 0.03 degree larger than at 35 ns, so the window slightly overstates the error (design runs of the bench's deck to 40 ns, tt, nominal and sample 1).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| I/Q error at the outputs, no mismatch (deg) | 0.024 | 0.030 | 0.008 |
+| I/Q error at the tanks, no mismatch (deg) | 0.023 | 0.012 | 0.007 |
+| Smaller output swing (mVppd) | 1017.8 | 672.7 | 1351.7 |
+| Frequency (GHz) | 3.1994 | 3.2110 | 3.1929 |
+| CPU (s) | 9.9 | 10.2 | 10.6 |
+
+These come from `signoff sim signoff/qpll.toml iq` (2026-12-20, schematic, with the bias netlist as it stood during its rework that evening). With ideal 50 uA sources in place of the bias leaf, an earlier version of the bench gave 1242, 1117 and 1105 mVppd. The bias leaf gives the output buffers less than 50 uA (38.6 uA into ib_buf_i at tt, operating point of the power deck), so the swing falls at tt and ss.
+
+### Mismatch
+
+The row iq_error runs the bench on 12 fixed-seed samples at tt. signoff sets MC_MM_SWITCH = 1 and a seed in the header of each sample, and the kit then draws a separate value for every device, since its mismatch terms are parameters of each device's subcircuit. The varactor model takes its mismatch from MC_MM_SWITCH alone, not from mismatch_factor.
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Outputs (deg) | 1.996 | 0.493 | 0.857 | 0.356 | 2.150 | 3.952 | 1.128 | 1.704 | 0.464 | 0.269 | 2.987 | 2.072 |
+| Tanks (deg) | 1.563 | 1.337 | 1.800 | 0.648 | 2.865 | 3.697 | 1.480 | 1.077 | 0.511 | 0.256 | 3.083 | 1.798 |
+
+The worst sample gives 3.952 degrees against the 4 degrees of the specification, so iq_error is met by 0.05 degree, with 1.89 degrees rms over the samples. Each run took 8.6 to 10.3 s of CPU, and the 15 runs of the iq rows took 145 s in all.
+
+The margin depends on the draw. The draws follow the order of the devices in the netlist, so any change to the leaves gives a new set of samples. Another draw of 12 samples (`signoff sim signoff/qpll.toml iq --corner tt --seed 2`, same date) gave 3.373 degrees in its worst sample and 1.40 degrees rms. Over the 24 samples the error is 1.66 degrees rms. If it is normal, about one sample in 60 lies beyond 4 degrees, so about one set of 12 in six would miss the row. The earlier bench with ideal bias sources drew a different set from the same seeds and gave 5.945 degrees in its worst sample and 2.6 degrees rms (`signoff sim` of that bench, tt, 2026-12-20, schematic). We found the sources of that worst case by turning the mismatch of one block or one device group off in copies of the sample netlists, with a `.param mismatch_factor=0` inside the block's subcircuit (design runs of the bench's deck, tt, 2026-12-20, schematic):
+
+- That sample fell from 5.95 to 0.81 degree with the core's mismatch off, and stayed at 5.8 to 6.0 degrees with the bank, buffers or varbias off. With only the tail mirrors of the core (the 5 um by 0.5 um diode, the 240 um tail and the input switch) keeping their mismatch, the error was 5.82 degrees. The two cores take their tail current from separate small diodes, so the threshold mismatch of those two diodes sets the current ratio of the cores. Joining nbi and nbq in a copy of qvco_core, so that both tails hang on both diodes, brought that sample to 1.06 degrees, and a second one from 5.18 to 4.62 degrees.
+- The second sample kept 3.16 degrees with the mismatch of every block off except the varactors, whose model has its own switch. The varactor fingers (2 um by 0.18 um, VM = 40) carry that part, and the output buffers added about 1.2 degrees.
+
+To give the row a margin that does not depend on the draw, the tails of the two cores should share one bias line, and the varactor mismatch should fall (larger fingers) or the coupling ratio rise. Neither is in the schematics yet.
+
+## Crossing runs
+
+The iq bench and the power deck were run once at two crossings with the passives at the corner opposite the transistors: sscold (ss models, 1.71 V, -40 C, low resistors and capacitors, coil_q = 12) and ffhot (ff models, 1.71 V, 105 C, high resistors and capacitors, coil_q = 10). These corners are appended to a copy of signoff/qpll.toml kept outside the project, and each run is `signoff sim CONFIG BENCH --corner sscold,ffhot` (2026-12-20, schematic). At these corners the iq bench takes the band nearest 3.2 GHz at vd = 0 from short runs of the level, since the tuning curves were not measured there.
+
+| Figure | sscold | ffhot |
+|---|---|---|
+| Band at vd = 0, and its frequency in the iq bench (GHz) | 0, 3.1834 | 6, 3.1741 |
+| I/Q error, no mismatch (deg) | 0.018 | 0.004 |
+| Smaller output swing (mVppd) | 234.8 | 1062.9 |
+| Power of the whole core from the power deck (mW) | 11.5 | 24.7 |
+
+- output_swing is missed at sscold (234.8 mVppd against 400). The cores and buffers are starved when the bias block feeds them. In the power deck at sscold, ib_vco_i carries 11.4 uA and ib_buf_i 8.3 uA instead of 50 uA, ib_vco_i sits within 50 mV of the supply, and the tank swing is 0.8 Vppd (copies of the power deck with 0 V sources in series with those inputs, 2 ns and 40 ns runs, sscold). The series NMOS enable switch on the core's bias input (XMSI and XMSQ, 2 um by 0.15 um, gate on en) has its source on the 0.77 V mirror diode, so it has about 0.94 V of gate drive, which is close to its threshold with body effect at ss and -40 C. The bias output then runs in triode and delivers far less than its 50 uA. outbuf has the same switch on its bias input (XMS), with the same result. A PMOS or transmission-gate switch, or the existing pull-down on the diode gate alone, would remove the drop.
+- At sscold band 0 runs at 3.18 GHz at vd = 0, about 300 MHz above its frequency at ss, so 3.2 GHz is held only near the bottom of the lowest band, and the 3.12 GHz end of the band plan may be out of reach. The vco bench was not run at the crossings, so band_low there is not known.
+- The runs used the bias and pump netlists as they stood during their rework that evening. An earlier power run on the bias before its rework gave 11.0 and 24.2 mW, with the same starved inputs.
+
 ## Design failures we met
 
 - **No oscillation in the first netlists.** nrd and nrs were set to 0.29 um over the finger width rather than over the whole width, which put tens of ohms in series with every finger. The bank Q at 3.2 GHz fell to 5 with the switches on and the loaded tank Q to about 4 (AC run of varbank, tt). With nrd = nrs = 0.29 / W the bank Q is 30 and the level oscillates at about 2 Vppd.
@@ -85,3 +136,6 @@ A transient of the level alone takes about 0.57 s of CPU for each simulated ns a
 - The varactor bias does not follow the kit's varactor corner. The kit moves the C-V curve by 0.112 V at ss and ff, and the model is a pure charge with no DC behaviour, so no DC replica of it can sense the shift. The curve centre therefore moves by about 0.22 V in vd (to negative vd at ss and positive vd at ff), and the gain at the far end of the range drops (43 MHz/V at vd = +0.56 V at ss and 48 MHz/V at vd = -0.56 V at ff, against 70 to 78 MHz/V at tt). A bias that follows the varactor corner is still to be designed.
 - Kvco is up to 20% above the 90 MHz/V first cut at tt, and higher in the upper bands. The pump trim covers this.
 - The vco bench takes about 15 to 17 CPU minutes a corner, above the 5 minutes we aimed for. Most of it is the 16 varactor instances of the level.
+- iq_error is met by 0.05 degree on the present draw and was missed by 1.9 degrees on an earlier draw of the same seeds. The separate tail diodes of the two cores and the varactor mismatch set it (see the mismatch section).
+- The series enable switches on the bias inputs of qvco_core and outbuf starve the cores and buffers at sscold, where output_swing is missed. At tt the output buffer already takes 38.6 uA instead of 50 uA.
+- The vco bench still feeds the bias pins from ideal 50 uA sources, so its figures do not include the bias leaf.
