@@ -1,123 +1,179 @@
-Charge pump with detector and filter: common-mode start-up and charge per cycle
+Charge pump with detector and filter: standby exit, common mode and charge per cycle
 .options method=trap
+.param code=4 t_wake=1.2u lead=0
 
-* SUPPLY AND BIAS STAND-INS
+* SUPPLY AND BIAS CELL
 vsupply vdd 0 {vdd}
-vcm_source vcm 0 {vdd/2}
-vhi_source vhi 0 {vdd/2+0.15}
-vlo_source vlo 0 {vdd/2-0.15}
-iib vdd ib_cp 50u
+vbias_en bias_en_in 0 {vdd}
+xbias_en bias_en_in 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_1
+xbias vdd 0 bias_en ib_cp ib_vco_i ib_vco_q ib_buf_i ib_buf_q ib_dbuf_i ib_dbuf_q ib_div1 ib_div2 ib_div3 ib_c2c
++ vcm vhi vlo bias
+xload1 ib_vco_i ib_vco_i 0 0 sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 m=1
+xload2 ib_vco_q ib_vco_q 0 0 sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 m=1
+xload3 ib_buf_i ib_buf_i 0 0 sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 m=1
+xload4 ib_buf_q ib_buf_q 0 0 sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 m=1
+xload5 ib_dbuf_i ib_dbuf_i 0 0 sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 m=1
+xload6 ib_dbuf_q ib_dbuf_q 0 0 sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 m=1
+xload7 ib_div1 ib_div1 0 0 sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 m=1
+xload8 ib_div2 ib_div2 0 0 sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 m=1
+xload9 ib_div3 ib_div3 0 0 sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 m=1
+xload10 ib_c2c ib_c2c 0 0 sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 m=1
 
-* CONTROLLER REGISTERS
-ven en_in 0 {vdd}
-vc0 c0 0 0
-vc1 c1 0 0
-vc2 c2 0 {vdd}
-xen en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
+* CONTROLLER: STANDBY UNTIL T_WAKE
+* Standby holds the pump off, the detector in reset and the filter at hold code 01 with the bias
+* cell running. The pump is enabled at t_wake - lead, and at t_wake the hold opens and the
+* detector is released.
+vc0 c0 0 {vdd*(code-2*floor(code/2))}
+vc1 c1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vc2 c2 0 {vdd*floor(code/4)}
 xreg0 c0 0 0 vdd vdd icp0 sky130_fd_sc_hd__buf_1
 xreg1 c1 0 0 vdd vdd icp1 sky130_fd_sc_hd__buf_1
 xreg2 c2 0 0 vdd vdd icp2 sky130_fd_sc_hd__buf_1
-vrst rst 0 0
-vh0 hold0 0 0
-vh1 hold1 0 0
+ven en_src 0 pwl(0 0 {t_wake-lead} 0 {t_wake-lead+100p} {vdd})
+vrst rst_src 0 pwl(0 {vdd} {t_wake} {vdd} {t_wake+100p} 0)
+vh0 hold0_src 0 pwl(0 {vdd} {t_wake} {vdd} {t_wake+100p} 0)
+vh1 hold1_src 0 0
+xreg_en en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
+xreg_rst rst_src 0 0 vdd vdd rst sky130_fd_sc_hd__buf_1
+xreg_h0 hold0_src 0 0 vdd vdd hold0 sky130_fd_sc_hd__buf_1
+xreg_h1 hold1_src 0 0 vdd vdd hold1 sky130_fd_sc_hd__buf_1
 
-* REFERENCE THROUGH 50 OHM AND FEEDBACK FROM A DIVIDER STAGE
-vref ref_source 0 pulse(0 {vdd} 4.9500e-09 100p 100p 4.9n 10n)
+* REFERENCE THROUGH 50 OHM, FEEDBACK FROM A DIVIDER STAGE
+* fb is 1 ns late for ten cycles and 1 ns early for the next ten. The selector changes over
+* at 2 ns into a cycle, where both candidate edges are high.
+vref ref_source 0 pulse(0 {vdd} 4.95n 100p 100p 4.9n 10n)
 rref ref_source ref 50
-vfb fb_pwl 0 pwl(
-+ 0 {vdd} 4.98000e-09 {vdd} 5.02000e-09 0 9.98000e-09 0 1.00200e-08 {vdd} 1.49800e-08 {vdd} 1.50200e-08 0
-+ 1.99800e-08 0 2.00200e-08 {vdd} 2.49800e-08 {vdd} 2.50200e-08 0 2.99800e-08 0 3.00200e-08 {vdd} 3.49800e-08 {vdd} 3.50200e-08 0
-+ 3.99800e-08 0 4.00200e-08 {vdd} 4.49800e-08 {vdd} 4.50200e-08 0 4.99800e-08 0 5.00200e-08 {vdd} 5.49800e-08 {vdd} 5.50200e-08 0
-+ 5.99800e-08 0 6.00200e-08 {vdd} 6.49800e-08 {vdd} 6.50200e-08 0 6.99800e-08 0 7.00200e-08 {vdd} 7.49800e-08 {vdd} 7.50200e-08 0
-+ 7.99800e-08 0 8.00200e-08 {vdd} 8.49800e-08 {vdd} 8.50200e-08 0 8.99800e-08 0 9.00200e-08 {vdd} 9.49800e-08 {vdd} 9.50200e-08 0
-+ 9.99800e-08 0 1.00020e-07 {vdd} 1.04980e-07 {vdd} 1.05020e-07 0 1.09980e-07 0 1.10020e-07 {vdd} 1.14980e-07 {vdd} 1.15020e-07 0
-+ 1.19980e-07 0 1.20020e-07 {vdd} 1.24980e-07 {vdd} 1.25020e-07 0 1.29980e-07 0 1.30020e-07 {vdd} 1.34980e-07 {vdd} 1.35020e-07 0
-+ 1.39980e-07 0 1.40020e-07 {vdd} 1.44980e-07 {vdd} 1.45020e-07 0 1.49980e-07 0 1.50020e-07 {vdd} 1.54980e-07 {vdd} 1.55020e-07 0
-+ 1.59980e-07 0 1.60020e-07 {vdd} 1.64980e-07 {vdd} 1.65020e-07 0 1.69980e-07 0 1.70020e-07 {vdd} 1.74980e-07 {vdd} 1.75020e-07 0
-+ 1.79980e-07 0 1.80020e-07 {vdd} 1.84980e-07 {vdd} 1.85020e-07 0 1.89980e-07 0 1.90020e-07 {vdd} 1.94980e-07 {vdd} 1.95020e-07 0
-+ 1.99980e-07 0 2.00020e-07 {vdd} 2.04980e-07 {vdd} 2.05020e-07 0 2.09980e-07 0 2.10020e-07 {vdd} 2.14980e-07 {vdd} 2.15020e-07 0
-+ 2.19980e-07 0 2.20020e-07 {vdd} 2.24980e-07 {vdd} 2.25020e-07 0 2.29980e-07 0 2.30020e-07 {vdd} 2.34980e-07 {vdd} 2.35020e-07 0
-+ 2.39980e-07 0 2.40020e-07 {vdd} 2.44980e-07 {vdd} 2.45020e-07 0 2.49980e-07 0 2.50020e-07 {vdd} 2.54980e-07 {vdd} 2.55020e-07 0
-+ 2.59980e-07 0 2.60020e-07 {vdd} 2.64980e-07 {vdd} 2.65020e-07 0 2.69980e-07 0 2.70020e-07 {vdd} 2.74980e-07 {vdd} 2.75020e-07 0
-+ 2.79980e-07 0 2.80020e-07 {vdd} 2.84980e-07 {vdd} 2.85020e-07 0 2.89980e-07 0 2.90020e-07 {vdd} 2.94980e-07 {vdd} 2.95020e-07 0
-+ 2.99980e-07 0 3.00020e-07 {vdd} 3.05980e-07 {vdd} 3.06020e-07 0 3.10980e-07 0 3.11020e-07 {vdd} 3.15980e-07 {vdd} 3.16020e-07 0
-+ 3.20980e-07 0 3.21020e-07 {vdd} 3.25980e-07 {vdd} 3.26020e-07 0 3.30980e-07 0 3.31020e-07 {vdd} 3.35980e-07 {vdd} 3.36020e-07 0
-+ 3.40980e-07 0 3.41020e-07 {vdd} 3.45980e-07 {vdd} 3.46020e-07 0 3.50980e-07 0 3.51020e-07 {vdd} 3.55980e-07 {vdd} 3.56020e-07 0
-+ 3.60980e-07 0 3.61020e-07 {vdd} 3.65980e-07 {vdd} 3.66020e-07 0 3.70980e-07 0 3.71020e-07 {vdd} 3.75980e-07 {vdd} 3.76020e-07 0
-+ 3.80980e-07 0 3.81020e-07 {vdd} 3.85980e-07 {vdd} 3.86020e-07 0 3.90980e-07 0 3.91020e-07 {vdd} 3.95980e-07 {vdd} 3.96020e-07 0
-+ 4.00980e-07 0 4.01020e-07 {vdd} 4.04980e-07 {vdd} 4.05020e-07 0 4.09980e-07 0 4.10020e-07 {vdd} 4.14980e-07 {vdd} 4.15020e-07 0
-+ 4.19980e-07 0 4.20020e-07 {vdd} 4.24980e-07 {vdd} 4.25020e-07 0 4.29980e-07 0 4.30020e-07 {vdd} 4.34980e-07 {vdd} 4.35020e-07 0
-+ 4.39980e-07 0 4.40020e-07 {vdd} 4.44980e-07 {vdd} 4.45020e-07 0 4.49980e-07 0 4.50020e-07 {vdd} 4.54980e-07 {vdd} 4.55020e-07 0
-+ 4.59980e-07 0 4.60020e-07 {vdd} 4.64980e-07 {vdd} 4.65020e-07 0 4.69980e-07 0 4.70020e-07 {vdd} 4.74980e-07 {vdd} 4.75020e-07 0
-+ 4.79980e-07 0 4.80020e-07 {vdd} 4.84980e-07 {vdd} 4.85020e-07 0 4.89980e-07 0 4.90020e-07 {vdd} 4.94980e-07 {vdd} 4.95020e-07 0
-+ 4.99980e-07 0 5.00020e-07 {vdd} 5.04980e-07 {vdd} 5.05020e-07 0 5.09980e-07 0 5.10020e-07 {vdd} 5.14980e-07 {vdd} 5.15020e-07 0
-+ 5.19980e-07 0 5.20020e-07 {vdd} 5.24980e-07 {vdd} 5.25020e-07 0 5.29980e-07 0 5.30020e-07 {vdd} 5.34980e-07 {vdd} 5.35020e-07 0
-+ 5.39980e-07 0 5.40020e-07 {vdd} 5.44980e-07 {vdd} 5.45020e-07 0 5.49980e-07 0 5.50020e-07 {vdd} 5.54980e-07 {vdd} 5.55020e-07 0
-+ 5.59980e-07 0 5.60020e-07 {vdd} 5.64980e-07 {vdd} 5.65020e-07 0 5.69980e-07 0 5.70020e-07 {vdd} 5.74980e-07 {vdd} 5.75020e-07 0
-+ 5.79980e-07 0 5.80020e-07 {vdd} 5.84980e-07 {vdd} 5.85020e-07 0 5.89980e-07 0 5.90020e-07 {vdd} 5.94980e-07 {vdd} 5.95020e-07 0
-+ 5.99980e-07 0 6.00020e-07 {vdd} 6.03980e-07 {vdd} 6.04020e-07 0 6.08980e-07 0 6.09020e-07 {vdd} 6.13980e-07 {vdd} 6.14020e-07 0
-+ 6.18980e-07 0 6.19020e-07 {vdd} 6.23980e-07 {vdd} 6.24020e-07 0 6.28980e-07 0 6.29020e-07 {vdd} 6.33980e-07 {vdd} 6.34020e-07 0
-+ 6.38980e-07 0 6.39020e-07 {vdd} 6.43980e-07 {vdd} 6.44020e-07 0 6.48980e-07 0 6.49020e-07 {vdd} 6.53980e-07 {vdd} 6.54020e-07 0
-+ 6.58980e-07 0 6.59020e-07 {vdd} 6.63980e-07 {vdd} 6.64020e-07 0 6.68980e-07 0 6.69020e-07 {vdd} 6.73980e-07 {vdd} 6.74020e-07 0
-+ 6.78980e-07 0 6.79020e-07 {vdd} 6.83980e-07 {vdd} 6.84020e-07 0 6.88980e-07 0 6.89020e-07 {vdd} 6.93980e-07 {vdd} 6.94020e-07 0
-+ 6.98980e-07 0 6.99020e-07 {vdd} 7.04980e-07 {vdd} 7.05020e-07 0 7.09980e-07 0 7.10020e-07 {vdd} 7.14980e-07 {vdd} 7.15020e-07 0
-+ 7.19980e-07 0 7.20020e-07 {vdd} 7.24980e-07 {vdd} 7.25020e-07 0 7.29980e-07 0 7.30020e-07 {vdd} 7.34980e-07 {vdd} 7.35020e-07 0
-+ 7.39980e-07 0 7.40020e-07 {vdd} 7.44980e-07 {vdd} 7.45020e-07 0 7.49980e-07 0 7.50020e-07 {vdd} 7.54980e-07 {vdd} 7.55020e-07 0
-+ 7.59980e-07 0 7.60020e-07 {vdd} 7.64980e-07 {vdd} 7.65020e-07 0 7.69980e-07 0 7.70020e-07 {vdd} 7.74980e-07 {vdd} 7.75020e-07 0
-+ 7.79980e-07 0 7.80020e-07 {vdd} 7.84980e-07 {vdd} 7.85020e-07 0 7.89980e-07 0 7.90020e-07 {vdd} 7.94980e-07 {vdd} 7.95020e-07 0
-+ 7.99980e-07 0 8.00020e-07 {vdd})
-rfb fb_pwl fb_n 50
+vfb_late fb_late 0 pulse({vdd} 0 5.96n 40p 40p 4.96n 10n)
+vfb_early fb_early 0 pulse({vdd} 0 3.96n 40p 40p 4.96n 10n)
+vselect select 0 pulse(1 0 {t_wake+102n} 1p 1p 100n 200n)
+bfb fb_source 0 v=v(select) > 0.5 ? v(fb_late) : v(fb_early)
+rfb fb_source fb_n 50
 xfbdrive fb_n 0 0 vdd vdd fb sky130_fd_sc_hd__inv_2
 
 xpfd vdd 0 en rst ref fb up upb dn dnb pfd
 xcp vdd 0 en up upb dn dnb icp0 icp1 icp2 ib_cp vcm vctp vctn cp
 xlf vdd 0 vctp vctn vcm vhi vlo hold0 hold1 lf
 
-* VARACTOR PORT LOADS, 0.25 PF A LINE
-xvar_p vctp 0 sky130_fd_pr__cap_mim_m3_1 W=11.1 L=11.1 MF=1 m=1
-xvar_n vctn 0 sky130_fd_pr__cap_mim_m3_1 W=11.1 L=11.1 MF=1 m=1
+* VARACTOR PORT LOADS, 1.0 PF A LINE
+xvar_p vctp 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+xvar_n vctn 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 
-* MEASUREMENT HELPERS
 bcm cm 0 v=(v(vctp)+v(vctn))/2-v(vcm)
-bvd vd 0 v=v(vctp)-v(vctn)
-
-* the CMFB output starts near its settled value, as it does after a pump restart
-.ic v(vctp)={vdd/2} v(vctn)={vdd/2} v(xlf.zero_p)={vdd/2} v(xlf.zero_n)={vdd/2} v(xcp.cmfb)=0.85
+bzero vzero 0 v=v(xlf.zero_p)-v(xlf.zero_n)
 
 .control
 set num_threads=1
-tran 10p 8.0500e-07 0 10p
-foreach name cm_err_max cm_err_min vd_0 vd_1 vd_2 vd_3 vd_4 cm_pk
-  let $name = 1e99
-end
-meas tran cm_err_max max cm from=100n to=290n
-meas tran cm_err_min min cm from=100n to=290n
-meas tran vd_0 avg vd from=3.0000e-07 to=3.0300e-07
-meas tran vd_1 avg vd from=5.0000e-07 to=5.0300e-07
-meas tran vd_2 avg vd from=6.0000e-07 to=6.0300e-07
-meas tran vd_3 avg vd from=8.0000e-07 to=8.0300e-07
-meas tran vd_4 avg vd from=8.0200e-07 to=8.0500e-07
-meas tran cm_pk max cm from=3.0300e-07 to=8.0500e-07
-let tend = time[length(time) - 1]
-if tend < 8.0419e-07
-  echo "transient stopped early"
-  quit 1
-end
-foreach name cm_err_max vd_0 vd_1 vd_2 vd_3 vd_4 cm_pk
-  if $name > 1e90
-    echo "missing $name"
+let leads = vector(2)
+let leads[0] = 0
+let leads[1] = 1e-6
+let wake = 1.2e-6
+let run = 0
+while run < 2
+  let lead_value = leads[run]
+  alterparam lead = $&lead_value
+  reset
+  tran 20p 1.85u 0 20p
+  let tend = time[length(time) - 1]
+  if tend < 1.849e-6
+    echo "transient stopped early"
     quit 1
   end
+
+  * STANDBY STATE
+  let cmfb_standby = 1e99
+  meas tran cmfb_standby avg v(xcp.cmfb) from=0.1u to=0.19u
+  if cmfb_standby > 1e90
+    echo "missing standby level"
+    quit 1
+  end
+
+  * CHARGE PER BLOCK OF TEN CYCLES
+  * Each block is 100 ns of one skew sign. The C1 difference is averaged over the cycle before
+  * and after the block, so the R1-C2 ripple does not enter.
+  let steps = vector(6)
+  let cms = vector(6)
+  let block = 0
+  while block < 6
+    let start = wake + 2e-9 + block * 100e-9
+    let stop = start + 100e-9
+    let start_end = start + 10e-9
+    let stop_end = stop + 10e-9
+    let z_start = 1e99
+    let z_stop = 1e99
+    let cm_block = 1e99
+    meas tran z_start avg vzero from=$&start to=$&start_end
+    meas tran z_stop avg vzero from=$&stop to=$&stop_end
+    meas tran cm_block avg cm from=$&stop to=$&stop_end
+    foreach name z_start z_stop cm_block
+      if $name > 1e90
+        echo "missing $name in block $&block"
+        quit 1
+      end
+    end
+    let steps[block] = abs(z_stop - z_start) / 10
+    let cms[block] = cm_block
+    let step_mv = steps[block] * 1000
+    let cm_mv = cm_block * 1000
+    echo "lead $&lead_value block $&block step_mv $&step_mv cm_mv $&cm_mv"
+    let block = block + 1
+  end
+
+  * COMMON-MODE SETTLING
+  * Each pulse moves the common mode for a nanosecond, so the settling is read on averages over
+  * one reference cycle: the end of the last cycle after the hold opens whose average lies more
+  * than 10 mV from the last block.
+  let cm_final = cms[5]
+  let settle = 0
+  let cycle = 0
+  while cycle < 60
+    let from_time = wake + cycle * 10e-9
+    let to_time = from_time + 10e-9
+    let cm_cycle = 1e99
+    meas tran cm_cycle avg cm from=$&from_time to=$&to_time
+    if cm_cycle > 1e90
+      echo "missing common mode in cycle $&cycle"
+      quit 1
+    end
+    if abs(cm_cycle - cm_final) > 0.01
+      let settle = to_time - wake
+    end
+    let cycle = cycle + 1
+  end
+  let cm_high = 1e99
+  let cm_low = 1e99
+  let vd_start = 1e99
+  meas tran cm_high max cm from=$&wake to=1.82u
+  meas tran cm_low min cm from=$&wake to=1.82u
+  meas tran vd_start avg vzero from=1.1u to=1.19u
+  foreach name cm_high cm_low vd_start
+    if $name > 1e90
+      echo "missing $name"
+      quit 1
+    end
+  end
+
+  let settled = (steps[4] + steps[5]) / 2
+  let first_error = (steps[0] / settled - 1) * 100
+  let settle_ns = settle * 1e9
+  let peak_mv = max(abs(cm_high), abs(cm_low)) * 1000
+  let final_mv = cm_final * 1000
+  let vd_start_mv = vd_start * 1000
+  let step_mv = settled * 1000
+  if run = 0
+    echo "cp_wake_cm_settle_ns = $&settle_ns"
+    echo "cp_wake_cm_peak_mv = $&peak_mv"
+    echo "cp_wake_first_block_error_pct = $&first_error"
+    echo "cp_cmfb_standby_v = $&cmfb_standby"
+  else
+    echo "cp_early_cm_settle_ns = $&settle_ns"
+    echo "cp_early_cm_peak_mv = $&peak_mv"
+    echo "cp_early_first_block_error_pct = $&first_error"
+    echo "cp_early_vd_at_release_mv = $&vd_start_mv"
+    echo "cp_cm_error_mv = $&final_mv"
+    echo "cp_step_mv = $&step_mv"
+  end
+  let run = run + 1
 end
-* steps per 1 ns offset cycle, read where the R1-C2 pole has settled
-let up_step_mv = (vd_1 - vd_0) / 10 * 1000
-let dn_step_mv = (vd_3 - vd_2) / 10 * 1000
-let drift_mv = (vd_2 - vd_1) / 100e-9 * 1e-3
-let cm_mv = max(abs(cm_err_max), abs(cm_err_min)) * 1000
-echo "cp_cm_error_mv = $&cm_mv"
-echo "cp_up_step_mv = $&up_step_mv"
-echo "cp_dn_step_mv = $&dn_step_mv"
-echo "cp_idle_drift_mv_per_us = $&drift_mv"
 quit 0
 .endc
 .end

@@ -58,6 +58,16 @@ foreach name cm_hold vd_pos vd_neg vd_keep vd_keep_end settle_pos
     quit 1
   end
 end
+let ib_unit = 1e99
+meas tran ib_unit avg i(vib) from=2.8u to=3u
+if ib_unit > 1e90
+  echo "missing ib_cp current"
+  quit 1
+end
+if ib_unit < 10e-6
+  echo "no current from ib_cp"
+  quit 1
+end
 let cm_mv = cm_hold * 1000
 let pos_mv = vd_pos * 1000
 let neg_mv = vd_neg * 1000
@@ -69,6 +79,11 @@ echo "lf_hold_pos_vd_mv = $&pos_mv"
 echo "lf_hold_neg_vd_mv = $&neg_mv"
 echo "lf_hold_settle_us = $&settle_us"
 echo "lf_open_droop_mv = $&droop_mv"
+
+* the held step and the pump's reference current are kept for after the ac analysis
+let held_step_mv = (vd_pos - vd_neg) * 1000
+set held_step = "$&held_step_mv"
+set ib_value = "$&ib_unit"
 
 * impedance of one half, hold open; the op point is taken with the hold at 00
 alter vh0 dc = 0
@@ -104,6 +119,14 @@ echo "lf_r1_kohm = $&rhigh"
 echo "lf_zero_mhz = $&zero"
 echo "lf_pole_mhz = $&pole"
 echo "lf_z_1mhz_kohm = $&z1"
+
+* HELD STEP AGAINST THE PUMP'S ICP R1
+* The ib_cp output of the bias cell feeds the pump mirror, so code 4 gives 5 times its current.
+let icp_r1_mv = 5 * $ib_value * rhigh * 1e6
+let step_ratio = $held_step / icp_r1_mv
+echo "lf_held_step_mv = $held_step"
+echo "lf_icp4_r1_mv = $&icp_r1_mv"
+echo "lf_held_step_over_icp_r1 = $&step_ratio"
 quit 0
 .endc
 .end
