@@ -5,16 +5,12 @@ V {}
 S {}
 E {}
 T {ENABLE AND CODE} -1560 -880 0 0 0.3 0.3 {}
-T {SWITCH DRIVERS} -1480 -480 0 0 0.3 0.3 {}
+T {SWITCH DRIVERS} -1580 -540 0 0 0.3 0.3 {}
 T {STEERED TAILS} -240 -1020 0 0 0.3 0.3 {}
 T {SWITCH HIGH LEVEL} 1040 -1020 0 0 0.3 0.3 {}
 T {INPUT MIRROR AND CMFB BIAS} 1360 -520 0 0 0.3 0.3 {}
 T {REPLICA FOR THE TOP SOURCES} 1040 -20 0 0 0.3 0.3 {}
 T {COMMON-MODE FEEDBACK} 1040 460 0 0 0.3 0.3 {}
-T {small first stage keeps the detector's load light;
-strong LVT pull-up to vsw so the rising gate leads,
-weak pull-down so the falling gate lags
-(make before break)} -1480 -60 0 0 0.2 0.2 {}
 T {saturated, so each switch is the
 tail cascode and the tail node stays
 put when the tail is steered;
@@ -92,142 +88,151 @@ C {lab_pin.sym} -1240 420 2 0 {name=l7 lab=on0}
 C {lab_pin.sym} -1240 520 2 0 {name=l8 lab=on1}
 C {lab_pin.sym} -1240 620 2 0 {name=l9 lab=on2}
 T {a code bit counts only while enabled} -1400 680 0 0 0.2 0.2 {}
-N -1280 -340 -430 -340 {lab=vsw}
-N -1400 -100 -430 -100 {lab=vss}
-C {lab_pin.sym} -430 -340 2 0 {name=l10 lab=vsw}
-C {lab_pin.sym} -430 -100 2 0 {name=l11 lab=vss}
-N -1480 -210 -1460 -210 {lab=up}
-N -1460 -260 -1460 -210 {lab=up}
-N -1460 -210 -1460 -160 {lab=up}
-N -1460 -260 -1440 -260 {lab=up}
-N -1460 -160 -1440 -160 {lab=up}
-N -1400 -230 -1400 -210 {lab=up_n}
-N -1400 -210 -1400 -190 {lab=up_n}
-N -1400 -210 -1340 -210 {lab=up_n}
-N -1400 -130 -1400 -100 {lab=vss}
-N -1400 -160 -1370 -160 {lab=vss}
-N -1370 -160 -1370 -100 {lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -1420 -260 0 0 {name=Mpre_up_p W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -1420 -160 0 0 {name=Mpre_up_n W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -1480 -210 0 0 {name=l200 lab=up}
-C {lab_pin.sym} -1400 -290 0 0 {name=l201 lab=vdd}
-C {lab_pin.sym} -1400 -260 2 0 {name=l202 lab=vdd}
-C {lab_wire.sym} -1340 -210 0 0 {name=l203 lab=up_n}
-N -1340 -260 -1340 -210 {lab=up_n}
-N -1340 -210 -1340 -160 {lab=up_n}
-N -1340 -260 -1320 -260 {lab=up_n}
-N -1340 -160 -1320 -160 {lab=up_n}
-N -1280 -290 -1280 -340 {lab=vsw}
-N -1280 -260 -1250 -260 {lab=vsw}
-N -1250 -260 -1250 -340 {lab=vsw}
-N -1280 -230 -1280 -210 {lab=g_up}
-N -1280 -210 -1280 -190 {lab=g_up}
-N -1280 -210 -1240 -210 {lab=g_up}
-N -1280 -130 -1280 -100 {lab=vss}
-N -1280 -160 -1250 -160 {lab=vss}
-N -1250 -160 -1250 -100 {lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1300 -260 0 0 {name=Mdrv_up_p W=16 L=0.35 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -1300 -160 0 0 {name=Mdrv_up_n W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -1240 -210 2 0 {name=l204 lab=g_up}
-N -1230 -210 -1210 -210 {lab=upb}
-N -1210 -260 -1210 -210 {lab=upb}
-N -1210 -210 -1210 -160 {lab=upb}
-N -1210 -260 -1190 -260 {lab=upb}
-N -1210 -160 -1190 -160 {lab=upb}
-N -1150 -230 -1150 -210 {lab=upb_n}
-N -1150 -210 -1150 -190 {lab=upb_n}
-N -1150 -210 -1090 -210 {lab=upb_n}
-N -1150 -130 -1150 -100 {lab=vss}
-N -1150 -160 -1120 -160 {lab=vss}
-N -1120 -160 -1120 -100 {lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -1170 -260 0 0 {name=Mpre_upb_p W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -1170 -160 0 0 {name=Mpre_upb_n W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -1230 -210 0 0 {name=l210 lab=upb}
-C {lab_pin.sym} -1150 -290 0 0 {name=l211 lab=vdd}
-C {lab_pin.sym} -1150 -260 2 0 {name=l212 lab=vdd}
-C {lab_wire.sym} -1090 -210 0 0 {name=l213 lab=upb_n}
-N -1090 -260 -1090 -210 {lab=upb_n}
-N -1090 -210 -1090 -160 {lab=upb_n}
-N -1090 -260 -1070 -260 {lab=upb_n}
-N -1090 -160 -1070 -160 {lab=upb_n}
-N -1030 -290 -1030 -340 {lab=vsw}
-N -1030 -260 -1000 -260 {lab=vsw}
-N -1000 -260 -1000 -340 {lab=vsw}
-N -1030 -230 -1030 -210 {lab=g_upb}
-N -1030 -210 -1030 -190 {lab=g_upb}
-N -1030 -210 -990 -210 {lab=g_upb}
-N -1030 -130 -1030 -100 {lab=vss}
-N -1030 -160 -1000 -160 {lab=vss}
-N -1000 -160 -1000 -100 {lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1050 -260 0 0 {name=Mdrv_upb_p W=16 L=0.35 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -1050 -160 0 0 {name=Mdrv_upb_n W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -990 -210 2 0 {name=l214 lab=g_upb}
-N -980 -210 -960 -210 {lab=dn}
-N -960 -260 -960 -210 {lab=dn}
-N -960 -210 -960 -160 {lab=dn}
-N -960 -260 -940 -260 {lab=dn}
-N -960 -160 -940 -160 {lab=dn}
-N -900 -230 -900 -210 {lab=dn_n}
-N -900 -210 -900 -190 {lab=dn_n}
-N -900 -210 -840 -210 {lab=dn_n}
-N -900 -130 -900 -100 {lab=vss}
-N -900 -160 -870 -160 {lab=vss}
-N -870 -160 -870 -100 {lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -920 -260 0 0 {name=Mpre_dn_p W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -920 -160 0 0 {name=Mpre_dn_n W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -980 -210 0 0 {name=l220 lab=dn}
-C {lab_pin.sym} -900 -290 0 0 {name=l221 lab=vdd}
-C {lab_pin.sym} -900 -260 2 0 {name=l222 lab=vdd}
-C {lab_wire.sym} -840 -210 0 0 {name=l223 lab=dn_n}
-N -840 -260 -840 -210 {lab=dn_n}
-N -840 -210 -840 -160 {lab=dn_n}
-N -840 -260 -820 -260 {lab=dn_n}
-N -840 -160 -820 -160 {lab=dn_n}
-N -780 -290 -780 -340 {lab=vsw}
-N -780 -260 -750 -260 {lab=vsw}
-N -750 -260 -750 -340 {lab=vsw}
-N -780 -230 -780 -210 {lab=g_dn}
-N -780 -210 -780 -190 {lab=g_dn}
-N -780 -210 -740 -210 {lab=g_dn}
-N -780 -130 -780 -100 {lab=vss}
-N -780 -160 -750 -160 {lab=vss}
-N -750 -160 -750 -100 {lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -800 -260 0 0 {name=Mdrv_dn_p W=16 L=0.35 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -800 -160 0 0 {name=Mdrv_dn_n W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -740 -210 2 0 {name=l224 lab=g_dn}
-N -730 -210 -710 -210 {lab=dnb}
-N -710 -260 -710 -210 {lab=dnb}
-N -710 -210 -710 -160 {lab=dnb}
-N -710 -260 -690 -260 {lab=dnb}
-N -710 -160 -690 -160 {lab=dnb}
-N -650 -230 -650 -210 {lab=dnb_n}
-N -650 -210 -650 -190 {lab=dnb_n}
-N -650 -210 -590 -210 {lab=dnb_n}
-N -650 -130 -650 -100 {lab=vss}
-N -650 -160 -620 -160 {lab=vss}
-N -620 -160 -620 -100 {lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -670 -260 0 0 {name=Mpre_dnb_p W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -670 -160 0 0 {name=Mpre_dnb_n W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -730 -210 0 0 {name=l230 lab=dnb}
-C {lab_pin.sym} -650 -290 0 0 {name=l231 lab=vdd}
-C {lab_pin.sym} -650 -260 2 0 {name=l232 lab=vdd}
-C {lab_wire.sym} -590 -210 0 0 {name=l233 lab=dnb_n}
-N -590 -260 -590 -210 {lab=dnb_n}
-N -590 -210 -590 -160 {lab=dnb_n}
-N -590 -260 -570 -260 {lab=dnb_n}
-N -590 -160 -570 -160 {lab=dnb_n}
-N -530 -290 -530 -340 {lab=vsw}
-N -530 -260 -500 -260 {lab=vsw}
-N -500 -260 -500 -340 {lab=vsw}
-N -530 -230 -530 -210 {lab=g_dnb}
-N -530 -210 -530 -190 {lab=g_dnb}
-N -530 -210 -490 -210 {lab=g_dnb}
-N -530 -130 -530 -100 {lab=vss}
-N -530 -160 -500 -160 {lab=vss}
-N -500 -160 -500 -100 {lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -550 -260 0 0 {name=Mdrv_dnb_p W=16 L=0.35 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -550 -160 0 0 {name=Mdrv_dnb_n W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -490 -210 2 0 {name=l234 lab=g_dnb}
+N -1200 -1100 -1200 -440 {lab=vdd}
+N -1540 -440 -520 -440 {lab=vdd}
+N -1540 -80 -330 -80 {lab=vss}
+C {lab_pin.sym} -330 -80 2 0 {name=l11 lab=vss}
+T {pre-inverters 2 um / 1 um,
+a light load on the detector} -1580 -60 0 0 0.2 0.2 {}
+T {drivers pull up through 16 um of LVT from vsw
+and down through 0.5 um, so the rising gate
+leads and the falling gate lags (make before break)} -1580 -10 0 0 0.2 0.2 {}
+N -1620 -210 -1600 -210 {lab=up}
+N -1600 -260 -1600 -160 {lab=up}
+N -1600 -260 -1580 -260 {lab=up}
+N -1600 -160 -1580 -160 {lab=up}
+N -1540 -290 -1540 -440 {lab=vdd}
+N -1540 -260 -1510 -260 {lab=vdd}
+N -1510 -260 -1510 -320 {lab=vdd}
+N -1510 -320 -1540 -320 {lab=vdd}
+N -1540 -230 -1540 -190 {lab=up_n}
+N -1540 -210 -1510 -210 {lab=up_n}
+N -1510 -210 -1480 -210 {lab=up_n}
+N -1480 -260 -1480 -160 {lab=up_n}
+N -1480 -260 -1460 -260 {lab=up_n}
+N -1480 -160 -1460 -160 {lab=up_n}
+N -1540 -130 -1540 -80 {lab=vss}
+N -1540 -160 -1510 -160 {lab=vss}
+N -1510 -160 -1510 -80 {lab=vss}
+N -1420 -290 -1420 -330 {lab=vsw}
+N -1420 -260 -1390 -260 {lab=vsw}
+N -1390 -260 -1390 -320 {lab=vsw}
+N -1390 -320 -1420 -320 {lab=vsw}
+N -1420 -230 -1420 -190 {lab=g_up}
+N -1420 -210 -1370 -210 {lab=g_up}
+N -1420 -130 -1420 -80 {lab=vss}
+N -1420 -160 -1390 -160 {lab=vss}
+N -1390 -160 -1390 -80 {lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -1560 -260 0 0 {name=Mpre_up_p W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1560 -160 0 0 {name=Mpre_up_n W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1440 -260 0 0 {name=Mdrv_up_p W=16 L=0.35 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1440 -160 0 0 {name=Mdrv_up_n W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1620 -210 0 0 {name=l200 lab=up}
+C {lab_wire.sym} -1510 -210 0 0 {name=l201 lab=up_n}
+C {lab_pin.sym} -1420 -330 0 0 {name=l202 lab=vsw}
+C {lab_pin.sym} -1370 -210 2 0 {name=l203 lab=g_up}
+N -1280 -210 -1260 -210 {lab=upb}
+N -1260 -260 -1260 -160 {lab=upb}
+N -1260 -260 -1240 -260 {lab=upb}
+N -1260 -160 -1240 -160 {lab=upb}
+N -1200 -290 -1200 -440 {lab=vdd}
+N -1200 -260 -1170 -260 {lab=vdd}
+N -1170 -260 -1170 -320 {lab=vdd}
+N -1170 -320 -1200 -320 {lab=vdd}
+N -1200 -230 -1200 -190 {lab=upb_n}
+N -1200 -210 -1170 -210 {lab=upb_n}
+N -1170 -210 -1140 -210 {lab=upb_n}
+N -1140 -260 -1140 -160 {lab=upb_n}
+N -1140 -260 -1120 -260 {lab=upb_n}
+N -1140 -160 -1120 -160 {lab=upb_n}
+N -1200 -130 -1200 -80 {lab=vss}
+N -1200 -160 -1170 -160 {lab=vss}
+N -1170 -160 -1170 -80 {lab=vss}
+N -1080 -290 -1080 -330 {lab=vsw}
+N -1080 -260 -1050 -260 {lab=vsw}
+N -1050 -260 -1050 -320 {lab=vsw}
+N -1050 -320 -1080 -320 {lab=vsw}
+N -1080 -230 -1080 -190 {lab=g_upb}
+N -1080 -210 -1030 -210 {lab=g_upb}
+N -1080 -130 -1080 -80 {lab=vss}
+N -1080 -160 -1050 -160 {lab=vss}
+N -1050 -160 -1050 -80 {lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -1220 -260 0 0 {name=Mpre_upb_p W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1220 -160 0 0 {name=Mpre_upb_n W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1100 -260 0 0 {name=Mdrv_upb_p W=16 L=0.35 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1100 -160 0 0 {name=Mdrv_upb_n W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1280 -210 0 0 {name=l210 lab=upb}
+C {lab_wire.sym} -1170 -210 0 0 {name=l211 lab=upb_n}
+C {lab_pin.sym} -1080 -330 0 0 {name=l212 lab=vsw}
+C {lab_pin.sym} -1030 -210 2 0 {name=l213 lab=g_upb}
+N -940 -210 -920 -210 {lab=dn}
+N -920 -260 -920 -160 {lab=dn}
+N -920 -260 -900 -260 {lab=dn}
+N -920 -160 -900 -160 {lab=dn}
+N -860 -290 -860 -440 {lab=vdd}
+N -860 -260 -830 -260 {lab=vdd}
+N -830 -260 -830 -320 {lab=vdd}
+N -830 -320 -860 -320 {lab=vdd}
+N -860 -230 -860 -190 {lab=dn_n}
+N -860 -210 -830 -210 {lab=dn_n}
+N -830 -210 -800 -210 {lab=dn_n}
+N -800 -260 -800 -160 {lab=dn_n}
+N -800 -260 -780 -260 {lab=dn_n}
+N -800 -160 -780 -160 {lab=dn_n}
+N -860 -130 -860 -80 {lab=vss}
+N -860 -160 -830 -160 {lab=vss}
+N -830 -160 -830 -80 {lab=vss}
+N -740 -290 -740 -330 {lab=vsw}
+N -740 -260 -710 -260 {lab=vsw}
+N -710 -260 -710 -320 {lab=vsw}
+N -710 -320 -740 -320 {lab=vsw}
+N -740 -230 -740 -190 {lab=g_dn}
+N -740 -210 -690 -210 {lab=g_dn}
+N -740 -130 -740 -80 {lab=vss}
+N -740 -160 -710 -160 {lab=vss}
+N -710 -160 -710 -80 {lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -880 -260 0 0 {name=Mpre_dn_p W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -880 -160 0 0 {name=Mpre_dn_n W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -760 -260 0 0 {name=Mdrv_dn_p W=16 L=0.35 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -760 -160 0 0 {name=Mdrv_dn_n W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -940 -210 0 0 {name=l220 lab=dn}
+C {lab_wire.sym} -830 -210 0 0 {name=l221 lab=dn_n}
+C {lab_pin.sym} -740 -330 0 0 {name=l222 lab=vsw}
+C {lab_pin.sym} -690 -210 2 0 {name=l223 lab=g_dn}
+N -600 -210 -580 -210 {lab=dnb}
+N -580 -260 -580 -160 {lab=dnb}
+N -580 -260 -560 -260 {lab=dnb}
+N -580 -160 -560 -160 {lab=dnb}
+N -520 -290 -520 -440 {lab=vdd}
+N -520 -260 -490 -260 {lab=vdd}
+N -490 -260 -490 -320 {lab=vdd}
+N -490 -320 -520 -320 {lab=vdd}
+N -520 -230 -520 -190 {lab=dnb_n}
+N -520 -210 -490 -210 {lab=dnb_n}
+N -490 -210 -460 -210 {lab=dnb_n}
+N -460 -260 -460 -160 {lab=dnb_n}
+N -460 -260 -440 -260 {lab=dnb_n}
+N -460 -160 -440 -160 {lab=dnb_n}
+N -520 -130 -520 -80 {lab=vss}
+N -520 -160 -490 -160 {lab=vss}
+N -490 -160 -490 -80 {lab=vss}
+N -400 -290 -400 -330 {lab=vsw}
+N -400 -260 -370 -260 {lab=vsw}
+N -370 -260 -370 -320 {lab=vsw}
+N -370 -320 -400 -320 {lab=vsw}
+N -400 -230 -400 -190 {lab=g_dnb}
+N -400 -210 -350 -210 {lab=g_dnb}
+N -400 -130 -400 -80 {lab=vss}
+N -400 -160 -370 -160 {lab=vss}
+N -370 -160 -370 -80 {lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -540 -260 0 0 {name=Mpre_dnb_p W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -540 -160 0 0 {name=Mpre_dnb_n W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -420 -260 0 0 {name=Mdrv_dnb_p W=16 L=0.35 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -420 -160 0 0 {name=Mdrv_dnb_n W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -600 -210 0 0 {name=l230 lab=dnb}
+C {lab_wire.sym} -490 -210 0 0 {name=l231 lab=dnb_n}
+C {lab_pin.sym} -400 -330 0 0 {name=l232 lab=vsw}
+C {lab_pin.sym} -350 -210 2 0 {name=l233 lab=g_dnb}
 N 200 -710 200 -1100 {lab=vdd}
 N 200 -650 200 -620 {lab=top_p}
 N 200 -620 200 -600 {lab=top_p}
