@@ -25,18 +25,35 @@ test: setup netlists
 	$(PYTHON) -m pytest -q tests
 
 # CLOSED LOOP AT TT
+# The bench's progress is shown from its log while signoff runs. signoff sim exits 1 while a
+# row on signoff/pending prints no figure, so the plot is drawn whenever the bench wrote its
+# data, and the target fails only on a row that missed without a pending line.
+LOOP_TT := build/signoff/qpll.sim.loop/spec/loop/tt
 loop: setup netlists
-	signoff sim signoff/qpll.toml loop --corner tt
-	$(PYTHON) doc/plots/make_plots.py lock build/signoff/qpll.sim.loop/spec/loop/tt \
-		"signoff sim loop, settling run, tt" doc/plots/lock_tt.png
+	@mkdir -p build; rm -f build/loop_tt.status $(LOOP_TT)/command.log
+	@echo "make loop: calibration, operating point, settling run and transistor run at tt" >&2
+	@(signoff sim signoff/qpll.toml loop --corner tt > build/loop_tt.log; echo $$? > build/loop_tt.status) & \
+		tail -n +1 -F --pid=$$! $(LOOP_TT)/command.log 2> /dev/null | sed -u 's/^/  /' >&2; wait
+	@cat build/loop_tt.log
+	@test -s $(LOOP_TT)/phase_error.csv || { echo "make loop: the loop bench wrote no phase error" >&2; exit 1; }
+	$(PYTHON) doc/plots/make_plots.py lock $(LOOP_TT) "signoff sim loop, settling run, tt" doc/plots/lock_tt.png
+	@status=$$(cat build/loop_tt.status); pending=0; \
+	for row in $$(sed -n 's/^row \([^,]*\), \(.*\)/\1 \2/p' build/loop_tt.log | grep -v '^[^ ]* met' | cut -d' ' -f1); do \
+		grep -q "^qpll:spec:$$row " signoff/pending || { echo "make loop: row $$row missed and is not pending" >&2; exit 1; }; \
+		echo "make loop: row $$row is pending" >&2; pending=$$((pending + 1)); \
+	done; \
+	echo "make loop: signoff sim exited $$status with $$pending pending rows" >&2; \
+	test $$status -eq 0 -o $$pending -gt 0
 
 # WHOLE LOOP ON TRANSISTORS
-# About 75 CPU minutes at tt, so it stays outside CI. It reuses the models and cells that the
-# loop bench's tt run wrote, so `make loop` comes first.
-LOOP_TT := build/signoff/qpll.sim.loop/spec/loop/tt
-loop-full: loop
+# About 45 CPU minutes at tt, so it stays outside CI. It reuses the header and cells that the
+# loop bench's tt run wrote, and reruns that bench first when a leaf netlist is newer.
+$(LOOP_TT)/cells.spice: $(NETLISTS)
+	$(MAKE) loop
+
+loop-full: setup $(LOOP_TT)/cells.spice
 	mkdir -p build/loop_full
-	set -o pipefail; SIGNOFF_HEADER=$(LOOP_TT)/header.spice SIGNOFF_NETLIST=$(LOOP_TT)/cells.spice \
+	set -o pipefail; SIGNOFF_HEADER=$(CURDIR)/$(LOOP_TT)/header.spice SIGNOFF_NETLIST=$(CURDIR)/$(LOOP_TT)/cells.spice \
 		SIGNOFF_DIR=$(CURDIR)/build/loop_full SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 \
 		$(PYTHON) -m pirouette.loopbench --full | tee build/loop_full/figures.txt
 	$(PYTHON) doc/plots/make_plots.py lock build/loop_full "loop-full, all transistors, tt" \

@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import json
 import os
 import re
 import sys
@@ -30,12 +31,24 @@ ICP_STEP = 50e-6
 ICP_KVCO_TARGET = 250e-6 * 90e6   # pump current times oscillator gain of the loop design, A Hz/V
 
 TRANSISTOR_STEP = 6e-12       # 52 steps a cycle at 3.2 GHz
-SETTLING_STEP = 20e-12        # 500 steps a reference cycle; no oscillator waveform in the settling run
+# Larger steps leave the detector and pump pulses too coarse: at 50 and 100 ps the hold error
+# moved by up to 5 ps from the 20 ps run.
+SETTLING_STEP = 20e-12
 START_TIME = 40e-9            # oscillator start and first divider edges
-SETTLE_BUDGET = 1.1e-6
+SETTLE_BUDGET = 1.4e-6        # the tail after the step still moved 0.35 ps a cycle at ss after 1.1 us
 CHECK_CYCLES = 10
 CHECK_LEAD = 300e-12          # reference ahead of fb in the transistor run
 CORRECTION_CYCLES = 3
+
+# The phase error is read at the detector's flip-flop clocks, behind the two matched input
+# paths, so that the reference and divider edge shapes do not enter it.
+REFERENCE_CLOCK = "v(xcore.xpfd.ref_clk)"
+FEEDBACK_CLOCK = "v(xcore.xpfd.fb_clk)"
+FEEDBACK_PIN = "v(xcore.fb)"
+
+# Nodes preset from the operating point at the lock point. The pump's CMFB output slews at
+# about 1 V/us, so a run that presets only the lines spends its first microsecond on common mode.
+PRESET_NODES = ("xcore.vctp", "xcore.vctn", "xcore.xlf.zero_p", "xcore.xlf.zero_n", "xcore.xcp.cmfb")
 
 
 class CalibrationError(RuntimeError):
@@ -58,6 +71,10 @@ class Calibration:
     vd: float                 # lock point
     kvco: float               # chord gain over +/-0.3 V, Hz/V
     coefficients: tuple       # f = c0 + c1 vd + c2 vd^2 in the chosen band
+
+
+def progress(message):
+    print(f"loopbench: {message}".replace("=", ":"), file=sys.stderr, flush=True)
 
 
 def corner_from_environment():
@@ -94,8 +111,13 @@ def trim(frequencies):
 
 def calibrate(corner):
     folder = corner.folder / "calibration"
-    jobs = [(band, vd, 0.0, vcobench.TUNE_STOP, vcobench.WINDOW) for band in vcobench.BANDS for vd in (-TRIM_VD, TRIM_VD)]
-    frequencies = np.array(vcobench.run_all(folder, jobs)).reshape(-1, 2)
+    frequencies = []
+    for band in vcobench.BANDS:
+        jobs = [(band, vd, 0.0, vcobench.TUNE_STOP, vcobench.WINDOW) for vd in (-TRIM_VD, TRIM_VD)]
+        frequencies.append(vcobench.run_all(folder, jobs))
+        progress(f"calibration band {band}: {frequencies[-1][0] / 1e9:.4f} GHz at vd -0.3 V, "
+                 f"{frequencies[-1][1] / 1e9:.4f} GHz at +0.3 V")
+    frequencies = np.array(frequencies)
     band, lock_point, kvco, code = trim(frequencies)
 
     # quadratic through the trim points and the centre, for the settling run's oscillator
@@ -107,6 +129,7 @@ def calibrate(corner):
     if roots.size == 0:
         raise SystemExit("loopbench: the fitted tuning curve never reaches the target")
     vd = float(roots[np.argmin(np.abs(roots - lock_point))])
+    progress(f"calibration chose band {band}, pump code {code}, lock point {vd:+.4f} V")
     return Calibration(band=band, icp=code, vd=vd, kvco=kvco, coefficients=(c0, c1, c2))
 
 
@@ -154,24 +177,26 @@ def start_kick():
             f"bkick_q {tank}.qn {tank}.qp i={burst.format('sin')}"]
 
 
-def deck(corner, calibration, rises, pfd_release, stop, settling, saves):
+def preset_line(presets):
+    return ".ic " + " ".join(f"v({node})={presets[node]:.5f}" for node in PRESET_NODES)
+
+
+def deck(corner, calibration, rises, pfd_release, settling, analysis, presets=None, extra=(), options=""):
     levels = {"en": 1, "div_rst_n": 1, "hold0": 0, "hold1": 0}
     levels.update({f"band{bit}": calibration.band >> bit & 1 for bit in range(3)})
     levels.update({f"icp{bit}": calibration.icp >> bit & 1 for bit in range(3)})
     vdd = corner.vdd
-    vcm = vdd / 2
     if settling:
         c0, c1, c2 = calibration.coefficients
-        levels_above = ["spice/settling_core.spice"]
+        levels_above = ["spice/divider.spice", "spice/settling_core.spice"]
         core = (f"xcore vdd vss en ref_in pfd_rst band0 band1 band2 icp0 icp1 icp2 hold0 hold1 div_rst_n"
                 f" ref_lost settling_core f0={c0:.6e} k1={c1:.6e} k2={c2:.6e}")
-        loads, step = [], SETTLING_STEP
+        loads = []
     else:
         levels_above = ["spice/coil.spice", "spice/qvco.spice", "spice/divider.spice", "spice/core.spice"]
         core = ("xcore vdd vss en ref_in pfd_rst band0 band1 band2 icp0 icp1 icp2 hold0 hold1 div_rst_n"
                 " out_ip out_in out_qp out_qn ref_lost qpll_core")
         loads = [*start_kick()] + [f"cload_{pin} out_{pin} 0 {OUTPUT_LOAD}" for pin in ("ip", "in", "qp", "qn")]
-        step = TRANSISTOR_STEP
     lines = [
         "closed loop at one corner",
         f".include {corner.header}",
@@ -181,20 +206,19 @@ def deck(corner, calibration, rises, pfd_release, stop, settling, saves):
         "vground vss 0 0",
         *code_drivers(levels, vdd),
         # detector held idle until the oscillator and divider run
-        f"vset_pfd_rst set_pfd_rst 0 pwl(0 {vdd:.4f} {pfd_release:.6e} {vdd:.4f} {pfd_release + 50e-12:.6e} 0)",
+        f"vset_pfd_rst set_pfd_rst 0 pwl(0 {vdd:.4f} {pfd_release:.12e} {vdd:.4f} {pfd_release + 50e-12:.12e} 0)",
         "xreg_pfd_rst set_pfd_rst vss vss vdd vdd pfd_rst sky130_fd_sc_hd__buf_2",
         *reference_source(rises, vdd),
         core,
         *loads,
-        f".ic v(xcore.vctp)={vcm + calibration.vd / 2:.4f} v(xcore.vctn)={vcm - calibration.vd / 2:.4f}",
+        *extra,
+        *([preset_line(presets)] if presets else []),
         # direct Newton steps at the operating point overflow the varactor model's cosh, so gmin
         # stepping starts at once
-        ".options method=trap noopiter",
+        f".options method=trap noopiter {options}".rstrip(),
         ".control",
         "set num_threads=1",
-        f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
-        "set wr_singlescale",
-        f"wrdata waves.txt {' '.join(saves)}",
+        *analysis,
         "rusage all",
         ".endc",
         ".end",
@@ -202,16 +226,39 @@ def deck(corner, calibration, rises, pfd_release, stop, settling, saves):
     return "\n".join(lines) + "\n"
 
 
+def transient(step, stop, saves):
+    return [f"tran {step:.3e} {stop:.6e} 0 {step:.3e}", "set wr_singlescale", f"wrdata waves.txt {' '.join(saves)}"]
+
+
 def simulate(corner, name, text, columns):
     folder = corner.folder / name
     log = ngspice.run(text, folder, name)
-    counts = dict(re.findall(r"^(Accepted timepoints|Total analysis time \(seconds\))\s*=\s*(\S+)", log, re.M))
-    if len(counts) < 2:
-        raise SystemExit(f"loopbench: {name} printed no time-point count or analysis time")
+    points, seconds = run_cost(log, name)
     table = ngspice.read_table(folder / "waves.txt")
     if table.shape[1] != columns + 1:
         raise SystemExit(f"loopbench: {name} wrote {table.shape[1]} columns, expected {columns + 1}")
-    return table, int(counts["Accepted timepoints"]), float(counts["Total analysis time (seconds)"])
+    return increasing(table), points, seconds
+
+
+def increasing(table):
+    """Rows whose time is later than every row before them.
+
+    ngspice writes a time point twice where an XSPICE event and a breakpoint meet.
+    """
+    latest = np.maximum.accumulate(table[:, 0])
+    keep = np.concatenate(([True], table[1:, 0] > latest[:-1]))
+    return table[keep]
+
+
+def run_cost(log, name):
+    """Accepted time points and analysis seconds from the rusage lines of a log."""
+    counts = dict(re.findall(r"^(Accepted timepoints|Total analysis time \(seconds\))\s*=\s*(\S+)", log, re.M))
+    if len(counts) < 2:
+        raise ngspice.NgspiceError(f"{name} printed no time-point count or analysis time")
+    try:
+        return int(counts["Accepted timepoints"]), float(counts["Total analysis time (seconds)"])
+    except ValueError:
+        raise ngspice.NgspiceError(f"{name} printed an unreadable time-point count or analysis time") from None
 
 
 def fb_edges(table, column, level, after):
@@ -219,29 +266,77 @@ def fb_edges(table, column, level, after):
     return edges[edges > after]
 
 
+# OPERATING POINT
+# The lines are held vd apart by a floating source, so the pump's CMFB loop settles the common
+# mode and its own output as it will in the run. With the common mode free, gmin stepping drove
+# the varactor model's cosh out of range, so 100 Mohm to vcm anchors the lines and 10 Gohm from
+# every node to ground (rshunt) keeps the iterations bounded. Together they move the preset by
+# less than 0.1 mV.
+
+def parse_operating_point(log, nodes=PRESET_NODES):
+    """Node voltages from the print lines of an op run; every node must be there exactly once."""
+    values = {}
+    for node in nodes:
+        found = re.findall(rf"^\s*v\({re.escape(node)}\)\s*=\s*(\S+)\s*$", log, re.M | re.I)
+        if len(found) != 1:
+            raise ngspice.NgspiceError(f"the operating point printed v({node}) {len(found)} times")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise ngspice.NgspiceError(f"the operating point printed v({node}) as {found[0]!r}") from None
+        if not np.isfinite(value):
+            raise ngspice.NgspiceError(f"the operating point printed a non-finite v({node})")
+        values[node] = value
+    return values
+
+
+def operating_point(corner, calibration):
+    hold = [f"vhold_vd xcore.vctp xcore.vctn {calibration.vd:.5f}", "ranchor xcore.vctp xcore.vcm 1e8"]
+    analysis = ["op", *(f"print v({node})" for node in PRESET_NODES)]
+    text = deck(corner, calibration, [], 1.0, settling=True, analysis=analysis, extra=hold, options="rshunt=1e10")
+    log = ngspice.run(text, corner.folder / "preset", "preset")
+    presets = parse_operating_point(log)
+    progress("operating point at the lock point: " + ", ".join(f"{node} {value:.4f} V"
+                                                                 for node, value in presets.items()))
+    return presets
+
+
 # SETTLING RUN
-# Transistor detector, pump, filter, bias and varactor ports around an oscillator and divider
-# that follow the tuning curve fitted above. The 1 ns step comes three cycles after release.
+# Transistor detector, pump, filter, bias, varactor ports and CMOS divider stages around an
+# oscillator that follows the tuning curve fitted above. A free run finds the divider's edges,
+# then the reference starts in phase with them and the 1 ns step comes three cycles after release.
 
-def settling_run(corner, calibration):
-    saves = ["v(ref_in)", "v(xcore.fb)", "v(xcore.vctp)", "v(xcore.vctn)"]
+def settling_run(corner, calibration, presets, step=SETTLING_STEP):
+    saves = [REFERENCE_CLOCK, FEEDBACK_CLOCK, "v(xcore.vctp)", "v(xcore.vctn)", FEEDBACK_PIN,
+             "v(xcore.xcp.cmfb)", "v(xcore.xlf.zero_p)", "v(xcore.xlf.zero_n)"]
+    level = corner.vdd / 2
+    free_stop = START_TIME + 2 * REFERENCE_PERIOD
+    idle = deck(corner, calibration, reference_rises(5e-9, free_stop, []), 1.0, settling=True,
+                analysis=transient(step, free_stop, saves), presets=presets)
+    table, free_points, free_seconds = simulate(corner, "settling_free", idle, len(saves))
+    edges = fb_edges(table, 5, level, START_TIME / 2)
+    if len(edges) < 2:
+        raise SystemExit("loopbench: the settling run's divider gave fewer than two edges in the free run")
 
-    # the behavioural divider starts its first edge at a known time, so no free run is needed
-    anchor = RATIO / TARGET_HZ * np.ceil(START_TIME * TARGET_HZ / RATIO)
+    anchor = edges[-1]
     pfd_release = anchor - REFERENCE_PERIOD / 2
     step_time = anchor + 2.75 * REFERENCE_PERIOD
     stop = step_time + SETTLE_BUDGET
     rises = reference_rises(anchor, stop, [(step_time, PHASE_STEP)])
-    text = deck(corner, calibration, rises, pfd_release, stop, settling=True, saves=saves)
+    progress(f"settling run from {free_stop * 1e9:.0f} ns of free run, release at {pfd_release * 1e9:.2f} ns, "
+             f"step at {step_time * 1e9:.2f} ns, stop at {stop * 1e6:.3f} us")
+    text = deck(corner, calibration, rises, pfd_release, settling=True, analysis=transient(step, stop, saves),
+                presets=presets)
     table, points, seconds = simulate(corner, "settling", text, len(saves))
 
-    figures = phase_figures(corner, table, pfd_release, step_time)
-    figures.update({"settling_points": points, "settling_cpu_s": seconds})
+    figures = phase_figures(corner, table, pfd_release, step_time, "settling")
+    figures.update({"settling_points": free_points + points, "settling_cpu_s": free_seconds + seconds})
+    progress(f"settling run done, {free_points + points} time points in {free_seconds + seconds:.0f} s")
     return figures
 
 
-def phase_figures(corner, table, release, step_time):
-    """Phase error at the detector's inputs from release on, with the lock plot's data."""
+def phase_figures(corner, table, release, step_time, run):
+    """Phase error at the detector's clocks from release on, with the lock plot's data."""
     level = corner.vdd / 2
     reference = measure.crossings(table[:, 0], table[:, 1], level, "rise")
     feedback = fb_edges(table, 2, level, release)
@@ -255,7 +350,7 @@ def phase_figures(corner, table, release, step_time):
     try:
         figures["settle_us"] = measure.settling_time(times, errors, LOCK_TOLERANCE, step_time) * 1e6
     except measure.MeasureError as error:
-        print(f"loopbench: no settling time: {error}".replace("=", ":"), file=sys.stderr)
+        progress(f"no settling time: {error}")
 
     stride = max(1, len(table) // 4000)
     with open(corner.folder / "lock.csv", "w", newline="") as handle:
@@ -266,6 +361,9 @@ def phase_figures(corner, table, release, step_time):
         writer = csv.writer(handle)
         writer.writerow(["time_s", "error_s"])
         writer.writerows(zip(times.tolist(), errors.tolist()))
+    step = {"run": run, "corner": corner.name, "release_s": release, "step_time_s": step_time,
+            "phase_step_s": PHASE_STEP, "hold_cycles": HOLD_CYCLES, "lock_tolerance_s": LOCK_TOLERANCE}
+    (corner.folder / "phase_step.json").write_text(json.dumps(step, indent=1) + "\n")
     return figures
 
 
@@ -274,15 +372,16 @@ def phase_figures(corner, table, release, step_time):
 # edges with the detector held, then ten reference cycles lead them by 300 ps: each fb period must
 # hold 32 oscillator cycles, and over the first three the pump must raise the C1 voltage difference.
 
-def transistor_run(corner, calibration, cycles=CHECK_CYCLES, name="transistor", lead=CHECK_LEAD, step_time=None):
+def transistor_run(corner, calibration, presets, cycles=CHECK_CYCLES, name="transistor", lead=CHECK_LEAD,
+                   step_time=None):
     level = corner.vdd / 2
-    saves = ["v(ref_in)", "v(xcore.fb)", "v(xcore.vctp)", "v(xcore.vctn)", "v(out_ip)-v(out_in)",
-             "v(xcore.xlf.zero_p)-v(xcore.xlf.zero_n)"]
+    saves = [REFERENCE_CLOCK, FEEDBACK_CLOCK, "v(xcore.vctp)", "v(xcore.vctn)", "v(out_ip)-v(out_in)",
+             "v(xcore.xlf.zero_p)-v(xcore.xlf.zero_n)", FEEDBACK_PIN]
     free_stop = START_TIME + 2 * REFERENCE_PERIOD
-    idle = deck(corner, calibration, reference_rises(5e-9, free_stop, []), 1.0, free_stop, settling=False,
-                saves=saves)
+    idle = deck(corner, calibration, reference_rises(5e-9, free_stop, []), 1.0, settling=False,
+                analysis=transient(TRANSISTOR_STEP, free_stop, saves), presets=presets)
     table, free_points, free_seconds = simulate(corner, f"{name}_free", idle, len(saves))
-    edges = fb_edges(table, 2, level, START_TIME / 2)
+    edges = fb_edges(table, 7, level, START_TIME / 2)
     if len(edges) < 2:
         raise SystemExit("loopbench: the divider gave fewer than two edges in the free run")
 
@@ -291,7 +390,9 @@ def transistor_run(corner, calibration, cycles=CHECK_CYCLES, name="transistor", 
     shifts = [(pfd_release, -lead)] + ([(anchor + step_time, PHASE_STEP)] if step_time else [])
     stop = anchor + (cycles + 0.5) * REFERENCE_PERIOD
     rises = reference_rises(anchor, stop, shifts)
-    text = deck(corner, calibration, rises, pfd_release, stop, settling=False, saves=saves)
+    progress(f"{name} run, every block as transistors, {cycles} reference cycles to {stop * 1e9:.0f} ns")
+    text = deck(corner, calibration, rises, pfd_release, settling=False,
+                analysis=transient(TRANSISTOR_STEP, stop, saves), presets=presets)
     table, points, seconds = simulate(corner, name, text, len(saves))
 
     time = table[:, 0]
@@ -310,7 +411,8 @@ def transistor_run(corner, calibration, cycles=CHECK_CYCLES, name="transistor", 
     figures = {"fb_count_min": min(counts), "fb_count_max": max(counts), "correction_mv": correction * 1e3,
                "transistor_points": free_points + points, "transistor_cpu_s": free_seconds + seconds}
     if step_time:
-        figures.update(phase_figures(corner, table, pfd_release, anchor + step_time))
+        figures.update(phase_figures(corner, table, pfd_release, anchor + step_time, name))
+    progress(f"{name} run done, {free_points + points} time points in {free_seconds + seconds:.0f} s")
     return figures
 
 
@@ -327,18 +429,20 @@ def main():
     print(f"icp = {calibration.icp}")
     print(f"lock_vd = {calibration.vd:.4f}")
     print(f"kvco_mhz_per_v = {calibration.kvco / 1e6:.2f}")
+    presets = operating_point(corner, calibration)
+    print(f"preset_cmfb_v = {presets['xcore.xcp.cmfb']:.4f}")
 
     if arguments.full:
         cycles = int((2.75 * REFERENCE_PERIOD + SETTLE_BUDGET) / REFERENCE_PERIOD)
-        figures = transistor_run(corner, calibration, cycles=cycles, name="full", lead=0.0,
+        figures = transistor_run(corner, calibration, presets, cycles=cycles, name="full", lead=0.0,
                                  step_time=2.75 * REFERENCE_PERIOD)
         report(figures, ("hold_error_ps", "settle_us", "peak_error_ps", "fb_count_min", "fb_count_max",
                          "transistor_points", "transistor_cpu_s"))
         return
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(settling_run, corner, calibration)
-        transistors = pool.submit(transistor_run, corner, calibration)
+        settling = pool.submit(settling_run, corner, calibration, presets)
+        transistors = pool.submit(transistor_run, corner, calibration, presets)
         figures = settling.result()
         figures.update(transistors.result())
     report(figures, ("hold_error_ps", "settle_us", "peak_error_ps", "fb_count_min", "fb_count_max", "correction_mv",
@@ -350,7 +454,7 @@ def report(figures, keys):
         if key not in figures:
             continue
         value = figures[key]
-        print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")
+        print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}", flush=True)
 
 
 if __name__ == "__main__":

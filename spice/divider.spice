@@ -10,7 +10,7 @@ xconvert vdd vss en div4p div4n div4 cml2cmos
 * CMOS STAGES
 xstage3 vdd vss rst_n div4 div8 cmos_div2
 xstage4 vdd vss rst_n div8 div16 cmos_div2
-xstage5 vdd vss rst_n div16 fb cmos_div2
+xoutput vdd vss rst_n div16 fb divider_output
 
 * SPARE BIAS INPUT
 * Two CML stages are enough at every corner, so the third bias current ends in a
@@ -25,5 +25,19 @@ cwire_div4n div4n vss 4f
 cwire_div4 div4 vss 3f
 cwire_div8 div8 vss 3f
 cwire_div16 div16 vss 3f
-cwire_fb fb vss 10f
 .ends divider
+
+* The settling run clocks this part from its behavioural oscillator, so that the detector
+* sees the divider's own fb edge there too.
+.subckt divider_output vdd vss rst_n div16 fb
+xstage5 vdd vss rst_n div16 div32 cmos_div2
+
+* FB DRIVER
+* The last flip-flop alone gave a 270 ps edge into the fb wire, and the detector's delay
+* followed it.
+xfbdrive div32 vss vss vdd vdd fb sky130_fd_sc_hd__buf_2
+
+* WIRE LOADS
+cwire_div32 div32 vss 2f
+cwire_fb fb vss 10f
+.ends divider_output

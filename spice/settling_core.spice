@@ -1,6 +1,8 @@
-* Core for the settling run: detector, pump, filter, bias, monitor and both varactor banks as
-* transistors, around an oscillator and divider that follow the tuning curve fitted at the corner.
-* f0, k1 and k2 give the oscillator frequency as f0 + k1*vd + k2*vd^2 in the calibrated band.
+* Core for the settling run: detector, pump, filter, bias, monitor, both varactor banks and the
+* divider's last stage with its fb driver as transistors, around an oscillator and divider that
+* follow the tuning curve fitted at the corner. f0, k1 and k2 give the oscillator frequency as
+* f0 + k1*vd + k2*vd^2 in the calibrated band, tabulated every 0.1 V from vd = -0.7 to +0.7 V.
+* vdd is the corner's supply parameter, and spice/divider.spice must be included first.
 
 .subckt settling_core vdd vss en ref_in pfd_rst band0 band1 band2 icp0 icp1 icp2 hold0 hold1 div_rst_n
 + ref_lost f0=3.2e9 k1=90e6 k2=0
@@ -36,18 +38,27 @@ xsink9 ib_div3 vss sink
 xsink10 ib_c2c vss sink
 
 * OSCILLATOR AND DIVIDER
-* The phase, in oscillator cycles, is the voltage on 1 pF, and fb rises at every 32nd whole cycle.
-* The integrator works in pA per Hz, because amperes per hertz on 1 F put gigaamperes into the
-* matrix and Newton then needs ten iterations a step. It is off at the operating point, and the
-* leak only gives that point a solution.
-bphase vss phase i=1e-12*(time>0)*(f0 + k1*max(-0.7, min(0.7, v(vctp)-v(vctn))) + k2*pow(max(-0.7, min(0.7, v(vctp)-v(vctn))), 2))
-rphase phase vss 1e15
-cphase phase vss 1p
-bfb fb vss v=v(vdd)*0.5*(1+tanh(30*sin(2*pi*v(phase)/32)))
+* A controlled digital oscillator stands for the oscillator, the two CML stages, the converter and
+* the first two CMOS stages, and gives div16 as the fourth CMOS stage would. Its edges are time
+* breakpoints. A behavioural clock without breakpoints is sampled by the time step, which moved
+* fb by 3 ps at a 20 ps maximum step and by up to 100 ps at 200 ps.
+bvd vd vss v=v(vctp)-v(vctn)
+aosc vd div16_digital oscillator
+.model oscillator d_osc(cntl_array=[-0.7 -0.6 -0.5 -0.4 -0.3 -0.2 -0.1 0.0 0.1 0.2 0.3 0.4 0.5 0.6 0.7]
++ freq_array=[
++ {(f0+k1*(-0.7)+k2*0.49)/16} {(f0+k1*(-0.6)+k2*0.36)/16} {(f0+k1*(-0.5)+k2*0.25)/16} {(f0+k1*(-0.4)+k2*0.16)/16}
++ {(f0+k1*(-0.3)+k2*0.09)/16} {(f0+k1*(-0.2)+k2*0.04)/16} {(f0+k1*(-0.1)+k2*0.01)/16} {(f0+k1*(0.0)+k2*0.00)/16}
++ {(f0+k1*(0.1)+k2*0.01)/16} {(f0+k1*(0.2)+k2*0.04)/16} {(f0+k1*(0.3)+k2*0.09)/16} {(f0+k1*(0.4)+k2*0.16)/16}
++ {(f0+k1*(0.5)+k2*0.25)/16} {(f0+k1*(0.6)+k2*0.36)/16} {(f0+k1*(0.7)+k2*0.49)/16}]
++ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
+adiv16 [div16_digital] [div16] to_analog
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100e-12 t_fall=100e-12)
+xdivider vdd vss div_rst_n div16 fb divider_output
 
 * WIRE LOADS
 cwire_vctp vctp vss 30f
 cwire_vctn vctn vss 30f
+cwire_div16 div16 vss 3f
 cwire_fb fb vss 15f
 cwire_vcm vcm vss 40f
 .ends settling_core

@@ -66,3 +66,72 @@ def test_reference_rises_follow_the_anchor_and_the_step():
 def test_reference_rises_lead_is_a_negative_shift():
     rises = loopbench.reference_rises(40e-9, 60e-9, [(35e-9, -300e-12)])
     assert rises == pytest.approx(np.array([10e-9, 20e-9, 30e-9, 39.7e-9, 49.7e-9, 59.7e-9]), abs=1e-15)
+
+
+# OPERATING POINT PRESETS
+
+OP_LOG = """
+No. of Data Rows : 1
+v(xcore.vctp) = 8.298179e-01
+v(xcore.vctn) = 9.898179e-01
+v(xcore.xlf.zero_p) = 8.298000e-01
+v(xcore.xlf.zero_n) = 9.898000e-01
+v(xcore.xcp.cmfb) = 8.039727e-01
+"""
+
+
+def test_operating_point_reads_every_node():
+    values = loopbench.parse_operating_point(OP_LOG)
+    assert values["xcore.vctp"] == pytest.approx(0.8298179)
+    assert values["xcore.vctn"] == pytest.approx(0.9898179)
+    assert values["xcore.xcp.cmfb"] == pytest.approx(0.8039727)
+    assert list(values) == list(loopbench.PRESET_NODES)
+
+
+def test_operating_point_keeps_the_nodes_apart():
+    # vctp and vctn must not be swapped, and zero_p must not be taken for vctp
+    values = loopbench.parse_operating_point(OP_LOG)
+    assert values["xcore.vctp"] < values["xcore.vctn"]
+    assert values["xcore.xlf.zero_p"] == pytest.approx(0.8298)
+
+
+def test_preset_line_sets_every_node():
+    line = loopbench.preset_line(loopbench.parse_operating_point(OP_LOG))
+    assert line.startswith(".ic ")
+    assert "v(xcore.xcp.cmfb)=0.80397" in line
+    assert "v(xcore.vctn)=0.98982" in line
+
+
+@pytest.mark.parametrize("log", [
+    OP_LOG.replace("v(xcore.xcp.cmfb) = 8.039727e-01\n", ""),
+    OP_LOG + "v(xcore.vctp) = 8.3e-01\n",
+    OP_LOG.replace("8.039727e-01", "nan"),
+    OP_LOG.replace("8.039727e-01", "0.80V!"),
+    "",
+])
+def test_operating_point_refuses_a_missing_or_garbled_node(log):
+    with pytest.raises(loopbench.ngspice.NgspiceError):
+        loopbench.parse_operating_point(log)
+
+
+# RUN COST
+
+def test_run_cost_reads_points_and_seconds():
+    log = "Total analysis time (seconds) = 21.0552\nAccepted timepoints = 3077\nRejected timepoints = 12\n"
+    assert loopbench.run_cost(log, "settling") == (3077, pytest.approx(21.0552))
+
+
+@pytest.mark.parametrize("log", ["Accepted timepoints = 3077\n", "Accepted timepoints = many\n"
+                                 "Total analysis time (seconds) = 21.0\n", ""])
+def test_run_cost_refuses_a_log_without_both_figures(log):
+    with pytest.raises(loopbench.ngspice.NgspiceError):
+        loopbench.run_cost(log, "settling")
+
+
+# WAVEFORM TABLES
+
+def test_increasing_drops_repeated_and_earlier_times():
+    table = np.array([[0.0, 1.0], [1.0, 2.0], [1.0, 2.5], [2.0, 3.0], [1.5, 9.0], [3.0, 4.0]])
+    kept = loopbench.increasing(table)
+    assert kept[:, 0].tolist() == [0.0, 1.0, 2.0, 3.0]
+    assert kept[:, 1].tolist() == [1.0, 2.0, 3.0, 4.0]

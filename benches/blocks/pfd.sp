@@ -34,6 +34,8 @@ xldb 0 dnb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=0.87 as=1.16 pd=9.16 p
 set num_threads=1
 tran 5p 140n 0 5p
 let half = v(vdd)[0] / 2
+let low = v(vdd)[0] * 0.2
+let high = v(vdd)[0] * 0.8
 let up_width0 = 1e99
 meas tran up_width0 trig v(up) val=$&half rise=1 td=9.0000e-09 targ v(up) val=$&half fall=1 td=9.0000e-09
 let dn_width0 = 1e99
@@ -96,8 +98,16 @@ let idle_up_max = 1e99
 meas tran idle_up_max max v(up) from=128n to=140n
 let idle_dn_max = 1e99
 meas tran idle_dn_max max v(dn) from=128n to=140n
+let edge_ref = 1e99
+meas tran edge_ref trig v(xdut.ref_clk) val=$&low rise=3 targ v(xdut.ref_clk) val=$&high rise=3
+let edge_fb = 1e99
+meas tran edge_fb trig v(xdut.fb_clk) val=$&low rise=3 targ v(xdut.fb_clk) val=$&high rise=3
+let input_ref = 1e99
+meas tran input_ref trig v(ref) val=$&low rise=3 targ v(ref) val=$&high rise=3
+let input_fb = 1e99
+meas tran input_fb trig v(fb) val=$&low rise=3 targ v(fb) val=$&high rise=3
 
-foreach name up_width0 dn_width0 up_width1 dn_width1 up_width2 dn_width2 up_width3 dn_width3 up_width4 dn_width4 up_width5 dn_width5 up_width6 dn_width6 up_width7 dn_width7 up_width8 dn_width8 up_width9 dn_width9 up_width10 dn_width10 up_width11 dn_width11 up_skew_rise up_skew_fall dn_skew_rise dn_skew_fall reset_delay idle_up_max idle_dn_max
+foreach name up_width0 dn_width0 up_width1 dn_width1 up_width2 dn_width2 up_width3 dn_width3 up_width4 dn_width4 up_width5 dn_width5 up_width6 dn_width6 up_width7 dn_width7 up_width8 dn_width8 up_width9 dn_width9 up_width10 dn_width10 up_width11 dn_width11 up_skew_rise up_skew_fall dn_skew_rise dn_skew_fall reset_delay idle_up_max idle_dn_max edge_ref edge_fb input_ref input_fb
   if $name > 1e90
     echo "missing $name"
     quit 1
@@ -133,6 +143,14 @@ echo "pfd_gain_500ps = $&gain_500ps"
 echo "pfd_output_skew_ps = $&skew_ps"
 echo "pfd_reset_delay_ps = $&reset_ps"
 echo "pfd_idle_max_v = $&idle_max"
+let edge_ref_ps = edge_ref * 1e12
+let edge_fb_ps = edge_fb * 1e12
+let input_ref_ps = input_ref * 1e12
+let input_fb_ps = input_fb * 1e12
+echo "pfd_input_edge_ref_ps = $&input_ref_ps"
+echo "pfd_input_edge_fb_ps = $&input_fb_ps"
+echo "pfd_clock_edge_ref_ps = $&edge_ref_ps"
+echo "pfd_clock_edge_fb_ps = $&edge_fb_ps"
 quit 0
 .endc
 .end

@@ -29,16 +29,23 @@ def read_csv(path):
 def lock_plot(folder, label, output):
     controls = read_csv(folder / "lock.csv")
     errors = read_csv(folder / "phase_error.csv")
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6.4, 6.0), sharex=True,
+                                                 gridspec_kw={"height_ratios": [2, 1, 2]})
     time_us = [t * 1e6 for t in controls["time_s"]]
     top.plot(time_us, controls["vctp_v"], label="vctp")
     top.plot(time_us, controls["vctn_v"], label="vctn")
     top.set_ylabel("control (V)")
     top.legend(loc="best")
+
+    # common mode against its preset value, which the CMFB must hold through the step
+    common = [(p + n) / 2 for p, n in zip(controls["vctp_v"], controls["vctn_v"])]
+    middle.plot(time_us, [(c - common[0]) * 1e3 for c in common], color="tab:green")
+    middle.set_ylabel("common\nmode (mV)")
+
     bottom.plot([t * 1e6 for t in errors["time_s"]], [e * 1e12 for e in errors["error_s"]], ".-", markersize=3)
     bottom.axhline(20, color="grey", linewidth=0.8, linestyle="--")
     bottom.axhline(-20, color="grey", linewidth=0.8, linestyle="--")
-    bottom.set_ylabel("fb - ref (ps)")
+    bottom.set_ylabel("fb_clk - ref_clk (ps)")
     bottom.set_xlabel("time (us)")
     top.set_title(f"Lock transient, schematic, {label}")
     figure.tight_layout()

@@ -1,12 +1,14 @@
 # Front end: detector, pump, filter, bias and reference monitor
 
-The five schematics are written by the scripts in `tools/schematics/frontend/` (one a block, with shared helpers in `leaf.py`). Edit a script and run it, never the .sch, and then run `make netlists`.
+The detector, pump and bias sheets are drawn by hand in xschem. The filter and reference monitor sheets are written by the scripts in `tools/schematics/frontend/` (one a block, with shared helpers in `leaf.py`), so for those two we edit the script and run it, never the .sch. After any change, `make netlists` writes build/netlist.
 
 Every figure below comes from the schematic (xschem leaves netlisted by `make netlists`), simulated in ngspice with the block decks in `benches/blocks/` on 2026-12-20. The corners are the sign-off ones (tt, ss, ff) and the two crossings: slow and cold (ss models, 1.71 V, -40 C, named sscold below) and fast and hot at low supply (ff models, 1.71 V, 105 C, named ffhot). No block deck is a sign-off row yet, and none has been run on an extracted netlist.
 
 ## Phase-frequency detector (pfd)
 
-Two kit flip-flops (dfrtp_1) are clocked by buffered ref and fb, with D tied high. Their outputs are ANDed, delayed by four kit inverters and fed to a NOR3 with rst and inverted en, whose output is the flip-flops' RESET_B. So rst high or en low holds up and dn low, and the cell draws no static current.
+Two kit flip-flops (dfrtp_1) are clocked by ref and fb through identical receiving paths, with D tied high. Their outputs are ANDed, delayed by four kit inverters and fed to a NOR3 with rst and inverted en, whose output is the flip-flops' RESET_B. So rst high or en low holds up and dn low, and the cell draws no static current.
+
+Each receiving path is a kit buf_1 followed by a kit buf_2 (nets ref_stage and ref_clk, fb_stage and fb_clk). The two regenerating stages make the clock edge at the flip-flop independent of the edge at the pin, so the reference from 50 ohm and the divider's fb reach the flip-flops with the same edge. The buf_2 alone passed part of the input edge on (17 to 21 ps at the clock pin for 60 to 190 ps at the input, tt). With buf_1 in front the clock edge stays at 16.9 ps (tt), 21.1 ps (ss) and 15.3 ps (ff) within 0.1 ps over that range (receiver deck driven by the 50 ohm reference, a tanh edge and a dfrbp_1 with 15 fF, 2026-12-20, schematic). The delay from pin to clock still follows the input edge (121 ps for the reference and 140 ps for the flip-flop edge at tt), so the loop's phase error is read at ref_clk and fb_clk, behind the two paths.
 
 Each flip-flop output is buffered once and then split into an inverting branch (our own ratioed inverter) and a non-inverting branch (an always-on transmission gate). A weak cross-coupled pair between the two branches pulls their crossings together, and two kit inv_2 cells drive the pump switches. The buffer is needed because the latch would otherwise load the flip-flop output directly.
 
@@ -20,77 +22,91 @@ Each flip-flop output is buffered once and then split into an inverting branch (
 | up, upb | out | up is set by a rising ref edge, upb is its complement |
 | dn, dnb | out | dn is set by a rising fb edge, dnb is its complement |
 
-Results from `benches/blocks/pfd.sp`, loaded with one pump-switch gate (nfet W=8 L=0.15) on each output:
+Results from `benches/blocks/pfd.sp`, loaded with one pump-switch gate (nfet W=8 L=0.15) on each output. The tt, ss and ff columns are from the present sheet (2026-12-20, schematic). The sscold and ffhot columns are from the sheet before the buf_1 stages were added. At tt, ss and ff the two sheets gave the same pulse widths, reset delays and skews within 1 ps.
 
 | Figure | tt | ss | ff | sscold | ffhot |
 |---|---|---|---|---|---|
-| minimum pulse width (ps) | 309 | 433 | 211 | 401 | 280 |
-| reset delay, AND output to RESET_B (ps) | 144 | 193 | 115 | 191 | 145 |
-| transfer slope at +/-5 ps | 1.01 | 1.01 | 1.03 | 1.01 | 1.01 |
+| minimum pulse width (ps) | 310 | 434 | 212 | 401 | 280 |
+| reset delay, AND output to RESET_B (ps) | 144 | 192 | 115 | 191 | 145 |
+| transfer slope at +/-5 ps | 1.01 | 1.01 | 1.01 | 1.01 | 1.01 |
 | transfer slope at +/-500 ps | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
-| worst up/upb or dn/dnb crossing skew (ps) | 5.0 | 4.5 | 2.0 | 11.1 | 1.4 |
+| worst up/upb or dn/dnb crossing skew (ps) | 5.0 | 4.6 | 2.0 | 11.1 | 1.4 |
+| 20-80% edge at the ref pin / fb pin (ps) | 60 / 16 | 60 / 18 | 60 / 16 | | |
+| 20-80% edge at ref_clk / fb_clk (ps) | 17.4 / 17.3 | 22.9 / 22.9 | 15.3 / 14.7 | | |
 
-The transfer is linear down to 5 ps of offset, so there is no dead zone. The deck adds about 35 ps of its own skew because fb passes a kit inverter standing for the divider stage, so the widths at nominal zero offset differ by that amount. At sscold the skew is 11 ps, 1 ps over the target, and it is in the make-before-break direction (up rises before upb falls), which keeps the tail node of the pump conducting.
+The transfer is linear down to 5 ps of offset, so there is no dead zone. The deck adds about 34 ps of its own skew because fb passes a kit inverter standing for the divider stage, so the widths at nominal zero offset differ by that amount. At sscold the skew is 11 ps, 1 ps over the target, and it is in the make-before-break direction (up rises before upb falls), which keeps the tail node of the pump conducting.
+
+The receiving paths add only kit cells, so no new transistor size enters the design. Their operating point and transient ran at tt, ss and ff in the receiver deck and in pfd.sp.
 
 ## Charge pump (cp)
 
-The pump is fully differential. Two NMOS tails of (code + 1) x 50 uA are each steered by an NMOS switch pair: the up tail draws from vctp while idle and from vctn during up, and the dn tail draws from vctn while idle and from vctp during dn. So an up pulse raises vctp and lowers vctn by Icp each, and the control difference receives 2 Icp. Two LVT PMOS sources with regulated cascodes supply 7/8 of the tail current from a quarter-scale replica of the tails. A triode-sense CMFB supplies the remaining 1/8 through small trim devices.
+The pump sheet is drawn by hand in xschem and has no generator script. The pump is fully differential. Two NMOS tails of (code + 1) x 50 uA are each steered by an NMOS switch pair: the up tail draws from vctp while idle and from vctn during up, and the dn tail draws from vctn while idle and from vctp during dn. So an up pulse raises vctp and lowers vctn by Icp each, and the control difference receives 2 Icp. Two LVT PMOS sources with regulated cascodes supply 7/8 of the tail current from an eighth-scale replica of the tails. A triode-sense CMFB supplies the remaining 1/8 through small trim devices.
 
-The tails are 2 um finger units at L = 1 um, switched at their sources by the code bits (gated with en by kit and2 cells) and cascoded at their drains. The 50 uA input from ib_cp enters a diode that has the same cascode, so the tail current does not depend on the drain voltage of the mirror. Each PMOS cascode gate is driven by its own LVT PMOS amplifier (W = 16 um, L = 0.5 um, 6 uA from an ib_cp mirror) whose gate is the cascode source. This holds top_p and top_n 0.38 V (ss) to 0.46 V (ff) below vdd whatever the line voltage, so neither the top source nor the trim device sees the line. The CMFB amplifier compares two LVT triode devices driven by vctp and vctn with two driven by vcm, in a degenerated pair with its own replica bias, and is compensated by a 4 pF MIM at its output.
+The steering switches run in saturation and are the tails' only cascodes. Their gates swing between vss and vsw, a level taken from a replica: a switch-sized NMOS diode at the current density of code 3, standing on a res_high_po that puts the tail node about 0.4 V above vss at every corner. Each switch then stays saturated over the whole lock range, and the tail node stays where the replica puts it when the tail is steered from one line to the other, so the charge on the tail node no longer moves with vd. The input diode has a cascode of the same kind, so the mirror input sits at the drain voltage of the tails. Each switch gate is driven by a small inverter from the detector and a second inverter supplied from vsw, with a strong LVT pull-up and a weak pull-down, so the switches make before they break. vsw carries the gate charge of the four switches, so the replica runs at 200 uA and the node has 4 pF of MIM.
+
+The tails are 2 um finger units at L = 1 um, twice as wide as in the first cut, switched at their sources by the code bits (gated with en by kit and2 cells). Each PMOS cascode gate is driven by its own LVT PMOS amplifier whose gate is the cascode source, so top_p and top_n stay one small Vsg below vdd whatever the line voltage. The top sources (224 um) and cascodes (448 um) are wide so that the cascode of the higher line keeps about 0.1 V of margin at vcm + 0.28 V with a 1.71 V supply. The CMFB amplifier compares two LVT triode devices driven by vctp and vctn with two driven by vcm, in a degenerated pair with its own replica bias, and is compensated by 1 pF of MIM at its output (net cmfb).
+
+The input diode, the CMFB amplifier and the vsw replica have no enable. They run whenever the bias cell delivers ib_cp, so while en is low the CMFB output and vsw stay at defined levels instead of floating.
 
 | Port | Direction | Meaning |
 |---|---|---|
 | vdd, vss | supply | |
-| en | in | low turns every current off, lines float |
+| en | in | low turns the tails, top sources and trim off; the CMFB amplifier and vsw stay biased |
 | up, upb, dn, dnb | in | from the detector |
 | icp0, icp1, icp2 | in | code, Icp = (code + 1) x 50 uA |
 | ib_cp | in | 50 uA sourced into the pin, about 0.75 V |
 | vcm | in | common-mode target, gates only |
 | vctp, vctn | out | control lines |
 
+Results from `cp_current.sp`, where the bias cell feeds ib_cp, the lines are forced 20 mV below vcm plus and minus 0, 0.175 and 0.35 V, and each state (idle, up, dn) is an operating point. The error is taken against (code + 1) times the current that the bias cell delivers into ib_cp, so it is the pump's own error, not the spread of the reference.
+
 | Figure | tt | ss | ff | sscold | ffhot |
 |---|---|---|---|---|---|
-| current error, all codes, lines at vcm +/-0.35 V (%) | 3.7 | 4.7 | 3.9 | 3.5 | 5.2 |
-| up/dn mismatch, same conditions (%) | 1.1 | 3.2 | 0.3 | 0.5 | 2.9 |
-| line leak at the held vd, code 4 (uA) | 0.17 | 0.28 | 0.11 | 0.58 | 0.27 |
-| vd at which the leak was read (V) | 0.32 | 0.37 | 0.10 | 0.32 | 0.11 |
-| common-mode error, settled (mV) | -23 | -3 | -62 | 4 | -33 |
-| vd drift with aligned 300 ps up and dn pulses (mV/us) | -66 | -67 | -60 | -71 | -45 |
-| vd at which the pulse drift was read (V) | 0.18 | 0.20 | 0.11 | 0.27 | 0.10 |
-| output capacitance per line, idle, code 4 (fF) | 97 | 106 | 105 | 73 | 122 |
+| current error, all codes, lines at vcm +/-0.35 V (%) | 0.73 | 0.81 | 0.74 | 0.92 | 0.93 |
+| current error at code 7 (%) | 0.65 | 0.68 | 0.74 | 0.66 | 0.93 |
+| CMFB output (cmfb) settled at vd = 0, code 4 (V) | 0.963 | 0.834 | 1.059 | | |
+| common-mode error settled at vd = 0, code 4 (mV) | +19 | +9 | +30 | | |
 
-The current figures come from `cp_current.sp`, where the lines are forced and each state is averaged over 8 ns. The leak and common-mode figures come from `cp_leak.sp`, where the pump drives the filter with the detector idle, and the pulse drift from `cp_share.sp`, where both switch pairs get aligned 300 ps pulses. The capacitance comes from `cp_cap.sp` at 100 MHz. The supply current at tt is 0.68 mA at code 4 and 1.00 mA at code 7. The current rows at tt and ss and the leak and common-mode rows at tt, ss and ff were rerun with the regulated cascodes. The other cells, the pulse drift and the capacitance are from the pump before that change.
+The cmfb and common-mode rows come from the last run of `cp_offset.sp` at vd = 0 and code 4. A run that starts from preset line voltages should preset cmfb to these values. The up/dn mismatch of the schematic is below 0.001%, because both halves are the same circuit, so only mismatch samples (not run) would show a figure.
 
-With the detector in the loop (`cp_loop.sp`, code 4), ten cycles with fb 1 ns late raise vd and ten cycles with fb 1 ns early lower it, read after the R1-C2 pole has settled. The static current and the filter capacitance a line (with the port load and the pump) predict the step in the table below, so the pump delivers only 65 to 80% of its static charge in these pulses. The loop model should take the gain from this bench, not from the static current, until it is characterised against pulse width.
+### Static phase offset
 
-| Figure | tt | ss |
+`cp_offset.sp` runs the detector, pump, filter and bias cell with the lines and the C1 nodes preset to vcm +/- vd/2 and the varactor ports as 1.0 pF a line. Each run holds one skew for 320 ns and reads the drift of the C1 voltage difference between 110 and 310 ns. The first two runs bracket the lock point at fb settings of -20 and +20 ps. At most two more runs are placed at the zero of the line through the last two points, and the search stops when the new point lands within 1 ps of its prediction, so the reported zero always comes from points a few picoseconds apart. The deck runs at reltol = 1e-4. At the default reltol the drift of one run scattered by up to 30 mV/us, about 10 ps, from run to run, and the points did not rise monotonically with skew, which is why the two-point gain of the earlier deck looked non-linear.
+
+The skew is read at ref_clk and fb_clk, behind the detector's identical receiving paths, where the loop reads its phase error. The skew at the pins is printed as well. The table was run on the detector sheet with the buf_1 and buf_2 receiving paths on both inputs, as netlisted on 2026-12-20, and on the pump and bias cell described above. A positive offset means fb must arrive late for the lines to hold.
+
+| vd (V) | tt code | tt (ps) | ss code | ss (ps) | ff code | ff (ps) |
+|---|---|---|---|---|---|---|
+| -0.56 | 3 | +4.9 | 4 | -15.2 | 3 | +17.8 |
+| -0.3 | 3 | -6.8 | 4 | -16.1 | 3 | +0.2 |
+| 0 | 3 and 4 | -0.8 and -0.7 | 4 | -0.8 | 4 | -0.3 |
+| +0.3 | 4 | +3.2 | 4 | +8.6 | 4 | -3.8 |
+| +0.56 | 4 | -7.6 | 4 | +16.1 | 4 | -15.7 |
+
+The codes are those that the trim picks for the bands locking near each vd, from the tuning curves of the last oscillator runs (code 3 for the bands below vd = 0 at tt and ff, code 4 elsewhere). Read at the pins, every offset is 9 to 12 ps more positive, because the reference reaches its pin through 50 ohm with a slower edge than fb. At ss, 1.71 V, vd = -0.56 V and code 7 the offset is -29.9 ps.
+
+The tail nodes no longer follow the lines, and the offset stays within +/-8 ps over the whole range at tt and within +/-4 ps over +/-0.3 V at ff, against 76 ps/V (+44.3 ps at vd = +0.3 V, tt, code 4) on the pump before this change. The target of +/-5 ps over +/-0.56 V is not met: the slope left at ss is about 28 ps/V, and the ends of the range at ff and ss reach 16 to 18 ps. At the ends the static leak of the pump is about 0.3 uA a line at code 4 (forced lines, tt), about 11 ps, split about 2:1 between the NMOS tails and the PMOS side, and the line that sits at vcm + 0.28 V leaves the cascode of its top source only about 0.1 V of margin at ss.
+
+### Standby and wake
+
+With en low the tails, top sources and trim devices are off, while the input diode, the CMFB amplifier and vsw stay biased from ib_cp. The controller holds the detector in reset and the filter at hold code 01, so the lines sit at vcm and cmfb rests at the amplifier's balance point (0.50 V at ss). `cp_loop.sp` starts in that state at ss and 1.71 V, opens the hold and releases the detector at 1.2 us, and then runs fb 1 ns late for ten cycles and 1 ns early for the next ten, three times over. Each block of ten cycles gives the charge per cycle from the C1 voltage difference. The deck runs two sequences: the pump enabled at the same moment as the hold opens, and the pump enabled 1 us before.
+
+| Figure | pump enabled with the hold release | pump enabled 1 us before |
 |---|---|---|
-| vd step a cycle, fb 1 ns late (mV) | 15.2 | 11.6 |
-| vd step a cycle, fb 1 ns early (mV) | -15.9 | -12.5 |
-| step predicted from 250 uA and the filter capacitance (mV) | 20.1 | 17.9 |
+| cmfb in standby (V) | 0.505 | 0.505 |
+| largest common-mode excursion after the hold opens (mV) | -816 | +221 |
+| common mode within 10 mV of its final value, cycle averages (ns) | 440 | 220 |
+| charge in the first ten cycles against the settled charge (%) | -97 | +4.5 |
+| settled vd step a cycle, fb 1 ns off, code 4 (mV) | 10.3 | 10.4 |
+| common mode in the last block (mV) | +19 | +12 |
 
-Note the following when the pump is used in a larger run:
-- With en low the ib_cp pin has no path to vss. An ideal 50 uA source in a bench then drives it to hundreds of volts, so such benches keep en high.
-- The CMFB output (net cmfb) floats while en is low, so that the pump restarts near its operating point. The node slews at about 1 V/us, so a run started from preset voltages should also preset it. Settled values at code 4 are 0.84 V (tt), 0.52 V (ss) and 1.03 V (ff).
-- The loop settles with a static phase offset that grows with vd (table below). Most of the slope now comes from charge sharing on the steered tail nodes, not from the idle leak.
+With both enabled together the tails draw from the lines at once, while the top sources wait for top_bias to fall from vdd across the gates of the 224 um devices and for the regulated cascode gates to come down. The lines fall by about 0.8 V, the first ten cycles deliver almost no charge, and the common mode takes 440 ns to settle. When the pump is enabled 1 us before the hold opens, that start-up happens while the hold switches tie the lines to vcm, and the pump delivers its full charge from the first cycle after the release. The common mode still moves by up to 0.22 V in the first 100 ns after the release. We have not traced that part, and it is a common-mode move that the tuning CMRR rejects. So the controller should raise the pump's en at least 1 us before it opens the hold, with the detector still in reset, and the pump should not be started with the hold open.
 
-Static phase offset from `cp_offset.sp` (schematic, 2026-12-20). A positive offset means fb must arrive late for the lines to hold. The earlier pump had plain PMOS cascodes.
-
-| vd (V) | code | earlier pump, tt (ps) | tt (ps) | ss (ps) | ff (ps) |
-|---|---|---|---|---|---|
-| -0.3 | 4 | -30.2 | -16.9 | -20.3 | -7.5 |
-| 0 | 4 | +18.8 | +18.7 | | |
-| +0.3 | 4 | +58.5 | +46.2 | +27.9 | +17.0 |
-| -0.3 | 3 | -40.3 | -34.8 | | |
-| -0.16 | 3 | -9.8 | -4.0 | | |
-| 0 | 3 | | +18.7 | | |
-| +0.3 | 3 | +34.7 | +35.4 | | |
-
-The bench finds the offset from two runs at skews of about -16 and +22 ps. The drift is not linear in skew (the two-point gain ranges from 1.05 to 4.4 mV/us a ps, against 1.6 and 2.0 expected at codes 3 and 4), so values that lie far outside that window, such as those at vd = +/-0.3 V and code 3, are uncertain by several picoseconds.
+The CMFB output net is cmfb (xcp.cmfb in a level above). Its settled values at vd = 0 and code 4 are in the table at the top of this section: 0.963 V (tt), 0.834 V (ss) and 1.059 V (ff).
 
 ## Loop filter (lf)
 
-Each half is R1 in series with C1 to vss, with C2 from the line to vss. R1 is four res_high_po units (W = 1.41 um, L = 11.9 um), C1 is eight MIM units of 38.5 x 38.5 um and C2 is one MIM unit of 7 x 7 um (about 0.1 pF). The varactor ports load each line with about 1.0 pF, so the total C2 a line is about 1.2 pF with the pump's 0.1 pF. Each value changes with the unit count in the schematic. The hold code is decoded with kit gates into LVT transmission gates: 00 leaves the lines free, 01 ties both to vcm, 10 ties vctp to vhi and vctn to vlo, and 11 ties vctp to vlo and vctn to vhi.
+Each half is R1 in series with C1 to vss, with C2 from the line to vss. R1 is four res_high_po units (W = 1.41 um, L = 11.9 um), C1 is eight MIM units of 38.5 x 38.5 um and C2 is one MIM unit of 7 x 7 um (about 0.1 pF). The varactor ports load each line with about 1.0 pF, so the total C2 a line is about 1.2 pF with the pump's output capacitance. Each value changes with the unit count in the schematic. The hold code is decoded with kit gates into LVT transmission gates: 00 leaves the lines free, 01 ties both to vcm, 10 ties vctp to vhi and vctn to vlo, and 11 ties vctp to vlo and vctn to vhi.
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -99,44 +115,51 @@ Each half is R1 in series with C1 to vss, with C2 from the line to vss. R1 is fo
 | vcm, vhi, vlo | in | hold levels from the bias cell |
 | hold0, hold1 | in | hold code |
 
-Results from `benches/blocks/lf.sp` with the earlier C2 of three 10 x 10 um units and 0.25 pF standing for the varactor port. The deck now loads each line with 1.0 pF, and it has not been rerun since C2 was cut, so the C2 and pole rows below are out of date.
+Results from `benches/blocks/lf.sp`, which runs the filter from the bias cell with 1.0 pF on each line for the varactor port and steps the hold code through 01, 10, 11 and 00 for 3 us each. The last two rows relate the held step (vd at code 10 minus vd at code 11) to the pump's Icp R1 at code 4, with Icp taken as five times the bias cell's ib_cp current in the same run.
 
 | Figure | tt | ss | ff | sscold | ffhot |
 |---|---|---|---|---|---|
-| R1 (kohm) | 12.07 | 14.21 | 10.11 | 13.26 | 10.84 |
-| C1 + C2 with port (pF) | 24.8 | 27.8 | 22.0 | 27.8 | 22.0 |
-| C2 with port (pF) | 0.89 | 1.01 | 0.78 | 1.01 | 0.78 |
-| zero (MHz) | 0.55 | 0.42 | 0.74 | 0.45 | 0.69 |
-| pole (MHz) | 15.4 | 11.5 | 21.0 | 12.4 | 19.6 |
-| vd held by code 10 (mV) | 299 | 284 | 315 | 284 | 284 |
-| vd held by code 11 (mV) | -299 | -284 | -315 | -284 | -284 |
-| settling of vd to 98% after 01 to 10 (us) | 0.97 | 1.33 | 0.68 | 1.34 | 0.77 |
+| R1 (kohm) | 12.07 | 14.21 | 10.11 | 9.96 | 14.43 |
+| C1 + C2 with port (pF) | 25.0 | 28.0 | 22.1 | 22.1 | 28.0 |
+| C2 with port (pF) | 1.10 | 1.24 | 0.97 | 0.97 | 1.24 |
+| zero (MHz) | 0.55 | 0.42 | 0.74 | 0.75 | 0.41 |
+| pole (MHz) | 12.6 | 9.5 | 17.0 | 17.2 | 9.3 |
+| vd held by code 10 (mV) | 299.7 | 297.7 | 307.7 | 211.8 | 315.0 |
+| vd held by code 11 (mV) | -299.7 | -297.3 | -307.7 | -211.8 | -314.7 |
+| settling of vd to 98% after 01 to 10 (us) | 1.04 | 1.41 | 0.73 | 0.97 | 1.30 |
+| held step (mV) | 599.4 | 594.9 | 615.4 | 423.6 | 629.7 |
+| Icp R1 at code 4 (mV) | 3133 | 3119 | 3213 | 2212 | 3290 |
+| held step / Icp R1 | 0.1913 | 0.1908 | 0.1915 | 0.1915 | 0.1914 |
 
-The held vd follows vdd because vhi and vlo are ratios of the supply. The droop of vd with the hold open was below 1 uV over 2.7 us at every corner.
+The held step follows Icp R1 within 0.4% at every corner and crossing, so the trim counts measure the whole loop product. At sscold the reference current and R1 are both low, so Icp R1 and the held step fall together by about 30%, and the trim holds vd at +/-0.21 V there. The droop of vd with the hold open was below 1 uV over 2.7 us at every corner.
 
 ## Bias cell (bias)
 
-A Vgs/R cell sets the reference current. An NMOS's gate-source voltage appears across four res_high_po units of the same geometry as the R1 unit, and a PMOS mirror closes the loop. A weak PMOS pull-up and a kick device start the cell, and the kick turns off once the cell conducts. Eleven PMOS outputs (L = 1 um) each source about 50 uA. A ladder of twelve equal res_high_po units gives vcm at vdd/2 and vhi and vlo one unit either side, with 1.8 pF of MIM on each tap. en low opens the ladder, pulls the mirror gate to vdd and turns the start-up off.
+The bias sheet is drawn by hand in xschem and has no generator script. A Vgs/R cell sets the reference current. An NMOS's gate-source voltage appears across four res_high_po units of the same geometry as the R1 unit, and a PMOS mirror closes the loop. A weak PMOS pull-up and a kick device start the cell, and the kick turns off once the cell conducts. Eleven PMOS outputs (L = 1 um) each source about 50 uA. A ladder of twelve equal res_high_po units gives vcm at vdd/2, with 1.8 pF of MIM on vcm. en low opens the ladder, pulls the mirror gate to vdd and turns the start-up off.
+
+The hold levels come from the same reference. A PMOS output at 19/20 of the others drives about 49 uA into vhi, through one R1 unit to vcm and through a second R1 unit to vlo, where an NMOS mirror fed by a matching PMOS output takes the same current back out. So vhi - vcm and vcm - vlo are each one R1 unit times a current that is Vgs/R, and the held step follows the pump's Icp R1 over process, supply and temperature. Because the source and the sink carry the same current, the ladder that sets vcm carries almost none of it. vhi and vlo each keep 1.8 pF of MIM.
 
 | Port | Direction | Meaning |
 |---|---|---|
 | vdd, vss | supply | |
 | en | in | low turns every current off |
 | ib_cp, ib_vco_i, ib_vco_q, ib_buf_i, ib_buf_q, ib_dbuf_i, ib_dbuf_q, ib_div1, ib_div2, ib_div3, ib_c2c | out | 50 uA each into a diode-connected NMOS |
-| vcm, vhi, vlo | out | vdd/2 and vcm +/- vdd/12 |
+| vcm | out | vdd/2 |
+| vhi, vlo | out | vcm plus and minus one R1 unit times the reference current, about 0.15 V |
 
-Results from `benches/blocks/bias.sp` (supply ramped from 0 over 2 us, ten outputs into NMOS diodes, one into a source stepped from 0.5 to 0.9 V):
+Results from `benches/blocks/bias.sp` (supply ramped from 0 over 2 us, ten outputs into NMOS diodes, one into a source stepped from 0.5 to 0.9 V, en low from 5 to 7 us):
 
 | Figure | tt | ss | ff | sscold | ffhot |
 |---|---|---|---|---|---|
-| output current (uA) | 51.7 | 43.7 | 63.2 | 35.8 | 55.9 |
-| output resistance, 0.5 to 0.9 V (kohm) | 712 | 765 | 617 | 959 | 577 |
-| total supply with all outputs loaded (mA) | 0.66 | 0.56 | 0.81 | 0.47 | 0.72 |
-| supply with en low (nA) | 1.2 | 1.8 | 0.9 | 1.0 | 1.7 |
-| vhi - vcm and vcm - vlo (mV) | 150 | 142 | 157 | 142 | 142 |
-| vcm - vdd/2 (mV) | 1.4 | 1.6 | 1.1 | 1.2 | 1.8 |
+| output current (uA) | 51.7 | 43.7 | 63.2 | 44.2 | 45.4 |
+| output resistance, 0.5 to 0.9 V (kohm) | 712 | 765 | 617 | 775 | 722 |
+| total supply with all outputs loaded (mA) | 0.76 | 0.64 | 0.93 | 0.67 | 0.67 |
+| supply with en low (nA) | 5.3 | 7.3 | 4.2 | 4.2 | 7.2 |
+| vhi - vcm (mV) | 149.0 | 148.2 | 152.8 | 105.6 | 156.6 |
+| vcm - vlo (mV) | 150.8 | 149.9 | 154.9 | 106.2 | 158.8 |
+| vcm - vdd/2 (mV) | -4.0 | -3.4 | -5.2 | -0.4 | -5.3 |
 
-The cell restarted after en was low for 2 us at every corner. The output current moves from -31% (sscold) to +22% (ff) around 50 uA, because the Vgs of the reference device moves with process and temperature as well as the resistor. The pump's Icp R1 product follows only that Vgs, not the resistor corner. The blocks that take ib_* must tolerate this range.
+The crossings were run with the passives at the corner opposite the transistors (low resistors and capacitors at sscold, high at ffhot). The cell restarted after en was low for 2 us at every corner. The output current moves from -13% (ss) to +26% (ff) around 50 uA, because the Vgs of the reference device moves with process and temperature as well as the resistor. The pump's Icp R1 product and the held step follow only that Vgs, not the resistor corner. The hold branches add about 0.1 mA to the supply, and the 4 to 5 mV that vcm sits below vdd/2 is the mismatch of the hold source and sink flowing into the ladder.
 
 ## Reference monitor (refmon)
 
@@ -181,11 +204,19 @@ Results from `benches/blocks/refmon.sp` (100 MHz reference through 50 ohm, stopp
 - **Offset at vd = 0.** `cp_offset.sp` gives +18.8 ps at vd = 0 on the earlier pump and +18.7 ps on the present one (tt, code 4, 2026-12-20, schematic). At the lock skew the up and dn pulses at the pump inputs have equal width, so the pump and the up/dn overlap add less than 2 ps. With ref driven through the same inv_2 and 50 ohm path as fb, the offset at vd = 0 fell to -0.6 ps. The vd-independent part therefore comes from the different ref and fb edges at the detector inputs, not from the pump.
 
 - **Smaller steering switches.** The closed loop's settling run at tt (signoff sim loop, 2026-12-20, schematic, lock point vd = -0.16 V, code 3) held a static error of -30 ps with the earlier pump and -23.7 ps with the regulated cascodes, against the 20 ps of the lock rows. The steering switches are now 4 um (2 fingers) in place of 8 um, with the 40 um tail cascodes kept, which takes the switch junctions and gate charge off half of each tail node. In `cp_offset.sp` at tt (2026-12-20, schematic) the offset at vd = -0.16 V, code 3 moved from -4.0 to +5.2 ps, at vd = -0.3 V, code 4 from -16.9 to -1.6 ps, and at vd = +0.3 V from +46.2 to +44.3 ps, so the slope fell from about 105 to 76 ps/V. `cp_current.sp` at ss gives 9.4% current error at code 7 (was 4.7%) and 4.0% up/dn mismatch, inside the 10% target but with little margin. The 24 um cascode with the same switches halved the slope again but gave 11.8% (tt) and 17.1% (ss) at code 7, so it was not kept.
+- **Saturated steering switches.** To hold the tail nodes still, the switch gates now swing to vsw instead of vdd, and the separate tail cascodes were removed. The first cut of this (4 um LVT pull-up on a replica of about 25 uA, 32 um switches at L = 0.15 um) failed in the transient: in a 400 ps up pulse the switch gate reached only 0.57 V, both switches of a tail were off for about 100 ps, and the tail node fell from 0.17 to 0.035 V at every edge (cp_offset.sp deck, tt, vd = +0.3 V, 2026-12-20, schematic). A 16 um LVT pull-up with a 0.5 um pull-down makes the switches overlap instead, and the tail node then only rises by about 0.1 V for 200 ps at each edge.
+- **vsw droop.** With a replica of about 25 uA the gate charge of four 32 um switches pulled vsw from 1.07 to 0.91 V at tt once the detector ran, the tails left saturation and the common mode rose by 0.24 V (cp_offset.sp deck, tt, 2026-12-20, schematic). The replica now runs at 200 uA into 4 pF, and the droop is about 45 mV.
+- **Replica of the top sources.** Doubling the tail width without scaling the top replica gave the top sources 7/16 of the tail current, and the lines sat 0.71 V below vcm with the CMFB at its limit. The top diode was halved to 32 um, so the top sources again carry 7/8.
+- **Output conductance of the saturated pump.** With L = 0.15 um switches and the tail node at 0.22 V the differential leak at vd = 0.6 V was 2.06 uA, against 0.58 uA on the earlier pump (forced lines, tt, code 4, operating point, 2026-12-20, schematic). The tails were near the edge of saturation (gds 6.6 uS a 50 uA unit) and the switches lost about 1/50 of the line swing to the tail node. Raising the tail node to about 0.4 V and L = 0.35 um switches brought it to about 0.3 uA, split about 2:1 between the NMOS and PMOS sides.
+- **PMOS headroom at the high line.** At ss, 1.71 V and vd = 0.56 V the higher line sits at 1.135 V. With 112 um cascodes the cascode of that line was 20 mV into triode at code 7, and the offset at vd = +/-0.56 V was +/-13 ps at tt. Top sources of 224 um, cascodes of 448 um and 64 um regulator devices (smaller Vsg, so top_p sits higher) give the cascode 0.1 V of margin at ss and code 4 (operating point, 2026-12-20, schematic), and the offset at tt fell to +4.9 and -7.6 ps.
+- **Offset measurement noise.** The earlier deck's two-point gain ranged from 1.05 to 4.4 mV/us a ps. Five fixed skews at the default reltol gave drifts that did not rise monotonically with skew, and two identical decks differed by up to 30 mV/us. At reltol = 1e-4 the same sweep rises monotonically and a run with a 20 ps step agrees within 2 mV/us (cp_offset.sp sweep, tt, vd = +0.3 V, 2026-12-20, schematic).
+- **Hold mirror in the bias cell.** The first hold sink mirrored the reference NMOS (gate ref_a). That device runs far below the mirror's current, because the PMOS mirror above it sits in triode, and the sink carried about 1 uA instead of 49 uA, so vcm rose by 0.43 V (bias.sp, tt, 2026-12-20, schematic). The sink now mirrors an NMOS diode fed by its own PMOS output.
+- **CMFB in standby.** The CMFB amplifier and the ib_cp input diode had en switches, so with en low the ib_cp pin had no path to vss and cmfb floated. Both switches are gone (the diode keeps a series device with its gate at vdd to match the code switches), and cmfb now sits at about 0.5 V in standby at ss. The compensation was cut from 4 to 1 pF and the amplifier bias doubled. With cmfb preset 0.33 V from its settled value, the common mode is back within 35 mV after 200 ns at tt, where 2 pF left it at 150 mV (cp_offset.sp deck, 2026-12-20, schematic).
 
 ## Not run
 
-- cp_loop.sp ran at tt and ss only.
+- cp_loop.sp ran at ss only, on the present pump.
 - No block has been simulated on an extracted netlist, and no mismatch samples were run.
 - The pump's short-pulse gain against pulse width and the spur with the loop locked are left to the spur and blocks benches.
-- `cp_offset.sp` ran at ss and ff only at code 4 and vd = +/-0.3 V. lf.sp has not been rerun with the smaller C2.
-- The regulation loop of the top cascodes has had no AC check, only the transient benches above.
+- `cp_offset.sp` was not run at the crossings, and `cp_share.sp`, `cp_leak.sp` and `cp_cap.sp` were not rerun on the present pump.
+- The regulation loop of the top cascodes and the CMFB loop have had no AC check, only the transient benches above.

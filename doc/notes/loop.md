@@ -16,26 +16,152 @@ The loop bench therefore uses the two-run form of the specification at every cor
   corner: each band at vd = -0.3 V and +0.3 V, the band whose lock point is nearest vd = 0, and
   the pump code that puts Icp·Kvco on 250 uA × 90 MHz/V. A third point at vd = 0 gives a
   quadratic tuning curve for the chosen band.
-- Settling run. Bias, monitor, detector, pump, filter and both varactor banks are transistors.
-  The oscillator and divider follow the fitted curve (spice/settling_core.spice). The loop is
-  released in phase at the calibrated lock point and a 1 ns reference step follows three cycles
-  later. The rows lock_typical and lock_corners come from this run.
+- Operating point. The lines are held at the lock point's vd by a floating source, and the
+  pump's CMFB loop settles the common mode and its own output. The lines, the C1 nodes and the
+  CMFB output (xcp.cmfb) of both runs below start from these values.
+- Settling run. Bias, monitor, detector, pump, filter, both varactor banks and the divider's last
+  stage with its fb driver are transistors. An XSPICE controlled oscillator follows the fitted
+  curve and stands for the oscillator, the CML stages, the converter and the first two CMOS
+  stages (spice/settling_core.spice).
+  A free run of 60 ns finds the fb edges, then the loop is released in phase at the calibrated lock
+  point and a 1 ns reference step follows three cycles later. The rows lock_typical and
+  lock_corners come from this run.
 - Transistor run. Every block is transistors, started at the calibrated lock point with the
   reference 300 ps ahead of fb for ten cycles. Each fb period must hold 32 oscillator cycles,
   and the pump must raise vd. The project's own rows lock_count and lock_correction hold these.
 
+The phase error is read at the detector's flip-flop clocks (xpfd.ref_clk and xpfd.fb_clk), behind
+the two matched receiving paths of the detector, so that the edge shapes at the ref and fb pins do
+not enter it. Every run writes phase_error.csv and phase_step.json (release and step times) into
+its folder for the comparison with the model.
+
+`make loop` runs the bench at tt through `signoff sim`, shows the bench's progress on stderr,
+prints the figures and draws doc/plots/lock_tt.png. signoff sim exits 1 while model_settling and
+model_peak print no figure, so the target accepts a missed row only when it stands on
+signoff/pending, and fails on any other.
+
+## Results
+
+Settling and transistor runs, schematic, `signoff sim signoff/qpll.toml loop --corner CORNER` on
+2026-12-20. They ran in one copy of the work tree, so all corners and the loop-full run below
+share one set of netlists. The hold error is the worst error over the last 20 reference
+cycles, and the CPU time is ngspice's analysis time, free runs included.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, pump code | 4, 3 | 5, 4 | 2, 4 |
+| lock point vd (V) | -0.162 | +0.009 | +0.104 |
+| chord gain (MHz/V) | 103.0 | 89.5 | 99.9 |
+| preset CMFB output (V) | 0.955 | 0.848 | 1.041 |
+| hold error (ps) | 5.6 | 4.2 | 3.4 |
+| settling time to 20 ps (us) | 0.62 | 0.70 | 0.55 |
+| peak error (ps) | -992 | -984 | -997 |
+| settling run, time points | 83,894 | 81,737 | 86,221 |
+| settling run, CPU (s) | 590 | 619 | 792 |
+| transistor run, time points | 36,347 | 36,617 | 36,318 |
+| transistor run, CPU (s) | 406 | 428 | 470 |
+| fb period in oscillator cycles | 32 to 32 | 32 to 32 | 32 to 32 |
+| C1 correction (mV) | 9.76 | 8.53 | 16.93 |
+
+The settling run lasts 1.4 us after the step. With 1.1 us the slow tail of the step response
+still moved by 0.35 ps a cycle at the end of the ss run, and the hold error read 12.3 ps there.
+At tt the error comes to rest at -4.1 ps, and the 5.6 ps figure includes a few cycles of 1 to
+2 ps scatter before that. The whole bench takes about 2 CPU minutes of calibration (17 oscillator
+runs, timed from the wall clock), 10 to 13 minutes of settling run and 7 to 8 minutes of
+transistor run, the last two on two cores at once, so 19 to 23 CPU minutes a corner.
+
+The pump changed once more after these runs, and only tt was rerun on the committed pump
+(signoff sim loop, tt, 2026-12-20, schematic). It chose band 4 and pump code 4 with the lock
+point at vd = -0.154 V, held 4.8 ps, settled in 0.54 us with a peak of -994 ps, and took 83,478
+time points and 615 s in the settling run and 36,349 points and 439 s in the transistor run.
+Every fb period held 32 cycles and the C1 correction was 11.75 mV. The plot below is of this run.
+ss, ff and the loop-full run have not been rerun on the committed pump.
+
+![Lock transient at tt](../plots/lock_tt.png)
+
+## Settling run time step
+
+The settling run holds no oscillator waveform, so its step is set by the detector and pump
+pulses and by the divider edges. We compared larger maximum steps with a 20 ps run of the same
+deck at tt (design copies of the settling run with a fixed calibration of band 4, code 3,
+vd = -0.16 V, 2026-12-20, schematic):
+
+| Clock of the transistor stages | Maximum step | Time points | CPU (s) | Hold error (ps) | Largest difference from the 20 ps run, last 20 cycles (ps) |
+|---|---|---|---|---|---|
+| behavioural div4, three stages | 20 ps | 63,393 | 722 | 10.2 | |
+| behavioural div4, three stages | 40 ps | 32,622 | 488 | 24.7 | |
+| behavioural div4, three stages | 50 ps | 26,799 | 431 | 12.2 | |
+| XSPICE div16, last stage | 20 ps | 67,231 | 526 | 11.7 | 0 |
+| XSPICE div16, last stage | 50 ps | 36,060 | 292 | 16.4 | 4.8 |
+| XSPICE div16, last stage | 100 ps | 27,770 | 228 | 10.1 | 2.5 |
+| XSPICE div16, last stage | 200 ps | 23,833 | 282 | 14.4 | 4.8 |
+
+- A behavioural clock is sampled by the time step, since it sets no breakpoint. In a free run
+  with the detector held, fb moved by up to 100 ps from cycle to cycle at a 200 ps step, and sat
+  3 ps off a 5 ps reference run at 20 ps.
+- The XSPICE oscillator (d_osc with a dac_bridge) puts a breakpoint on every div16 edge, so the
+  last flip-flop is timed exactly. The first two CMOS stages see 24 clock edges a reference
+  cycle, and only the last stage and its driver shape the fb edge, so the first two were left
+  out of the settling run.
+- At 50 ps and more the up and dn pulses are integrated too coarsely. The error then scatters by
+  2 to 5 ps from cycle to cycle, which is half the margin we want, so the bench keeps 20 ps.
+
+The settling run therefore takes 10 to 13 CPU minutes a corner at 1.4 us, not the 5 minutes we
+aimed at. KLU and device bypass did not help: KLU overflowed the varactor model's cosh at the
+operating point, and bypass saved 5% on a free run.
+
+## Common mode at start
+
+The earlier settling run preset only the lines. The pump's CMFB output then started from its
+operating point with the lines forced, and the common mode rose from 0.90 to 1.08 V in the first
+40 ns and took about 700 ns to return. Every run now presets the lines, the C1 nodes and the CMFB
+output from the operating point described above.
+
+At ss the common mode sits at 0.861 V before release and stays between 0.861 and 0.871 V in the
+400 ns after the step, while the CMFB output moves between 0.848 and 0.859 V. We estimated the
+pump's common-mode current error from the slope of the common mode of the C1 nodes and of the
+lines, averaged over each reference cycle, with C1 = 26.8 pF and C2 = 1.2 pF a line at ss. It
+stays below 1.44 uA, 0.58% of the 250 uA pump current, during the step. At ff (C1 = 20.8 pF)
+the figures are 0.970 V, 0.968 to 0.979 V and 1.69 uA (0.68%). The middle panel of the lock
+plot shows the common mode at tt.
+
+## Whole loop on transistors
+
 `make loop-full` runs the whole closed loop on transistors with the same step at tt, outside CI.
-Its first run, on the first-cut pump and filter (before the regulated cascodes, the 4 um steering
-switches and the smaller C2), took 3,458 s of analysis over 197,595 time points after a 164 s free
-run (loopbench --full, tt, 2026-12-20, schematic). The loop locked with exactly 32 oscillator
-cycles in every fb period and recovered from the 1 ns step, but it held a static error of -72 ps
-over the last 20 cycles, where the settling run of the same blocks held -30 ps. The two runs
-differ in the oscillator, the divider's fb edge and the varactor ports, which see the tank swing
-only in the whole core. The second run, on the present blocks (regulated cascodes, 4 um switches,
-smaller C2), took 4,566 s over 207,681 time points with its free run (loopbench --full, tt,
-2026-12-20, schematic). It locked with 32 cycles in every fb period and held 61.3 ps over the last
-20 cycles, against 19.4 ps in the settling run, so the whole loop on transistors does not yet meet
-the 20 ps of the lock rows (doc/plots/lock_full_tt.png).
+The present run used the netlists of the results table and the 1.1 us budget of the bench at
+that time (make loop-full, tt, 2026-12-20, schematic). It took 2,609 s of analysis over 207,699
+time points with its free run, locked with 32 oscillator cycles in every fb period and settled to
+20 ps 0.64 us after the step. It held 2.8 ps over the last 20 cycles, against 1.9 ps in the
+settling run of the same netlists and budget, and the two error records differ by at most 1.3 ps
+in each of those cycles. During the step response they differ by up
+to 52 ps, because the settling run has no oscillator of its own. At the start of the whole run
+the oscillator's start pulls the common mode up by about 65 mV for 40 ns, since the preset comes
+from the settling core, whose tank sides sit at vcm.
+
+| Run | Hold error (ps) | Settling time (us) | Peak error (ps) | Time points | CPU (s) |
+|---|---|---|---|---|---|
+| settling run, 1.1 us budget | 1.9 | 0.62 | -992 | 67,551 | 462 |
+| make loop-full | 2.8 | 0.64 | -979 | 207,699 | 2,609 |
+
+![Lock transient of the whole loop at tt](../plots/lock_full_tt.png)
+
+The earlier runs read the error at the detector's pins. The first, on the first-cut pump and
+filter, took 3,458 s of analysis over 197,595 time points after a 164 s free run and held -72 ps,
+where the settling run of the same blocks held -30 ps. The second, on the regulated cascodes,
+4 um switches and smaller C2, took 4,566 s over 207,681 time points and held 61.3 ps against
+19.4 ps.
+
+Three causes were found for the difference between the runs:
+
+- The reference reached the detector from 50 ohm with 100 ps edges and fb from a kit flip-flop
+  with a 270 ps edge. The detector's buf_2 inputs passed part of that edge on, and the delay from
+  pin to clock was 72.6 ps for the reference, 78.7 ps for the settling run's tanh fb and 108.3 ps
+  for the flip-flop's fb (tt, detector idle). Both inputs now have the same regenerating path
+  (Front end note, detector section), the divider drives fb through a kit buf_2, and the error is
+  read behind the paths.
+- The settling run's fb was a tanh source, so it hid the real divider edge. The divider's last
+  stage and fb driver are now transistors in the settling run.
+- The pump's steered tail nodes follow the lines (Front end note, pump section).
 
 ## Failures met
 
@@ -46,23 +172,40 @@ the 20 ps of the lock rows (doc/plots/lock_full_tt.png).
 - Direct Newton iteration at the operating point overflowed the varactor model's cosh
   ("3869.04 out of range for cosh"). ngspice recovers through gmin stepping, but the log then
   carries an error line, which the bench rightly treats as a failed run. The decks set noopiter,
-  so gmin stepping starts at once.
+  so gmin stepping starts at once. KLU brings the same overflow back.
+- A behavioural div4 at a 200 ps step moved fb by up to 100 ps from cycle to cycle (settling
+  run time step, above). The settling run now clocks its transistor stage from an XSPICE
+  oscillator whose edges are breakpoints.
+- ngspice wrote one time point twice where an XSPICE edge met a breakpoint, and the edge search
+  refused the table. The bench now keeps only rows later than every row before them.
+- The operating point with the common mode left free drove the varactor model's cosh out of
+  range during gmin stepping, once the pump schematic was redrawn. A 100 Mohm resistor from vctp
+  to vcm cured it for one version of the pump and not for the next, so the operating point also
+  sets rshunt = 10 Gohm. Together they move the preset by less than 0.1 mV. The runs in the
+  results table were made before rshunt was added.
+- The first loop-full attempt of this version stopped in calibration, because the Makefile passed
+  the header and cells as relative paths and the oscillator decks run in their own folders. They
+  are now absolute.
+- With 1.1 us after the step the hold error at ss read 12.3 ps, most of it the slow tail of the
+  step response. The settling run now lasts 1.4 us after the step.
 
 ## Static phase offset
 
-The lock rows hold the worst phase error at the detector's input pins over the last 20 cycles, so
-a static offset counts in full. The pump pulls vd towards zero through its output conductance and
-through charge sharing on the steered tail nodes, and the loop answers with an offset that grows
-with the lock point's vd. Three attempts are recorded, each as the settling run at tt (band 4,
-pump code 3, lock point vd = -0.16 V, schematic, 2026-12-20):
+The lock rows hold the worst phase error over the last 20 cycles, so a static offset counts in
+full. The pump pulls vd towards zero through its output conductance and through charge sharing on
+the steered tail nodes, and the loop answers with an offset that grows with the lock point's vd.
+The attempts below are the settling run at tt (band 4, pump code 3, lock point vd = -0.16 V,
+schematic, 2026-12-20):
 
-| Attempt | Pump | Hold error at tt (ps) |
+| Attempt | Change | Hold error at tt (ps) |
 |---|---|---|
-| 1 | first cut, plain PMOS cascodes, 8 um steering switches | 30.2 |
-| 2 | regulated PMOS cascodes (doc/notes/frontend.md) | 23.7 |
+| 1 | first-cut pump, plain PMOS cascodes, 8 um steering switches | 30.2 |
+| 2 | regulated PMOS cascodes (Front end note, pump section) | 23.7 |
 | 3 | regulated cascodes and 4 um steering switches | 19.4 |
+| 4 | matched detector inputs, transistor fb stage, CMFB preset, error read at the detector's clocks, 1.4 us budget | 5.6 |
 
-At ss and ff the calibrated lock points lie near vd = 0 (+0.01 V and +0.10 V). Attempt 2 held
-3.1 ps and 6.9 ps there and attempt 3 held 3.0 ps and 0.6 ps (signoff sim loop, ss and ff,
-2026-12-20). Attempt 3 meets the tt row with 0.6 ps to spare, which is no margin for the mismatch
-or the extracted bank that are still to come.
+Attempts 1 to 3 read the error at the detector's pins with a tanh fb and ran 1.1 us after the
+step. Attempt 4 held 1.9 ps with the 1.1 us budget, where the tail of the step response was
+crossing zero. At ss and ff the calibrated lock points of attempt 3 lay near vd = 0 (+0.01 V
+and +0.10 V), and it held 3.0 ps and 0.6 ps there (signoff sim loop, ss and ff, 2026-12-20).
+Attempt 4 holds 4.2 ps at ss and 3.4 ps at ff (results table).
