@@ -30,6 +30,7 @@ module qpll_ctrl (
     localparam int BIAS_WAIT     = 128;   // reference cycles for the bias cell after en
     localparam int HOLD_SETTLE   = 160;   // 6.4 hold time constants of 0.25 us
     localparam int OSC_START     = 16;
+    localparam int PUMP_LEAD     = 100;   // pump on 1 us before the hold opens
     localparam int BAND_SETTLE   = 8;
     localparam int DRAIN_CYCLES  = 6;     // fb count through the synchroniser and decoder
     localparam int LOCK_WINDOW   = 1024;
@@ -55,7 +56,8 @@ module qpll_ctrl (
         LOCKED    = 4'd11,
         STANDBY   = 4'd12,
         WAKE      = 4'd13,
-        CAL_FAIL  = 4'd14
+        CAL_FAIL  = 4'd14,
+        PUMP_ON   = 4'd15
     } state_t;
 
     typedef enum logic [1:0] {
@@ -389,7 +391,9 @@ module qpll_ctrl (
                     detector_restart <= 1'b1;
                     prescale         <= 7'd0;
                     elapsed_us       <= 8'd0;
-                end else if (state == WAKE) begin
+                end else if (state == WAKE || state == PUMP_ON) begin
+                    // Back to WAKE, so cp_en falls and a whole pump window follows the gap.
+                    state <= WAKE;
                     timer <= 16'(OSC_START - 1);
                 end else begin
                     state <= START;
@@ -532,6 +536,18 @@ module qpll_ctrl (
                     end
 
                     PREPARE: begin
+                        if (timer == 16'd0) begin
+                            state <= PUMP_ON;
+                            timer <= 16'(PUMP_LEAD - 1);
+                        end else begin
+                            timer <= timer - 16'd1;
+                        end
+                    end
+
+                    // The pump's top sources start slower than its tails, and enabling it with the
+                    // hold release dips the common mode of the lines. The pump therefore runs into
+                    // the held lines for 1 us first, with the detector still in reset.
+                    PUMP_ON: begin
                         if (timer == 16'd0)
                             state <= RELEASE;
                         else
@@ -583,7 +599,8 @@ module qpll_ctrl (
                         if (timer != 16'd0) begin
                             timer <= timer - 16'd1;
                         end else if (codes_valid) begin
-                            state <= RELEASE;
+                            state <= PUMP_ON;
+                            timer <= 16'(PUMP_LEAD - 1);
                         end else begin
                             state <= START;
                             timer <= 16'(HOLD_SETTLE - 1);
@@ -599,6 +616,7 @@ module qpll_ctrl (
     // ANALOG CONTROLS
     // Decoded from the state one cycle late, so that every control is a flop output. hold and
     // pfd_rst change on the same edge, and the detector stays in reset whenever hold is not 00.
+    // cp_en leads the hold release by PUMP_LEAD cycles at hold 01 and is low at every other hold.
     logic pfd_rst_q;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -619,7 +637,7 @@ module qpll_ctrl (
             div_en    <= state != BIAS && state != STANDBY;
             buf_en    <= state != BIAS && state != STANDBY;
             pfd_rst_q <= !(state == ACQUIRE || state == LOCKED);
-            cp_en     <= state == RELEASE || state == ACQUIRE || state == LOCKED;
+            cp_en     <= state == PUMP_ON || state == RELEASE || state == ACQUIRE || state == LOCKED;
             div_rst_n <= state == RELEASE || state == ACQUIRE || state == LOCKED
                          || (counting && phase == COUNT);
             case (state)

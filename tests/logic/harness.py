@@ -34,7 +34,7 @@ CLEAR_LOL = 0x8
 
 # SEQUENCER STATES
 STATES = ("BIAS", "START", "SEARCH", "TRIM_MID", "TRIM_HIGH", "TRIM_LOW", "SOLVE", "CHOOSE", "PREPARE",
-          "RELEASE", "ACQUIRE", "LOCKED", "STANDBY", "WAKE", "CAL_FAIL")
+          "RELEASE", "ACQUIRE", "LOCKED", "STANDBY", "WAKE", "CAL_FAIL", "PUMP_ON")
 STATE = {name: code for code, name in enumerate(STATES)}
 CALIBRATING = {STATE[name] for name in ("SEARCH", "TRIM_MID", "TRIM_HIGH", "TRIM_LOW", "SOLVE", "CHOOSE")}
 
@@ -42,6 +42,8 @@ OUTPUTS = ("band", "icp", "hold", "pfd_rst", "cp_en", "osc_en", "div_en", "buf_e
            "div_rst_n", "lock", "lol", "status", "reg_rdata")
 RESET_OUTPUTS = {"hold": 1, "pfd_rst": 1, "cp_en": 0, "osc_en": 0, "div_en": 0, "buf_en": 0,
                  "div_rst_n": 0, "lock": 0, "lol": 0, "status": 0}
+
+PUMP_LEAD = 100               # reference cycles of pump at hold 01 before every release
 
 DEFAULT_TRIM_TARGET = 169     # (code + 1) times the count difference over 2048 cycles
 DEFAULT_TRIM_LOG2 = 11
@@ -82,6 +84,10 @@ class Bench:
         self.failures = []
         self.notes = []
         self.timeline = []
+        self.last_hold = None
+        self.pump_lead = 0
+        self.releases = []
+        self.released = False
 
     def new_loop(self, curves=None, **loop_options):
         """A fresh plant for the next run of a scenario."""
@@ -216,6 +222,38 @@ class Bench:
         self.expect(not unknown, f"unknown output bits on {', '.join(unknown)}")
         return values
 
+    def check_release_rule(self, values):
+        """Detector in reset and pump off whenever hold is not 00, except for the pump window at hold 01
+        that must precede every release (design review, R7 and T5)."""
+        hold, pfd_rst, cp_en = values["hold"], values["pfd_rst"], values["cp_en"]
+        if hold != 0:
+            self.expect(pfd_rst == 1, f"hold {hold:02b} with pfd_rst 0")
+            self.expect(hold == 1 or cp_en == 0, f"hold {hold:02b} with cp_en 1")
+
+        # pump window, counted in reference cycles only
+        if hold == 1 and cp_en:
+            if self.reference_on:
+                self.pump_lead += 1
+            self.expect(self.pump_lead <= PUMP_LEAD,
+                        f"cp_en high at hold 01 for {self.pump_lead} cycles, window {PUMP_LEAD}")
+        elif hold == 0 and self.last_hold not in (None, 0):
+            self.expect(self.last_hold == 1 and self.pump_lead == PUMP_LEAD,
+                        f"hold released from {self.last_hold:02b} after {self.pump_lead} cycles of pump, "
+                        f"expected {PUMP_LEAD} at hold 01")
+            self.expect(cp_en == 1 and pfd_rst == 1,
+                        f"release with cp_en {cp_en} and pfd_rst {pfd_rst}, expected the pump on and the "
+                        f"detector in reset")
+            self.releases.append(self.cycle)
+            self.pump_lead = 0
+        else:
+            self.pump_lead = 0
+
+        # detector out of reset on the edge after the release
+        if self.released and hold == 0 and self.reference_on and not self.ref_lost:
+            self.expect(pfd_rst == 0, "detector still in reset one cycle after the release")
+        self.released = bool(self.releases) and self.releases[-1] == self.cycle
+        self.last_hold = hold
+
     def expect_reset_outputs(self, when):
         values = self.read_outputs()
         wrong = [f"{name} {values[name]}" for name, level in RESET_OUTPUTS.items() if values[name] != level]
@@ -258,9 +296,7 @@ class Bench:
         await ReadOnly()
         values = self.read_outputs()
         self.outputs = values
-        if values["hold"] != 0:
-            self.expect(values["pfd_rst"] == 1 and values["cp_en"] == 0,
-                        f"hold {values['hold']:02b} with pfd_rst {values['pfd_rst']} and cp_en {values['cp_en']}")
+        self.check_release_rule(values)
         self.expect(values["status"] < len(STATES), f"status {values['status']} is no state")
 
         if self.origin_ps is None:

@@ -63,6 +63,7 @@ async def calibrate_and_lock(bench, settings, offset_hz=0.0, trim_log2=SHORT_TRI
         return None
     elapsed = bench.cycle - bench.en_cycle
     bench.note(f"lock declared {elapsed} reference cycles after en")
+    bench.expect(any(cycle >= bench.en_cycle for cycle in bench.releases), "lock without a release seen")
     bench.check_calibration(offset_hz, trim_log2, trim_target)
     await bench.check_locked()
     return elapsed
@@ -498,6 +499,9 @@ async def standby_relock(dut, opened):
             break
     if bench.expect(bench.outputs["lock"] == 1, "no relock from the held codes"):
         bench.note(f"relock declared {bench.cycle - release} cycles after standby fell")
+    woken = [cycle for cycle in bench.releases if cycle >= release]
+    if bench.expect(len(woken) == 1, f"{len(woken)} releases after standby fell, expected one"):
+        bench.note(f"hold released {woken[0] - release} cycles after standby fell")
     if settled is not None:
         bench.note(f"phase error within 20 ps from {settled - release} cycles after standby fell (model)")
     bench.expect(not bench.states_seen(release) & CALIBRATING, "a search ran on a relock that should hold")
@@ -527,6 +531,42 @@ async def standby_reference_gap(dut, opened):
     bench.expect(not bench.states_seen(release) & CALIBRATING, "a search ran after standby with a gap")
     bench.expect((bench.outputs["band"], bench.outputs["icp"]) == (band, icp), "codes changed")
     bench.expect(bench.outputs["lol"] == 1, "lol from the gap not kept")
+    await bench.write(CONTROL, CLEAR_LOL)
+    await bench.check_locked()
+
+
+@scenario
+async def wake_reference_gap(dut, opened):
+    """A 500 ns reference gap in the pump window of a wake from 1 us of standby (tt)."""
+    bench = open_bench(dut, opened, "wake_reference_gap")
+    if await calibrate_and_lock(bench, SHORT) is None:
+        return
+    band, icp = await enter_standby(bench, 100)
+
+    await bench.standby(0)
+    wake = bench.cycle
+    taken = await bench.run(100, until=lambda values: values["status"] == STATE["PUMP_ON"])
+    if not bench.expect(taken is not None, "no pump window after standby fell"):
+        return
+    await bench.run(50)
+    bench.expect(bench.outputs["cp_en"] == 1 and bench.outputs["hold"] == 1, "pump not on in its window")
+    bench.reference_on = False
+    await bench.run(50)
+    bench.reference_on = True
+
+    # the gap must end the window and send the sequencer back to WAKE
+    taken = await bench.run(10, until=lambda values: values["status"] == STATE["WAKE"])
+    if bench.expect(taken is not None, "no return to WAKE after a gap in the pump window"):
+        await bench.step()
+        bench.expect(bench.outputs["cp_en"] == 0, "cp_en still high after the gap")
+
+    taken = await bench.until_lock(TIMEOUT_FLOOR + 300)
+    if bench.expect(taken is not None, "no relock after a gap in the pump window"):
+        bench.note(f"relock declared {bench.cycle - wake} cycles after standby fell")
+    woken = [cycle for cycle in bench.releases if cycle >= wake]
+    bench.expect(len(woken) == 1, f"{len(woken)} releases after standby fell, expected one")
+    bench.expect(not bench.states_seen(wake) & CALIBRATING, "a search ran after a gap in the pump window")
+    bench.expect((bench.outputs["band"], bench.outputs["icp"]) == (band, icp), "codes changed")
     await bench.write(CONTROL, CLEAR_LOL)
     await bench.check_locked()
 
@@ -571,9 +611,10 @@ async def standby_fallback(dut, opened):
     await bench.standby(0)
     release = bench.cycle
     taken = await bench.run(3 * TIMEOUT_FLOOR, until=lambda values: values["status"] == STATE["START"])
-    if bench.expect(taken is not None, "no fallback to the search"):
-        waited = bench.cycle - release
-        bench.note(f"fallback {waited} cycles after standby fell")
+    woken = [cycle for cycle in bench.releases if cycle >= release]
+    if bench.expect(taken is not None, "no fallback to the search") and bench.expect(woken, "no release after standby"):
+        waited = bench.cycle - woken[-1]
+        bench.note(f"fallback {waited} cycles after the release, {bench.cycle - release} after standby fell")
         bench.expect(waited >= TIMEOUT_FLOOR, f"fallback after {waited} cycles, before the lock window plus 2 us")
         bench.expect(waited <= 13 * CYCLES_PER_US + 60, f"fallback after {waited} cycles, the floor is 13 us")
     bench.expect(not any(lock for _, lock, _ in bench.history[release:]), "lock declared on the failed relock")

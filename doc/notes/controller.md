@@ -28,7 +28,7 @@ Every analog control is a flop output, decoded from the sequencer state one cycl
 | band[2:0], icp[2:0] | out | bank code and pump code, Icp = (icp + 1) × 50 µA |
 | hold[1:0] | out | 00 loop, 01 vd = 0, 10 vd = +0.3 V, 11 vd = −0.3 V |
 | pfd_rst | out | detector held idle, also forced high by ref_lost |
-| cp_en | out | pump enable |
+| cp_en | out | pump enable, raised 100 cycles before every release |
 | osc_en, div_en, buf_en | out | oscillator, divider and buffer enables |
 | div_rst_n | out | low holds the divider |
 | lock, lol | out | lock, and sticky loss of lock |
@@ -38,7 +38,7 @@ The pump has no CMFB enable from the controller. Its CMFB amplifier stays biased
 
 ## Sequence
 
-After en rises we wait for the bias cell, start the oscillator with the lines held at vd = 0, search the band, trim the pump on the chosen band, return the lines to vd = 0 and release the loop. The settings of registers 0x0 to 0x5 are taken in START, so a write during a calibration applies to the next one. The relock timeout is read as it runs.
+After en rises we wait for the bias cell, start the oscillator with the lines held at vd = 0, search the band, trim the pump on the chosen band, return the lines to vd = 0, start the pump and release the loop. The settings of registers 0x0 to 0x5 are taken in START, so a write during a calibration applies to the next one. The relock timeout is read as it runs.
 
 | Code | State | Activity | hold | Oscillator |
 |---|---|---|---|---|
@@ -51,14 +51,21 @@ After en rises we wait for the bias cell, start the oscillator with the lines he
 | 6 | SOLVE | lock point and slope from the three counts, 11 cycles | 11 | on |
 | 7 | CHOOSE | neighbour decision, band choice, pump code and calibration check | 11 | on |
 | 8 | PREPARE | 160 cycles back to vd = 0 with the final codes | 01 | on |
-| 9 | RELEASE | hold opened, pump and divider enabled, detector still in reset | 00 | on |
+| 15 | PUMP_ON | pump enabled for 100 cycles, lines held, detector in reset | 01 | on |
+| 9 | RELEASE | hold opened, divider enabled, detector still in reset | 00 | on |
 | 10 | ACQUIRE | detector released, lock window running, relock timeout running | 00 | on |
 | 11 | LOCKED | lock high, slip detection | 00 | on |
 | 12 | STANDBY | codes kept, oscillator, divider, buffers and pump off | 01 | off |
 | 13 | WAKE | 16 cycles for the oscillator after standby | 01 | on |
 | 14 | CAL_FAIL | cal_fail set, loop held | 01 | on |
 
-pfd_rst is high and cp_en low in every state except RELEASE (cp_en high), ACQUIRE and LOCKED, so the detector is in reset and the pump off whenever hold is not 00. The detector is released on the first reference edge after the hold opens.
+PUMP_ON was added after the other states and takes the free code 15, so their codes are unchanged.
+
+pfd_rst is high in every state except ACQUIRE and LOCKED, so the detector is in reset whenever hold is not 00 (design review, R7). cp_en is high in PUMP_ON, RELEASE, ACQUIRE and LOCKED. Every release of the hold to 00 therefore follows exactly 100 cycles (1 µs) with the pump on, the lines held at 01 and the detector in reset, and the detector is released on the next reference edge after the hold opens. The pump is never on at hold 10 or 11.
+
+We start the pump early because its top sources start more slowly than its tails (design review, T5). Enabled together with the hold release, the pump dipped the common mode of the lines by 0.82 V, took 440 ns to settle it and lost 97% of the charge of the first ten cycles. Enabled 1 µs ahead, it was within 4.5% from the first cycle and the common mode settled in 220 ns (cp_loop.sp, schematic, ss, 1.71 V, 2026-12-20). No pump pulse reaches the held lines in the window, because the detector stays in reset.
+
+A reference gap in PUMP_ON returns the sequencer to WAKE, so cp_en falls and a full window follows the gap. A gap in PREPARE or RELEASE starts a calibration, as in every other calibration state.
 
 The hold time constant is 0.25 µs, so 160 cycles (6.4 time constants) leave under 1 mV of a 0.6 V step, less than a tenth of a count at 2048 cycles.
 
@@ -102,7 +109,7 @@ A gap flag, also clocked by ref_lost and cleared while en is low or once the syn
 
 ## Standby
 
-Standby keeps band and icp, turns off the oscillator, divider, buffers and pump, and holds the filter at 01. vcm stays up because the bias cell follows en alone, and the pump keeps its CMFB amplifier biased from the bias cell, so its output does not float (design review, T5). Leaving standby restarts the oscillator, waits 16 cycles and releases the loop with the held codes. A standby that interrupts a calibration, or that is held through the bias wait, ends in a full calibration. In the second case the sequencer goes from BIAS straight to STANDBY, so no block is enabled while standby is held.
+Standby keeps band and icp, turns off the oscillator, divider, buffers and pump, and holds the filter at 01. vcm stays up because the bias cell follows en alone, and the pump keeps its CMFB amplifier biased from the bias cell, so its output does not float (design review, T5). Leaving standby restarts the oscillator, waits 16 cycles, runs the pump for 100 cycles with the lines held and releases the loop with the held codes. A standby that interrupts a calibration, or that is held through the bias wait, ends in a full calibration. In the second case the sequencer goes from BIAS straight to STANDBY, so no block is enabled while standby is held.
 
 If lock is not declared within the relock timeout (register 0x6, default 16 µs), the sequencer falls back to a full search. The timeout counts from the release and never goes below 13 µs, the 10.24 µs lock window plus 2 µs rounded up, because a shorter one would send every wake into a search.
 
@@ -140,14 +147,25 @@ With the default windows, a cold lock takes these reference cycles:
 | trim, 3 × (160 + 2048 + 6) | 6,642 |
 | lock point and choice | 12 |
 | trim, lock point and choice of the neighbour, when tried | 6,654 |
-| return to vd = 0 and release | 161 |
+| return to vd = 0 | 160 |
+| pump start with the lines held | 100 |
+| release | 1 |
 | lock window from the release | 1,031 |
 
-The third trim count adds one trim window of 2,214 cycles to every band trimmed. In the logic bench the cold lock took 8,944 cycles (89.4 µs) at ss and ff and 15,598 cycles (156.0 µs) at tt, where the neighbour was trimmed (`signoff sim signoff/qpll.toml logic --corner tt --out build/signoff/logic_fix`, 2026-12-20, model). A relock from standby at tt was declared 1,049 cycles after standby fell, and the model's phase error was within 20 ps after 130 cycles (1.30 µs) in the same run. The lock flag always needs the full 10.24 µs window, so it comes well after the loop has settled.
+A relock from standby opens the hold 119 cycles after standby falls (3 for the synchroniser and the state change, 16 for the oscillator and 100 for the pump start) and then needs the lock window.
+
+The third trim count adds one trim window of 2,214 cycles to every band trimmed. In the logic bench the cold lock took 9,044 cycles (90.4 µs) at ss and ff and 15,698 cycles (157.0 µs) at tt, where the neighbour was trimmed (`signoff sim signoff/qpll.toml logic --corner tt --out build/signoff/logic_wake`, 2026-12-20, model). In the same run a relock from standby at tt released the hold 119 cycles after standby fell and was declared 1,149 cycles after it, and the model's phase error was within 20 ps 230 cycles (2.30 µs) after standby fell. Both are 100 cycles longer than before the pump start was added. The lock flag always needs the full 10.24 µs window, so it comes well after the loop has settled.
 
 ## Verification
 
-The logic bench (`python3 -m pirouette.logicbench`) runs two simulations in Icarus Verilog 13. The cocotb bench (tests/logic/scenarios.py) closes the controller's loops around the phase-domain model. Each reference cycle it reads the controller's outputs just after the edge, when they hold for the cycle that follows, calls the model's advance for that cycle and drives fb with the returned edges (high for 5 ns). A refmon stand-in raises ref_lost 30 ns after the last reference edge. The tuning curves are the committed fits of tt, ss and ff (tests/cases). In every cycle of every scenario the bench checks that the outputs are known and that pfd_rst is high and cp_en low whenever hold is not 00 (design review, R7).
+The logic bench (`python3 -m pirouette.logicbench`) runs two simulations in Icarus Verilog 13. The cocotb bench (tests/logic/scenarios.py) closes the controller's loops around the phase-domain model. Each reference cycle it reads the controller's outputs just after the edge, when they hold for the cycle that follows, calls the model's advance for that cycle and drives fb with the returned edges (high for 5 ns). A refmon stand-in raises ref_lost 30 ns after the last reference edge. The tuning curves are the committed fits of tt, ss and ff (tests/cases). In every cycle of every scenario the bench checks that the outputs are known and that the release rule holds:
+
+- pfd_rst is high whenever hold is not 00;
+- cp_en is low at hold 10 and 11, and high at hold 01 for at most 100 reference cycles in a row;
+- every change of hold to 00 comes from 01 after exactly 100 reference cycles with cp_en high, and has cp_en high and pfd_rst high in its first cycle;
+- pfd_rst is low one cycle after the release, unless ref_lost is high.
+
+Cycles without a reference edge are not counted in the window.
 
 Band and pump code are checked against the curves. The bench rounds each of the three ideal counts up and down (eight sets) and solves each set as the controller does. The chosen band's lock point must then be within 0.05 V, plus the spread of those estimates, of the nearest band's, and the code must be one of the codes the eight sets give.
 
@@ -169,30 +187,35 @@ Scenarios that do not depend on the trim resolution use a trim window of 512 cyc
 | reference_gap | 1 µs gap in lock | lock low and lol high as ref_lost rises, lock back with the same codes and no search, status bits until clear_lol |
 | lol_through_reset | en falls 2 ns before refmon releases ref_lost | reset outputs, lol low once en returns |
 | reference_absent | en high with no reference for 3 µs, then the reference starts | reset outputs with lol high, then lock |
-| standby_relock | 2 µs of standby in lock | standby outputs, relock from the held codes, no search |
+| standby_relock | 2 µs of standby in lock | standby outputs, a single release, relock from the held codes, no search |
 | standby_reference_gap | 1 µs reference gap inside 3 µs of standby | lol set in standby, standby kept, relock from the held codes |
+| wake_reference_gap | 500 ns reference gap in the pump window of a wake | return to WAKE with cp_en low, one release after a full window, relock from the held codes, no search |
 | standby_through_bias | standby high from before en for 5 µs | no block enabled, then a full calibration and lock |
-| standby_fallback | oscillator moved 120 MHz during standby, timeout register 5 µs | fallback between 12.24 and 13.6 µs, new band, lock |
+| standby_fallback | oscillator moved 120 MHz during standby, timeout register 5 µs | fallback between 12.24 and 13.6 µs after the release, new band, lock |
 | registers | reset values, write and read back, read-only and unused addresses | register contents |
 | calibration_writes | search window written during the search, trim window and target written during the trim | the settings of the calibration in flight are kept |
 | reset_mid_search | en falls 3 ns after an edge during the search | reset outputs before the next edge, lock after en returns |
 
 The reset test (tests/logic/reset_tb.sv) counts output bits that are x or z at 44 checkpoints: en low from an unknown power-up state, en high without a reference and with ref_lost raised, en low while ref_lost is still high, en released mid-cycle with the reference running, every register address read, and en low while running. It also checks lol and the status bits at these points, and the bench adds every wrong value to its failures.
 
-Results of `signoff sim signoff/qpll.toml logic --corner tt --out build/signoff/logic_fix` on 2026-12-20 (model):
+Results of `signoff sim signoff/qpll.toml logic --corner tt --out build/signoff/logic_wake` on 2026-12-20 (model):
 
 | Figure | Value |
 |---|---|
 | failures | 0 |
-| scenarios | 24 |
+| scenarios | 25 |
 | reset_unknown_bits | 0 |
-| CPU time of both simulations | 114.8 s |
+| CPU time of both simulations | 140.3 s |
 
-Two pytest cases stand beside the bench. tests/logic/test_synthesis.py runs a generic yosys synthesis with read_slang and fails on any error, latch or problem that `check` reports. The controller maps to about 5,600 generic gates and 440 flops, against 4,300 gates before the third count, because the solver's multipliers replace the cross-multiplication of the straight-line version. tests/logic/test_lock_point.py runs qpll_lock_point in Icarus on eight sets of counts with known lock points and slopes, on both sides of vd = 0, and on counts that must be refused.
+The relock timeout fired 1,302 cycles after the release in standby_fallback. The controller as it was before PUMP_ON fails the 24 scenarios that came before wake_reference_gap with 29 failures in 18 of them, one for every release (`python3 -m pirouette.logicbench` on a copy of the tree, 2026-12-20).
 
-The planted fault (tests/faults/logic_window_baseline.patch) renews the baseline every window once lock is declared, and the slow_slip and slip_after_wake scenarios catch it (7 failures, 2 in slow_slip and 5 in slip_after_wake, `python3 -m pirouette.logicbench` on a patched copy of the tree, 2026-12-20).
+Three pytest files stand beside the bench. tests/logic/test_synthesis.py runs a generic yosys synthesis with read_slang and fails on any error, latch or problem that `check` reports. The controller maps to about 5,600 generic gates and 440 flops, against 4,300 gates before the third count, because the solver's multipliers replace the cross-multiplication of the straight-line version. tests/logic/test_lock_point.py runs qpll_lock_point in Icarus on eight sets of counts with known lock points and slopes, on both sides of vd = 0, and on counts that must be refused. tests/logic/test_release_rule.py feeds the bench's release check with short output sequences of known answer. Windows of 0, 99, 101 and 200 cycles, a pump at hold 10 or 11 and a release from hold 11 must all fail.
+
+The planted fault (tests/faults/logic_window_baseline.patch) renews the baseline every window once lock is declared, and the slow_slip and slip_after_wake scenarios catch it (7 failures, 2 in slow_slip and 5 in slip_after_wake, `python3 -m pirouette.logicbench` on a patched copy of the tree with PUMP_ON, 2026-12-20).
 
 ## Design failures
+
+- **Pump enabled with the hold release.** RELEASE raised cp_en on the same edge as the hold opened. The transistor run of the pump (cp_loop.sp, schematic, ss, 1.71 V, 2026-12-20) showed a 0.82 V dip of the common mode and 97% of the charge lost in the first ten cycles, because the top sources start more slowly than the tails. The pump now runs for 1 µs in PUMP_ON before every release, with the lines held and the detector in reset.
 
 - **Two asynchronous controls on one flop.** lol and the gap flag were first written with an asynchronous reset from en and an asynchronous set from ref_lost. yosys's read_slang refused the process ("multiple asynchronous loads unsupported"). They were then given a single asynchronous load from en or ref_lost. That load fired only on its rising edge, so lol and the gap flag survived en low while ref_lost was still high, and Icarus and the mapped netlist disagreed. Each flop now has one asynchronous control (see Loss of reference).
 - **Drift check aimed at the wrong moment.** The first drift scenario expected lol within four lock windows of lock. At 2 MHz/µs the loop was still tracking inside the band then, and the check failed on a correct design. The drift is now 5 MHz/µs, lock must hold while the loop tracks, and lol must rise within 10 µs of the rail (it rose after 425 cycles).
