@@ -26,6 +26,11 @@ HOLD_TEMPERATURES = (-40.0, 105.0)
 OUTPUT_LOAD = "150f"
 DIVIDER_LOAD = "18f"     # clock input of the first divider stage at 3.2 GHz
 
+# Bias outputs the oscillator does not use end in a diode like the input of the block they feed.
+BIAS_SINKS = ("ib_cp", "ib_div1", "ib_div2", "ib_div3", "ib_c2c")
+SINK_DIODE = ("sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 "
+              "sa=0 sb=0 sd=0 mult=1 m=1")
+
 
 class BenchError(RuntimeError):
     """The oscillator bench could not produce a figure."""
@@ -47,17 +52,22 @@ def deck(name, band, vd, vcm_step, stop, temperature=None):
         f".include {root / 'spice' / 'coil.spice'}",
         f".include {root / 'spice' / 'qvco.spice'}",
         "",
-        "* SUPPLY, CONTROLS AND BIAS",
+        "* SUPPLY AND CONTROLS",
         "vsupply vdd 0 {vdd}",
         "ven en 0 {vdd}",
-        "vvcm vcm 0 {vdd/2}",
         f"vctp vctp 0 {{vdd/2+{vcm_step:g}+{vd / 2:g}}}",
         f"vctn vctn 0 {{vdd/2+{vcm_step:g}-{vd / 2:g}}}",
     ]
     for bit in range(3):
         lines.append(f"vband{bit} band{bit} 0 {'{vdd}' if bits[bit] else '0'}")
-    for pin in ("ib_vco_i", "ib_vco_q", "ib_buf_i", "ib_buf_q", "ib_dbuf_i", "ib_dbuf_q"):
-        lines.append(f"i{pin} vdd {pin} 50u")
+    lines += [
+        "",
+        "* BIAS AND ITS OTHER LOADS",
+        "xbias vdd 0 en ib_cp ib_vco_i ib_vco_q ib_buf_i ib_buf_q ib_dbuf_i ib_dbuf_q ib_div1 ib_div2 ib_div3",
+        "+ ib_c2c vcm vhi vlo bias",
+    ]
+    for number, pin in enumerate(BIAS_SINKS, 1):
+        lines.append(f"xsink{number} {pin} {pin} 0 0 {SINK_DIODE}")
     lines += [
         "",
         "* OSCILLATOR AND LOADS",

@@ -100,3 +100,25 @@ def test_hold_margin_refuses_bad_input(bad):
     curve = bad["curve"] if bad["curve"] is not None else linear_bands([3.2e9])[0]
     with pytest.raises(BenchError):
         vcobench.hold_margin(curve, bad["step"], 0.0)
+
+
+# DECK
+
+def test_deck_takes_its_bias_from_the_bias_leaf(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    text = vcobench.deck("point", 4, -0.16, 0.0, 12e-9)
+    lines = text.splitlines()
+    assert "xbias vdd 0 en ib_cp ib_vco_i ib_vco_q ib_buf_i ib_buf_q ib_dbuf_i ib_dbuf_q" in text
+    assert "+ ib_c2c vcm vhi vlo bias" in lines
+    assert not [line for line in lines if line[:1].lower() == "i"]
+    assert not [line for line in lines if line.lower().startswith("vvcm")]
+    for pin in vcobench.BIAS_SINKS:
+        assert any(line.startswith("xsink") and line.split()[1:3] == [pin, pin] for line in lines)
+
+
+def test_deck_needs_the_signoff_files(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    with pytest.raises(KeyError):
+        vcobench.deck("point", 4, 0.0, 0.0, 12e-9)

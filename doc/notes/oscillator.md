@@ -121,6 +121,80 @@ The iq bench and the power deck were run once at two crossings with the passives
 - At sscold band 0 runs at 3.18 GHz at vd = 0, about 300 MHz above its frequency at ss, so 3.2 GHz is held only near the bottom of the lowest band, and the 3.12 GHz end of the band plan may be out of reach. The vco bench was not run at the crossings, so band_low there is not known.
 - The runs used the bias and pump netlists as they stood during their rework that evening. An earlier power run on the bias before its rework gave 11.0 and 24.2 mW, with the same starved inputs.
 
+## Bias inputs and tail matching
+
+The bias inputs of qvco_core, outbuf and divbuf were changed after the crossing runs and the mismatch study above, and the three leaves are now drawn by hand in xschem. The leaf script draws only varbank and varbias. This section replaces the enable switches and the separate tail diodes described under Core.
+
+- The series NMOS enable switches (XMSI and XMSQ in qvco_core, XMS in outbuf and divbuf) are gone. Each bias input lands directly on its mirror diode. With en low the existing pull-down (MKI in the core, MK in the buffers) holds the diode gate at vss, so the tails carry no current, and the bias leaf also turns its own outputs off. With en low the level and the bias leaf draw at most 21 nA from vdd (table below).
+- Both tails (MTI and MTQ) hang on the one diode MDI that ib_vco_i feeds. ib_vco_q ends in its own diode MDQ of the same size, which sets no current in the core, so the bias leaf sees the same load on both outputs. The threshold mismatch between two small diodes no longer sets the current ratio of the two cores.
+- The outbuf loads R1 and R2 are drawn at 11.46 um by 5.76 um (200 ohm), five times the area of the 5.73 um by 2.24 um they replace. The RC of the load sets the buffer delay, so the mismatch of the small resistors turned into a delay difference between the I and Q buffers (see below).
+- pirouette/vcobench.py now takes every bias current from the bias leaf, with the outputs the oscillator does not use ending in a diode, as the iq bench does. Its vcm also comes from the bias leaf.
+
+### Operating point
+
+Operating point of the level with the bias leaf and the netlisted leaves (band 4, vd = 0, `ngspice` on a deck of the level, 0 V sources in series with the bias inputs, schematic, 2026-12-20):
+
+| Figure | tt | ss | ff | sscold |
+|---|---|---|---|---|
+| Current into ib_vco_i, and into ib_vco_q (uA) | 51.8 | 43.8 | 63.4 | 44.3 |
+| Current into ib_buf_i, and into ib_dbuf_i (uA) | 51.7 | 43.7 | 63.2 | 44.2 |
+| ib_vco_i and ib_buf_i (V) | 0.82, 0.91 | 0.80, 0.89 | 0.84, 0.92 | 0.84, 0.93 |
+| Tail of each core, not oscillating (mA) | 2.26 | 1.83 | 2.88 | 0.70 |
+| Tail of outbuf and divbuf (mA) | 3.22, 1.19 | 2.66, 0.99 | 3.89, 1.43 | 2.76, 1.02 |
+| Supply current of the level and the bias leaf (mA) | 14.6 | 12.0 | 17.9 | 10.1 |
+| Supply current with en low (nA) | 2.3 | 21 | 0.5 | 0.1 |
+
+Before the change the same inputs took 11.4 uA (ib_vco_i) and 8.3 uA (ib_buf_i) at sscold, and ib_buf_i took 38.6 uA at tt. The spread that remains comes from the bias leaf, which gives 44 uA at ss and 63 uA at ff into a diode load.
+
+### Results
+
+vco bench (`signoff sim signoff/qpll.toml vco --corner CORNER --out build/signoff/oscfix_vco_CORNER`, schematic, 2026-12-20). The ss run was made before the outbuf loads were enlarged. Those loads sit on the buffer outputs, not on the tanks, and a tt run before the change differed from the final one (`--out build/signoff/oscfix_vco_tt2`) only by 0.1 MHz in band_high. Figures in parentheses are those of the old leaves, from the same bench fed by ideal 50 uA sources (Results above, and the pending list for the temperature row).
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Lowest frequency, band 0 at vd = -0.7 V (GHz) | 2.9375 (2.936) | 2.832 (2.832) | 3.0356 (3.042) | at most 3.12 |
+| Highest frequency, band 7 at vd = +0.7 V (GHz) | 3.4893 (3.494) | 3.4047 (3.396) | 3.5692 (3.590) | at least 3.28 |
+| Worst band overlap (%) | 88.1 (90.8) | 54.2 (50.3) | 106.4 (119.1) | at least 30 |
+| Tuning-gain CMRR (dB) | 28.8 (31.5) | 35.2 (30.9) | 31.6 (37.3) | at least 26 |
+| band_hold_temperature margin (MHz) | 17.87 (24.5) | -2.32 (-5.6) | 17.68 (18.1) | at least 0 |
+| Drift of the held band from -40 to 105 C (MHz) | -10.77 | -9.61 | -3.15 | |
+
+Every tuning, gain and temperature run of the three corners started with Q leading and ended with I leading Q by 45 to 135 degrees, which the bench checks in each run.
+
+iq bench (`signoff sim signoff/qpll.toml iq --corner tt`, then `--corner ss,ff`, and `signoff sim CONFIG iq --corner sscold,ffhot` with the crossing corners of the previous section, schematic, 2026-12-20):
+
+| Figure | tt | ss | ff | sscold | ffhot |
+|---|---|---|---|---|---|
+| I/Q error at the outputs, no mismatch (deg) | 0.016 | 0.030 | 0.006 | 0.010 | 0.008 |
+| I/Q error at the tanks, no mismatch (deg) | 0.014 | 0.015 | 0.005 | 0.009 | 0.015 |
+| Worst of the 12 samples (deg) | 3.649 | 3.523 | 2.267 | not run | not run |
+| Smaller output swing (mVppd) | 1270.5 (1017.8) | 1132.3 (672.7) | 1359.9 (1351.7) | 986.4 (234.8) | 1107.8 (1062.9) |
+| Band, and frequency (GHz) | 4, 3.1994 | 5, 3.2078 | 2, 3.1902 | 0, 3.1905 | 6, 3.1765 |
+
+Swings in parentheses are those of the old leaves (sections above). signoff drew the 12 samples at ss and ff as well, because they were given on the command line, and those two rows are for information. The twelve samples at tt (I/Q error in degrees):
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Outputs | 0.463 | 2.512 | 0.929 | 1.272 | 2.432 | 2.569 | 3.649 | 2.360 | 0.216 | 1.129 | 3.136 | 0.176 |
+| Tanks | 0.566 | 3.155 | 1.135 | 1.743 | 2.519 | 2.186 | 2.615 | 2.684 | 0.111 | 0.550 | 3.439 | 0.500 |
+
+iq_error is met with 3.649 degrees in sample 7, and the rms over the samples is 2.07 degrees (1.89 and 1.40 degrees on the two earlier draws of the old leaves). The draw is a new one because the device list changed, so these samples cannot be compared one by one with the earlier table. A second draw (`signoff sim signoff/qpll.toml iq --corner tt --seed 2`, same date) gave 2.191 degrees in its worst sample and 1.03 degrees rms, against 3.373 and 1.40 degrees for the old leaves. Over the 24 samples the error is 1.64 degrees rms, against 1.66 degrees before, so the spread is set by other devices than the tail diodes (see below). At tt the mode had turned (no cycle with Q leading) by 2.6 ns at the tanks, and the I/Q phase of every later cycle was within 0.1 degree of its 16 to 24 ns mean from 8.5 ns at the tanks and 10.4 ns at the outputs (nominal run of the iq bench at tt, per-cycle lead from the rising crossings).
+
+The whole IP draws 31.6 mW at tt (27.1 mW before) and 26.4 mW at sscold (11.5 mW before, when the blocks were starved), from the power deck (`signoff sim signoff/qpll.toml power --corner tt`, and the crossing configuration at sscold, schematic, 2026-12-20). The limit is 60 mW at tt.
+
+### What sets the remaining error
+
+We turned the mismatch of one block or device group off in copies of the sample netlists, with a `.param mismatch_factor=0` in the block's subcircuit or in a wrapper around single devices (design runs of the bench's deck, tt, 2026-12-20, schematic). These runs were made on the leaves with the shared tail diode but the old 5.73 um by 2.24 um loads, where sample 7 gave 4.098 degrees at the outputs and 2.615 degrees at the tanks and the row was missed.
+
+| Sample 7, mismatch off in | none | outbuf | outbuf pair | outbuf tail and diode | outbuf loads | qvco_core | varbank (and MC_MM_SWITCH = 0) |
+|---|---|---|---|---|---|---|---|
+| Outputs (deg) | 4.098 | 2.648 | 3.569 | 4.010 | 3.283 | 3.338 | 2.292 |
+| Tanks (deg) | 2.615 | 2.584 | 2.616 | 2.586 | 2.615 | 1.856 | 0.839 |
+
+- The output buffers added about 1.45 degrees to that sample, of which the loads carried about 0.8 and the input pair about 0.5. The larger loads brought it to 3.649 degrees with the same draw (the sizes change, not the order of the devices).
+- Sample 11 (3.365 degrees at the outputs on the same leaves) fell to 0.035 degree with the varactor mismatch off, and stayed at 3.2 to 3.6 degrees with the core or the buffers off. The varactor fingers now set most of the remaining error and the margin of iq_error. That margin (0.35 degree) still depends on the draw.
+- Coupling devices 1.5 times wider (ratio 0.75) made both samples worse (4.227 and 3.746 degrees) and lowered the frequency by 11 MHz, so the ratio stays at 0.5.
+
 ## Design failures we met
 
 - **No oscillation in the first netlists.** nrd and nrs were set to 0.29 um over the finger width rather than over the whole width, which put tens of ohms in series with every finger. The bank Q at 3.2 GHz fell to 5 with the switches on and the loaded tank Q to about 4 (AC run of varbank, tt). With nrd = nrs = 0.29 / W the bank Q is 30 and the level oscillates at about 2 Vppd.
