@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and were given only
 the requirements and the plan. They worked concrete cases through it by hand and with the kit's
 model files, without simulation. The plan was fixed for every finding. The table keeps each
-failing case, its severity, the fix, and the bench or run that covers it. A cover marked pending
-is on the pending list of the sign-off configuration until its bench exists.
+failing case, its severity, the fix, and the bench or run that covers it. A figure that is still
+missed stands on the pending list of the sign-off configuration with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,8 @@ is on the pending list of the sign-off configuration until its bench exists.
      - high
      - The search ends on the band whose lock point, from the trim counts, is nearest vd = 0, and
        tries the neighbour when the lock point lies beyond half a step.
-     - pending: logic bench and model cases with the target below, on and above each band edge
+     - logic bench scenarios band_edge on the tt, ss and ff curves (target 10 MHz below, on and
+       above each band edge) and between_bands_ss
    * - R2
      - The band span ignored the MIM spread (−11% to +11.5%), the slow corner's smaller varactor
        swing and the quadrature pulling, so the top band ended near 3.24 GHz at ss and the overlap
@@ -44,50 +45,54 @@ is on the pending list of the sign-off configuration until its bench exists.
        vd = 0.56 V. A trim on a ±0.3 V chord leaves the crossover anywhere from 2.6 to 5.2 MHz.
      - high
      - Each pair split into two sub-pairs biased about 0.3 V apart in vd.
-     - vco bench tuning curves (plot); loop_bandwidth row (pending)
+     - vco bench tuning curves (plot); blocks bench rows loop_bandwidth and phase_margin at every
+       accepted lock point
    * - R5
      - Bandwidth was taken as the crossover. The first-cut values cross over at 3.8 MHz with a
        closed-loop bandwidth of 5.9 MHz, above the limit.
      - medium
      - Bandwidth is the −3 dB frequency of the jitter transfer, crossover near 2.6 MHz, sampling
        lag in the model.
-     - pending: model known-answer test and loop_bandwidth row
+     - model known-answer test of a textbook loop (tests/test_model.py) and the loop_bandwidth row
    * - R6
      - Trim resolution left Icp·Kvco between −20% and +24% of target (54.6 degrees of margin).
      - medium
      - 2048-cycle trim windows, nominal 250 µA, Icp·R1 held by the V/R bias.
-     - pending: model runs of the trim at every corner
+     - blocks bench, which runs the controller's trim on the model at every corner
    * - R7
      - The detector and pump ran while the filter was held, so their current moved each trim end
        0.1 V inward and Kvco read 33% low.
      - high
-     - Detector held in reset and pump off whenever hold is not 00.
-     - pending: logic bench check of pfd_rst against hold
+     - Detector held in reset and pump off whenever hold is not 00, except for the 1 µs before a
+       release, when the pump runs at hold 01 with the detector still in reset (T5).
+     - logic bench release check in every cycle of every scenario
    * - R8
      - A 64-cycle lock window declared lock on a loop that slips a cycle every 4 µs.
      - high
      - Lock from a running edge difference held at zero for 1024 cycles, loss of lock on a drift
        of two.
-     - pending: logic bench case with a slowly slipping oscillator
+     - logic bench scenarios slow_slip and slip_after_wake; the logic fault
    * - R9
      - The missing-reference detector was clocked by fb, so with no reference nothing was flagged.
      - medium
      - refmon, an RC timer restarted by each reference edge and enabled by en alone.
-     - refmon leaf in the loop bench; pending: logic bench cases with the reference absent
+     - refmon leaf in the loop bench; logic bench scenarios with a 1 µs reference gap and a
+       reference that never starts
    * - R10
      - Calibration failure was judged on band 0 or 7 alone, failing a part that would lock and
        passing an interior band that cannot reach the target.
      - medium
      - Failure when the best band's lock point lies beyond ±0.56 V of vd or the trim code leaves
        0 to 7.
-     - pending: logic bench case where calibration cannot succeed
+     - logic bench scenarios with the lock point and the pump code out of range, unreachable_ss,
+       and both end bands
    * - R11
      - With no phase shift in the coupling the quadrature oscillator has two stable modes, 160 MHz
        apart at ss, and a wake-up in the wrong one leaves the held band 2.9 steps off.
      - high
      - A deliberate phase shift in the coupling path so that I leads Q at every corner.
-     - vco bench (every run starts with Q leading I and must find I leading Q); pending: iq bench
-       over mismatch samples
+     - vco bench (every run starts with Q leading I and must find I leading Q); iq bench at every
+       corner and over the 12 mismatch samples
 
 Second review
 -------------
@@ -109,7 +114,7 @@ Each that held for the plan is kept below with its state in the design.
        lock, so every wake from standby abandons a good lock for a full search.
      - high
      - Default timeout of 16 µs, and a floor of the lock window plus 2 µs in the controller.
-     - pending: controller and its logic bench
+     - logic bench scenario standby_fallback
    * - S2
      - After a 1 µs reference gap the oscillator runs on, fb gains about 100 edges over ref, and
        a lock rule that needs the running difference at zero never declares lock again. A
@@ -117,7 +122,7 @@ Each that held for the plan is kept below with its state in the design.
      - high
      - A new baseline difference at the start of each lock window, with lock declared while the
        difference stays within one count of it.
-     - pending: controller and its logic bench
+     - logic bench scenario reference_gap
    * - S3
      - In a long standby at 105 °C the held control lines leak, vd as well as the common mode,
        because only vctp carries the varactor wells. The relock row started from undisturbed
@@ -125,7 +130,7 @@ Each that held for the plan is kept below with its state in the design.
      - medium
      - The filter is held to vcm (hold 01) with vcm kept alive in standby, and the relock row
        runs from vd = 0 to the furthest accepted lock point with the worst divider phase.
-     - pending: controller and the model's relock run
+     - logic bench scenario standby_relock; blocks bench row relock
    * - S4
      - A band calibrated at −40 °C and warmed to 105 °C in lock can run out of tuning, because
        each sign-off corner calibrates and runs at one temperature.
@@ -139,4 +144,155 @@ Each that held for the plan is kept below with its state in the design.
      - medium
      - The varactor sub-pairs flatten Kvco (92 to 105 MHz/V over ±0.5 V at tt in the vco bench),
        and the model must report the worst bandwidth and margin over every accepted lock point.
-     - pending: model rows loop_bandwidth and phase_margin
+     - blocks bench rows loop_bandwidth and phase_margin, worst over every accepted lock point
+
+Review of the first loop and the plan for the controller, model and corners
+---------------------------------------------------------------------------
+
+The first closed loop on transistors was read as a designer reads it (netlists, notes, lock
+transients and tuning curves), and the repairs and the parts planned next went to one further
+reviewer with the specification, the plan and the notes. T7 and T8 concern the bank and are
+covered with the drawn cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The whole transistor loop at tt held 61.3 ps of static error while the settling run that
+       signs lock_typical held 19.4 ps. The detector's inputs saw a 100 ps reference edge and a
+       flip-flop's fb edge, the pump's steered tail nodes followed the lines, and the settling
+       run's fb was an ideal tanh edge.
+     - high
+     - Matched receiving paths on both detector inputs, tail nodes held still, and the settling
+       run keeps the last divider stages and the fb driver as transistors.
+     - cp_offset.sp over ±0.56 V at tt, ss and ff (pump note); settling run at every corner (loop
+       bench); a recorded make loop-full run at tt against its settling run (loop note)
+   * - T2
+     - Saturated steering switches have little headroom at ss: at 1.71 V and vd = −0.3 V the
+       lower line sits at 0.705 V with the tails 30 mV above saturation, so the tail cascode
+       leaves saturation.
+     - high
+     - The saturated steering switch is the tail cascode, its high level from a switch-sized
+       replica, with wider tails.
+     - cp_current.sp and cp_offset.sp at ss, 1.71 V, vd = −0.56 V, code 7 (pump note)
+   * - T3
+     - The trim corrects only the ±0.3 V chord. Pulse gain, the held step, code rounding, count
+       resolution and the local gain at an accepted lock point spread the bandwidth about 2:1
+       over the corners, wider than the 3 to 5 MHz window.
+     - high
+     - Hold levels from the same V/R reference as Icp·R1, the slope at the lock point from a
+       quadratic through the controller's counts, the pump's gain from lock-sized pulses at
+       every corner, and the worst bandwidth and margin over every accepted lock point.
+     - lf.sp (held step over Icp·R1 at every corner); blocks bench rows loop_bandwidth and
+       phase_margin; model known-answer test
+   * - T4
+     - A lock detector that takes a new baseline every window misses a loop that slips a cycle
+       every 12.8 µs at a band edge.
+     - medium
+     - The baseline is kept from the moment lock is declared, and loss of lock is a drift of two
+       counts from it. The window restarts on release, so the relock timeout still holds.
+     - logic bench scenarios slow_slip and slip_after_wake; the logic fault
+   * - T5
+     - The pump's CMFB output floated in standby, so at 105 °C it woke at a rail and slewed back
+       at about 1 V/µs while the lines lost common mode.
+     - medium
+     - The CMFB amplifier stays biased while the bias cell runs, and the controller enables the
+       pump with the detector in reset for 1 µs before every hold release.
+     - cp_loop.sp standby exit at ss, 1.71 V (pump note); logic bench release check; blocks
+       bench row relock
+   * - T6
+     - CI would have needed about 270 core-minutes against 240, with the settling run alone at
+       879 s of CPU a corner.
+     - high
+     - A CPU budget for each bench in the README that sums to 200 core-minutes or less, a
+       shorter settling run, the pump gain from a run of 200 ns or less, and the model fault
+       aimed at a short bench.
+     - README table of bench costs; the settling run takes 10 to 13 CPU minutes a corner, over
+       its 5-minute share, and stands on the pending list
+   * - T9
+     - The settling run preset the lines but not the pump's CMFB output, so the common mode rose
+       from 0.90 to 1.08 V and took about 700 ns to return, under the 1 ns step.
+     - medium
+     - The CMFB output is preset in every run that starts from preset voltages, and the CMFB
+       settles well inside the relock time.
+     - settling and transistor runs at every corner, which preset the CMFB output from an
+       operating point (loop note)
+   * - Sources
+     - The leaf schematics were written by Python scripts, so the circuits were Python and not
+       xschem.
+     - medium
+     - Every leaf that changes is drawn by hand in xschem as a readable circuit and its script
+       is removed. The detector, pump and bias cell were redrawn.
+     - pfd, cp, bias, qvco_core, outbuf and divbuf are drawn by hand; each netlist was compared
+       device by device with the one before (the pump's driver columns with netgen)
+
+Review of the controller
+------------------------
+
+The controller's RTL and its bench were given to a reviewer with the plan, the review tables and
+the controller note, who worked sequences through them and ran directed simulations in Icarus.
+Each fault below was shown with its failing case, which is now a scenario of the logic bench
+(`signoff sim signoff/qpll.toml logic`, 25 scenarios, no failure, 2026-12-20).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - After a wake the loop locks falsely and slips. Each return from LOCKED to ACQUIRE cleared
+       the relock timer, and a false lock takes less than the 13 µs floor, so the controller
+       never fell back (12 false locks and no fallback in 30,000 cycles at tt).
+     - high
+     - A second slip after release starts a full calibration.
+     - logic bench scenario slip_after_wake
+   * - C2
+     - A target that no band reaches passed calibration at ss, because the lock point came from
+       a straight line through the ±0.3 V counts (read as +0.55 V).
+     - high
+     - A third trim count at vd = 0, and the lock point and slope from the quadratic through the
+       three counts.
+     - logic bench scenario unreachable_ss; the remaining error of the quadratic beyond 0.45 V
+       is on the pending list (controller-lock-point)
+   * - C3
+     - At ss the same straight line kept band 6 (+0.488 V) over band 7 (−0.397 V).
+     - medium
+     - The quadratic lock point.
+     - logic bench scenarios between_bands_ss and band_edge on the ss and ff curves
+   * - C4
+     - Window and target registers were read during a calibration, so a write in the middle of
+       one gave a calibration failure or the wrong band.
+     - medium
+     - The registers are latched at the start of each calibration.
+     - logic bench scenario calibration_writes
+   * - C5
+     - lol and the gap flag survived en low while ref_lost was high, and the RTL and the mapped
+       netlist disagreed.
+     - medium
+     - One asynchronous control for each flop.
+     - logic bench scenario lol_through_reset; the reset test checks values as well as unknown bits
+   * - C6
+     - With standby held through the bias wait, the oscillator enables rose for one cycle.
+     - low
+     - The sequencer goes from the bias wait straight to standby.
+     - logic bench scenario standby_through_bias
+   * - C7
+     - A bench check that could never fail, and a slip scenario that stopped at the first lol.
+     - low
+     - The checks watch the whole scenario.
+     - the logic fault (a fresh lock baseline every window) is caught by two scenarios
+   * - C8
+     - The ref_lost status bit was visible for three cycles only.
+     - low
+     - The bit is held until clear_lol.
+     - logic bench scenario reference_gap (status read in lock after the gap)

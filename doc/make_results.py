@@ -40,6 +40,20 @@ def limit(row):
     return f"at most {row['max']}{unit}"
 
 
+# Rows whose figure is not read straight off a transistor netlist
+SOURCES = {
+    "blocks": "model, fitted to schematic runs",
+    "logic": "RTL in Icarus",
+}
+COMPARISONS = {"loop.settle_error_pct", "loop.peak_error_pct"}
+
+
+def source(row, netlist):
+    if row["figure"] in COMPARISONS:
+        return f"model against {netlist}"
+    return SOURCES.get(row["figure"].split(".")[0], netlist)
+
+
 def worst(row, values):
     """The value nearest its bound over every corner, or None."""
     found = [entry for entry in values if entry["row"] == row["name"]]
@@ -67,10 +81,10 @@ def table(configuration, values_path, pending_path, run):
         found = worst(row, values)
         key = f"qpll:spec:{row['name']}"
         if found is None:
-            figure, corner, source = "none", "", ""
+            figure, corner, origin = "none", "", ""
         else:
             value, entry = found
-            figure, corner, source = f"{value:g}", entry["where"], entry["netlist"]
+            figure, corner, origin = f"{value:g}", entry["where"], source(row, entry["netlist"])
         if row.get("stretch"):
             status = "stretch, gates nothing"
         elif key in pending:
@@ -79,7 +93,7 @@ def table(configuration, values_path, pending_path, run):
             status = "not measured in this run"
         else:
             status = "met"
-        lines.append(f"| {row['name']} | {limit(row)} | {figure} | {corner} | {source} | {status} |")
+        lines.append(f"| {row['name']} | {limit(row)} | {figure} | {corner} | {origin} | {status} |")
     return "\n".join([START, f"Figures from {run}.", "", *lines, END])
 
 
