@@ -440,13 +440,31 @@ def main():
                          "transistor_points", "transistor_cpu_s"))
         return
 
+    # the model's fit and step start once the settling run is done, beside the transistor run
     with ThreadPoolExecutor(max_workers=2) as pool:
         settling = pool.submit(settling_run, corner, calibration, presets)
         transistors = pool.submit(transistor_run, corner, calibration, presets)
         figures = settling.result()
+        comparison = pool.submit(model_comparison, corner, calibration)
         figures.update(transistors.result())
+        figures.update(comparison.result())
     report(figures, ("hold_error_ps", "settle_us", "peak_error_ps", "fb_count_min", "fb_count_max", "correction_mv",
-                     "settling_points", "settling_cpu_s", "transistor_points", "transistor_cpu_s"))
+                     "settling_points", "settling_cpu_s", "transistor_points", "transistor_cpu_s",
+                     "model_settle_us", "model_peak_ps", "settle_error_pct", "peak_error_pct"))
+
+
+def model_comparison(corner, calibration):
+    """The model fitted at this corner repeats the settling run's phase step."""
+    # blocksbench imports this module, so it is imported here
+    from pirouette import blocksbench
+
+    step = json.loads((corner.folder / "phase_step.json").read_text())
+    progress("model fit at the corner and its phase step, against the settling run")
+    figures = blocksbench.loop_comparison(corner.folder, corner.header, corner.netlist, corner.name, corner.vdd,
+                                          calibration, corner.folder / "phase_error.csv", step["step_time_s"])
+    progress(f"model against the settling run: settling {figures['settle_error_pct']:.1f} %, "
+             f"peak {figures['peak_error_pct']:.1f} %")
+    return figures
 
 
 def report(figures, keys):
@@ -460,6 +478,6 @@ def report(figures, keys):
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, ngspice.NgspiceError, vcobench.BenchError, CalibrationError) as error:
+    except (measure.MeasureError, ngspice.NgspiceError, CalibrationError, RuntimeError, ValueError) as error:
         print(f"loopbench: {error}".replace("=", ":"), file=sys.stderr)
         sys.exit(1)

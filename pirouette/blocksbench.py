@@ -1,0 +1,810 @@
+import csv
+import json
+import re
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from pirouette import loopbench, measure, model, ngspice, noise, vcobench
+
+TRIM_VD = 0.3
+TRIM_TARGET = 128             # (code + 1) times the local count difference, the controller's register 0x5
+PULSE_SKEW = 100e-12          # lock-sized pulses for the pump gain
+PUMP_STEP = 10e-12
+FB_PATH_DELAY = 105e-12       # the fb driver's inverter and 50 ohm, against the reference's 50 ohm alone
+GAIN_FIRST_EDGE = 8e-9
+STANDBY_EXIT = 20e-9          # pump enabled after standby, hold still at vcm
+HOLD_OPEN = STANDBY_EXIT + model.PUMP_LEAD_CYCLES * 10e-9   # the controller's pump lead
+EXIT_STOP = HOLD_OPEN + 320e-9  # the common mode needs about 200 ns after the hold opens
+EXIT_STEP = 50e-12
+SETTLED_CM = 0.1              # V from vcm at the end of the exit run
+CYCLE_SKEWS = [0.0, 0.0, 1, 1, 1, 1, 0.0, 0.0, -1, -1, -1, -1, 0.0]   # in units of PULSE_SKEW
+FILTER_FREQUENCIES = np.logspace(4, 9, 26)
+FIT_BAND = (1e5, 1e8)
+
+
+class BenchError(RuntimeError):
+    """The blocks bench could not produce a figure."""
+
+
+# OSCILLATOR CALIBRATION
+# The controller's trim points of every band, and vd = 0 for the chosen band and its neighbours,
+# give a quadratic for each of those three and a chord for the others.
+
+def calibrate(corner):
+    folder = corner.folder / "calibration"
+    jobs = [(band, vd, 0.0, vcobench.TUNE_STOP, vcobench.WINDOW) for band in vcobench.BANDS
+            for vd in (-TRIM_VD, TRIM_VD)]
+    chords = np.array(vcobench.run_all(folder, jobs)).reshape(-1, 2)
+    band, _, _, _ = loopbench.trim(chords)
+    near = [b for b in (band - 1, band, band + 1) if 0 <= b < len(chords)]
+    centres = dict(zip(near, vcobench.run_all(folder, [(b, 0.0, 0.0, vcobench.TUNE_STOP, vcobench.WINDOW)
+                                                       for b in near])))
+    curvature = model.fit_band(chords[band, 0], centres[band], chords[band, 1], TRIM_VD).curvature
+    fits = []
+    for b, (low, high) in enumerate(chords):
+        if b in centres:
+            fits.append(model.fit_band(low, centres[b], high, TRIM_VD))
+        else:
+            # no centre run for the far bands, so they take the chosen band's curvature
+            fits.append(model.BandFit(centre=(low + high) / 2 - curvature * TRIM_VD ** 2,
+                                      slope=(high - low) / (2 * TRIM_VD), curvature=curvature))
+    return band, fits
+
+
+# SHARED DECK PARTS
+
+def header(corner, title):
+    return [title, f".include {corner.header}", f".include {corner.netlist}", ""]
+
+
+def front_end(vdd, cp_enable="en", icp=3, band=4):
+    """Bias, pump, filter and both varactor ports, as in the core, with their bias loads."""
+    lines = [
+        "vsupply vdd 0 {vdd}",
+        "vground vss 0 0",
+        f"ven en_set 0 {vdd:.4f}",
+        "xen en_set vss vss vdd vdd en sky130_fd_sc_hd__buf_2",
+        *(f"vicp{bit} icp{bit}_set 0 {vdd if icp >> bit & 1 else 0.0:.4f}" for bit in range(3)),
+        *(f"xicp{bit} icp{bit}_set vss vss vdd vdd icp{bit} sky130_fd_sc_hd__buf_2" for bit in range(3)),
+        "xbias vdd vss en ib_cp ib_vco_i ib_vco_q ib_buf_i ib_buf_q ib_dbuf_i ib_dbuf_q ib_div1 ib_div2 ib_div3",
+        "+ ib_c2c vcm vhi vlo bias",
+        f"xcp vdd vss {cp_enable} up upb dn dnb icp0 icp1 icp2 ib_cp vcm vctp vctn cp",
+        "xlf vdd vss vctp vctn vcm vhi vlo hold0 hold1 lf",
+        "xbank_i vdd vss vcm vcm vctp vctn vb1 vb2 band0 band1 band2 varbank",
+        "xbank_q vdd vss vcm vcm vctp vctn vb1 vb2 band0 band1 band2 varbank",
+        "xvarbias vdd vss en vcm vb1 vb2 varbias",
+        *(f"vband{bit} band{bit} 0 {vdd if band >> bit & 1 else 0.0:.4f}" for bit in range(3)),
+        *(f"xsink_{pin} {pin} {pin} vss vss sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+          f" nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1"
+          for pin in ("ib_vco_i", "ib_vco_q", "ib_buf_i", "ib_buf_q", "ib_dbuf_i", "ib_dbuf_q", "ib_div1",
+                      "ib_div2", "ib_div3", "ib_c2c")),
+        "cwire_vctp vctp vss 30f",
+        "cwire_vctn vctn vss 30f",
+        "cwire_vcm vcm vss 40f",
+    ]
+    return lines
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
+
+
+def level_steps(vdd, steps):
+    """PWL of a logic level from (time, level) steps with 50 ps edges."""
+    points = [(0.0, vdd * steps[0][1])]
+    for when, level in steps[1:]:
+        points += [(when, points[-1][1]), (when + 50e-12, vdd * level)]
+    return pwl(points)
+
+
+# PUMP RUNS
+# The standby exit runs first: the pump is enabled with the filter held at vcm, the hold opens and
+# the common mode recovers. Its last state presets the gain run (lines and C1 nodes at the lock
+# point about the settled common mode, and the CMFB output), so the lock-sized pulses meet a
+# settled pump. An operating point with vd held by a floating source overflowed the varactor
+# model at ff on the present pump. The fb driver is a kit inverter behind 50 ohm, as in the pump's
+# own block decks.
+
+def fb_source(vdd, rises):
+    points = [(0.0, vdd)]
+    for rise in rises:
+        fall = rise + loopbench.REFERENCE_PERIOD / 2
+        points += [(rise - 50e-12, vdd), (rise + 50e-12, 0.0), (fall - 50e-12, 0.0), (fall + 50e-12, vdd)]
+    return [f"vfb fb_source 0 {pwl(points)}", "rfb fb_source fb_n 50",
+            "xfbdrive fb_n vss vss vdd vdd fb sky130_fd_sc_hd__inv_2", "cwire_fb fb vss 15f"]
+
+
+PRESETS = ("vctp", "vctn", "xlf.zero_p", "xlf.zero_n", "xcp.cmfb")
+
+
+def pump_deck(corner, icp, band, presets):
+    vdd = corner.vdd
+    rises = [GAIN_FIRST_EDGE + k * loopbench.REFERENCE_PERIOD for k in range(len(CYCLE_SKEWS))]
+    fb_rises = [rise - FB_PATH_DELAY + skew * PULSE_SKEW for rise, skew in zip(rises, CYCLE_SKEWS)]
+    stop = rises[-1] + loopbench.REFERENCE_PERIOD
+    hold = [".ic " + " ".join(f"v({node})={presets[node]:.5f}" for node in PRESETS)]
+    analysis = [f"tran {PUMP_STEP:.3e} {stop:.6e} 0 {PUMP_STEP:.3e}", "set wr_singlescale",
+                "wrdata pump.txt v(xpfd.ref_clk) v(xpfd.fb_clk) v(vctp)-v(vctn) v(xlf.zero_p)-v(xlf.zero_n)"
+                " (v(vctp)+v(vctn))/2-v(vcm) v(vhi)-v(vlo) v(ref_in)"]
+    lines = header(corner, "pump gain with lock-sized pulses") + front_end(vdd, icp=icp, band=band) + [
+        "vhold0 hold0 0 0",
+        "vhold1 hold1 0 0",
+        f"vrst rst_set 0 {level_steps(vdd, [(0, 1), (GAIN_FIRST_EDGE - 2e-9, 0)])}",
+        "xrst rst_set vss vss vdd vdd pfd_rst sky130_fd_sc_hd__buf_2",
+        *hold,
+        *loopbench.reference_source(rises, vdd),
+        *fb_source(vdd, fb_rises),
+        "xpfd vdd vss en pfd_rst ref_in fb up upb dn dnb pfd",
+        ".options method=trap {options}",
+        ".control",
+        "set num_threads=1",
+        *analysis,
+        "rusage all",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", rises
+
+
+def exit_deck(corner, icp, band):
+    """Standby exit: pump enabled with the filter held at vcm, then the hold opens."""
+    vdd = corner.vdd
+    lines = header(corner, "pump standby exit") + front_end(vdd, cp_enable="cp_en", icp=icp, band=band) + [
+        f"vcp_en cp_en_set 0 {level_steps(vdd, [(0, 0), (STANDBY_EXIT, 1)])}",
+        "xcp_en cp_en_set vss vss vdd vdd cp_en sky130_fd_sc_hd__buf_2",
+        f"vhold0 hold0_set 0 {level_steps(vdd, [(0, 1), (HOLD_OPEN, 0)])}",
+        "xhold0 hold0_set vss vss vdd vdd hold0 sky130_fd_sc_hd__buf_2",
+        "vhold1 hold1 0 0",
+        f"vrst pfd_rst 0 {vdd:.4f}",
+        "vref ref_in 0 0",
+        "vfb fb 0 0",
+        "xpfd vdd vss en pfd_rst ref_in fb up upb dn dnb pfd",
+        ".options method=trap {options}",
+        ".control",
+        "set num_threads=1",
+        f"tran {EXIT_STEP:.3e} {EXIT_STOP:.6e} 0 {EXIT_STEP:.3e}",
+        "set wr_singlescale",
+        "wrdata exit.txt v(vctp)-v(vctn) (v(vctp)+v(vctn))/2-v(vcm) v(vhi)-v(vlo) v(vctp) v(vctn) v(xcp.cmfb)",
+        "rusage all",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+@dataclass
+class PumpFit:
+    pulse_gain: float
+    held_step: float          # vd of the trim hold, vhi - vlo
+    skew_up_ps: float
+    skew_dn_ps: float
+    slew: float               # V/s of the reference edge at the detector's input
+
+
+@dataclass
+class StandbyExit:
+    vd: float                 # when the hold opens
+    cm_at_open: float         # line common mode from vcm
+    cm_worst: float           # largest common-mode excursion after the hold opens
+    cm_end: float             # at the end of the run
+    cm_settle: float          # from the hold opening until the common mode stays within 50 mV, s
+    line_mean_end: float      # (vctp + vctn) / 2 at the end, V
+    cmfb_end: float           # CMFB output at the end, V
+
+    def presets(self, lock_vd):
+        high, low = self.line_mean_end + lock_vd / 2, self.line_mean_end - lock_vd / 2
+        return {"vctp": high, "vctn": low, "xlf.zero_p": high, "xlf.zero_n": low, "xcp.cmfb": self.cmfb_end}
+
+
+def pump_run(corner, icp, band, lock_vd, filter_fit, standby, runs):
+    if abs(standby.cm_end) > SETTLED_CM:
+        raise BenchError(f"the line common mode is still {standby.cm_end * 1e3:.0f} mV from vcm "
+                         f"{(EXIT_STOP - HOLD_OPEN) * 1e9:.0f} ns after the hold opens, so the pump is not settled "
+                         f"for its gain run")
+    folder = corner.folder / "pump"
+    text, rises = pump_deck(corner, icp, band, standby.presets(lock_vd))
+    log = run_operating_point(text, folder, "pump")
+    runs["pump"] = cpu_seconds(log, "pump")
+    table = ngspice.read_table(folder / "pump.txt")
+    if table.shape[1] != 8:
+        raise BenchError(f"the pump run wrote {table.shape[1]} columns, expected 8")
+    time_s = table[:, 0]
+    level = corner.vdd / 2
+    reference = measure.crossings(time_s, table[:, 1], level, "rise")
+    feedback = measure.crossings(time_s, table[:, 2], level, "rise")
+    reference = reference[reference > GAIN_FIRST_EDGE - 2e-9]
+    feedback = feedback[feedback > GAIN_FIRST_EDGE - 2e-9]
+    if reference.size < len(rises) or feedback.size < len(rises):
+        raise BenchError(f"the pump run gave {reference.size} reference and {feedback.size} fb edges at the "
+                         f"detector, expected {len(rises)}")
+    skews = feedback[:len(rises)] - reference[:len(rises)]     # positive while the reference leads
+
+    def charge(when):
+        k = int(np.searchsorted(time_s, when))
+        if k >= len(time_s):
+            raise BenchError("the pump run ended before its last charge reading")
+        return filter_fit.c1 * table[k, 4] + filter_fit.c2 * table[k, 3]
+
+    # charge over each block of four pulses, read 2 ns before the reference edge that opens the next
+    def block(first, last):
+        before = charge(rises[first] - 2e-9)
+        after = charge(rises[last + 1] - 2e-9)
+        return after - before, float(np.sum(skews[first:last + 1]))
+
+    up_charge, up_skew = block(2, 5)
+    dn_charge, dn_skew = block(8, 11)
+    if up_skew < 2 * PULSE_SKEW or dn_skew > -2 * PULSE_SKEW:
+        raise BenchError(f"the detector saw {up_skew * 1e12:.0f} ps and {dn_skew * 1e12:.0f} ps over the up and "
+                         f"dn blocks, so the blocks do not straddle the lock point")
+    gain = (up_charge - dn_charge) / (2 * icp_current(icp) * (up_skew - dn_skew))
+    # g carries the corner's static current too, which the V/R bias moves as 1 / R1
+    if not 0.3 < gain < 3.0:
+        raise BenchError(f"pump pulse gain {gain:.3f} is not plausible, so the run is not used")
+    return PumpFit(pulse_gain=float(gain), held_step=float(np.median(table[:, 6])),
+                   skew_up_ps=up_skew / 4 * 1e12, skew_dn_ps=dn_skew / 4 * 1e12,
+                   slew=edge_slew(time_s, table[:, 7], measure.crossings(time_s, table[:, 7], level, "rise"), level))
+
+
+def exit_run(corner, icp, band, runs):
+    folder = corner.folder / "exit"
+    log = run_operating_point(exit_deck(corner, icp, band), folder, "exit")
+    runs["exit"] = cpu_seconds(log, "exit")
+    table = ngspice.read_table(folder / "exit.txt")
+    if table.shape[1] != 7 or table[-1, 0] < EXIT_STOP * 0.999:
+        raise BenchError("the standby exit run is incomplete")
+    opened = table[:, 0] >= HOLD_OPEN + 1e-9
+    k = int(np.argmax(opened))
+    outside = np.flatnonzero(opened & (np.abs(table[:, 2]) > SETTLED_CM / 2))
+    settle = table[min(outside[-1] + 1, len(table) - 1), 0] - HOLD_OPEN if outside.size else 0.0
+    return StandbyExit(vd=float(table[k, 1]), cm_at_open=float(table[k, 2]),
+                       cm_worst=float(table[opened, 2][np.argmax(np.abs(table[opened, 2]))]),
+                       cm_end=float(table[-1, 2]), cm_settle=float(settle),
+                       line_mean_end=float((table[-1, 4] + table[-1, 5]) / 2), cmfb_end=float(table[-1, 6]))
+
+
+def edge_slew(time_s, value, edges, level):
+    """Mean slope (V/s) at the crossings, over 20 ps either side."""
+    slopes = []
+    for edge in edges:
+        low, high = np.interp([edge - 20e-12, edge + 20e-12], time_s, value)
+        slopes.append((high - low) / 40e-12)
+    slope = float(np.mean(slopes))
+    if not slope > 0:
+        raise BenchError("the detector's reference edge does not rise")
+    return slope
+
+
+def icp_current(code):
+    return (code + 1) * 50e-6
+
+
+# FILTER AND LOOP NOISE
+# Each line is held at vcm +/- vd/2 of the lock point through 1 kH, a short at DC and open above a
+# few hertz, so the filter floats for AC and noise as in the loop. A floating vd source alone left
+# the common mode to the pump's feedback, and the operating point then overflowed the varactor
+# model at some corners. Differential test currents give the half impedance, and .noise of vd
+# gives the open-loop noise of pump, filter and bias together.
+
+def filter_deck(corner, icp, band, lock_vd):
+    vdd = corner.vdd
+    lines = header(corner, "filter impedance and loop noise") + front_end(vdd, icp=icp, band=band) + [
+        "vhold0 hold0 0 0",
+        "vhold1 hold1 0 0",
+        f"vrst pfd_rst 0 {vdd:.4f}",
+        "vref ref_in 0 0",
+        "vfb fb 0 0",
+        "xpfd vdd vss en pfd_rst ref_in fb up upb dn dnb pfd",
+        f"vset_p set_p 0 {vdd / 2 + lock_vd / 2:.4f}",
+        f"vset_n set_n 0 {vdd / 2 - lock_vd / 2:.4f}",
+        "lset_p set_p vctp 1k",
+        "lset_n set_n vctn 1k",
+        "itest_p 0 vctp dc 0 ac 1",
+        "itest_n 0 vctn dc 0 ac 1 180",
+        ".options method=trap {options}",
+        ".control",
+        "set num_threads=1",
+        f"ac dec 5 {FILTER_FREQUENCIES[0]:.3e} {FILTER_FREQUENCIES[-1]:.3e}",
+        "let zr = real((v(vctp)-v(vctn))/2)",
+        "let zi = imag((v(vctp)-v(vctn))/2)",
+        "wrdata impedance.txt zr zi",
+        "noise v(vctp,vctn) itest_p dec 5 1e4 1e8",
+        "setplot noise1",
+        "wrdata loopnoise.txt onoise_spectrum",
+        "rusage all",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def detector_deck(corner):
+    """The detector's input buffer behind 50 ohm, biased at its threshold for .noise."""
+    vdd = corner.vdd
+    lines = header(corner, "detector input noise") + [
+        "vsupply vdd 0 {vdd}",
+        "vground vss 0 0",
+        "vthr thr_source 0 dc 0.9 ac 1",
+        "rthr thr_source thr 50",
+        "xthr thr vss vss vdd vdd thr_out sky130_fd_sc_hd__buf_2",
+        "xload thr_out vdd vdd vss vss vdd vdd load_q sky130_fd_sc_hd__dfrtp_1",
+        ".control",
+        "set num_threads=1",
+        f"dc vthr 0 {vdd:.3f} 0.001",
+        f"meas dc threshold when v(thr_out)={vdd / 2:.4f}",
+        "alter vthr dc = $&threshold",
+        f"noise v(thr_out) vthr dec 10 {DETECTOR_BAND[0]:.3e} {DETECTOR_BAND[1] * 1.3:.3e}",
+        "setplot noise1",
+        "wrdata detector.txt inoise_spectrum",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+@dataclass
+class FilterFit:
+    r1: float
+    c1: float
+    c2: float
+    rms_error: float
+
+
+def fit_filter(frequencies, impedance):
+    """R1, C1 and C2 of one half from its measured impedance."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if frequencies.size < 6 or frequencies.shape != impedance.shape or not np.all(np.isfinite(impedance)):
+        raise BenchError("the filter impedance needs at least six finite points")
+    s = 2j * np.pi * frequencies
+
+    def half(values):
+        r1, c1, c2 = np.exp(values)
+        return model.LinearLoop(icp=1, kvco=1, r1=r1, c1=c1, c2=c2).filter_impedance(s)
+
+    def residual(values):
+        ratio = np.log(half(values) / impedance)
+        return np.concatenate([ratio.real, ratio.imag])
+
+    result = least_squares(residual, np.log([12e3, 24e-12, 1.2e-12]))
+    r1, c1, c2 = np.exp(result.x)
+    error = float(np.sqrt(np.mean(residual(result.x) ** 2)))
+    if error > 0.05:
+        raise BenchError(f"the filter impedance does not fit R1 with C1 and C2 (rms log error {error:.3f})")
+    return FilterFit(r1=float(r1), c1=float(c1), c2=float(c2), rms_error=error)
+
+
+# Gmin stepping at these operating points can overflow the varactor model's cosh on one set of
+# options and not on another, and ngspice logs that as an error even when it recovers. Each set
+# is tried in turn; gmin of 0.1 nS is far below the filter's admittance above 10 kHz.
+OPERATING_POINT_OPTIONS = ("noopiter", "noopiter gmin=1e-10", "noopiter itl1=1000", "noopiter gmin=1e-10 itl1=1000")
+
+
+def run_operating_point(text, folder, name):
+    """Run a deck whose .options line holds {options}, with each set of options until one is clean."""
+    errors = []
+    for options in OPERATING_POINT_OPTIONS:
+        try:
+            return ngspice.run(text.replace("{options}", options), folder, name)
+        except ngspice.NgspiceError as error:
+            if "out of range for cosh" not in str(error):
+                raise
+            errors.append(options)
+    raise BenchError(f"{name}: the operating point overflowed the varactor model with every option set "
+                     f"({'; '.join(errors)})")
+
+
+def filter_run(corner, icp, band, lock_vd, runs):
+    folder = corner.folder / "filter"
+    log = run_operating_point(filter_deck(corner, icp, band, lock_vd), folder, "filter")
+    runs["filter"] = cpu_seconds(log, "filter", required=False)
+    table = ngspice.read_table(folder / "impedance.txt")
+    # below 100 kHz the pump's output conductance shows, which the loop never sees
+    band = (table[:, 0] >= FIT_BAND[0]) & (table[:, 0] <= FIT_BAND[1])
+    fit = fit_filter(table[band, 0], table[band, 1] + 1j * table[band, 3])
+    spectrum = ngspice.read_table(folder / "loopnoise.txt")
+    return fit, spectrum[:, [0, 1]]
+
+
+def cpu_seconds(log, name, required=True):
+    found = re.findall(r"^Total analysis time \(seconds\)\s*=\s*(\S+)", log, re.M)
+    if not found:
+        if required:
+            raise BenchError(f"{name} printed no analysis time")
+        return 0.0
+    return float(found[-1])
+
+
+# OSCILLATOR NOISE
+# One transient of the oscillator level takes small charge kicks into the I tank at spread phases
+# of the cycle. The core alone then has its tank nodes forced to points across the cycle for .noise.
+
+KICK_CHARGE = 10e-15
+KICK_WIDTH = 15e-12           # flat part; the edges add 5 ps each side
+KICK_FIRST = 14e-9
+KICK_SPACING = 2.51e-9        # about 8.03 cycles at 3.2 GHz, so the kicks walk across the cycle
+KICKS = 30
+BIAS_PHASES = 8
+NOISE_FREQUENCIES = (1e4, 1e8)
+# The buffer's gain at its threshold is far higher than during a 100 ps edge, so its noise is
+# referred to the input and taken over the edge's own bandwidth, 0.35 / 100 ps.
+DETECTOR_BAND = (1e6, 0.35 / loopbench.REFERENCE_EDGE)
+
+
+def kick_times():
+    return [KICK_FIRST + k * KICK_SPACING for k in range(KICKS)]
+
+
+def kick_deck(band, vd):
+    amplitude = KICK_CHARGE / (KICK_WIDTH + 5e-12)
+    points = [(0.0, 0.0)]
+    for when in kick_times():
+        points += [(when - 5e-12, 0.0), (when, amplitude), (when + KICK_WIDTH, amplitude),
+                   (when + KICK_WIDTH + 5e-12, 0.0)]
+    stop = kick_times()[-1] + 2.5e-9
+    text = vcobench.deck("kicks", band, vd, 0.0, stop)
+    kick = f"ikick xq.ip xq.in {pwl_precise(points)}"
+    text = text.replace(".options method=trap", "* CHARGE KICKS INTO THE I TANK\n" + kick + "\n\n.options method=trap")
+    text = text.replace("wrdata kicks.txt v(xq.ip)-v(xq.in) v(xq.qp)-v(xq.qn)",
+                        "wrdata kicks.txt v(xq.ip)-v(xq.in) v(xq.qp)-v(xq.qn) (v(xq.ip)+v(xq.in))/2 "
+                        "(v(xq.qp)+v(xq.qn))/2\nrusage all")
+    return text, stop
+
+
+def pwl_precise(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v:.6e}" for t, v in points) + ")"
+
+
+def core_noise_deck(corner, amplitude, common_i, common_q):
+    lines = header(corner, "oscillator core noise at points across the cycle") + [
+        "vsupply vdd 0 {vdd}",
+        "ven en 0 {vdd}",
+        "iib_i vdd ib_vco_i 50u",
+        "iib_q vdd ib_vco_q 50u",
+        f"vip ip 0 dc {common_i:.4f} ac 1",
+        f"vin in 0 dc {common_i:.4f}",
+        f"vqp qp 0 dc {common_q:.4f}",
+        f"vqn qn 0 dc {common_q:.4f}",
+        "xcore vdd 0 en ip in qp qn ib_vco_i ib_vco_q qvco_core",
+        "* differential noise current into the I tank, (i(vip) - i(vin)) / 2",
+        "hsense_p sense_p 0 vip 0.5",
+        "hsense sense sense_p vin -0.5",
+        ".control",
+        "set num_threads=1",
+    ]
+    for k in range(BIAS_PHASES):
+        theta = 2 * np.pi * k / BIAS_PHASES
+        i_half = amplitude / 2 * np.cos(theta)
+        q_half = amplitude / 2 * np.sin(theta)
+        lines += [
+            f"alter vip dc = {common_i + i_half:.5f}",
+            f"alter vin dc = {common_i - i_half:.5f}",
+            f"alter vqp dc = {common_q + q_half:.5f}",
+            f"alter vqn dc = {common_q - q_half:.5f}",
+            f"noise v(sense) vip dec 5 {NOISE_FREQUENCIES[0]:.3e} {NOISE_FREQUENCIES[1]:.3e}",
+            f"setplot noise{2 * k + 1}",
+            f"wrdata core{k}.txt onoise_spectrum",
+        ]
+    lines += ["rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@dataclass
+class OscillatorNoise:
+    phases: list
+    sensitivities: list       # rad/C
+    amplitude: float          # V, peak differential
+    frequencies: list
+    core: list                # A^2/Hz at each bias phase and frequency
+
+
+def oscillator_noise(corner, band, vd, runs):
+    folder = corner.folder / "oscillator"
+    text, stop = kick_deck(band, vd)
+    log = ngspice.run(text, folder, "kicks")
+    runs["kicks"] = cpu_seconds(log, "kicks")
+    table = ngspice.read_table(folder / "kicks.txt")
+    if table.shape[1] != 8:
+        raise BenchError(f"the kick run wrote {table.shape[1]} columns, expected 8")
+    time_s, differential = table[:, 0], table[:, 1]
+    quiet = (time_s > KICK_FIRST - 3e-9) & (time_s < KICK_FIRST - 0.1e-9)
+    amplitude = float((differential[quiet].max() - differential[quiet].min()) / 2)
+    common_i = float(np.mean(table[quiet, 5]))
+    common_q = float(np.mean(table[quiet, 7]))
+    if not 0.2 < amplitude < 2.0:
+        raise BenchError(f"the oscillator swing before the kicks is {amplitude:.3f} V, so it is not running")
+    phases, sensitivities = noise.kick_sensitivities(time_s, differential, kick_times(), KICK_CHARGE)
+
+    log = ngspice.run(core_noise_deck(corner, amplitude, common_i, common_q), folder, "core")
+    runs["core"] = cpu_seconds(log, "core", required=False)
+    spectra = [ngspice.read_table(folder / f"core{k}.txt") for k in range(BIAS_PHASES)]
+    frequencies = spectra[0][:, 0]
+    core = [(spectrum[:, 1] ** 2).tolist() for spectrum in spectra]
+    return OscillatorNoise(phases=phases.tolist(), sensitivities=sensitivities.tolist(), amplitude=amplitude,
+                           frequencies=frequencies.tolist(), core=core)
+
+
+def detector_run(corner, runs):
+    """Input-referred noise (V^2) of the detector's input buffer and its 50 ohm source, at the
+    buffer's threshold, over the bandwidth of a 100 ps edge."""
+    folder = corner.folder / "detector"
+    ngspice.run(detector_deck(corner), folder, "detector")
+    table = ngspice.read_table(folder / "detector.txt")
+    if table.shape[1] < 2 or table[-1, 0] < DETECTOR_BAND[1] * 0.99:
+        raise BenchError("the detector noise run did not cover its band")
+    return noise.integrate_power_law(table[:, 0], table[:, 1] ** 2, *DETECTOR_BAND)
+
+
+# JITTER
+# ngspice devices are silent in transient, so this is an estimate: the oscillator from kicked
+# sensitivities and core .noise, the loop's own sources from .noise, each shaped by the loop.
+
+OFFSETS = np.logspace(4, np.log10(50e6), 60)
+COIL_INDUCTANCE = 2e-9         # differential, spice/coil.spice
+
+
+def jitter_estimate(corner, linear, oscillator, loop_noise, detector_v2, slew):
+    """Integrated jitter, its parts and the detector's edge jitter, and phase_noise.csv in the run folder."""
+    temperature = temperature_k(corner)
+    offsets = OFFSETS
+    core = np.array(oscillator.core)
+    frequencies = np.array(oscillator.frequencies)
+    white = core[:, -1] + noise.tank_loss_current(loopbench.TARGET_HZ, COIL_INDUCTANCE, coil_q(corner), temperature)
+    excess = np.clip(core - core[:, -1:], 0.0, None)
+
+    def flicker(f):
+        return np.sqrt(np.array([np.interp(np.log(f), np.log(frequencies), row) for row in excess]))
+
+    bias = 2 * np.pi * np.arange(BIAS_PHASES) / BIAS_PHASES
+    free = noise.oscillator_density(offsets, oscillator.phases, oscillator.sensitivities, bias, white, flicker)
+    control = np.exp(np.interp(np.log(offsets), np.log(loop_noise[:, 0]), np.log(loop_noise[:, 1] ** 2)))
+    resistor = noise.resistor_density(linear, offsets, temperature)
+    sigma = np.sqrt(detector_v2) / slew
+    densities = noise.shaped_densities(linear, offsets, free, control, resistor,
+                                       noise.edge_density(sigma, linear.reference_hz), loopbench.TARGET_HZ)
+    total = sum(densities.values())
+    parts = {name: noise.jitter_from_phase_density(offsets, value, loopbench.TARGET_HZ)
+             for name, value in densities.items()}
+    with open(corner.folder / "phase_noise.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        names = list(densities)
+        writer.writerow(["offset_hz", *(f"{name}_dbc" for name in names), "total_dbc", "free_oscillator_dbc"])
+        for k, f in enumerate(offsets):
+            writer.writerow([f"{f:.6e}", *(f"{noise.to_dbc(densities[name][k]):.3f}" for name in names),
+                             f"{noise.to_dbc(total[k]):.3f}", f"{noise.to_dbc(free[k]):.3f}"])
+    return noise.jitter_from_phase_density(offsets, total, loopbench.TARGET_HZ), parts, sigma
+
+
+def header_value(corner, pattern, name):
+    """A number that the corner's header sets, such as the coil Q or the temperature."""
+    found = re.findall(pattern, Path(corner.header).read_text(errors="replace"), re.M | re.I)
+    if not found:
+        raise BenchError(f"the corner header sets no {name}")
+    return float(found[-1])
+
+
+def coil_q(corner):
+    return header_value(corner, r"^\.param\s+coil_q\s*=\s*(\S+)", "coil_q")
+
+
+def temperature_k(corner):
+    return header_value(corner, r"^\.temp\s+(\S+)", ".temp") + 273.15
+
+
+# MODEL FIGURES
+
+def corner_parameters(filter_fit, pump_fit):
+    return model.LoopParameters.typical(r1=filter_fit.r1, c1=filter_fit.c1, c2=filter_fit.c2,
+                                        pulse_gain=pump_fit.pulse_gain,
+                                        hold_level=pump_fit.held_step)
+
+
+# LOOP COMPARISON
+# The loop bench hands over its settling run. The model is fitted at the same corner from its own
+# pump and filter runs, takes the settling run's oscillator curve, and repeats the 1 ns step.
+
+def read_phase_error(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} does not exist")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"time_s", "error_s"} <= set(reader.fieldnames):
+            raise BenchError(f"{path} needs the columns time_s and error_s")
+        try:
+            rows = [(float(row["time_s"]), float(row["error_s"])) for row in reader]
+        except (TypeError, ValueError):
+            raise BenchError(f"{path} holds a value that is not a number") from None
+    table = np.array(rows, dtype=float).reshape(-1, 2)
+    if table.shape[0] < 30 or not np.all(np.isfinite(table)):
+        raise BenchError(f"{path} needs at least 30 finite rows")
+    return table[:, 0], table[:, 1]
+
+
+def step_figures(times, errors, step_time, hold_cycles=20):
+    """Settling time to 20 ps about the final error, and the peak error after the step."""
+    final = float(np.median(errors[-hold_cycles:]))
+    settle = measure.settling_time(times, errors - final, loopbench.LOCK_TOLERANCE, step_time)
+    peak, _ = measure.peak_error(times, errors, step_time)
+    return settle, peak
+
+
+def compare(model_figures, transistor_figures):
+    """Percent differences of the model's settling time and peak error from the transistors'."""
+    (model_settle, model_peak), (settle, peak) = model_figures, transistor_figures
+    if not settle > 0 or not peak > 0:
+        raise BenchError("the transistor run has no settling time or peak error to compare with")
+    return {"settle_error_pct": 100 * abs(model_settle - settle) / settle,
+            "peak_error_pct": 100 * abs(model_peak - peak) / peak}
+
+
+def loop_comparison(folder, header, netlist, corner, vdd, calibration, phase_error_csv, step_time):
+    """Model against transistors on the settling run's phase step; returns settle_error_pct and
+    peak_error_pct with the figures behind them."""
+    times, errors = read_phase_error(phase_error_csv)
+    transistor = step_figures(times, errors, step_time)
+
+    run = loopbench.Corner(folder=Path(folder) / "model", header=Path(header), netlist=Path(netlist), name=corner,
+                           vdd=float(vdd))
+    run.folder.mkdir(parents=True, exist_ok=True)
+    runs = {}
+    filter_fit, _ = filter_run(run, calibration.icp, calibration.band, calibration.vd, runs)
+    standby = exit_run(run, calibration.icp, calibration.band, runs)
+    pump_fit = pump_run(run, calibration.icp, calibration.band, calibration.vd, filter_fit, standby, runs)
+    parameters = corner_parameters(filter_fit, pump_fit)
+
+    c0, c1, c2 = calibration.coefficients
+    fits = [model.BandFit(centre=c0, slope=c1, curvature=c2)] * len(vcobench.BANDS)
+    model_times, model_errors, model_step = model.step_response(parameters, fits, calibration.band,
+                                                                calibration.icp, calibration.vd,
+                                                                step=loopbench.PHASE_STEP)
+    predicted = step_figures(model_times, model_errors, model_step)
+    with open(run.folder / "model_phase_error.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["time_s", "error_s"])
+        writer.writerows(zip((model_times - model_step + step_time).tolist(), model_errors.tolist()))
+
+    figures = compare(predicted, transistor)
+    figures.update({"model_settle_us": predicted[0] * 1e6, "model_peak_ps": predicted[1] * 1e12,
+                    "pulse_gain": pump_fit.pulse_gain})
+    return figures
+
+
+# TRIM TARGET
+# The controller's default target is chosen offline from the model.json of one run a corner: the
+# target whose worst corner keeps the largest margin inside 3 to 5 MHz.
+
+def target_margins(reports, targets):
+    """Worst bandwidth margin (Hz) over corners and accepted lock points, for each target."""
+    margins = []
+    for target in targets:
+        worst_margin, worst_row = None, None
+        for report in reports:
+            fits = [model.BandFit(**fit) for fit in report["fits"]]
+            parameters = corner_parameters(FilterFit(**report["filter"]), PumpFit(**report["pump"]))
+            try:
+                rows = model.loop_figures(fits, report["band"], report["pump"]["held_step"], parameters, target)
+            except ValueError:
+                worst_margin, worst_row = -np.inf, None
+                break
+            row = model.worst(rows, "bw_margin")
+            if worst_margin is None or row["bw_margin"] < worst_margin:
+                worst_margin, worst_row = row["bw_margin"], dict(row, corner=report["corner"])
+        margins.append((target, worst_margin, worst_row))
+    return margins
+
+
+def centre_target(paths):
+    reports = [json.loads(Path(path).read_text()) for path in paths]
+    if not reports:
+        raise BenchError("no model.json given")
+    margins = target_margins(reports, range(100, 301))
+    target, margin, row = max(margins, key=lambda entry: entry[1])
+    if row is None or margin == -np.inf:
+        raise BenchError("no target keeps every corner's trim inside codes 0 to 7")
+    corners = ", ".join(report["corner"] for report in reports)
+    print(f"best trim target {target}: worst margin {margin / 1e6:.3f} MHz at {row['corner']}, "
+          f"bandwidth {row['bw'] / 1e6:.3f} MHz at vd {row['vd']:+.3f} V, code {row['code']} (corners {corners})")
+
+
+def main():
+    start = time.process_time()
+    corner = loopbench.corner_from_environment()
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    runs = {}
+
+    band, fits = calibrate(corner)
+    lock_vd = fits[band].vd_at(loopbench.TARGET_HZ)
+    _, code = model.trim_band(fits[band], TRIM_VD, model.LoopParameters.typical(), TRIM_TARGET)
+    if code is None:
+        raise BenchError("the trim asks for a pump code outside 0 to 7")
+
+    def front_end_runs():
+        filter_fit, loop_noise = filter_run(corner, code, band, lock_vd, runs)
+        standby = exit_run(corner, code, band, runs)
+        return filter_fit, loop_noise, standby, pump_run(corner, code, band, lock_vd, filter_fit, standby, runs)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        front = pool.submit(front_end_runs)
+        oscillator = pool.submit(oscillator_noise, corner, band, lock_vd, runs)
+        filter_fit, loop_noise, standby, pump_fit = front.result()
+        oscillator = oscillator.result()
+    detector_v2 = detector_run(corner, runs)
+    parameters = corner_parameters(filter_fit, pump_fit)
+    code = model.code_at(fits[band], lock_vd, pump_fit.held_step, parameters, TRIM_TARGET)
+
+    # BANDWIDTH AND MARGIN
+    rows = model.loop_figures(fits, band, pump_fit.held_step, parameters, TRIM_TARGET)
+    nearest = model.worst(rows, "bw_margin")
+    smallest = model.worst(rows, "pm")
+
+    # JITTER AT THE CALIBRATED LOCK POINT
+    linear = model.LinearLoop(icp=parameters.icp(code), kvco=fits[band].gain(lock_vd), r1=parameters.r1,
+                              c1=parameters.c1, c2=parameters.c2, pulse_gain=parameters.pulse_gain)
+    jitter, parts, edge_sigma = jitter_estimate(corner, linear, oscillator, loop_noise, detector_v2, pump_fit.slew)
+
+    # RELOCK AND COLD LOCK
+    lock_points = model.accepted_lock_points(fits, band)
+    ends = [(vd, model.code_at(fits[band], vd, pump_fit.held_step, parameters, TRIM_TARGET))
+            for vd in (lock_points[0], lock_points[-1])]
+    relock = model.worst_relock(parameters, fits, band, ends, start_vd=standby.vd)
+    cold, _, _ = model.cold_lock_time(parameters, fits, pump_fit.held_step, TRIM_TARGET)
+
+    report = {"corner": corner.name, "band": band, "code": code, "lock_vd": lock_vd,
+              "fits": [asdict(fit) for fit in fits], "filter": asdict(filter_fit), "pump": asdict(pump_fit),
+              "standby_exit": asdict(standby), "oscillator": asdict(oscillator), "detector_noise_v2": detector_v2, "rows": rows,
+              "jitter_parts_s": parts, "cpu_s": runs}
+    (corner.folder / "model.json").write_text(json.dumps(report, indent=1))
+
+    print(f"band = {band}")
+    print(f"icp = {code}")
+    print(f"lock_vd = {lock_vd:.4f}")
+    print(f"kvco_lock_mhz_per_v = {fits[band].gain(lock_vd) / 1e6:.2f}")
+    print(f"r1_kohm = {filter_fit.r1 / 1e3:.3f}")
+    print(f"c1_pf = {filter_fit.c1 * 1e12:.3f}")
+    print(f"c2_pf = {filter_fit.c2 * 1e12:.3f}")
+    print(f"pulse_gain = {pump_fit.pulse_gain:.3f}")
+    print(f"held_step_v = {pump_fit.held_step:.4f}")
+    print(f"exit_vd_mv = {standby.vd * 1e3:.2f}")
+    print(f"exit_cm_worst_mv = {standby.cm_worst * 1e3:.1f}")
+    print(f"exit_cm_end_mv = {standby.cm_end * 1e3:.1f}")
+    print(f"exit_cm_settle_ns = {standby.cm_settle * 1e9:.0f}")
+    print(f"bw_min_mhz = {min(row['bw'] for row in rows) / 1e6:.3f}")
+    print(f"bw_max_mhz = {max(row['bw'] for row in rows) / 1e6:.3f}")
+    print(f"bw_mhz = {nearest['bw'] / 1e6:.3f}")
+    print(f"pm_deg = {smallest['pm']:.2f}")
+    print("blocksbench: jitter is a model estimate from .noise and kicked sensitivities, since ngspice devices "
+          "are silent in transient", file=sys.stderr)
+    for name, value in parts.items():
+        print(f"jitter_{name.lower()}_ps = {value * 1e12:.4f}")
+    print(f"detector_edge_fs = {edge_sigma * 1e15:.2f}")
+    print(f"jitter_ps = {jitter * 1e12:.4f}")
+    if relock is None:
+        print("blocksbench: the model's relock did not reach 20 ps, so relock_us is not given", file=sys.stderr)
+    else:
+        print(f"relock_us = {relock * 1e6:.3f}")
+    if cold is None:
+        print("blocksbench: the model's cold lock did not reach 20 ps, so cold_lock_us is not given", file=sys.stderr)
+    else:
+        print(f"cold_lock_us = {cold * 1e6:.2f}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"spice_cpu_s = {children.ru_utime + children.ru_stime:.1f}")
+    print(f"python_cpu_s = {time.process_time() - start:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        if len(sys.argv) > 2 and sys.argv[1] == "--centre-target":
+            centre_target(sys.argv[2:])
+        else:
+            main()
+    except (BenchError, measure.MeasureError, ngspice.NgspiceError, vcobench.BenchError,
+            loopbench.CalibrationError, ValueError, OSError) as error:
+        print(f"blocksbench: {error}".replace("=", ":"), file=sys.stderr)
+        sys.exit(1)

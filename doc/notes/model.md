@@ -1,0 +1,128 @@
+# Phase-domain model
+
+The loop model (pirouette/model.py, with the noise part in pirouette/noise.py) describes the charge-pump loop as the controller and the transistors see it. It is fitted at each corner by the blocks bench (pirouette/blocksbench.py), which measures the blocks through the corner's header and netlist, fits the model and runs it. Every figure in this note is a model figure unless it says otherwise, and every run was made on 2026-12-20 on the schematic (no block is drawn yet).
+
+## Equations
+
+The pump is differential, so an up pulse raises vctp and lowers vctn by the same charge. We hold the filter in differential form: vd across C2 and the C1 voltage of one half, driven by 2 Icp. One half of the filter is R1 in series with C1, with C2 across both, so
+
+- the half impedance is Z(s) = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 Cs)), with Cs = C1 C2 / (C1 + C2);
+- the open-loop gain is G(s) = 2 g Icp Z(s) Kvco / (s N) e^(-s Tref/2), where g is the pump's charge gain in lock-sized pulses against the code current (code + 1) x 50 uA, Kvco is the local slope at the lock point in Hz/V of vd, N = 32, and the exponential is the detector's sampling lag;
+- bw is the -3 dB frequency of the jitter transfer G / (1 + G) above any peaking, not the crossover;
+- the phase margin is 180 degrees plus the phase of G at |G| = 1, with the sampling lag included.
+
+The cycle-by-cycle loop (PhaseDomainLoop) solves the filter in closed form between edges. The total charge C2 vd + C1 vc1 grows with the pump current, and the difference vd - vc1 relaxes towards i R1 Cs / C2 with the time constant R1 Cs. The oscillator phase is the integral of the band's tuning curve over vd(t), taken by six-point Gauss quadrature on each segment, and an fb edge is placed where the phase reaches the next multiple of 32 cycles (16 after a divider release). The detector is a tri-state machine on these edges, so missing reference edges and cycle slips behave as on silicon. Hold codes 1 to 3 pull vd and vc1 towards 0, +step and -step with the hold time constant, and vd outside +/-0.7 V is clipped.
+
+The controller's interface to this loop (TuningCurves, LoopParameters, Controls, PhaseDomainLoop.advance) is the one the logic bench closes its loops around.
+
+## Controller algorithm in the model
+
+The model runs the controller's sequence on counts of its own fb:
+
+- band search: three windows of 256 cycles with vd held at 0, MSB first, keeping a bit while the count is at most the window;
+- trim: counts over 2048 cycles at vd = -step, 0 and +step of the hold (one count is 1.5625 MHz), a quadratic through the three counts, the lock point where it reaches 2048, and the code (code + 1) = target / D, where D is the quadratic's slope at the lock point over two held steps (in counts);
+- the neighbouring band is trimmed too when the lock point lies beyond half a band step, and the nearer lock point is kept;
+- relock and acquisition run the cycle-by-cycle loop to 20 ps of phase error held for 20 cycles, after the controller's 16 wake cycles and its 100 cycles of pump lead.
+
+A trim on the chord between the two held points alone (the first version) left the ss bandwidth spread from 2.4 to 6.1 MHz over the accepted lock points on the netlists of the first runs, because the ss tuning curve bends by about -31 MHz/V² and the local gain at the edge of the band falls to 59 MHz/V. The slope at the lock point removes most of that spread. What is left comes from the 50 uA code steps (12 to 33% a step), from count resolution (the three counts give the local slope to about 3 counts in 35 at ss) and from lock points at ss whose local gain asks for a code above 7.
+
+## Fitting at a corner
+
+The blocks bench makes these runs at the corner that signoff hands over. Benches share no results, so nothing is taken from the oscillator or loop benches.
+
+| Run | Blocks | What it gives |
+|---|---|---|
+| calibration | oscillator level, 19 transients of 12 ns | each band at vd = -0.3 and +0.3 V, and vd = 0 for the chosen band and its neighbours; a quadratic per band |
+| filter | bias, pump (idle), lf, both varactor ports, .ac and .noise | R1, C1 and C2 of one half, fitted from 100 kHz to 100 MHz; open-loop vd noise of pump, filter and bias |
+| pump | bias, pfd, pump, lf, ports, 140 ns from the exit run's last state | charge gain g from four up and four down blocks of 100 ps pulses, read as C1 vc1 + C2 vd; held step vhi - vlo; reference edge slope |
+| exit | bias, pump, lf, ports, 1.34 us | vd and common mode when the hold opens 1 us after the pump is enabled from standby, as the controller does |
+| kicks | oscillator level, 30 charge kicks of 10 fC, 90 ns | impulse sensitivity of the I tank in rad/C at 30 phases of the cycle |
+| core | qvco_core with its tank nodes forced, .noise at 8 points of the cycle | differential noise current into the I tank, white and flicker |
+| detector | input buffer of the pfd behind 50 ohm at its threshold, .noise | input-referred noise over the bandwidth of a 100 ps edge |
+
+The exit run comes first. Its last state presets the pump run (lines and C1 nodes at the lock point about the settled common mode, and the CMFB output), so the gain is read with the common mode settled. The bench refuses the gain run when the common mode is still more than 0.1 V from vcm at the end of the exit run. We give g as charge against the nominal code current, so it contains the corner's static current as well as the pulse loss. Icp R1 is held by the V/R bias, so g R1 moves far less than g.
+
+## Noise estimate
+
+ngspice devices are silent in transient, so jitter_ps is an estimate from simulated sensitivities and device noise, never from a transient's edges. Each source is shaped by its own transfer and the total is integrated from 10 kHz to 50 MHz:
+
+- oscillator: S_phi = 2 tanks x [mean(h² S_white) + mean(h sqrt(S_flicker(f)))²] / (2 pi f)², with h the kicked sensitivity at each of the 8 bias points and S the core's noise current there, plus the coil's loss 4kT / (Q w L); shaped by |1 / (1 + G)|²;
+- pump, its bias and its CMFB: the open-loop vd noise from .noise, less the two R1, times (Kvco / f)² |1 / (1 + G)|²;
+- R1: 2 x 4kT R1 / |1 + s C2 R1 + C2/C1|², shaped the same way;
+- detector input and reference: white edge jitter sigma = v_in,rms / slew on both inputs, sampled at 100 MHz, times (2 pi 3.2 GHz)² |G / (1 + G)|².
+
+The pump's steering switches keep both tails conducting into the lines between pulses, so the pump's current noise reaches the filter all the time, not only during the reset overlap. This is the largest term at every corner (below).
+
+## Results
+
+Runs: `signoff sim signoff/qpll.toml blocks --corner CORNER --out build/signoff/blocks_CORNER`, 2026-12-20, schematic, model figures, with trim target 137.
+
+| Fitted value | tt | ss | ff |
+|---|---|---|---|
+| band, lock point vd (V) | 4, -0.154 | 5, -0.060 | 2, +0.197 |
+| Kvco at the lock point (MHz/V) | 100.4 | 98.3 | 98.8 |
+| R1 (kohm) | 11.44 | 13.68 | 9.51 |
+| C1, C2 a half (pF) | 24.17, 1.250 | 27.08, 1.017 | 21.43, 1.245 |
+| charge gain g | 1.283 | 1.104 | 1.569 |
+| held step vhi - vlo (V) | 0.2998 | 0.2981 | 0.3077 |
+| pump code at the lock point | 3 | 3 | 3 |
+| vd when the hold opens after standby (mV) | +3.9 | +1.0 | +9.6 |
+| largest line common mode after the hold opens (mV) | +276 | +138 | +441 |
+| common mode back within 50 mV after (ns) | 127 | 120 | 146 |
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| bw_mhz, lowest and highest over the lock points | 3 to 5 | 3.31 to 4.65 | 2.79 to 6.11 | 3.37 to 5.003 |
+| pm_deg, lowest | at least 55 | 59.92 | 60.17 | 57.51 |
+| jitter_ps (estimate) | at most 1.5 | 1.267 | 1.287 | 1.245 |
+| oscillator, pump, R1, detector parts (ps) | | 0.24, 1.24, 0.08, 0.03 | 0.27, 1.26, 0.09, 0.04 | 0.19, 1.23, 0.06, 0.02 |
+| relock_us | at most 2 | 2.89 | 4.96 | 2.43 |
+| cold_lock_us (stretch) | at most 8 | 139.2 | 75.2 | 74.6 |
+| CPU of the bench (s, user) | | 284 | 319 | 328 |
+
+The jitter parts add in power. g R1 stays within 5% over the corners (14.7, 15.1 and 14.9 kohm), as the V/R bias intends, while g alone moves by 42%. The relock figures hold 1.16 us of the controller's wake and pump lead before the loop is closed. On the pump as it stood before its schematic was redrawn by hand, target 137 gave codes 2, 3 and 2 with jitter of 1.55, 1.37 and 1.56 ps, and target 169 gave codes 3, 4 and 3 with 1.41, 1.29 and 1.41 ps, so a lower code trades bandwidth against the pump's noise.
+
+The bandwidth and margin are the worst over 21 lock points from half a band step below the band's centre to half a step above it, each with the code the trim picks there and with every count phase of the three counts (8 sets). relock_us follows the controller's wake: the oscillator starts at the standby exit, the pump runs for 1 us with the filter held at vcm from the 16th cycle, and the hold opens with the divider release at the 116th. It starts from the vd that the exit run shows when the hold opens, at the furthest lock point at either end, with the first fb edge 1 to 32 oscillator cycles after the divider release (8 phases), and runs to 20 ps. cold_lock_us is search, trim (three counts a band, with 1 us of hold settling before each) and acquisition from the last held level.
+
+![Phase noise at tt](../plots/phase_noise_tt.png)
+
+doc/plots/phase_noise_tt.png is drawn by doc/plots/phase_noise.py from the phase_noise.csv that the tt run writes:
+`python3 doc/plots/phase_noise.py build/signoff/blocks_tt/spec/blocks/tt "signoff sim blocks, tt" doc/plots/phase_noise_tt.png`.
+
+## Trim target
+
+`python3 -m pirouette.blocksbench --centre-target build/signoff/blocks_*/spec/blocks/*/model.json` evaluates every target from 100 to 300 on the fitted corners and prints the one whose worst corner keeps the largest margin inside 3 to 5 MHz.
+
+On the three corners above no target meets the bandwidth row at ss. The best over all three, 112, leaves ss at 5.64 MHz (margin -0.64 MHz, at vd = +0.48 V where the code is clipped to 7). Over tt and ff the best target is 128, which keeps 0.16 MHz of margin (ff, 4.84 MHz at vd = +0.28 V, code 3), against 3 kHz over the limit at ff with 137. The controller's default in register 0x5 and the bench's target are therefore 128. The figures in the table above were run with 137. The spread at one corner (about 1.4 at tt) comes mostly from the 50 uA code steps.
+
+## Comparison with the settling run
+
+blocksbench.loop_comparison fits the model at the loop bench's corner from its own filter and pump runs, takes the settling run's oscillator quadratic, repeats the 1 ns reference step and compares settling time (to 20 ps about each run's final error) and peak error with the transistor run. The static offset of the transistor run is taken out before the settling time is read, since the model holds none.
+
+Against the settling run of `signoff sim signoff/qpll.toml loop --corner tt --out build/signoff/loop_model` (schematic, netlists of that run), the model settled in 0.731 us against 0.664 us (10.2%) and peaked at 1000 ps against 993 ps (0.7%). Its overshoot after the step was larger (150 ps against 114 ps, 200 ns after the step). The loop bench stopped after its settling run with "time is not strictly increasing" (two repeated time points in waves.txt), so tests/cases/phase_error_tt.csv was made from that run's waves.txt with the repeated points dropped, by the same crossings and edge pairing as the loop bench. With the model fitted on the pre-redraw pump instead, the settling time differs by 2.6%.
+
+## Model fault
+
+tests/faults/model_c1_half_units.patch draws the C1 units of xschem/lf.sch 38.5 um by 19.25 um instead of square, which halves C1 on both lines. The filter run fits the smaller C1, the zero moves up towards the crossover, and the phase margin falls below 55 degrees.
+
+With the patch applied to a copy of the tree (`make netlists`, then `signoff sim signoff/qpll.toml blocks --corner tt`), the filter run fitted C1 = 12.20 pF and the bench printed pm_deg = 48.78 against 59.30 without it (runs with the 60 ns pump lead of the bench's first exit sequence), so phase_margin fails at tt. The fault reruns the whole bench at every corner, about 4 CPU minutes each.
+
+## Design failures met
+
+- The first pump run measured the gain right after a standby exit and read g = 0.46 at ss. The common mode of the lines had fallen by 0.35 V when the hold opened and was still recovering, and the tails had no headroom. The gain run now starts settled, and the standby exit has its own run.
+- A floating vd source behind 1 kH kept the gain run's vd at the lock point but stopped the ff transient with a varactor cosh overflow and a time step too small. Presets from an operating point with vd held by a floating source came next, and that operating point overflowed the varactor model at ff on a later pump netlist. The gain run now starts from the last state of the exit run.
+- The same floating source in the filter run left the common mode to the pump's feedback, and the operating point overflowed the varactor model's cosh at tt and ff on some netlists. Each line is now held by its own inductor to vcm +/- vd/2. ngspice still logs a cosh overflow at some operating points that it recovers from, so the bench retries a deck with other convergence options before it fails.
+- The detector's jitter read 7.5 ps an edge when its output noise at the threshold was divided by the output slope, because the small-signal gain at the threshold is far above the gain during a 100 ps edge. The noise is now referred to the input and taken over 0.35 / 100 ps.
+- Below 100 kHz the filter impedance shows the pump's output conductance (-66 degrees at 10 kHz), so R1, C1 and C2 are fitted from 100 kHz up.
+- The chord trim spread the ss bandwidth over 2.4 to 6.1 MHz (see above).
+- The first plausibility bound on g (0.2 to 1.5) refused a correct ff run with g = 1.58. g carries the corner's static current, which the V/R bias raises as R1 falls, so the bound is now 0.3 to 3.
+- A 200 ns exit run ended before the redrawn pump's common mode had settled (0.52 V off at tt), and the gain run was refused. The exit run now goes on for 320 ns after the hold opens.
+
+## Open points
+
+- When the hold opens after the pump lead, the line common mode still swings by 0.14 to 0.44 V and needs 120 to 146 ns to come back within 50 mV. The relock figure does not include that swing, which starves the tails while it lasts. The exit run goes on for 320 ns after the hold opens so that the gain run starts settled, and the bench refuses the gain run when the common mode is still 0.1 V off at its end.
+- The pump's own noise sets the jitter. Both tails stay steered into the lines between pulses, so their current noise and flicker reach the filter all the time. A pump whose tails are idle outside the pulses, or larger tail devices, is needed before the stretch row of 1.2 ps can be met.
+- At ss the accepted lock points reach vd = +0.48 V, where the local gain is far below its value at vd = 0 and the trim asks for a code above 7. A flatter bank at ss (the bank change planned for the temperature row) would close both the bandwidth and the relock rows there.
+- The trim counts give the local slope to about 3 counts in 35 at ss. A 4096-cycle window would halve that.
+- The oscillator term takes the core's noise only, with the coil's loss added by hand. Varactor, buffer and bias noise of the oscillator level are not in it, and neither is the reference source's own phase noise or the divider's flip-flops.
+- The charge gain is read with 100 ps pulses. The 1 ns step of the loop comparison overshoots more in the model than on transistors.
