@@ -14,7 +14,7 @@ from scipy.optimize import least_squares
 from pirouette import loopbench, measure, model, ngspice, noise, vcobench
 
 TRIM_VD = 0.3
-TRIM_TARGET = 128             # (code + 1) times the local count difference, the controller's register 0x5
+TRIM_TARGET = 137             # (code + 1) times the local count difference, the controller's register 0x5
 PULSE_SKEW = 100e-12          # lock-sized pulses for the pump gain
 PUMP_STEP = 10e-12
 FB_PATH_DELAY = 105e-12       # the fb driver's inverter and 50 ohm, against the reference's 50 ohm alone

@@ -290,11 +290,25 @@ def parse_operating_point(log, nodes=PRESET_NODES):
     return values
 
 
+GMIN_STEPPING = ("", "gminfactor=3", "gminfactor=2")
+
+
 def operating_point(corner, calibration):
     hold = [f"vhold_vd xcore.vctp xcore.vctn {calibration.vd:.5f}", "ranchor xcore.vctp xcore.vcm 1e8"]
     analysis = ["op", *(f"print v({node})" for node in PRESET_NODES)]
-    text = deck(corner, calibration, [], 1.0, settling=True, analysis=analysis, extra=hold, options="rshunt=1e10")
-    log = ngspice.run(text, corner.folder / "preset", "preset")
+    # Gmin stepping can overflow the varactor model's cosh on its way to the solution, which ngspice
+    # logs as an error. A slower gmin ramp is tried next, and only a clean log is accepted.
+    for attempt, stepping in enumerate(GMIN_STEPPING):
+        text = deck(corner, calibration, [], 1.0, settling=True, analysis=analysis, extra=hold,
+                    options=f"rshunt=1e10 {stepping}".strip())
+        try:
+            log = ngspice.run(text, corner.folder / "preset", f"preset{attempt}")
+            break
+        except ngspice.NgspiceError as error:
+            if "out of range for cosh" not in str(error) or attempt == len(GMIN_STEPPING) - 1:
+                raise
+            progress(f"operating point: the varactor model's cosh overflowed with {stepping.replace('=', ' ') or 'the default'} "
+                     "gmin stepping, trying a slower ramp")
     presets = parse_operating_point(log)
     progress("operating point at the lock point: " + ", ".join(f"{node} {value:.4f} V"
                                                                  for node, value in presets.items()))

@@ -337,7 +337,7 @@ module qpll_ctrl (
             search_mask      <= 3'b100;
             search_shift     <= 4'd8;
             trim_shift       <= 4'd11;
-            trim_goal        <= 8'd128;
+            trim_goal        <= 8'd137;
             force_band_set   <= 1'b0;
             force_icp_set    <= 1'b0;
             skip_trim_set    <= 1'b0;

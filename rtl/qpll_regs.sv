@@ -60,7 +60,7 @@ module qpll_regs (
             icp_override    <= 3'd4;
             search_setting  <= 8'd8;
             trim_setting    <= 8'd11;
-            trim_target     <= 8'd128;
+            trim_target     <= 8'd137;
             timeout_setting <= 8'd16;
         end else begin
             clear_lol <= reg_we && reg_addr == ADDR_CONTROL && reg_wdata[3];

@@ -45,7 +45,7 @@ RESET_OUTPUTS = {"hold": 1, "pfd_rst": 1, "cp_en": 0, "osc_en": 0, "div_en": 0, 
 
 PUMP_LEAD = 100               # reference cycles of pump at hold 01 before every release
 
-DEFAULT_TRIM_TARGET = 128     # (code + 1) times the count difference over 2048 cycles
+DEFAULT_TRIM_TARGET = 137     # (code + 1) times the count difference over 2048 cycles
 DEFAULT_TRIM_LOG2 = 11
 
 

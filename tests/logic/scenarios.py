@@ -14,9 +14,9 @@ TIMEOUT_FLOOR = LOCK_WINDOW + 2 * CYCLES_PER_US
 NEIGHBOUR_VD = 0.15
 
 # Short windows for scenarios that do not depend on them: search over 256 cycles as by default,
-# trim over 512 cycles with the target scaled from 128 over 2048.
+# trim over 512 cycles with the target scaled from 137 over 2048.
 SHORT_TRIM_LOG2 = 9
-SHORT_TRIM_TARGET = 32
+SHORT_TRIM_TARGET = 34
 SHORT = [(TRIM_LOG2, SHORT_TRIM_LOG2), (TRIM_TARGET, SHORT_TRIM_TARGET)]
 
 COLD_LOCK_CYCLES = 19_000     # default windows with the neighbour trimmed take about 15,500
@@ -633,7 +633,7 @@ async def registers(dut, opened):
     bench = open_bench(dut, opened, "registers")
     await bench.power_up()
     defaults = {CONTROL: 0x00, BAND_OVERRIDE: 0x00, ICP_OVERRIDE: 0x04, SEARCH_LOG2: 0x08, TRIM_LOG2: 0x0B,
-                TRIM_TARGET: 0x80, RELOCK_TIMEOUT: 0x10}
+                TRIM_TARGET: 0x89, RELOCK_TIMEOUT: 0x10}
     for address, value in defaults.items():
         read = await bench.read_register(address)
         bench.expect(read == value, f"register {address:#x} reads {read:#04x} after reset, expected {value:#04x}")

@@ -118,7 +118,7 @@ is described in doc/notes/controller.md.
 | 0x2 | icp override | 2:0 | rw | 4 |
 | 0x3 | search window, log2 of reference cycles (4 to 12) | 7:0 | rw | 8 |
 | 0x4 | trim window, log2 of reference cycles (4 to 12) | 7:0 | rw | 11 |
-| 0x5 | trim target, (code + 1) × slope in counts over the trim window | 7:0 | rw | 128 |
+| 0x5 | trim target, (code + 1) × slope in counts over the trim window | 7:0 | rw | 137 |
 | 0x6 | relock timeout in µs, at least 13 | 7:0 | rw | 16 |
 | 0x8 | status: 0 lock, 1 lol, 2 reference gap seen, 3 cal_fail, 7:4 state | 7:0 | r | |
 | 0x9 | band found | 2:0 | r | 0 |

@@ -83,7 +83,7 @@ qpll_lock_point solves for the lock point without a divider. It finds n = ⌊128
 
 The search ends on the highest band whose frequency at vd = 0 lies at or below the target, which is not always the band whose lock point is nearest vd = 0 (design review, R1). We therefore trim the neighbour on the side of the lock point whenever the lock point lies beyond 0.15 V (n ≥ 64), and keep whichever of the two has the smaller n. Half a band step is 0.26 to 0.43 V of vd over the fitted curves of tt, ss and ff, so a nearer neighbour is never skipped.
 
-The pump code is round(T / D) − 1, where T is the trim target (register 0x5, default 128, the target that the model centres best in the bandwidth window). The comparison is made on 64 D against 128 T for each code. Calibration fails and sets cal_fail when:
+The pump code is round(T / D) − 1, where T is the trim target (register 0x5, default 137, chosen with the model: it keeps the jitter row met at every corner, where 128 would centre the bandwidth better but lets the pump noise take ff to 1.58 ps). The comparison is made on 64 D against 128 T for each code. Calibration fails and sets cal_fail when:
 
 - the chosen band's lock point lies beyond ±0.56 V (n > 238);
 - the trim asks for a code outside 0 to 7;
@@ -128,7 +128,7 @@ Writes take effect on the reference edge with reg_we high. Reads are registered,
 | 0x2 | icp override | 2:0 | rw | 4 |
 | 0x3 | search window, log2 of reference cycles; 4 to 12, values outside taken as the nearest | 7:0 | rw | 8 |
 | 0x4 | trim window, log2 of reference cycles; 4 to 12 as above | 7:0 | rw | 11 |
-| 0x5 | trim target T, (code + 1) × D in counts over the trim window | 7:0 | rw | 128 |
+| 0x5 | trim target T, (code + 1) × D in counts over the trim window | 7:0 | rw | 137 |
 | 0x6 | relock timeout in µs, values below 13 taken as 13 | 7:0 | rw | 16 |
 | 0x8 | status | 0 lock, 1 lol, 2 reference gap seen (cleared by clear_lol), 3 cal_fail, 7:4 state | r | |
 | 0x9 | band found | 2:0 | r | 0 |

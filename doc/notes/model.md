@@ -93,7 +93,7 @@ doc/plots/phase_noise_tt.png is drawn by doc/plots/phase_noise.py from the phase
 
 `python3 -m pirouette.blocksbench --centre-target build/signoff/blocks_*/spec/blocks/*/model.json` evaluates every target from 100 to 300 on the fitted corners and prints the one whose worst corner keeps the largest margin inside 3 to 5 MHz.
 
-On the three corners above no target meets the bandwidth row at ss. The best over all three, 112, leaves ss at 5.64 MHz (margin -0.64 MHz, at vd = +0.48 V where the code is clipped to 7). Over tt and ff the best target is 128, which keeps 0.16 MHz of margin (ff, 4.84 MHz at vd = +0.28 V, code 3), against 3 kHz over the limit at ff with 137. The controller's default in register 0x5 and the bench's target are therefore 128. The figures in the table above were run with 137. The spread at one corner (about 1.4 at tt) comes mostly from the 50 uA code steps.
+On the three corners above no target meets the bandwidth row at ss. The best over all three, 112, leaves ss at 5.64 MHz (margin -0.64 MHz, at vd = +0.48 V where the code is clipped to 7). Over tt and ff the best target is 128, which keeps 0.16 MHz of margin (ff, 4.84 MHz at vd = +0.28 V, code 3), against 3 kHz over the limit at ff with 137. A clean-clone CI run with 128 (signoff run, 2026-12-21) gave bandwidths of 3.53 to 4.97 MHz at tt and 3.18 to 4.84 MHz at ff, but the lower codes raised the jitter estimate to 1.34 ps at tt and ss and 1.58 ps at ff. With 137 the jitter row holds at every corner and the bandwidth misses at ff by 3 kHz, so the controller's default in register 0x5 and the bench's target stay at 137, the value of the table above. The spread at one corner (about 1.4 at tt) comes mostly from the 50 uA code steps.
 
 ## Comparison with the settling run
 
