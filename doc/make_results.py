@@ -63,6 +63,9 @@ def worst(row, values):
         numbers = [(float(entry["value"]), entry) for entry in found]
     except ValueError:
         raise SystemExit(f"make_results: a value of row {row['name']} is not a number")
+    # a two-sided row shows the figure with the least margin to either bound
+    if "min" in row and "max" in row:
+        return min(numbers, key=lambda item: min(item[0] - row["min"], row["max"] - item[0]))
     pick = min if "min" in row else max
     value, entry = pick(numbers, key=lambda item: item[0])
     return value, entry

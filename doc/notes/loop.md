@@ -128,7 +128,20 @@ plot shows the common mode at tt.
 ## Whole loop on transistors
 
 `make loop-full` runs the whole closed loop on transistors with the same step at tt, outside CI.
-The present run used the netlists of the results table and the 1.1 us budget of the bench at
+The latest run used the final detector, pump and oscillator leaves (tree of commit cef99e0, which
+the later commits leave unchanged for this run) and the 1.4 us budget (make loop-full, tt,
+2026-12-21, schematic). It took 3,578 s of analysis over 258,097 time points with its free run,
+on a machine shared with a CI run, locked with 32 oscillator cycles in every fb period and settled
+to 20 ps 0.55 us after the step. It held 3.3 ps over the last 20 cycles, against 4.9 ps in the
+settling run of the same netlists (make loop, tt, same tree), and the two error records differ by
+at most 2.0 ps in each of those cycles.
+
+| Run | Hold error (ps) | Settling time (us) | Peak error (ps) | Time points | CPU (s) |
+|---|---|---|---|---|---|
+| settling run, 1.4 us budget | 4.9 | 0.54 | -993 | 83,457 | 579 |
+| make loop-full | 3.3 | 0.55 | -989 | 258,097 | 3,578 |
+
+The run before it used the netlists of the results table and the 1.1 us budget of the bench at
 that time (make loop-full, tt, 2026-12-20, schematic). It took 2,609 s of analysis over 207,699
 time points with its free run, locked with 32 oscillator cycles in every fb period and settled to
 20 ps 0.64 us after the step. It held 2.8 ps over the last 20 cycles, against 1.9 ps in the
@@ -183,6 +196,14 @@ Three causes were found for the difference between the runs:
   to vcm cured it for one version of the pump and not for the next, so the operating point also
   sets rshunt = 10 Gohm. Together they move the preset by less than 0.1 mV. The runs in the
   results table were made before rshunt was added.
+- The clean-clone CI run of 2026-12-21 (commit 54b8f60) stopped the loop bench at ss: with the
+  oscillator's new bias inputs the operating point at the lock point overflowed the varactor
+  model's cosh during gmin stepping again ("2411.84 out of range for cosh"), although it reached
+  the same solution. The operating point now tries the default gmin ramp first and then a slower
+  one (gminfactor 3, then 2), and accepts only a log without an error. At ss the default ramp
+  overflows and the slower one gives a clean log with the CMFB output at 0.806 V; at tt and ff the
+  default ramp is clean (gminfactor 3 alone would overflow at ff, which is why the default comes
+  first).
 - The first loop-full attempt of this version stopped in calibration, because the Makefile passed
   the header and cells as relative paths and the oscillator decks run in their own folders. They
   are now absolute.
