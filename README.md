@@ -47,7 +47,7 @@ jitter is an estimate from simulated sensitivities and device noise. The worst f
 corners is shown with its corner. A row marked pending is on the list in signoff/pending with
 its reason, and the rows from lock_count_low on are the project's own.
 
-The whole closed loop on transistors needs about 45 CPU minutes at one corner, so the loop bench
+The whole closed loop on transistors needs 45 to 60 CPU minutes at one corner, so the loop bench
 uses the two-run form of the specification. lock_typical and lock_corners come from its settling
 run, where the bias, monitor, detector, pump, filter, both varactor banks and the divider's last
 stage with its fb driver are transistors, and an XSPICE oscillator follows the tuning curve
@@ -165,7 +165,7 @@ make test     # the measurement, model and logic tests
 ```
 
 `make tuning` runs the oscillator bench at tt and draws the tuning curves, and `make loop-full`
-runs the whole closed loop on transistors at tt, which takes about 45 CPU minutes. CI
+runs the whole closed loop on transistors at tt, which takes 45 to 60 CPU minutes. CI
 (`.ci/run`) installs Icarus and the Python packages, builds everything, runs the tests and then
 `signoff run` on each configuration.
 
