@@ -148,11 +148,12 @@ fits a 2-core machine. The figures below are the measured costs of the runs name
 | faults | logic fault once, divider fault on div, model fault on blocks at every corner | | 25 |
 | in all | | | 200 |
 
-The clean-clone CI run of commit 54b8f60 (2026-12-21, 8 cores) took 37.8 minutes of wall time
-and 160 CPU minutes in all, the sign-off's spec check 28.3 minutes and its faults 9 minutes. The
-per-run figures come from the ngspice times that each bench prints in that run, and those of vco
-and power from their design runs. On a 2-core machine the whole CI would take about 85 to 100
-minutes against its 120-minute limit, an estimate from the CPU total that was not run.
+The clean-clone CI run of commit 8716d11 (2026-12-21, 8 cores, SIGNOFF OPEN, exit 0) took 40.3
+minutes of wall time and 210 CPU minutes in all, the sign-off's spec check 30.4 minutes and its
+faults 9.4 minutes. That is over the 200 CPU minutes of the budget, and the overrun stands on the
+pending list. The per-run figures come from the ngspice times that each bench prints, and those
+of vco and power from their design runs. On a 2-core machine the whole CI would take about 105
+to 115 minutes against its 120-minute limit, an estimate from the CPU total that was not run.
 
 ## Using it
 
