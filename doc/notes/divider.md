@@ -51,6 +51,18 @@ These come from a design copy of the div bench with the level (2026-12-20, schem
 
 cmos_div2 is one sky130_fd_sc_hd__dfrbp_1 with Q_N fed back to D and RESET_B on rst_n. Q drives the next stage's clock, and the last Q is fb.
 
+## Schematics
+
+The three leaves are drawn by hand in xschem, with vdd at the top, vss at the bottom and the clock running from left to right. To change one, we edit its sheet and run `make netlists`. Each size carries its reason as a text beside the device.
+
+In cml_div2 every connection inside a latch is a wire. The latches are joined by labels, because those wires would cross the sheet:
+- the four clock pair gates take clock_gate_p and clock_gate_n from the coupling network on the left,
+- the master's sense gates take outn and outp back from the slave,
+- the slave's sense gates take master_p and master_n,
+- the slave's tail takes tail_bias.
+
+The sheets were first written by a script as columns of labels. They were redrawn on 2026-12-21 with the same devices, sizes, connections and port order. netgen compared each new netlist with the one before (`netgen -batch lvs` with the kit's sky130A_setup.tcl) and ended with "Final result: Circuits match uniquely." for all three cells, with no property errors. Before and after the redraw, `signoff sim signoff/qpll.toml div` gave a ratio of 32 at 2.9 and 3.5 GHz at tt, ss and ff (2026-12-21, schematic). The planted fault was rewritten for the drawn cmos_div2, where the RESET_B wire lands on the clk wire instead of the rst_n wire. With it applied to a copy of the project, the same bench at tt gave a ratio of 4 at both input frequencies (2026-12-21, schematic).
+
 ## Boundary sweep
 
 The first static stage was placed after one, two and three CML stages, with the same leaves, at 3.5 GHz input, 0.6 Vppd behind 500 ohm per side. The kit's SPICE netlist of dfrbp_1 has no parasitic capacitance, so the sweep was also run with the flip-flop extracted from the kit's own layout with Magic (capacitance only, 16.6 fF of wiring in all).
@@ -96,7 +108,7 @@ The divider keeps its ratio at both crossings.
 
 ## Planted fault
 
-The sign-off configuration carries one divider fault, tests/faults/divider_reset_on_clock.patch. It gives the reset pin of the flip-flop in cmos_div2 the clock's label, as a copied label would. RESET_B then follows the clock, so each CMOS stage passes its clock on instead of dividing it, and the div bench counts 4 input cycles in an fb period. `signoff run` with only the faults check, on a copy of the project with this entry, found the ratio at 4 for both input frequencies at tt, ss and ff, against 32 on the clean copy (2026-12-20, schematic).
+The sign-off configuration carries one divider fault, tests/faults/divider_reset_on_clock.patch. It lands the wire of the flip-flop's RESET_B pin in cmos_div2 on the clk wire instead of the rst_n wire, as a wire dragged to the wrong net would. RESET_B then follows the clock, so each CMOS stage passes its clock on instead of dividing it, and the div bench counts 4 input cycles in an fb period. `signoff run` with only the faults check, on a copy of the project with this entry, found the ratio at 4 for both input frequencies at tt, ss and ff, against 32 on the clean copy (2026-12-20, schematic).
 
 ## Design failures
 
