@@ -1,6 +1,19 @@
 # Front end: detector, pump, filter, bias and reference monitor
 
-The detector, pump and bias sheets are drawn by hand in xschem. The filter and reference monitor sheets are written by the scripts in `tools/schematics/frontend/` (one a block, with shared helpers in `leaf.py`), so for those two we edit the script and run it, never the .sch. After any change, `make netlists` writes build/netlist.
+All five sheets (detector, pump, filter, bias cell and reference monitor) are drawn by hand in xschem, and none has a generator script. After any change, `make netlists` writes build/netlist.
+
+The filter and monitor sheets were written by scripts until 2026-12-21, when they were redrawn by hand with the same devices, sizes, connections and .subckt port order. netgen (`netgen -batch lvs` with the kit's sky130A_setup.tcl) compared the netlist of each drawn sheet with that of the generated one and ended with "Circuits match uniquely." for both cells, with no property errors. Every instance kept its name, nodes and parameters, and only the unnamed inner nodes of the resistor chains were renamed. The generated monitor sheet gave the timer as about 180 kohm with an RC near 45 ns. An ngspice operating point of one unit at tt gives 26.8 kohm, so the five units are about 134 kohm and the RC is near 34 ns, and the drawn sheet says so.
+
+`signoff sim signoff/qpll.toml blocks --corner tt` (2026-12-21, model fitted to schematic runs) was run on two copies of the project that differ only in these two sheets. Every figure it printed was the same:
+
+| Figure | generated sheets | drawn sheets |
+|---|---|---|
+| phase margin (deg) | 59.92 | 59.92 |
+| loop bandwidth over the lock points (MHz) | 3.31 to 4.649 | 3.31 to 4.649 |
+| jitter estimate (ps) | 1.2673 | 1.2673 |
+| R1 / C1 / C2 fitted from the filter run (kohm / pF / pF) | 11.436 / 24.169 / 1.25 | 11.436 / 24.169 / 1.25 |
+
+The planted fault tests/faults/model_c1_half_units.patch now edits the drawn filter sheet. With it applied, the same bench fitted C1 = 12.241 pF and printed a phase margin of 48.09 deg (tt, 2026-12-21, model fitted to schematic runs).
 
 Every figure below comes from the schematic (xschem leaves netlisted by `make netlists`), simulated in ngspice with the block decks in `benches/blocks/` on 2026-12-20. The corners are the sign-off ones (tt, ss, ff) and the two crossings: slow and cold (ss models, 1.71 V, -40 C, named sscold below) and fast and hot at low supply (ff models, 1.71 V, 105 C, named ffhot). No block deck is a sign-off row yet, and none has been run on an extracted netlist.
 
@@ -163,7 +176,7 @@ The crossings were run with the passives at the corner opposite the transistors 
 
 ## Reference monitor (refmon)
 
-Two RC timers (five res_high_po units of W = 0.35 um and L = 26 um, about 180 kohm, into 0.25 pF of MIM) charge from vdd. One is emptied while ref is high and the other while ref is low, so a reference stuck at either level is caught. A kit OR2 trips when either timer passes about half the supply and drives ref_lost. en low opens the timer supply and holds both timers empty, so ref_lost stays low.
+Two RC timers (five res_high_po units of W = 0.35 um and L = 26 um, about 134 kohm at tt, into 0.25 pF of MIM) charge from vdd. One is emptied while ref is high and the other while ref is low, so a reference stuck at either level is caught. A kit OR2 trips when either timer passes about half the supply and drives ref_lost. en low opens the timer supply and holds both timers empty, so ref_lost stays low.
 
 | Port | Direction | Meaning |
 |---|---|---|

@@ -105,7 +105,7 @@ Against the settling run of `signoff sim signoff/qpll.toml loop --corner tt --ou
 
 tests/faults/model_c1_half_units.patch draws the C1 units of xschem/lf.sch 38.5 um by 19.25 um instead of square, which halves C1 on both lines. The filter run fits the smaller C1, the zero moves up towards the crossover, and the phase margin falls below 55 degrees.
 
-With the patch applied to a copy of the tree (`make netlists`, then `signoff sim signoff/qpll.toml blocks --corner tt`), the filter run fitted C1 = 12.20 pF and the bench printed pm_deg = 48.78 against 59.30 without it (runs with the 60 ns pump lead of the bench's first exit sequence), so phase_margin fails at tt. The fault reruns the whole bench at every corner, about 4 CPU minutes each.
+With the patch applied to a copy of the tree (`make netlists`, then `signoff sim signoff/qpll.toml blocks --corner tt`), the filter run fitted C1 = 12.24 pF and the bench printed pm_deg = 48.09 against 59.92 without it (runs of 2026-12-21 on the drawn filter sheet), so phase_margin fails at tt. The fault reruns the whole bench at every corner, about 4 CPU minutes each.
 
 ## Design failures met
 
