@@ -14,7 +14,7 @@ from scipy.optimize import least_squares
 from pirouette import loopbench, measure, model, ngspice, noise, vcobench
 
 TRIM_VD = 0.3
-TRIM_TARGET = 137             # (code + 1) times the local count difference, the controller's register 0x5
+TRIM_TARGET = model.TRIM_TARGET
 PULSE_SKEW = 100e-12          # lock-sized pulses for the pump gain
 PUMP_STEP = 10e-12
 FB_PATH_DELAY = 105e-12       # the fb driver's inverter and 50 ohm, against the reference's 50 ohm alone
@@ -42,7 +42,7 @@ def calibrate(corner):
     jobs = [(band, vd, 0.0, vcobench.TUNE_STOP, vcobench.WINDOW) for band in vcobench.BANDS
             for vd in (-TRIM_VD, TRIM_VD)]
     chords = np.array(vcobench.run_all(folder, jobs)).reshape(-1, 2)
-    band, _, _, _ = loopbench.trim(chords)
+    band, _, _ = loopbench.trim(chords)
     near = [b for b in (band - 1, band, band + 1) if 0 <= b < len(chords)]
     centres = dict(zip(near, vcobench.run_all(folder, [(b, 0.0, 0.0, vcobench.TUNE_STOP, vcobench.WINDOW)
                                                        for b in near])))

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pirouette import measure, ngspice, vcobench
+from pirouette import measure, model, ngspice, vcobench
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -27,8 +27,6 @@ OUTPUT_LOAD = 150e-15
 
 TRIM_VD = 0.3                 # the controller's trim points, vd = +/-0.3 V
 LOCK_RANGE = 0.56             # calibration fails beyond this lock point
-ICP_STEP = 50e-6
-ICP_KVCO_TARGET = 250e-6 * 90e6   # pump current times oscillator gain of the loop design, A Hz/V
 
 TRANSISTOR_STEP = 6e-12       # 52 steps a cycle at 3.2 GHz
 # Larger steps leave the detector and pump pulses too coarse: at 50 and 100 ps the hold error
@@ -88,11 +86,11 @@ def corner_from_environment():
 
 
 # CALIBRATION
-# The controller's own algorithm on the transistor oscillator: lock point of every band from the
-# two trim points, the band whose lock point is nearest vd = 0, and the pump code from the chord.
+# The band whose chord lock point is nearest vd = 0, then the controller's pump trim on the counts
+# that its quadratic through vd = -0.3, 0 and +0.3 V gives.
 
 def trim(frequencies):
-    """Band, lock point, chord gain and pump code from each band's frequencies at vd = -0.3 and +0.3 V."""
+    """Band, lock point and chord gain from each band's frequencies at vd = -0.3 and +0.3 V."""
     frequencies = np.asarray(frequencies, dtype=float)
     if frequencies.ndim != 2 or frequencies.shape[1] != 2 or not np.all(np.isfinite(frequencies)):
         raise CalibrationError(f"trim needs a finite pair of frequencies for each band, got shape {frequencies.shape}")
@@ -103,10 +101,19 @@ def trim(frequencies):
     band = int(np.argmin(np.abs(lock_points)))
     if abs(lock_points[band]) > LOCK_RANGE:
         raise CalibrationError(f"calibration fails, the best band's lock point is {lock_points[band]:+.3f} V")
-    code = int(round(ICP_KVCO_TARGET / gains[band] / ICP_STEP)) - 1
-    if not 0 <= code <= 7:
-        raise CalibrationError(f"calibration fails, the trim asks for pump code {code}")
-    return band, float(lock_points[band]), float(gains[band]), code
+    return band, float(lock_points[band]), float(gains[band])
+
+
+def pump_code(fit, lock_vd):
+    """The code that the controller trims to at this lock point, from its three counts."""
+    counts = model.held_counts(fit, TRIM_VD, TARGET_HZ - fit.frequency(lock_vd), model.LoopParameters.typical())
+    try:
+        code = model.trim_from_counts(*counts, model.TRIM_TARGET)[1]
+    except ValueError as error:
+        raise CalibrationError(f"calibration fails, {error}") from None
+    if code is None:
+        raise CalibrationError(f"calibration fails, the trim counts {counts} ask for a pump code outside 0 to 7")
+    return code
 
 
 def calibrate(corner):
@@ -118,7 +125,7 @@ def calibrate(corner):
         progress(f"calibration band {band}: {frequencies[-1][0] / 1e9:.4f} GHz at vd -0.3 V, "
                  f"{frequencies[-1][1] / 1e9:.4f} GHz at +0.3 V")
     frequencies = np.array(frequencies)
-    band, lock_point, kvco, code = trim(frequencies)
+    band, lock_point, kvco = trim(frequencies)
 
     # quadratic through the trim points and the centre, for the settling run's oscillator
     centre = vcobench.run_point(folder, band, 0.0, 0.0, vcobench.TUNE_STOP, vcobench.WINDOW)
@@ -129,6 +136,7 @@ def calibrate(corner):
     if roots.size == 0:
         raise SystemExit("loopbench: the fitted tuning curve never reaches the target")
     vd = float(roots[np.argmin(np.abs(roots - lock_point))])
+    code = pump_code(model.BandFit(centre=c0, slope=c1, curvature=c2), vd)
     progress(f"calibration chose band {band}, pump code {code}, lock point {vd:+.4f} V")
     return Calibration(band=band, icp=code, vd=vd, kvco=kvco, coefficients=(c0, c1, c2))
 

@@ -488,6 +488,7 @@ def worst(figures, key, lowest=True):
 SEARCH_WINDOW = 256
 SEARCH_SETTLE = 0.2e-6
 TRIM_WINDOW = 2048
+TRIM_TARGET = 137             # (code + 1) times the local count difference, the controller's register 0x5
 TRIM_SETTLE = 1.0e-6          # four hold time constants before each trim count
 WAKE_CYCLES = 16              # oscillator start after standby, reference cycles
 PUMP_LEAD_CYCLES = 100        # pump on with the detector in reset before the hold opens

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pirouette import loopbench
+from pirouette import loopbench, model
 
 
 def bands(centres, gain=100e6):
@@ -13,7 +13,7 @@ def bands(centres, gain=100e6):
 
 def test_trim_picks_the_band_with_lock_point_nearest_zero():
     # band 1 locks at +0.05 V, band 2 at -0.20 V
-    band, lock_point, gain, code = loopbench.trim(bands([3.10e9, 3.195e9, 3.22e9]))
+    band, lock_point, gain = loopbench.trim(bands([3.10e9, 3.195e9, 3.22e9]))
     assert band == 1
     assert lock_point == pytest.approx(0.05, abs=1e-9)
     assert gain == pytest.approx(100e6)
@@ -27,11 +27,22 @@ def test_trim_worst_pick_in_both_orders():
     assert second[0] == 1 and second[1] == pytest.approx(-0.1, abs=1e-9)
 
 
-def test_trim_pump_code_follows_the_gain():
-    # 250 uA x 90 MHz/V: 90 MHz/V asks for 250 uA (code 4), 180 MHz/V for 125 uA, rounded to code 1 or 2
-    assert loopbench.trim(bands([3.2e9], gain=90e6))[3] == 4
-    assert loopbench.trim(bands([3.2e9], gain=60e6))[3] == 7
-    assert loopbench.trim(bands([3.2e9], gain=150e6))[3] == 2
+def linear(gain, curvature=0.0):
+    return model.BandFit(centre=3.2e9, slope=gain, curvature=curvature)
+
+
+def test_pump_code_follows_the_local_gain():
+    # 90 MHz/V gives 34 or 35 counts across the held step: 137 / 34.6 - 1 rounds to code 3
+    assert loopbench.pump_code(linear(90e6), 0.0) == 3
+    assert loopbench.pump_code(linear(60e6), 0.0) == 5
+    assert loopbench.pump_code(linear(150e6), 0.0) == 1
+
+
+def test_pump_code_takes_the_slope_at_the_lock_point_in_both_directions():
+    # 100 MHz/V at vd = 0 and -60 MHz/V^2: 76 MHz/V at +0.2 V, 124 MHz/V at -0.2 V
+    bent = linear(100e6, curvature=-60e6)
+    assert loopbench.pump_code(bent, 0.2) == 4
+    assert loopbench.pump_code(bent, -0.2) == 2
 
 
 def test_trim_fails_when_no_band_reaches_the_target():
@@ -39,9 +50,14 @@ def test_trim_fails_when_no_band_reaches_the_target():
         loopbench.trim(bands([3.0e9, 3.05e9]))
 
 
-def test_trim_fails_when_the_code_leaves_its_range():
+def test_pump_code_fails_when_the_code_leaves_its_range():
     with pytest.raises(loopbench.CalibrationError, match="pump code"):
-        loopbench.trim(bands([3.2e9], gain=30e6))
+        loopbench.pump_code(linear(30e6), 0.0)
+
+
+def test_pump_code_fails_on_a_falling_band():
+    with pytest.raises(loopbench.CalibrationError, match="do not rise"):
+        loopbench.pump_code(linear(-90e6), 0.0)
 
 
 def test_trim_fails_on_a_falling_band():
