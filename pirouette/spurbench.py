@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pirouette import iqbench, measure, ngspice, spectrum, vcobench
+from pirouette import iqbench, loopbench, measure, model, ngspice, spectrum, vcobench
 
 REFERENCE_HZ = 100e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
@@ -20,10 +20,8 @@ HARMONICS = 3
 RIPPLE_CYCLES = 6
 DRIFT_CYCLES = 6
 
-# Pump trim of the loop design: Icp times the chord gain over vd = +/-0.3 V.
+# The controller's trim points, vd = +/-0.3 V and 0
 TRIM_VD = 0.3
-ICP_STEP = 50e-6
-ICP_KVCO_TARGET = 250e-6 * 90e6
 GAIN_STEP = 0.05                 # vd step either side of the lock point for Kvco
 
 # Phase search on the fb clock. A short run times the divider's delay first, so that the search
@@ -170,17 +168,17 @@ def deck(header, netlist, band, icp, clock_shift, preset, stop=STOP):
 # OSCILLATOR GAIN AND PUMP CODE
 
 def oscillator(folder, band, vd):
-    """Kvco at the lock point and the pump code that the trim picks from the chord over +/-0.3 V."""
-    points = (-TRIM_VD, TRIM_VD, vd - GAIN_STEP, vd + GAIN_STEP)
+    """Kvco at the lock point and the pump code that the controller's trim picks there."""
+    points = (-TRIM_VD, 0.0, TRIM_VD, vd - GAIN_STEP, vd + GAIN_STEP)
     jobs = [(band, point, 0.0, vcobench.TUNE_STOP, vcobench.WINDOW) for point in points]
-    chord_low, chord_high, low, high = vcobench.run_all(folder / "oscillator", jobs)
-    chord = (chord_high - chord_low) / (2 * TRIM_VD)
+    trim_low, trim_centre, trim_high, low, high = vcobench.run_all(folder / "oscillator", jobs)
     gain = (high - low) / (2 * GAIN_STEP)
-    if chord <= 0 or gain <= 0:
+    if trim_high <= trim_low or gain <= 0:
         raise BenchError(f"band {band} does not rise with vd around the lock point")
-    code = int(round(ICP_KVCO_TARGET / chord / ICP_STEP)) - 1
-    if not 0 <= code <= 7:
-        raise BenchError(f"the trim asks for pump code {code}")
+    try:
+        code = loopbench.pump_code(model.fit_band(trim_low, trim_centre, trim_high, TRIM_VD), vd)
+    except loopbench.CalibrationError as error:
+        raise BenchError(str(error)) from None
     return gain, code
 
 
