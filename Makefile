@@ -4,9 +4,9 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 SHELL := /bin/bash
 
-.PHONY: all setup netlists test loop loop-full tuning clean
+.PHONY: all setup netlists layout test loop loop-full tuning clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -17,6 +17,29 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist/raw $<
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends $*/' -e '/^\.end$$/d' build/netlist/raw/$*.spice > $@
 	grep -q '^\.subckt $* ' $@
+
+# LAYOUT
+# Magic writes the cell and the device cells of the kit's generators into build/layout.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/varbank.gds build/netlist/varbank.lvs.spice build/extracted/varbank_merged.spice
+
+build/layout/varbank.gds: layout/varbank.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/varbank.tcl < /dev/null > magic.log
+	test -s $@ -a -s build/layout/varbank.mag
+
+# signoff's LVS multiplies by m only, while the kit's varactor takes its fingers as VM, so the
+# LVS netlist writes VM as m. ngspice never reads it.
+build/netlist/varbank.lvs.spice: build/netlist/varbank.spice layout/varactor_fingers.py
+	$(PYTHON) layout/varactor_fingers.py lvs $< $@
+
+# Magic extracts every varactor finger as its own device, 320 in a bank, which makes a transient
+# of the oscillator a hundred times slower. The oscillator configuration simulates this copy, in
+# which the fingers of each varactor are one instance again, as in the schematic.
+build/extracted/varbank_merged.spice: build/layout/varbank.gds build/netlist/varbank.lvs.spice layout/varactor_fingers.py
+	signoff extract signoff/varbank.toml varbank
+	$(PYTHON) layout/varactor_fingers.py merge build/extracted/varbank.spice $@
 
 setup:
 	$(PYTHON) -m pip install --quiet --root-user-action=ignore ".[test]"

@@ -181,5 +181,6 @@ runs the whole closed loop on transistors at tt, which takes 45 to 60 CPU minute
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | the design review, design notes and plots |
 
-The detector, pump and bias sheets are drawn by hand in xschem. The other leaves are still
-written by the scripts in tools/schematics, and each of those sheets names its script.
+Every leaf sheet is drawn by hand in xschem, and the Makefile netlists it. The varactor-and-bank
+cell is also drawn in Magic by layout/varbank.tcl (`make layout`), and every bench that holds the
+bank simulates its extracted netlist.
