@@ -53,10 +53,12 @@ def deck(name, band, vd, vcm_step, stop, temperature=None):
         f".include {root / 'spice' / 'qvco.spice'}",
         "",
         "* SUPPLY AND CONTROLS",
+        "* The pump's common-mode feedback holds the lines at the bias leaf's vcm, which sits a few mV",
+        "* below vdd/2, so the control sources follow vcm as the pump would.",
         "vsupply vdd 0 {vdd}",
         "ven en 0 {vdd}",
-        f"vctp vctp 0 {{vdd/2+{vcm_step:g}+{vd / 2:g}}}",
-        f"vctn vctn 0 {{vdd/2+{vcm_step:g}-{vd / 2:g}}}",
+        f"bctp vctp 0 v=v(vcm){vcm_step + vd / 2:+.6g}",
+        f"bctn vctn 0 v=v(vcm){vcm_step - vd / 2:+.6g}",
     ]
     for bit in range(3):
         lines.append(f"vband{bit} band{bit} 0 {'{vdd}' if bits[bit] else '0'}")
@@ -87,7 +89,9 @@ def deck(name, band, vd, vcm_step, stop, temperature=None):
         "bkick_i xq.in xq.ip i={akick}*sin(2*pi*fkick*time)*(time<tkick)",
         "bkick_q xq.qn xq.qp i={akick}*cos(2*pi*fkick*time)*(time<tkick)",
         "",
-        ".options method=trap",
+        "* Direct Newton and gmin stepping can both overflow the varactor model's cosh at the operating",
+        "* point (ff, vd = +0.33 V), so the operating point is found by source stepping alone.",
+        ".options method=trap noopiter gminsteps=0",
         ".control",
         "set num_threads=1",
         f"tran {TIME_STEP:g} {stop:g} 0 {TIME_STEP:g}",
@@ -175,12 +179,44 @@ def lock_band(freq):
     return best
 
 
-def main():
+def gains(folder, band):
+    """Differential and common-mode tuning gains at CMRR_VD in one band, and the CMRR over them."""
+    dm_jobs = [(band, vd + sign * DM_STEP, 0.0, TUNE_STOP, WINDOW) for vd in CMRR_VD for sign in (-1, 1)]
+    cm_jobs = [(band, vd, sign * CM_STEP, CM_STOP, CM_WINDOW) for vd in CMRR_VD for sign in (-1, 1)]
+    results = run_all(folder, dm_jobs + cm_jobs)
+    dm = np.array(results[:len(dm_jobs)]).reshape(-1, 2)
+    cm = np.array(results[len(dm_jobs):]).reshape(-1, 2)
+    kdm = (dm[:, 1] - dm[:, 0]) / (2 * DM_STEP)
+    kcm = (cm[:, 1] - cm[:, 0]) / (2 * CM_STEP)
+    with open(folder / "gains.csv", "w") as handle:
+        handle.write("band,vd,kdm_hz_per_v,kcm_hz_per_v\n")
+        for vd, differential, common in zip(CMRR_VD, kdm, kcm):
+            handle.write(f"{band},{vd:.3f},{differential:.6e},{common:.6e}\n")
+    return measure.cmrr_db(kdm, kcm)
+
+
+def cmrr_band(arguments):
+    """Band given by --cmrr-band, or None for the whole bench."""
+    if not arguments:
+        return None
+    if len(arguments) != 2 or arguments[0] != "--cmrr-band" or arguments[1] not in [str(band) for band in BANDS]:
+        raise BenchError(f"usage: vcobench [--cmrr-band 0..{BANDS[-1]}], got {' '.join(arguments)}")
+    return int(arguments[1])
+
+
+def main(arguments):
+    only_band = cmrr_band(arguments)
     for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         if not os.environ.get(variable):
             raise BenchError(f"{variable} is not set")
     folder = Path(os.environ["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
+
+    # CMRR ALONE
+    # For mismatch samples, which keep the nominal lock band and skip the tuning and temperature runs.
+    if only_band is not None:
+        print(f"cmrr_db = {gains(folder, only_band):.1f}")
+        return
 
     # TUNING CURVES
     jobs = [(band, float(vd), 0.0, TUNE_STOP, WINDOW) for band in BANDS for vd in VD_GRID]
@@ -198,18 +234,7 @@ def main():
     # the varactor bias lines through the blocking capacitors and takes tens of ns to fade.
     band, crossing = lock_band(freq)
     print(f"cmrr in band {band}, which reaches {TARGET_HZ / 1e9:g} GHz at vd {crossing:+.3f} V", file=sys.stderr)
-    dm_jobs = [(band, vd + sign * DM_STEP, 0.0, TUNE_STOP, WINDOW) for vd in CMRR_VD for sign in (-1, 1)]
-    cm_jobs = [(band, vd, sign * CM_STEP, CM_STOP, CM_WINDOW) for vd in CMRR_VD for sign in (-1, 1)]
-    results = run_all(folder, dm_jobs + cm_jobs)
-    dm = np.array(results[:len(dm_jobs)]).reshape(-1, 2)
-    cm = np.array(results[len(dm_jobs):]).reshape(-1, 2)
-    kdm = (dm[:, 1] - dm[:, 0]) / (2 * DM_STEP)
-    kcm = (cm[:, 1] - cm[:, 0]) / (2 * CM_STEP)
-    with open(folder / "gains.csv", "w") as handle:
-        handle.write("band,vd,kdm_hz_per_v,kcm_hz_per_v\n")
-        for vd, differential, common in zip(CMRR_VD, kdm, kcm):
-            handle.write(f"{band},{vd:.3f},{differential:.6e},{common:.6e}\n")
-    cmrr = measure.cmrr_db(kdm, kcm)
+    cmrr = gains(folder, band)
 
     # ONE CODE ACROSS TEMPERATURE
     # A part calibrated cold may warm up in lock, and the reverse, with band and pump code held.
@@ -230,7 +255,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (BenchError, measure.MeasureError, ngspice.NgspiceError, OSError) as error:
         # the sign-off tool reads any line with an equals sign as a figure
         print(f"vco bench failed: {error}".replace("=", ":"), file=sys.stderr)

@@ -122,3 +122,26 @@ def test_deck_needs_the_signoff_files(monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
     with pytest.raises(KeyError):
         vcobench.deck("point", 4, 0.0, 0.0, 12e-9)
+
+
+def test_deck_holds_the_lines_at_the_bias_leaf_vcm(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    lines = vcobench.deck("point", 4, -0.56, 0.05, 70e-9).splitlines()
+    assert "bctp vctp 0 v=v(vcm)-0.23" in lines
+    assert "bctn vctn 0 v=v(vcm)+0.33" in lines
+    assert ".options method=trap noopiter gminsteps=0" in lines
+    assert not [line for line in lines if "vdd/2" in line and not line.startswith("*")]
+
+
+# CMRR ALONE
+
+def test_cmrr_band_option():
+    assert vcobench.cmrr_band([]) is None
+    assert vcobench.cmrr_band(["--cmrr-band", "4"]) == 4
+
+
+@pytest.mark.parametrize("arguments", [["--cmrr-band"], ["--cmrr-band", "8"], ["--cmrr-band", "x"], ["--band", "4"]])
+def test_cmrr_band_option_refuses_bad_input(arguments):
+    with pytest.raises(BenchError):
+        vcobench.cmrr_band(arguments)

@@ -2,7 +2,7 @@
 
 The quadrature oscillator is two complementary LC cores locked in quadrature by NMOS and PMOS coupling devices. Each core drives its own tank, a 2.0 nH coil (pi model, spice/coil.spice) with one copy of the varactor-and-bank cell, and each tank feeds an output buffer and a divider buffer. The level is spice/qvco.spice. Its leaves are qvco_core, varbank, varbias, outbuf and divbuf.
 
-Every figure below comes from the schematic (the leaves as netlisted by `make netlists`, with the levels' estimated wire loads). A run is named by its bench and corner, and all of them were made on 2026-12-20.
+Every figure below comes from the schematic (the leaves as netlisted by `make netlists`, with the levels' estimated wire loads), except the estimate with the extracted capacitance under Extracted bank. A run is named by its bench and corner. Runs were made on 2026-12-20, except those under Varactor bias, which were made on 2026-12-21.
 
 ## Core
 
@@ -29,7 +29,7 @@ All varactors are sky130_fd_pr__cap_var_lvt, 2 um by 0.18 um and 40 fingers (VM 
 
 - Pair A has its wells on vctp and its gates on the tank through 578 fF MIM blocking capacitors. Pair B has its gates on vctn and its wells on the tank through the same capacitors. A differential step then moves both pairs the same way and a common-mode step moves them in opposite directions.
 - The gate nodes of pair A are biased from vb1 and the well nodes of pair B from vb2, each through 10 k of res_high_po. A divider of 1 : 1.4 : 1 between vb1 and vb2 inside varbank gives the second sub-pair of each pair its own bias, which places the two sub-pairs 0.5 V apart in vd.
-- varbias is a string of matched res_high_po from vdd to vss with its middle on vcm, so vb1 + vb2 stays near 2 vcm whatever the corner. That balance keeps pair A and pair B on the same point of their curves, and it sets the common-mode rejection. At tt, vb1 is 0.40 V above vcm and vb2 is 0.42 V below it (op run of the level). The 16 mV difference comes from the unequal drops of the two enable switches (see the open points).
+- varbias is a string of res_high_po from vdd to vss with its middle on vcm. Its ends set vb1 and vb2 about 0.45 V from vcm, and its taps carry a designed offset (see Varactor bias below).
 - The stock xschem symbol writes VM both as the kit's multiplier and as m, and ngspice then applies it twice (VM = 4 gave 15 times the capacitance of one finger). The varactor instances therefore carry a format that leaves m out. Repeating the instance instead is correct but made the level about 15 times slower.
 
 The band bank is binary, with units of two 105 fF MIM capacitors and an NMOS switch between them (16 um a unit). A switch is on while its band bit is low, so the code raises the frequency as it counts up. The switch drivers are inverters inside varbank, which therefore has a vdd port ahead of the others (`vdd vss tp tn vctp vctn vb1 vb2 band0 band1 band2`). Resistors of 20 k tie the switch nodes to the band bit, so an open switch sits at vdd. The fixed tank capacitance is a 1.33 pF MIM from each tank node to vss.
@@ -195,6 +195,156 @@ We turned the mismatch of one block or device group off in copies of the sample 
 - Sample 11 (3.365 degrees at the outputs on the same leaves) fell to 0.035 degree with the varactor mismatch off, and stayed at 3.2 to 3.6 degrees with the core or the buffers off. The varactor fingers now set most of the remaining error and the margin of iq_error. That margin (0.35 degree) still depends on the draw.
 - Coupling devices 1.5 times wider (ratio 0.75) made both samples worse (4.227 and 3.746 degrees) and lowered the frequency by 11 MHz, so the ratio stays at 0.5.
 
+## Varactor bias
+
+varbias is drawn by hand in xschem. Its string runs from vdd through the enable switch MENP, RT, vb1, RM1, vcm, RM2, vb2, RB and the enable switch MENN to vss, and vcm comes from the bias leaf. Both varbank copies load the string with their sub-pair dividers, about 2.55 k between vb1 and vb2.
+
+| Device | Size | Purpose |
+|---|---|---|
+| MENP | pfet_01v8, 160 um / 0.15 um, 32 fingers | enable, about 10 mV drop |
+| MENN | nfet_01v8, 40 um / 0.15 um, 8 fingers | enable, the same drop as MENP |
+| RT, RB | res_high_po 1.41 um wide, 3.25 um and 2.98 um long | ends, about 0.5 k at each output |
+| RM1, RM2 | res_high_po 1.41 um wide, 23.0 um and 24.1 um long | middle, with the tap moved toward vb1 |
+
+The lengths were found with operating points of the level (bias leaf, both banks, band 4, vd = 0) so that vb1 + vb2 sits 20 mV below 2 vcm, the average offset is 0.455 V and the string puts no current into vcm. The bias leaf's vcm has about 9 k of source resistance, so a string current into it would move the control lines' reference too.
+
+| Operating point (op run of the level, schematic, 2026-12-21) | tt | ss | ff |
+|---|---|---|---|
+| vcm (V) | 0.8963 | 0.8520 | 0.9398 |
+| vb1 - vcm, and vcm - vb2 (V) | 0.4450, 0.4650 | 0.4233, 0.4423 | 0.4669, 0.4881 |
+| vb1 + vb2 - 2 vcm (mV) | -20.0 | -19.0 | -21.2 |
+
+The vco bench now holds the control lines at the bias leaf's vcm (a source on each line that follows v(vcm)), as the pump's common-mode feedback does in the loop. It used to hold them at vdd/2, which lies 8 mV above vcm at tt, 6 mV at ss and 11 mV at ff. That was the source of the 16 mV difference between the two pair biases recorded in the open points, and the enable switches gave only 2.7 mV of it (vb1 + vb2 - 2 vcm = -2.7 mV in an op run of the old leaf, tt). The iq and spur benches take their short oscillator runs from the same deck, so their lines now also sit at vcm.
+
+### What sets the common-mode rejection
+
+We looked for the pair A/B asymmetry of the running oscillator with design runs of the level at tt, band 4, in which varbias was replaced by ideal sources at vdd/2 +/- 0.41 V so that the DC bias is exactly balanced. The common-mode gain comes from +/-50 mV steps on both lines, as in the bench (schematic, 2026-12-21).
+
+| Run | vd = -0.56 V | vd = +0.56 V |
+|---|---|---|
+| Balanced bias, 70 ns, window from 55 ns (MHz/V) | -4.73 | +5.15 |
+| Balanced bias, 150 ns, windows from 55, 85 and 135 ns (MHz/V) | -4.69, -4.69, -4.69 | not run |
+| vb1 + vb2 set 20 mV below vdd, 70 ns (MHz/V) | -0.83 | +1.77 |
+
+- The balanced level gives about 23.5 dB at both ends of the range against a differential gain of 71 to 75 MHz/V, so a bias that is balanced by construction misses the row. The asymmetry is worth about 25 mV of offset (the gain crosses zero near -24 mV at vd = -0.56 V and -30 mV at +0.56 V).
+- It is settled, not a start-up transient. The 150 ns run gives the same gain in every window, and in a 100 ns run at vd = -0.56 V the mean of each floating varactor node lies within 0.7 mV of its bias line from 80 to 100 ns.
+- The bank alone does not show it. We drove varbank with ideal sources on tp and tn rebuilt from the harmonics of a 100 ns run of the balanced level at vd = -0.56 V (80 to 100 ns) and read the admittance at the fundamental. With the fundamental alone the capacitance changes 62.5 dB less for a common-mode step than for a vd step, and the conductance changes by -0.6 uS/V. Adding the second harmonic (6.6 mV at each tank node, in common mode) leaves the capacitance balanced but moves the conductance by 45 uS/V, about half of its change with vd (97 uS/V).
+
+The cause is therefore the tank's second-harmonic common mode. Mixed by the varactors it gives a loss at the fundamental whose sign is opposite in pair A and pair B, because pair B sees the tank with the opposite polarity. The two cancel while the pairs sit at the same point of their curves, and a common-mode step moves them apart in opposite directions, so the loss changes with the common mode. The quadrature coupling then turns the tank's loss into a frequency change. The tank's second harmonic comes from the cores, which the bank cannot remove.
+
+We set the balance with a designed DC offset that cancels this term: RM1 is shorter than RM2, so vb1 + vb2 sits 20 mV below 2 vcm at every corner. The term grows with the swing, so the best offset depends on the corner. From the gains of the runs above and of the bench, it lies near -11 mV at ss, -25 mV at tt and -30 mV at ff, and -20 mV balances tt against ss. A first choice of -25 mV gave 38.5 dB at tt but 26.8 dB at ss (`python3 -m pirouette.vcobench --cmrr-band 4` at tt and `signoff sim signoff/qpll.toml vco --corner ss`, scratch copy of the tree, schematic, 2026-12-21). Removing the second harmonic at the tank, for example with a filter on the core tails, was not tried.
+
+### Mismatch
+
+The CMRR of the final leaves was run once over the 12 fixed-seed samples at tt, outside CI. The option `--cmrr-band N` of the vco bench runs only the gain points of band N (10 differential runs of 12 ns and 10 common-mode runs of 70 ns, about 6 CPU minutes) and prints cmrr_db alone. Each sample got the header that signoff hands over for it (the tt header with MC_MM_SWITCH = 1 and seed = N) and the cells that `signoff sim` wrote for the vco bench, and band 4 is the nominal lock band at tt (schematic, 2026-12-21).
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| CMRR (dB) | 27.1 | 22.2 | 24.8 | 37.3 | 30.9 | 24.8 | 24.7 | 31.1 | 22.4 | 22.4 | 35.0 | 31.2 |
+| Worst point, vd (V) | -0.56 | +0.56 | +0.00 | +0.56 | +0.00 | -0.56 | +0.56 | -0.56 | +0.28 | +0.56 | +0.00 | +0.00 |
+| Common-mode gain there (MHz/V) | -2.83 | +6.20 | -5.98 | +1.10 | -2.96 | -3.83 | +4.59 | -1.80 | -7.73 | +6.29 | -1.83 | -2.84 |
+
+The worst of the 12 samples gives 22.2 dB (sample 2), and 6 of them lie below the 26 dB of the row, against 34.8 dB without mismatch. The 12 runs took 316 to 415 s each with one ngspice at a time, about 75 CPU minutes in all. We turned the mismatch of one block off in copies of the sample 2 cells (a `.param MC_MM_SWITCH=0` and `mismatch_factor=0` inside the block's subcircuit, same command and header):
+
+| Sample 2, mismatch off in | none | varbank (all of it) | varbank except its varactors (mismatch_factor = 0) |
+|---|---|---|---|
+| CMRR (dB) | 22.2 | 33.5 | 22.1 |
+
+The varactor mismatch of the bank sets the spread. It unbalances the capacitance slopes of the two pairs by an amount that changes from sample to sample, so no fixed offset can cancel it. The varbias resistors (0.36% to 1% of body mismatch for their areas) move vb1 + vb2 by about 4 mV rms, worth about 0.8 MHz/V, and do not set it. Larger varactor fingers or more of them per group in varbank would narrow the spread. tuning_cmrr itself is judged without mismatch.
+
+### Tuning range across temperature
+
+band_hold_temperature asks that the band holding 3.2 GHz keeps tuning beyond the worst accepted lock point (half a band step from its centre) after the drift from -40 to 105 C. At ss it is limited by the upper side of band 5, because the kit moves the varactor's C-V curve by +0.112 V at ss and -0.112 V at ff (cnwvc_vt1, vt2 and vtr in the kit's corner files). The curve centre then moves by about 0.22 V of vd, to negative vd at ss and positive vd at ff.
+
+A bias that follows the varactor corner would raise the pair offset by 0.112 V at ss. The varactor model is a pure charge and has no DC behaviour to sense. In the kit's process statistics its threshold follows lvp_threshold, the low-voltage PMOS threshold, so we looked for a MOS voltage that follows it. Gate-source voltages of diode-connected devices of 10 um by 1 um at a fixed current show why it does not work here (op runs, schematic, 2026-12-21):
+
+| Device and current density | Vgs at tt, 27 C (V) | ss at 105 C (mV) | ff at -40 C (mV) | ss at -40 C, tt at -40 C (mV) |
+|---|---|---|---|---|
+| pfet_01v8_lvt, 1 uA/um | 0.648 | -32 | +17 | +179, +97 |
+| pfet_01v8_lvt, 4 uA/um | 0.837 | -9 | -5 | +146, +69 |
+| pfet_01v8_lvt, 16 uA/um | 1.167 | +41 | -47 | +101, +23 |
+| nfet_01v8, 16 uA/um | 0.937 | +24 | -23 | +12, -5 |
+
+The PMOS threshold does follow the varactor at a fixed temperature (+77 to +85 mV at ss against tt at -40 C). The signoff corners pair ss with 105 C and ff with -40 C, however, and the threshold's temperature coefficient of about -1 mV/K cancels the process shift there. Only at high current density, where the coefficient is small, does about +41 mV remain, and there Vsg is 1.17 V, far above the 0.45 V offset and above the 0.9 V between vcm and vdd. At that density its temperature coefficient (-0.41 mV/K) would also cancel most of the oscillator's own drift, but only at its full value, and scaling it down to 0.45 V with resistors scales the process shift down with it (to about 16 mV). We therefore did not build one.
+
+Instead the offset was raised by 45 mV at every corner, which moves the curves toward positive vd. It helps ss, whose curve sits at negative vd, and costs tt and ff some of their margin. The three recorded attempts on this row are:
+
+| Attempt | tt (MHz) | ss (MHz) | ff (MHz) |
+|---|---|---|---|
+| 1. Series enable switches on the oscillator's bias inputs, ideal 50 uA sources | 24.5 | -5.6 | 18.1 |
+| 2. Bias inputs without series switches, vco bench fed by the bias leaf | 17.87 | -2.32 | 17.68 |
+| 3. Pair offset raised by 45 mV, designed -20 mV balance (this leaf) | 14.32 | 1.42 | 13.71 |
+
+### Results
+
+vco bench on the final leaves (`signoff sim signoff/qpll.toml vco --corner CORNER --out OUT`, run from a scratch copy of the tree whose files for this bench differ from the project only in holding the committed varbank sheet, schematic, 2026-12-21). Figures in parentheses are those of the previous leaf under Bias inputs and tail matching, with the lines at vdd/2.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Lowest frequency, band 0 at vd = -0.7 V (GHz) | 2.9355 (2.9375) | 2.8297 (2.832) | 3.034 (3.0356) | at most 3.12 |
+| Highest frequency, band 7 at vd = +0.7 V (GHz) | 3.4841 (3.4893) | 3.402 (3.4047) | 3.5619 (3.5692) | at least 3.28 |
+| Worst band overlap (%) | 86.5 (88.1) | 56.3 (54.2) | 100.6 (106.4) | at least 30 |
+| Tuning-gain CMRR (dB) | 34.8 (28.8) | 31.9 (35.2) | 30.4 (31.6) | at least 26 |
+| band_hold_temperature margin (MHz) | 14.32 (17.87) | 1.42 (-2.32) | 13.71 (17.68) | at least 0 |
+| Drift of the held band from -40 to 105 C (MHz) | -10.84 (-10.77) | -9.70 (-9.61) | -3.37 (-3.15) | |
+| Lock band, and vd at 3.2 GHz (V) | 4, -0.091 (-0.152) | 5, +0.005 (-0.055) | 2, +0.259 (+0.194) | |
+
+- Every run started with Q leading and ended with I leading Q, which the bench checks in each run.
+- At ss the upper side of band 5 now reaches 11.1 MHz beyond half a step (7.3 MHz before) and the lower side 30.2 MHz (32.9 MHz), so the row is met there by 1.42 MHz. tt and ff give up 3.5 to 4 MHz each.
+- The tt and ss runs were made before the bench found its operating point by source stepping alone. That option was added after a first ff run stopped on a cosh overflow during gmin stepping (band 2, vd = +0.33 V). It changes only how the operating point is found, so the tt and ss runs were not repeated.
+
+The vco bench was also run once at the two crossings of the Crossing runs section, from a copy of signoff/qpll.toml with those corners appended (`signoff sim CONFIG vco --corner sscold`, then `--corner ffhot`, final leaves, schematic bank, 2026-12-21):
+
+| Figure | sscold | ffhot | Limit |
+|---|---|---|---|
+| Lowest frequency (GHz) | 3.1251 | 2.7699 | at most 3.12 |
+| Highest frequency (GHz) | 3.6773 | 3.3396 | at least 3.28 |
+| Worst band overlap (%) | 77.6 | 105.8 | at least 30 |
+| Tuning-gain CMRR (dB) | 33.7 | 24.2 | at least 26 |
+| band_hold_temperature margin (MHz) | 7.83 | 5.15 | at least 0 |
+| Lock band, and vd at 3.2 GHz (V) | 0, +0.244 | 6, +0.217 | |
+
+- band_low misses at sscold by 5.1 MHz. Cold ss transistors with low capacitors raise the whole band plan, and band 0 tunes down only to 3.1251 GHz.
+- tuning_cmrr misses at ffhot (24.2 dB at vd = -0.56 V, common-mode gain +2.7 MHz/V). The sign is that of ss, where the -20 mV offset is more than the smaller swing needs.
+
+### Extracted bank
+
+The varbank entry got its layout key during this work, so the vco bench was started on the extracted bank at tt (`signoff sim signoff/qpll.toml vco --corner tt`, 2026-12-21). The extracted cell holds every varactor finger as its own instance (320 a bank, 640 in the level), and the kit model gives each instance its own charge and resistance expressions. The bench was stopped after 2 minutes, and one of its tuning points (band 4, vd = 0, 12 ns) was then run alone on the same cells. It had not reached its first progress report, about 0.6 ns, after 7 minutes, against 15 to 25 s for a whole point on the schematic with VM = 40. The 78 points of a corner would take many hours, so that run was stopped too and no extracted figure exists yet.
+
+The extraction's capacitance (C only, as signoff extracted the cell for that run) shows what the extracted bank will move. Totals of one bank, from its extracted netlist:
+
+| Net | To vss (fF) | In all (fF) |
+|---|---|---|
+| tp, tn (each) | 85.5 | 248 |
+| vctp | 142.7 | 262 |
+| vctn | 45.8 | 165 |
+| pair A floating nodes ga1p, ga2p | 24.6, 21.3 | 96, 94 |
+| pair B floating nodes wb1p, wb2p | 42.9, 45.5 | 117, 112 |
+| vb1, vb2 | 7.8, 8.5 | 16, 16 |
+
+- Each tank side gets 85.5 fF to vss and about 30 fF from the tank node to each floating node, beside its 578 fF blocking capacitor. Both lower the frequency.
+- The floating nodes are not matched. Pair B's are n-well nodes and carry about 20 fF more to vss than pair A's gate nodes, so pair B couples about 4% less of its capacitance change to the tank (with about 400 fF of varactor at mid-range). That is a pair A/B imbalance of the kind that the common-mode rejection depends on. Matching capacitance on the gate nodes, or pair B blocking capacitors about 4% larger (17.35 um instead of 17 um a side), should restore most of the balance (tried below at ss).
+- vctp carries 97 fF more to vss than vctn, which adds to the control lines' capacitance in the loop filter but does not enter the tuning.
+- The kit model's terminal capacitance (0.15 fF at each terminal of each instance) is counted once per group with VM = 40 and once per finger in the extracted netlist, which adds 5.9 fF at each terminal of each group.
+
+To see what this capacitance does before the extracted bench can run, we added it to the schematic bank: every capacitor of the extracted varbank netlist between the same nets, plus 5.9 fF at each varactor terminal for the further fingers, in a copy of the vco bench's cells (`python3 -m pirouette.vcobench` with that netlist and the ss header, schematic devices with the extracted capacitance, 2026-12-21). This is an estimate of the extracted bench and not a run of it.
+
+| Figure at ss | Schematic bank | With the extracted capacitance | Same, fixed capacitors 23 um a side |
+|---|---|---|---|
+| Band 0 at vd = 0 (GHz) | 2.8861 | 2.7401 | 2.8746 |
+| Band 7 at vd = 0 (GHz) | 3.3508 | 3.1261 | 3.3248 |
+| Lowest frequency (GHz) | 2.8297 | 2.6974 | 2.8259 |
+| Highest frequency (GHz) | 3.402 | 3.1636 | 3.3681 |
+| Tuning of band 3 over vd = +/-0.7 V (MHz) | 107.5 | 80.8 | 92.2 |
+| Worst band overlap (%) | 56.3 | 39.5 | 36.5 |
+| Tuning-gain CMRR (dB) | 31.9 | no band reaches 3.2 GHz | 23.4 |
+| band_hold_temperature margin (MHz) | 1.42 | no band reaches 3.2 GHz | -6.68 |
+
+- The extracted capacitance lowers every band at ss by 146 MHz (band 0) to 225 MHz (band 7), about 5 to 7%, so band_high misses by 116 MHz and no band holds 3.2 GHz. It also takes a quarter of each band's tuning, because the floating nodes' capacitance to vss and to the control lines sits beside the varactors and lowers their share.
+- The fixed tank capacitors (CFP and CFN, 25.8 um a side, 1.33 pF) are the place to win the frequency back. At 23 um a side (about 1.06 pF) the bands at ss come back to 12 to 26 MHz below those of the schematic bank and band_high is met again. Each band still tunes 14% less than on the schematic (92 MHz for band 3), so band_hold_temperature misses by 6.7 MHz.
+- With the fixed capacitors at 23 um the CMRR falls to 23.4 dB, with a common-mode gain of the same sign at every point (+1.0 to +4.9 MHz/V). That is the weaker coupling of pair B through its n-well nodes described above.
+- Pair B blocking capacitors of 17.35 um a side (eight of them, with the fixed capacitors at 23 um) raise the CMRR at ss to 25.6 dB, with the common-mode gain still positive at every point (+0.4 to +3.8 MHz/V), and leave band_low at 2.8247 GHz, band_high at 3.3670 GHz, the overlap at 37.3% and band_hold_temperature at -6.50 MHz. A larger pair B capacitor, or a smaller designed offset in varbias, would take the rest. Neither was run, and tt and ff were not run with these sizes.
+
 ## Design failures we met
 
 - **No oscillation in the first netlists.** nrd and nrs were set to 0.29 um over the finger width rather than over the whole width, which put tens of ohms in series with every finger. The bank Q at 3.2 GHz fell to 5 with the switches on and the loaded tank Q to about 4 (AC run of varbank, tt). With nrd = nrs = 0.29 / W the bank Q is 30 and the level oscillates at about 2 Vppd.
@@ -203,13 +353,14 @@ We turned the mismatch of one block or device group off in copies of the sample 
 - **Starved tails in the buffers.** With the buffers DC coupled to the tank (common mode about 0.9 V), their tails had 0.1 to 0.2 V across them and carried half their current (1.5 mA instead of 3 mA in outbuf, op run of the level, tt). AC coupling with a 1.3 V gate bias fixed it.
 - **Unequal varactor biases.** A first varbias used a PMOS source and an NMOS sink around vcm. Their mismatch left vb1 + vb2 13 mV below 2 vcm, and the tuning-gain CMRR at vd = +/-0.4 V was 21 dB at small signal (AC run of varbank, tt). The resistor string fixed it.
 - **Slow bias lines.** When the oscillator starts, the tank common mode rises from about 0.93 V to 1.02 V. Through the blocking capacitors this pushes both vb1 and vb2 up, so pair A and pair B see opposite offsets until the lines recover. With a 27 k string the recovery took over 100 ns and a 12 ns bench read a CMRR of 7 dB at vd = +/-0.4 V (vco bench, tt). We lowered the string to about 0.6 k at each output (0.4 mA) and lengthened the common-mode runs to 70 ns. The error still decays with about 15 ns, so the bench figure slightly understates the settled CMRR.
+- **Control common mode in the vco bench.** The bench held the control lines at vdd/2 while the pump holds them at the bias leaf's vcm, a few mV lower. The 16 mV that this put between the two pair biases happened to cancel most of the pair A/B asymmetry, and a leaf that was balanced by construction would have missed tuning_cmrr at tt (about 23.5 dB). The bench now follows vcm, and varbias carries the offset by design.
 
 ## Open points
 
-- The common-mode rejection depends on a small offset that we did not design. With the enable switches sized for equal drops, vb1 + vb2 came within 1.4 mV of 2 vcm, and the settled common-mode gain at vd = -0.56 V grew to -3.6 MHz/V (26 dB, settled value from a 150 ns run of the level, tt, band 4). With the present 16 mV offset the settled gain is -0.8 MHz/V at vd = -0.56 V and +1.5 MHz/V at +0.56 V (39 and 34 dB, 120 ns runs, same band). The running oscillator therefore holds an asymmetry between pair A and pair B worth about 20 mV of bias, which the varbank alone does not show (52 dB or more under an ideal sine drive of 4 Vppd, tt). Its cause is not found yet. The offset should then be set by the string resistors rather than by the switches, and checked at ss and ff.
-- The varactor bias does not follow the kit's varactor corner. The kit moves the C-V curve by 0.112 V at ss and ff, and the model is a pure charge with no DC behaviour, so no DC replica of it can sense the shift. The curve centre therefore moves by about 0.22 V in vd (to negative vd at ss and positive vd at ff), and the gain at the far end of the range drops (43 MHz/V at vd = +0.56 V at ss and 48 MHz/V at vd = -0.56 V at ff, against 70 to 78 MHz/V at tt). A bias that follows the varactor corner is still to be designed.
+- The offset that balances the common-mode gain grows with the tank swing (about -11 mV at ss, -25 mV at tt and -30 mV at ff), and varbias carries a fixed -20 mV. A filter that removes the cores' second harmonic at the tanks would remove the term itself.
+- band_hold_temperature is met at ss by 1.42 MHz only on the schematic bank, because the varactor bias does not follow the kit's varactor corner (see Tuning range across temperature). With the extracted capacitance the bands lose 14% of their tuning and the row misses at ss by 6.7 MHz in the estimate under Extracted bank. A larger varactor share per band, or an offset derived from a scaled PMOS threshold reference, would give more.
+- The vco bench cannot yet run on the extracted bank in reasonable time, because the extraction keeps all 640 varactor fingers of the level as separate instances.
+- The varactor mismatch takes the CMRR below 26 dB in 6 of the 12 samples at tt (worst 22.2 dB). The row is judged without mismatch, but larger or more varactor fingers would give it a margin that holds.
 - Kvco is up to 20% above the 90 MHz/V first cut at tt, and higher in the upper bands. The pump trim covers this.
 - The vco bench takes about 15 to 17 CPU minutes a corner, above the 5 minutes we aimed for. Most of it is the 16 varactor instances of the level.
-- iq_error is met by 0.05 degree on the present draw and was missed by 1.9 degrees on an earlier draw of the same seeds. The separate tail diodes of the two cores and the varactor mismatch set it (see the mismatch section).
-- The series enable switches on the bias inputs of qvco_core and outbuf starve the cores and buffers at sscold, where output_swing is missed. At tt the output buffer already takes 38.6 uA instead of 50 uA.
-- The vco bench still feeds the bias pins from ideal 50 uA sources, so its figures do not include the bias leaf.
+- iq_error is met by 0.35 degree on the present draw, and the varactor mismatch sets most of the remaining error (see What sets the remaining error).
