@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 SHELL := /bin/bash
 
-.PHONY: all setup netlists layout test loop loop-full tuning clean
+.PHONY: all setup netlists layout layout-plot test loop loop-full tuning clean
 
 all: netlists layout
 
@@ -81,6 +81,9 @@ loop-full: setup $(LOOP_TT)/cells.spice
 		$(PYTHON) -m pirouette.loopbench --full | tee build/loop_full/figures.txt
 	$(PYTHON) doc/plots/make_plots.py lock build/loop_full "loop-full, all transistors, tt" \
 		doc/plots/lock_full_tt.png
+
+layout-plot: build/layout/varbank.gds
+	klayout -zz -rd gds=build/layout/varbank.gds -rd png=doc/plots/layout_varbank.png -r doc/plots/layout_varbank.py
 
 tuning: setup netlists
 	signoff sim signoff/qpll.toml vco --corner tt

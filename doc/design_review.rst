@@ -215,6 +215,30 @@ covered with the drawn cell.
        aimed at a short bench.
      - README table of bench costs; the settling run takes 10 to 13 CPU minutes a corner, over
        its 5-minute share, and stands on the pending list
+   * - T7
+     - The tuning CMRR (30.9 dB at ss) rested on a 16 mV offset between vb1 and vb2, and the
+       running oscillator held a pair A/B asymmetry whose cause was not found.
+     - medium
+     - The 16 mV came from the vco bench holding the lines at vdd/2 instead of vcm, and the
+       asymmetry is the tank's second-harmonic common mode, which the varactors turn into a loss
+       term of opposite sign in the two pairs. varbias now has equal switch drops and a designed
+       offset (vb1 + vb2 20 mV below 2 vcm) that cancels that term. On the extracted bank the
+       n-well junctions of pair B sit on its floating nodes, about 20 fF more than pair A's gate
+       nodes carry, so pair B's blocking MIMs are 17.5 um and pair A's 16.5 um.
+     - vco bench on the extracted bank (30.3, 32.0, 29.5 dB at tt, ss, ff; 23.3 and 23.8 dB at
+       tt and ss with equal blocking MIMs); 12 mismatch samples at tt on the schematic bank
+       (22.2 to 37.3 dB, 6 under 26); oscillator note
+   * - T8
+     - Holding one band from −40 to 105 °C left −5.6 MHz of tuning at ss, and the gain at ss
+       fell to 62 MHz/V at the edge of ±0.5 V because the varactor bias does not follow the
+       varactor corner.
+     - medium
+     - A bias that follows the varactor corner was studied and not built, because the MOS
+       threshold's temperature coefficient cancels its process shift at the ss and ff corners.
+       The pair offset was raised by 45 mV instead.
+     - band_hold_temperature on the schematic bank (14.32, 1.42, 13.71 MHz at tt, ss, ff) and on
+       the extracted bank (8.93, −5.36, 3.32 MHz), where every band keeps less of its tuning
+       range; the row stands on the pending list with its three attempts
    * - T9
      - The settling run preset the lines but not the pump's CMFB output, so the common mode rose
        from 0.90 to 1.08 V and took about 700 ns to return, under the 1 ns step.
@@ -227,10 +251,11 @@ covered with the drawn cell.
      - The leaf schematics were written by Python scripts, so the circuits were Python and not
        xschem.
      - medium
-     - Every leaf that changes is drawn by hand in xschem as a readable circuit and its script
-       is removed. The detector, pump and bias cell were redrawn.
-     - pfd, cp, bias, qvco_core, outbuf and divbuf are drawn by hand; each netlist was compared
-       device by device with the one before (the pump's driver columns with netgen)
+     - Every leaf is drawn by hand in xschem as a readable circuit, and the scripts are removed.
+     - pfd, cp, bias, qvco_core, outbuf and divbuf were compared device by device with the
+       netlists before (the pump's driver columns with netgen); lf, refmon, cml_div2, cml2cmos,
+       cmos_div2, varbias and varbank with netgen, each "Circuits match uniquely" against the
+       generated sheet's netlist
 
 Review of the controller
 ------------------------
@@ -296,3 +321,65 @@ Each fault below was shown with its failing case, which is now a scenario of the
      - low
      - The bit is held until clear_lol.
      - logic bench scenario reference_gap (status read in lock after the gap)
+
+Review of the drawn cell
+------------------------
+
+The varactor-and-bank cell was reviewed from its layout script, the layout plot, the extracted
+netlist and the runs named below. Each finding names the run that covers it. The figures come
+from the extracted layout unless said otherwise, and every run was made on 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Symmetry: the cell mirrors tp and tn about its vertical centre line, the sub-pairs of each
+       pair are split into halves about a common centroid (A1 A2 A2 A1, B1 B2 B2 B1), and vctp
+       and vctn run as two adjacent metal 3 lines of equal length. tp and tn each carry 85.5 fF
+       to vss and 248 fF in all.
+     - none
+     - None needed.
+     - `signoff extract signoff/varbank.toml varbank` and the extracted netlist (layout note)
+   * - L2
+     - The control lines are not balanced: vctp carries 142.7 fF to vss and vctn 45.8 fF (262
+       and 165 fF in all), because the wells of pair A sit on vctp. Each line also sees about
+       1 pF of varactor, so the filter's C2 differs by about 10% between the lines.
+     - low
+     - None in this cell. The closed loop runs with the extracted cell.
+     - extracted netlist; loop and blocks benches at tt, ss and ff
+   * - L3
+     - The layout adds 158 to 163 fF to the differential tank, which moved every band down by 5
+       to 7% (band_high 3.2502 GHz at tt against 3.4893 GHz on the schematic).
+     - high
+     - Each fixed MIM is cut from 25.8 to 22.7 um a side in the sheet and the script.
+     - bank bench and vco bench before and after the cut (band_high 3.4752, 3.4094, 3.5392 GHz
+       and band_low 2.9463, 2.8506, 3.0364 GHz at tt, ss, ff)
+   * - L4
+     - Behind the blocking capacitors the wiring and the n-well junctions of pair B add fixed
+       capacitance, so each band keeps less of its tuning range, and pair B's floating nodes
+       carry about 20 fF more to vss than pair A's.
+     - medium
+     - Pair B's blocking MIMs are 17.5 um and pair A's 16.5 um, which restores the balance. The
+       tuning range is not restored yet; a larger varactor share is the next step.
+     - tuning_cmrr met at every corner; band_hold_temperature on the pending list (T8)
+   * - L5
+     - The bank bench measures the cell's small-signal capacitance at its DC bias, where the two
+       pairs meet the ends of the range at different slopes, and gives 13.61 to 16.96 dB against
+       the 26 dB of bank_cmrr (16.9 dB on the schematic, so the cell misses before layout).
+     - high
+     - Not fixed yet; the bias offset that balances the running oscillator does not balance the
+       small-signal curves.
+     - `signoff sim signoff/varbank.toml bank` at tt, ss and ff; bank_cmrr on the pending list
+   * - L6
+     - Magic extracts every varactor finger as its own device, which made one oscillator
+       tuning point take over 20 CPU minutes instead of 7.4 s.
+     - high
+     - The oscillator configuration simulates the extraction with each varactor's 40 fingers
+       joined into one instance, with every wiring capacitor kept.
+     - vco bench at tt on both netlists (layout note)

@@ -42,16 +42,23 @@ def limit(row):
 
 # Rows whose figure is not read straight off a transistor netlist
 SOURCES = {
-    "blocks": "model, fitted to schematic runs",
+    "blocks": "model, fitted to schematic runs with the extracted bank",
     "logic": "RTL in Icarus",
 }
 COMPARISONS = {"loop.settle_error_pct", "loop.peak_error_pct"}
 
+# Benches that hold the varactor-and-bank cell simulate its extracted layout beside the other
+# leaves' schematics, and signoff names such a mixed run after the schematics.
+BANK_BENCHES = {"vco", "iq", "spur", "loop", "power"}
+
 
 def source(row, netlist):
+    bench = row["figure"].split(".")[0]
+    if bench in BANK_BENCHES and netlist == "schematic":
+        netlist = "schematic with the extracted bank"
     if row["figure"] in COMPARISONS:
         return f"model against {netlist}"
-    return SOURCES.get(row["figure"].split(".")[0], netlist)
+    return SOURCES.get(bench, netlist)
 
 
 def worst(row, values):

@@ -5,7 +5,8 @@ set var_width 2            ;# varactor finger, um
 set var_length 0.18
 set var_columns 10         ;# a half device is var_columns x var_rows fingers
 set var_rows 2             ;# two halves make the 40 fingers of one varactor
-set block_side 17          ;# blocking MIM
+set block_side 16.5       ;# blocking MIM, pair A
+set block_b_side 17.5     ;# pair B, larger for the n-well junctions on its floating nodes
 set unit_side 7.25         ;# bank unit MIM
 set fixed_side 22.7        ;# fixed tank MIM, sized with the cell's own wiring counted
 set bias_length 9.79       ;# 0.35 um res_high_po, 10 k
@@ -281,8 +282,8 @@ foreach side {-1 1} tank {tp tn} {
     lappend caps [list $fixed_side [expr {$side * 32.0}] $fixed_y fixed]
     lappend caps [list $block_side [expr {$side * $outer_x}] $row_a_y ga1]
     lappend caps [list $block_side [expr {$side * $inner_x}] $row_a_y ga2]
-    lappend caps [list $block_side [expr {$side * $outer_x}] $row_b_y wb1]
-    lappend caps [list $block_side [expr {$side * $inner_x}] $row_b_y wb2]
+    lappend caps [list $block_b_side [expr {$side * $outer_x}] $row_b_y wb1]
+    lappend caps [list $block_b_side [expr {$side * $inner_x}] $row_b_y wb2]
     foreach column {0 1 2} bit {0 1 1} {
         lappend caps [list $unit_side [expr {$side * [lindex $bank_columns $column]}] $bank_top_y x$bit]
     }
@@ -340,8 +341,8 @@ foreach side {-1 1} tank {tp tn} {
     # Node tracks: metal 3 beside the varactors, metal 2 under the capacitors
     set handover_y -90.0
     foreach node {ga1 ga2 wb1 wb2} cap_row [list [expr {$row_a_y + 4.0}] [expr {$row_a_y - 4.0}] [expr {$row_b_y + 4.0}] [expr {$row_b_y - 4.0}]] \
-            cap_x [list $outer_x $inner_x $outer_x $inner_x] {
-        set plate_x [expr {$side * ($cap_x - $block_side / 2.0 + 0.25)}]
+            cap_x [list $outer_x $inner_x $outer_x $inner_x] cap_side [list $block_side $block_side $block_b_side $block_b_side] {
+        set plate_x [expr {$side * ($cap_x - $cap_side / 2.0 + 0.25)}]
         set x [expr {$side * $track_x($node)}]
         set top_y [lindex [resistor sky130_fd_pr__res_high_po_0p35 $x $bias_y $bias_length] 0]
         stack12 $x $top_y

@@ -9,7 +9,7 @@ from pirouette import measure, ngspice, vcobench
 
 # Band holding 3.2 GHz and its lock point in vd at each sign-off corner, from the vco bench's
 # tuning curves at tt, ss and ff. Any other corner takes the band nearest 3.2 GHz at vd = 0.
-LOCK_POINTS = {"tt": (4, -0.16), "ss": (5, 0.01), "ff": (2, 0.10)}
+LOCK_POINTS = {"tt": (4, -0.13), "ss": (5, -0.13), "ff": (3, -0.31)}
 BAND_STEP = 65e6         # typical step between neighbouring bands at vd = 0
 BAND_TRIES = 3
 

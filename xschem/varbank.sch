@@ -17,8 +17,9 @@ T {1 : 1.4 : 1 from vb1 to vb2
 puts the second sub-pair of
 each pair 0.5 V away in vd} -440 -40 0 0 0.2 0.2 {}
 T {1.05 pF per tank side, the wiring of the drawn cell makes up the rest} -520 -740 0 0 0.2 0.2 {}
-T {578 fF blocking caps,
-the same ratio in both pairs} -340 -740 0 0 0.2 0.2 {}
+T {blocking caps, 16.5 um for pair A and 17.5 um
+for pair B, whose floating nodes carry
+the n-well junctions} -340 -740 0 0 0.2 0.2 {}
 T {wells on vctp, gates behind
 the blocking cap. 40 fingers of
 2 x 0.18 um keep Q near 10.
@@ -84,7 +85,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -440 -600 0 0 {name=CFP model=cap_mim_m3_1 W=2
 N -440 -700 -440 -630 {lab=tp}
 N -440 -570 -440 -540 {lab=vss}
 C {lab_pin.sym} -440 -540 0 0 {name=l5 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -600 0 0 {name=CBA1P model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -600 0 0 {name=CBA1P model=cap_mim_m3_1 W=16.5 L=16.5 MF=1 spiceprefix=X}
 N -300 -700 -300 -630 {lab=tp}
 N -300 -570 -300 -530 {lab=ga1p}
 N -300 -530 -300 -500 {lab=ga1p}
@@ -96,7 +97,7 @@ C {sky130_fd_pr/res_high_po.sym} -220 -500 0 0 {name=RBA1P W=0.35 L=9.79 model=r
 N -220 -470 -220 -450 {lab=vb1}
 C {lab_pin.sym} -220 -450 2 0 {name=l7 lab=vb1}
 C {lab_pin.sym} -240 -500 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -600 0 0 {name=CBA2P model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -600 0 0 {name=CBA2P model=cap_mim_m3_1 W=16.5 L=16.5 MF=1 spiceprefix=X}
 N -100 -700 -100 -630 {lab=tp}
 N -100 -570 -100 -530 {lab=ga2p}
 N -100 -530 -100 -500 {lab=ga2p}
@@ -108,7 +109,7 @@ C {sky130_fd_pr/res_high_po.sym} -20 -500 0 0 {name=RBA2P W=0.35 L=9.79 model=re
 N -20 -470 -20 -450 {lab=vb1b}
 C {lab_pin.sym} -20 -450 2 0 {name=l10 lab=vb1b}
 C {lab_pin.sym} -40 -500 0 0 {name=l11 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -600 0 0 {name=CBB1P model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -600 0 0 {name=CBB1P model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
 N 100 -700 100 -630 {lab=tp}
 N 100 -570 100 -530 {lab=wb1p}
 N 100 -530 100 -500 {lab=wb1p}
@@ -120,7 +121,7 @@ C {sky130_fd_pr/res_high_po.sym} 200 -500 0 0 {name=RBB1P W=0.35 L=9.79 model=re
 N 200 -470 200 -450 {lab=vb2}
 C {lab_pin.sym} 200 -450 2 0 {name=l13 lab=vb2}
 C {lab_pin.sym} 180 -500 0 0 {name=l14 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -600 0 0 {name=CBB2P model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -600 0 0 {name=CBB2P model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
 N 300 -700 300 -630 {lab=tp}
 N 300 -570 300 -530 {lab=wb2p}
 N 300 -530 300 -500 {lab=wb2p}
@@ -195,7 +196,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -600 0 0 {name=CS1N[1:0] model=cap_mim_m3
 N 1400 -700 1400 -630 {lab=tn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -600 0 0 {name=CS0N model=cap_mim_m3_1 W=7.25 L=7.25 MF=1 spiceprefix=X}
 N 1500 -700 1500 -630 {lab=tn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -600 0 0 {name=CBB2N model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -600 0 0 {name=CBB2N model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
 N 1700 -700 1700 -630 {lab=tn}
 N 1700 -570 1700 -530 {lab=wb2n}
 N 1700 -530 1700 -500 {lab=wb2n}
@@ -208,7 +209,7 @@ C {sky130_fd_pr/res_high_po.sym} 1600 -500 0 0 {name=RBB2N W=0.35 L=9.79 model=r
 N 1600 -470 1600 -450 {lab=vb2b}
 C {lab_pin.sym} 1600 -450 0 0 {name=l38 lab=vb2b}
 C {lab_pin.sym} 1580 -500 0 0 {name=l39 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -600 0 0 {name=CBB1N model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -600 0 0 {name=CBB1N model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
 N 1900 -700 1900 -630 {lab=tn}
 N 1900 -570 1900 -530 {lab=wb1n}
 N 1900 -530 1900 -500 {lab=wb1n}
@@ -221,7 +222,7 @@ C {sky130_fd_pr/res_high_po.sym} 1800 -500 0 0 {name=RBB1N W=0.35 L=9.79 model=r
 N 1800 -470 1800 -450 {lab=vb2}
 C {lab_pin.sym} 1800 -450 0 0 {name=l42 lab=vb2}
 C {lab_pin.sym} 1780 -500 0 0 {name=l43 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -600 0 0 {name=CBA2N model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -600 0 0 {name=CBA2N model=cap_mim_m3_1 W=16.5 L=16.5 MF=1 spiceprefix=X}
 N 2100 -700 2100 -630 {lab=tn}
 N 2100 -570 2100 -530 {lab=ga2n}
 N 2100 -530 2100 -500 {lab=ga2n}
@@ -234,7 +235,7 @@ C {sky130_fd_pr/res_high_po.sym} 2020 -500 0 0 {name=RBA2N W=0.35 L=9.79 model=r
 N 2020 -470 2020 -450 {lab=vb1b}
 C {lab_pin.sym} 2020 -450 0 0 {name=l46 lab=vb1b}
 C {lab_pin.sym} 2000 -500 0 0 {name=l47 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 -600 0 0 {name=CBA1N model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 -600 0 0 {name=CBA1N model=cap_mim_m3_1 W=16.5 L=16.5 MF=1 spiceprefix=X}
 N 2300 -700 2300 -630 {lab=tn}
 N 2300 -570 2300 -530 {lab=ga1n}
 N 2300 -530 2300 -500 {lab=ga1n}

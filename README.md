@@ -31,7 +31,7 @@ out of the oscillator's control.
 | cp | leaf | differential pump, (icp + 1) × 50 µA, NMOS steering, triode common-mode feedback |
 | lf | leaf | two R1-C1 halves with C2, hold switches to vcm, vhi and vlo |
 | varbank | leaf | varactor sub-pairs behind MIM blocking capacitors and a 3-bit MIM bank |
-| varbias | leaf | varactor bias vb1 and vb2 from a replica varactor |
+| varbias | leaf | varactor bias vb1 and vb2, a resistor string about vcm with a designed offset |
 | qvco_core | leaf | two complementary cross-coupled cores with phase-shifted NMOS and PMOS coupling |
 | outbuf, divbuf | leaf | CML buffers to the 150 fF loads and to the divider |
 | cml_div2, cml2cmos, cmos_div2 | leaf | two CML divide-by-2 stages, a converter and three stages of kit flip-flops |
@@ -40,8 +40,9 @@ out of the oscillator's control.
 
 ## Results
 
-Every figure comes from a `signoff` run. Transistor figures are from the schematics, since no
-block is drawn yet. Loop bandwidth, phase margin, jitter, relock and cold lock come from the
+Every figure comes from a `signoff` run. Transistor figures are from the schematics, except in
+every bench that holds the varactor-and-bank cell, which simulates its extracted layout (the
+Source column says which). Loop bandwidth, phase margin, jitter, relock and cold lock come from the
 phase-domain model, which the blocks bench fits to its own schematic runs at each corner, and the
 jitter is an estimate from simulated sensitivities and device noise. The worst figure over the
 corners is shown with its corner. A row marked pending is on the list in signoff/pending with
@@ -100,6 +101,19 @@ Figures from the clean-clone run of .ci/run at commit 54b8f60 (signoff run, 2026
 | band_hold_temperature | at least 0 MHz | -2.32 | ss | schematic | pending: the project's own row from the second review misses at ss: holding the locked band from -40 to 105 C leaves -2.3 MHz of tuning from the worst accepted lock point (tt +17.9, ff +17.7 MHz, vco bench with the bias leaf, schematic); -5.6 MHz before the oscillator's bias inputs lost their series switches (second attempt); each band needs more tuning range at ss, which comes with the drawn bank |
 <!-- end of results -->
 
+## Drawn cell
+
+The varactor-and-bank cell is drawn in Magic (layout/varbank.tcl) from the kit's device
+generators: 110 by 190 um, 20,873 um² (varbank.area_um2), mirrored between the tank sides and
+between the varactor pairs, with the tank ports on metal 5 at the edge that faces the coil. It
+has its own configuration, signoff/varbank.toml, of kind analog. LVS matches and the layout
+fault is caught; Magic's full rules flag every varactor finger (a tool row on the pending list,
+which the kit's KLayout deck does not share), and bank_cmrr misses (see pending). Every bench of
+the PLL that holds the bank simulates its extraction with each varactor's 40 fingers joined into
+one instance. The floorplan, the parasitics and the runs are in doc/notes/layout.md.
+
+![Varactor-and-bank layout](doc/plots/layout_varbank.png)
+
 ## Controller
 
 The controller (rtl/) is synthesisable SystemVerilog clocked by the reference. It waits for the
@@ -137,28 +151,29 @@ fits a 2-core machine. The figures below are the measured costs of the runs name
 
 | Bench | Runs | CPU a run (min) | Budget (min) |
 |---|---|---|---|
-| vco | tt, ss, ff | about 12 | 40 |
+| vco | tt, ss, ff | about 19 on the extracted bank | 40 |
 | div | tt, ss, ff at two input frequencies | under 1 | 4 |
 | power | tt | about 10 | 12 |
-| loop | tt, ss, ff | 22 to 24 (calibration 2, settling run 9 to 13, ten transistor cycles 7, model 4) | 75 |
-| blocks | tt, ss, ff | about 7 | 21 |
-| iq | 12 mismatch samples at tt and the three corners | 0.25 to 0.35 | 6 |
-| spur | tt, ss, ff | 5 to 7 | 21 |
+| loop | tt, ss, ff | 27 to 30 (calibration 2, settling run 15 to 17, ten transistor cycles 10 to 12, model 4) | 75 |
+| blocks | tt, ss, ff | about 10 | 21 |
+| iq | 12 mismatch samples at tt and the three corners | 0.2 to 0.5 | 6 |
+| spur | tt, ss, ff | 6 to 10 | 21 |
 | logic | once | about 2.5 | 3 |
-| faults | logic fault once, divider fault on div, model fault on blocks at every corner | | 25 |
+| faults | logic fault once, divider fault on div, model fault on blocks at every corner, layout fault on LVS | | 19 |
+| bank (varbank configuration) | tt, ss, ff, with DRC, LVS and the layout fault | about 2 | 6 |
 | in all | | | 200 |
 
-The clean-clone CI run of commit 8716d11 (2026-12-21, 8 cores, SIGNOFF OPEN, exit 0) took 40.3
-minutes of wall time and 210 CPU minutes in all, the sign-off's spec check 30.4 minutes and its
-faults 9.4 minutes. That is over the 200 CPU minutes of the budget, and the overrun stands on the
-pending list. The per-run figures come from the ngspice times that each bench prints, and those
-of vco and power from their design runs. On a 2-core machine the whole CI would take about 105
-to 115 minutes against its 120-minute limit, an estimate from the CPU total that was not run.
+The costs above come from the ngspice times that each bench printed in the design runs of
+2026-12-21, several of which ran beside each other on one 8-core machine. With the extracted bank
+the whole `signoff run` of both configurations is estimated at about 280 CPU minutes, over the
+budget, and a 2-core machine would need about 140 minutes against CI's 120. That overrun stands on
+the pending list. The clean-clone CI run of this commit is recorded in the closing note of the
+session that made it.
 
 ## Using it
 
-A fresh machine needs the SKY130 PDK under PDK_ROOT, ngspice, xschem, Icarus Verilog, `signoff`
-and Python 3.11 with pip. Each command below installs the Python packages that it needs.
+A fresh machine needs the SKY130 PDK under PDK_ROOT, ngspice, xschem, Magic, Icarus Verilog,
+`signoff` and Python 3.11 with pip. Each command below installs the Python packages that it needs.
 
 ```
 make loop     # the closed loop at tt: shows its progress, prints its figures, writes doc/plots/lock_tt.png
@@ -173,6 +188,7 @@ runs the whole closed loop on transistors at tt, which takes 45 to 60 CPU minute
 | Path | Contents |
 |---|---|
 | xschem/ | leaf schematics, netlisted by `make netlists` into build/netlist |
+| layout/ | the Magic script of the varactor-and-bank cell and the finger merge of its extraction (`make layout`) |
 | spice/ | the levels above the leaves |
 | rtl/ | the controller |
 | benches/ | ngspice decks of the sign-off benches, and block decks under benches/blocks |

@@ -8,7 +8,7 @@ The cell is 110 um wide and 190 um tall (20,873 um²). We drew it mirror-symmetr
 
 From the top edge down, each half holds:
 
-- the fixed MIM (22.7 um square) and the four blocking MIMs (17 um), outer column for sub-pair 1 and inner column for sub-pair 2, pair A above pair B;
+- the fixed MIM (22.7 um square) and the four blocking MIMs (16.5 um for pair A and 17.5 um for pair B), outer column for sub-pair 1 and inner column for sub-pair 2, pair A above pair B;
 - the seven bank units (7.25 um), bit 0 and bit 1 in the upper row and bit 2 in the lower row, their bottom plates joined on metal 3;
 - eight varactor halves in one column, in the order A1 A2 A2 A1 B1 B2 B2 B1 from the top;
 - the four bias resistors, below the varactors.
@@ -44,18 +44,21 @@ The plot is rendered from build/layout/varbank.gds by doc/plots/layout_varbank.p
 | varbank.area_um2 | 20,873 |
 | varbank.wiring_fF | 1,497 |
 
-The bank bench (pirouette/bankbench.py) holds the extracted cell alone with its tank nodes at the oscillator's tank common mode (vcm + 14 mV) and vb1 and vb2 at the levels of the varbias leaf at tt (vcm + 0.445 V and vcm - 0.465 V). It measures the differential capacitance from tp to tn in an AC run at 3.2 GHz for every code, and takes dC/dvd and dC/dvcm by central differences with 20 mV steps over vd = -0.56 to +0.56 V. The rejection is their ratio. The figures of the same run are:
+The bank bench (pirouette/bankbench.py) holds the extracted cell alone with its tank nodes at the oscillator's tank common mode (vcm + 14 mV) and vb1 and vb2 at the levels of the varbias leaf at tt (vcm + 0.445 V and vcm - 0.465 V). It measures the differential capacitance from tp to tn in an AC run at 3.2 GHz for every code, and takes dC/dvd and dC/dvcm by central differences with 20 mV steps over vd = -0.56 to +0.56 V. The rejection is their ratio. The figures of the final cell (22.7 um fixed MIMs, 16.5 and 17.5 um blocking MIMs; `signoff run signoff/varbank.toml`, 2026-12-21) are:
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| bank_cmrr, worst over codes and vd (dB) | 13.98 | 15.17 | 12.97 | at least 26 |
+| bank_cmrr, worst over codes and vd (dB) | 16.96 | 13.61 | 16.21 | at least 26 |
 | Where | code 4, vd -0.56 V | code 3, vd +0.56 V | code 4, vd -0.56 V | |
-| C at vd = 0, code 0 and code 7 (fF) | 1405.3, 1054.4 | 1510.2, 1109.8 | 1310.0, 1006.5 | |
-| dC/dvd at vd = 0 (fF/V) | -103.1 to -103.5 | -81.2 to -81.4 | -94.7 to -95.2 | |
-| dC/dvcm at vd = 0 (fF/V) | -2.2 to -2.5 | -4.3 to -4.5 | -14.5 to -14.9 | |
+| C at vd = 0, code 0 and code 7 (fF) | 1248.2, 897.2 | 1335.0, 934.6 | 1170.1, 866.5 | |
+| dC/dvd at vd = 0 (fF/V) | -103.2 to -103.6 | -81.2 to -81.4 | -94.6 to -95.0 | |
+| dC/dvcm at vd = 0 (fF/V) | 2.4 to 2.7 | -1.0 to -0.9 | -9.0 to -8.7 | |
+
+The first run of the cell, with 25.8 um fixed MIMs and 17 um blocking MIMs for both pairs, gave 13.98, 15.17 and 12.97 dB and 1405.3 fF at code 0 at tt.
 
 - The rejection is 32 dB at vd = 0 at tt and falls toward both ends of the range. The schematic gives 16.9 dB at tt with the same bench (bank bench on build/netlist/varbank.spice, 2026-12-21), so the cell misses the row before layout.
-- vb1 and vb2 sit 20 mV off symmetry about vcm, so pair A and pair B meet each end of the range at different points of the C-V curve, where its slope changes fast. Rebalancing varbias is the fix to try first.
+- vb1 and vb2 sit 20 mV off symmetry about vcm, so pair A and pair B meet each end of the range at different points of the C-V curve, where its slope changes fast. That offset balances the running oscillator (oscillator note), whose tank swing averages the curve, and not the small-signal curves that this bench reads.
+- Pair B's blocking MIMs are 1 um larger than pair A's because its floating nodes carry the n-well junctions. The vco bench with the CMRR-only option gave 30.3, 32.0 and 29.5 dB at tt, ss and ff with these sizes, against 23.3 dB at tt with 17 um for both (2026-12-21, extracted bank).
 
 
 ## Oscillator on the extracted bank
@@ -98,4 +101,5 @@ The bank bench gives the tank capacitance of the cell alone. At tt and vd = 0 th
 - **Varactor well too small (varac.5).** The kit's generator ends each finger's n-well 0.015 um beyond the gate contact poly, while Magic's rule asks for 0.15 um. The script draws one taller well over each column of fingers instead of merging every well of a half, which kept the well area and its junction capacitance near the generator's own (merging all wells had put 207 fF on vctp instead of 143 fF).
 - **Uncontacted tap on every varactor (licon.16).** Magic's full rules count the varactor channel as an n-tap and flag it as uncontacted, on every finger. A lone finger from the kit's generator shows the same marker with any size or option, and the KLayout deck passes the cell. It is listed as a tool issue on the pending list.
 - **Varactor multiplier and LVS.** The schematic writes each varactor as one instance with VM = 40, which the kit's model takes as 40 fingers, and Magic extracts the 40 drawn fingers as 40 devices of 2 um. signoff's LVS multiplies by m only, so it compared W = 2 um against 80 um. The sheet keeps VM = 40, so ngspice sees exactly the capacitance it saw before, and `make layout` writes an LVS copy of the netlist (build/netlist/varbank.lvs.spice) in which VM is written as m. That copy is never simulated. Writing m = 40 in the sheet instead would not have been neutral: m repeats the kit's 0.15 fF from each terminal to the substrate once per finger, 5.85 fF more from gate and from well to vss per varactor (one-varactor AC run at 3.2 GHz, tt: 62.15, 65.46 and 154.60 fF with VM = 40 against 68.00, 71.31 and 160.45 fF with m = 40 or 40 instances, at -0.6, 0 and +0.6 V on the gate with well and substrate at 0 V), and it gives all fingers one mismatch draw, about six times the varactor mismatch of VM = 40.
+- **Larger pair B capacitors against the bank.** Pair B blocking MIMs of 18 um a side, at the same place or moved up by 0.4 or 0.7 um, broke capm.11 (MIM to unrelated metal 3 under 1.34 um) against the bank units or pair A. 17.5 um fits, and pair A was taken down to 16.5 um to get the rest of the balance.
 - **Simulation time of the extracted cell.** Magic's netlist holds 320 varactor devices in each bank, one for each finger. A 0.5 ns transient of the oscillator level with such banks took 111 s (40 instances per varactor, no wiring) and 114 s (extracted), and a 12 ns tuning point of the vco bench did not finish in 20 CPU minutes, against 7.4 s for the same point with VM = 40 (tt, band 4, vd = 0, design runs of the bench's deck, 2026-12-21). The wiring capacitance costs almost nothing, and the device count costs nearly all of it. The oscillator configuration therefore simulates build/extracted/varbank_merged.spice, Magic's extraction with the 40 fingers of each varactor joined into one VM = 40 instance (layout/varactor_fingers.py). It keeps every wiring capacitor of the extraction, leaves out the 5.85 fF per terminal described above, and keeps the schematic's mismatch model. The analog configuration of the cell simulates Magic's own netlist, since its bank bench is an AC run.

@@ -2,7 +2,7 @@
 
 The quadrature oscillator is two complementary LC cores locked in quadrature by NMOS and PMOS coupling devices. Each core drives its own tank, a 2.0 nH coil (pi model, spice/coil.spice) with one copy of the varactor-and-bank cell, and each tank feeds an output buffer and a divider buffer. The level is spice/qvco.spice. Its leaves are qvco_core, varbank, varbias, outbuf and divbuf.
 
-Every figure below comes from the schematic (the leaves as netlisted by `make netlists`, with the levels' estimated wire loads), except the estimate with the extracted capacitance under Extracted bank. A run is named by its bench and corner. Runs were made on 2026-12-20, except those under Varactor bias, which were made on 2026-12-21.
+Every figure below comes from the schematic (the leaves as netlisted by `make netlists`, with the levels' estimated wire loads), except the estimate and the runs under Extracted bank, which hold the extracted capacitance and the extracted layout. A run is named by its bench and corner. Runs were made on 2026-12-20, except those under Varactor bias, which were made on 2026-12-21.
 
 ## Core
 
@@ -32,7 +32,7 @@ All varactors are sky130_fd_pr__cap_var_lvt, 2 um by 0.18 um and 40 fingers (VM 
 - varbias is a string of res_high_po from vdd to vss with its middle on vcm. Its ends set vb1 and vb2 about 0.45 V from vcm, and its taps carry a designed offset (see Varactor bias below).
 - The stock xschem symbol writes VM both as the kit's multiplier and as m, and ngspice then applies it twice (VM = 4 gave 15 times the capacitance of one finger). The varactor instances therefore carry a format that leaves m out. Repeating the instance instead is correct but made the level about 15 times slower.
 
-The band bank is binary, with units of two 105 fF MIM capacitors and an NMOS switch between them (16 um a unit). A switch is on while its band bit is low, so the code raises the frequency as it counts up. The switch drivers are inverters inside varbank, which therefore has a vdd port ahead of the others (`vdd vss tp tn vctp vctn vb1 vb2 band0 band1 band2`). Resistors of 20 k tie the switch nodes to the band bit, so an open switch sits at vdd. The fixed tank capacitance is a 1.33 pF MIM from each tank node to vss.
+The band bank is binary, with units of two 105 fF MIM capacitors and an NMOS switch between them (16 um a unit). A switch is on while its band bit is low, so the code raises the frequency as it counts up. The switch drivers are inverters inside varbank, which therefore has a vdd port ahead of the others (`vdd vss tp tn vctp vctn vb1 vb2 band0 band1 band2`). Resistors of 20 k tie the switch nodes to the band bit, so an open switch sits at vdd. The fixed tank capacitance is a MIM from each tank node to vss, 1.33 pF (25.8 um a side) in the schematic runs below and 1.05 pF (22.7 um) since the drawn cell added its own wiring.
 
 ## Buffers
 
@@ -345,6 +345,25 @@ To see what this capacitance does before the extracted bench can run, we added i
 - With the fixed capacitors at 23 um the CMRR falls to 23.4 dB, with a common-mode gain of the same sign at every point (+1.0 to +4.9 MHz/V). That is the weaker coupling of pair B through its n-well nodes described above.
 - Pair B blocking capacitors of 17.35 um a side (eight of them, with the fixed capacitors at 23 um) raise the CMRR at ss to 25.6 dB, with the common-mode gain still positive at every point (+0.4 to +3.8 MHz/V), and leave band_low at 2.8247 GHz, band_high at 3.3670 GHz, the overlap at 37.3% and band_hold_temperature at -6.50 MHz. A larger pair B capacitor, or a smaller designed offset in varbias, would take the rest. Neither was run, and tt and ff were not run with these sizes.
 
+### Extracted bank, measured
+
+The oscillator configuration now simulates build/extracted/varbank_merged.spice, the extraction with each varactor's 40 fingers joined into one instance (layout note). The vco bench runs on it in about 19 CPU minutes a corner (`signoff sim signoff/qpll.toml vco --corner CORNER`, extracted bank, 2026-12-21). Two changes to the bank came from these runs:
+
+- The fixed MIMs are 22.7 um a side in place of 25.8 um, about 300 fF less a side, for the cell's own wiring. Before the cut the bench at tt gave 2.8024 and 3.2502 GHz, so band_high missed by 30 MHz.
+- Pair B's blocking MIMs are 17.5 um and pair A's 16.5 um, in place of 17 um for both. With equal capacitors the common-mode gain had one sign at every point (+2.5 to +4.8 MHz/V at tt) and the CMRR was 23.3 dB at tt and 23.8 dB at ss, because pair B's floating nodes carry the n-well junctions, about 20 fF more to vss than pair A's gate nodes. The varbias offset only tilts that gain over vd: -20, -10 and 0 mV gave 23.3, 18.7 and 15.9 dB at tt (`--cmrr-band 4`, copies of the tree with those string lengths). Pair B at 17.5 um alone gave 26.0 dB and at 18 um 29.7 dB at tt, but 18 um breaks the MIM spacing to the bank (layout note).
+
+| Figure, final cell | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Lowest frequency (GHz) | 2.9463 | 2.8506 | 3.0364 | at most 3.12 |
+| Highest frequency (GHz) | 3.4752 | 3.4094 | 3.5392 | at least 3.28 |
+| Worst band overlap (%) | 62.3 | 36.7 | 73.0 | at least 30 |
+| Tuning-gain CMRR (dB) | 30.3 | 32.0 | 29.5 | at least 26 |
+| band_hold_temperature margin (MHz) | 8.93 | -5.36 | 3.32 | at least 0 |
+| Lock band, and vd at 3.2 GHz (V) | 4, -0.13 | 5, -0.13 | 3, -0.31 | |
+
+- band_hold_temperature misses at ss. The wiring behind the blocking capacitors lowers the varactors' share of each band, so a band tunes about a quarter less than on the schematic bank, and a larger varactor share is the next step.
+- The iq and spur benches take their lock points from this table.
+
 ## Design failures we met
 
 - **No oscillation in the first netlists.** nrd and nrs were set to 0.29 um over the finger width rather than over the whole width, which put tens of ohms in series with every finger. The bank Q at 3.2 GHz fell to 5 with the switches on and the loaded tank Q to about 4 (AC run of varbank, tt). With nrd = nrs = 0.29 / W the bank Q is 30 and the level oscillates at about 2 Vppd.
@@ -359,7 +378,7 @@ To see what this capacitance does before the extracted bench can run, we added i
 
 - The offset that balances the common-mode gain grows with the tank swing (about -11 mV at ss, -25 mV at tt and -30 mV at ff), and varbias carries a fixed -20 mV. A filter that removes the cores' second harmonic at the tanks would remove the term itself.
 - band_hold_temperature is met at ss by 1.42 MHz only on the schematic bank, because the varactor bias does not follow the kit's varactor corner (see Tuning range across temperature). With the extracted capacitance the bands lose 14% of their tuning and the row misses at ss by 6.7 MHz in the estimate under Extracted bank. A larger varactor share per band, or an offset derived from a scaled PMOS threshold reference, would give more.
-- The vco bench cannot yet run on the extracted bank in reasonable time, because the extraction keeps all 640 varactor fingers of the level as separate instances.
+- band_hold_temperature misses at ss on the extracted bank (under Extracted bank, measured) and stands on the pending list.
 - The varactor mismatch takes the CMRR below 26 dB in 6 of the 12 samples at tt (worst 22.2 dB). The row is judged without mismatch, but larger or more varactor fingers would give it a margin that holds.
 - Kvco is up to 20% above the 90 MHz/V first cut at tt, and higher in the upper bands. The pump trim covers this.
 - The vco bench takes about 15 to 17 CPU minutes a corner, above the 5 minutes we aimed for. Most of it is the 16 varactor instances of the level.
