@@ -41,9 +41,10 @@ def merged(lines):
         if set(values) - {"w", "l", "vm"}:
             raise SystemExit(f"varactor_fingers: {match[1]} has sizes other than w, l and vm: {match[6]}")
         key = (match[2], match[3], match[4], match[5], values["w"], values["l"])
-        groups.setdefault(key, [len(written), 0])[1] += int(values.get("vm", 1))
-        if groups[key][1] == int(values.get("vm", 1)):
+        if key not in groups:
+            groups[key] = [len(written), 0]
             written.append(None)
+        groups[key][1] += int(values.get("vm", 1))
         count += 1
     if not count:
         raise SystemExit("varactor_fingers: no varactor in the netlist")
