@@ -373,9 +373,13 @@ from the extracted layout unless said otherwise, and every run was made on 2026-
        pairs meet the ends of the range at different slopes, and gives 13.61 to 16.96 dB against
        the 26 dB of bank_cmrr (16.9 dB on the schematic, so the cell misses before layout).
      - high
-     - Not fixed yet; the bias offset that balances the running oscillator does not balance the
-       small-signal curves.
-     - `signoff sim signoff/varbank.toml bank` at tt, ss and ff; bank_cmrr on the pending list
+     - Not fixed. The cell's balance holds: with vb1 and vb2 symmetric about vcm it gives 40.07,
+       37.64 and 37.68 dB. The miss is the -20 mV skew of varbias, which the oscillator needs
+       against its tank's second harmonic. Three attempts at a smaller skew with tail capacitors
+       or tail RC took tuning_cmrr at ff to 14.9 to 23.1 dB, so none was kept, and the row stands
+       unmet after three attempts.
+     - `signoff sim signoff/varbank.toml bank` at tt, ss and ff; design runs of the bank deck and
+       of the vco bench's CMRR-only option (oscillator note); bank_cmrr on the pending list
    * - L6
      - Magic extracts every varactor finger as its own device, which made one oscillator
        tuning point take over 20 CPU minutes instead of 7.4 s.

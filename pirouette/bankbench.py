@@ -79,6 +79,9 @@ def deck(header, netlist, vdd):
             f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
             f"let cap_{index} = -imag(i(vtp))/(2*pi*{FREQUENCY:g})",
             f"print cap_{index}",
+            # each ac run leaves a plot of every node behind; the extracted cell's nodes took
+            # about 5 GB by the last point, so the plot is dropped once its figure is printed
+            "destroy all",
         ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -57,7 +57,8 @@ The bank bench (pirouette/bankbench.py) holds the extracted cell alone with its 
 The first run of the cell, with 25.8 um fixed MIMs and 17 um blocking MIMs for both pairs, gave 13.98, 15.17 and 12.97 dB and 1405.3 fF at code 0 at tt.
 
 - The rejection is 32 dB at vd = 0 at tt and falls toward both ends of the range. The schematic gives 16.9 dB at tt with the same bench (bank bench on build/netlist/varbank.spice, 2026-12-21), so the cell misses the row before layout.
-- vb1 and vb2 sit 20 mV off symmetry about vcm, so pair A and pair B meet each end of the range at different points of the C-V curve, where its slope changes fast. That offset balances the running oscillator (oscillator note), whose tank swing averages the curve, and not the small-signal curves that this bench reads.
+- vb1 and vb2 sit 20 mV off symmetry about vcm, so pair A and pair B meet each end of the range at different points of the C-V curve, where its slope changes fast. That offset balances the running oscillator against its tank's second harmonic (oscillator note), which this bench does not apply.
+- With vb1 and vb2 symmetric about vcm the same bench on the same cell gives 40.07, 37.64 and 37.68 dB at tt, ss and ff (design runs of the bench's deck, 2026-12-21), so the cell's own balance holds. Three attempts to run the oscillator with a smaller skew are recorded in the oscillator note, under The cell's rejection against the varbias offset. None kept tuning_cmrr at ff, so the row stands unmet with the figures above.
 - Pair B's blocking MIMs are 1 um larger than pair A's because its floating nodes carry the n-well junctions. The vco bench with the CMRR-only option gave 30.3, 32.0 and 29.5 dB at tt, ss and ff with these sizes, against 23.3 dB at tt with 17 um for both (2026-12-21, extracted bank).
 
 
@@ -103,3 +104,4 @@ The bank bench gives the tank capacitance of the cell alone. At tt and vd = 0 th
 - **Varactor multiplier and LVS.** The schematic writes each varactor as one instance with VM = 40, which the kit's model takes as 40 fingers, and Magic extracts the 40 drawn fingers as 40 devices of 2 um. signoff's LVS multiplies by m only, so it compared W = 2 um against 80 um. The sheet keeps VM = 40, so ngspice sees exactly the capacitance it saw before, and `make layout` writes an LVS copy of the netlist (build/netlist/varbank.lvs.spice) in which VM is written as m. That copy is never simulated. Writing m = 40 in the sheet instead would not have been neutral: m repeats the kit's 0.15 fF from each terminal to the substrate once per finger, 5.85 fF more from gate and from well to vss per varactor (one-varactor AC run at 3.2 GHz, tt: 62.15, 65.46 and 154.60 fF with VM = 40 against 68.00, 71.31 and 160.45 fF with m = 40 or 40 instances, at -0.6, 0 and +0.6 V on the gate with well and substrate at 0 V), and it gives all fingers one mismatch draw, about six times the varactor mismatch of VM = 40.
 - **Larger pair B capacitors against the bank.** Pair B blocking MIMs of 18 um a side, at the same place or moved up by 0.4 or 0.7 um, broke capm.11 (MIM to unrelated metal 3 under 1.34 um) against the bank units or pair A. 17.5 um fits, and pair A was taken down to 16.5 um to get the rest of the balance.
 - **Simulation time of the extracted cell.** Magic's netlist holds 320 varactor devices in each bank, one for each finger. A 0.5 ns transient of the oscillator level with such banks took 111 s (40 instances per varactor, no wiring) and 114 s (extracted), and a 12 ns tuning point of the vco bench did not finish in 20 CPU minutes, against 7.4 s for the same point with VM = 40 (tt, band 4, vd = 0, design runs of the bench's deck, 2026-12-21). The wiring capacitance costs almost nothing, and the device count costs nearly all of it. The oscillator configuration therefore simulates build/extracted/varbank_merged.spice, Magic's extraction with the 40 fingers of each varactor joined into one VM = 40 instance (layout/varactor_fingers.py). It keeps every wiring capacitor of the extraction, leaves out the 5.85 fF per terminal described above, and keeps the schematic's mismatch model. The analog configuration of the cell simulates Magic's own netlist, since its bank bench is an AC run.
+- **Memory of the bank bench.** Each of the bench's 360 AC runs left its plot of every node in ngspice's memory, and on Magic's netlist of the cell one run grew to about 5.4 GB by its last points. Six bank runs at once then exhausted the 23 GB of this machine and ngspice was killed (design runs of 2026-12-21). The deck now drops each plot once its capacitance is printed (`destroy all`), and a whole run holds about 110 MB.

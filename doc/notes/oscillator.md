@@ -364,6 +364,39 @@ The oscillator configuration now simulates build/extracted/varbank_merged.spice,
 - band_hold_temperature misses at ss. The wiring behind the blocking capacitors lowers the varactors' share of each band, so a band tunes about a quarter less than on the schematic bank, and a larger varactor share is the next step.
 - The iq and spur benches take their lock points from this table.
 
+### The cell's rejection against the varbias offset
+
+bank_cmrr misses on the cell alone (13.61 to 16.96 dB, layout note), while tuning_cmrr is met in the running oscillator. We looked for a design that meets both. Every figure below comes from design runs of 2026-12-21 on the extracted bank: the bank bench's deck (`pirouette.bankbench`) with other vb1 and vb2 levels, and the vco bench's CMRR-only option (`python3 -m pirouette.vcobench --cmrr-band N`, band 4 at tt, 5 at ss and 3 at ff, the lock bands of the table above) on copies of the cells that `signoff sim` wrote, with the changes named. The skew is vb1 + vb2 - 2 vcm. In the vco runs it was set by the lengths of RM1 and RM2 (23.55 um each for 0, 23.42 and 23.68 um for -5 mV, 23.29 and 23.81 um for -10 mV, with RT and RB at 3.115 um), and in the bank runs by the levels of vb1 and vb2.
+
+First, what the bank bench reads. With vb1 and vb2 symmetric about vcm (0.455 V each way) the same cell gives 40.07, 37.64 and 37.68 dB at tt, ss and ff. The pair A/B balance of the drawn cell (the blocking MIMs of 16.5 and 17.5 um) therefore holds, and the whole miss comes from the designed -20 mV skew of varbias. At the ends of the range the C-V curves bend fast, so a skew of a few mV separates the slopes of the two pairs there.
+
+| Skew (mV) | 0 | -5 | -10 | -20 (the leaf) |
+|---|---|---|---|---|
+| bank_cmrr tt, ss, ff (dB) | 40.07, 37.64, 37.68 | 29.00, 26.71, 29.89 | 23.00, 19.98, 22.77 | 16.96, 13.61, 16.21 |
+
+The cell meets the row for a skew within about 5 mV of zero. The running oscillator needs about -20 mV. Its common-mode gain comes from the tank's second harmonic (What sets the common-mode rejection, above), and we measured that harmonic in the common-mode runs at vd = 0 as 9.0 mV (tt, skew 0), 3.7 mV (ss, skew -10 mV) and 13.6 mV (ff, skew 0), against differential swings of 1.06, 0.80 and 1.34 V. Both the skew's term and the harmonic's term scale with the curvature of the C-V curve, so a fixed skew cancels the harmonic's term over the whole range. The bank bench drives the cell without a harmonic, so it sees only the skew.
+
+Three attempts followed. A tail capacitor lets the core's second-harmonic current flow to vss and changes its phase at the tank. Every row is the vco bench's CMRR in the lock band, in dB:
+
+| Attempt | Skew (mV) | tt | ss | ff | bank_cmrr at that skew (dB) |
+|---|---|---|---|---|---|
+| The leaf, no tail capacitor | -20 | 30.3 | 32.0 | 29.5 | 16.96, 13.61, 16.21 |
+| Balanced bias, no tail capacitor | 0 | 22.1 | not run | 18.6 | 40.07, 37.64, 37.68 |
+| 1. A 38 um MIM (about 2.9 pF) from each core's tail to vss | 0 | 28.3 | 31.7 | 14.9 | 40.07, 37.64, 37.68 |
+| 1a. The same with 54 um MIMs (about 5.8 pF) | 0 | 29.3 | not run | 15.7 | 40.07, 37.64, 37.68 |
+| 1b. 54 um MIMs | -5 | 30.1 | not run | 16.6 | 29.00, 26.71, 29.89 |
+| 2. No tail capacitor | -10 | not run | 26.0 | 21.0 | 23.00, 19.98, 22.77 |
+| 3. The 54 um MIM behind 30 ohm on each tail | 0 | 30.4 | 30.2 | 21.4 | 40.07, 37.64, 37.68 |
+| 3a. The same | -5 | not run | not run | 23.1 | 29.00, 26.71, 29.89 |
+| 3b. The 54 um MIM behind 100 ohm | 0 | not run | not run | 21.2 | 40.07, 37.64, 37.68 |
+
+The tail resistors were ideal in these design runs, and the kit's MIM stood for the capacitor. The harmonic at ff was 25.1 mV with the bare 38 um MIM and 18.6 mV with the 30 ohm resistor.
+
+- ff sets the limit in every attempt. Its swing and its tank second harmonic are the largest, and its lock band sits at vd = -0.31 V, where the curves bend. A bare tail capacitor raised the harmonic there.
+- Attempt 3 comes nearest: the oscillator stays above 30 dB at tt and ss with the bias balanced. At ff it would need about -12 mV of skew, an estimate from the slope between attempts 3 and 3a that was not run, where the cell allows 5.
+- The best figure of bank_cmrr that keeps tuning_cmrr met is that of the leaf, 13.61 dB at ss.
+- Meeting both rows needs the tank's second harmonic at ff cut to about a quarter. That is a change to the cores or to the tail current that the bias leaf sets at ff. It is not a change to the bank, whose balance holds at 37.64 dB. None of the attempts was kept.
+
 ## Design failures we met
 
 - **No oscillation in the first netlists.** nrd and nrs were set to 0.29 um over the finger width rather than over the whole width, which put tens of ohms in series with every finger. The bank Q at 3.2 GHz fell to 5 with the switches on and the loaded tank Q to about 4 (AC run of varbank, tt). With nrd = nrs = 0.29 / W the bank Q is 30 and the level oscillates at about 2 Vppd.
