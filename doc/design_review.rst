@@ -235,10 +235,11 @@ covered with the drawn cell.
      - medium
      - A bias that follows the varactor corner was studied and not built, because the MOS
        threshold's temperature coefficient cancels its process shift at the ss and ff corners.
-       The pair offset was raised by 45 mV instead.
-     - band_hold_temperature on the schematic bank (14.32, 1.42, 13.71 MHz at tt, ss, ff) and on
-       the extracted bank (8.93, −5.36, 3.32 MHz), where every band keeps less of its tuning
-       range; the row stands on the pending list with its three attempts
+       The pair offset was raised by 45 mV instead, and on the extracted bank the band step
+       was cut by a third (75 fF bank units), so a band needs less tuning to hold.
+     - band_hold_temperature on the schematic bank (14.32, 1.42, 13.71 MHz at tt, ss, ff), on
+       the extracted bank with 105 fF units (8.93, −5.36, 3.32 MHz), and with 75 fF units
+       (16.51, 2.99, 12.6 MHz, vco bench, 2026-12-21)
    * - T9
      - The settling run preset the lines but not the pump's CMFB output, so the common mode rose
        from 0.90 to 1.08 V and took about 700 ns to return, under the 1 ns step.
@@ -341,8 +342,8 @@ from the extracted layout unless said otherwise, and every run was made on 2026-
    * - L1
      - Symmetry: the cell mirrors tp and tn about its vertical centre line, the sub-pairs of each
        pair are split into halves about a common centroid (A1 A2 A2 A1, B1 B2 B2 B1), and vctp
-       and vctn run as two adjacent metal 3 lines of equal length. tp and tn each carry 85.5 fF
-       to vss and 248 fF in all.
+       and vctn run as two adjacent metal 3 lines of equal length. tp and tn each carry 77.7 fF
+       to vss and 230 fF in all.
      - none
      - None needed.
      - `signoff extract signoff/varbank.toml varbank` and the extracted netlist (layout note)
@@ -357,17 +358,19 @@ from the extracted layout unless said otherwise, and every run was made on 2026-
      - The layout adds 158 to 163 fF to the differential tank, which moved every band down by 5
        to 7% (band_high 3.2502 GHz at tt against 3.4893 GHz on the schematic).
      - high
-     - Each fixed MIM is cut from 25.8 to 22.7 um a side in the sheet and the script.
+     - Each fixed MIM is cut from 25.8 to 22.7 um a side in the sheet and the script (23.7 um
+       since the bank units were made smaller, T8).
      - bank bench and vco bench before and after the cut (band_high 3.4752, 3.4094, 3.5392 GHz
-       and band_low 2.9463, 2.8506, 3.0364 GHz at tt, ss, ff)
+       and band_low 2.9463, 2.8506, 3.0364 GHz at tt, ss, ff); with 6.1 um units and 23.7 um
+       fixed MIMs band_high 3.4049, 3.3346, 3.4736 GHz and band_low 3.0090, 2.9198, 3.0975 GHz
    * - L4
      - Behind the blocking capacitors the wiring and the n-well junctions of pair B add fixed
        capacitance, so each band keeps less of its tuning range, and pair B's floating nodes
        carry about 20 fF more to vss than pair A's.
      - medium
      - Pair B's blocking MIMs are 17.5 um and pair A's 16.5 um, which restores the balance. The
-       tuning range is not restored yet; a larger varactor share is the next step.
-     - tuning_cmrr met at every corner; band_hold_temperature on the pending list (T8)
+       band step was cut by a third instead of restoring the tuning range (T8).
+     - tuning_cmrr and band_hold_temperature met at every corner (vco bench)
    * - L5
      - The bank bench measures the cell's small-signal capacitance at its DC bias, where the two
        pairs meet the ends of the range at different slopes, and gives 13.61 to 16.96 dB against

@@ -7,8 +7,8 @@ set var_columns 10         ;# a half device is var_columns x var_rows fingers
 set var_rows 2             ;# two halves make the 40 fingers of one varactor
 set block_side 16.5       ;# blocking MIM, pair A
 set block_b_side 17.5     ;# pair B, larger for the n-well junctions on its floating nodes
-set unit_side 7.25         ;# bank unit MIM
-set fixed_side 22.7        ;# fixed tank MIM, sized with the cell's own wiring counted
+set unit_side 6.1          ;# bank unit MIM, 75 fF, a band step small enough to hold a band over temperature at ss
+set fixed_side 23.7        ;# fixed tank MIM, sized with the cell's own wiring counted
 set bias_length 9.79       ;# 0.35 um res_high_po, 10 k
 set pull_length 20.56      ;# 0.35 um res_high_po, 20 k
 set divider_end_length 5.3 ;# 1.41 um res_high_po
@@ -238,7 +238,7 @@ set row_a_y -41.9
 set row_b_y -61.3
 set outer_x 42.5
 set inner_x 22.0
-set bank_top_y -75.8
+set bank_top_y -75.3       ;# the bit 0 and bit 1 switch vias land on these plates
 set bank_bottom_y -84.65
 set bank_columns {16.555 26.865 37.175 47.485}
 set varactor_x 25.8
@@ -307,8 +307,8 @@ foreach side {-1 1} tank {tp tn} {
 
     # Bank bottom plates joined on metal 3
     foreach {from to row_y} [list 1 2 $bank_top_y 0 1 $bank_bottom_y 1 2 $bank_bottom_y 2 3 $bank_bottom_y] {
-        rect metal3 [expr {$side * ([lindex $bank_columns $from] + 4.0)}] [expr {$row_y - 1.0}] \
-            [expr {$side * ([lindex $bank_columns $to] - 4.0)}] [expr {$row_y + 1.0}]
+        rect metal3 [expr {$side * ([lindex $bank_columns $from] + $unit_side / 2.0)}] [expr {$row_y - 1.0}] \
+            [expr {$side * ([lindex $bank_columns $to] - $unit_side / 2.0)}] [expr {$row_y + 1.0}]
     }
 
     # Fixed capacitor bottom plate to the vss rail

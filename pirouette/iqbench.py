@@ -9,8 +9,8 @@ from pirouette import measure, ngspice, vcobench
 
 # Band holding 3.2 GHz and its lock point in vd at each sign-off corner, from the vco bench's
 # tuning curves at tt, ss and ff. Any other corner takes the band nearest 3.2 GHz at vd = 0.
-LOCK_POINTS = {"tt": (4, -0.13), "ss": (5, -0.13), "ff": (3, -0.31)}
-BAND_STEP = 65e6         # typical step between neighbouring bands at vd = 0
+LOCK_POINTS = {"tt": (4, -0.13), "ss": (5, 0.14), "ff": (2, -0.06)}
+BAND_STEP = 43e6         # typical step between neighbouring bands at vd = 0
 BAND_TRIES = 3
 
 TIME_STEP = 5e-12        # 62 steps a cycle at 3.2 GHz
@@ -64,7 +64,10 @@ def deck(header, netlist, band, vd, stop=STOP):
         "bkick_q xq.qn xq.qp i={akick}*cos(2*pi*fkick*time)*(time<tkick)",
         "",
         "* Direct Newton steps at the operating point overflow the varactor model's cosh.",
-        ".options method=trap noopiter",
+        # Gmin stepping can overflow the varactor model's cosh at the operating point (seen at ff,
+        # band 2, in mismatch samples), and ngspice logs that as an error although source stepping
+        # then finds the point, so the operating point is found by source stepping alone.
+        ".options method=trap noopiter gminsteps=0",
         ".control",
         "set num_threads=1",
         f"tran {TIME_STEP:g} {stop:g} 0 {TIME_STEP:g}",

@@ -120,11 +120,12 @@ def test_lock_point_of_a_sign_off_corner_comes_from_the_table(tmp_path):
     assert iqbench.lock_point("ss", "ss", tmp_path) == iqbench.LOCK_POINTS["ss"]
 
 
-@pytest.mark.parametrize("first, band_wanted", [(3.33e9, 3), (3.07e9, 7)])
-def test_lock_point_of_another_corner_moves_to_the_nearest_band(tmp_path, monkeypatch, first, band_wanted):
-    # band 5 at vd = 0 runs at first, and every band step is 65 MHz
+@pytest.mark.parametrize("steps_above, band_wanted", [(2.1, 3), (-1.9, 7)])
+def test_lock_point_of_another_corner_moves_to_the_nearest_band(tmp_path, monkeypatch, steps_above, band_wanted):
+    # band 5 at vd = 0 runs steps_above band steps above 3.2 GHz, and every band step is the same
+    first = 3.2e9 + steps_above * iqbench.BAND_STEP
     monkeypatch.setattr(iqbench.vcobench, "run_point",
-                        lambda folder, band, vd, step, stop, window: first + 65e6 * (band - 5))
+                        lambda folder, band, vd, step, stop, window: first + iqbench.BAND_STEP * (band - 5))
     assert iqbench.lock_point("sscold", "ss", tmp_path) == (band_wanted, 0.0)
 
 

@@ -16,7 +16,9 @@ T {SUB-PAIR DIVIDER} -560 -330 0 0 0.3 0.3 {}
 T {1 : 1.4 : 1 from vb1 to vb2
 puts the second sub-pair of
 each pair 0.5 V away in vd} -440 -40 0 0 0.2 0.2 {}
-T {1.05 pF per tank side, the wiring of the drawn cell makes up the rest} -520 -740 0 0 0.2 0.2 {}
+T {1.12 pF a side; with the
+cell's wiring it places the
+bands over 3.12 to 3.28 GHz} -520 -740 0 0 0.2 0.2 {}
 T {blocking caps, 16.5 um for pair A and 17.5 um
 for pair B, whose floating nodes carry
 the n-well junctions} -340 -740 0 0 0.2 0.2 {}
@@ -29,8 +31,10 @@ T {10 k bias feeds trade tank
 loss against settling} -380 -140 0 0 0.2 0.2 {}
 T {gates on vctn, wells
 behind the blocking cap} 60 -310 0 0 0.2 0.2 {}
-T {bank units of 105 fF,
-binary weighted} 460 -740 0 0 0.2 0.2 {}
+T {bank units of 75 fF, binary
+weighted; a step small enough
+that a band holds over
+temperature at ss} 460 -740 0 0 0.2 0.2 {}
 T {series switches, on while
 the band bit is low, so the
 code raises the frequency} 1060 -560 0 0 0.2 0.2 {}
@@ -81,7 +85,7 @@ N -600 -380 -300 -380 {lab=vctp}
 N -300 -380 -100 -380 {lab=vctp}
 N -600 -340 100 -340 {lab=vctn}
 N 100 -340 300 -340 {lab=vctn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -440 -600 0 0 {name=CFP model=cap_mim_m3_1 W=22.7 L=22.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -440 -600 0 0 {name=CFP model=cap_mim_m3_1 W=23.7 L=23.7 MF=1 spiceprefix=X}
 N -440 -700 -440 -630 {lab=tp}
 N -440 -570 -440 -540 {lab=vss}
 C {lab_pin.sym} -440 -540 0 0 {name=l5 lab=vss}
@@ -133,17 +137,17 @@ C {sky130_fd_pr/res_high_po.sym} 400 -500 0 0 {name=RBB2P W=0.35 L=9.79 model=re
 N 400 -470 400 -450 {lab=vb2b}
 C {lab_pin.sym} 400 -450 2 0 {name=l16 lab=vb2b}
 C {lab_pin.sym} 380 -500 0 0 {name=l17 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -600 0 0 {name=CS0P model=cap_mim_m3_1 W=7.25 L=7.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -600 0 0 {name=CS0P model=cap_mim_m3_1 W=6.1 L=6.1 MF=1 spiceprefix=X}
 N 500 -700 500 -630 {lab=tp}
 N 500 -570 500 -280 {lab=x0p}
 N 500 -280 880 -280 {lab=x0p}
 N 880 -280 1020 -280 {lab=x0p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -600 0 0 {name=CS1P[1:0] model=cap_mim_m3_1 W=7.25 L=7.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -600 0 0 {name=CS1P[1:0] model=cap_mim_m3_1 W=6.1 L=6.1 MF=1 spiceprefix=X}
 N 600 -700 600 -630 {lab=tp}
 N 600 -570 600 -380 {lab=x1p}
 N 600 -380 860 -380 {lab=x1p}
 N 860 -380 1020 -380 {lab=x1p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -600 0 0 {name=CS2P[3:0] model=cap_mim_m3_1 W=7.25 L=7.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -600 0 0 {name=CS2P[3:0] model=cap_mim_m3_1 W=6.1 L=6.1 MF=1 spiceprefix=X}
 N 700 -700 700 -630 {lab=tp}
 N 700 -570 700 -480 {lab=x2p}
 N 700 -480 840 -480 {lab=x2p}
@@ -190,11 +194,11 @@ C {sky130_fd_pr/res_high_po.sym} 1200 -190 0 0 {name=RP0N W=0.35 L=20.56 model=r
 N 1200 -160 1200 -140 {lab=band0}
 C {lab_pin.sym} 1200 -140 2 0 {name=l34 lab=band0}
 C {lab_pin.sym} 1180 -190 0 0 {name=l35 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -600 0 0 {name=CS2N[3:0] model=cap_mim_m3_1 W=7.25 L=7.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -600 0 0 {name=CS2N[3:0] model=cap_mim_m3_1 W=6.1 L=6.1 MF=1 spiceprefix=X}
 N 1300 -700 1300 -630 {lab=tn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -600 0 0 {name=CS1N[1:0] model=cap_mim_m3_1 W=7.25 L=7.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -600 0 0 {name=CS1N[1:0] model=cap_mim_m3_1 W=6.1 L=6.1 MF=1 spiceprefix=X}
 N 1400 -700 1400 -630 {lab=tn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -600 0 0 {name=CS0N model=cap_mim_m3_1 W=7.25 L=7.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -600 0 0 {name=CS0N model=cap_mim_m3_1 W=6.1 L=6.1 MF=1 spiceprefix=X}
 N 1500 -700 1500 -630 {lab=tn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -600 0 0 {name=CBB2N model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
 N 1700 -700 1700 -630 {lab=tn}
@@ -248,7 +252,7 @@ C {sky130_fd_pr/res_high_po.sym} 2220 -500 0 0 {name=RBA1N W=0.35 L=9.79 model=r
 N 2220 -470 2220 -450 {lab=vb1}
 C {lab_pin.sym} 2220 -450 0 0 {name=l50 lab=vb1}
 C {lab_pin.sym} 2200 -500 0 0 {name=l51 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 -600 0 0 {name=CFN model=cap_mim_m3_1 W=22.7 L=22.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 -600 0 0 {name=CFN model=cap_mim_m3_1 W=23.7 L=23.7 MF=1 spiceprefix=X}
 N 2440 -700 2440 -630 {lab=tn}
 N 2440 -570 2440 -540 {lab=vss}
 C {lab_pin.sym} 2440 -540 2 0 {name=l52 lab=vss}

@@ -197,7 +197,7 @@ Results from `benches/blocks/refmon.sp` (100 MHz reference through 50 ohm, stopp
 
 ## Design failures and fixes
 
-- **Phase margin with the drawn bank.** The extracted varactor ports add their wiring and the pair A wells to the lines, so the blocks bench fitted C2 at 1.49 to 1.91 pF a line in place of 1.25 pF, and the phase margin fell to 55.33, 54.51 and 52.50 deg at tt, ss and ff (signoff sim blocks, extracted bank, 2026-12-21). C1 units of 45 um in place of 38.5 um gave 57.62 and 55.84 deg at tt and ss, but at ff the three-element fit of the filter impedance reached its 0.050 rms log error limit, because the port capacitance falls with frequency behind the bank's 10 k bias resistors. C1 was left at 38.5 um and the row stands on the pending list. Not fixed yet.
+- **Phase margin with the drawn bank.** The extracted varactor ports add their wiring and the pair A wells to the lines, so the blocks bench fitted C2 at 1.49 to 1.91 pF a line in place of 1.25 pF, and the phase margin fell to 55.33, 54.51 and 52.50 deg at tt, ss and ff (signoff sim blocks, extracted bank, 2026-12-21). C1 units of 45 um in place of 38.5 um gave 57.62 and 55.84 deg at tt and ss, but at ff the three-element fit of the filter impedance reached its 0.050 rms log error limit, because the port capacitance falls with frequency behind the bank's 10 k bias resistors. C1 was left at 38.5 um. The smaller band step of the oscillator note (75 fF bank units) narrows the accepted lock points to half a smaller step either side of a band's centre, and the blocks bench then gave 55.73, 56.39 and 53.53 deg (C2 1.38 to 1.82 pF a line, signoff sim blocks, extracted bank, 2026-12-21). The row is met at tt and ss and stands on the pending list for ff, where the lock point with the highest bandwidth (5.02 MHz) sits closest to the pole of C2. Not fixed yet at ff.
 - **Latch on the flip-flop output.** The first detector split each flip-flop output straight into the inverter, gate and latch. In pfd.sp at ff (2026-12-20, schematic) the latch held the flip-flop output at 0.63 V and no up pulse appeared. We buffered each output with a kit buf_2 before the split.
 - **Output skew of the detector.** With a kit inv_1 as the inverting branch the up/upb skew was 62 ps at tt, and with our own inverter at W = 0.42/1.6 it was 19 ps at ss (pfd.sp, 2026-12-20, schematic). A 0.55 um pull-down and an L = 0.3 um latch bring it to 5 ps or less at tt, ss, ff and ffhot. Before the buffer was added, a latch at L = 0.15 um stopped the branches from switching at tt, so the latch must stay weak.
 - **Uncascoded top sources.** The first pump had plain PMOS top sources. In cp_loop.sp at tt (2026-12-20, schematic) vd drifted by about 1.7 mV/ns at vd = 0.4 V, a leak of about 9% of Icp, which the detector would cancel with a static offset near 1 ns. We added cascodes.

@@ -8,8 +8,8 @@ The cell is 110 um wide and 190 um tall (20,873 um²). We drew it mirror-symmetr
 
 From the top edge down, each half holds:
 
-- the fixed MIM (22.7 um square) and the four blocking MIMs (16.5 um for pair A and 17.5 um for pair B), outer column for sub-pair 1 and inner column for sub-pair 2, pair A above pair B;
-- the seven bank units (7.25 um), bit 0 and bit 1 in the upper row and bit 2 in the lower row, their bottom plates joined on metal 3;
+- the fixed MIM (23.7 um square) and the four blocking MIMs (16.5 um for pair A and 17.5 um for pair B), outer column for sub-pair 1 and inner column for sub-pair 2, pair A above pair B;
+- the seven bank units (6.1 um), bit 0 and bit 1 in the upper row and bit 2 in the lower row, their bottom plates joined on metal 3;
 - eight varactor halves in one column, in the order A1 A2 A2 A1 B1 B2 B2 B1 from the top;
 - the four bias resistors, below the varactors.
 
@@ -34,7 +34,7 @@ The plot is rendered from build/layout/varbank.gds by doc/plots/layout_varbank.p
 
 ## Sign-off results
 
-`signoff run signoff/varbank.toml` (2026-12-21, extracted layout, 9.7 minutes wall) ended OPEN: lvs, pex and the layout fault pass, and drc and bank_cmrr fail with their reasons on the pending list.
+`signoff run signoff/varbank.toml` (2026-12-21, extracted layout, final cell) ended OPEN: lvs, pex and the layout fault pass, and drc and bank_cmrr fail with their reasons on the pending list.
 
 | Check or figure | Result |
 |---|---|
@@ -42,19 +42,19 @@ The plot is rendered from build/layout/varbank.gds by doc/plots/layout_varbank.p
 | drc, KLayout deck | zero errors |
 | drc, Magic full rules | 320 licon.16 markers, one on the channel of each varactor finger column (see below) |
 | varbank.area_um2 | 20,873 |
-| varbank.wiring_fF | 1,497 |
+| varbank.wiring_fF | 1,460 |
 
-The bank bench (pirouette/bankbench.py) holds the extracted cell alone with its tank nodes at the oscillator's tank common mode (vcm + 14 mV) and vb1 and vb2 at the levels of the varbias leaf at tt (vcm + 0.445 V and vcm - 0.465 V). It measures the differential capacitance from tp to tn in an AC run at 3.2 GHz for every code, and takes dC/dvd and dC/dvcm by central differences with 20 mV steps over vd = -0.56 to +0.56 V. The rejection is their ratio. The figures of the final cell (22.7 um fixed MIMs, 16.5 and 17.5 um blocking MIMs; `signoff run signoff/varbank.toml`, 2026-12-21) are:
+The bank bench (pirouette/bankbench.py) holds the extracted cell alone with its tank nodes at the oscillator's tank common mode (vcm + 14 mV) and vb1 and vb2 at the levels of the varbias leaf at tt (vcm + 0.445 V and vcm - 0.465 V). It measures the differential capacitance from tp to tn in an AC run at 3.2 GHz for every code, and takes dC/dvd and dC/dvcm by central differences with 20 mV steps over vd = -0.56 to +0.56 V. The rejection is their ratio. The figures of the final cell (23.7 um fixed MIMs, 6.1 um bank units, 16.5 and 17.5 um blocking MIMs; `signoff run signoff/varbank.toml`, 2026-12-21) are:
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| bank_cmrr, worst over codes and vd (dB) | 16.96 | 13.61 | 16.21 | at least 26 |
+| bank_cmrr, worst over codes and vd (dB) | 17.00 | 13.61 | 16.25 | at least 26 |
 | Where | code 4, vd -0.56 V | code 3, vd +0.56 V | code 4, vd -0.56 V | |
-| C at vd = 0, code 0 and code 7 (fF) | 1248.2, 897.2 | 1335.0, 934.6 | 1170.1, 866.5 | |
-| dC/dvd at vd = 0 (fF/V) | -103.2 to -103.6 | -81.2 to -81.4 | -94.6 to -95.0 | |
-| dC/dvcm at vd = 0 (fF/V) | 2.4 to 2.7 | -1.0 to -0.9 | -9.0 to -8.7 | |
+| C at vd = 0, code 0 and code 7 (fF) | 1182.6, 942.9 | 1262.6, 986.0 | 1112.1, 906.7 | |
+| dC/dvd at vd = 0 (fF/V) | -103.3 to -103.6 | -81.2 to -81.4 | -94.7 to -95.0 | |
+| dC/dvcm at vd = 0 (fF/V) | 2.4 to 2.7 | -1.1 to -0.9 | -9.0 to -8.7 | |
 
-The first run of the cell, with 25.8 um fixed MIMs and 17 um blocking MIMs for both pairs, gave 13.98, 15.17 and 12.97 dB and 1405.3 fF at code 0 at tt.
+The first run of the cell, with 25.8 um fixed MIMs and 17 um blocking MIMs for both pairs, gave 13.98, 15.17 and 12.97 dB and 1405.3 fF at code 0 at tt. The cell with 22.7 um fixed MIMs and 7.25 um units gave 16.96, 13.61 and 16.21 dB, and 1248.2 and 897.2 fF at codes 0 and 7 at tt.
 
 - The rejection is 32 dB at vd = 0 at tt and falls toward both ends of the range. The schematic gives 16.9 dB at tt with the same bench (bank bench on build/netlist/varbank.spice, 2026-12-21), so the cell misses the row before layout.
 - vb1 and vb2 sit 20 mV off symmetry about vcm, so pair A and pair B meet each end of the range at different points of the C-V curve, where its slope changes fast. That offset balances the running oscillator against its tank's second harmonic (oscillator note), which this bench does not apply.
@@ -75,16 +75,16 @@ signoff/qpll.toml gives the bank its layout, so every bench that holds the bank 
 | band_hold_temperature margin (MHz) | 7.02 | 17.87 | at least 0 |
 
 - The layout lowers the whole band plan by 4.6% at the bottom and 6.9% at the top, and band_high and tuning_cmrr are missed at tt. The ss and ff corners were not run.
-- The layout adds about 160 fF to the differential tank (bank bench, below). Each fixed MIM was therefore taken from 25.8 um to 22.7 um a side, about 300 fF less, in the sheet and the script together. The vco bench on the extracted cell then gave band_low 2.9465 GHz and band_high 3.4752 GHz at tt and 2.8509 and 3.4096 GHz at ss (signoff sim vco, 2026-12-21), against 2.8024 and 3.2502 GHz at tt before the resize.
+- The layout adds about 160 fF to the differential tank (bank bench, below). Each fixed MIM was therefore taken from 25.8 um to 22.7 um a side, about 300 fF less, in the sheet and the script together, and later to 23.7 um with the smaller bank units (oscillator note, Band step). The vco bench on the extracted cell then gave band_low 2.9465 GHz and band_high 3.4752 GHz at tt and 2.8509 and 3.4096 GHz at ss (signoff sim vco, 2026-12-21), against 2.8024 and 3.2502 GHz at tt before the resize.
 
 ## Parasitic capacitance
 
-Wiring capacitance of the ports from the extracted netlist (build/extracted/varbank.spice, `signoff extract signoff/varbank.toml varbank`, 2026-12-21). The schematic carries none of it.
+Wiring capacitance of the ports from the extracted netlist of the final cell (build/extracted/varbank.spice, `signoff extract signoff/varbank.toml varbank`, 2026-12-21; the control lines are as they were with 7.25 um units, and tp and tn carried 85.4 fF to vss and 248 fF in all then). The schematic carries none of it.
 
 | Net | To vss (fF) | Total (fF) |
 |---|---|---|
-| tp | 85.4 | 248 |
-| tn | 85.4 | 248 |
+| tp | 77.7 | 230 |
+| tn | 77.8 | 230 |
 | vctp | 142.7 | 262 |
 | vctn | 45.8 | 165 |
 

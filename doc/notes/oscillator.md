@@ -32,7 +32,7 @@ All varactors are sky130_fd_pr__cap_var_lvt, 2 um by 0.18 um and 40 fingers (VM 
 - varbias is a string of res_high_po from vdd to vss with its middle on vcm. Its ends set vb1 and vb2 about 0.45 V from vcm, and its taps carry a designed offset (see Varactor bias below).
 - The stock xschem symbol writes VM both as the kit's multiplier and as m, and ngspice then applies it twice (VM = 4 gave 15 times the capacitance of one finger). The varactor instances therefore carry a format that leaves m out. Repeating the instance instead is correct but made the level about 15 times slower.
 
-The band bank is binary, with units of two 105 fF MIM capacitors and an NMOS switch between them (16 um a unit). A switch is on while its band bit is low, so the code raises the frequency as it counts up. The switch drivers are inverters inside varbank, which therefore has a vdd port ahead of the others (`vdd vss tp tn vctp vctn vb1 vb2 band0 band1 band2`). Resistors of 20 k tie the switch nodes to the band bit, so an open switch sits at vdd. The fixed tank capacitance is a MIM from each tank node to vss, 1.33 pF (25.8 um a side) in the schematic runs below and 1.05 pF (22.7 um) since the drawn cell added its own wiring.
+The band bank is binary, with units of two MIM capacitors and an NMOS switch between them (16 um a unit). The MIMs were 105 fF (7.25 um a side) in the schematic runs below and are 75 fF (6.1 um) since the band step was cut for band_hold_temperature (Band step, below). A switch is on while its band bit is low, so the code raises the frequency as it counts up. The switch drivers are inverters inside varbank, which therefore has a vdd port ahead of the others (`vdd vss tp tn vctp vctn vb1 vb2 band0 band1 band2`). Resistors of 20 k tie the switch nodes to the band bit, so an open switch sits at vdd. The fixed tank capacitance is a MIM from each tank node to vss, 1.33 pF (25.8 um a side) in the schematic runs below, 1.05 pF (22.7 um) once the drawn cell added its own wiring, and 1.12 pF (23.7 um) with the smaller band step.
 
 ## Buffers
 
@@ -274,6 +274,8 @@ Instead the offset was raised by 45 mV at every corner, which moves the curves t
 | 1. Series enable switches on the oscillator's bias inputs, ideal 50 uA sources | 24.5 | -5.6 | 18.1 |
 | 2. Bias inputs without series switches, vco bench fed by the bias leaf | 17.87 | -2.32 | 17.68 |
 | 3. Pair offset raised by 45 mV, designed -20 mV balance (this leaf) | 14.32 | 1.42 | 13.71 |
+| The same leaf on the extracted bank, fixed MIMs 22.7 um | 8.93 | -5.36 | 3.32 |
+| 4. Extracted bank with 75 fF bank units and 23.7 um fixed MIMs (Band step, below) | 16.51 | 2.99 | 12.6 |
 
 ### Results
 
@@ -362,11 +364,42 @@ The oscillator configuration now simulates build/extracted/varbank_merged.spice,
 | Lock band, and vd at 3.2 GHz (V) | 4, -0.13 | 5, -0.13 | 3, -0.31 | |
 
 - band_hold_temperature misses at ss. The wiring behind the blocking capacitors lowers the varactors' share of each band, so a band tunes about a quarter less than on the schematic bank, and a larger varactor share is the next step.
-- The iq and spur benches take their lock points from this table.
+- The iq and spur benches took their lock points from this table until the band step below.
+
+### Band step
+
+With the drawn bank, band 5 at ss lost about a quarter of its tuning to the wiring behind the blocking capacitors, and band_hold_temperature missed there by 5.36 MHz. The row asks that a band keeps tuning half a band step beyond its centre after the drift, so a smaller band step serves as well as a larger tuning range, and it leaves the oscillator's gain at the lock point unchanged: the band that holds 3.2 GHz still carries the same total capacitance. The bank units were therefore cut from 105 fF (7.25 um a side) to 75 fF (6.1 um). The bands then move up at the low codes, where the units are switched in, so the fixed MIMs were raised from 22.7 to 23.7 um to bring the plan back down.
+
+We chose the sizes with design runs of the whole vco bench on the extracted netlist of the 22.7 um cell, with the MIM sizes changed in a copy of the cells that `signoff sim` wrote (2026-12-21):
+
+| Units and fixed MIMs (um) | band_hold_temperature ss, ff (MHz) | band_low at ff (GHz) | band_high at ss (GHz) | Overlap ss, ff (%) |
+|---|---|---|---|---|
+| 7.25 and 22.7 (the cell as drawn before) | -5.36, 3.32 | 3.0364 | 3.4094 | 36.7, 73.0 |
+| 6.3 and 23.4 | 1.55, 10.97 | 3.0910 | 3.3588 | 77.3, 128.9 |
+| 6.1 and 23.7 | 2.39, 12.16 | 3.0939 | 3.3369 | 88.5, 144.2 |
+
+The drawn cell was changed to 6.1 and 23.7 um in the sheet and the layout script together. The smaller units no longer reached the metal 3 joins between their bottom plates or the bit 0 switch via, so the joins now end inside the plates and the upper row of units sits 0.5 um higher. DRC shows only the 320 licon.16 markers of the varactor fingers, as before, and LVS matches. The vco bench on the new extraction (`signoff sim signoff/qpll.toml vco --corner CORNER`, extracted bank, 2026-12-21):
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Lowest frequency (GHz) | 3.0090 | 2.9198 | 3.0975 | at most 3.12 |
+| Highest frequency (GHz) | 3.4049 | 3.3346 | 3.4736 | at least 3.28 |
+| Worst band overlap (%) | 132.9 | 93.4 | 152.8 | at least 30 |
+| Tuning-gain CMRR (dB) | 30.4 | 32.6 | 31.0 | at least 26 |
+| band_hold_temperature margin (MHz) | 16.51 | 2.99 | 12.6 | at least 0 |
+| Drift of the held band from -40 to 105 C (MHz) | -11.87 | -11.71 | -8.06 | |
+| Band steps at vd = 0 (MHz) | 35.5 to 47.1 | 38.9 to 51.6 | 32.9 to 43.7 | |
+| Lock band, and vd at 3.2 GHz (V) | 4, -0.125 | 5, +0.136 | 2, -0.061 | |
+
+- Every row of the bench is met at every corner, band_hold_temperature with 2.99 MHz at ss.
+- band_low has 22.5 MHz of margin at ff and band_high 54.6 MHz at ss.
+- The bank bench gives a unit step of 34.3 fF at tt against 50.1 fF before. That is 32% less, more than the 29% of the MIMs, because the open switch's own capacitance stays in series with the smaller units.
+- The iq and spur benches take their lock points from this table, and iqbench.BAND_STEP is 43 MHz.
+- The model's accepted lock points span half a band step either side of the band's centre, so they now lie closer together. The blocks bench then gives loop bandwidths of 3.77 to 5.00 MHz at tt, 3.05 to 5.79 MHz at ss and 3.21 to 5.02 MHz at ff, and phase margins of 55.73, 56.39 and 53.53 deg (`signoff sim signoff/qpll.toml blocks`, model fitted to runs with the extracted bank, 2026-12-21). Before, they were 3.77 to 5.21, 2.90 to 5.98 and 2.92 to 5.11 MHz, and 55.33, 54.51 and 52.50 deg.
 
 ### The cell's rejection against the varbias offset
 
-bank_cmrr misses on the cell alone (13.61 to 16.96 dB, layout note), while tuning_cmrr is met in the running oscillator. We looked for a design that meets both. Every figure below comes from design runs of 2026-12-21 on the extracted bank: the bank bench's deck (`pirouette.bankbench`) with other vb1 and vb2 levels, and the vco bench's CMRR-only option (`python3 -m pirouette.vcobench --cmrr-band N`, band 4 at tt, 5 at ss and 3 at ff, the lock bands of the table above) on copies of the cells that `signoff sim` wrote, with the changes named. The skew is vb1 + vb2 - 2 vcm. In the vco runs it was set by the lengths of RM1 and RM2 (23.55 um each for 0, 23.42 and 23.68 um for -5 mV, 23.29 and 23.81 um for -10 mV, with RT and RB at 3.115 um), and in the bank runs by the levels of vb1 and vb2.
+bank_cmrr misses on the cell alone (13.61 to 17.00 dB, layout note), while tuning_cmrr is met in the running oscillator. We looked for a design that meets both. Every figure below comes from design runs of 2026-12-21 on the extracted bank with 105 fF units and 22.7 um fixed MIMs, made before the band step above; the smaller units leave the cell's rejection as it was (13.61 to 17.00 dB against 13.61 to 16.96 dB). The runs were the bank bench's deck (`pirouette.bankbench`) with other vb1 and vb2 levels, and the vco bench's CMRR-only option (`python3 -m pirouette.vcobench --cmrr-band N`, band 4 at tt, 5 at ss and 3 at ff, the lock bands of that cell under Extracted bank, measured) on copies of the cells that `signoff sim` wrote, with the changes named. The skew is vb1 + vb2 - 2 vcm. In the vco runs it was set by the lengths of RM1 and RM2 (23.55 um each for 0, 23.42 and 23.68 um for -5 mV, 23.29 and 23.81 um for -10 mV, with RT and RB at 3.115 um), and in the bank runs by the levels of vb1 and vb2.
 
 First, what the bank bench reads. With vb1 and vb2 symmetric about vcm (0.455 V each way) the same cell gives 40.07, 37.64 and 37.68 dB at tt, ss and ff. The pair A/B balance of the drawn cell (the blocking MIMs of 16.5 and 17.5 um) therefore holds, and the whole miss comes from the designed -20 mV skew of varbias. At the ends of the range the C-V curves bend fast, so a skew of a few mV separates the slopes of the two pairs there.
 
@@ -407,11 +440,12 @@ The tail resistors were ideal in these design runs, and the kit's MIM stood for 
 - **Slow bias lines.** When the oscillator starts, the tank common mode rises from about 0.93 V to 1.02 V. Through the blocking capacitors this pushes both vb1 and vb2 up, so pair A and pair B see opposite offsets until the lines recover. With a 27 k string the recovery took over 100 ns and a 12 ns bench read a CMRR of 7 dB at vd = +/-0.4 V (vco bench, tt). We lowered the string to about 0.6 k at each output (0.4 mA) and lengthened the common-mode runs to 70 ns. The error still decays with about 15 ns, so the bench figure slightly understates the settled CMRR.
 - **Control common mode in the vco bench.** The bench held the control lines at vdd/2 while the pump holds them at the bias leaf's vcm, a few mV lower. The 16 mV that this put between the two pair biases happened to cancel most of the pair A/B asymmetry, and a leaf that was balanced by construction would have missed tuning_cmrr at tt (about 23.5 dB). The bench now follows vcm, and varbias carries the offset by design.
 
+- **Operating point of the iq bench at ff.** With the smaller band step the lock point at ff moved to band 2 at vd = -0.06 V, and in 6 of the 12 mismatch samples gmin stepping overflowed the varactor model's cosh before source stepping found the point. ngspice logs that as an error, so the bench failed those samples although the runs were sound (`signoff sim signoff/qpll.toml iq --corner ff`, 2026-12-21). The bench now finds its operating point by source stepping alone, as the vco bench does, and all 12 samples run (worst 1.363 deg at ff).
+
 ## Open points
 
 - The offset that balances the common-mode gain grows with the tank swing (about -11 mV at ss, -25 mV at tt and -30 mV at ff), and varbias carries a fixed -20 mV. A filter that removes the cores' second harmonic at the tanks would remove the term itself.
-- band_hold_temperature is met at ss by 1.42 MHz only on the schematic bank, because the varactor bias does not follow the kit's varactor corner (see Tuning range across temperature). With the extracted capacitance the bands lose 14% of their tuning and the row misses at ss by 6.7 MHz in the estimate under Extracted bank. A larger varactor share per band, or an offset derived from a scaled PMOS threshold reference, would give more.
-- band_hold_temperature misses at ss on the extracted bank (under Extracted bank, measured) and stands on the pending list.
+- band_hold_temperature is met at ss by 2.99 MHz on the extracted bank with the smaller band step (Band step). The varactor bias still does not follow the kit's varactor corner (see Tuning range across temperature), so ss keeps the least margin.
 - The varactor mismatch takes the CMRR below 26 dB in 6 of the 12 samples at tt (worst 22.2 dB). The row is judged without mismatch, but larger or more varactor fingers would give it a margin that holds.
 - Kvco is up to 20% above the 90 MHz/V first cut at tt, and higher in the upper bands. The pump trim covers this.
 - The vco bench takes about 15 to 17 CPU minutes a corner, above the 5 minutes we aimed for. Most of it is the 16 varactor instances of the level.
