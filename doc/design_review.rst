@@ -390,3 +390,12 @@ from the extracted layout unless said otherwise, and every run was made on 2026-
      - The oscillator configuration simulates the extraction with each varactor's 40 fingers
        joined into one instance, with every wiring capacitor kept.
      - vco bench at tt on both netlists (layout note)
+   * - L7
+     - The extracted ports raised the filter's C2 from 1.25 pF to 1.49 to 1.91 pF a line, and
+       the phase margin fell to 54.51 deg at ss and 52.50 deg at ff.
+     - high
+     - The smaller band step (T8) narrowed the accepted lock points, and the C1 units are 45 um
+       in place of 38.5 um (about 33 pF a line at tt).
+     - blocks bench phase_margin at every corner: 58.15, 57.82 and 57.03 deg at tt, ss and ff
+       (copy of the tree with the new sheet, 2026-12-21); the model fault halves C1 and gives
+       51.39 deg at tt

@@ -18,7 +18,8 @@ T {about 0.1 pF, the varactor ports
 (1.0 pF) and the pump add the rest} -310 60 0 0 0.2 0.2 {}
 T {R1, four units of about 3 kohm. The bias cell's
 reference uses the same unit, so Icp R1 follows its Vgs} 60 -20 0 0 0.2 0.2 {}
-T {C1, eight units of about 3 pF} 60 180 0 0 0.2 0.2 {}
+T {C1, eight units of about 4 pF, sized for 55 deg
+with the drawn bank's ports in C2} 60 160 0 0 0.2 0.2 {}
 T {same units as the vctp half} 1760 -20 0 0 0.2 0.2 {}
 C {iopin.sym} -480 -1000 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -480 440 0 1 {name=p2 lab=vss}
@@ -210,28 +211,28 @@ N -120 -60 -120 440 {lab=vss}
 N -80 210 -80 240 {lab=zero_p}
 N -80 240 1250 240 {lab=zero_p}
 C {lab_wire.sym} -20 240 0 0 {name=l35 lab=zero_p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 60 320 0 0 {name=C1p1 model=cap_mim_m3_1 W=38.5 L=38.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 320 0 0 {name=C1p1 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 N 60 240 60 290 {lab=zero_p}
 N 60 350 60 440 {lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 230 320 0 0 {name=C1p2 model=cap_mim_m3_1 W=38.5 L=38.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 230 320 0 0 {name=C1p2 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 N 230 240 230 290 {lab=zero_p}
 N 230 350 230 440 {lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 320 0 0 {name=C1p3 model=cap_mim_m3_1 W=38.5 L=38.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 320 0 0 {name=C1p3 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 N 400 240 400 290 {lab=zero_p}
 N 400 350 400 440 {lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 570 320 0 0 {name=C1p4 model=cap_mim_m3_1 W=38.5 L=38.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 570 320 0 0 {name=C1p4 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 N 570 240 570 290 {lab=zero_p}
 N 570 350 570 440 {lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 320 0 0 {name=C1p5 model=cap_mim_m3_1 W=38.5 L=38.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 740 320 0 0 {name=C1p5 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 N 740 240 740 290 {lab=zero_p}
 N 740 350 740 440 {lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 910 320 0 0 {name=C1p6 model=cap_mim_m3_1 W=38.5 L=38.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 910 320 0 0 {name=C1p6 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 N 910 240 910 290 {lab=zero_p}
 N 910 350 910 440 {lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 320 0 0 {name=C1p7 model=cap_mim_m3_1 W=38.5 L=38.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 320 0 0 {name=C1p7 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 N 1080 240 1080 290 {lab=zero_p}
 N 1080 350 1080 440 {lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 320 0 0 {name=C1p8 model=cap_mim_m3_1 W=38.5 L=38.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 320 0 0 {name=C1p8 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 N 1250 240 1250 290 {lab=zero_p}
 N 1250 350 1250 440 {lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 0 0 0 {name=C2n1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
@@ -253,27 +254,27 @@ N 1580 -60 1580 440 {lab=vss}
 N 1620 210 1620 240 {lab=zero_n}
 N 1620 240 2950 240 {lab=zero_n}
 C {lab_wire.sym} 1680 240 0 0 {name=l36 lab=zero_n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 320 0 0 {name=C1n1 model=cap_mim_m3_1 W=38.5 L=38.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 320 0 0 {name=C1n1 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 N 1760 240 1760 290 {lab=zero_n}
 N 1760 350 1760 440 {lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1930 320 0 0 {name=C1n2 model=cap_mim_m3_1 W=38.5 L=38.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1930 320 0 0 {name=C1n2 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 N 1930 240 1930 290 {lab=zero_n}
 N 1930 350 1930 440 {lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 320 0 0 {name=C1n3 model=cap_mim_m3_1 W=38.5 L=38.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 320 0 0 {name=C1n3 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 N 2100 240 2100 290 {lab=zero_n}
 N 2100 350 2100 440 {lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2270 320 0 0 {name=C1n4 model=cap_mim_m3_1 W=38.5 L=38.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2270 320 0 0 {name=C1n4 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 N 2270 240 2270 290 {lab=zero_n}
 N 2270 350 2270 440 {lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 320 0 0 {name=C1n5 model=cap_mim_m3_1 W=38.5 L=38.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 320 0 0 {name=C1n5 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 N 2440 240 2440 290 {lab=zero_n}
 N 2440 350 2440 440 {lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2610 320 0 0 {name=C1n6 model=cap_mim_m3_1 W=38.5 L=38.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2610 320 0 0 {name=C1n6 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 N 2610 240 2610 290 {lab=zero_n}
 N 2610 350 2610 440 {lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2780 320 0 0 {name=C1n7 model=cap_mim_m3_1 W=38.5 L=38.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2780 320 0 0 {name=C1n7 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 N 2780 240 2780 290 {lab=zero_n}
 N 2780 350 2780 440 {lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2950 320 0 0 {name=C1n8 model=cap_mim_m3_1 W=38.5 L=38.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2950 320 0 0 {name=C1n8 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 N 2950 240 2950 290 {lab=zero_n}
 N 2950 350 2950 440 {lab=vss}

@@ -13,7 +13,7 @@ The filter and monitor sheets were written by scripts until 2026-12-21, when the
 | jitter estimate (ps) | 1.2673 | 1.2673 |
 | R1 / C1 / C2 fitted from the filter run (kohm / pF / pF) | 11.436 / 24.169 / 1.25 | 11.436 / 24.169 / 1.25 |
 
-The planted fault tests/faults/model_c1_half_units.patch now edits the drawn filter sheet. With it applied, the same bench fitted C1 = 12.241 pF and printed a phase margin of 48.09 deg (tt, 2026-12-21, model fitted to schematic runs).
+The planted fault tests/faults/model_c1_half_units.patch now edits the drawn filter sheet. With it applied, the same bench fitted C1 = 12.241 pF and printed a phase margin of 48.09 deg (tt, 2026-12-21, model fitted to schematic runs). Since C1 is drawn with 45 um units (Phase margin with the drawn bank, below), the patch draws them 45 um by 22.5 um, and the model note gives its figures.
 
 Every figure below comes from the schematic (xschem leaves netlisted by `make netlists`), simulated in ngspice with the block decks in `benches/blocks/` on 2026-12-20. The corners are the sign-off ones (tt, ss, ff) and the two crossings: slow and cold (ss models, 1.71 V, -40 C, named sscold below) and fast and hot at low supply (ff models, 1.71 V, 105 C, named ffhot). No block deck is a sign-off row yet, and none has been run on an extracted netlist.
 
@@ -119,7 +119,7 @@ The CMFB output net is cmfb (xcp.cmfb in a level above). Its settled values at v
 
 ## Loop filter (lf)
 
-Each half is R1 in series with C1 to vss, with C2 from the line to vss. R1 is four res_high_po units (W = 1.41 um, L = 11.9 um), C1 is eight MIM units of 38.5 x 38.5 um and C2 is one MIM unit of 7 x 7 um (about 0.1 pF). The varactor ports load each line with about 1.0 pF, so the total C2 a line is about 1.2 pF with the pump's output capacitance. Each value changes with the unit count in the schematic. The hold code is decoded with kit gates into LVT transmission gates: 00 leaves the lines free, 01 ties both to vcm, 10 ties vctp to vhi and vctn to vlo, and 11 ties vctp to vlo and vctn to vhi.
+Each half is R1 in series with C1 to vss, with C2 from the line to vss. R1 is four res_high_po units (W = 1.41 um, L = 11.9 um), C1 is eight MIM units of 45 x 45 um (38.5 um until the drawn bank raised C2, see the failure below) and C2 is one MIM unit of 7 x 7 um (about 0.1 pF). The varactor ports load each line with about 1.0 pF, so the total C2 a line is about 1.2 pF with the pump's output capacitance. Each value changes with the unit count in the schematic. The hold code is decoded with kit gates into LVT transmission gates: 00 leaves the lines free, 01 ties both to vcm, 10 ties vctp to vhi and vctn to vlo, and 11 ties vctp to vlo and vctn to vhi.
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -197,7 +197,7 @@ Results from `benches/blocks/refmon.sp` (100 MHz reference through 50 ohm, stopp
 
 ## Design failures and fixes
 
-- **Phase margin with the drawn bank.** The extracted varactor ports add their wiring and the pair A wells to the lines, so the blocks bench fitted C2 at 1.49 to 1.91 pF a line in place of 1.25 pF, and the phase margin fell to 55.33, 54.51 and 52.50 deg at tt, ss and ff (signoff sim blocks, extracted bank, 2026-12-21). C1 units of 45 um in place of 38.5 um gave 57.62 and 55.84 deg at tt and ss, but at ff the three-element fit of the filter impedance reached its 0.050 rms log error limit, because the port capacitance falls with frequency behind the bank's 10 k bias resistors. C1 was left at 38.5 um. The smaller band step of the oscillator note (75 fF bank units) narrows the accepted lock points to half a smaller step either side of a band's centre, and the blocks bench then gave 55.73, 56.39 and 53.53 deg (C2 1.38 to 1.82 pF a line, signoff sim blocks, extracted bank, 2026-12-21). The row is met at tt and ss and stands on the pending list for ff, where the lock point with the highest bandwidth (5.02 MHz) sits closest to the pole of C2. Not fixed yet at ff.
+- **Phase margin with the drawn bank.** The extracted varactor ports add their wiring and the pair A wells to the lines, so the blocks bench fitted C2 at 1.49 to 1.91 pF a line in place of 1.25 pF, and the phase margin fell to 55.33, 54.51 and 52.50 deg at tt, ss and ff (signoff sim blocks, extracted bank, 2026-12-21). C1 units of 45 um in place of 38.5 um gave 57.62 and 55.84 deg at tt and ss, but at ff the three-element fit of the filter impedance reached its 0.050 rms log error limit, because the port capacitance falls with frequency behind the bank's 10 k bias resistors. C1 was left at 38.5 um. The smaller band step of the oscillator note (75 fF bank units) narrows the accepted lock points to half a smaller step either side of a band's centre, and the blocks bench then gave 55.73, 56.39 and 53.53 deg (C2 1.38 to 1.82 pF a line, signoff sim blocks, extracted bank, 2026-12-21). That met tt and ss but not ff, where the lock point with the highest bandwidth (5.02 MHz) sits closest to the pole of C2. With the narrower lock points the 45 um C1 units were tried again, and the three-element fit now holds at ff too: 58.15, 57.82 and 57.03 deg at tt, ss and ff, with C1 fitted at 32.9, 37.0 and 29.3 pF (signoff sim blocks on a copy of the tree with the new sheet, extracted bank, 2026-12-21). The bandwidths became 3.74 to 5.016, 3.01 to 5.82 and 3.12 to 5.016 MHz, so loop_bandwidth, already missed at ss and ff, now also misses at tt by 16 kHz, and the jitter estimate fell to 1.234, 1.196 and 1.149 ps. C1 is 45 um in the sheet. Fixed.
 - **Latch on the flip-flop output.** The first detector split each flip-flop output straight into the inverter, gate and latch. In pfd.sp at ff (2026-12-20, schematic) the latch held the flip-flop output at 0.63 V and no up pulse appeared. We buffered each output with a kit buf_2 before the split.
 - **Output skew of the detector.** With a kit inv_1 as the inverting branch the up/upb skew was 62 ps at tt, and with our own inverter at W = 0.42/1.6 it was 19 ps at ss (pfd.sp, 2026-12-20, schematic). A 0.55 um pull-down and an L = 0.3 um latch bring it to 5 ps or less at tt, ss, ff and ffhot. Before the buffer was added, a latch at L = 0.15 um stopped the branches from switching at tt, so the latch must stay weak.
 - **Uncascoded top sources.** The first pump had plain PMOS top sources. In cp_loop.sp at tt (2026-12-20, schematic) vd drifted by about 1.7 mV/ns at vd = 0.4 V, a leak of about 9% of Icp, which the detector would cancel with a static offset near 1 ns. We added cascodes.

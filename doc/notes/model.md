@@ -103,9 +103,9 @@ Against the settling run of `signoff sim signoff/qpll.toml loop --corner tt --ou
 
 ## Model fault
 
-tests/faults/model_c1_half_units.patch draws the C1 units of xschem/lf.sch 38.5 um by 19.25 um instead of square, which halves C1 on both lines. The filter run fits the smaller C1, the zero moves up towards the crossover, and the phase margin falls below 55 degrees.
+tests/faults/model_c1_half_units.patch draws the C1 units of xschem/lf.sch 45 um by 22.5 um instead of square, which halves C1 on both lines. The filter run fits the smaller C1, the zero moves up towards the crossover, and the phase margin falls below 55 degrees.
 
-With the patch applied to a copy of the tree (`make netlists`, then `signoff sim signoff/qpll.toml blocks --corner tt`), the filter run fitted C1 = 12.24 pF and the bench printed pm_deg = 48.09 against 59.92 without it (runs of 2026-12-21 on the drawn filter sheet), so phase_margin fails at tt. The fault reruns the whole bench at every corner, about 4 CPU minutes each.
+With the patch applied to a copy of the tree (`make netlists`, then `signoff sim signoff/qpll.toml blocks --corner tt`), the filter run fitted C1 = 16.64 pF and the bench printed pm_deg = 51.39 against 58.15 without it (runs of 2026-12-21 with the 45 um units and the extracted bank), so phase_margin fails at tt. With the earlier 38.5 um units and the schematic bank the same run gave 48.09 against 59.92 deg. While phase_margin missed at ff on the extracted bank with 38.5 um units, the fault could catch nothing and stood on the pending list. The fault reruns the whole bench at every corner, 10 to 13 CPU minutes each with the extracted bank (the bench reports 633 to 770 s of ngspice time, 2026-12-21).
 
 ## Design failures met
 
