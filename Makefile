@@ -59,7 +59,7 @@ loop: setup netlists
 		tail -n +1 -F --pid=$$! $(LOOP_TT)/command.log 2> /dev/null | sed -u 's/^/  /' >&2; wait
 	@cat build/loop_tt.log
 	@test -s $(LOOP_TT)/phase_error.csv || { echo "make loop: the loop bench wrote no phase error" >&2; exit 1; }
-	$(PYTHON) doc/plots/make_plots.py lock $(LOOP_TT) "signoff sim loop, settling run, tt" doc/plots/lock_tt.png
+	$(PYTHON) doc/plots/make_plots.py lock $(LOOP_TT) "schematic with the extracted bank, signoff sim loop, settling run, tt" doc/plots/lock_tt.png
 	@status=$$(cat build/loop_tt.status); pending=0; \
 	for row in $$(sed -n 's/^row \([^,]*\), \(.*\)/\1 \2/p' build/loop_tt.log | grep -v '^[^ ]* met' | cut -d' ' -f1); do \
 		grep -q "^qpll:spec:$$row " signoff/pending || { echo "make loop: row $$row missed and is not pending" >&2; exit 1; }; \
@@ -79,7 +79,7 @@ loop-full: setup $(LOOP_TT)/cells.spice
 	set -o pipefail; SIGNOFF_HEADER=$(CURDIR)/$(LOOP_TT)/header.spice SIGNOFF_NETLIST=$(CURDIR)/$(LOOP_TT)/cells.spice \
 		SIGNOFF_DIR=$(CURDIR)/build/loop_full SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 \
 		$(PYTHON) -m pirouette.loopbench --full | tee build/loop_full/figures.txt
-	$(PYTHON) doc/plots/make_plots.py lock build/loop_full "loop-full, all transistors, tt" \
+	$(PYTHON) doc/plots/make_plots.py lock build/loop_full "schematic with the extracted bank, loop-full, all transistors, tt" \
 		doc/plots/lock_full_tt.png
 
 layout-plot: build/layout/varbank.gds
@@ -88,7 +88,7 @@ layout-plot: build/layout/varbank.gds
 tuning: setup netlists
 	signoff sim signoff/qpll.toml vco --corner tt
 	$(PYTHON) doc/plots/make_plots.py tuning build/signoff/qpll.sim.vco/spec/vco/tt \
-		"signoff sim vco, tt" doc/plots/tuning_tt.png
+		"schematic with the extracted bank, signoff sim vco, tt" doc/plots/tuning_tt.png
 
 clean:
 	rm -rf build

@@ -397,5 +397,6 @@ from the extracted layout unless said otherwise, and every run was made on 2026-
      - The smaller band step (T8) narrowed the accepted lock points, and the C1 units are 45 um
        in place of 38.5 um (about 33 pF a line at tt).
      - blocks bench phase_margin at every corner: 58.15, 57.82 and 57.03 deg at tt, ss and ff
-       (copy of the tree with the new sheet, 2026-12-21); the model fault halves C1 and gives
-       51.39 deg at tt
+       (copy of the tree with the new sheet, 2026-12-21, and 57.03 deg worst in the clean-clone CI
+       run of commit 5eeaac7); the model fault halves C1, gives 51.39 deg at tt and is caught in
+       that CI run

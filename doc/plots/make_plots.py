@@ -3,6 +3,7 @@
 import argparse
 import csv
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -47,7 +48,7 @@ def lock_plot(folder, label, output):
     bottom.axhline(-20, color="grey", linewidth=0.8, linestyle="--")
     bottom.set_ylabel("fb_clk - ref_clk (ps)")
     bottom.set_xlabel("time (us)")
-    top.set_title(f"Lock transient, schematic, {label}")
+    top.set_title(textwrap.fill(f"Lock transient, {label}", 60), fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
     plt.close(figure)
@@ -62,7 +63,7 @@ def tuning_plot(folder, label, output):
     axis.axhspan(3.12, 3.28, color="grey", alpha=0.15)
     axis.set_xlabel("vd = vctp - vctn (V)")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title(f"Tuning curves, schematic, {label}")
+    axis.set_title(textwrap.fill(f"Tuning curves, {label}", 70), fontsize=9)
     axis.legend(fontsize=7, ncol=2)
     figure.tight_layout()
     figure.savefig(output, dpi=80)

@@ -87,7 +87,7 @@ The bandwidth and margin are the worst over 21 lock points from half a band step
 ![Phase noise at tt](../plots/phase_noise_tt.png)
 
 doc/plots/phase_noise_tt.png is drawn by doc/plots/phase_noise.py from the phase_noise.csv that the tt run writes:
-`python3 doc/plots/phase_noise.py build/signoff/blocks_tt/spec/blocks/tt "signoff sim blocks, tt" doc/plots/phase_noise_tt.png`.
+`python3 doc/plots/phase_noise.py build/signoff/blocks_tt/spec/blocks/tt "signoff sim blocks, tt, fitted to schematic runs with the extracted bank" doc/plots/phase_noise_tt.png` (drawn last from a tt run of 2026-12-21 with 45 um C1 units).
 
 ## Trim target
 
