@@ -63,11 +63,9 @@ def deck(header, netlist, band, vd, stop=STOP):
         "bkick_i xq.in xq.ip i={akick}*sin(2*pi*fkick*time)*(time<tkick)",
         "bkick_q xq.qn xq.qp i={akick}*cos(2*pi*fkick*time)*(time<tkick)",
         "",
-        "* Direct Newton steps at the operating point overflow the varactor model's cosh.",
-        # Gmin stepping can overflow the varactor model's cosh at the operating point (seen at ff,
-        # band 2, in mismatch samples), and ngspice logs that as an error although source stepping
-        # then finds the point, so the operating point is found by source stepping alone.
-        ".options method=trap noopiter gminsteps=0",
+        "* Direct Newton and gmin stepping can both overflow the varactor model's cosh at the operating",
+        "* point (ff, band 2, in mismatch samples), so the operating point is found by source stepping alone.",
+        vcobench.OPTIONS,
         ".control",
         "set num_threads=1",
         f"tran {TIME_STEP:g} {stop:g} 0 {TIME_STEP:g}",

@@ -19,6 +19,9 @@ CM_STOP = 70e-9
 WINDOW = 3e-9
 CM_WINDOW = 15e-9
 KICK_STOP = 1e-9
+# Oscillator decks find their operating point by source stepping alone: direct Newton and gmin
+# stepping can overflow the varactor model's cosh there, which ngspice logs as an error.
+OPTIONS = ".options method=trap noopiter gminsteps=0"
 WORKERS = 2
 LEAD_RANGE = (45.0, 135.0)
 HOLD_TEMPERATURES = (-40.0, 105.0)
@@ -91,7 +94,7 @@ def deck(name, band, vd, vcm_step, stop, temperature=None):
         "",
         "* Direct Newton and gmin stepping can both overflow the varactor model's cosh at the operating",
         "* point (ff, vd = +0.33 V), so the operating point is found by source stepping alone.",
-        ".options method=trap noopiter gminsteps=0",
+        OPTIONS,
         ".control",
         "set num_threads=1",
         f"tran {TIME_STEP:g} {stop:g} 0 {TIME_STEP:g}",
