@@ -52,7 +52,7 @@ test: setup netlists
 # row on signoff/pending prints no figure, so the plot is drawn whenever the bench wrote its
 # data, and the target fails only on a row that missed without a pending line.
 LOOP_TT := build/signoff/qpll.sim.loop/spec/loop/tt
-loop: setup netlists
+loop: setup netlists layout
 	@mkdir -p build; rm -f build/loop_tt.status $(LOOP_TT)/command.log
 	@echo "make loop: calibration, operating point, settling run and transistor run at tt" >&2
 	@(signoff sim signoff/qpll.toml loop --corner tt > build/loop_tt.log; echo $$? > build/loop_tt.status) & \
@@ -71,7 +71,7 @@ loop: setup netlists
 # WHOLE LOOP ON TRANSISTORS
 # About 45 CPU minutes at tt, so it stays outside CI. It reuses the header and cells that the
 # loop bench's tt run wrote, and reruns that bench first when a leaf netlist is newer.
-$(LOOP_TT)/cells.spice: $(NETLISTS)
+$(LOOP_TT)/cells.spice: $(NETLISTS) build/extracted/varbank_merged.spice
 	$(MAKE) loop
 
 loop-full: setup $(LOOP_TT)/cells.spice
@@ -85,7 +85,7 @@ loop-full: setup $(LOOP_TT)/cells.spice
 layout-plot: build/layout/varbank.gds
 	klayout -zz -rd gds=build/layout/varbank.gds -rd png=doc/plots/layout_varbank.png -r doc/plots/layout_varbank.py
 
-tuning: setup netlists
+tuning: setup netlists layout
 	signoff sim signoff/qpll.toml vco --corner tt
 	$(PYTHON) doc/plots/make_plots.py tuning build/signoff/qpll.sim.vco/spec/vco/tt \
 		"schematic with the extracted bank, signoff sim vco, tt" doc/plots/tuning_tt.png

@@ -40,7 +40,7 @@ The plot is rendered from build/layout/varbank.gds by doc/plots/layout_varbank.p
 |---|---|
 | lvs | match |
 | drc, KLayout deck | zero errors |
-| drc, Magic full rules | 320 licon.16 markers, one on the channel of each varactor finger column (see below) |
+| drc, Magic full rules | 320 licon.16 markers, one on the channel of each varactor finger (see below) |
 | varbank.area_um2 | 20,873 |
 | varbank.wiring_fF | 1,460 |
 
