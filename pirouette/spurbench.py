@@ -25,17 +25,38 @@ TRIM_VD = 0.3
 GAIN_STEP = 0.05                 # vd step either side of the lock point for Kvco
 
 # Phase search on the fb clock. A short run times the divider's delay first, so that the search
-# can start from two skews at the detector pins.
+# can start from skews at the detector pins.
 DELAY_SHIFT = -0.85e-9           # two flip-flops and two kit buffers
 DELAY_STOP = 36e-9
-SEARCH_SKEWS = (-35e-12, -5e-12)
+SEARCH_SKEWS = (-35e-12, -5e-12)  # for a corner with no balance point on record
 SEARCH_RUNS = 5
+STEP_SLOPE = 4e3 / 1e-12         # V/s of drift a second of skew, for the step from a single run
+
+# Where the full search from the two skews above ended at each corner, as clock shift plus divider
+# delay. Starting there ends the search on its first run while the circuit stays as it was. Near
+# balance at ff the drift changes by about 7 mV/us a ps, so both runs of the pair start there.
+BALANCE_SKEWS = {
+    "tt": (-18.88e-12,),
+    "ss": (-24.12e-12,),
+    "ff": (-5.00e-12, -7.91e-12),
+}
 STILL_DRIFT = 4e3                # V/s, 1 to 2 ps of detector offset
 BRACKET_SKEW = 5e-12             # runs either side of the balance point, at most this far apart
 WORKERS = 2
 
+DETECTOR = "xpfd vdd 0 en pfd_rst ref_in fb up upb dn dnb pfd"
+WIRE_LOADS = {"vctp": "30f", "vctn": "30f", "up": "5f", "upb": "5f", "dn": "5f", "dnb": "5f", "fb": "15f",
+              "div16": "3f", "vcm": "40f"}
+DETECTOR_NETS = ("up", "upb", "dn", "dnb", "fb", "div16")
 SINKS = ("ib_vco_i", "ib_vco_q", "ib_buf_i", "ib_buf_q", "ib_dbuf_i", "ib_dbuf_q", "ib_div1", "ib_div2", "ib_div3",
          "ib_c2c")
+
+
+# ngspice's switch for the SkyWater kit more than halves the time it takes to read the decks, and
+# the waveforms stay the same to the last digit. ng_nomodcheck is left out, because it also skips
+# the model check that clamps A1 and A2 of some kit transistors at ff. ngspice.run keeps a
+# .spiceinit that is already in the folder.
+SPICEINIT = "set num_threads=1\nset skywaterpdk\n"
 
 
 class BenchError(RuntimeError):
@@ -60,13 +81,8 @@ def step_driver(name, time, rising):
             f"xreg_{name} set_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2"]
 
 
-def circuit(header, netlist, band, icp, clock_shift):
-    levels = {"en": 1, "hold0": 0, "hold1": 0}
-    levels.update({f"band{bit}": band >> bit & 1 for bit in range(3)})
-    levels.update({f"icp{bit}": icp >> bit & 1 for bit in range(3)})
-    clock_period = REFERENCE_PERIOD / 4
-    clock_first = REFERENCE_FIRST + clock_shift
-    lines = [
+def supply(header, netlist, levels):
+    return [
         "spur bench: detector, pump and filter at the lock point",
         f".include {header}",
         f".include {netlist}",
@@ -77,24 +93,14 @@ def circuit(header, netlist, band, icp, clock_shift):
         *code_drivers(levels),
         *step_driver("pfd_rst", DETECTOR_RELEASE, rising=False),
         *step_driver("div_rst_n", DIVIDER_RELEASE, rising=True),
-        "",
-        "* BIAS AND ITS OTHER LOADS",
-        "xbias vdd 0 en ib_cp ib_vco_i ib_vco_q ib_buf_i ib_buf_q ib_dbuf_i ib_dbuf_q ib_div1 ib_div2 ib_div3",
-        "+ ib_c2c vcm vhi vlo bias",
     ]
-    for number, pin in enumerate(SINKS, 1):
-        lines.append(f"xsink{number} {pin} {pin} 0 0 sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 "
-                     "pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1")
-    lines += [
-        "",
-        "* DETECTOR, PUMP, FILTER AND VARACTOR PORTS",
-        "* The tank sides of both banks sit at the tank common mode, taken as vcm.",
-        "xpfd vdd 0 en pfd_rst ref_in fb up upb dn dnb pfd",
-        "xcp vdd 0 en up upb dn dnb icp0 icp1 icp2 ib_cp vcm vctp vctn cp",
-        "xlf vdd 0 vctp vctn vcm vhi vlo hold0 hold1 lf",
-        "xbank_i vdd 0 vcm vcm vctp vctn vb1 vb2 band0 band1 band2 varbank",
-        "xbank_q vdd 0 vcm vcm vctp vctn vb1 vb2 band0 band1 band2 varbank",
-        "xvarbias vdd 0 en vcm vb1 vb2 varbias",
+
+
+def edge_sources(clock_shift):
+    """The reference and the fb stages, with fb set by the shift of the divider clock."""
+    clock_period = REFERENCE_PERIOD / 4
+    clock_first = REFERENCE_FIRST + clock_shift
+    return [
         "",
         "* REFERENCE THROUGH 50 OHM",
         f"vref ref_source 0 pulse(0 {{vdd}} {REFERENCE_FIRST - REFERENCE_EDGE / 2:.4e} {REFERENCE_EDGE:g} "
@@ -109,21 +115,67 @@ def circuit(header, netlist, band, icp, clock_shift):
         "xclock clock_in 0 0 vdd vdd div8 sky130_fd_sc_hd__buf_2",
         "xstage4 vdd 0 div_rst_n div8 div16 cmos_div2",
         "xoutput vdd 0 div_rst_n div16 fb divider_output",
+    ]
+
+
+def wire_loads(nets):
+    return ["", "* WIRE LOADS"] + [f"cwire_{net} {net} 0 {WIRE_LOADS[net]}" for net in nets]
+
+
+def circuit(header, netlist, band, icp, clock_shift):
+    levels = {"en": 1, "hold0": 0, "hold1": 0}
+    levels.update({f"band{bit}": band >> bit & 1 for bit in range(3)})
+    levels.update({f"icp{bit}": icp >> bit & 1 for bit in range(3)})
+    lines = supply(header, netlist, levels) + [
         "",
-        "* WIRE LOADS",
-        "cwire_vctp vctp 0 30f",
-        "cwire_vctn vctn 0 30f",
-        "cwire_up up 0 5f",
-        "cwire_upb upb 0 5f",
-        "cwire_dn dn 0 5f",
-        "cwire_dnb dnb 0 5f",
-        "cwire_fb fb 0 15f",
-        "cwire_div16 div16 0 3f",
-        "cwire_vcm vcm 0 40f",
+        "* BIAS AND ITS OTHER LOADS",
+        "xbias vdd 0 en ib_cp ib_vco_i ib_vco_q ib_buf_i ib_buf_q ib_dbuf_i ib_dbuf_q ib_div1 ib_div2 ib_div3",
+        "+ ib_c2c vcm vhi vlo bias",
+    ]
+    for number, pin in enumerate(SINKS, 1):
+        lines.append(f"xsink{number} {pin} {pin} 0 0 sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 "
+                     "pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1")
+    lines += [
+        "",
+        "* DETECTOR, PUMP, FILTER AND VARACTOR PORTS",
+        "* The tank sides of both banks sit at the tank common mode, taken as vcm.",
+        DETECTOR,
+        "xcp vdd 0 en up upb dn dnb icp0 icp1 icp2 ib_cp vcm vctp vctn cp",
+        "xlf vdd 0 vctp vctn vcm vhi vlo hold0 hold1 lf",
+        "xbank_i vdd 0 vcm vcm vctp vctn vb1 vb2 band0 band1 band2 varbank",
+        "xbank_q vdd 0 vcm vcm vctp vctn vb1 vb2 band0 band1 band2 varbank",
+        "xvarbias vdd 0 en vcm vb1 vb2 varbias",
+        *edge_sources(clock_shift),
+        *wire_loads(WIRE_LOADS),
         "",
         ".options method=trap",
     ]
     return lines
+
+
+def delay_deck(header, netlist):
+    """The reference and fb paths to the detector pins, with the detector alone as their load.
+
+    The pump, filter, banks and bias do not reach these nets, so they are left out of this run.
+    """
+    lines = supply(header, netlist, {"en": 1}) + [
+        "",
+        "* DETECTOR",
+        DETECTOR,
+        *edge_sources(DELAY_SHIFT),
+        *wire_loads(DETECTOR_NETS),
+        "",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        f"tran {TIME_STEP:g} {DELAY_STOP:.4e} 0 {TIME_STEP:g}",
+        "set wr_singlescale",
+        "wrdata waves.txt v(ref_in) v(fb)",
+        "rusage all",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
 
 
 def preset_deck(header, netlist, band, icp, vd):
@@ -145,7 +197,7 @@ def preset_deck(header, netlist, band, icp, vd):
     return "\n".join(lines) + "\n"
 
 
-def deck(header, netlist, band, icp, clock_shift, preset, stop=STOP):
+def deck(header, netlist, band, icp, clock_shift, preset):
     lines = circuit(header, netlist, band, icp, clock_shift)
     vctp, vctn, cmfb = preset
     lines += [
@@ -155,7 +207,7 @@ def deck(header, netlist, band, icp, clock_shift, preset, stop=STOP):
         f".ic v(vctp)={vctp:.5f} v(vctn)={vctn:.5f} v(xcp.cmfb)={cmfb:.5f}",
         ".control",
         "set num_threads=1",
-        f"tran {TIME_STEP:g} {stop:.4e} 0 {TIME_STEP:g}",
+        f"tran {TIME_STEP:g} {STOP:.4e} 0 {TIME_STEP:g}",
         "set wr_singlescale",
         "wrdata waves.txt v(ref_in) v(fb) v(vctp) v(vctn)",
         "rusage all",
@@ -165,13 +217,20 @@ def deck(header, netlist, band, icp, clock_shift, preset, stop=STOP):
     return "\n".join(lines) + "\n"
 
 
+def run_folder(folder):
+    """A run folder whose .spiceinit sets one thread and the kit parse switches."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    return folder
+
+
 # OSCILLATOR GAIN AND PUMP CODE
 
 def oscillator(folder, band, vd):
     """Kvco at the lock point and the pump code that the controller's trim picks there."""
     points = (-TRIM_VD, 0.0, TRIM_VD, vd - GAIN_STEP, vd + GAIN_STEP)
     jobs = [(band, point, 0.0, vcobench.TUNE_STOP, vcobench.WINDOW) for point in points]
-    trim_low, trim_centre, trim_high, low, high = vcobench.run_all(folder / "oscillator", jobs)
+    trim_low, trim_centre, trim_high, low, high = vcobench.run_all(run_folder(folder / "oscillator"), jobs)
     gain = (high - low) / (2 * GAIN_STEP)
     if trim_high <= trim_low or gain <= 0:
         raise BenchError(f"band {band} does not rise with vd around the lock point")
@@ -186,7 +245,7 @@ def oscillator(folder, band, vd):
 
 def preset(folder, header, netlist, band, icp, vd):
     try:
-        log = ngspice.run(preset_deck(header, netlist, band, icp, vd), folder / "preset", "preset")
+        log = ngspice.run(preset_deck(header, netlist, band, icp, vd), run_folder(folder / "preset"), "preset")
     except ngspice.NgspiceError:
         # Gmin or source stepping can overflow the varactor model's cosh on its way and still
         # converge. That message alone is accepted, and only once the stepping has completed.
@@ -204,13 +263,13 @@ def preset(folder, header, netlist, band, icp, vd):
     return values["vctp"], values["vctn"], values["xcp.cmfb"]
 
 
-def divider_delay(folder, header, netlist, band, icp, lines):
+def divider_delay(folder, header, netlist):
     """Delay from a divider clock edge to fb at the detector pin, taken against ref's own path."""
     name = "delay"
-    ngspice.run(deck(header, netlist, band, icp, DELAY_SHIFT, lines, stop=DELAY_STOP), folder / name, name)
+    ngspice.run(delay_deck(header, netlist), run_folder(folder / name), name)
     table = ngspice.read_table(folder / name / "waves.txt")
-    if table.shape[1] != 5:
-        raise BenchError(f"{name}: waves.txt has {table.shape[1]} columns, expected time and four waveforms")
+    if table.shape[1] != 3:
+        raise BenchError(f"{name}: waves.txt has {table.shape[1]} columns, expected time, ref and fb")
     return pin_skew(table, DIVIDER_RELEASE) - DELAY_SHIFT
 
 
@@ -230,7 +289,7 @@ def pin_skew(table, after):
 
 def locked_run(folder, header, netlist, band, icp, clock_shift, lines):
     name = f"shift_{clock_shift * 1e12:+.1f}ps".replace("+", "p").replace("-", "m").replace(".", "_")
-    log = ngspice.run(deck(header, netlist, band, icp, clock_shift, lines), folder / name, name)
+    log = ngspice.run(deck(header, netlist, band, icp, clock_shift, lines), run_folder(folder / name), name)
     cpu = re.search(r"^Total analysis time \(seconds\)\s*=\s*(\S+)", log, re.M)
     table = ngspice.read_table(folder / name / "waves.txt")
     if table.shape[1] != 5:
@@ -258,10 +317,13 @@ def next_skew(points):
     """Skew at which the drift should vanish.
 
     The secant runs through the nearest runs on either side of zero drift once there are such,
-    and otherwise through the two runs nearest zero drift.
+    and otherwise through the two runs nearest zero drift. A single run steps along the typical
+    slope of the drift.
     """
-    if len(points) < 2:
-        raise BenchError("the phase search needs two runs to start")
+    if not points:
+        raise BenchError("the phase search needs a run to start")
+    if len(points) == 1:
+        return points[0]["skew"] - points[0]["drift"] / STEP_SLOPE
     rising = [point for point in points if point["drift"] > 0]
     falling = [point for point in points if point["drift"] < 0]
     if rising and falling:
@@ -296,6 +358,11 @@ def balance(points):
     return None
 
 
+def first_skews(corner, process):
+    """Skews of the first runs, from the balance on record for the corner or else its process."""
+    return BALANCE_SKEWS.get(corner) or BALANCE_SKEWS.get(process) or SEARCH_SKEWS
+
+
 def search(run, first_shifts):
     """Bounded secant search for the clock shift that holds the lines still.
 
@@ -322,8 +389,9 @@ def main():
         raise BenchError(f"{', '.join(missing)} not set; run it through signoff")
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
+    corner, process = os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"]
     try:
-        band, vd = iqbench.lock_point(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"], folder)
+        band, vd = iqbench.lock_point(corner, process, folder)
     except iqbench.BenchError as error:
         raise BenchError(str(error)) from None
 
@@ -334,8 +402,8 @@ def main():
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             return list(pool.map(lambda shift: locked_run(folder, header, netlist, band, icp, shift, lines), shifts))
 
-    delay = divider_delay(folder, header, netlist, band, icp, lines)
-    found, points = search(run, [skew - delay for skew in SEARCH_SKEWS])
+    delay = divider_delay(folder, header, netlist)
+    found, points = search(run, [skew - delay for skew in first_skews(corner, process)])
     with open(folder / "search.csv", "w") as handle:
         handle.write("shift_s,skew_s,drift_v_per_s,vd_v\n")
         for point in points:

@@ -31,7 +31,12 @@ def test_next_skew_refuses_runs_that_do_not_differ():
     with pytest.raises(BenchError):
         next_skew([point(0.0, 1e-12, 5e3), point(1e-12, 1e-12, 6e3)])
     with pytest.raises(BenchError):
-        next_skew([point(0.0, 1e-12, 5e3)])
+        next_skew([])
+
+
+@pytest.mark.parametrize("drift, expected", [(8e3, -12e-12), (-8e3, -8e-12)])
+def test_next_skew_steps_from_a_single_run_along_the_typical_slope(drift, expected):
+    assert next_skew([point(0.0, -10e-12, drift)]) == pytest.approx(expected)
 
 
 def test_shift_for_moves_from_the_nearest_run():
@@ -62,6 +67,22 @@ def test_search_settles_within_its_runs(curve):
     assert abs(found[0]["drift"]) <= spurbench.STILL_DRIFT
     assert found[0]["skew"] == pytest.approx(-65e-12, abs=3e-12)
     assert len(points) == len(made) <= spurbench.SEARCH_RUNS
+
+
+@pytest.mark.parametrize("miss, runs", [(0.5e-12, 1), (-3e-12, 2), (6e-12, 3)])
+def test_search_from_a_balance_on_record(miss, runs):
+    # 5 mV/us a ps as at tt, against the 4 mV/us a ps of the step
+    run, made = fake_runs(delay=0.70e-9, gain=5e3 / 1e-12, still=-19e-12)
+    found, points = search(run, (-19e-12 + miss - 0.70e-9,))
+    assert len(points) == len(made) == runs
+    skews = sorted(point["skew"] for point in found)
+    assert skews[0] - 1e-12 <= -19e-12 <= skews[-1] + 1e-12
+
+
+def test_first_skews_fall_back_to_the_process_and_then_to_the_wide_start():
+    assert spurbench.first_skews("tt", "tt") == spurbench.BALANCE_SKEWS["tt"]
+    assert spurbench.first_skews("ss_hot", "ss") == spurbench.BALANCE_SKEWS["ss"]
+    assert spurbench.first_skews("nokit", "nokit") == spurbench.SEARCH_SKEWS
 
 
 def kinked_runs(delay=0.55e-9, still=-5.5e-12):
@@ -159,11 +180,27 @@ def test_deck_drives_ref_through_50_ohm_with_100_ps_edges(tmp_path):
     assert "xoutput vdd 0 div_rst_n div16 fb divider_output" in lines
 
 
+def test_delay_deck_holds_the_edge_paths_alone(tmp_path):
+    lines = spurbench.delay_deck(tmp_path / "h.spice", tmp_path / "c.spice").splitlines()
+    assert "xpfd vdd 0 en pfd_rst ref_in fb up upb dn dnb pfd" in lines
+    assert "rref ref_source ref_in 50" in lines and "xoutput vdd 0 div_rst_n div16 fb divider_output" in lines
+    assert "cwire_fb fb 0 15f" in lines
+    assert not any(line.split()[0] in ("xcp", "xlf", "xbank_i", "xbank_q", "xbias", "xvarbias")
+                   for line in lines if line)
+    assert "wrdata waves.txt v(ref_in) v(fb)" in lines
+
+
 def test_preset_deck_holds_vd_with_a_floating_source(tmp_path):
     text = spurbench.preset_deck(tmp_path / "h.spice", tmp_path / "c.spice", band=4, icp=3, vd=-0.16)
     assert "vhold vctp vctn -0.1600" in text.splitlines()
     assert ".nodeset v(vctp)={vdd/2-0.0800} v(vctn)={vdd/2+0.0800} v(vcm)={vdd/2}" in text.splitlines()
     assert "\nop\n" in text
+
+
+def test_run_folder_keeps_one_thread_with_the_kit_switches(tmp_path):
+    folder = spurbench.run_folder(tmp_path / "run")
+    lines = (folder / ".spiceinit").read_text().splitlines()
+    assert lines == ["set num_threads=1", "set skywaterpdk"]
 
 
 def test_main_fails_without_signoff(monkeypatch):
