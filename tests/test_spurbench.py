@@ -85,6 +85,11 @@ def test_first_skews_fall_back_to_the_process_and_then_to_the_wide_start():
     assert spurbench.first_skews("nokit", "nokit") == spurbench.SEARCH_SKEWS
 
 
+def test_an_empty_entry_runs_the_full_search(monkeypatch):
+    monkeypatch.setitem(spurbench.BALANCE_SKEWS, "tt", ())
+    assert spurbench.first_skews("tt", "tt") == spurbench.SEARCH_SKEWS
+
+
 def kinked_runs(delay=0.55e-9, still=-5.5e-12):
     """A drift of 3.4 mV/us a ps far from balance and 13 mV/us a ps within 2 ps of it, as at ff."""
     def drift(skew):

@@ -1,6 +1,6 @@
 # Reference spur
 
-The reference spur comes from the ripple that the detector and pump leave on the control lines in lock. The spur bench (`python3 -m pirouette.spurbench`) holds the front end in lock at the corner's lock point and converts the ripple of vd into sidebands with the oscillator gain simulated at the same corner. Every figure below comes from the schematic.
+The reference spur comes from the ripple that the detector and pump leave on the control lines in lock. The spur bench (`python3 -m pirouette.spurbench`) holds the front end in lock at the corner's lock point and converts the ripple of vd into sidebands with the oscillator gain simulated at the same corner. The figures under Results and CPU come from the schematic with the extracted varactor-and-bank cell, which the bench holds in both tanks, in runs of 2026-12-21. The older entries under Design failures come from schematic runs of 2026-12-20.
 
 ## Bench
 
@@ -8,12 +8,22 @@ The bench has the pfd, cp, lf and bias leaves and both varactor banks with varbi
 
 - The reference is a 100 MHz pulse with 100 ps edges behind 50 ohm.
 - fb comes from a cmos_div2 stage and the divider's own output stage (divider_output in spice/divider.spice, the last flip-flop and its kit buffer). A 400 MHz clock through 50 ohm and a kit buffer drives them, and its delay sets the phase of fb.
-- The band and lock point are those of the iq bench (band 4 at vd = -0.16 V at tt, band 5 at +0.01 V at ss, band 2 at +0.10 V at ff).
-- Four 12 ns runs of the oscillator level give the pump code and Kvco. The runs at vd = -0.3 and +0.3 V give the chord gain, and the code is the one the trim picks for Icp·Kvco = 250 uA × 90 MHz/V. The runs at the lock point ±50 mV give Kvco.
+- The band and lock point are those of the iq bench (band 4 at vd = -0.13 V at tt, band 5 at +0.14 V at ss, band 2 at -0.06 V at ff).
+- Five 12 ns runs of the oscillator level give the pump code and Kvco. The runs at vd = -0.3, 0 and +0.3 V give the code that the trim picks for Icp·Kvco = 250 uA × 90 MHz/V, and the runs at the lock point ±50 mV give Kvco.
 
 The pump's CMFB output slews at about 1 V/us, so a run that starts from preset lines must preset it too. An operating point with the detector idle and vd held by a floating source gives the settled line voltages and CMFB output, and every transient starts from them.
 
-The detector is released 21 ns after the start and each locked run lasts 9 reference cycles. The last 6 cycles give the drift of vd (slope of its cycle means) and its ripple. A short run first measures the delay from the divider clock to fb at the detector pin. Two runs then place fb 35 ps and 5 ps ahead of the reference, and secant steps follow, up to 5 runs in all. Each step interpolates between the nearest runs on either side of zero drift once there are such, and otherwise goes through the two runs nearest zero drift. The search ends on a run whose drift is below 4 mV/us (1 to 2 ps of detector offset), or on two runs no more than 5 ps apart whose drifts have opposite signs. The bench fails when neither happens.
+The divider is released at 13 ns and the detector at 21 ns, and each locked run lasts 9 reference cycles after that (111 ns) with a 20 ps maximum step. The last 6 cycles give the drift of vd (slope of its cycle means) and its ripple.
+
+## Phase search
+
+A short run first measures the delay from the divider clock to fb at the detector pin. It holds only the paths of ref and fb with the detector as their load, because the pump, filter, banks and bias do not reach those nets. The locked runs are then placed by skew at the pins, and the search ends on a run whose drift is below 4 mV/us (1 to 2 ps of detector offset), or on two runs no more than 5 ps apart whose drifts have opposite signs. The bench fails when neither happens within 5 runs.
+
+- At tt, ss and ff the first runs go where the full search below ended on this tree (BALANCE_SKEWS in the bench). At tt and ss that is one run, and at ff it is the pair either side of the balance point, because the drift changes by about 7 mV/us a ps there and no single placement is sure to meet 4 mV/us.
+- A corner without an entry of its own starts from the entry of its process, and one with neither from 35 ps and 5 ps ahead of the reference. That is the full search.
+- Further steps interpolate between the nearest runs on either side of zero drift once there are such, and otherwise go through the two runs nearest zero drift. After a single run the step follows a slope of 4 mV/us a ps.
+
+BALANCE_SKEWS holds each skew as clock shift plus divider delay. The runs read about 0.25 ps further ahead at the pins, because the delay run times the first fb edges before the detector starts. When the pump, detector or divider changes, the first run may no longer hold the lines, and the search then goes on with secant steps. The figures stay measured and only the run count grows. To set an entry again, we empty it, which makes the bench run the full search at that corner, and enter where that search ended.
 
 ## Measurement
 
@@ -23,23 +33,90 @@ The ripple amplitude at the reference frequency and its second and third harmoni
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Reference spur, worst harmonic (dBc) | -82.65 | -82.40 | -66.83 |
+| Reference spur, worst harmonic (dBc) | -74.91 | -74.06 | -73.85 |
 | Harmonic | 1 | 1 | 1 |
-| Ripple of vd at 100 MHz (mV) | 0.142 | 0.166 | 0.839 |
-| Kvco at the lock point (MHz/V) | 104.04 | 91.13 | 108.67 |
+| Ripple of vd at 100 MHz (mV) | 0.418 | 0.520 | 0.526 |
+| Kvco at the lock point (MHz/V) | 85.97 | 76.22 | 77.22 |
 | Pump code | 3 | 4 | 4 |
-| Time from ref to fb at the pins when the lines hold (ps) | -19.4 | -27.3 | -4.9 |
-| Drift of vd in the run that gives the figure (mV/us) | -3.32 | -0.83 | 6.19 |
-| Locked runs | 4 | 3 | 3 |
-| Analysis time of the locked runs and the delay run (s) | 166 | 169 | 141 |
+| Time from ref to fb at the pins when the lines hold (ps) | -19.17 | -24.83 | -7.29 |
+| Drift of vd in the run that gives the figure (mV/us) | -3.21 | -3.56 | -6.22 |
+| Delay from divider clock to fb (ps) | 696.9 | 977.6 | 546.2 |
+| Locked runs | 1 | 1 | 2 |
 
-These come from `signoff sim signoff/qpll.toml spur` at each corner (2026-12-20, schematic, with the pump netlist of that evening). The four oscillator runs add about 30 s a corner, so the bench takes about 3 CPU minutes a corner, more than the 2 minutes planned. Each locked run takes 40 to 55 s.
+These come from the bench at each corner (2026-12-21), called with signoff's header and netlist of `signoff sim signoff/qpll.toml spur --corner tt` (and ss, ff) and with one worker for the locked and the oscillator runs. At ff the search ends on two runs 2.9 ps apart on either side of the balance point, which gave -73.85 dBc (8.1 ps ahead, -6.2 mV/us) and -83.3 dBc (5.3 ps ahead, +15.0 mV/us), and the bench reports the worse of the two.
 
-The limit is -45 dBc, and the worst corner is ff with 22 dB of margin. At the balance point the up and dn pulses carry nearly equal charge, and the differential pump cancels most of it before it reaches C2.
+The previous bench, which started every corner from 35 ps and 5 ps ahead, ran on the same tree the same day. Its figures are the tolerance reference of this change:
 
-At ff the drift changes steeply within a few picoseconds of the balance point, and so does the ripple. The search ended there on two runs 0.9 ps apart on either side of the balance point, which gave -66.8 dBc (4.4 ps ahead, +6.2 mV/us) and -74.2 dBc (5.3 ps ahead, -4.3 mV/us). The bench reports the worse of the two. The run 35 ps ahead gave -49.0 dBc, so the spur row also depends on the loop settling at its balance point. An earlier version of the bench (11-cycle runs, search started at 90 and 50 ps) on the pump before its last change gave -78.0, -81.1 and -63.0 dBc at tt, ss and ff.
+| Figure | Tolerance | tt previous | tt present | ss previous | ss present | ff previous | ff present |
+|---|---|---|---|---|---|---|---|
+| spur_dbc (dBc) | 1 dB | -74.91 | -74.91 | -74.06 | -74.06 | -73.85 | -73.85 |
+| offset_ps | 1 ps | -19.17 | -19.17 | -24.83 | -24.83 | -7.29 | -7.29 |
+| kvco_mhz_per_v | 0.5% | 85.97 | 85.97 | 76.22 | 76.22 | 77.22 | 77.22 |
+| icp | the same | 3 | 3 | 4 | 4 | 4 | 4 |
+| Run that ends the search | the same rule | drift -3.21 mV/us | the same run | drift -3.56 mV/us | the same run | pair at -5.26 and -8.13 ps | the same pair |
+
+The present bench places its first runs where the previous one ended, and the waveforms of those runs are identical to the last digit, so every figure is the same. The previous bench needed 4, 3 and 3 runs.
+
+The limit is -45 dBc, and the worst corner has about 29 dB of margin. At the balance point the up and dn pulses carry nearly equal charge, and the differential pump cancels most of it before it reaches C2.
+
+The ripple is not smallest where the drift vanishes. At tt it was 0.16 mV at -15.7 ps (drift +14 mV/us) and 0.42 mV at -19.2 ps (drift -3.2 mV/us), and at ff 0.18 mV and 0.53 mV at -5.3 ps and -8.1 ps. The spur figure therefore moves by 2 to 3 dB across the window that the end rule accepts, and it follows the run that ends the search, not only the balance point.
 
 The offset at which the lines hold is the detector's static phase offset with the divider's own fb edge, the effect that the loop note describes for the whole transistor loop.
+
+## CPU
+
+We timed the bench as it stood before this change (the previous bench below) with `signoff sim signoff/qpll.toml spur --corner tt` and then ss and ff, one corner after another with one worker and so one ngspice process at a time, while other benches shared the 8 cores (2026-12-21). The block costs and the settings below come from copies of its decks at tt made the same day. CPU seconds inflate with that load by up to a third, so we compare runs by time points and Newton iterations (ngspice `rusage all`) and give CPU seconds as measured.
+
+| Corner | Bench | Search runs | Time points of the locked runs | Newton iterations | Locked runs (s) | Oscillator runs (s) | Whole bench, user and system (s) |
+|---|---|---|---|---|---|---|---|
+| tt | previous | 4 | 24,821 | 93,138 | 483.7 | 91 | 688 |
+| tt | present | 1 | 6,210 | 23,253 | 91.9 | 72 | 190 |
+| ss | previous | 3 | 18,583 | 69,705 | 338.8 | 113 | 536 |
+| ss | present | 1 | 6,187 | 23,170 | 102.0 | 70 | 198 |
+| ff | previous | 3 | 18,605 | 74,138 | 384.9 | 115 | 606 |
+| ff | present | 2 | 12,418 | 49,413 | 222.4 | 67 | 319 |
+
+The locked column is ngspice analysis time and the oscillator column the wall time of the five oscillator runs. The last column is the user and system time of `signoff sim` for the previous bench, and of the bench module alone for the present one, called with the header and netlist of those runs (signoff's own share of a `signoff sim` run was under 10 s). Every run that the two benches share gave the same time points, iterations and waveforms to the last digit, and the same run took 85 to 123 s of analysis in different runs, which is the spread that load gives.
+
+The bench now takes 3.2 and 3.3 CPU minutes at tt and ss and 5.3 at ff, where the close pair needs two locked runs. Those two runs are 70% of the bench at ff, and no setting we tried made a locked run cheaper without moving the figures, so ff stays above 4 CPU minutes.
+
+### Where the time went
+
+- **Search runs.** The previous search started at 35 ps and 5 ps ahead of the reference, 15 to 30 ps from the balance point, and needed one or two secant steps after them (4 runs at tt, 3 at ss and ff). Each run cost 103 to 130 s of analysis. Starting from the recorded balance removes two or three runs a corner.
+- **Time points.** A locked run has 6,187 to 6,210 time points, and 83% of them (5,146 of 6,210 at tt) sit at the 20 ps maximum step. The others fall on the reference, clock and fb edges. A point takes 3.7 to 4.0 Newton iterations and about 5 ms an iteration.
+- **Reading the deck.** Every ngspice run of the full deck spent about 12 s of CPU reading and expanding the kit netlists before its analysis. With `skywaterpdk` set in each run folder this takes 5.2 s, and the oscillator and locked waveforms are identical to those without it.
+- **Delay run.** It took 40 s of analysis on the full deck and now takes 6 s on the ref and fb paths alone. The delay read the same to 0.05 ps (696.94 ps at tt).
+- **Oscillator runs.** The five 12 ns runs at a 5 ps step (2,408 points each) take 13 to 25 s each and are now the largest share at tt and ss. Cut short, they read a different Kvco (see Design failures), so they stay as they are.
+
+The cost of a point by block was read from 12 ns copies of the full deck at tt (670 time points, `rusage all`), each with one block left out:
+
+| Left out | Equations | Newton iterations | Analysis (s) | Reading the deck (s) |
+|---|---|---|---|---|
+| nothing | 3,297 | 2,208 | 11.8 | 11.8 |
+| both extracted banks | 2,553 | 2,208 | 7.3 | 6.7 |
+| pump | 2,750 | 2,208 | 8.8 | 9.0 |
+| detector, divider stages and clock buffer | 2,150 | 1,345 | 6.4 | 6.9 and 9.1 |
+| bias and its diode loads, replaced by sources | 3,062 | 2,211 | 11.4 | 7.6 |
+
+- The extracted banks carry 38% of the cost of an iteration, mostly their 16 varactors, whose charge is a behavioural expression, and their 744 equations.
+- The pump carries about a quarter. Its wide devices are single multi-finger instances, so their width costs nothing, and the cost is its 81 transistors with their internal nodes.
+- The flip-flops of the detector and the divider stages cost about 12% of an iteration, but their edges set the iteration count, which falls from 3.3 to 2.0 a point without them.
+- The bias costs 4%.
+- The kit's transistor models carry internal body nodes (rbodymod = 1) besides their series nodes, which is why the banks and the flip-flops weigh more than their device count.
+
+The reading column gives the CPU time of ngspice reading the deck without the kit switches, with the detector and the divider stages left out in turn.
+
+### Options and settings tried
+
+| Setting, on the run that ends the search at tt (shift -715.82 ps) | Time points | Rejected | Iterations | Analysis (s) | Skew (ps) | Drift (mV/us) | Ripple at 100 MHz (mV) | Spur (dBc) |
+|---|---|---|---|---|---|---|---|---|
+| 20 ps maximum step, as the bench | 6,210 | 0 | 23,253 | 123.3 | -19.17 | -3.21 | 0.418 | -74.91 |
+| 50 ps and trtol = 1 | 4,905 | 886 | 20,138 | 91.9 | -16.87 | +8.31 | 0.073 | -90.10 |
+| 100 ps and trtol = 1 | 4,549 | 979 | 19,143 | 93.3 | -16.43 | +5.47 | 0.080 | -89.31 |
+| 20 ps with device bypass | 6,210 | 0 | 23,319 | 106.8 | -19.23 | -1.43 | 0.395 | -75.40 |
+| 20 ps, divider and detector released 10 ns earlier (101 ns) | 5,652 | 0 | 21,317 | 110.3 | -19.17 | -2.83 | 0.418 | -74.91 |
+
+None of these was kept (see Design failures). The analysis times in this table were measured under similar load within 35 minutes of each other. KLU (`.options klu`) gave the same points and figures and spent 14.2 s in factoring and solving against 15.9 s with the default solver on the same run, which is not worth a change of solver.
 
 ## Design failures met
 
@@ -49,8 +126,14 @@ The offset at which the lines hold is the detector's static phase offset with th
 - **Time step.** With a 50 ps maximum step the skew at the pins read 12 ps later than with 20 ps. Between 20 ps and 10 ps the skew moved by 0.6 ps and the ripple at 100 MHz by 1.5 dB at -72 dBc (tt, earlier fb driver without the kit buffer), so the bench uses 20 ps.
 - **Operating point.** The preset operating point overflowed the varactor model's cosh during gmin stepping (tt with noopiter, ss without it), although it converged. It now starts Newton from a nodeset at the lock point, and the bench accepts that one message only when the stepping has completed and the values are printed.
 - **Steep balance at ff.** With only the drift limit as the end of the search, ff missed 4 mV/us in 5 runs, because the drift changes by about 13 mV/us a ps near the balance point. The close pair on either side now ends the search.
+- **Larger maximum step.** With a 50 ps or 100 ps maximum step and trtol = 1, so that the truncation error still shortens the steps on the edges, a locked run at tt had 21% and 27% fewer time points (plus 886 and 979 rejected ones) and took 25% less analysis. The skew at the pins moved by 2.3 and 2.7 ps, the drift changed sign and the ripple fell by 15 dB, so the bench keeps 20 ps and the default trtol.
+- **Device bypass.** `.options bypass=1` cut the load time of the same run by 18%, but the drift moved from -3.21 to -1.43 mV/us and the second and third harmonics by 10%. The drift decides where the search ends, so bypass is not used.
+- **Earlier release.** Releasing the divider and the detector 10 ns earlier (at 3 ns and 11 ns, runs of 101 ns) saved 9% of the time points and left skew and ripple as they were at tt. The drift of the run that ends the search moved from -3.21 to -2.83 mV/us at tt and from -3.56 to -4.24 mV/us at ss, past the 4 mV/us of the end rule, and ss then needed a second run at another skew. The releases stay at 13 ns and 21 ns.
+- **Shorter oscillator runs.** Read from the 12 ns records cut short, Kvco moved by 0.6% at tt and 2.0% at ss when the window ended at 10 ns, and by 7% at ss at 9 ns. The oscillator runs keep 12 ns and their 3 ns window.
+- **Model check skipped.** `ng_nomodcheck` took another 0.8 s off reading the deck, but at ff every oscillator waveform changed, and Kvco read 77.21 MHz/V against 77.22 and the drift of the last run -6.13 mV/us against -6.22. The kit's BSIM4 check sets A2 to 1 and A1 to 0 where A2 exceeds 1 at ff, and the switch skips that check too. The bench sets `skywaterpdk` alone.
+- **Fewer cycles in a locked run.** The drift is read from cycle means and still decays during the run. Over the 6 cycles ending 10 ns earlier, the run that ends the search at tt read -4.86 mV/us instead of -3.21, and the runs 15 to 35 ps from balance read about a third more. The end rule would then judge a different drift, so the runs keep 9 cycles.
 
 ## Open points
 
 - The bench runs at the three sign-off corners only. It has not been run with mismatch or at the crossings.
-- The ripple depends on the pump's leak and offset, which the pump rework may change, so the figures hold for the pump and detector netlists of this run.
+- The ripple depends on the pump's leak and offset, which the pump rework may change, so the figures hold for the pump and detector netlists of these runs.
