@@ -218,7 +218,7 @@ def deck(header, netlist, band, icp, clock_shift, preset):
 
 
 def run_folder(folder):
-    """A run folder whose .spiceinit sets one thread and the kit parse switches."""
+    """A run folder whose .spiceinit sets one thread and the kit switch."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     return folder
