@@ -15,10 +15,14 @@ DM_STEP = 0.05           # differential step either way for Kdm, V
 TARGET_HZ = 3.2e9
 TIME_STEP = 5e-12        # at least 50 steps a cycle up to 4 GHz
 TUNE_STOP = 12e-9
-CM_STOP = 70e-9
+CM_STOP = 18e-9
 WINDOW = 3e-9
-CM_WINDOW = 15e-9
+CM_WINDOW = 6e-9
 KICK_STOP = 1e-9
+HOLD_STOP = 10e-9        # common-mode runs hold the slow bias nets at their operating point until here
+HOLD_FADE = 1e-9
+HOLD_GAIN = 2e-3         # S, from a filtered sense of each net
+HOLD_FILTER = 0.3e-9     # s, keeps the hold off the tank's RF swing
 # Oscillator decks find their operating point by source stepping alone: direct Newton and gmin
 # stepping can overflow the varactor model's cosh there, which ngspice logs as an error.
 OPTIONS = ".options method=trap noopiter gminsteps=0"
@@ -28,6 +32,11 @@ HOLD_TEMPERATURES = (-40.0, 105.0)
 
 OUTPUT_LOAD = "150f"
 DIVIDER_LOAD = "18f"     # clock input of the first divider stage at 3.2 GHz
+
+# Nets that settle through the 10 k bias resistors, the varbias string and the bias leaf's decoupling.
+# The start moves the tank common mode by about 0.12 V, which reaches them through the blocking capacitors.
+HELD_BANK_NETS = ("ga1p", "ga1n", "ga2p", "ga2n", "wb1p", "wb1n", "wb2p", "wb2n", "vb1b", "vb2b")
+HELD_NETS = ("xq.vb1", "xq.vb2", "vcm", "ib_vco_i", "ib_vco_q")
 
 # Bias outputs the oscillator does not use end in a diode like the input of the block they feed.
 BIAS_SINKS = ("ib_cp", "ib_div1", "ib_div2", "ib_div3", "ib_c2c")
@@ -41,13 +50,13 @@ class BenchError(RuntimeError):
 
 # DECK
 
-def deck(name, band, vd, vcm_step, stop, temperature=None):
+def circuit(title, controls, temperature=None):
+    """Deck lines from the title to the options line, with the control sources given."""
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     root = Path.cwd()
-    bits = [(band >> bit) & 1 for bit in range(3)]
     lines = [
-        f"qvco tuning point {name}",
+        title,
         f".include {header}",
         # a later .temp overrides the corner's, for the runs that hold one code across temperature
         *([f".temp {temperature:g}"] if temperature is not None else []),
@@ -60,12 +69,7 @@ def deck(name, band, vd, vcm_step, stop, temperature=None):
         "* below vdd/2, so the control sources follow vcm as the pump would.",
         "vsupply vdd 0 {vdd}",
         "ven en 0 {vdd}",
-        f"bctp vctp 0 v=v(vcm){vcm_step + vd / 2:+.6g}",
-        f"bctn vctn 0 v=v(vcm){vcm_step - vd / 2:+.6g}",
-    ]
-    for bit in range(3):
-        lines.append(f"vband{bit} band{bit} 0 {'{vdd}' if bits[bit] else '0'}")
-    lines += [
+        *controls,
         "",
         "* BIAS AND ITS OTHER LOADS",
         "xbias vdd 0 en ib_cp ib_vco_i ib_vco_q ib_buf_i ib_buf_q ib_dbuf_i ib_dbuf_q ib_div1 ib_div2 ib_div3",
@@ -95,6 +99,18 @@ def deck(name, band, vd, vcm_step, stop, temperature=None):
         "* Direct Newton and gmin stepping can both overflow the varactor model's cosh at the operating",
         "* point (ff, vd = +0.33 V), so the operating point is found by source stepping alone.",
         OPTIONS,
+    ]
+    return lines
+
+
+def deck(name, band, vd, vcm_step, stop, temperature=None):
+    bits = [(band >> bit) & 1 for bit in range(3)]
+    controls = [
+        f"bctp vctp 0 v=v(vcm){vcm_step + vd / 2:+.6g}",
+        f"bctn vctn 0 v=v(vcm){vcm_step - vd / 2:+.6g}",
+        *(f"vband{bit} band{bit} 0 {'{vdd}' if bits[bit] else '0'}" for bit in range(3)),
+    ]
+    lines = circuit(f"qvco tuning point {name}", controls, temperature) + [
         ".control",
         "set num_threads=1",
         f"tran {TIME_STEP:g} {stop:g} 0 {TIME_STEP:g}",
@@ -105,13 +121,66 @@ def deck(name, band, vd, vcm_step, stop, temperature=None):
     return "\n".join(lines) + "\n"
 
 
+def held_nets():
+    return [f"xq.{bank}.{net}" for bank in ("xbank_i", "xbank_q") for net in HELD_BANK_NETS] + list(HELD_NETS)
+
+
+def hold_lines():
+    """Sources that hold the slow bias nets at their operating point through the start and then let go."""
+    lines = [
+        "* HOLD THE BIAS NETS THROUGH THE START",
+        "* Each net is sensed through a 0.3 ns filter against its operating point, stored on chold, and pulled",
+        "* back with 2 mS until HOLD_STOP. Without it the common-mode gain settles with about 15 ns.",
+        f".param ghold={HOLD_GAIN:g} thold={HOLD_STOP:g} tfade={HOLD_FADE:g}",
+    ]
+    for index, net in enumerate(held_nets()):
+        lines += [
+            f"rhold{index} {net} hold{index} 1meg",
+            f"chold{index} hold{index} 0 1n",
+            f"bsense{index} 0 sense{index} i=(v({net})-v(hold{index})-v(sense{index}))*1m",
+            f"csense{index} sense{index} 0 {HOLD_FILTER * 1e-3:g}",
+            f"bhold{index} {net} 0 i=ghold*v(sense{index})*max(0,min(1,(thold-time)/tfade))",
+        ]
+    return lines + [""]
+
+
+def batch_deck(title, points, temperature=None, hold=False):
+    """One deck that runs every point in turn, so that the kit is read once. points: (name, band, vd, vcm_step, stop)."""
+    controls = [
+        "bctp vctp 0 v=v(vcm)+v(line_p)",
+        "bctn vctn 0 v=v(vcm)+v(line_n)",
+        "vline_p line_p 0 0",
+        "vline_n line_n 0 0",
+        *(f"bband{bit} band{bit} 0 v=v(vdd)*v(bit{bit})" for bit in range(3)),
+        *(f"vbit{bit} bit{bit} 0 0" for bit in range(3)),
+    ]
+    lines = circuit(f"qvco tuning points {title}", controls, temperature)
+    if hold:
+        lines[-1:-1] = hold_lines()
+    lines += [".control", "set num_threads=1"]
+    for name, band, vd, vcm_step, stop in points:
+        lines += [
+            f"alter vline_p dc = {vcm_step + vd / 2:.6g}",
+            f"alter vline_n dc = {vcm_step - vd / 2:.6g}",
+            *(f"alter vbit{bit} dc = {(band >> bit) & 1}" for bit in range(3)),
+            f"tran {TIME_STEP:g} {stop:g} 0 {TIME_STEP:g}",
+            f"wrdata {name}.txt v(xq.ip)-v(xq.in) v(xq.qp)-v(xq.qn)",
+            "destroy all",
+        ]
+    lines += ["rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 # ONE RUN
 
-def run_point(folder, band, vd, vcm_step, stop, window, temperature=None):
+def point_name(band, vd, vcm_step, temperature=None):
     name = f"b{band}_vd{vd:+.3f}_cm{vcm_step:+.3f}".replace("+", "p").replace("-", "m").replace(".", "_")
     if temperature is not None:
         name += f"_t{temperature:+.0f}".replace("+", "p").replace("-", "m")
-    ngspice.run(deck(name, band, vd, vcm_step, stop, temperature), folder, name)
+    return name
+
+
+def point_frequency(folder, name, band, vd, vcm_step, stop, window):
     table = ngspice.read_table(Path(folder) / f"{name}.txt")
     if table.shape[1] < 4:
         raise BenchError(f"{name}: expected time and two waveforms in the wrdata file")
@@ -127,10 +196,39 @@ def run_point(folder, band, vd, vcm_step, stop, window, temperature=None):
     return measure.frequency(time, i_diff, start=start)
 
 
-def run_all(folder, jobs):
+def run_point(folder, band, vd, vcm_step, stop, window, temperature=None):
+    name = point_name(band, vd, vcm_step, temperature)
+    ngspice.run(deck(name, band, vd, vcm_step, stop, temperature), folder, name)
+    return point_frequency(folder, name, band, vd, vcm_step, stop, window)
+
+
+def run_batch(folder, jobs, temperature=None, hold=False):
+    names = [point_name(band, vd, vcm_step, temperature) for band, vd, vcm_step, *_ in jobs]
+    title = f"{names[0]}_x{len(jobs)}"
+    points = [(name, band, vd, vcm_step, stop) for name, (band, vd, vcm_step, stop, _) in zip(names, jobs)]
+    ngspice.run(batch_deck(title, points, temperature, hold), folder, title)
+    return [point_frequency(folder, name, *job) for name, job in zip(names, jobs)]
+
+
+def run_all(folder, jobs, hold=False):
+    """Frequencies of jobs (band, vd, vcm_step, stop, window[, temperature]), in order.
+
+    Jobs of one temperature share a deck for each worker, since reading the kit takes about as long as
+    a third of a 12 ns point.
+    """
+    batches = []
+    for temperature in dict.fromkeys(job[5] if len(job) > 5 else None for job in jobs):
+        chosen = [index for index, job in enumerate(jobs) if (job[5] if len(job) > 5 else None) == temperature]
+        for worker in range(min(WORKERS, len(chosen))):
+            batches.append((temperature, chosen[worker::WORKERS]))
+    results = [None] * len(jobs)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(run_point, folder, *job) for job in jobs]
-        return [future.result() for future in futures]
+        futures = [(indices, pool.submit(run_batch, folder, [jobs[index][:5] for index in indices], temperature, hold))
+                   for temperature, indices in batches]
+        for indices, future in futures:
+            for index, frequency in zip(indices, future.result()):
+                results[index] = frequency
+    return results
 
 
 # FIGURES
@@ -186,9 +284,8 @@ def gains(folder, band):
     """Differential and common-mode tuning gains at CMRR_VD in one band, and the CMRR over them."""
     dm_jobs = [(band, vd + sign * DM_STEP, 0.0, TUNE_STOP, WINDOW) for vd in CMRR_VD for sign in (-1, 1)]
     cm_jobs = [(band, vd, sign * CM_STEP, CM_STOP, CM_WINDOW) for vd in CMRR_VD for sign in (-1, 1)]
-    results = run_all(folder, dm_jobs + cm_jobs)
-    dm = np.array(results[:len(dm_jobs)]).reshape(-1, 2)
-    cm = np.array(results[len(dm_jobs):]).reshape(-1, 2)
+    dm = np.array(run_all(folder, dm_jobs)).reshape(-1, 2)
+    cm = np.array(run_all(folder, cm_jobs, hold=True)).reshape(-1, 2)
     kdm = (dm[:, 1] - dm[:, 0]) / (2 * DM_STEP)
     kcm = (cm[:, 1] - cm[:, 0]) / (2 * CM_STEP)
     with open(folder / "gains.csv", "w") as handle:
@@ -233,8 +330,6 @@ def main(arguments):
     low, high, overlap = band_figures(freq)
 
     # COMMON-MODE AND DIFFERENTIAL GAINS
-    # The common-mode runs are long because a start-up moves the tank common mode, which reaches
-    # the varactor bias lines through the blocking capacitors and takes tens of ns to fade.
     band, crossing = lock_band(freq)
     print(f"cmrr in band {band}, which reaches {TARGET_HZ / 1e9:g} GHz at vd {crossing:+.3f} V", file=sys.stderr)
     cmrr = gains(folder, band)
