@@ -15,14 +15,10 @@ DM_STEP = 0.05           # differential step either way for Kdm, V
 TARGET_HZ = 3.2e9
 TIME_STEP = 5e-12        # at least 50 steps a cycle up to 4 GHz
 TUNE_STOP = 12e-9
-CM_STOP = 18e-9
+CM_STOP = 70e-9
 WINDOW = 3e-9
-CM_WINDOW = 6e-9
+CM_WINDOW = 15e-9
 KICK_STOP = 1e-9
-HOLD_STOP = 10e-9        # common-mode runs hold the slow bias nets at their operating point until here
-HOLD_FADE = 1e-9
-HOLD_GAIN = 2e-3         # S, from a filtered sense of each net
-HOLD_FILTER = 0.3e-9     # s, keeps the hold off the tank's RF swing
 # Oscillator decks find their operating point by source stepping alone: direct Newton and gmin
 # stepping can overflow the varactor model's cosh there, which ngspice logs as an error.
 OPTIONS = ".options method=trap noopiter gminsteps=0"
@@ -32,11 +28,6 @@ HOLD_TEMPERATURES = (-40.0, 105.0)
 
 OUTPUT_LOAD = "150f"
 DIVIDER_LOAD = "18f"     # clock input of the first divider stage at 3.2 GHz
-
-# Nets that settle through the 10 k bias resistors, the varbias string and the bias leaf's decoupling.
-# The start moves the tank common mode by about 0.12 V, which reaches them through the blocking capacitors.
-HELD_BANK_NETS = ("ga1p", "ga1n", "ga2p", "ga2n", "wb1p", "wb1n", "wb2p", "wb2n", "vb1b", "vb2b")
-HELD_NETS = ("xq.vb1", "xq.vb2", "vcm", "ib_vco_i", "ib_vco_q")
 
 # Bias outputs the oscillator does not use end in a diode like the input of the block they feed.
 BIAS_SINKS = ("ib_cp", "ib_div1", "ib_div2", "ib_div3", "ib_c2c")
@@ -121,30 +112,7 @@ def deck(name, band, vd, vcm_step, stop, temperature=None):
     return "\n".join(lines) + "\n"
 
 
-def held_nets():
-    return [f"xq.{bank}.{net}" for bank in ("xbank_i", "xbank_q") for net in HELD_BANK_NETS] + list(HELD_NETS)
-
-
-def hold_lines():
-    """Sources that hold the slow bias nets at their operating point through the start and then let go."""
-    lines = [
-        "* HOLD THE BIAS NETS THROUGH THE START",
-        "* Each net is sensed through a 0.3 ns filter against its operating point, stored on chold, and pulled",
-        "* back with 2 mS until HOLD_STOP. Without it the common-mode gain settles with about 15 ns.",
-        f".param ghold={HOLD_GAIN:g} thold={HOLD_STOP:g} tfade={HOLD_FADE:g}",
-    ]
-    for index, net in enumerate(held_nets()):
-        lines += [
-            f"rhold{index} {net} hold{index} 1meg",
-            f"chold{index} hold{index} 0 1n",
-            f"bsense{index} 0 sense{index} i=(v({net})-v(hold{index})-v(sense{index}))*1m",
-            f"csense{index} sense{index} 0 {HOLD_FILTER * 1e-3:g}",
-            f"bhold{index} {net} 0 i=ghold*v(sense{index})*max(0,min(1,(thold-time)/tfade))",
-        ]
-    return lines + [""]
-
-
-def batch_deck(title, points, temperature=None, hold=False):
+def batch_deck(title, points, temperature=None):
     """One deck that runs every point in turn, so that the kit is read once. points: (name, band, vd, vcm_step, stop)."""
     controls = [
         "bctp vctp 0 v=v(vcm)+v(line_p)",
@@ -154,10 +122,7 @@ def batch_deck(title, points, temperature=None, hold=False):
         *(f"bband{bit} band{bit} 0 v=v(vdd)*v(bit{bit})" for bit in range(3)),
         *(f"vbit{bit} bit{bit} 0 0" for bit in range(3)),
     ]
-    lines = circuit(f"qvco tuning points {title}", controls, temperature)
-    if hold:
-        lines[-1:-1] = hold_lines()
-    lines += [".control", "set num_threads=1"]
+    lines = circuit(f"qvco tuning points {title}", controls, temperature) + [".control", "set num_threads=1"]
     for name, band, vd, vcm_step, stop in points:
         lines += [
             f"alter vline_p dc = {vcm_step + vd / 2:.6g}",
@@ -202,15 +167,15 @@ def run_point(folder, band, vd, vcm_step, stop, window, temperature=None):
     return point_frequency(folder, name, band, vd, vcm_step, stop, window)
 
 
-def run_batch(folder, jobs, temperature=None, hold=False):
+def run_batch(folder, jobs, temperature=None):
     names = [point_name(band, vd, vcm_step, temperature) for band, vd, vcm_step, *_ in jobs]
     title = f"{names[0]}_x{len(jobs)}"
     points = [(name, band, vd, vcm_step, stop) for name, (band, vd, vcm_step, stop, _) in zip(names, jobs)]
-    ngspice.run(batch_deck(title, points, temperature, hold), folder, title)
+    ngspice.run(batch_deck(title, points, temperature), folder, title)
     return [point_frequency(folder, name, *job) for name, job in zip(names, jobs)]
 
 
-def run_all(folder, jobs, hold=False):
+def run_all(folder, jobs):
     """Frequencies of jobs (band, vd, vcm_step, stop, window[, temperature]), in order.
 
     Jobs of one temperature share a deck for each worker, since reading the kit takes about as long as
@@ -223,7 +188,7 @@ def run_all(folder, jobs, hold=False):
             batches.append((temperature, chosen[worker::WORKERS]))
     results = [None] * len(jobs)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [(indices, pool.submit(run_batch, folder, [jobs[index][:5] for index in indices], temperature, hold))
+        futures = [(indices, pool.submit(run_batch, folder, [jobs[index][:5] for index in indices], temperature))
                    for temperature, indices in batches]
         for indices, future in futures:
             for index, frequency in zip(indices, future.result()):
@@ -284,8 +249,9 @@ def gains(folder, band):
     """Differential and common-mode tuning gains at CMRR_VD in one band, and the CMRR over them."""
     dm_jobs = [(band, vd + sign * DM_STEP, 0.0, TUNE_STOP, WINDOW) for vd in CMRR_VD for sign in (-1, 1)]
     cm_jobs = [(band, vd, sign * CM_STEP, CM_STOP, CM_WINDOW) for vd in CMRR_VD for sign in (-1, 1)]
-    dm = np.array(run_all(folder, dm_jobs)).reshape(-1, 2)
-    cm = np.array(run_all(folder, cm_jobs, hold=True)).reshape(-1, 2)
+    results = run_all(folder, dm_jobs + cm_jobs)
+    dm = np.array(results[:len(dm_jobs)]).reshape(-1, 2)
+    cm = np.array(results[len(dm_jobs):]).reshape(-1, 2)
     kdm = (dm[:, 1] - dm[:, 0]) / (2 * DM_STEP)
     kcm = (cm[:, 1] - cm[:, 0]) / (2 * CM_STEP)
     with open(folder / "gains.csv", "w") as handle:
@@ -330,6 +296,8 @@ def main(arguments):
     low, high, overlap = band_figures(freq)
 
     # COMMON-MODE AND DIFFERENTIAL GAINS
+    # The common-mode runs are long because a start-up moves the tank common mode, which reaches
+    # the varactor bias lines through the blocking capacitors and takes tens of ns to fade.
     band, crossing = lock_band(freq)
     print(f"cmrr in band {band}, which reaches {TARGET_HZ / 1e9:g} GHz at vd {crossing:+.3f} V", file=sys.stderr)
     cmrr = gains(folder, band)

@@ -145,3 +145,100 @@ def test_cmrr_band_option():
 def test_cmrr_band_option_refuses_bad_input(arguments):
     with pytest.raises(BenchError):
         vcobench.cmrr_band(arguments)
+
+
+# BATCHED DECKS
+
+def test_batch_deck_sets_each_point_before_its_run(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    points = [("first", 5, -0.56, 0.05, 12e-9), ("second", 2, 0.28, -0.05, 18e-9)]
+    lines = vcobench.batch_deck("pair", points).splitlines()
+    runs = [number for number, line in enumerate(lines) if line.startswith("tran ")]
+    assert [lines[number] for number in runs] == ["tran 5e-12 1.2e-08 0 5e-12", "tran 5e-12 1.8e-08 0 5e-12"]
+    first = lines[runs[0] - 5:runs[0]]
+    assert first == ["alter vline_p dc = -0.23", "alter vline_n dc = 0.33",
+                     "alter vbit0 dc = 1", "alter vbit1 dc = 0", "alter vbit2 dc = 1"]
+    second = lines[runs[1] - 5:runs[1]]
+    assert second == ["alter vline_p dc = 0.09", "alter vline_n dc = -0.19",
+                      "alter vbit0 dc = 0", "alter vbit1 dc = 1", "alter vbit2 dc = 0"]
+    assert lines[runs[0] + 1] == "wrdata first.txt v(xq.ip)-v(xq.in) v(xq.qp)-v(xq.qn)"
+    assert lines[runs[1] + 1] == "wrdata second.txt v(xq.ip)-v(xq.in) v(xq.qp)-v(xq.qn)"
+    assert "bctp vctp 0 v=v(vcm)+v(line_p)" in lines
+    assert "bband2 band2 0 v=v(vdd)*v(bit2)" in lines
+
+
+def test_batch_deck_matches_the_single_deck_outside_its_controls(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    single = vcobench.deck("point", 4, 0.0, 0.0, 12e-9, -40.0).splitlines()
+    batch = vcobench.batch_deck("point", [("point", 4, 0.0, 0.0, 12e-9)], -40.0).splitlines()
+    controls = ("bctp", "bctn", "vband", "bband", "vbit", "vline")
+
+    def circuit(lines):
+        return [line for line in lines[1:lines.index(".control")] if not line.startswith(controls)]
+
+    assert circuit(single) == circuit(batch)
+    assert ".temp -40" in batch
+
+
+def test_run_all_keeps_the_order_and_splits_by_temperature(monkeypatch):
+    calls = []
+
+    def fake_batch(folder, jobs, temperature=None):
+        calls.append((temperature, [job[1] for job in jobs]))
+        return [1e9 * job[1] + (0 if temperature is None else temperature) for job in jobs]
+
+    monkeypatch.setattr(vcobench, "run_batch", fake_batch)
+    jobs = [(4, vd, 0.0, 12e-9, 3e-9) for vd in (1.0, 2.0, 3.0)] + [(4, 5.0, 0.0, 12e-9, 3e-9, -40.0),
+                                                                   (4, 6.0, 0.0, 12e-9, 3e-9, 105.0)]
+    results = vcobench.run_all("folder", jobs)
+    assert results == [1e9, 2e9, 3e9, 5e9 - 40.0, 6e9 + 105.0]
+    assert sorted(calls, key=str) == sorted([(None, [1.0, 3.0]), (None, [2.0]), (-40.0, [5.0]), (105.0, [6.0])], key=str)
+
+
+def test_run_all_passes_a_failure_on(monkeypatch):
+    def failing_batch(folder, jobs, temperature=None):
+        raise vcobench.BenchError("no wrdata file")
+
+    monkeypatch.setattr(vcobench, "run_batch", failing_batch)
+    with pytest.raises(BenchError):
+        vcobench.run_all("folder", [(4, 0.0, 0.0, 12e-9, 3e-9)])
+
+
+def write_waves(path, frequency, lead_deg, stop=12e-9, step=5e-12):
+    time = np.arange(0.0, stop + step / 2, step)
+    i_diff = np.sin(2 * np.pi * frequency * time)
+    q_diff = np.sin(2 * np.pi * frequency * time - np.radians(lead_deg))
+    np.savetxt(path, np.column_stack([time, i_diff, time, q_diff]))
+
+
+def test_run_batch_reads_each_point_known_answer(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    wanted = {"b4_vdp0_000_cmp0_000": 3.2e9, "b5_vdm0_280_cmm0_050": 3.1e9}
+
+    def fake_run(text, folder, name):
+        for point, frequency in wanted.items():
+            assert f"wrdata {point}.txt" in text
+            write_waves(tmp_path / f"{point}.txt", frequency, 90.0)
+        return ""
+
+    monkeypatch.setattr(vcobench.ngspice, "run", fake_run)
+    results = vcobench.run_batch(tmp_path, [(4, 0.0, 0.0, 12e-9, 3e-9), (5, -0.28, -0.05, 12e-9, 3e-9)])
+    assert results == [pytest.approx(3.2e9, rel=1e-6), pytest.approx(3.1e9, rel=1e-6)]
+
+
+def test_run_batch_fails_on_a_missing_point_or_the_wrong_mode(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    monkeypatch.setattr(vcobench.ngspice, "run",
+                        lambda text, folder, name: write_waves(tmp_path / "b4_vdp0_000_cmp0_000.txt", 3.2e9, 90.0))
+    with pytest.raises(vcobench.ngspice.NgspiceError):
+        vcobench.run_batch(tmp_path, [(4, 0.0, 0.0, 12e-9, 3e-9), (4, 0.1, 0.0, 12e-9, 3e-9)])
+
+    # Q leading I is the wrong quadrature mode
+    monkeypatch.setattr(vcobench.ngspice, "run",
+                        lambda text, folder, name: write_waves(tmp_path / "b4_vdp0_000_cmp0_000.txt", 3.2e9, -90.0))
+    with pytest.raises(BenchError):
+        vcobench.run_batch(tmp_path, [(4, 0.0, 0.0, 12e-9, 3e-9)])
