@@ -68,7 +68,7 @@ Free-running frequency of each band at vd = 0 (vco bench, GHz):
 
 The level draws 14.4 mA from vdd at tt while oscillating (cores, four buffers and varbias). Each control line carries about 1.0 pF of varactor capacitance from both tanks below 3 MHz, falling to 0.82 pF above 50 MHz, because the 10 k bias resistors hold the far sides of the varactors only at low frequency (AC run of the level at its operating point, tt, band 4). This is four times the 0.25 pF a line assumed for C2 of the loop filter.
 
-A transient of the level alone takes about 0.57 s of CPU for each simulated ns at a 6 ps step (tt). The vco bench runs 56 tuning transients of 12 ns and 20 gain transients (10 of 70 ns) at a 5 ps step, two at a time, and takes 15 to 17 CPU minutes a corner.
+A transient of the level alone takes about 0.57 s of CPU for each simulated ns at a 6 ps step (tt). The runs of the vco bench and their cost on the extracted bank are under Simulation time.
 
 ## Quadrature error and output swing
 
@@ -236,7 +236,7 @@ We set the balance with a designed DC offset that cancels this term: RM1 is shor
 
 ### Mismatch
 
-The CMRR of the final leaves was run once over the 12 fixed-seed samples at tt, outside CI. The option `--cmrr-band N` of the vco bench runs only the gain points of band N (10 differential runs of 12 ns and 10 common-mode runs of 70 ns, about 6 CPU minutes) and prints cmrr_db alone. Each sample got the header that signoff hands over for it (the tt header with MC_MM_SWITCH = 1 and seed = N) and the cells that `signoff sim` wrote for the vco bench, and band 4 is the nominal lock band at tt (schematic, 2026-12-21).
+The CMRR of the final leaves was run once over the 12 fixed-seed samples at tt, outside CI. The option `--cmrr-band N` of the vco bench runs only the gain points of band N (10 differential runs of 12 ns and 10 common-mode runs, then of 70 ns, about 6 CPU minutes) and prints cmrr_db alone. Each sample got the header that signoff hands over for it (the tt header with MC_MM_SWITCH = 1 and seed = N) and the cells that `signoff sim` wrote for the vco bench, and band 4 is the nominal lock band at tt (schematic, 2026-12-21).
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -349,7 +349,7 @@ To see what this capacitance does before the extracted bench can run, we added i
 
 ### Extracted bank, measured
 
-The oscillator configuration now simulates build/extracted/varbank_merged.spice, the extraction with each varactor's 40 fingers joined into one instance (layout note). The vco bench runs on it in about 19 CPU minutes a corner (`signoff sim signoff/qpll.toml vco --corner CORNER`, extracted bank, 2026-12-21). Two changes to the bank came from these runs:
+The oscillator configuration now simulates build/extracted/varbank_merged.spice, the extraction with each varactor's 40 fingers joined into one instance (layout note). The vco bench, with its common-mode runs of 70 ns, ran on it in about 19 CPU minutes a corner (`signoff sim signoff/qpll.toml vco --corner CORNER`, extracted bank, 2026-12-21). Two changes to the bank came from these runs:
 
 - The fixed MIMs are 22.7 um a side in place of 25.8 um, about 300 fF less a side, for the cell's own wiring. Before the cut the bench at tt gave 2.8024 and 3.2502 GHz, so band_high missed by 30 MHz.
 - Pair B's blocking MIMs are 17.5 um and pair A's 16.5 um, in place of 17 um for both. With equal capacitors the common-mode gain had one sign at every point (+2.5 to +4.8 MHz/V at tt) and the CMRR was 23.3 dB at tt and 23.8 dB at ss, because pair B's floating nodes carry the n-well junctions, about 20 fF more to vss than pair A's gate nodes. The varbias offset only tilts that gain over vd: -20, -10 and 0 mV gave 23.3, 18.7 and 15.9 dB at tt (`--cmrr-band 4`, copies of the tree with those string lengths). Pair B at 17.5 um alone gave 26.0 dB and at 18 um 29.7 dB at tt, but 18 um breaks the MIM spacing to the bank (layout note).
@@ -430,6 +430,118 @@ The tail resistors were ideal in these design runs, and the kit's MIM stood for 
 - The best figure of bank_cmrr that keeps tuning_cmrr met is that of the leaf, 13.61 dB at ss.
 - Meeting both rows needs the tank's second harmonic at ff cut to about a quarter. That is a change to the cores or to the tail current that the bias leaf sets at ff. It is not a change to the bank, whose balance holds at 37.64 dB. None of the attempts was kept.
 
+## Simulation time
+
+The vco bench runs 56 tuning points (8 bands by 7 values of vd) of 12 ns, 10 differential points of 12 ns, 10 common-mode points of 70 ns and 2 temperature points of 12 ns, all with trap at a 5 ps maximum step and two ngspice runs at a time. Points of one temperature share one deck for each of the two workers. The deck sets the line offsets and the band bits with `alter` before each `tran`, so ngspice reads and expands the kit once per worker instead of once per point. The circuit and the analysis of each point are those of the single-point deck, which run_point and the blocks bench's kick runs keep. vcobench.run_all batches the same way for the calibrations of the loop, blocks and spur benches.
+
+### Where the time goes
+
+One tuning point with the bench's deck and `rusage all` (tt, band 4, vd = 0, 12 ns, extracted bank, design run of 2026-12-21):
+
+| Figure | Value |
+|---|---|
+| Time points | 2408, of which 2399 at the 5 ps maximum |
+| Newton iterations | 8685, 3.6 a time point |
+| Analysis CPU, with the operating point | 10.7 s, 0.89 s per simulated ns |
+| Reading the kit before the analysis | 4.1 s (0.43 s loading, 2.60 s subcircuit and parameter expansion, 1.02 s parsing) |
+| Circuit equations | 1355 |
+
+The 9 shorter steps are the first eight, which ngspice grows from 0.05 ps, and the last. The step is set by the 5 ps maximum and not by the truncation error, so a run's time points are its simulated time over 5 ps, and that step is what trap needs for 50 steps a cycle up to 4 GHz. Reading the 59,778 lines of the kit costs about 40% of the analysis of a 12 ns point, and the bench used to pay it for every one of its 78 points.
+
+We split the cost of a point by block with 4 ns runs of the same deck in which one block at a time was replaced by a cheap stand-in (tt, band 4, vd = 0, design runs of 2026-12-21, run two at a time on the shared machine):
+
+| Deck | Analysis CPU (s) | Device load (s) | Iterations | Equations |
+|---|---|---|---|---|
+| The bench's deck | 5.50 | 3.51 | 2634 | 1355 |
+| 16 varactors as 400 fF with 10 ohm | 3.21 | 2.13 | 2434 | 1323 |
+| Bank switches as the schematic's three devices a bank, in place of 56 fingers | 3.34 | 1.97 | 2634 | 825 |
+| Extracted wiring capacitors left out | 4.84 | 3.21 | 2711 | 1355 |
+| Buffers as capacitors and resistors | 4.79 | 3.03 | 2629 | 1147 |
+| Bias leaf as ideal sources | 4.63 | 2.98 | 2626 | 1178 |
+| KLU in place of Sparse 1.3 | 5.48 | 3.74 | 3240 | 1355 |
+
+- The varactors and the bank switches each take about 40% of a point. Each varactor is two behavioural expressions of the kit (a charge with log-cosh terms and a bias-dependent resistance). Magic extracts each of the 56 switch fingers of a bank as its own transistor, so the two banks hold 118 switch transistors against 23 transistors in the cores, and they add 530 equations.
+- The wiring capacitance, the buffers and the bias leaf take 10 to 16% each. The shares add up to more than a point because the load on the machine changed between the runs, so only their order is firm.
+- The switch fingers could be joined like the varactor fingers (layout/varactor_fingers.py). That changes the netlist the benches simulate and was not done here.
+
+The bench before this change (`signoff sim signoff/qpll.toml vco --corner tt`, extracted bank, 2026-12-21) made 78 runs with 303,824 time points, of which the 10 common-mode runs held 46%. It took 2334 s of user CPU (38.9 minutes) on the shared machine, against 18.9 minutes in the run named under Extracted bank, measured.
+
+### Options and shorter tuning points
+
+None of these is used. Each was measured on the 12 ns tuning point above (tt, band 4, vd = 0, design runs of 2026-12-21):
+
+| Change | Frequency change (kHz) | Iterations |
+|---|---|---|
+| reltol = 2e-3 | -0.8 | 8410 (-3%) |
+| vntol = 1e-5, abstol = 1e-10 | -0.4 | 8645 (-0.5%) |
+| both | -1.0 | 8348 (-4%) |
+| KLU (4 ns run above) | | +23%, with 4 rejected time points |
+
+The frequency of a tuning point is still moving at 12 ns. Over the 66 tuning and differential points of the present bench at tt, a window of 8 to 11 ns reads up to 0.45 MHz away from the 9 to 12 ns of the bench, and 7 to 10 ns up to 0.84 MHz, so the tuning points keep their 12 ns.
+
+### The common-mode runs
+
+The kick starts the oscillator from its operating point, where the tank common mode sits at 0.910 V (tt, band 4). Oscillating, it sits at 1.029 V. Through the blocking capacitors the step lifts the floating varactor nodes 35 to 50 mV above their bias lines. That charge drains through the 10 k resistors into vb1 and vb2, which rise by about 25 mV, and through the string into vcm, which rises by 10 mV against the bias leaf's decoupling capacitor. All of it decays with about 13 ns at tt and 18 ns at ss. We read the common-mode gain in windows of 150 ns runs of the bench's deck (a later stop, each sign of the step, design runs of 2026-12-21), at the point that sets tuning_cmrr at each corner:
+
+| Window (ns) | 9-12 | 20-35 | 40-55 | 55-70 | 70-85 | 85-100 | 100-115 | 135-150 |
+|---|---|---|---|---|---|---|---|---|
+| tt, band 4, vd = +0.56 V (MHz/V) | 14.61 | 5.65 | 2.58 | 2.06 | 1.94 | 1.92 | 1.92 | 1.94 |
+| ss, band 5, vd = -0.56 V (MHz/V) | -8.87 | -1.93 | 1.06 | 1.71 | 1.91 | 1.95 | 1.95 | 1.92 |
+| ff, band 2, vd = -0.56 V (MHz/V) | -12.23 | -3.40 | -1.36 | -1.15 | -1.13 | -1.14 | -1.14 | -1.15 |
+
+With the bench's differential gain at the same point, the bench's window of 55 to 70 ns and the settled gain of 85 to 150 ns give:
+
+| Corner | Differential gain (MHz/V) | Bench window, 55-70 ns (dB) | Settled (dB) |
+|---|---|---|---|
+| tt | 68.63 | 30.44 | 31.0 |
+| ss | 72.65 | 32.58 | 31.5 |
+| ff | 40.70 | 30.99 | 31.05 |
+
+- At tt the bench understates the settled CMRR by 0.5 dB, as the design failure Slow bias lines says. At ss it overstates it by 1.1 dB, because the gain there crosses zero on its way to the settled value and is still rising at 70 ns. ff has settled by 55 ns.
+- tuning_cmrr is met at the settled values of all three corners.
+
+### A held start, tried and not kept
+
+To shorten the common-mode runs we held the slow bias nets at their operating point through the start and let go before the window. The held nets were the eight floating varactor nodes, vb1b and vb2b of each bank, vb1, vb2, vcm, ib_vco_i and ib_vco_q. Each net's operating point was stored on 1 nF behind 1 Mohm, and a current into vss pulled the net back with 2 mS of the difference, sensed through a 0.3 ns filter that kept the hold off the tank swing (the floating nodes swing about 0.27 V at 3.2 GHz). The hold faded out from 9 to 10 ns, and the window was 12 to 18 ns. The steps that led there, at vd = +0.56 V (tt, band 4, design runs of 2026-12-21):
+
+| Start | Common-mode gain (MHz/V) |
+|---|---|
+| Present start | 10.24 at 15-18 ns, 7.58 at 20-23 ns |
+| Floating nodes pulled toward vb1 and vb2 through the filter, 1 mS, until 8 ns | 7.31 at 15-20 ns |
+| Floating nodes held at their operating point, 1 mS, until 8 ns | 2.57 at 15-20 ns, 2.09 at 35-40 ns |
+| Also vb1, vb2, vb1b, vb2b, vcm and the core's bias, 2 mS, until 10 ns | 2.12 at 15-20 ns, 2.08 at 20-25 ns |
+| Also the bank switch nodes | 2.13 at 15-20 ns, 2.10 at 17-22 ns |
+
+The whole bench with the held start and 18 ns common-mode runs (`signoff sim signoff/qpll.toml vco --corner CORNER` on commit 3766556, extracted bank, 2026-12-21) gave every tuning, differential and temperature figure of the present bench, and:
+
+| Corner | cmrr_db, held start | Present bench | Settled, from the table above | Gain at the reference point, held (MHz/V) |
+|---|---|---|---|---|
+| tt | 30.1 | 30.4 | 31.0 | 2.14 |
+| ss | 34.6 | 32.6 | 31.5 | 1.35 |
+| ff | 30.6 | 31.0 | 31.05 | -1.20 |
+
+At ss the held start reads 3.1 dB above the settled CMRR. After the hold lets go, vb1 and vb2 sit about 0.7 mV above their settled values and decay with about 20 ns, and the gain climbs with them (1.28 MHz/V at 12-15 ns, 1.64 MHz/V at 27-30 ns). Holding the bank's switch nodes as well took it lower (1.05 MHz/V at 12-18 ns). We did not find the net that keeps feeding vb1 and vb2, so the common-mode runs keep the plain start and their 70 ns. The held bench took 1199, 1063 and 1210 s of user CPU at tt, ss and ff.
+
+### Results
+
+The bench with batched decks (`signoff sim signoff/qpll.toml vco --corner tt --out build/signoff/final-vco-tt`, extracted bank, 2026-12-21) against the bench before the change (`--out build/signoff/base-vco-tt`, same tree and date):
+
+| Figure (tt) | Before | Batched decks |
+|---|---|---|
+| band_low_ghz | 3.009 | 3.009 |
+| band_high_ghz | 3.4049 | 3.4049 |
+| band_overlap_pct | 132.9 | 132.9 |
+| cmrr_db | 30.4 | 30.4 |
+| temp_drift_mhz | -11.87 | -11.87 |
+| temp_margin_mhz | 16.51 | 16.51 |
+| Largest change of a point's frequency: tuning and differential, common-mode, temperature (kHz) | | 1.6, 0.02, 0.5 |
+| Decks, each reading the kit | 78 | 6 |
+| Time points | 303,824 | 303,824 |
+| Newton iterations | not counted | 1,092,883 (3.6 a time point) |
+| User CPU of the run (s) | 2334 | 1521 |
+
+A point in a batch starts the search for its operating point from where the previous point ended and stops within ngspice's tolerance at a slightly different point, which moves its frequency by up to 1.6 kHz. The two CPU figures were taken at different loads of the shared machine (load average 7 to 8, and about 6). Like for like, the bench saves the kit reads of 72 decks, about 260 s at 3.6 s each, which is 11% of the run before the change, so the bench takes about 16.8 CPU minutes a corner on the scale of the 18.9 minutes named under Extracted bank, measured.
+
 ## Design failures we met
 
 - **No oscillation in the first netlists.** nrd and nrs were set to 0.29 um over the finger width rather than over the whole width, which put tens of ohms in series with every finger. The bank Q at 3.2 GHz fell to 5 with the switches on and the loaded tank Q to about 4 (AC run of varbank, tt). With nrd = nrs = 0.29 / W the bank Q is 30 and the level oscillates at about 2 Vppd.
@@ -437,9 +549,10 @@ The tail resistors were ideal in these design runs, and the kit's MIM stood for 
 - **Simulation time of repeated varactors.** 48 repeated instances a group made a 2 ns transient take 15 times longer than one instance with VM = 48. We kept VM and dropped m from the netlist format as described above.
 - **Starved tails in the buffers.** With the buffers DC coupled to the tank (common mode about 0.9 V), their tails had 0.1 to 0.2 V across them and carried half their current (1.5 mA instead of 3 mA in outbuf, op run of the level, tt). AC coupling with a 1.3 V gate bias fixed it.
 - **Unequal varactor biases.** A first varbias used a PMOS source and an NMOS sink around vcm. Their mismatch left vb1 + vb2 13 mV below 2 vcm, and the tuning-gain CMRR at vd = +/-0.4 V was 21 dB at small signal (AC run of varbank, tt). The resistor string fixed it.
-- **Slow bias lines.** When the oscillator starts, the tank common mode rises from about 0.93 V to 1.02 V. Through the blocking capacitors this pushes both vb1 and vb2 up, so pair A and pair B see opposite offsets until the lines recover. With a 27 k string the recovery took over 100 ns and a 12 ns bench read a CMRR of 7 dB at vd = +/-0.4 V (vco bench, tt). We lowered the string to about 0.6 k at each output (0.4 mA) and lengthened the common-mode runs to 70 ns. The error still decays with about 15 ns, so the bench figure slightly understates the settled CMRR.
+- **Slow bias lines.** When the oscillator starts, the tank common mode rises from about 0.93 V to 1.02 V. Through the blocking capacitors this pushes both vb1 and vb2 up, so pair A and pair B see opposite offsets until the lines recover. With a 27 k string the recovery took over 100 ns and a 12 ns bench read a CMRR of 7 dB at vd = +/-0.4 V (vco bench, tt). We lowered the string to about 0.6 k at each output (0.4 mA) and lengthened the common-mode runs to 70 ns. The error still decays with about 15 ns, so the bench figure slightly understates the settled CMRR. Against 150 ns runs, the 70 ns bench reads the CMRR 0.5 dB low at tt and 1.1 dB high at ss (Simulation time).
 - **Control common mode in the vco bench.** The bench held the control lines at vdd/2 while the pump holds them at the bias leaf's vcm, a few mV lower. The 16 mV that this put between the two pair biases happened to cancel most of the pair A/B asymmetry, and a leaf that was balanced by construction would have missed tuning_cmrr at tt (about 23.5 dB). The bench now follows vcm, and varbias carries the offset by design.
 
+- **Held start of the common-mode runs.** A first hold of the floating varactor nodes sensed them against vb1 and vb2 and returned its current into those lines. The lines moved by up to 45 mV, and when the hold let go at 8 ns the floating nodes went 14 to 23 mV off and the common-mode gain at vd = +0.56 V read 6.9 MHz/V at 17-20 ns (tt, design run of 2026-12-21). A hold that stored each net's operating point and returned its current into vss fixed that at tt and ff, but the bench with it read tuning_cmrr 3.1 dB above the settled value at ss, because vb1 and vb2 kept drifting after the hold let go. The common-mode runs keep the plain start and 70 ns (Simulation time).
 - **Operating point of the iq bench at ff.** With the smaller band step the lock point at ff moved to band 2 at vd = -0.06 V, and in 6 of the 12 mismatch samples gmin stepping overflowed the varactor model's cosh before source stepping found the point. ngspice logs that as an error, so the bench failed those samples although the runs were sound (`signoff sim signoff/qpll.toml iq --corner ff`, 2026-12-21). The bench now finds its operating point by source stepping alone, as the vco bench does, and all 12 samples run (worst 1.363 deg at ff).
 
 ## Open points
@@ -448,5 +561,6 @@ The tail resistors were ideal in these design runs, and the kit's MIM stood for 
 - band_hold_temperature is met at ss by 2.99 MHz on the extracted bank with the smaller band step (Band step). The varactor bias still does not follow the kit's varactor corner (see Tuning range across temperature), so ss keeps the least margin.
 - The varactor mismatch takes the CMRR below 26 dB in 6 of the 12 samples at tt (worst 22.2 dB). The row is judged without mismatch, but larger or more varactor fingers would give it a margin that holds.
 - Kvco is up to 20% above the 90 MHz/V first cut at tt, and higher in the upper bands. The pump trim covers this.
-- The vco bench takes about 15 to 17 CPU minutes a corner, above the 5 minutes we aimed for. Most of it is the 16 varactor instances of the level.
+- The vco bench takes about 16.8 CPU minutes a corner (Simulation time), above its 10 minutes of the sign-off's budget. Its 68 points of 12 ns alone hold 54% of the time points of the bench before batching, so the rest must come from a cheaper point or a shorter common-mode run. The varactors and the extracted bank's 56 switch fingers a bank take about 40% of a point each, and joining the switch fingers cut a 4 ns point by 39% in a knock-out run. A start that settles the common-mode runs sooner without reading high at ss is not found yet (A held start, tried and not kept).
+- At ss the 70 ns common-mode runs read tuning_cmrr 1.1 dB above its settled value (31.5 dB against 32.6 dB), and at tt 0.5 dB below it.
 - iq_error is met by 0.35 degree on the present draw, and the varactor mismatch sets most of the remaining error (see What sets the remaining error).
