@@ -178,8 +178,9 @@ def run_batch(folder, jobs, temperature=None):
 def run_all(folder, jobs):
     """Frequencies of jobs (band, vd, vcm_step, stop, window[, temperature]), in order.
 
-    Jobs of one temperature share a deck for each worker, since reading the kit takes about as long as
-    a third of a 12 ns point.
+    Jobs of one temperature share a deck for each worker, since reading the kit costs about 40% of the
+    analysis of a 12 ns point. A later point of a deck can differ from its own deck by about 1 kHz,
+    because its operating point search starts from where the previous point ended.
     """
     batches = []
     for temperature in dict.fromkeys(job[5] if len(job) > 5 else None for job in jobs):

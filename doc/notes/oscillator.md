@@ -460,7 +460,7 @@ We split the cost of a point by block with 4 ns runs of the same deck in which o
 | Bias leaf as ideal sources | 4.63 | 2.98 | 2626 | 1178 |
 | KLU in place of Sparse 1.3 | 5.48 | 3.74 | 3240 | 1355 |
 
-- The varactors and the bank switches each take about 40% of a point. Each varactor is two behavioural expressions of the kit (a charge with log-cosh terms and a bias-dependent resistance). Magic extracts each of the 56 switch fingers of a bank as its own transistor, so the two banks hold 118 switch transistors against 23 transistors in the cores, and they add 530 equations.
+- The varactors and the bank switches each take about 40% of a point. Each varactor is two behavioural expressions of the kit (a charge with log-cosh terms and a bias-dependent resistance). Magic extracts each of the 56 switch fingers of a bank as its own transistor, so the two banks hold 112 switch transistors against 23 transistors in the cores, and these add 530 equations.
 - The wiring capacitance, the buffers and the bias leaf take 10 to 16% each. The shares add up to more than a point because the load on the machine changed between the runs, so only their order is firm.
 - The switch fingers could be joined like the varactor fingers (layout/varactor_fingers.py). That changes the netlist the benches simulate and was not done here.
 
@@ -540,7 +540,20 @@ The bench with batched decks (`signoff sim signoff/qpll.toml vco --corner tt --o
 | Newton iterations | not counted | 1,092,883 (3.6 a time point) |
 | User CPU of the run (s) | 2334 | 1521 |
 
-A point in a batch starts the search for its operating point from where the previous point ended and stops within ngspice's tolerance at a slightly different point, which moves its frequency by up to 1.6 kHz. The two CPU figures were taken at different loads of the shared machine (load average 7 to 8, and about 6). Like for like, the bench saves the kit reads of 72 decks, about 260 s at 3.6 s each, which is 11% of the run before the change, so the bench takes about 16.8 CPU minutes a corner on the scale of the 18.9 minutes named under Extracted bank, measured.
+A point in a batch starts the search for its operating point from where the previous point ended and stops within ngspice's tolerance at a slightly different point, which moves its frequency by up to 1.6 kHz. At the calibration points of the loop, blocks and spur benches (vd = -0.3 and +0.3 V in bands 0, 4 and 7, tt) run_all now gives the frequencies of single-point decks within 1.2 kHz (design runs, 2026-12-21). The two CPU figures were taken at different loads of the shared machine (load average 7 to 8, and about 6). Like for like, the bench saves the kit reads of 72 decks, about 260 s at 3.6 s each, which is 11% of the run before the change, so the bench takes about 16.8 CPU minutes a corner on the scale of the 18.9 minutes named under Extracted bank, measured.
+
+At ss and ff the bench was not run whole in its final form. The tuning, differential and temperature points there come from the runs with the held start (commit 3766556, the same batched decks), and the common-mode points from the final bench's CMRR-only option (`python3 -m pirouette.vcobench --cmrr-band 5` at ss and `--cmrr-band 2` at ff, on the cells and headers that `signoff sim` wrote for those runs, 2026-12-21). The figures before the change are those under Band step, whose tt column the run before the change repeated to the last digit:
+
+| Figure | ss before | ss batched | ff before | ff batched |
+|---|---|---|---|---|
+| band_low_ghz | 2.9198 | 2.9198 | 3.0975 | 3.0975 |
+| band_high_ghz | 3.3346 | 3.3346 | 3.4736 | 3.4736 |
+| band_overlap_pct | 93.4 | 93.4 | 152.8 | 152.8 |
+| cmrr_db | 32.6 | 32.6 | 31.0 | 31.0 |
+| temp_margin_mhz | 2.99 | 2.99 | 12.6 | 12.6 |
+| Common-mode gain at vd = -0.56 V (MHz/V) | 1.708 | 1.708 | -1.149 | -1.149 |
+
+The gains before the change are the 55 to 70 ns windows of the 150 ns runs above, which share their first 70 ns with the bench's runs. The CMRR-only runs took 848 s (ss) and 1019 s (ff) of user CPU.
 
 ## Design failures we met
 
