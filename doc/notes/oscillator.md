@@ -477,7 +477,7 @@ None of these is used. Each was measured on the 12 ns tuning point above (tt, ba
 | both | -1.0 | 8348 (-4%) |
 | KLU (4 ns run above) | | +23%, with 4 rejected time points |
 
-The frequency of a tuning point is still moving at 12 ns. Over the 66 tuning and differential points of the present bench at tt, a window of 8 to 11 ns reads up to 0.45 MHz away from the 9 to 12 ns of the bench, and 7 to 10 ns up to 0.84 MHz, so the tuning points keep their 12 ns.
+The frequency of a tuning point is still moving at 12 ns. Over the 66 tuning and differential points of the bench at tt (run before the change, below), a window of 8 to 11 ns reads up to 0.45 MHz away from the 9 to 12 ns of the bench, and 7 to 10 ns up to 0.84 MHz, so the tuning points keep their 12 ns.
 
 ### The common-mode runs
 
@@ -506,15 +506,15 @@ To shorten the common-mode runs we held the slow bias nets at their operating po
 
 | Start | Common-mode gain (MHz/V) |
 |---|---|
-| Present start | 10.24 at 15-18 ns, 7.58 at 20-23 ns |
+| Plain start | 10.24 at 15-18 ns, 7.58 at 20-23 ns |
 | Floating nodes pulled toward vb1 and vb2 through the filter, 1 mS, until 8 ns | 7.31 at 15-20 ns |
 | Floating nodes held at their operating point, 1 mS, until 8 ns | 2.57 at 15-20 ns, 2.09 at 35-40 ns |
 | Also vb1, vb2, vb1b, vb2b, vcm and the core's bias, 2 mS, until 10 ns | 2.12 at 15-20 ns, 2.08 at 20-25 ns |
 | Also the bank switch nodes | 2.13 at 15-20 ns, 2.10 at 17-22 ns |
 
-The whole bench with the held start and 18 ns common-mode runs (`signoff sim signoff/qpll.toml vco --corner CORNER` on commit 3766556, extracted bank, 2026-12-21) gave every tuning, differential and temperature figure of the present bench, and:
+The whole bench with the held start and 18 ns common-mode runs (`signoff sim signoff/qpll.toml vco --corner CORNER` on commit 3766556, extracted bank, 2026-12-21) gave every tuning, differential and temperature figure of the bench with the plain start, and:
 
-| Corner | cmrr_db, held start | Present bench | Settled, from the table above | Gain at the reference point, held (MHz/V) |
+| Corner | cmrr_db, held start | cmrr_db, plain start | Settled, from the table above | Gain at the reference point, held (MHz/V) |
 |---|---|---|---|---|
 | tt | 30.1 | 30.4 | 31.0 | 2.14 |
 | ss | 34.6 | 32.6 | 31.5 | 1.35 |
