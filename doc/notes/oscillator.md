@@ -477,7 +477,7 @@ None of these is used. Each was measured on the 12 ns tuning point above (tt, ba
 | both | -1.0 | 8348 (-4%) |
 | KLU (4 ns run above) | | +23%, with 4 rejected time points |
 
-The frequency of a tuning point is still moving at 12 ns. Over the 66 tuning and differential points of the bench at tt (run before the change, below), a window of 8 to 11 ns reads up to 0.45 MHz away from the 9 to 12 ns of the bench, and 7 to 10 ns up to 0.84 MHz, so the tuning points keep their 12 ns.
+The frequency of a tuning point is still moving at 12 ns. Over the 66 tuning and differential points of the bench at tt (the run before the change, above), a window of 8 to 11 ns reads up to 0.45 MHz away from the 9 to 12 ns of the bench, and 7 to 10 ns up to 0.84 MHz, so the tuning points keep their 12 ns.
 
 ### The common-mode runs
 
