@@ -41,13 +41,13 @@ class BenchError(RuntimeError):
 
 # DECK
 
-def deck(name, band, vd, vcm_step, stop, temperature=None):
+def circuit(title, controls, temperature=None):
+    """Deck lines from the title to the options line, with the control sources given."""
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     root = Path.cwd()
-    bits = [(band >> bit) & 1 for bit in range(3)]
     lines = [
-        f"qvco tuning point {name}",
+        title,
         f".include {header}",
         # a later .temp overrides the corner's, for the runs that hold one code across temperature
         *([f".temp {temperature:g}"] if temperature is not None else []),
@@ -60,12 +60,7 @@ def deck(name, band, vd, vcm_step, stop, temperature=None):
         "* below vdd/2, so the control sources follow vcm as the pump would.",
         "vsupply vdd 0 {vdd}",
         "ven en 0 {vdd}",
-        f"bctp vctp 0 v=v(vcm){vcm_step + vd / 2:+.6g}",
-        f"bctn vctn 0 v=v(vcm){vcm_step - vd / 2:+.6g}",
-    ]
-    for bit in range(3):
-        lines.append(f"vband{bit} band{bit} 0 {'{vdd}' if bits[bit] else '0'}")
-    lines += [
+        *controls,
         "",
         "* BIAS AND ITS OTHER LOADS",
         "xbias vdd 0 en ib_cp ib_vco_i ib_vco_q ib_buf_i ib_buf_q ib_dbuf_i ib_dbuf_q ib_div1 ib_div2 ib_div3",
@@ -95,6 +90,18 @@ def deck(name, band, vd, vcm_step, stop, temperature=None):
         "* Direct Newton and gmin stepping can both overflow the varactor model's cosh at the operating",
         "* point (ff, vd = +0.33 V), so the operating point is found by source stepping alone.",
         OPTIONS,
+    ]
+    return lines
+
+
+def deck(name, band, vd, vcm_step, stop, temperature=None):
+    bits = [(band >> bit) & 1 for bit in range(3)]
+    controls = [
+        f"bctp vctp 0 v=v(vcm){vcm_step + vd / 2:+.6g}",
+        f"bctn vctn 0 v=v(vcm){vcm_step - vd / 2:+.6g}",
+        *(f"vband{bit} band{bit} 0 {'{vdd}' if bits[bit] else '0'}" for bit in range(3)),
+    ]
+    lines = circuit(f"qvco tuning point {name}", controls, temperature) + [
         ".control",
         "set num_threads=1",
         f"tran {TIME_STEP:g} {stop:g} 0 {TIME_STEP:g}",
@@ -105,13 +112,40 @@ def deck(name, band, vd, vcm_step, stop, temperature=None):
     return "\n".join(lines) + "\n"
 
 
+def batch_deck(title, points, temperature=None):
+    """One deck that runs every point in turn, so that the kit is read once. points: (name, band, vd, vcm_step, stop)."""
+    controls = [
+        "bctp vctp 0 v=v(vcm)+v(line_p)",
+        "bctn vctn 0 v=v(vcm)+v(line_n)",
+        "vline_p line_p 0 0",
+        "vline_n line_n 0 0",
+        *(f"bband{bit} band{bit} 0 v=v(vdd)*v(bit{bit})" for bit in range(3)),
+        *(f"vbit{bit} bit{bit} 0 0" for bit in range(3)),
+    ]
+    lines = circuit(f"qvco tuning points {title}", controls, temperature) + [".control", "set num_threads=1"]
+    for name, band, vd, vcm_step, stop in points:
+        lines += [
+            f"alter vline_p dc = {vcm_step + vd / 2:.6g}",
+            f"alter vline_n dc = {vcm_step - vd / 2:.6g}",
+            *(f"alter vbit{bit} dc = {(band >> bit) & 1}" for bit in range(3)),
+            f"tran {TIME_STEP:g} {stop:g} 0 {TIME_STEP:g}",
+            f"wrdata {name}.txt v(xq.ip)-v(xq.in) v(xq.qp)-v(xq.qn)",
+            "destroy all",
+        ]
+    lines += ["rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 # ONE RUN
 
-def run_point(folder, band, vd, vcm_step, stop, window, temperature=None):
+def point_name(band, vd, vcm_step, temperature=None):
     name = f"b{band}_vd{vd:+.3f}_cm{vcm_step:+.3f}".replace("+", "p").replace("-", "m").replace(".", "_")
     if temperature is not None:
         name += f"_t{temperature:+.0f}".replace("+", "p").replace("-", "m")
-    ngspice.run(deck(name, band, vd, vcm_step, stop, temperature), folder, name)
+    return name
+
+
+def point_frequency(folder, name, band, vd, vcm_step, stop, window):
     table = ngspice.read_table(Path(folder) / f"{name}.txt")
     if table.shape[1] < 4:
         raise BenchError(f"{name}: expected time and two waveforms in the wrdata file")
@@ -127,10 +161,40 @@ def run_point(folder, band, vd, vcm_step, stop, window, temperature=None):
     return measure.frequency(time, i_diff, start=start)
 
 
+def run_point(folder, band, vd, vcm_step, stop, window, temperature=None):
+    name = point_name(band, vd, vcm_step, temperature)
+    ngspice.run(deck(name, band, vd, vcm_step, stop, temperature), folder, name)
+    return point_frequency(folder, name, band, vd, vcm_step, stop, window)
+
+
+def run_batch(folder, jobs, temperature=None):
+    names = [point_name(band, vd, vcm_step, temperature) for band, vd, vcm_step, *_ in jobs]
+    title = f"{names[0]}_x{len(jobs)}"
+    points = [(name, band, vd, vcm_step, stop) for name, (band, vd, vcm_step, stop, _) in zip(names, jobs)]
+    ngspice.run(batch_deck(title, points, temperature), folder, title)
+    return [point_frequency(folder, name, *job) for name, job in zip(names, jobs)]
+
+
 def run_all(folder, jobs):
+    """Frequencies of jobs (band, vd, vcm_step, stop, window[, temperature]), in order.
+
+    Jobs of one temperature share a deck for each worker, since reading the kit costs about 40% of the
+    analysis of a 12 ns point. A later point of a deck can differ from its own deck by about 1 kHz,
+    because its operating point search starts from where the previous point ended.
+    """
+    batches = []
+    for temperature in dict.fromkeys(job[5] if len(job) > 5 else None for job in jobs):
+        chosen = [index for index, job in enumerate(jobs) if (job[5] if len(job) > 5 else None) == temperature]
+        for worker in range(min(WORKERS, len(chosen))):
+            batches.append((temperature, chosen[worker::WORKERS]))
+    results = [None] * len(jobs)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(run_point, folder, *job) for job in jobs]
-        return [future.result() for future in futures]
+        futures = [(indices, pool.submit(run_batch, folder, [jobs[index][:5] for index in indices], temperature))
+                   for temperature, indices in batches]
+        for indices, future in futures:
+            for index, frequency in zip(indices, future.result()):
+                results[index] = frequency
+    return results
 
 
 # FIGURES
