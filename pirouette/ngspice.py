@@ -4,7 +4,10 @@ from pathlib import Path
 
 import numpy as np
 
-SPICEINIT = "set num_threads=1\n"
+# ngspice's switch for the SkyWater kit more than halves the time it takes to read a deck, and
+# the waveforms stay the same to the last digit. ng_nomodcheck is left out, because it also skips
+# the model check that clamps A1 and A2 of some kit transistors at ff.
+SPICEINIT = "set num_threads=1\nset skywaterpdk\n"
 ERROR_MARKERS = ("simulation(s) aborted", "doanalyses", "transient solution failed", "timestep too small")
 TAIL_LINES = 30
 

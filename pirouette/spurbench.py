@@ -52,11 +52,7 @@ SINKS = ("ib_vco_i", "ib_vco_q", "ib_buf_i", "ib_buf_q", "ib_dbuf_i", "ib_dbuf_q
          "ib_c2c")
 
 
-# ngspice's switch for the SkyWater kit more than halves the time it takes to read the decks, and
-# the waveforms stay the same to the last digit. ng_nomodcheck is left out, because it also skips
-# the model check that clamps A1 and A2 of some kit transistors at ff. ngspice.run keeps a
-# .spiceinit that is already in the folder.
-SPICEINIT = "set num_threads=1\nset skywaterpdk\n"
+SPICEINIT = ngspice.SPICEINIT
 
 
 class BenchError(RuntimeError):

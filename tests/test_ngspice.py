@@ -22,7 +22,7 @@ def test_rc_step_has_the_known_time_constant(tmp_path):
     log = run(deck("rc_step.sp"), tmp_path, "rc_step")
     assert (tmp_path / "rc_step.sp").is_file()
     assert (tmp_path / "rc_step.log").read_text() == log
-    assert (tmp_path / ".spiceinit").read_text().strip() == "set num_threads=1"
+    assert (tmp_path / ".spiceinit").read_text().splitlines() == ["set num_threads=1", "set skywaterpdk"]
 
     # the input ramp delays the response by half its rise time
     match = re.search(r"^t_half\s*=\s*(\S+)", log, re.MULTILINE)
