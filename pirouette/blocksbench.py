@@ -16,14 +16,21 @@ from pirouette import loopbench, measure, model, ngspice, noise, vcobench
 TRIM_VD = 0.3
 TRIM_TARGET = model.TRIM_TARGET
 PULSE_SKEW = 100e-12          # lock-sized pulses for the pump gain
-PUMP_STEP = 10e-12
+PUMP_STEP = 10e-12            # the gain reads 0.6 % lower at 15 ps and 7 % lower at 50 ps
+PUMP_TAIL = 1e-9              # after the last reference edge
 FB_PATH_DELAY = 105e-12       # the fb driver's inverter and 50 ohm, against the reference's 50 ohm alone
 GAIN_FIRST_EDGE = 8e-9
 STANDBY_EXIT = 20e-9          # pump enabled after standby, hold still at vcm
 HOLD_OPEN = STANDBY_EXIT + model.PUMP_LEAD_CYCLES * 10e-9   # the controller's pump lead
 EXIT_STOP = HOLD_OPEN + 320e-9  # the common mode needs about 200 ns after the hold opens
-EXIT_STEP = 50e-12
+# The lines are held or slowly settling for most of the exit run, so its steps may grow to 2 ns.
+# They still shrink to a few ps at the pump enable and where the hold opens.
+EXIT_STEP = 2e-9
 SETTLED_CM = 0.1              # V from vcm at the end of the exit run
+# The kick run factors with KLU, which takes 15 % off it. The pump run keeps the default solver,
+# because its operating point overflowed the varactor model at tt with KLU, and the .noise decks
+# keep it too, because KLU breaks .noise.
+KLU = "klu"
 CYCLE_SKEWS = [0.0, 0.0, 1, 1, 1, 1, 0.0, 0.0, -1, -1, -1, -1, 0.0]   # in units of PULSE_SKEW
 FILTER_FREQUENCIES = np.logspace(4, 9, 26)
 FIT_BAND = (1e5, 1e8)
@@ -34,28 +41,136 @@ class BenchError(RuntimeError):
 
 
 # OSCILLATOR CALIBRATION
-# The controller's trim points of every band, and vd = 0 for the chosen band and its neighbours,
-# give a quadratic for each of those three and a chord for the others.
+# The controller's own points: the band search at vd = 0, the trim points of the band it finds,
+# and those of the neighbour when that lock point lies beyond 0.15 V. The bench adds vd = 0 of
+# the chosen band's neighbours, which bound its accepted lock points. Bands the controller never
+# visits are not run.
+
+NEIGHBOUR_VD = 0.15           # the controller trims the neighbour beyond this lock point (n >= 64)
+
+
+class MissingBand(Exception):
+    """A model step read a band whose points the bench has not run yet."""
+
+    def __init__(self, band, centre_only=False):
+        super().__init__(f"band {band} has not been run")
+        self.band = band
+        self.centre_only = centre_only
+
+
+@dataclass
+class CentreOnly:
+    """A band run at vd = 0 alone, as the search and the neighbour steps read it."""
+    band: int
+    centre: float
+
+    def frequency(self, vd):
+        raise MissingBand(self.band)
+
+    gain = vd_at = frequency
+
+
+@dataclass
+class NotRun:
+    band: int
+
+    @property
+    def centre(self):
+        raise MissingBand(self.band, centre_only=True)
+
+    def frequency(self, vd):
+        raise MissingBand(self.band)
+
+    gain = vd_at = frequency
+
+
+class TuningPoints:
+    """Oscillator frequencies at (band, vd) of one corner, each point run once."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.frequencies = {}
+
+    def measure(self, points):
+        missing = [point for point in dict.fromkeys(points) if point not in self.frequencies]
+        jobs = [(band, vd, 0.0, vcobench.TUNE_STOP, vcobench.WINDOW) for band, vd in missing]
+        self.frequencies.update(zip(missing, vcobench.run_all(self.folder, jobs)))
+        return [self.frequencies[point] for point in points]
+
+    def fit(self, band):
+        low, centre, high = self.measure([(band, -TRIM_VD), (band, 0.0), (band, TRIM_VD)])
+        return model.fit_band(low, centre, high, TRIM_VD)
+
+    def fits(self):
+        """A BandFit for each band with its three points, its centre alone for a band run at vd = 0
+        only, and NotRun for the others."""
+        fits = []
+        for band in vcobench.BANDS:
+            if all((band, vd) in self.frequencies for vd in (-TRIM_VD, 0.0, TRIM_VD)):
+                fits.append(self.fit(band))
+            elif (band, 0.0) in self.frequencies:
+                fits.append(CentreOnly(band=band, centre=self.frequencies[(band, 0.0)]))
+            else:
+                fits.append(NotRun(band=band))
+        return fits
+
+
+def fit_from_report(band, entry):
+    if entry is None:
+        return NotRun(band=band)
+    if set(entry) == {"centre"}:
+        return CentreOnly(band=band, centre=entry["centre"])
+    return model.BandFit(**entry)
+
+
+def fit_to_report(fit):
+    if isinstance(fit, NotRun):
+        return None
+    if isinstance(fit, CentreOnly):
+        return {"centre": fit.centre}
+    return asdict(fit)
+
+
+def search(points, parameters):
+    """Binary search MSB first at vd = 0, keeping a bit while the count is not above the window."""
+    band = 0
+    for bit in (2, 1, 0):
+        trial = band | 1 << bit
+        centre, = points.measure([(trial, 0.0)])
+        if model.count(centre, model.SEARCH_WINDOW, parameters) <= model.SEARCH_WINDOW:
+            band = trial
+    return band
+
 
 def calibrate(corner):
-    folder = corner.folder / "calibration"
-    jobs = [(band, vd, 0.0, vcobench.TUNE_STOP, vcobench.WINDOW) for band in vcobench.BANDS
-            for vd in (-TRIM_VD, TRIM_VD)]
-    chords = np.array(vcobench.run_all(folder, jobs)).reshape(-1, 2)
-    band, _, _ = loopbench.trim(chords)
-    near = [b for b in (band - 1, band, band + 1) if 0 <= b < len(chords)]
-    centres = dict(zip(near, vcobench.run_all(folder, [(b, 0.0, 0.0, vcobench.TUNE_STOP, vcobench.WINDOW)
-                                                       for b in near])))
-    curvature = model.fit_band(chords[band, 0], centres[band], chords[band, 1], TRIM_VD).curvature
-    fits = []
-    for b, (low, high) in enumerate(chords):
-        if b in centres:
-            fits.append(model.fit_band(low, centres[b], high, TRIM_VD))
-        else:
-            # no centre run for the far bands, so they take the chosen band's curvature
-            fits.append(model.BandFit(centre=(low + high) / 2 - curvature * TRIM_VD ** 2,
-                                      slope=(high - low) / (2 * TRIM_VD), curvature=curvature))
-    return band, fits
+    """Band and tuning points as the controller calibrates at this corner."""
+    points = TuningPoints(corner.folder / "calibration")
+    typical = model.LoopParameters.typical()
+    band = search(points, typical)
+    lock, _ = model.trim_band(points.fit(band), TRIM_VD, typical, TRIM_TARGET)
+    neighbour = band + (1 if lock > 0 else -1)
+    if abs(lock) > NEIGHBOUR_VD and neighbour in vcobench.BANDS:
+        other, _ = model.trim_band(points.fit(neighbour), TRIM_VD, typical, TRIM_TARGET)
+        if abs(other) < abs(lock):
+            band, lock = neighbour, other
+    if abs(lock) > loopbench.LOCK_RANGE:
+        raise loopbench.CalibrationError(f"calibration fails, the best band's lock point is {lock:+.3f} V")
+    points.measure([(b, 0.0) for b in (band - 1, band + 1) if b in vcobench.BANDS])
+    return band, points
+
+
+def with_runs(points, step):
+    """Run a model step on the bands measured so far, running a band's points whenever the step
+    reads one that is missing."""
+    while True:
+        try:
+            return step(points.fits())
+        except MissingBand as missing:
+            needed = [(missing.band, 0.0)] if missing.centre_only else \
+                [(missing.band, vd) for vd in (-TRIM_VD, 0.0, TRIM_VD)]
+            if all(point in points.frequencies for point in needed):
+                raise
+            points.measure(needed)
 
 
 # SHARED DECK PARTS
@@ -128,7 +243,7 @@ def pump_deck(corner, icp, band, presets):
     vdd = corner.vdd
     rises = [GAIN_FIRST_EDGE + k * loopbench.REFERENCE_PERIOD for k in range(len(CYCLE_SKEWS))]
     fb_rises = [rise - FB_PATH_DELAY + skew * PULSE_SKEW for rise, skew in zip(rises, CYCLE_SKEWS)]
-    stop = rises[-1] + loopbench.REFERENCE_PERIOD
+    stop = rises[-1] + PUMP_TAIL
     hold = [".ic " + " ".join(f"v({node})={presets[node]:.5f}" for node in PRESETS)]
     analysis = [f"tran {PUMP_STEP:.3e} {stop:.6e} 0 {PUMP_STEP:.3e}", "set wr_singlescale",
                 "wrdata pump.txt v(xpfd.ref_clk) v(xpfd.fb_clk) v(vctp)-v(vctn) v(xlf.zero_p)-v(xlf.zero_n)"
@@ -210,8 +325,8 @@ def pump_run(corner, icp, band, lock_vd, filter_fit, standby, runs):
                          f"for its gain run")
     folder = corner.folder / "pump"
     text, rises = pump_deck(corner, icp, band, standby.presets(lock_vd))
-    log = run_operating_point(text, folder, "pump")
-    runs["pump"] = cpu_seconds(log, "pump")
+    log = run_operating_point(text, folder, "pump", runs, operating_point_check(text, PUMP_STEP))
+    cpu_seconds(log, "pump")
     table = ngspice.read_table(folder / "pump.txt")
     if table.shape[1] != 8:
         raise BenchError(f"the pump run wrote {table.shape[1]} columns, expected 8")
@@ -254,16 +369,17 @@ def pump_run(corner, icp, band, lock_vd, filter_fit, standby, runs):
 
 def exit_run(corner, icp, band, runs):
     folder = corner.folder / "exit"
-    log = run_operating_point(exit_deck(corner, icp, band), folder, "exit")
-    runs["exit"] = cpu_seconds(log, "exit")
+    log = run_operating_point(exit_deck(corner, icp, band), folder, "exit", runs)
+    cpu_seconds(log, "exit")
     table = ngspice.read_table(folder / "exit.txt")
     if table.shape[1] != 7 or table[-1, 0] < EXIT_STOP * 0.999:
         raise BenchError("the standby exit run is incomplete")
     opened = table[:, 0] >= HOLD_OPEN + 1e-9
-    k = int(np.argmax(opened))
     outside = np.flatnonzero(opened & (np.abs(table[:, 2]) > SETTLED_CM / 2))
     settle = table[min(outside[-1] + 1, len(table) - 1), 0] - HOLD_OPEN if outside.size else 0.0
-    return StandbyExit(vd=float(table[k, 1]), cm_at_open=float(table[k, 2]),
+    # interpolated 1 ns into the opening, since the time points there may lie some 100 ps apart
+    vd, cm = (float(np.interp(HOLD_OPEN + 1e-9, table[:, 0], table[:, column])) for column in (1, 2))
+    return StandbyExit(vd=vd, cm_at_open=cm,
                        cm_worst=float(table[opened, 2][np.argmax(np.abs(table[opened, 2]))]),
                        cm_end=float(table[-1, 2]), cm_settle=float(settle),
                        line_mean_end=float((table[-1, 4] + table[-1, 5]) / 2), cmfb_end=float(table[-1, 6]))
@@ -292,7 +408,7 @@ def icp_current(code):
 # model at some corners. Differential test currents give the half impedance, and .noise of vd
 # gives the open-loop noise of pump, filter and bias together.
 
-def filter_deck(corner, icp, band, lock_vd):
+def filter_deck(corner, icp, band, lock_vd, noise=True):
     vdd = corner.vdd
     lines = header(corner, "filter impedance and loop noise") + front_end(vdd, icp=icp, band=band) + [
         "vhold0 hold0 0 0",
@@ -314,9 +430,8 @@ def filter_deck(corner, icp, band, lock_vd):
         "let zr = real((v(vctp)-v(vctn))/2)",
         "let zi = imag((v(vctp)-v(vctn))/2)",
         "wrdata impedance.txt zr zi",
-        "noise v(vctp,vctn) itest_p dec 5 1e4 1e8",
-        "setplot noise1",
-        "wrdata loopnoise.txt onoise_spectrum",
+        *(["noise v(vctp,vctn) itest_p dec 5 1e4 1e8", "setplot noise1", "wrdata loopnoise.txt onoise_spectrum"]
+          if noise else []),
         "rusage all",
         ".endc",
         ".end",
@@ -386,28 +501,62 @@ def fit_filter(frequencies, impedance):
 OPERATING_POINT_OPTIONS = ("noopiter", "noopiter gmin=1e-10", "noopiter itl1=1000", "noopiter gmin=1e-10 itl1=1000")
 
 
-def run_operating_point(text, folder, name):
-    """Run a deck whose .options line holds {options}, with each set of options until one is clean."""
+def run_operating_point(text, folder, name, runs=None, check=None):
+    """Run a deck whose .options line holds {options}, with each set of options until one is clean.
+
+    check is the same deck with a transient of two steps. It is run first with each set, so a set
+    whose operating point overflows is dropped before the long transient is spent on it.
+    """
     errors = []
     for options in OPERATING_POINT_OPTIONS:
+        deck = name
         try:
-            return ngspice.run(text.replace("{options}", options), folder, name)
+            if check is not None:
+                deck = f"{name}_check"
+                log = ngspice.run(check.replace("{options}", options), folder, deck)
+                record(runs, deck, log)
+                deck = name
+            log = ngspice.run(text.replace("{options}", options), folder, name)
+            record(runs, name, log)
+            return log
         except ngspice.NgspiceError as error:
-            if "out of range for cosh" not in str(error):
+            if not varactor_overflow(error, Path(folder) / f"{deck}.log"):
                 raise
             errors.append(options)
     raise BenchError(f"{name}: the operating point overflowed the varactor model with every option set "
                      f"({'; '.join(errors)})")
 
 
-def filter_run(corner, icp, band, lock_vd, runs):
+def varactor_overflow(error, log):
+    # A short run that overflowed also ends with "no simulations run", which ngspice prints ahead of
+    # the log, so the log itself is searched as well as the error.
+    overflow = "out of range for cosh"
+    return overflow in str(error) or (log.is_file() and overflow in log.read_text(errors="replace"))
+
+
+def operating_point_check(text, step):
+    """The deck with its transient cut to two steps and its tables written to check_*.txt."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("tran "):
+            line = f"tran {step:.3e} {2 * step:.3e} 0 {step:.3e}"
+        elif line.startswith("wrdata "):
+            line = re.sub(r"^wrdata (\S+)", r"wrdata check_\1", line)
+        lines.append(line)
+    if sum(line.startswith("tran ") for line in lines) != 1:
+        raise BenchError("the operating point check needs a deck with one transient")
+    return "\n".join(lines) + "\n"
+
+
+def filter_run(corner, icp, band, lock_vd, runs, noise=True):
     folder = corner.folder / "filter"
-    log = run_operating_point(filter_deck(corner, icp, band, lock_vd), folder, "filter")
-    runs["filter"] = cpu_seconds(log, "filter", required=False)
+    run_operating_point(filter_deck(corner, icp, band, lock_vd, noise), folder, "filter", runs)
     table = ngspice.read_table(folder / "impedance.txt")
     # below 100 kHz the pump's output conductance shows, which the loop never sees
     band = (table[:, 0] >= FIT_BAND[0]) & (table[:, 0] <= FIT_BAND[1])
     fit = fit_filter(table[band, 0], table[band, 1] + 1j * table[band, 3])
+    if not noise:
+        return fit, None
     spectrum = ngspice.read_table(folder / "loopnoise.txt")
     return fit, spectrum[:, [0, 1]]
 
@@ -419,6 +568,21 @@ def cpu_seconds(log, name, required=True):
             raise BenchError(f"{name} printed no analysis time")
         return 0.0
     return float(found[-1])
+
+
+def log_count(log, label):
+    found = re.findall(rf"^{label}\s*=\s*(\d+)", log, re.M)
+    return int(found[-1]) if found else 0
+
+
+def record(runs, name, log, required=False):
+    """Add the analysis time, time points and Newton iterations of one ngspice log to runs[name]."""
+    if runs is None:
+        return
+    entry = runs.setdefault(name, {"cpu_s": 0.0, "time_points": 0, "iterations": 0})
+    entry["cpu_s"] += cpu_seconds(log, name, required)
+    entry["time_points"] += log_count(log, "Transient timepoints")
+    entry["iterations"] += log_count(log, "Total iterations")
 
 
 # OSCILLATOR NOISE
@@ -449,6 +613,9 @@ def kick_deck(band, vd):
                    (when + KICK_WIDTH + 5e-12, 0.0)]
     stop = kick_times()[-1] + 2.5e-9
     text = vcobench.deck("kicks", band, vd, 0.0, stop)
+    if vcobench.OPTIONS not in text:
+        raise BenchError("the oscillator deck has no options line for KLU")
+    text = text.replace(vcobench.OPTIONS, f"{vcobench.OPTIONS} {KLU}")
     kick = f"ikick xq.ip xq.in {pwl_precise(points)}"
     text = text.replace(".options method=trap", "* CHARGE KICKS INTO THE I TANK\n" + kick + "\n\n.options method=trap")
     text = text.replace("wrdata kicks.txt v(xq.ip)-v(xq.in) v(xq.qp)-v(xq.qn)",
@@ -508,7 +675,8 @@ def oscillator_noise(corner, band, vd, runs):
     folder = corner.folder / "oscillator"
     text, stop = kick_deck(band, vd)
     log = ngspice.run(text, folder, "kicks")
-    runs["kicks"] = cpu_seconds(log, "kicks")
+    cpu_seconds(log, "kicks")
+    record(runs, "kicks", log)
     table = ngspice.read_table(folder / "kicks.txt")
     if table.shape[1] != 8:
         raise BenchError(f"the kick run wrote {table.shape[1]} columns, expected 8")
@@ -522,7 +690,7 @@ def oscillator_noise(corner, band, vd, runs):
     phases, sensitivities = noise.kick_sensitivities(time_s, differential, kick_times(), KICK_CHARGE)
 
     log = ngspice.run(core_noise_deck(corner, amplitude, common_i, common_q), folder, "core")
-    runs["core"] = cpu_seconds(log, "core", required=False)
+    record(runs, "core", log)
     spectra = [ngspice.read_table(folder / f"core{k}.txt") for k in range(BIAS_PHASES)]
     frequencies = spectra[0][:, 0]
     core = [(spectrum[:, 1] ** 2).tolist() for spectrum in spectra]
@@ -686,7 +854,7 @@ def target_margins(reports, targets):
     for target in targets:
         worst_margin, worst_row = None, None
         for report in reports:
-            fits = [model.BandFit(**fit) for fit in report["fits"]]
+            fits = [fit_from_report(band, entry) for band, entry in enumerate(report["fits"])]
             parameters = corner_parameters(FilterFit(**report["filter"]), PumpFit(**report["pump"]))
             try:
                 rows = model.loop_figures(fits, report["band"], report["pump"]["held_step"], parameters, target)
@@ -713,17 +881,96 @@ def centre_target(paths):
           f"bandwidth {row['bw'] / 1e6:.3f} MHz at vd {row['vd']:+.3f} V, code {row['code']} (corners {corners})")
 
 
+def calibration_runs(corner, runs):
+    """Band, tuning points and pump code at the corner, with the CPU time of the oscillator runs."""
+    before = spice_seconds()
+    band, points = calibrate(corner)
+    fits = points.fits()
+    lock_vd = fits[band].vd_at(loopbench.TARGET_HZ)
+    _, code = model.trim_band(fits[band], TRIM_VD, model.LoopParameters.typical(), TRIM_TARGET)
+    if code is None:
+        raise BenchError("the trim asks for a pump code outside 0 to 7")
+    runs["calibration"] = {"cpu_s": spice_seconds() - before, "runs": len(points.frequencies)}
+    return band, points, lock_vd, code
+
+
+def spice_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return children.ru_utime + children.ru_stime
+
+
+def dynamics_figures(fits, band, lock_vd, filter_fit, pump_fit, standby):
+    """Loop parameters, pump code, rows over the accepted lock points and the lines to print."""
+    parameters = corner_parameters(filter_fit, pump_fit)
+    code = model.code_at(fits[band], lock_vd, pump_fit.held_step, parameters, TRIM_TARGET)
+    rows = model.loop_figures(fits, band, pump_fit.held_step, parameters, TRIM_TARGET)
+    lines = [
+        f"band = {band}",
+        f"icp = {code}",
+        f"lock_vd = {lock_vd:.4f}",
+        f"kvco_lock_mhz_per_v = {fits[band].gain(lock_vd) / 1e6:.2f}",
+        f"r1_kohm = {filter_fit.r1 / 1e3:.3f}",
+        f"c1_pf = {filter_fit.c1 * 1e12:.3f}",
+        f"c2_pf = {filter_fit.c2 * 1e12:.3f}",
+        f"pulse_gain = {pump_fit.pulse_gain:.3f}",
+        f"held_step_v = {pump_fit.held_step:.4f}",
+        f"exit_vd_mv = {standby.vd * 1e3:.2f}",
+        f"exit_cm_worst_mv = {standby.cm_worst * 1e3:.1f}",
+        f"exit_cm_end_mv = {standby.cm_end * 1e3:.1f}",
+        f"exit_cm_settle_ns = {standby.cm_settle * 1e9:.0f}",
+        f"bw_min_mhz = {min(row['bw'] for row in rows) / 1e6:.3f}",
+        f"bw_max_mhz = {max(row['bw'] for row in rows) / 1e6:.3f}",
+        f"bw_mhz = {model.worst(rows, 'bw_margin')['bw'] / 1e6:.3f}",
+        f"pm_deg = {model.worst(rows, 'pm')['pm']:.2f}",
+    ]
+    return parameters, code, rows, lines
+
+
+def report_base(corner, band, code, lock_vd, fits, filter_fit, pump_fit, standby, rows, runs):
+    return {"corner": corner.name, "band": band, "code": code, "lock_vd": lock_vd,
+            "fits": [fit_to_report(fit) for fit in fits], "filter": asdict(filter_fit), "pump": asdict(pump_fit),
+            "standby_exit": asdict(standby), "rows": rows,
+            "cpu_s": {name: entry["cpu_s"] for name, entry in runs.items()},
+            "time_points": {name: entry.get("time_points", 0) for name, entry in runs.items()},
+            "iterations": {name: entry.get("iterations", 0) for name, entry in runs.items()},
+            "oscillator_runs": runs["calibration"]["runs"]}
+
+
+def print_costs(runs, start):
+    print(f"oscillator_runs = {runs['calibration']['runs']}")
+    print(f"spice_cpu_s = {spice_seconds():.1f}")
+    print(f"python_cpu_s = {time.process_time() - start:.1f}")
+
+
+def dynamics():
+    """Loop dynamics alone: the calibration points, filter impedance, standby exit and pump pulses."""
+    start = time.process_time()
+    corner = loopbench.corner_from_environment()
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    runs = {}
+
+    band, points, lock_vd, code = calibration_runs(corner, runs)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        filtered = pool.submit(filter_run, corner, code, band, lock_vd, runs, False)
+        standby = exit_run(corner, code, band, runs)
+        filter_fit, _ = filtered.result()
+    pump_fit = pump_run(corner, code, band, lock_vd, filter_fit, standby, runs)
+
+    fits = points.fits()
+    _, code, rows, lines = dynamics_figures(fits, band, lock_vd, filter_fit, pump_fit, standby)
+    report = report_base(corner, band, code, lock_vd, fits, filter_fit, pump_fit, standby, rows, runs)
+    (corner.folder / "model.json").write_text(json.dumps(report, indent=1))
+    print("\n".join(lines))
+    print_costs(runs, start)
+
+
 def main():
     start = time.process_time()
     corner = loopbench.corner_from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
     runs = {}
 
-    band, fits = calibrate(corner)
-    lock_vd = fits[band].vd_at(loopbench.TARGET_HZ)
-    _, code = model.trim_band(fits[band], TRIM_VD, model.LoopParameters.typical(), TRIM_TARGET)
-    if code is None:
-        raise BenchError("the trim asks for a pump code outside 0 to 7")
+    band, points, lock_vd, code = calibration_runs(corner, runs)
 
     def front_end_runs():
         filter_fit, loop_noise = filter_run(corner, code, band, lock_vd, runs)
@@ -736,13 +983,10 @@ def main():
         filter_fit, loop_noise, standby, pump_fit = front.result()
         oscillator = oscillator.result()
     detector_v2 = detector_run(corner, runs)
-    parameters = corner_parameters(filter_fit, pump_fit)
-    code = model.code_at(fits[band], lock_vd, pump_fit.held_step, parameters, TRIM_TARGET)
 
     # BANDWIDTH AND MARGIN
-    rows = model.loop_figures(fits, band, pump_fit.held_step, parameters, TRIM_TARGET)
-    nearest = model.worst(rows, "bw_margin")
-    smallest = model.worst(rows, "pm")
+    fits = points.fits()
+    parameters, code, rows, lines = dynamics_figures(fits, band, lock_vd, filter_fit, pump_fit, standby)
 
     # JITTER AT THE CALIBRATED LOCK POINT
     linear = model.LinearLoop(icp=parameters.icp(code), kvco=fits[band].gain(lock_vd), r1=parameters.r1,
@@ -754,31 +998,19 @@ def main():
     ends = [(vd, model.code_at(fits[band], vd, pump_fit.held_step, parameters, TRIM_TARGET))
             for vd in (lock_points[0], lock_points[-1])]
     relock = model.worst_relock(parameters, fits, band, ends, start_vd=standby.vd)
-    cold, _, _ = model.cold_lock_time(parameters, fits, pump_fit.held_step, TRIM_TARGET)
+    # the model's own search and neighbour rule may read bands that the calibration did not run
+    before = spice_seconds()
+    cold, _, _ = with_runs(points, lambda fits: model.cold_lock_time(parameters, fits, pump_fit.held_step,
+                                                                     TRIM_TARGET))
+    runs["calibration"]["cpu_s"] += spice_seconds() - before
+    runs["calibration"]["runs"] = len(points.frequencies)
+    fits = points.fits()
 
-    report = {"corner": corner.name, "band": band, "code": code, "lock_vd": lock_vd,
-              "fits": [asdict(fit) for fit in fits], "filter": asdict(filter_fit), "pump": asdict(pump_fit),
-              "standby_exit": asdict(standby), "oscillator": asdict(oscillator), "detector_noise_v2": detector_v2, "rows": rows,
-              "jitter_parts_s": parts, "cpu_s": runs}
+    report = report_base(corner, band, code, lock_vd, fits, filter_fit, pump_fit, standby, rows, runs)
+    report.update({"oscillator": asdict(oscillator), "detector_noise_v2": detector_v2, "jitter_parts_s": parts})
     (corner.folder / "model.json").write_text(json.dumps(report, indent=1))
 
-    print(f"band = {band}")
-    print(f"icp = {code}")
-    print(f"lock_vd = {lock_vd:.4f}")
-    print(f"kvco_lock_mhz_per_v = {fits[band].gain(lock_vd) / 1e6:.2f}")
-    print(f"r1_kohm = {filter_fit.r1 / 1e3:.3f}")
-    print(f"c1_pf = {filter_fit.c1 * 1e12:.3f}")
-    print(f"c2_pf = {filter_fit.c2 * 1e12:.3f}")
-    print(f"pulse_gain = {pump_fit.pulse_gain:.3f}")
-    print(f"held_step_v = {pump_fit.held_step:.4f}")
-    print(f"exit_vd_mv = {standby.vd * 1e3:.2f}")
-    print(f"exit_cm_worst_mv = {standby.cm_worst * 1e3:.1f}")
-    print(f"exit_cm_end_mv = {standby.cm_end * 1e3:.1f}")
-    print(f"exit_cm_settle_ns = {standby.cm_settle * 1e9:.0f}")
-    print(f"bw_min_mhz = {min(row['bw'] for row in rows) / 1e6:.3f}")
-    print(f"bw_max_mhz = {max(row['bw'] for row in rows) / 1e6:.3f}")
-    print(f"bw_mhz = {nearest['bw'] / 1e6:.3f}")
-    print(f"pm_deg = {smallest['pm']:.2f}")
+    print("\n".join(lines))
     print("blocksbench: jitter is a model estimate from .noise and kicked sensitivities, since ngspice devices "
           "are silent in transient", file=sys.stderr)
     for name, value in parts.items():
@@ -793,18 +1025,21 @@ def main():
         print("blocksbench: the model's cold lock did not reach 20 ps, so cold_lock_us is not given", file=sys.stderr)
     else:
         print(f"cold_lock_us = {cold * 1e6:.2f}")
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"spice_cpu_s = {children.ru_utime + children.ru_stime:.1f}")
-    print(f"python_cpu_s = {time.process_time() - start:.1f}")
+    print_costs(runs, start)
 
 
 if __name__ == "__main__":
     try:
         if len(sys.argv) > 2 and sys.argv[1] == "--centre-target":
             centre_target(sys.argv[2:])
+        elif sys.argv[1:] == ["--dynamics"]:
+            dynamics()
+        elif len(sys.argv) > 1:
+            raise BenchError(f"usage: blocksbench [--dynamics | --centre-target MODEL_JSON...], "
+                             f"got {' '.join(sys.argv[1:])}")
         else:
             main()
-    except (BenchError, measure.MeasureError, ngspice.NgspiceError, vcobench.BenchError,
+    except (BenchError, MissingBand, measure.MeasureError, ngspice.NgspiceError, vcobench.BenchError,
             loopbench.CalibrationError, ValueError, OSError) as error:
         print(f"blocksbench: {error}".replace("=", ":"), file=sys.stderr)
         sys.exit(1)

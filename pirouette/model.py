@@ -542,8 +542,11 @@ def fit_band(low, centre, high, vd=0.3):
 
 
 def curves_from_fits(fits, vd_range=0.7):
+    """Curves of the bands that hold a BandFit. A bench that ran only some bands leaves the
+    others out, and a loop that asks for one of them fails in TuningCurves."""
     grid = np.linspace(-vd_range, vd_range, 7)
-    points = {band: [(float(v), fit.frequency(float(v))) for v in grid] for band, fit in enumerate(fits)}
+    points = {band: [(float(v), fit.frequency(float(v))) for v in grid] for band, fit in enumerate(fits)
+              if isinstance(fit, BandFit)}
     return TuningCurves(points, vd_range)
 
 

@@ -173,3 +173,108 @@ def test_figures_of_the_recorded_settling_run():
     settle, peak = blocksbench.step_figures(times, errors, 80.45e-9)
     assert settle == pytest.approx(0.6636e-6, abs=2e-9)
     assert peak == pytest.approx(993.2e-12, abs=0.5e-12)
+
+
+# CALIBRATION AS THE CONTROLLER RUNS IT
+
+def synthetic_tuning(monkeypatch, offset):
+    """Bands 42 MHz apart about offset at vd = 0, 85 MHz/V and -30 MHz/V^2; returns the points run."""
+    seen = []
+
+    def run_all(folder, jobs):
+        seen.extend((band, vd) for band, vd, *_ in jobs)
+        return [offset + 42e6 * band + 85e6 * vd - 30e6 * vd * vd for band, vd, *_ in jobs]
+
+    monkeypatch.setattr(blocksbench.vcobench, "run_all", run_all)
+    return seen
+
+
+def corner_at(tmp_path):
+    return loopbench.Corner(folder=tmp_path, header=tmp_path, netlist=tmp_path, name="tt", vdd=1.8)
+
+
+def test_calibration_searches_and_trims_one_band(monkeypatch, tmp_path):
+    seen = synthetic_tuning(monkeypatch, 3.0e9)
+    band, points = blocksbench.calibrate(corner_at(tmp_path))
+    # band 4 counts 253 and is kept, band 6 counts 260 and band 5 counts 256, so the search ends on 5
+    assert band == 5
+    assert seen == [(4, 0.0), (6, 0.0), (5, 0.0), (5, -0.3), (5, 0.3)]
+    fits = points.fits()
+    assert fits[5].slope == pytest.approx(85e6)
+    assert fits[5].curvature == pytest.approx(-30e6)
+    assert fits[4].centre == pytest.approx(3.168e9)
+    with pytest.raises(blocksbench.MissingBand):
+        fits[4].gain(0.0)
+    with pytest.raises(blocksbench.MissingBand):
+        fits[3].centre
+
+
+def test_calibration_keeps_the_nearer_neighbour(monkeypatch, tmp_path):
+    seen = synthetic_tuning(monkeypatch, 3.01e9)
+    band, _ = blocksbench.calibrate(corner_at(tmp_path))
+    # the search ends on band 4, whose lock point lies near +0.29 V, and band 5 locks near -0.22 V
+    assert band == 5
+    assert set(seen) == {(4, 0.0), (6, 0.0), (5, 0.0), (4, -0.3), (4, 0.3), (5, -0.3), (5, 0.3)}
+    assert len(seen) == len(set(seen))
+
+
+def test_calibration_fails_beyond_the_lock_range(monkeypatch, tmp_path):
+    # band 7 is the highest and still locks near +0.6 V
+    synthetic_tuning(monkeypatch, 2.866e9)
+    with pytest.raises(loopbench.CalibrationError):
+        blocksbench.calibrate(corner_at(tmp_path))
+    synthetic_tuning(monkeypatch, 2.6e9)
+    with pytest.raises(ValueError):
+        blocksbench.calibrate(corner_at(tmp_path))
+
+
+def test_model_steps_run_the_bands_they_read(monkeypatch, tmp_path):
+    seen = synthetic_tuning(monkeypatch, 3.0e9)
+    points = blocksbench.TuningPoints(tmp_path)
+    assert blocksbench.with_runs(points, lambda fits: fits[2].centre) == pytest.approx(3.084e9)
+    assert seen == [(2, 0.0)]
+    assert blocksbench.with_runs(points, lambda fits: fits[2].gain(0.1)) == pytest.approx(85e6 - 6e6)
+    assert seen == [(2, 0.0), (2, -0.3), (2, 0.3)]
+
+
+def test_band_fits_survive_the_report():
+    fits = [blocksbench.NotRun(band=0), blocksbench.CentreOnly(band=1, centre=3.1e9),
+            model.BandFit(centre=3.2e9, slope=85e6, curvature=-30e6)]
+    entries = [blocksbench.fit_to_report(fit) for fit in fits]
+    assert entries[:2] == [None, {"centre": 3.1e9}]
+    assert [blocksbench.fit_from_report(band, entry) for band, entry in enumerate(entries)] == fits
+
+
+# OPERATING POINT CHECK
+
+PUMP_LIKE = (".options method=trap {options}\n.control\ntran 1.000e-11 1.38e-07 0 1.000e-11\n"
+             "wrdata pump.txt v(a)\nrusage all\n.endc\n")
+
+
+def test_operating_point_check_keeps_the_operating_point_only():
+    check = blocksbench.operating_point_check(PUMP_LIKE, 10e-12)
+    assert "tran 1.000e-11 2.000e-11 0 1.000e-11" in check
+    assert "wrdata check_pump.txt v(a)" in check and "{options}" in check
+    with pytest.raises(BenchError):
+        blocksbench.operating_point_check(".control\nac dec 5 1 10\n.endc\n", 10e-12)
+
+
+def test_operating_point_check_spares_the_long_run(monkeypatch, tmp_path):
+    seen = []
+
+    def fake_run(text, folder, name, timeout=None):
+        seen.append((name, text.splitlines()[0]))
+        if "gmin" not in text:
+            # the short run names the missing output first and leaves the overflow in its log
+            (folder / f"{name}.log").write_text("Error: -2015.47 out of range for cosh\n")
+            raise blocksbench.ngspice.NgspiceError("ngspice reported an error: Error: incomplete or empty netlist")
+        return "Total analysis time (seconds) = 2.5\nTransient timepoints = 40\nTotal iterations = 90\n"
+
+    monkeypatch.setattr(blocksbench.ngspice, "run", fake_run)
+    runs = {}
+    check = blocksbench.operating_point_check(PUMP_LIKE, 10e-12)
+    blocksbench.run_operating_point(PUMP_LIKE, tmp_path, "pump", runs, check)
+    assert seen == [("pump_check", ".options method=trap noopiter"),
+                    ("pump_check", ".options method=trap noopiter gmin=1e-10"),
+                    ("pump", ".options method=trap noopiter gmin=1e-10")]
+    assert runs["pump"] == {"cpu_s": 2.5, "time_points": 40, "iterations": 90}
