@@ -27,10 +27,6 @@ EXIT_STOP = HOLD_OPEN + 320e-9  # the common mode needs about 200 ns after the h
 # They still shrink to a few ps at the pump enable and where the hold opens.
 EXIT_STEP = 2e-9
 SETTLED_CM = 0.1              # V from vcm at the end of the exit run
-# The kick run factors with KLU, which takes 15 % off it. The pump run keeps the default solver,
-# because its operating point overflowed the varactor model at tt with KLU, and the .noise decks
-# keep it too, because KLU breaks .noise.
-KLU = "klu"
 CYCLE_SKEWS = [0.0, 0.0, 1, 1, 1, 1, 0.0, 0.0, -1, -1, -1, -1, 0.0]   # in units of PULSE_SKEW
 FILTER_FREQUENCIES = np.logspace(4, 9, 26)
 FIT_BAND = (1e5, 1e8)
@@ -613,9 +609,6 @@ def kick_deck(band, vd):
                    (when + KICK_WIDTH + 5e-12, 0.0)]
     stop = kick_times()[-1] + 2.5e-9
     text = vcobench.deck("kicks", band, vd, 0.0, stop)
-    if vcobench.OPTIONS not in text:
-        raise BenchError("the oscillator deck has no options line for KLU")
-    text = text.replace(vcobench.OPTIONS, f"{vcobench.OPTIONS} {KLU}")
     kick = f"ikick xq.ip xq.in {pwl_precise(points)}"
     text = text.replace(".options method=trap", "* CHARGE KICKS INTO THE I TANK\n" + kick + "\n\n.options method=trap")
     text = text.replace("wrdata kicks.txt v(xq.ip)-v(xq.in) v(xq.qp)-v(xq.qn)",
