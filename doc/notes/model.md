@@ -32,13 +32,15 @@ The blocks bench makes these runs at the corner that signoff hands over. Benches
 
 | Run | Blocks | What it gives |
 |---|---|---|
-| calibration | oscillator level, 19 transients of 12 ns | each band at vd = -0.3 and +0.3 V, and vd = 0 for the chosen band and its neighbours; a quadratic per band |
+| calibration | oscillator level, transients of 12 ns at the controller's points (5 or 6 at tt, ss and ff) | vd = 0 of the bands that the search visits, vd = -0.3 and +0.3 V of the band it finds (and of its neighbour when that lock point lies beyond 0.15 V), vd = 0 of the chosen band's neighbours; a quadratic for each band with three points |
 | filter | bias, pump (idle), lf, both varactor ports, .ac and .noise | R1, C1 and C2 of one half, fitted from 100 kHz to 100 MHz; open-loop vd noise of pump, filter and bias |
-| pump | bias, pfd, pump, lf, ports, 140 ns from the exit run's last state | charge gain g from four up and four down blocks of 100 ps pulses, read as C1 vc1 + C2 vd; held step vhi - vlo; reference edge slope |
-| exit | bias, pump, lf, ports, 1.34 us | vd and common mode when the hold opens 1 us after the pump is enabled from standby, as the controller does |
+| pump | bias, pfd, pump, lf, ports, 129 ns from the exit run's last state, 10 ps steps | charge gain g from four up and four down blocks of 100 ps pulses, read as C1 vc1 + C2 vd; held step vhi - vlo; reference edge slope |
+| exit | bias, pump, lf, ports, 1.34 us, steps up to 2 ns | vd and common mode when the hold opens 1 us after the pump is enabled from standby, as the controller does |
 | kicks | oscillator level, 30 charge kicks of 10 fC, 90 ns | impulse sensitivity of the I tank in rad/C at 30 phases of the cycle |
 | core | qvco_core with its tank nodes forced, .noise at 8 points of the cycle | differential noise current into the I tank, white and flicker |
 | detector | input buffer of the pfd behind 50 ohm at its threshold, .noise | input-referred noise over the bandwidth of a 100 ps edge |
+
+The calibration runs the oscillator only where the controller itself counts: the three search windows at vd = 0 (bands 4, then 2 or 6, then an odd band), the trim points of the band the search ends on, and those of its neighbour when that lock point lies beyond 0.15 V. The band with the nearer lock point is kept, and vd = 0 of its two neighbours bounds the accepted lock points. No band is estimated from another. The model's cold lock repeats the search and the trim on these fits, and when it reads a band that was not run (a neighbour trimmed by the model's half-step rule), the bench runs that band's points first. At tt, ss and ff this chose the same band as the earlier rule (the chord lock point nearest vd = 0 over all eight bands), and every fit of the chosen band and its neighbours came from the same decks, so the frequencies are identical.
 
 The exit run comes first. Its last state presets the pump run (lines and C1 nodes at the lock point about the settled common mode, and the CMFB output), so the gain is read with the common mode settled. The bench refuses the gain run when the common mode is still more than 0.1 V from vcm at the end of the exit run. We give g as charge against the nominal code current, so it contains the corner's static current as well as the pulse loss. Icp R1 is held by the V/R bias, so g R1 moves far less than g.
 
@@ -101,11 +103,90 @@ blocksbench.loop_comparison fits the model at the loop bench's corner from its o
 
 Against the settling run of `signoff sim signoff/qpll.toml loop --corner tt --out build/signoff/loop_model` (schematic, netlists of that run), the model settled in 0.731 us against 0.664 us (10.2%) and peaked at 1000 ps against 993 ps (0.7%). Its overshoot after the step was larger (150 ps against 114 ps, 200 ns after the step). The loop bench stopped after its settling run with "time is not strictly increasing" (two repeated time points in waves.txt), so tests/cases/phase_error_tt.csv was made from that run's waves.txt with the repeated points dropped, by the same crossings and edge pairing as the loop bench. With the model fitted on the pre-redraw pump instead, the settling time differs by 2.6%.
 
+loop_comparison makes its filter, exit and pump runs with the same decks as the blocks bench, so the exit run's longer steps and the pump's operating-point check apply there too. Its interface is unchanged. The loop bench was not rerun after that change. The blocks bench's runs above give the same fitted values and pulse gain as before at tt, ss and ff.
+
+## Bench cost
+
+The bench's share of the sign-off is 8 CPU minutes a corner, and its dynamics mode (below) is given 3. We read where the time went from the rusage lines of every deck in a run of the earlier bench at tt (`signoff sim signoff/qpll.toml blocks --corner tt --out build/signoff/base-blocks-tt`, 2026-12-21, model fitted to schematic runs with the extracted bank). The times are ngspice's own elapsed times with the netlist load, on a machine that other runs shared, so they compare only with the other runs of this section. Time points and Newton iterations do not depend on the load.
+
+| Run | Time points | Newton iterations | Time (s) |
+|---|---|---|---|
+| calibration, 19 oscillator transients of 12 ns at 5 ps | about 2,400 each | not printed | about 328 in all |
+| filter, .ac and .noise | | 410 | 11 |
+| kicks, 89 ns at 5 ps | 18,226 | 66,523 | 126 |
+| standby exit, first option set, thrown away | 26,820 | | about 257 |
+| standby exit, second option set | 26,820 | 55,303 | 280 |
+| pump, 138 ns at 10 ps | 14,160 | 44,412 | 201 |
+| core and detector .noise | | | 2 |
+| whole bench (spice_cpu_s) | | | 1206 |
+
+Every deck of the front end also spends 9 to 15 s loading and expanding the kit and the extracted bank, and every oscillator deck about 5 s. Four things took the time:
+
+- The first option set overflowed the varactor model's cosh in the exit run's operating point. ngspice recovered and finished the 1.34 us transient, and the bench then threw the run away and ran it again with the next set.
+- The exit run held 50 ps steps through 1.34 us, although the lines are held or settle slowly for most of it.
+- The calibration ran all eight bands at vd = -0.3 and +0.3 V, although the figures read only the chosen band and its neighbours.
+- The pump and kick runs are long transients of large decks at fixed steps.
+
+We changed the set-up as follows, and nothing that the bench reads:
+
+- The calibration runs the controller's own points (Fitting at a corner), 6 runs at tt and ff and 5 at ss.
+- The exit run's steps may grow to 2 ns. At tt it took 725 time points, its last state (the pump run's presets) stayed within 0.02 mV of the 50 ps run, and the vd when the hold opens is interpolated 1 ns into the opening.
+- The pump and exit decks carry on retrying the varactor overflow with other options. The pump deck's operating point is first checked with a transient of two steps for each option set, which costs about 10 s, so an overflow no longer costs the whole run. The exit run is cheap enough to rerun.
+- The pump run ends 1 ns after its last reference edge instead of 10 ns. Its readings end before that, and its steps up to then are the same.
+
+The pump run keeps its 10 ps steps. At tt the gain read 0.6% low with 15 ps steps, 0.8% low with 20 ps and 7% low with 50 ps, and 2.2% high with 100 ps steps under trtol = 1. A gain 1% lower moves the bandwidth by 0.04 MHz and the phase margin by 0.13 deg.
+
+The runs below compare the earlier bench (`signoff sim signoff/qpll.toml blocks --corner CORNER --out build/signoff/base-blocks-CORNER`) with the present one (`--out build/signoff/new-blocks-CORNER`), all of 2026-12-21 on the same tree, with the model fitted to schematic runs with the extracted bank. Both sets shared the machine with other benches, the earlier ones under a heavier load (a load average of 7 to 9 on 8 cores against about 6), so the CPU seconds overstate the saving somewhat. The time points count every transient outside the calibration, including the runs that were thrown away and the checks.
+
+| Corner | Oscillator runs | Time points | ngspice CPU (s) | Bench user CPU (s) |
+|---|---|---|---|---|
+| tt, earlier | 19 | 86,026 | 1205.6 | 1202 |
+| tt, present | 6 | 32,939 | 414.0 | 417 |
+| ss, earlier | 19 | 59,206 | 967.8 | 969 |
+| ss, present | 5 | 32,217 | 385.4 | 389 |
+| ff, earlier | 19 | 59,211 | 862.4 | 864 |
+| ff, present | 6 | 32,221 | 318.9 | 323 |
+
+Of the present runs at ss and ff, the pump run and its check take about 40% of the ngspice CPU, the kick run 25 to 30%, the oscillator runs of the calibration 25% and the filter and exit runs 6 to 7%. Every figure with a tolerance came out the same to its printed digits, except jitter_ps at tt, which moved by 0.0001 ps. Only the exit run's own figures moved (exit_vd_mv by up to 0.15 mV, exit_cm_settle_ns by up to 2 ns), which neither the pump's presets nor the relock resolve:
+
+| Figure | Tolerance | tt, earlier | tt, present | ss, earlier | ss, present | ff, earlier | ff, present |
+|---|---|---|---|---|---|---|---|
+| bw_min_mhz | 0.02 MHz | 3.742 | 3.742 | 3.010 | 3.010 | 3.122 | 3.122 |
+| bw_max_mhz | 0.02 MHz | 5.016 | 5.016 | 5.822 | 5.822 | 5.016 | 5.016 |
+| bw_mhz | 0.02 MHz | 5.016 | 5.016 | 5.822 | 5.822 | 5.016 | 5.016 |
+| pm_deg | 0.2 deg | 58.15 | 58.15 | 57.82 | 57.82 | 57.03 | 57.03 |
+| jitter_ps | 1 % | 1.2341 | 1.2340 | 1.1957 | 1.1957 | 1.1490 | 1.1490 |
+| relock_us | 0.02 us | 3.190 | 3.190 | 4.260 | 4.260 | 2.690 | 2.690 |
+| cold_lock_us | 0.5 us | 75.08 | 75.08 | 75.54 | 75.54 | 74.76 | 74.76 |
+| r1_kohm | 0.5 % | 11.478 | 11.478 | 13.640 | 13.640 | 9.471 | 9.471 |
+| c1_pf | 0.5 % | 32.920 | 32.920 | 37.033 | 37.033 | 29.282 | 29.282 |
+| c2_pf | 0.5 % | 1.668 | 1.668 | 1.383 | 1.383 | 1.830 | 1.830 |
+| pulse_gain | 1 % | 1.270 | 1.270 | 1.044 | 1.044 | 1.457 | 1.457 |
+| exit_vd_mv | none | 0.74 | 0.76 | -0.21 | -0.21 | 2.79 | 2.64 |
+
+## Dynamics mode
+
+`python3 -m pirouette.blocksbench --dynamics` runs the loop dynamics alone: the same calibration, the filter run without its .noise, the standby exit and the pump pulses. It fits the model as the full bench does and prints the same band, code, fitted values, bw_min_mhz, bw_max_mhz, bw_mhz and pm_deg, with no kicks, no .noise, no jitter and no relock or cold lock. It writes model.json as the full bench does, without the noise parts. A fault on a row of the loop dynamics can rerun this mode in place of the whole bench.
+
+The runs below are `signoff sim signoff/qpll.toml dynamics --corner CORNER` on copies of the tree whose configuration holds a bench dynamics with this command and a row on dynamics.pm_deg (at least 55 deg), one copy as it stands and one with the model fault applied (`git apply tests/faults/model_c1_half_units.patch`, then `make netlists`), all of 2026-12-21, with the model fitted to schematic runs with the extracted bank. The full bench's figures are those of the table above.
+
+| Corner | pm_deg, full bench | pm_deg, dynamics | bw_min_mhz to bw_max_mhz, dynamics | pm_deg with the fault | C1 with the fault (pF) | ngspice CPU without and with the fault (s) |
+|---|---|---|---|---|---|---|
+| tt | 58.15 | 58.15 | 3.742 to 5.016 | 51.39 | 16.644 | 305.3 and 292.3 |
+| ss | 57.82 | 57.82 | 3.010 to 5.822 | 53.75 | 18.721 | 260.8 and 265.2 |
+| ff | 57.03 | 57.03 | 3.122 to 5.016 | 45.56 | 14.825 | 322.9 and 301.0 |
+
+The dynamics mode gives the full bench's phase margin and bandwidths to the last printed digit at every corner, and its runs are the same decks. With the fault the phase margin falls below 55 deg at every corner, so a fault aimed at the dynamics row is caught by the short runs alone.
+
+The dynamics mode takes 260 to 325 s of ngspice CPU a corner (4.3 to 5.4 minutes), well over its 3 minutes. The pump run and its check take about 55% of it, the oscillator runs 30 to 37% and the filter and exit runs the rest, which is mostly the loading of their netlists. The pump run cannot be shortened without moving the gain (Bench cost), and the calibration already runs only the controller's own points, so we found no set-up that meets 3 minutes with the model fitted as the full bench fits it.
+
 ## Model fault
 
 tests/faults/model_c1_half_units.patch draws the C1 units of xschem/lf.sch 45 um by 22.5 um instead of square, which halves C1 on both lines. The filter run fits the smaller C1, the zero moves up towards the crossover, and the phase margin falls below 55 degrees.
 
-With the patch applied to a copy of the tree (`make netlists`, then `signoff sim signoff/qpll.toml blocks --corner tt`), the filter run fitted C1 = 16.64 pF and the bench printed pm_deg = 51.39 against 58.15 without it (runs of 2026-12-21 with the 45 um units and the extracted bank), so phase_margin fails at tt. With the earlier 38.5 um units and the schematic bank the same run gave 48.09 against 59.92 deg. While phase_margin missed at ff on the extracted bank with 38.5 um units, the fault could catch nothing and stood on the pending list. The fault reruns the whole bench at every corner, 10 to 13 CPU minutes each with the extracted bank (the bench reports 633 to 770 s of ngspice time, 2026-12-21).
+With the patch applied to a copy of the tree (`make netlists`, then `signoff sim signoff/qpll.toml blocks --corner tt`), the filter run fitted C1 = 16.64 pF and the bench printed pm_deg = 51.39 against 58.15 without it (runs of 2026-12-21 with the 45 um units and the extracted bank), so phase_margin fails at tt. With the earlier 38.5 um units and the schematic bank the same run gave 48.09 against 59.92 deg. While phase_margin missed at ff on the extracted bank with 38.5 um units, the fault could catch nothing and stood on the pending list.
+
+The fault reran the whole bench at every corner, 10 to 13 CPU minutes each. The dynamics mode catches it as well (Dynamics mode), so a fault aimed at a row on dynamics.pm_deg needs the short runs alone.
 
 ## Design failures met
 
@@ -117,6 +198,10 @@ With the patch applied to a copy of the tree (`make netlists`, then `signoff sim
 - The chord trim spread the ss bandwidth over 2.4 to 6.1 MHz (see above).
 - The first plausibility bound on g (0.2 to 1.5) refused a correct ff run with g = 1.58. g carries the corner's static current, which the V/R bias raises as R1 falls, so the bound is now 0.3 to 3.
 - A 200 ns exit run ended before the redrawn pump's common mode had settled (0.52 V off at tt), and the gain run was refused. The exit run now goes on for 320 ns after the hold opens.
+- The exit run's first option set overflowed the varactor model in the operating point at tt, and the bench threw away the finished 1.34 us transient (about 257 s) before it retried. The pump deck now checks its operating point with two time steps for each option set, and the exit run was shortened instead.
+- With KLU the pump deck's operating point overflowed at tt, and the two-step check then also ended with "no simulations run", which ngspice prints ahead of its log. The retry looked at that message alone, missed the overflow and stopped the bench. The retry now searches the run's log as well, and the pump run keeps the default solver.
+- With KLU the kick run took 15% less time at tt, but at ss it stopped at its first time point (a singular matrix at a bank port, then a time step too small). The kick run keeps the default solver.
+- Breakpoints every 10 ps around each reference edge, with 100 ps steps between them, read the gain 0.6% high at tt and took more time points than the plain 10 ps run, because ngspice falls back to first order and cuts its step after every breakpoint. The pump run keeps 10 ps steps throughout.
 
 ## Open points
 
@@ -124,5 +209,6 @@ With the patch applied to a copy of the tree (`make netlists`, then `signoff sim
 - The pump's own noise sets the jitter. Both tails stay steered into the lines between pulses, so their current noise and flicker reach the filter all the time. A pump whose tails are idle outside the pulses, or larger tail devices, is needed before the stretch row of 1.2 ps can be met.
 - At ss the accepted lock points reach vd = +0.48 V, where the local gain is far below its value at vd = 0 and the trim asks for a code above 7. A flatter bank at ss (the bank change planned for the temperature row) would close both the bandwidth and the relock rows there.
 - The trim counts give the local slope to about 3 counts in 35 at ss. A 4096-cycle window would halve that.
+- The pump run sets the cost of both modes. Its gain needs 10 ps steps through the pulses, and ngspice keeps one step limit for the whole run, so the quiet 8 ns of every cycle run at 10 ps as well.
 - The oscillator term takes the core's noise only, with the coil's loss added by hand. Varactor, buffer and bias noise of the oscillator level are not in it, and neither is the reference source's own phase noise or the divider's flip-flops.
 - The charge gain is read with 100 ps pulses. The 1 ns step of the loop comparison overshoots more in the model than on transistors.
