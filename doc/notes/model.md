@@ -134,7 +134,7 @@ We changed the set-up as follows, and nothing that the bench reads:
 - The pump and exit decks carry on retrying the varactor overflow with other options. The pump deck's operating point is first checked with a transient of two steps for each option set, which costs about 10 s, so an overflow no longer costs the whole run. The exit run is cheap enough to rerun.
 - The pump run ends 1 ns after its last reference edge instead of 10 ns. Its readings end before that, and its steps up to then are the same.
 
-The pump run keeps its 10 ps steps. At tt the gain read 0.6% low with 15 ps steps, 0.8% low with 20 ps and 7% low with 50 ps, and 2.2% high with 100 ps steps under trtol = 1. A gain 1% lower moves the bandwidth by 0.04 MHz and the phase margin by 0.13 deg.
+The step figures here come from the tt exit and pump decks of the earlier run, rerun alone in ngspice with only their steps changed (2026-12-21). The pump run keeps its 10 ps steps. At tt the gain read 0.6% low with 15 ps steps, 0.8% low with 20 ps and 7% low with 50 ps, and 2.2% high with 100 ps steps under trtol = 1. A gain 1% lower moves the bandwidth by 0.04 MHz and the phase margin by 0.13 deg.
 
 The runs below compare the earlier bench (`signoff sim signoff/qpll.toml blocks --corner CORNER --out build/signoff/base-blocks-CORNER`) with the present one (`--out build/signoff/new-blocks-CORNER`), all of 2026-12-21 on the same tree, with the model fitted to schematic runs with the extracted bank. Both sets shared the machine with other benches, the earlier ones under a heavier load (a load average of 7 to 9 on 8 cores against about 6), so the CPU seconds overstate the saving somewhat. The time points count every transient outside the calibration, including the runs that were thrown away and the checks.
 
