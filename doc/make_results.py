@@ -43,6 +43,7 @@ def limit(row):
 # Rows whose figure is not read straight off a transistor netlist
 SOURCES = {
     "blocks": "model, fitted to schematic runs with the extracted bank",
+    "dynamics": "model, fitted to schematic runs with the extracted bank",
     "logic": "RTL in Icarus",
 }
 COMPARISONS = {"loop.settle_error_pct", "loop.peak_error_pct"}
