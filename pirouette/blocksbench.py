@@ -1,7 +1,6 @@
 import csv
 import json
 import re
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -876,20 +875,15 @@ def centre_target(paths):
 
 def calibration_runs(corner, runs):
     """Band, tuning points and pump code at the corner, with the CPU time of the oscillator runs."""
-    before = spice_seconds()
+    before = ngspice.children_cpu_seconds()
     band, points = calibrate(corner)
     fits = points.fits()
     lock_vd = fits[band].vd_at(loopbench.TARGET_HZ)
     _, code = model.trim_band(fits[band], TRIM_VD, model.LoopParameters.typical(), TRIM_TARGET)
     if code is None:
         raise BenchError("the trim asks for a pump code outside 0 to 7")
-    runs["calibration"] = {"cpu_s": spice_seconds() - before, "runs": len(points.frequencies)}
+    runs["calibration"] = {"cpu_s": ngspice.children_cpu_seconds() - before, "runs": len(points.frequencies)}
     return band, points, lock_vd, code
-
-
-def spice_seconds():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return children.ru_utime + children.ru_stime
 
 
 def dynamics_figures(fits, band, lock_vd, filter_fit, pump_fit, standby):
@@ -931,7 +925,7 @@ def report_base(corner, band, code, lock_vd, fits, filter_fit, pump_fit, standby
 
 def print_costs(runs, start):
     print(f"oscillator_runs = {runs['calibration']['runs']}")
-    print(f"spice_cpu_s = {spice_seconds():.1f}")
+    print(f"spice_cpu_s = {ngspice.children_cpu_seconds():.1f}")
     print(f"python_cpu_s = {time.process_time() - start:.1f}")
 
 
@@ -992,10 +986,10 @@ def main():
             for vd in (lock_points[0], lock_points[-1])]
     relock = model.worst_relock(parameters, fits, band, ends, start_vd=standby.vd)
     # the model's own search and neighbour rule may read bands that the calibration did not run
-    before = spice_seconds()
+    before = ngspice.children_cpu_seconds()
     cold, _, _ = with_runs(points, lambda fits: model.cold_lock_time(parameters, fits, pump_fit.held_step,
                                                                      TRIM_TARGET))
-    runs["calibration"]["cpu_s"] += spice_seconds() - before
+    runs["calibration"]["cpu_s"] += ngspice.children_cpu_seconds() - before
     runs["calibration"]["runs"] = len(points.frequencies)
     fits = points.fits()
 

@@ -160,6 +160,7 @@ def main():
     print(f"band = {band}")
     if cpu:
         print(f"cpu_s = {float(cpu.group(1)):.1f}")
+    print(f"spice_cpu_s = {ngspice.children_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 import math
+import resource
 import subprocess
 from pathlib import Path
 
@@ -34,6 +35,12 @@ def log_errors(text):
 
 
 # RUN
+
+def children_cpu_seconds():
+    """User and system CPU of every finished child of this process, the ngspice runs of a bench."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
 
 def run(deck_text, folder, name, timeout=None):
     """Run a deck in batch mode in folder and return the log text."""

@@ -421,6 +421,7 @@ def main():
     print(f"search_runs = {len(points)}")
     if all(point["cpu"] is not None for point in points):
         print(f"locked_cpu_s = {sum(point['cpu'] for point in points):.1f}")
+    print(f"spice_cpu_s = {ngspice.children_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

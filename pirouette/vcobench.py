@@ -318,6 +318,7 @@ def main(arguments):
     print(f"cmrr_db = {cmrr:.1f}")
     print(f"temp_drift_mhz = {(hot - cold) / 1e6:.2f}")
     print(f"temp_margin_mhz = {margin / 1e6:.2f}")
+    print(f"spice_cpu_s = {ngspice.children_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
