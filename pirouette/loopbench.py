@@ -5,6 +5,7 @@ import csv
 import json
 import os
 import re
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -33,9 +34,12 @@ TRANSISTOR_STEP = 6e-12       # 52 steps a cycle at 3.2 GHz
 # moved by up to 5 ps from the 20 ps run.
 SETTLING_STEP = 20e-12
 START_TIME = 40e-9            # oscillator start and first divider edges
+FREE_GRID = 5e-9              # reference edges while the detector is held, up to START_TIME
+STEP_OFFSET = 2.75 * REFERENCE_PERIOD    # phase step after the anchor
 SETTLE_BUDGET = 1.4e-6        # the tail after the step still moved 0.35 ps a cycle at ss after 1.1 us
 CHECK_CYCLES = 10
 CHECK_LEAD = 300e-12          # reference ahead of fb in the transistor run
+ANCHOR_TOLERANCE = 10e-12     # predicted against simulated fb edge at the release
 CORRECTION_CYCLES = 3
 
 # The phase error is read at the detector's flip-flop clocks, behind the two matched input
@@ -118,17 +122,19 @@ def pump_code(fit, lock_vd):
 
 def calibrate(corner):
     folder = corner.folder / "calibration"
-    frequencies = []
-    for band in vcobench.BANDS:
-        jobs = [(band, vd, 0.0, vcobench.TUNE_STOP, vcobench.WINDOW) for vd in (-TRIM_VD, TRIM_VD)]
-        frequencies.append(vcobench.run_all(folder, jobs))
-        progress(f"calibration band {band}: {frequencies[-1][0] / 1e9:.4f} GHz at vd -0.3 V, "
-                 f"{frequencies[-1][1] / 1e9:.4f} GHz at +0.3 V")
-    frequencies = np.array(frequencies)
+    half = len(vcobench.BANDS) // 2
+    groups = [[(band, vd) for band in list(vcobench.BANDS)[start:start + half] for vd in (-TRIM_VD, TRIM_VD)]
+              for start in (0, half)]
+    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
+        found = [frequency for group in pool.map(lambda points: tuning_frequencies(folder, points, corner.vdd), groups)
+                 for frequency in group]
+    frequencies = np.array(found).reshape(len(vcobench.BANDS), 2)
+    for band, (low, high) in zip(vcobench.BANDS, frequencies):
+        progress(f"calibration band {band}: {low / 1e9:.4f} GHz at vd -0.3 V, {high / 1e9:.4f} GHz at +0.3 V")
     band, lock_point, kvco = trim(frequencies)
 
     # quadratic through the trim points and the centre, for the settling run's oscillator
-    centre = vcobench.run_point(folder, band, 0.0, 0.0, vcobench.TUNE_STOP, vcobench.WINDOW)
+    centre = tuning_frequencies(folder, [(band, 0.0)], corner.vdd)[0]
     points = np.array([-TRIM_VD, 0.0, TRIM_VD])
     c2, c1, c0 = np.polyfit(points, [frequencies[band, 0], centre, frequencies[band, 1]], 2)
     roots = np.roots([c2, c1, c0 - TARGET_HZ])
@@ -139,6 +145,60 @@ def calibrate(corner):
     code = pump_code(model.BandFit(centre=c0, slope=c1, curvature=c2), vd)
     progress(f"calibration chose band {band}, pump code {code}, lock point {vd:+.4f} V")
     return Calibration(band=band, icp=code, vd=vd, kvco=kvco, coefficients=(c0, c1, c2))
+
+
+# TUNING POINTS
+# The vco bench's oscillator deck, with several tuning points in one ngspice run. Each point is an
+# operating point and a transient of its own, reached by alter, so the 12 to 15 s that ngspice
+# spends expanding the kit's models is paid once a run and not once a point.
+
+def point_name(band, vd):
+    return f"b{band}_vd{vd:+.3f}_cm{0.0:+.3f}".replace("+", "p").replace("-", "m").replace(".", "_")
+
+
+def tuning_deck(points, vdd):
+    """One oscillator deck for the points [(band, vd)], from vcobench.deck of the first."""
+    first = points[0]
+    text = vcobench.deck(point_name(*first), first[0], first[1], 0.0, vcobench.TUNE_STOP)
+    lines = text.splitlines()
+    controls = {"bctp": "bctp vctp 0 v=v(vcm)+v(vd_half)", "bctn": "bctn vctn 0 v=v(vcm)-v(vd_half)"}
+    for key, line in controls.items():
+        found = [index for index, text_line in enumerate(lines) if text_line.startswith(f"{key} ")]
+        if len(found) != 1:
+            raise CalibrationError(f"the oscillator deck holds {len(found)} lines of {key}")
+        lines[found[0]] = line
+    lines.insert(lines.index(controls["bctn"]) + 1, "vd_half vd_half 0 0")
+    tran = [line for line in lines if line.startswith("tran ")]
+    saves = [line.split(None, 2)[2] for line in lines if line.startswith("wrdata ")]
+    if len(tran) != 1 or len(saves) != 1:
+        raise CalibrationError("the oscillator deck does not hold exactly one tran and one wrdata line")
+
+    control = lines.index(".control")
+    body = ["set num_threads=1"]
+    for band, vd in points:
+        body += [f"alter @vband{bit}[dc] = {vdd if band >> bit & 1 else 0.0:.4f}" for bit in range(3)]
+        body += [f"alter @vd_half[dc] = {vd / 2:.6f}", tran[0], f"wrdata {point_name(band, vd)}.txt {saves[0]}"]
+    return "\n".join(lines[:control + 1] + body + [".endc", ".end"]) + "\n"
+
+
+def tuning_frequencies(folder, points, vdd):
+    """Frequencies of the tuning points, with vcobench.run_point's check of the quadrature mode."""
+    name = point_name(*points[0]) + f"_{len(points)}"
+    ngspice.run(tuning_deck(points, vdd), folder, name)
+    frequencies = []
+    for band, vd in points:
+        table = ngspice.read_table(Path(folder) / f"{point_name(band, vd)}.txt")
+        if table.shape[1] < 4:
+            raise vcobench.BenchError(f"{point_name(band, vd)}: expected time and two waveforms in the wrdata file")
+        time, i_diff, q_diff = table[:, 0], table[:, 1], table[:, 3]
+        start = vcobench.TUNE_STOP - vcobench.WINDOW
+        lead = measure.lead_deg(time, i_diff, q_diff, start=start)
+        if not vcobench.LEAD_RANGE[0] <= lead <= vcobench.LEAD_RANGE[1]:
+            raise vcobench.BenchError(
+                f"band {band}, vd {vd:+.3f} V: I leads Q by {lead:.1f} deg after a start with Q leading, "
+                "so the oscillator kept the wrong quadrature mode")
+        frequencies.append(measure.frequency(time, i_diff, start=start))
+    return frequencies
 
 
 # DECK PARTS
@@ -234,18 +294,142 @@ def deck(corner, calibration, rises, pfd_release, settling, analysis, presets=No
     return "\n".join(lines) + "\n"
 
 
-def transient(step, stop, saves):
-    return [f"tran {step:.3e} {stop:.6e} 0 {step:.3e}", "set wr_singlescale", f"wrdata waves.txt {' '.join(saves)}"]
+# RELEASE IN THE SAME RUN
+# Every run starts with the detector held and pauses on the first fb rise after START_TIME. The
+# anchor is the next fb edge, one measured period later, so the reference and the detector's reset
+# are rewritten while the run is still ahead of the release, and the start-up is simulated once.
+
+def release_offsets(stop, lead=0.0, step_offset=None):
+    """Reference rises from the anchor on, as offsets from it, up to stop after it."""
+    rises = REFERENCE_PERIOD * np.arange(int(np.floor(stop / REFERENCE_PERIOD + 1e-9)) + 1) - lead
+    if step_offset is not None:
+        rises = np.where(rises >= step_offset, rises + PHASE_STEP, rises)
+    return rises
+
+
+def anchored_pwl(name, rises, vdd):
+    """Control lines that build the reference PWL after the release in the vector name.
+
+    compose takes only a few hundred values and ngspice cannot assign a range, so every point is
+    set on its own line, with its time an offset from the anchor.
+    """
+    points = [("0", 0.0)]
+    for rise in rises:
+        fall = rise + REFERENCE_PERIOD / 2
+        points += [(f"anchor + {rise - REFERENCE_EDGE / 2:.9e}", 0.0), (f"anchor + {rise + REFERENCE_EDGE / 2:.9e}", vdd),
+                   (f"anchor + {fall - REFERENCE_EDGE / 2:.9e}", vdd), (f"anchor + {fall + REFERENCE_EDGE / 2:.9e}", 0.0)]
+    lines = [f"let {name} = vector({2 * len(points)})"]
+    for index, (time, value) in enumerate(points):
+        lines += [f"let {name}[{2 * index}] = {time}", f"let {name}[{2 * index + 1}] = {value:.4f}"]
+    return lines
+
+
+def split_transient(step, finish, rises, vdd, saves):
+    """Control lines of one run: free part, release timed from fb, and the stop at anchor + finish."""
+    level = f"{vdd / 2:.4f}"
+    release = -REFERENCE_PERIOD / 2
+    upper = START_TIME + 2 * REFERENCE_PERIOD + finish + 1e-9
+    return [
+        # pause on the first fb rise after START_TIME
+        f"stop when time > {START_TIME:.6e}",
+        f"tran {step:.3e} {upper:.6e} 0 {step:.3e}",
+        "delete all",
+        f"stop when {FEEDBACK_PIN} < {level}",
+        "resume",
+        "delete all",
+        f"stop when {FEEDBACK_PIN} > {level}",
+        "resume",
+        "delete all",
+
+        # anchor one fb period ahead
+        f"meas tran fb_edge when {FEEDBACK_PIN}={level} rise=last",
+        f"let before = fb_edge - {1.5 * REFERENCE_PERIOD:.6e}",
+        f"meas tran fb_before when {FEEDBACK_PIN}={level} rise=1 td=$&before",
+        "let anchor = 2 * fb_edge - fb_before",
+        "print anchor",
+
+        *anchored_pwl("reference", rises, vdd),
+        "alter @vref[pwl] = reference",
+        "let hold = vector(6)",
+        "let hold[0] = 0", f"let hold[1] = {vdd:.4f}",
+        f"let hold[2] = anchor + {release:.9e}", f"let hold[3] = {vdd:.4f}",
+        f"let hold[4] = anchor + {release + 50e-12:.9e}", "let hold[5] = 0",
+        "alter @vset_pfd_rst[pwl] = hold",
+        f"let finish = anchor + {finish:.9e}",
+        "stop when time > $&finish",
+        "resume",
+        "set wr_singlescale",
+        f"wrdata waves.txt {' '.join(saves)}",
+    ]
+
+
+PAUSE = "doanalyses: pause requested"
+SPLIT_PAUSES = 4              # START_TIME, fb low, fb rise and the stop
+
+
+def run_split(text, folder, name):
+    """ngspice.run for a deck of split_transient, which must pause exactly SPLIT_PAUSES times."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path, log_path = folder / f"{name}.sp", folder / f"{name}.log"
+    deck_path.write_text(text)
+    log_path.unlink(missing_ok=True)
+    spiceinit = folder / ".spiceinit"
+    if not spiceinit.exists():
+        spiceinit.write_text(ngspice.SPICEINIT)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_path.name, "-o", log_path.name], cwd=folder,
+                                capture_output=True, text=True)
+    except FileNotFoundError:
+        raise ngspice.NgspiceError("ngspice is not on PATH") from None
+
+    log = log_path.read_text(errors="replace") if log_path.exists() else ""
+    output = "\n".join((result.stdout, result.stderr, log))
+    tail = "\n".join(output.splitlines()[-30:])
+    if result.returncode != 0:
+        raise ngspice.NgspiceError(f"ngspice exited with {result.returncode} on {deck_path}:\n{tail}")
+    if not log:
+        raise ngspice.NgspiceError(f"ngspice wrote no log for {deck_path}:\n{tail}")
+    errors = [line for line in ngspice.log_errors(output) if line.lower() != PAUSE]
+    if errors:
+        raise ngspice.NgspiceError(f"ngspice reported an error on {deck_path}: {errors[0]}\n{tail}")
+    pauses = sum(line.lower() == PAUSE for line in ngspice.log_errors(log))
+    if pauses != SPLIT_PAUSES:
+        raise ngspice.NgspiceError(f"{name} paused {pauses} times, expected {SPLIT_PAUSES}:\n{tail}")
+    return log
+
+
+def printed_value(log, label, name):
+    found = re.findall(rf"^{label}\s*=\s*(\S+)\s*$", log, re.M)
+    if len(found) != 1:
+        raise ngspice.NgspiceError(f"{name} printed {label} {len(found)} times")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ngspice.NgspiceError(f"{name} printed {label} as {found[0]!r}") from None
+    if not np.isfinite(value):
+        raise ngspice.NgspiceError(f"{name} printed a non-finite {label}")
+    return value
+
+
+def parse_anchor(log, name):
+    """The anchor of a split run, whose release must come after the fb edge that it paused on."""
+    edge, anchor = printed_value(log, "fb_edge", name), printed_value(log, "anchor", name)
+    if anchor - REFERENCE_PERIOD / 2 <= edge:
+        raise ngspice.NgspiceError(f"{name} put the anchor at {anchor:.4e} s, which releases the detector "
+                                   f"before the fb edge at {edge:.4e} s that timed it")
+    return anchor
 
 
 def simulate(corner, name, text, columns):
+    """Waves of one split run, its anchor, time points and analysis seconds."""
     folder = corner.folder / name
-    log = ngspice.run(text, folder, name)
+    log = run_split(text, folder, name)
     points, seconds = run_cost(log, name)
+    anchor = parse_anchor(log, name)
     table = ngspice.read_table(folder / "waves.txt")
     if table.shape[1] != columns + 1:
         raise SystemExit(f"loopbench: {name} wrote {table.shape[1]} columns, expected {columns + 1}")
-    return increasing(table), points, seconds
+    return increasing(table), anchor, points, seconds
 
 
 def increasing(table):
@@ -325,36 +509,39 @@ def operating_point(corner, calibration):
 
 # SETTLING RUN
 # Transistor detector, pump, filter, bias, varactor ports and CMOS divider stages around an
-# oscillator that follows the tuning curve fitted above. A free run finds the divider's edges,
-# then the reference starts in phase with them and the 1 ns step comes three cycles after release.
+# oscillator that follows the tuning curve fitted above. The reference starts in phase with the
+# divider's edges at the release, and the 1 ns step comes three cycles later.
 
 def settling_run(corner, calibration, presets, step=SETTLING_STEP):
     saves = [REFERENCE_CLOCK, FEEDBACK_CLOCK, "v(xcore.vctp)", "v(xcore.vctn)", FEEDBACK_PIN,
              "v(xcore.xcp.cmfb)", "v(xcore.xlf.zero_p)", "v(xcore.xlf.zero_n)"]
-    level = corner.vdd / 2
-    free_stop = START_TIME + 2 * REFERENCE_PERIOD
-    idle = deck(corner, calibration, reference_rises(5e-9, free_stop, []), 1.0, settling=True,
-                analysis=transient(step, free_stop, saves), presets=presets)
-    table, free_points, free_seconds = simulate(corner, "settling_free", idle, len(saves))
-    edges = fb_edges(table, 5, level, START_TIME / 2)
-    if len(edges) < 2:
-        raise SystemExit("loopbench: the settling run's divider gave fewer than two edges in the free run")
+    finish = STEP_OFFSET + SETTLE_BUDGET
+    rises = release_offsets(finish, step_offset=STEP_OFFSET)
+    text = deck(corner, calibration, reference_rises(FREE_GRID, START_TIME - REFERENCE_PERIOD / 2, []), 1.0, settling=True,
+                analysis=split_transient(step, finish, rises, corner.vdd, saves), presets=presets)
+    progress(f"settling run, {SETTLE_BUDGET * 1e6:.2f} us after the step")
+    table, anchor, points, seconds = simulate(corner, "settling", text, len(saves))
 
-    anchor = edges[-1]
     pfd_release = anchor - REFERENCE_PERIOD / 2
-    step_time = anchor + 2.75 * REFERENCE_PERIOD
-    stop = step_time + SETTLE_BUDGET
-    rises = reference_rises(anchor, stop, [(step_time, PHASE_STEP)])
-    progress(f"settling run from {free_stop * 1e9:.0f} ns of free run, release at {pfd_release * 1e9:.2f} ns, "
-             f"step at {step_time * 1e9:.2f} ns, stop at {stop * 1e6:.3f} us")
-    text = deck(corner, calibration, rises, pfd_release, settling=True, analysis=transient(step, stop, saves),
-                presets=presets)
-    table, points, seconds = simulate(corner, "settling", text, len(saves))
-
+    step_time = anchor + STEP_OFFSET
+    progress(f"settling run released at {pfd_release * 1e9:.2f} ns, step at {step_time * 1e9:.2f} ns, "
+             f"stop at {(step_time + SETTLE_BUDGET) * 1e6:.3f} us")
+    check_anchor(corner, table, 5, anchor, pfd_release, "settling")
     figures = phase_figures(corner, table, pfd_release, step_time, "settling")
-    figures.update({"settling_points": free_points + points, "settling_cpu_s": free_seconds + seconds})
-    progress(f"settling run done, {free_points + points} time points in {free_seconds + seconds:.0f} s")
+    figures.update({"settling_points": points, "settling_cpu_s": seconds})
+    progress(f"settling run done, {points} time points in {seconds:.0f} s")
     return figures
+
+
+def check_anchor(corner, table, column, anchor, release, name):
+    """The first fb edge after the release must land on the anchor that the run predicted."""
+    edges = fb_edges(table, column, corner.vdd / 2, release)
+    if edges.size == 0:
+        raise SystemExit(f"loopbench: {name} gave no fb edge after the release")
+    miss = edges[0] - anchor
+    if abs(miss) > ANCHOR_TOLERANCE:
+        raise SystemExit(f"loopbench: {name} put its first fb edge {miss * 1e12:+.1f} ps from the predicted anchor")
+    return miss
 
 
 def phase_figures(corner, table, release, step_time, run):
@@ -390,33 +577,26 @@ def phase_figures(corner, table, release, step_time, run):
 
 
 # TRANSISTOR RUN
-# Every block as transistors, started at the calibrated lock point. A free run times the divider's
-# edges with the detector held, then ten reference cycles lead them by 300 ps: each fb period must
-# hold 32 oscillator cycles, and over the first three the pump must raise the C1 voltage difference.
+# Every block as transistors, started at the calibrated lock point. The divider's edges time the
+# release, and ten reference cycles lead them by 300 ps: each fb period must hold 32 oscillator
+# cycles, and over the first three the pump must raise the C1 voltage difference.
 
 def transistor_run(corner, calibration, presets, cycles=CHECK_CYCLES, name="transistor", lead=CHECK_LEAD,
                    step_time=None):
     level = corner.vdd / 2
     saves = [REFERENCE_CLOCK, FEEDBACK_CLOCK, "v(xcore.vctp)", "v(xcore.vctn)", "v(out_ip)-v(out_in)",
              "v(xcore.xlf.zero_p)-v(xcore.xlf.zero_n)", FEEDBACK_PIN]
-    free_stop = START_TIME + 2 * REFERENCE_PERIOD
-    idle = deck(corner, calibration, reference_rises(5e-9, free_stop, []), 1.0, settling=False,
-                analysis=transient(TRANSISTOR_STEP, free_stop, saves), presets=presets)
-    table, free_points, free_seconds = simulate(corner, f"{name}_free", idle, len(saves))
-    edges = fb_edges(table, 7, level, START_TIME / 2)
-    if len(edges) < 2:
-        raise SystemExit("loopbench: the divider gave fewer than two edges in the free run")
+    finish = (cycles + 0.5) * REFERENCE_PERIOD
+    rises = release_offsets(finish, lead, step_time)
+    text = deck(corner, calibration, reference_rises(FREE_GRID, START_TIME - REFERENCE_PERIOD / 2, []), 1.0, settling=False,
+                analysis=split_transient(TRANSISTOR_STEP, finish, rises, corner.vdd, saves), presets=presets)
+    progress(f"{name} run, every block as transistors, {cycles} reference cycles after the release")
+    table, anchor, points, seconds = simulate(corner, name, text, len(saves))
 
-    anchor = edges[-1]
     pfd_release = anchor - REFERENCE_PERIOD / 2
-    shifts = [(pfd_release, -lead)] + ([(anchor + step_time, PHASE_STEP)] if step_time else [])
-    stop = anchor + (cycles + 0.5) * REFERENCE_PERIOD
-    rises = reference_rises(anchor, stop, shifts)
-    progress(f"{name} run, every block as transistors, {cycles} reference cycles to {stop * 1e9:.0f} ns")
-    text = deck(corner, calibration, rises, pfd_release, settling=False,
-                analysis=transient(TRANSISTOR_STEP, stop, saves), presets=presets)
-    table, points, seconds = simulate(corner, name, text, len(saves))
-
+    miss = check_anchor(corner, table, 7, anchor, pfd_release, name)
+    progress(f"{name} run released at {pfd_release * 1e9:.2f} ns, first fb edge {miss * 1e12:+.2f} ps "
+             f"from the predicted anchor, stop at {(anchor + finish) * 1e9:.0f} ns")
     time = table[:, 0]
     feedback = fb_edges(table, 2, level, pfd_release)
     oscillator = measure.crossings(time, table[:, 5], 0.0, "rise")
@@ -431,10 +611,10 @@ def transistor_run(corner, calibration, presets, cycles=CHECK_CYCLES, name="tran
         raise SystemExit("loopbench: the transistor run ended before the correction window")
     correction = float(integral[settled] - integral[release])
     figures = {"fb_count_min": min(counts), "fb_count_max": max(counts), "correction_mv": correction * 1e3,
-               "transistor_points": free_points + points, "transistor_cpu_s": free_seconds + seconds}
+               "transistor_points": points, "transistor_cpu_s": seconds}
     if step_time:
         figures.update(phase_figures(corner, table, pfd_release, anchor + step_time, name))
-    progress(f"{name} run done, {free_points + points} time points in {free_seconds + seconds:.0f} s")
+    progress(f"{name} run done, {points} time points in {seconds:.0f} s")
     return figures
 
 
@@ -455,9 +635,9 @@ def main():
     print(f"preset_cmfb_v = {presets['xcore.xcp.cmfb']:.4f}")
 
     if arguments.full:
-        cycles = int((2.75 * REFERENCE_PERIOD + SETTLE_BUDGET) / REFERENCE_PERIOD)
+        cycles = int((STEP_OFFSET + SETTLE_BUDGET) / REFERENCE_PERIOD)
         figures = transistor_run(corner, calibration, presets, cycles=cycles, name="full", lead=0.0,
-                                 step_time=2.75 * REFERENCE_PERIOD)
+                                 step_time=STEP_OFFSET)
         report(figures, ("hold_error_ps", "settle_us", "peak_error_ps", "fb_count_min", "fb_count_max",
                          "transistor_points", "transistor_cpu_s"))
         return

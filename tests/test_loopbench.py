@@ -151,3 +151,90 @@ def test_increasing_drops_repeated_and_earlier_times():
     kept = loopbench.increasing(table)
     assert kept[:, 0].tolist() == [0.0, 1.0, 2.0, 3.0]
     assert kept[:, 1].tolist() == [1.0, 2.0, 3.0, 4.0]
+
+
+# RELEASE IN THE SAME RUN
+
+def test_release_offsets_carry_the_lead_and_the_step():
+    rises = loopbench.release_offsets(45e-9, lead=300e-12, step_offset=27.5e-9)
+    expected = np.array([-0.3, 9.7, 19.7, 30.7, 40.7]) * 1e-9
+    assert rises == pytest.approx(expected, abs=1e-15)
+
+
+def test_release_offsets_without_lead_start_on_the_anchor():
+    rises = loopbench.release_offsets(1.4275e-6, step_offset=27.5e-9)
+    assert rises[0] == 0.0 and rises[3] == pytest.approx(31e-9, abs=1e-15)
+    assert len(rises) == 143
+
+
+def test_anchored_pwl_sets_every_point_from_the_anchor():
+    lines = loopbench.anchored_pwl("reference", [0.0, 10e-9], 1.8)
+    assert lines[0] == "let reference = vector(18)"
+    assert "let reference[2] = anchor + -5.000000000e-11" in lines
+    assert "let reference[7] = 1.8000" in lines
+    assert "let reference[16] = anchor + 1.505000000e-08" in lines
+    assert len(lines) == 1 + 18
+
+
+SPLIT_LOG = """
+fb_edge             =  4.294690e-08
+fb_before           =  3.294710e-08
+anchor = 5.294670e-08
+"""
+
+
+def test_parse_anchor_reads_the_printed_anchor():
+    assert loopbench.parse_anchor(SPLIT_LOG, "settling") == pytest.approx(5.29467e-08)
+
+
+@pytest.mark.parametrize("log", ["", SPLIT_LOG + "anchor = 6.1e-08\n", SPLIT_LOG.replace("5.294670e-08", "nan"),
+                                 SPLIT_LOG.replace("5.294670e-08", "4.6e-08"), SPLIT_LOG.replace("fb_edge", "fb_edges")])
+def test_parse_anchor_refuses_a_missing_garbled_or_early_anchor(log):
+    with pytest.raises(loopbench.ngspice.NgspiceError):
+        loopbench.parse_anchor(log, "settling")
+
+
+def split_deck(finish, rises, fb_period=10e-9, fb_delay=2.95e-9):
+    """Ideal sources through the split control lines, with the bench's free-part reference and a
+    square wave for fb that crosses 0.9 V 50 ps after each period starts."""
+    lines = [line.replace(loopbench.FEEDBACK_PIN, "v(fb)")
+             for line in loopbench.split_transient(50e-12, finish, rises, 1.8, ["v(ref_source)", "v(fb)", "v(rst)"])]
+    free = loopbench.reference_rises(loopbench.FREE_GRID, loopbench.START_TIME - 5e-9, [])
+    return "\n".join([
+        "split run of ideal sources",
+        *loopbench.reference_source(free, 1.8),
+        "vset_pfd_rst rst 0 pwl(0 1.8 1 1.8)",
+        f"vfb fb 0 pulse(0 1.8 {fb_delay:.4e} 100p 100p {fb_period / 2 - 100e-12:.4e} {fb_period:.4e})",
+        "rload ref_in 0 1k", "rrst rst 0 1k",
+        ".control", *lines, "rusage all", ".endc", ".end"]) + "\n"
+
+
+def test_split_run_times_the_release_and_the_reference_from_fb(tmp_path):
+    # fb rises through 0.9 V at 33.0 and 43.0 ns, so the run pauses at 43 ns and anchors at 53.0 ns
+    rises = loopbench.release_offsets(45e-9, lead=300e-12, step_offset=27.5e-9)
+    log = loopbench.run_split(split_deck(45e-9, rises), tmp_path, "split")
+    anchor = loopbench.parse_anchor(log, "split")
+    assert anchor == pytest.approx(53.0e-9, abs=1e-13)
+
+    table = loopbench.increasing(loopbench.ngspice.read_table(tmp_path / "waves.txt"))
+    time = table[:, 0]
+    reference = loopbench.measure.crossings(time, table[:, 1], 0.9, "rise")
+    released = loopbench.measure.crossings(time, table[:, 3], 0.9, "fall")
+    assert reference[:4] == pytest.approx(np.array([5, 15, 25, 35]) * 1e-9, abs=1e-13)
+    assert reference[4:] == pytest.approx(anchor + rises, abs=1e-13)
+    assert released == pytest.approx([anchor - 5e-9 + 25e-12], abs=1e-13)
+    assert time[-1] == pytest.approx(anchor + 45e-9, abs=0.1e-9)
+
+
+def test_split_run_refuses_a_release_before_its_fb_edge(tmp_path):
+    # a 25 ns fb has one rise in the 15 ns before the pause, so the anchor falls on the pause itself
+    rises = loopbench.release_offsets(45e-9, lead=300e-12)
+    log = loopbench.run_split(split_deck(45e-9, rises, fb_period=25e-9), tmp_path, "split")
+    with pytest.raises(loopbench.ngspice.NgspiceError, match="before the fb edge"):
+        loopbench.parse_anchor(log, "split")
+
+
+def test_split_run_fails_when_fb_stops(tmp_path):
+    # fb never rises after 40 ns, so the run reaches the end of its transient without the last pauses
+    with pytest.raises(loopbench.ngspice.NgspiceError, match="expected 4"):
+        loopbench.run_split(split_deck(45e-9, [0.0], fb_period=1e-6, fb_delay=-0.9e-6), tmp_path, "split")
