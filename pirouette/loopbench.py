@@ -30,6 +30,7 @@ TRIM_VD = 0.3                 # the controller's trim points, vd = +/-0.3 V
 LOCK_RANGE = 0.56             # calibration fails beyond this lock point
 
 TRANSISTOR_STEP = 6e-12       # 52 steps a cycle at 3.2 GHz
+
 # Larger steps leave the detector and pump pulses too coarse: at 50 and 100 ps the hold error
 # moved by up to 5 ps from the 20 ps run.
 SETTLING_STEP = 20e-12
@@ -307,19 +308,25 @@ def release_offsets(stop, lead=0.0, step_offset=None):
     return rises
 
 
-def anchored_pwl(name, rises, vdd):
-    """Control lines that build the reference PWL after the release in the vector name.
-
-    compose takes only a few hundred values and ngspice cannot assign a range, so every point is
-    set on its own line, with its time an offset from the anchor.
-    """
-    points = [("0", 0.0)]
+def reference_points(rises, vdd):
+    """Reference PWL after the release as (offset from the anchor, volts), from t = 0."""
+    points = [(None, 0.0)]
     for rise in rises:
         fall = rise + REFERENCE_PERIOD / 2
-        points += [(f"anchor + {rise - REFERENCE_EDGE / 2:.9e}", 0.0), (f"anchor + {rise + REFERENCE_EDGE / 2:.9e}", vdd),
-                   (f"anchor + {fall - REFERENCE_EDGE / 2:.9e}", vdd), (f"anchor + {fall + REFERENCE_EDGE / 2:.9e}", 0.0)]
+        points += [(rise - REFERENCE_EDGE / 2, 0.0), (rise + REFERENCE_EDGE / 2, vdd),
+                   (fall - REFERENCE_EDGE / 2, vdd), (fall + REFERENCE_EDGE / 2, 0.0)]
+    return points
+
+
+def anchored_pwl(name, points):
+    """Control lines that build a PWL vector from (offset from the anchor, value) points.
+
+    compose takes only a few hundred values and ngspice cannot assign a range, so every value
+    is set on its own line. A point without offset stands at t = 0.
+    """
     lines = [f"let {name} = vector({2 * len(points)})"]
-    for index, (time, value) in enumerate(points):
+    for index, (offset, value) in enumerate(points):
+        time = "0" if offset is None else f"anchor + {offset:.9e}"
         lines += [f"let {name}[{2 * index}] = {time}", f"let {name}[{2 * index + 1}] = {value:.4f}"]
     return lines
 
@@ -348,7 +355,7 @@ def split_transient(step, finish, rises, vdd, saves):
         "let anchor = 2 * fb_edge - fb_before",
         "print anchor",
 
-        *anchored_pwl("reference", rises, vdd),
+        *anchored_pwl("reference", reference_points(rises, vdd)),
         "alter @vref[pwl] = reference",
         "let hold = vector(6)",
         "let hold[0] = 0", f"let hold[1] = {vdd:.4f}",
@@ -363,8 +370,24 @@ def split_transient(step, finish, rises, vdd, saves):
     ]
 
 
-PAUSE = "doanalyses: pause requested"
 SPLIT_PAUSES = 4              # START_TIME, fb low, fb rise and the stop
+INTERRUPTED = re.compile(r"^(tran )?simulation interrupted$", re.I)
+
+
+def pause_lines(log):
+    """Indices of the doAnalyses lines that report a pause: each is followed by an interrupted line.
+
+    ngspice reports a pause with the last message it stored, so a pause after a step that the
+    time-step control cut for convergence reads "Too many iterations without convergence".
+    """
+    lines = [line.strip() for line in log.splitlines()]
+    pauses = []
+    for index, line in enumerate(lines):
+        if line.lower().startswith("doanalyses:"):
+            following = next((later for later in lines[index + 1:] if later), "")
+            if INTERRUPTED.match(following):
+                pauses.append(index)
+    return pauses
 
 
 def run_split(text, folder, name):
@@ -389,12 +412,13 @@ def run_split(text, folder, name):
         raise ngspice.NgspiceError(f"ngspice exited with {result.returncode} on {deck_path}:\n{tail}")
     if not log:
         raise ngspice.NgspiceError(f"ngspice wrote no log for {deck_path}:\n{tail}")
-    errors = [line for line in ngspice.log_errors(output) if line.lower() != PAUSE]
+    pauses = pause_lines(log)
+    kept = "\n".join(line for index, line in enumerate(log.splitlines()) if index not in pauses)
+    errors = ngspice.log_errors("\n".join((result.stdout, result.stderr, kept)))
     if errors:
         raise ngspice.NgspiceError(f"ngspice reported an error on {deck_path}: {errors[0]}\n{tail}")
-    pauses = sum(line.lower() == PAUSE for line in ngspice.log_errors(log))
-    if pauses != SPLIT_PAUSES:
-        raise ngspice.NgspiceError(f"{name} paused {pauses} times, expected {SPLIT_PAUSES}:\n{tail}")
+    if len(pauses) != SPLIT_PAUSES:
+        raise ngspice.NgspiceError(f"{name} paused {len(pauses)} times, expected {SPLIT_PAUSES}:\n{tail}")
     return log
 
 
@@ -517,8 +541,8 @@ def settling_run(corner, calibration, presets, step=SETTLING_STEP):
              "v(xcore.xcp.cmfb)", "v(xcore.xlf.zero_p)", "v(xcore.xlf.zero_n)"]
     finish = STEP_OFFSET + SETTLE_BUDGET
     rises = release_offsets(finish, step_offset=STEP_OFFSET)
-    text = deck(corner, calibration, reference_rises(FREE_GRID, START_TIME - REFERENCE_PERIOD / 2, []), 1.0, settling=True,
-                analysis=split_transient(step, finish, rises, corner.vdd, saves), presets=presets)
+    text = deck(corner, calibration, reference_rises(FREE_GRID, START_TIME - REFERENCE_PERIOD / 2, []), 1.0,
+                settling=True, analysis=split_transient(step, finish, rises, corner.vdd, saves), presets=presets)
     progress(f"settling run, {SETTLE_BUDGET * 1e6:.2f} us after the step")
     table, anchor, points, seconds = simulate(corner, "settling", text, len(saves))
 

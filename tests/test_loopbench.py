@@ -168,8 +168,9 @@ def test_release_offsets_without_lead_start_on_the_anchor():
 
 
 def test_anchored_pwl_sets_every_point_from_the_anchor():
-    lines = loopbench.anchored_pwl("reference", [0.0, 10e-9], 1.8)
+    lines = loopbench.anchored_pwl("reference", loopbench.reference_points([0.0, 10e-9], 1.8))
     assert lines[0] == "let reference = vector(18)"
+    assert "let reference[0] = 0" in lines
     assert "let reference[2] = anchor + -5.000000000e-11" in lines
     assert "let reference[7] = 1.8000" in lines
     assert "let reference[16] = anchor + 1.505000000e-08" in lines
@@ -224,6 +225,26 @@ def test_split_run_times_the_release_and_the_reference_from_fb(tmp_path):
     assert reference[4:] == pytest.approx(anchor + rises, abs=1e-13)
     assert released == pytest.approx([anchor - 5e-9 + 25e-12], abs=1e-13)
     assert time[-1] == pytest.approx(anchor + 45e-9, abs=0.1e-9)
+
+
+PAUSED_LOG = """
+1 : condition met: stop  when time > 4e-08
+doAnalyses: Too many iterations without convergence
+
+tran simulation interrupted
+2 : condition met: stop  when v(xcore.fb) < 0.9
+doAnalyses: pause requested
+
+simulation interrupted
+doAnalyses: Too many iterations without convergence
+tran simulation(s) aborted
+"""
+
+
+def test_pause_lines_take_only_the_reports_of_a_pause():
+    # the last report is a failed run, which must stay an error
+    lines = PAUSED_LOG.splitlines()
+    assert [lines[index] for index in loopbench.pause_lines(PAUSED_LOG)] == [lines[2], lines[6]]
 
 
 def test_split_run_refuses_a_release_before_its_fb_edge(tmp_path):
