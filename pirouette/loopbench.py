@@ -123,19 +123,17 @@ def pump_code(fit, lock_vd):
 
 def calibrate(corner):
     folder = corner.folder / "calibration"
-    half = len(vcobench.BANDS) // 2
-    groups = [[(band, vd) for band in list(vcobench.BANDS)[start:start + half] for vd in (-TRIM_VD, TRIM_VD)]
-              for start in (0, half)]
-    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
-        found = [frequency for group in pool.map(lambda points: tuning_frequencies(folder, points, corner.vdd), groups)
-                 for frequency in group]
-    frequencies = np.array(found).reshape(len(vcobench.BANDS), 2)
-    for band, (low, high) in zip(vcobench.BANDS, frequencies):
-        progress(f"calibration band {band}: {low / 1e9:.4f} GHz at vd -0.3 V, {high / 1e9:.4f} GHz at +0.3 V")
+    frequencies = []
+    for band in vcobench.BANDS:
+        jobs = [(band, vd, 0.0, vcobench.TUNE_STOP, vcobench.WINDOW) for vd in (-TRIM_VD, TRIM_VD)]
+        frequencies.append(vcobench.run_all(folder, jobs))
+        progress(f"calibration band {band}: {frequencies[-1][0] / 1e9:.4f} GHz at vd -0.3 V, "
+                 f"{frequencies[-1][1] / 1e9:.4f} GHz at +0.3 V")
+    frequencies = np.array(frequencies)
     band, lock_point, kvco = trim(frequencies)
 
     # quadratic through the trim points and the centre, for the settling run's oscillator
-    centre = tuning_frequencies(folder, [(band, 0.0)], corner.vdd)[0]
+    centre = vcobench.run_point(folder, band, 0.0, 0.0, vcobench.TUNE_STOP, vcobench.WINDOW)
     points = np.array([-TRIM_VD, 0.0, TRIM_VD])
     c2, c1, c0 = np.polyfit(points, [frequencies[band, 0], centre, frequencies[band, 1]], 2)
     roots = np.roots([c2, c1, c0 - TARGET_HZ])
@@ -146,60 +144,6 @@ def calibrate(corner):
     code = pump_code(model.BandFit(centre=c0, slope=c1, curvature=c2), vd)
     progress(f"calibration chose band {band}, pump code {code}, lock point {vd:+.4f} V")
     return Calibration(band=band, icp=code, vd=vd, kvco=kvco, coefficients=(c0, c1, c2))
-
-
-# TUNING POINTS
-# The vco bench's oscillator deck, with several tuning points in one ngspice run. Each point is an
-# operating point and a transient of its own, reached by alter, so the 12 to 15 s that ngspice
-# spends expanding the kit's models is paid once a run and not once a point.
-
-def point_name(band, vd):
-    return f"b{band}_vd{vd:+.3f}_cm{0.0:+.3f}".replace("+", "p").replace("-", "m").replace(".", "_")
-
-
-def tuning_deck(points, vdd):
-    """One oscillator deck for the points [(band, vd)], from vcobench.deck of the first."""
-    first = points[0]
-    text = vcobench.deck(point_name(*first), first[0], first[1], 0.0, vcobench.TUNE_STOP)
-    lines = text.splitlines()
-    controls = {"bctp": "bctp vctp 0 v=v(vcm)+v(vd_half)", "bctn": "bctn vctn 0 v=v(vcm)-v(vd_half)"}
-    for key, line in controls.items():
-        found = [index for index, text_line in enumerate(lines) if text_line.startswith(f"{key} ")]
-        if len(found) != 1:
-            raise CalibrationError(f"the oscillator deck holds {len(found)} lines of {key}")
-        lines[found[0]] = line
-    lines.insert(lines.index(controls["bctn"]) + 1, "vd_half vd_half 0 0")
-    tran = [line for line in lines if line.startswith("tran ")]
-    saves = [line.split(None, 2)[2] for line in lines if line.startswith("wrdata ")]
-    if len(tran) != 1 or len(saves) != 1:
-        raise CalibrationError("the oscillator deck does not hold exactly one tran and one wrdata line")
-
-    control = lines.index(".control")
-    body = ["set num_threads=1"]
-    for band, vd in points:
-        body += [f"alter @vband{bit}[dc] = {vdd if band >> bit & 1 else 0.0:.4f}" for bit in range(3)]
-        body += [f"alter @vd_half[dc] = {vd / 2:.6f}", tran[0], f"wrdata {point_name(band, vd)}.txt {saves[0]}"]
-    return "\n".join(lines[:control + 1] + body + [".endc", ".end"]) + "\n"
-
-
-def tuning_frequencies(folder, points, vdd):
-    """Frequencies of the tuning points, with vcobench.run_point's check of the quadrature mode."""
-    name = point_name(*points[0]) + f"_{len(points)}"
-    ngspice.run(tuning_deck(points, vdd), folder, name)
-    frequencies = []
-    for band, vd in points:
-        table = ngspice.read_table(Path(folder) / f"{point_name(band, vd)}.txt")
-        if table.shape[1] < 4:
-            raise vcobench.BenchError(f"{point_name(band, vd)}: expected time and two waveforms in the wrdata file")
-        time, i_diff, q_diff = table[:, 0], table[:, 1], table[:, 3]
-        start = vcobench.TUNE_STOP - vcobench.WINDOW
-        lead = measure.lead_deg(time, i_diff, q_diff, start=start)
-        if not vcobench.LEAD_RANGE[0] <= lead <= vcobench.LEAD_RANGE[1]:
-            raise vcobench.BenchError(
-                f"band {band}, vd {vd:+.3f} V: I leads Q by {lead:.1f} deg after a start with Q leading, "
-                "so the oscillator kept the wrong quadrature mode")
-        frequencies.append(measure.frequency(time, i_diff, start=start))
-    return frequencies
 
 
 # DECK PARTS

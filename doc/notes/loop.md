@@ -23,12 +23,20 @@ The loop bench therefore uses the two-run form of the specification at every cor
   stage with its fb driver are transistors. An XSPICE controlled oscillator follows the fitted
   curve and stands for the oscillator, the CML stages, the converter and the first two CMOS
   stages (spice/settling_core.spice).
-  A free run of 60 ns finds the fb edges, then the loop is released in phase at the calibrated lock
-  point and a 1 ns reference step follows three cycles later. The rows lock_typical and
-  lock_corners come from this run.
-- Transistor run. Every block is transistors, started at the calibrated lock point with the
-  reference 300 ps ahead of fb for ten cycles. Each fb period must hold 32 oscillator cycles,
-  and the pump must raise vd. The project's own rows lock_count and lock_correction hold these.
+  The run starts with the detector held, times the release from the fb edges of its own first
+  50 ns, and releases the loop in phase at the calibrated lock point. A 1 ns reference step
+  follows three cycles later. The rows lock_typical and lock_corners come from this run.
+- Transistor run. Every block is transistors, started at the calibrated lock point. The release
+  is timed in the same way, and the reference leads fb by 300 ps for ten cycles. Each fb period
+  must hold 32 oscillator cycles, and the pump must raise vd. The project's own rows lock_count
+  and lock_correction hold these.
+
+Each run pauses on the first fb rise after 40 ns, measures the fb period before it and places
+the anchor one period later. The control script then rewrites the reference and the detector's
+reset relative to the anchor (alter on their PWL vectors) and resumes to the stop. The release
+comes 5 ns before the anchor, so it always lies ahead of the pause. The bench checks that the
+first fb edge after the release lands within 10 ps of the anchor, and that the run paused
+exactly four times.
 
 The phase error is read at the detector's flip-flop clocks (xpfd.ref_clk and xpfd.fb_clk), behind
 the two matched receiving paths of the detector, so that the edge shapes at the ref and fb pins do
@@ -176,7 +184,7 @@ Three causes were found for the difference between the runs:
   stage and fb driver are now transistors in the settling run.
 - The pump's steered tail nodes follow the lines (Front end note, pump section).
 
-## Failures met
+## Design failures
 
 - The settling run first took ten Newton iterations a step. Its phase integrator put the
   oscillator frequency in amperes on a 1 F capacitor, so gigaamperes sat in the matrix beside
