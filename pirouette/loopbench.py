@@ -30,7 +30,6 @@ TRIM_VD = 0.3                 # the controller's trim points, vd = +/-0.3 V
 LOCK_RANGE = 0.56             # calibration fails beyond this lock point
 
 TRANSISTOR_STEP = 6e-12       # 52 steps a cycle at 3.2 GHz
-
 # Larger steps leave the detector and pump pulses too coarse: at 50 and 100 ps the hold error
 # moved by up to 5 ps from the 20 ps run.
 SETTLING_STEP = 20e-12
@@ -243,6 +242,10 @@ def deck(corner, calibration, rises, pfd_release, settling, analysis, presets=No
 # Every run starts with the detector held and pauses on the first fb rise after START_TIME. The
 # anchor is the next fb edge, one measured period later, so the reference and the detector's reset
 # are rewritten while the run is still ahead of the release, and the start-up is simulated once.
+
+def free_rises():
+    return reference_rises(FREE_GRID, START_TIME - REFERENCE_PERIOD / 2, [])
+
 
 def release_offsets(stop, lead=0.0, step_offset=None):
     """Reference rises from the anchor on, as offsets from it, up to stop after it."""
@@ -485,8 +488,8 @@ def settling_run(corner, calibration, presets, step=SETTLING_STEP):
              "v(xcore.xcp.cmfb)", "v(xcore.xlf.zero_p)", "v(xcore.xlf.zero_n)"]
     finish = STEP_OFFSET + SETTLE_BUDGET
     rises = release_offsets(finish, step_offset=STEP_OFFSET)
-    text = deck(corner, calibration, reference_rises(FREE_GRID, START_TIME - REFERENCE_PERIOD / 2, []), 1.0,
-                settling=True, analysis=split_transient(step, finish, rises, corner.vdd, saves), presets=presets)
+    text = deck(corner, calibration, free_rises(), 1.0, settling=True,
+                analysis=split_transient(step, finish, rises, corner.vdd, saves), presets=presets)
     progress(f"settling run, {SETTLE_BUDGET * 1e6:.2f} us after the step")
     table, anchor, points, seconds = simulate(corner, "settling", text, len(saves))
 
@@ -556,7 +559,7 @@ def transistor_run(corner, calibration, presets, cycles=CHECK_CYCLES, name="tran
              "v(xcore.xlf.zero_p)-v(xcore.xlf.zero_n)", FEEDBACK_PIN]
     finish = (cycles + 0.5) * REFERENCE_PERIOD
     rises = release_offsets(finish, lead, step_time)
-    text = deck(corner, calibration, reference_rises(FREE_GRID, START_TIME - REFERENCE_PERIOD / 2, []), 1.0, settling=False,
+    text = deck(corner, calibration, free_rises(), 1.0, settling=False,
                 analysis=split_transient(TRANSISTOR_STEP, finish, rises, corner.vdd, saves), presets=presets)
     progress(f"{name} run, every block as transistors, {cycles} reference cycles after the release")
     table, anchor, points, seconds = simulate(corner, name, text, len(saves))

@@ -200,10 +200,9 @@ def split_deck(finish, rises, fb_period=10e-9, fb_delay=2.95e-9):
     square wave for fb that crosses 0.9 V 50 ps after each period starts."""
     lines = [line.replace(loopbench.FEEDBACK_PIN, "v(fb)")
              for line in loopbench.split_transient(50e-12, finish, rises, 1.8, ["v(ref_source)", "v(fb)", "v(rst)"])]
-    free = loopbench.reference_rises(loopbench.FREE_GRID, loopbench.START_TIME - 5e-9, [])
     return "\n".join([
         "split run of ideal sources",
-        *loopbench.reference_source(free, 1.8),
+        *loopbench.reference_source(loopbench.free_rises(), 1.8),
         "vset_pfd_rst rst 0 pwl(0 1.8 1 1.8)",
         f"vfb fb 0 pulse(0 1.8 {fb_delay:.4e} 100p 100p {fb_period / 2 - 100e-12:.4e} {fb_period:.4e})",
         "rload ref_in 0 1k", "rrst rst 0 1k",

@@ -117,6 +117,98 @@ vd = -0.16 V, 2026-12-20, schematic):
 The settling run therefore takes 10 to 13 CPU minutes a corner at 1.4 us, not the 5 minutes we
 aimed at. KLU and device bypass did not help: KLU overflowed the varactor model's cosh at the
 operating point, and bypass saved 5% on a free run.
+The later attempts at fewer points between the pulses, a tighter truncation tolerance and a pacing
+sine, are under Attempts that did not pay (Run cost, below).
+
+## Run cost
+
+We traced the cost of the bench at tt on the present netlists before changing it (`signoff sim
+signoff/qpll.toml loop --corner tt`, 2026-12-21, schematic with the extracted bank). The machine
+ran three other benches at the same time (load average 7 to 9), so every CPU figure below is
+about 1.7 times what the clean-clone CI run of commit 5eeaac7 printed for the same runs, and
+only runs made under that load are compared. The whole bench took 3,674 s of user time
+(61 minutes) and 47 minutes of wall time. Its own figures were those of the CI run to the last
+digit.
+
+| Part | ngspice runs | Time points | Newton iterations | Analysis CPU (s) |
+|---|---|---|---|---|
+| calibration | 17 | | | not printed (2.7 min of wall time on two workers) |
+| operating point | 2 | | | 4 |
+| settling run, 60 ns free run | 1 | 3,196 | 10,875 | 54 |
+| settling run from t = 0 | 1 | 80,508 | 296,064 | 1,794 |
+| transistor run, 60 ns free run | 1 | 10,084 | 36,648 | 314 |
+| transistor run from t = 0 | 1 | 26,264 | 95,666 | 828 |
+| model comparison | 3 | 40,980 | | 447 |
+
+- Every ngspice run spends 15 to 30 s reading the kit's models and expanding the parameters of
+  each device before its analysis starts. The time is not in the analysis figures above.
+- Points against the step. 89% of the settling run's points (65,370 of 80,508) sit at the 20 ps
+  maximum step, and the other 15,136 cover 173 ns after the breakpoints of the reference and of
+  the dac_bridge edges, where ngspice starts again at a tenth of the step. The transistor run
+  takes 98.7% of its points at the 6 ps maximum. Both runs are set by their maximum step.
+- Newton iterations. Both runs take 3.6 to 3.7 iterations a point, and 65 to 70% of the analysis
+  time goes into loading the devices, 17 to 20% into factoring the matrix of 3,255 (settling) or
+  4,195 (whole core) equations.
+- Repeated work. Each free run was simulated a second time, in full, at the start of the run
+  after it: 10,084 points and 314 s in the transistor run, 3,196 points and 54 s in the settling
+  run, and one ngspice start each.
+
+The cost of a point by block comes from short design runs of the settling deck (45 ns at 20 ps
+with the detector running, tt, 2026-12-21, schematic with the extracted bank), each with one
+more copy of a block on its own nodes. The machine load moved between runs, so each figure is
+good to about 1 ms a point.
+
+| Block added | Equations | CPU a point (ms) | Against the settling deck |
+|---|---|---|---|
+| none (settling deck) | 3,255 | 19.2 | |
+| one varactor bank, extracted | +372 | +4.3 | +22% |
+| bias | +247 | +3.7 | +19% |
+| pump | +550 | +2.3 | +12% |
+| filter | +199 | +2.1 | +11% |
+| last divider stage and fb driver | +200 | +2.0 | +10% |
+| detector | +753 | +1.2 | +6% |
+
+The two extracted banks are the largest part of a settling point. The pump's 224 and 448 um
+devices (nf = 112) are one BSIM4 instance each, because nf only sets the geometry in the kit's
+model, so they cost what any other device of the pump costs.
+
+## Changes for run cost
+
+Each run now starts with the detector held and pauses on the first fb rise after 40 ns (first
+section). The anchor lies one measured fb period later, so the control script rewrites the
+reference and the detector's reset while the run is still ahead of the release, and the run goes
+on from the same state. The start-up is simulated once and ngspice starts once a run. The
+release, the step and the stop keep their places relative to the fb edges: the anchor fell in
+50 to 60 ns before and does now.
+
+In the settling run the fb edges come from the XSPICE oscillator, and the predicted anchor is the
+simulated edge within 0.01 ps. In the transistor run the fb period still drifts by about 1 ps a
+cycle at 40 to 50 ns, as the oscillator settles, so the realised lead is 300 ps within about
+2 ps. The bench fails a run whose first fb edge after the release misses the anchor by more than
+10 ps.
+
+RESULTS_TABLE
+
+## Attempts that did not pay
+
+Four other changes were tried at tt and left out. The runs are design runs of the bench's own
+functions with the calibration and operating point of the run above (2026-12-21, schematic with
+the extracted bank), beside other jobs.
+
+- A 200 ps maximum step in the settling run with a tighter truncation tolerance (trtol = 1)
+  took 32,320 points against 80,508, but 9,886 steps were rejected and every point needed 5.4
+  iterations, so the run took 1,090 s against 1,794 s. The error scattered by 1 to 2 ps from
+  cycle to cycle, and the hold error read 4.65 ps against 3.24 ps, outside the 1 ps we allow.
+- A pacing sine (8.5 GHz, gated onto a 1 pF capacitor of its own) held the settling run's step
+  at 20 ps or less from 1.6 ns before to 1.2 ns after each reference edge, with up to 200 ps in
+  between. The run took 74,852 points, 25,429 rejected steps and 1,722 s, so it saved nothing,
+  and the hold error read 2.00 ps.
+- Device bypass (bypass = 1) saved about 15% a point on the settling deck, but the transistor
+  run's C1 correction read 2.13 mV against 6.32 mV, so it changes what the run measures.
+- Eight calibration points to one ngspice run, each reached by alter, spared the model reading
+  but not the time: each transient after an alter took 17 to 30 s, as long as a separate run
+  with its own reading (13 to 20 s), and the frequencies moved by up to 1.2 kHz because each
+  operating point started from the last solution.
 
 ## Common mode at start
 
@@ -217,6 +309,18 @@ Three causes were found for the difference between the runs:
   are now absolute.
 - With 1.1 us after the step the hold error at ss read 12.3 ps, most of it the slow tail of the
   step response. The settling run now lasts 1.4 us after the step.
+- The first run that paused on fb was refused, although it ran to its stop. ngspice reports a
+  pause with the last message that it stored, and the transistor run's first pause read
+  "doAnalyses: Too many iterations without convergence" after a step that the time-step control
+  had cut. The bench now takes a doAnalyses line followed by "simulation interrupted" as a pause,
+  requires exactly four, and still fails on every other error line.
+- ngspice's compose stopped at a few hundred values ("compose: too many args"), and let cannot
+  assign a range of a vector, so the reference PWL of the settling run (1,146 values) is set one
+  element a line.
+- The first anchor was two fb periods after the second fb edge past 20 ns. The fb period of the
+  whole core still grows by 1 to 1.6 ps a cycle there, so in the fb edges of the tt transistor run
+  above that anchor would have missed the edge by 4.3 ps. The run now pauses on the fb rise after
+  40 ns and predicts one period.
 
 ## Static phase offset
 
