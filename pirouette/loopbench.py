@@ -238,10 +238,26 @@ def deck(corner, calibration, rises, pfd_release, settling, analysis, presets=No
     return "\n".join(lines) + "\n"
 
 
+def transient(step, stop, saves):
+    return [f"tran {step:.3e} {stop:.6e} 0 {step:.3e}", "set wr_singlescale", f"wrdata waves.txt {' '.join(saves)}"]
+
+
+def simulate(corner, name, text, columns):
+    folder = corner.folder / name
+    log = ngspice.run(text, folder, name)
+    points, seconds = run_cost(log, name)
+    table = ngspice.read_table(folder / "waves.txt")
+    if table.shape[1] != columns + 1:
+        raise SystemExit(f"loopbench: {name} wrote {table.shape[1]} columns, expected {columns + 1}")
+    return increasing(table), points, seconds
+
+
 # RELEASE IN THE SAME RUN
-# Every run starts with the detector held and pauses on the first fb rise after START_TIME. The
-# anchor is the next fb edge, one measured period later, so the reference and the detector's reset
-# are rewritten while the run is still ahead of the release, and the start-up is simulated once.
+# The transistor run starts with the detector held and pauses on the first fb rise after
+# START_TIME. The anchor is the next fb edge, one measured period later, so the reference and the
+# detector's reset are rewritten while the run is still ahead of the release, and the start-up of
+# the whole core is simulated once. The settling run keeps its free run: any change to its time
+# steps before the release moves its hold error by about 1 ps, the scatter of the error itself.
 
 def free_rises():
     return reference_rises(FREE_GRID, START_TIME - REFERENCE_PERIOD / 2, [])
@@ -391,7 +407,7 @@ def parse_anchor(log, name):
     return anchor
 
 
-def simulate(corner, name, text, columns):
+def simulate_split(corner, name, text, columns):
     """Waves of one split run, its anchor, time points and analysis seconds."""
     folder = corner.folder / name
     log = run_split(text, folder, name)
@@ -480,39 +496,36 @@ def operating_point(corner, calibration):
 
 # SETTLING RUN
 # Transistor detector, pump, filter, bias, varactor ports and CMOS divider stages around an
-# oscillator that follows the tuning curve fitted above. The reference starts in phase with the
-# divider's edges at the release, and the 1 ns step comes three cycles later.
+# oscillator that follows the tuning curve fitted above. A free run finds the divider's edges,
+# then the reference starts in phase with them and the 1 ns step comes three cycles after release.
 
 def settling_run(corner, calibration, presets, step=SETTLING_STEP):
     saves = [REFERENCE_CLOCK, FEEDBACK_CLOCK, "v(xcore.vctp)", "v(xcore.vctn)", FEEDBACK_PIN,
              "v(xcore.xcp.cmfb)", "v(xcore.xlf.zero_p)", "v(xcore.xlf.zero_n)"]
-    finish = STEP_OFFSET + SETTLE_BUDGET
-    rises = release_offsets(finish, step_offset=STEP_OFFSET)
-    text = deck(corner, calibration, free_rises(), 1.0, settling=True,
-                analysis=split_transient(step, finish, rises, corner.vdd, saves), presets=presets)
-    progress(f"settling run, {SETTLE_BUDGET * 1e6:.2f} us after the step")
-    table, anchor, points, seconds = simulate(corner, "settling", text, len(saves))
+    level = corner.vdd / 2
+    free_stop = START_TIME + 2 * REFERENCE_PERIOD
+    idle = deck(corner, calibration, reference_rises(5e-9, free_stop, []), 1.0, settling=True,
+                analysis=transient(step, free_stop, saves), presets=presets)
+    table, free_points, free_seconds = simulate(corner, "settling_free", idle, len(saves))
+    edges = fb_edges(table, 5, level, START_TIME / 2)
+    if len(edges) < 2:
+        raise SystemExit("loopbench: the settling run's divider gave fewer than two edges in the free run")
 
+    anchor = edges[-1]
     pfd_release = anchor - REFERENCE_PERIOD / 2
     step_time = anchor + STEP_OFFSET
-    progress(f"settling run released at {pfd_release * 1e9:.2f} ns, step at {step_time * 1e9:.2f} ns, "
-             f"stop at {(step_time + SETTLE_BUDGET) * 1e6:.3f} us")
-    check_anchor(corner, table, 5, anchor, pfd_release, "settling")
+    stop = step_time + SETTLE_BUDGET
+    rises = reference_rises(anchor, stop, [(step_time, PHASE_STEP)])
+    progress(f"settling run from {free_stop * 1e9:.0f} ns of free run, release at {pfd_release * 1e9:.2f} ns, "
+             f"step at {step_time * 1e9:.2f} ns, stop at {stop * 1e6:.3f} us")
+    text = deck(corner, calibration, rises, pfd_release, settling=True, analysis=transient(step, stop, saves),
+                presets=presets)
+    table, points, seconds = simulate(corner, "settling", text, len(saves))
+
     figures = phase_figures(corner, table, pfd_release, step_time, "settling")
-    figures.update({"settling_points": points, "settling_cpu_s": seconds})
-    progress(f"settling run done, {points} time points in {seconds:.0f} s")
+    figures.update({"settling_points": free_points + points, "settling_cpu_s": free_seconds + seconds})
+    progress(f"settling run done, {free_points + points} time points in {free_seconds + seconds:.0f} s")
     return figures
-
-
-def check_anchor(corner, table, column, anchor, release, name):
-    """The first fb edge after the release must land on the anchor that the run predicted."""
-    edges = fb_edges(table, column, corner.vdd / 2, release)
-    if edges.size == 0:
-        raise SystemExit(f"loopbench: {name} gave no fb edge after the release")
-    miss = edges[0] - anchor
-    if abs(miss) > ANCHOR_TOLERANCE:
-        raise SystemExit(f"loopbench: {name} put its first fb edge {miss * 1e12:+.1f} ps from the predicted anchor")
-    return miss
 
 
 def phase_figures(corner, table, release, step_time, run):
@@ -552,6 +565,17 @@ def phase_figures(corner, table, release, step_time, run):
 # release, and ten reference cycles lead them by 300 ps: each fb period must hold 32 oscillator
 # cycles, and over the first three the pump must raise the C1 voltage difference.
 
+def check_anchor(corner, table, column, anchor, release, name):
+    """The first fb edge after the release must land on the anchor that the run predicted."""
+    edges = fb_edges(table, column, corner.vdd / 2, release)
+    if edges.size == 0:
+        raise SystemExit(f"loopbench: {name} gave no fb edge after the release")
+    miss = edges[0] - anchor
+    if abs(miss) > ANCHOR_TOLERANCE:
+        raise SystemExit(f"loopbench: {name} put its first fb edge {miss * 1e12:+.1f} ps from the predicted anchor")
+    return miss
+
+
 def transistor_run(corner, calibration, presets, cycles=CHECK_CYCLES, name="transistor", lead=CHECK_LEAD,
                    step_time=None):
     level = corner.vdd / 2
@@ -562,7 +586,7 @@ def transistor_run(corner, calibration, presets, cycles=CHECK_CYCLES, name="tran
     text = deck(corner, calibration, free_rises(), 1.0, settling=False,
                 analysis=split_transient(TRANSISTOR_STEP, finish, rises, corner.vdd, saves), presets=presets)
     progress(f"{name} run, every block as transistors, {cycles} reference cycles after the release")
-    table, anchor, points, seconds = simulate(corner, name, text, len(saves))
+    table, anchor, points, seconds = simulate_split(corner, name, text, len(saves))
 
     pfd_release = anchor - REFERENCE_PERIOD / 2
     miss = check_anchor(corner, table, 7, anchor, pfd_release, name)
