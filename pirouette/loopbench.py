@@ -318,6 +318,7 @@ def split_transient(step, finish, rises, vdd, saves):
         "let anchor = 2 * fb_edge - fb_before",
         "print anchor",
 
+        # reference and detector reset from the anchor on
         *anchored_pwl("reference", reference_points(rises, vdd)),
         "alter @vref[pwl] = reference",
         "let hold = vector(6)",
@@ -325,6 +326,8 @@ def split_transient(step, finish, rises, vdd, saves):
         f"let hold[2] = anchor + {release:.9e}", f"let hold[3] = {vdd:.4f}",
         f"let hold[4] = anchor + {release + 50e-12:.9e}", "let hold[5] = 0",
         "alter @vset_pfd_rst[pwl] = hold",
+
+        # on to the stop
         f"let finish = anchor + {finish:.9e}",
         "stop when time > $&finish",
         "resume",

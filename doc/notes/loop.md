@@ -179,8 +179,8 @@ the first fb rise after 40 ns and goes on from the same state (first section), s
 start of the whole core is simulated once and ngspice starts once. The release and the stop keep
 their places relative to the fb edges, and the anchor falls in 50 to 60 ns as before. The fb
 period still grows by about 1 ps a cycle at 40 to 50 ns while the oscillator settles, so the
-realised lead is 300 ps within about 2 ps (the first fb edge came 1.19 ps after the predicted
-anchor at tt and 0.66 ps after it at ss).
+realised lead is 300 ps within about 2 ps (the first fb edge came 1.19, 0.66 and 1.32 ps after
+the predicted anchor at tt, ss and ff).
 
 The settling run is unchanged. Its hold error scatters by 1 to 2 ps from cycle to cycle on the
 tail of the step response, and any change to its time steps moves the worst of the last 20
@@ -202,17 +202,17 @@ are those of the "before" run.
 | hold error (ps) | 3.243 | unchanged | 14.82 | unchanged | FF_HOLD | unchanged |
 | settling time to 20 ps (us) | 0.764 | unchanged | 0.954 | unchanged | FF_SETTLE | unchanged |
 | peak error (ps) | -989.5 | unchanged | -980.0 | unchanged | FF_PEAK | unchanged |
-| fb period in oscillator cycles | 32 to 32 | 32 to 32 | 32 to 32 | 32 to 32 | FF_COUNT_BEFORE | FF_COUNT_AFTER |
-| C1 correction (mV) | 6.317 | 6.336 | 5.425 | 5.435 | FF_CORR_BEFORE | FF_CORR_AFTER |
+| fb period in oscillator cycles | 32 to 32 | 32 to 32 | 32 to 32 | 32 to 32 | 32 to 32 | 32 to 32 |
+| C1 correction (mV) | 6.317 | 6.336 | 5.425 | 5.435 | 10.84 | 10.89 |
 | model settling and peak error (%) | 7.51, 1.07 | unchanged | not run | not run | not run | not run |
 | settling run, time points | 83,704 | unchanged | 81,718 | unchanged | FF_SPOINTS | unchanged |
 | settling run, CPU (s) | 1,847 | unchanged | 1,344 | unchanged | FF_SCPU | unchanged |
-| transistor run, time points | 36,348 | 26,102 | 36,644 | 26,384 | FF_TPOINTS_BEFORE | FF_TPOINTS_AFTER |
-| transistor run, Newton iterations | 132,314 | 95,296 | 126,557 | 91,455 | FF_TIT_BEFORE | FF_TIT_AFTER |
-| transistor run, CPU (s) | 1,143 | 681 | 864 | 554 | FF_TCPU_BEFORE | FF_TCPU_AFTER |
+| transistor run, time points | 36,348 | 26,102 | 36,644 | 26,384 | 36,304 | 26,059 |
+| transistor run, Newton iterations | 132,314 | 95,296 | 126,557 | 91,455 | 142,482 | 102,654 |
+| transistor run, CPU (s) | 1,143 | 681 | 864 | 554 | 804 | 573 |
 
 The transistor run takes 28% fewer time points and Newton iterations at every corner, and the
-correction moves by 0.3% at most. The CPU seconds fall by more than that only because the load
+correction moves by 0.4% at most. The CPU seconds fall by more than that only because the load
 was lighter during the later runs. The bench as a whole stays far above its share of 20 CPU
 minutes a corner: at tt under this load the settling run alone took 31 minutes.
 
