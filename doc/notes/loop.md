@@ -199,14 +199,14 @@ are those of the "before" run.
 | Figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
 | band, pump code, lock point vd (V) | 4, 3, -0.1264 | same | 5, 4, +0.1338 | same | 2, 4, -0.0581 | same |
-| hold error (ps) | 3.243 | unchanged | 14.82 | unchanged | FF_HOLD | unchanged |
-| settling time to 20 ps (us) | 0.764 | unchanged | 0.954 | unchanged | FF_SETTLE | unchanged |
-| peak error (ps) | -989.5 | unchanged | -980.0 | unchanged | FF_PEAK | unchanged |
+| hold error (ps) | 3.243 | unchanged | 14.82 | unchanged | 0.924 | unchanged |
+| settling time to 20 ps (us) | 0.764 | unchanged | 0.954 | unchanged | 0.664 | unchanged |
+| peak error (ps) | -989.5 | unchanged | -980.0 | unchanged | -998.0 | unchanged |
 | fb period in oscillator cycles | 32 to 32 | 32 to 32 | 32 to 32 | 32 to 32 | 32 to 32 | 32 to 32 |
 | C1 correction (mV) | 6.317 | 6.336 | 5.425 | 5.435 | 10.84 | 10.89 |
 | model settling and peak error (%) | 7.51, 1.07 | unchanged | not run | not run | not run | not run |
-| settling run, time points | 83,704 | unchanged | 81,718 | unchanged | FF_SPOINTS | unchanged |
-| settling run, CPU (s) | 1,847 | unchanged | 1,344 | unchanged | FF_SCPU | unchanged |
+| settling run, time points | 83,704 | unchanged | 81,718 | unchanged | 85,942 | unchanged |
+| settling run, CPU (s) | 1,847 | unchanged | 1,344 | unchanged | 1,475 | unchanged |
 | transistor run, time points | 36,348 | 26,102 | 36,644 | 26,384 | 36,304 | 26,059 |
 | transistor run, Newton iterations | 132,314 | 95,296 | 126,557 | 91,455 | 142,482 | 102,654 |
 | transistor run, CPU (s) | 1,143 | 681 | 864 | 554 | 804 | 573 |
