@@ -343,8 +343,8 @@ INTERRUPTED = re.compile(r"^(tran )?simulation interrupted$", re.I)
 def pause_lines(log):
     """Indices of the doAnalyses lines that report a pause: each is followed by an interrupted line.
 
-    ngspice reports a pause with the last message it stored, so a pause after a step that the
-    time-step control cut for convergence reads "Too many iterations without convergence".
+    The message is not always "pause requested". The first pause of a transistor run printed
+    "Too many iterations without convergence" and the run went on to its stop.
     """
     lines = [line.strip() for line in log.splitlines()]
     pauses = []

@@ -342,11 +342,11 @@ Three causes were found for the difference between the runs:
   are now absolute.
 - With 1.1 us after the step the hold error at ss read 12.3 ps, most of it the slow tail of the
   step response. The settling run now lasts 1.4 us after the step.
-- The first run that paused on fb was refused, although it ran to its stop. ngspice reports a
-  pause with the last message that it stored, and the transistor run's first pause read
-  "doAnalyses: Too many iterations without convergence" after a step that the time-step control
-  had cut. The bench now takes a doAnalyses line followed by "simulation interrupted" as a pause,
-  requires exactly four, and still fails on every other error line.
+- The first transistor run that paused on fb was refused, although it ran to its stop with all
+  four pauses. Its first pause printed "doAnalyses: Too many iterations without convergence" in
+  place of "pause requested", which we read as the last message ngspice had stored. The bench now
+  takes a doAnalyses line followed by "simulation interrupted" as a pause, requires exactly four,
+  and still fails on every other error line.
 - ngspice's compose stopped at a few hundred values ("compose: too many args"), and let cannot
   assign a range of a vector, so the reference PWL after the release (1,146 values in the run of
   `make loop-full`) is set one element a line.
