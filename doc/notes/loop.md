@@ -188,33 +188,36 @@ cycles by about that much (Attempts that did not pay, below), which the 1 ps all
 present bench does not cover.
 
 The table compares the present bench with this one, corner by corner (schematic with the
-extracted bank, 2026-12-21, all beside other jobs). At tt the "before" column is the
-`signoff sim` run above. At ss and ff it comes from the bench's own functions at the previous
+extracted bank, 2026-12-21, all beside other jobs). At tt both columns are `signoff sim
+signoff/qpll.toml loop --corner tt` runs, the "before" one above and the "after" one on this
+commit. At ss and ff the "before" column comes from the bench's own functions at the previous
 commit, run one ngspice process at a time with the corner's header and cells from `signoff sim`.
-The "after" transistor runs are the same functions at this commit, with the calibration and
+The "after" transistor runs there are the same functions at this commit, with the calibration and
 operating point of the "before" run, whose code is unchanged. Their decks are the ones the bench
-writes, to the byte. The settling run and the model comparison are unchanged, so their figures
-are those of the "before" run.
+writes, to the byte. The settling run and the model comparison are unchanged, and at tt the
+"after" run printed their figures to the last digit again.
 
 | Figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
 | band, pump code, lock point vd (V) | 4, 3, -0.1264 | same | 5, 4, +0.1338 | same | 2, 4, -0.0581 | same |
-| hold error (ps) | 3.243 | unchanged | 14.82 | unchanged | 0.924 | unchanged |
-| settling time to 20 ps (us) | 0.764 | unchanged | 0.954 | unchanged | 0.664 | unchanged |
-| peak error (ps) | -989.5 | unchanged | -980.0 | unchanged | -998.0 | unchanged |
+| hold error (ps) | 3.243 | 3.243 | 14.82 | unchanged | 0.924 | unchanged |
+| settling time to 20 ps (us) | 0.764 | 0.764 | 0.954 | unchanged | 0.664 | unchanged |
+| peak error (ps) | -989.5 | -989.5 | -980.0 | unchanged | -998.0 | unchanged |
 | fb period in oscillator cycles | 32 to 32 | 32 to 32 | 32 to 32 | 32 to 32 | 32 to 32 | 32 to 32 |
 | C1 correction (mV) | 6.317 | 6.336 | 5.425 | 5.435 | 10.84 | 10.89 |
-| model settling and peak error (%) | 7.51, 1.07 | unchanged | not run | not run | not run | not run |
-| settling run, time points | 83,704 | unchanged | 81,718 | unchanged | 85,942 | unchanged |
-| settling run, CPU (s) | 1,847 | unchanged | 1,344 | unchanged | 1,475 | unchanged |
+| model settling and peak error (%) | 7.51, 1.07 | 7.51, 1.07 | not run | not run | not run | not run |
+| settling run, time points | 83,704 | 83,704 | 81,718 | unchanged | 85,942 | unchanged |
+| settling run, CPU (s) | 1,847 | 1,368 | 1,344 | unchanged | 1,475 | unchanged |
 | transistor run, time points | 36,348 | 26,102 | 36,644 | 26,384 | 36,304 | 26,059 |
 | transistor run, Newton iterations | 132,314 | 95,296 | 126,557 | 91,455 | 142,482 | 102,654 |
-| transistor run, CPU (s) | 1,143 | 681 | 864 | 554 | 804 | 573 |
+| transistor run, CPU (s) | 1,143 | 605 | 864 | 554 | 804 | 573 |
 
 The transistor run takes 28% fewer time points and Newton iterations at every corner, and the
-correction moves by 0.4% at most. The CPU seconds fall by more than that only because the load
-was lighter during the later runs. The bench as a whole stays far above its share of 20 CPU
-minutes a corner: at tt under this load the settling run alone took 31 minutes.
+correction moves by 0.4% at most. The CPU seconds fall by more than that, and the unchanged
+settling run by 26% at tt, only because the load was lighter during the later runs. The whole
+bench at tt took 2,911 s of user time (48.5 minutes) and 36 minutes of wall time after the change,
+against 3,674 s and 47 minutes before, so it stays far above its share of 20 CPU minutes a
+corner. The settling run is most of it.
 
 ## Attempts that did not pay
 
