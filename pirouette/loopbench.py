@@ -5,6 +5,7 @@ import csv
 import json
 import os
 import re
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -33,9 +34,12 @@ TRANSISTOR_STEP = 6e-12       # 52 steps a cycle at 3.2 GHz
 # moved by up to 5 ps from the 20 ps run.
 SETTLING_STEP = 20e-12
 START_TIME = 40e-9            # oscillator start and first divider edges
+FREE_GRID = 5e-9              # reference edges while the detector is held, up to START_TIME
+STEP_OFFSET = 2.75 * REFERENCE_PERIOD    # phase step after the anchor
 SETTLE_BUDGET = 1.4e-6        # the tail after the step still moved 0.35 ps a cycle at ss after 1.1 us
 CHECK_CYCLES = 10
 CHECK_LEAD = 300e-12          # reference ahead of fb in the transistor run
+ANCHOR_TOLERANCE = 10e-12     # predicted against simulated fb edge at the release
 CORRECTION_CYCLES = 3
 
 # The phase error is read at the detector's flip-flop clocks, behind the two matched input
@@ -248,6 +252,176 @@ def simulate(corner, name, text, columns):
     return increasing(table), points, seconds
 
 
+# RELEASE IN THE SAME RUN
+# The transistor run starts with the detector held and pauses on the first fb rise after
+# START_TIME. The anchor is the next fb edge, one measured period later, so the reference and the
+# detector's reset are rewritten while the run is still ahead of the release, and the start-up of
+# the whole core is simulated once. The settling run keeps its free run: any change to its time
+# steps before the release moves its hold error by about 1 ps, the scatter of the error itself.
+
+def free_rises():
+    return reference_rises(FREE_GRID, START_TIME - REFERENCE_PERIOD / 2, [])
+
+
+def release_offsets(stop, lead=0.0, step_offset=None):
+    """Reference rises from the anchor on, as offsets from it, up to stop after it."""
+    rises = REFERENCE_PERIOD * np.arange(int(np.floor(stop / REFERENCE_PERIOD + 1e-9)) + 1) - lead
+    if step_offset is not None:
+        rises = np.where(rises >= step_offset, rises + PHASE_STEP, rises)
+    return rises
+
+
+def reference_points(rises, vdd):
+    """Reference PWL after the release as (offset from the anchor, volts), from t = 0."""
+    points = [(None, 0.0)]
+    for rise in rises:
+        fall = rise + REFERENCE_PERIOD / 2
+        points += [(rise - REFERENCE_EDGE / 2, 0.0), (rise + REFERENCE_EDGE / 2, vdd),
+                   (fall - REFERENCE_EDGE / 2, vdd), (fall + REFERENCE_EDGE / 2, 0.0)]
+    return points
+
+
+def anchored_pwl(name, points):
+    """Control lines that build a PWL vector from (offset from the anchor, value) points.
+
+    compose takes only a few hundred values and ngspice cannot assign a range, so every value
+    is set on its own line. A point without offset stands at t = 0.
+    """
+    lines = [f"let {name} = vector({2 * len(points)})"]
+    for index, (offset, value) in enumerate(points):
+        time = "0" if offset is None else f"anchor + {offset:.9e}"
+        lines += [f"let {name}[{2 * index}] = {time}", f"let {name}[{2 * index + 1}] = {value:.4f}"]
+    return lines
+
+
+def split_transient(step, finish, rises, vdd, saves):
+    """Control lines of one run: free part, release timed from fb, and the stop at anchor + finish."""
+    level = f"{vdd / 2:.4f}"
+    release = -REFERENCE_PERIOD / 2
+    upper = START_TIME + 2 * REFERENCE_PERIOD + finish + 1e-9
+    return [
+        # pause on the first fb rise after START_TIME
+        f"stop when time > {START_TIME:.6e}",
+        f"tran {step:.3e} {upper:.6e} 0 {step:.3e}",
+        "delete all",
+        f"stop when {FEEDBACK_PIN} < {level}",
+        "resume",
+        "delete all",
+        f"stop when {FEEDBACK_PIN} > {level}",
+        "resume",
+        "delete all",
+
+        # anchor one fb period ahead
+        f"meas tran fb_edge when {FEEDBACK_PIN}={level} rise=last",
+        f"let before = fb_edge - {1.5 * REFERENCE_PERIOD:.6e}",
+        f"meas tran fb_before when {FEEDBACK_PIN}={level} rise=1 td=$&before",
+        "let anchor = 2 * fb_edge - fb_before",
+        "print anchor",
+
+        # reference and detector reset from the anchor on
+        *anchored_pwl("reference", reference_points(rises, vdd)),
+        "alter @vref[pwl] = reference",
+        "let hold = vector(6)",
+        "let hold[0] = 0", f"let hold[1] = {vdd:.4f}",
+        f"let hold[2] = anchor + {release:.9e}", f"let hold[3] = {vdd:.4f}",
+        f"let hold[4] = anchor + {release + 50e-12:.9e}", "let hold[5] = 0",
+        "alter @vset_pfd_rst[pwl] = hold",
+
+        # on to the stop
+        f"let finish = anchor + {finish:.9e}",
+        "stop when time > $&finish",
+        "resume",
+        "set wr_singlescale",
+        f"wrdata waves.txt {' '.join(saves)}",
+    ]
+
+
+SPLIT_PAUSES = 4              # START_TIME, fb low, fb rise and the stop
+INTERRUPTED = re.compile(r"^(tran )?simulation interrupted$", re.I)
+
+
+def pause_lines(log):
+    """Indices of the doAnalyses lines that report a pause: each is followed by an interrupted line.
+
+    The message is not always "pause requested". The first pause of a transistor run printed
+    "Too many iterations without convergence" and the run went on to its stop.
+    """
+    lines = [line.strip() for line in log.splitlines()]
+    pauses = []
+    for index, line in enumerate(lines):
+        if line.lower().startswith("doanalyses:"):
+            following = next((later for later in lines[index + 1:] if later), "")
+            if INTERRUPTED.match(following):
+                pauses.append(index)
+    return pauses
+
+
+def run_split(text, folder, name):
+    """ngspice.run for a deck of split_transient, which must pause exactly SPLIT_PAUSES times."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path, log_path = folder / f"{name}.sp", folder / f"{name}.log"
+    deck_path.write_text(text)
+    log_path.unlink(missing_ok=True)
+    spiceinit = folder / ".spiceinit"
+    if not spiceinit.exists():
+        spiceinit.write_text(ngspice.SPICEINIT)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_path.name, "-o", log_path.name], cwd=folder,
+                                capture_output=True, text=True)
+    except FileNotFoundError:
+        raise ngspice.NgspiceError("ngspice is not on PATH") from None
+
+    log = log_path.read_text(errors="replace") if log_path.exists() else ""
+    output = "\n".join((result.stdout, result.stderr, log))
+    tail = "\n".join(output.splitlines()[-30:])
+    if result.returncode != 0:
+        raise ngspice.NgspiceError(f"ngspice exited with {result.returncode} on {deck_path}:\n{tail}")
+    if not log:
+        raise ngspice.NgspiceError(f"ngspice wrote no log for {deck_path}:\n{tail}")
+    pauses = pause_lines(log)
+    kept = "\n".join(line for index, line in enumerate(log.splitlines()) if index not in pauses)
+    errors = ngspice.log_errors("\n".join((result.stdout, result.stderr, kept)))
+    if errors:
+        raise ngspice.NgspiceError(f"ngspice reported an error on {deck_path}: {errors[0]}\n{tail}")
+    if len(pauses) != SPLIT_PAUSES:
+        raise ngspice.NgspiceError(f"{name} paused {len(pauses)} times, expected {SPLIT_PAUSES}:\n{tail}")
+    return log
+
+
+def printed_value(log, label, name):
+    found = re.findall(rf"^{label}\s*=\s*(\S+)\s*$", log, re.M)
+    if len(found) != 1:
+        raise ngspice.NgspiceError(f"{name} printed {label} {len(found)} times")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ngspice.NgspiceError(f"{name} printed {label} as {found[0]!r}") from None
+    if not np.isfinite(value):
+        raise ngspice.NgspiceError(f"{name} printed a non-finite {label}")
+    return value
+
+
+def parse_anchor(log, name):
+    """The anchor of a split run, whose release must come after the fb edge that it paused on."""
+    edge, anchor = printed_value(log, "fb_edge", name), printed_value(log, "anchor", name)
+    if anchor - REFERENCE_PERIOD / 2 <= edge:
+        raise ngspice.NgspiceError(f"{name} put the anchor at {anchor:.4e} s, which releases the detector "
+                                   f"before the fb edge at {edge:.4e} s that timed it")
+    return anchor
+
+
+def simulate_split(corner, name, text, columns):
+    """Waves of one split run, its anchor, time points and analysis seconds."""
+    folder = corner.folder / name
+    log = run_split(text, folder, name)
+    points, seconds = run_cost(log, name)
+    anchor = parse_anchor(log, name)
+    table = ngspice.read_table(folder / "waves.txt")
+    if table.shape[1] != columns + 1:
+        raise SystemExit(f"loopbench: {name} wrote {table.shape[1]} columns, expected {columns + 1}")
+    return increasing(table), anchor, points, seconds
+
+
 def increasing(table):
     """Rows whose time is later than every row before them.
 
@@ -342,7 +516,7 @@ def settling_run(corner, calibration, presets, step=SETTLING_STEP):
 
     anchor = edges[-1]
     pfd_release = anchor - REFERENCE_PERIOD / 2
-    step_time = anchor + 2.75 * REFERENCE_PERIOD
+    step_time = anchor + STEP_OFFSET
     stop = step_time + SETTLE_BUDGET
     rises = reference_rises(anchor, stop, [(step_time, PHASE_STEP)])
     progress(f"settling run from {free_stop * 1e9:.0f} ns of free run, release at {pfd_release * 1e9:.2f} ns, "
@@ -390,33 +564,37 @@ def phase_figures(corner, table, release, step_time, run):
 
 
 # TRANSISTOR RUN
-# Every block as transistors, started at the calibrated lock point. A free run times the divider's
-# edges with the detector held, then ten reference cycles lead them by 300 ps: each fb period must
-# hold 32 oscillator cycles, and over the first three the pump must raise the C1 voltage difference.
+# Every block as transistors, started at the calibrated lock point. The divider's edges time the
+# release, and ten reference cycles lead them by 300 ps: each fb period must hold 32 oscillator
+# cycles, and over the first three the pump must raise the C1 voltage difference.
+
+def check_anchor(corner, table, column, anchor, release, name):
+    """The first fb edge after the release must land on the anchor that the run predicted."""
+    edges = fb_edges(table, column, corner.vdd / 2, release)
+    if edges.size == 0:
+        raise SystemExit(f"loopbench: {name} gave no fb edge after the release")
+    miss = edges[0] - anchor
+    if abs(miss) > ANCHOR_TOLERANCE:
+        raise SystemExit(f"loopbench: {name} put its first fb edge {miss * 1e12:+.1f} ps from the predicted anchor")
+    return miss
+
 
 def transistor_run(corner, calibration, presets, cycles=CHECK_CYCLES, name="transistor", lead=CHECK_LEAD,
                    step_time=None):
     level = corner.vdd / 2
     saves = [REFERENCE_CLOCK, FEEDBACK_CLOCK, "v(xcore.vctp)", "v(xcore.vctn)", "v(out_ip)-v(out_in)",
              "v(xcore.xlf.zero_p)-v(xcore.xlf.zero_n)", FEEDBACK_PIN]
-    free_stop = START_TIME + 2 * REFERENCE_PERIOD
-    idle = deck(corner, calibration, reference_rises(5e-9, free_stop, []), 1.0, settling=False,
-                analysis=transient(TRANSISTOR_STEP, free_stop, saves), presets=presets)
-    table, free_points, free_seconds = simulate(corner, f"{name}_free", idle, len(saves))
-    edges = fb_edges(table, 7, level, START_TIME / 2)
-    if len(edges) < 2:
-        raise SystemExit("loopbench: the divider gave fewer than two edges in the free run")
+    finish = (cycles + 0.5) * REFERENCE_PERIOD
+    rises = release_offsets(finish, lead, step_time)
+    text = deck(corner, calibration, free_rises(), 1.0, settling=False,
+                analysis=split_transient(TRANSISTOR_STEP, finish, rises, corner.vdd, saves), presets=presets)
+    progress(f"{name} run, every block as transistors, {cycles} reference cycles after the release")
+    table, anchor, points, seconds = simulate_split(corner, name, text, len(saves))
 
-    anchor = edges[-1]
     pfd_release = anchor - REFERENCE_PERIOD / 2
-    shifts = [(pfd_release, -lead)] + ([(anchor + step_time, PHASE_STEP)] if step_time else [])
-    stop = anchor + (cycles + 0.5) * REFERENCE_PERIOD
-    rises = reference_rises(anchor, stop, shifts)
-    progress(f"{name} run, every block as transistors, {cycles} reference cycles to {stop * 1e9:.0f} ns")
-    text = deck(corner, calibration, rises, pfd_release, settling=False,
-                analysis=transient(TRANSISTOR_STEP, stop, saves), presets=presets)
-    table, points, seconds = simulate(corner, name, text, len(saves))
-
+    miss = check_anchor(corner, table, 7, anchor, pfd_release, name)
+    progress(f"{name} run released at {pfd_release * 1e9:.2f} ns, first fb edge {miss * 1e12:+.2f} ps "
+             f"from the predicted anchor, stop at {(anchor + finish) * 1e9:.0f} ns")
     time = table[:, 0]
     feedback = fb_edges(table, 2, level, pfd_release)
     oscillator = measure.crossings(time, table[:, 5], 0.0, "rise")
@@ -431,10 +609,10 @@ def transistor_run(corner, calibration, presets, cycles=CHECK_CYCLES, name="tran
         raise SystemExit("loopbench: the transistor run ended before the correction window")
     correction = float(integral[settled] - integral[release])
     figures = {"fb_count_min": min(counts), "fb_count_max": max(counts), "correction_mv": correction * 1e3,
-               "transistor_points": free_points + points, "transistor_cpu_s": free_seconds + seconds}
+               "transistor_points": points, "transistor_cpu_s": seconds}
     if step_time:
         figures.update(phase_figures(corner, table, pfd_release, anchor + step_time, name))
-    progress(f"{name} run done, {free_points + points} time points in {free_seconds + seconds:.0f} s")
+    progress(f"{name} run done, {points} time points in {seconds:.0f} s")
     return figures
 
 
@@ -455,9 +633,9 @@ def main():
     print(f"preset_cmfb_v = {presets['xcore.xcp.cmfb']:.4f}")
 
     if arguments.full:
-        cycles = int((2.75 * REFERENCE_PERIOD + SETTLE_BUDGET) / REFERENCE_PERIOD)
+        cycles = int((STEP_OFFSET + SETTLE_BUDGET) / REFERENCE_PERIOD)
         figures = transistor_run(corner, calibration, presets, cycles=cycles, name="full", lead=0.0,
-                                 step_time=2.75 * REFERENCE_PERIOD)
+                                 step_time=STEP_OFFSET)
         report(figures, ("hold_error_ps", "settle_us", "peak_error_ps", "fb_count_min", "fb_count_max",
                          "transistor_points", "transistor_cpu_s"))
         return

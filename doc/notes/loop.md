@@ -27,8 +27,16 @@ The loop bench therefore uses the two-run form of the specification at every cor
   point and a 1 ns reference step follows three cycles later. The rows lock_typical and
   lock_corners come from this run.
 - Transistor run. Every block is transistors, started at the calibrated lock point with the
-  reference 300 ps ahead of fb for ten cycles. Each fb period must hold 32 oscillator cycles,
-  and the pump must raise vd. The project's own rows lock_count and lock_correction hold these.
+  detector held. The run times its own release from its fb edges, and the reference then leads
+  fb by 300 ps for ten cycles. Each fb period must hold 32 oscillator cycles, and the pump must
+  raise vd. The project's own rows lock_count and lock_correction hold these.
+
+The transistor run pauses on the first fb rise after 40 ns, measures the fb period before it and
+places the anchor one period later. The control script then rewrites the reference and the
+detector's reset relative to the anchor (alter on their PWL vectors) and resumes to the stop.
+The release comes 5 ns before the anchor, so it always lies ahead of the pause. The bench checks
+that the first fb edge after the release lands within 10 ps of the anchor and that the run paused
+exactly four times.
 
 The phase error is read at the detector's flip-flop clocks (xpfd.ref_clk and xpfd.fb_clk), behind
 the two matched receiving paths of the detector, so that the edge shapes at the ref and fb pins do
@@ -109,6 +117,134 @@ vd = -0.16 V, 2026-12-20, schematic):
 The settling run therefore takes 10 to 13 CPU minutes a corner at 1.4 us, not the 5 minutes we
 aimed at. KLU and device bypass did not help: KLU overflowed the varactor model's cosh at the
 operating point, and bypass saved 5% on a free run.
+Two later attempts to take fewer points between the pulses, with a tighter truncation tolerance
+and with a pacing sine, are listed under Attempts that did not pay (Run cost, below).
+
+## Run cost
+
+We traced the cost of the bench at tt on the present netlists before changing it (`signoff sim
+signoff/qpll.toml loop --corner tt`, 2026-12-21, schematic with the extracted bank). The machine
+ran three other benches at the same time (load average 7 to 9), so every CPU figure below is
+about 1.7 times what the clean-clone CI run of commit 5eeaac7 printed for the same runs, and
+only runs made under that load are compared. The whole bench took 3,674 s of user time
+(61 minutes) and 47 minutes of wall time. Its own figures were those of the CI run to the last
+digit.
+
+| Part | ngspice runs | Time points | Newton iterations | Analysis CPU (s) |
+|---|---|---|---|---|
+| calibration | 17 | | | not printed (2.7 min of wall time on two workers) |
+| operating point | 2 | | | 4 |
+| settling run, 60 ns free run | 1 | 3,196 | 10,875 | 54 |
+| settling run from t = 0 | 1 | 80,508 | 296,064 | 1,794 |
+| transistor run, 60 ns free run | 1 | 10,084 | 36,648 | 314 |
+| transistor run from t = 0 | 1 | 26,264 | 95,666 | 828 |
+| model comparison | 3 | 40,980 | | 447 |
+
+- Every ngspice run spends 9 to 32 s reading the kit's models and expanding the parameters of
+  each device before its analysis starts. This time is not in the analysis figures above.
+- Points against the step. 89% of the settling run's points (65,370 of 80,508) sit at the 20 ps
+  maximum step, and the other 15,136 cover 173 ns after the breakpoints of the reference and of
+  the dac_bridge edges, where ngspice starts again at a tenth of the step. The transistor run
+  takes 98.7% of its points at the 6 ps maximum. Both runs are set by their maximum step.
+- Newton iterations. Both runs take 3.6 to 3.7 iterations a point, and 65 to 70% of the analysis
+  time goes into loading the devices, 17 to 20% into factoring the matrix of 3,255 (settling) or
+  4,195 (whole core) equations.
+- Repeated work. Each free run was simulated a second time, in full, at the start of the run
+  after it: 10,084 points and 314 s in the transistor run, 3,196 points and 54 s in the settling
+  run, and one ngspice start each.
+
+The cost of a point by block comes from short design runs of the settling deck (45 ns at 20 ps
+with the detector running, tt, 2026-12-21, schematic with the extracted bank), each with one
+more copy of a block on its own nodes. The machine load moved between runs, so each figure is
+good to about 1 ms a point.
+
+| Block added | Equations | CPU a point (ms) | Against the settling deck |
+|---|---|---|---|
+| none (settling deck) | 3,255 | 19.2 | |
+| one varactor bank, extracted | +372 | +4.3 | +22% |
+| bias | +247 | +3.7 | +19% |
+| pump | +550 | +2.3 | +12% |
+| filter | +199 | +2.1 | +11% |
+| last divider stage and fb driver | +200 | +2.0 | +10% |
+| detector | +753 | +1.2 | +6% |
+
+The two extracted banks are the largest part of a settling point. The pump's 224 and 448 um
+devices (nf = 112) are one BSIM4 instance each, because nf only sets the geometry in the kit's
+model, so they cost what any other device of the pump costs.
+
+## Changes for run cost
+
+The transistor run no longer repeats its free run. It starts with the detector held, pauses on
+the first fb rise after 40 ns and goes on from the same state (first section), so the 60 ns
+start of the whole core is simulated once and ngspice starts once. The release and the stop keep
+their places relative to the fb edges, and the anchor falls in 50 to 60 ns as before. The fb
+period still grows by about 1 ps a cycle at 40 to 50 ns while the oscillator settles, so the
+realised lead is 300 ps within about 2 ps (the first fb edge came 1.19, 0.66 and 1.32 ps after
+the predicted anchor at tt, ss and ff).
+
+The settling run is unchanged. Its hold error scatters by 1 to 2 ps from cycle to cycle on the
+tail of the step response, and any change to its time steps moves the worst of the last 20
+cycles by about that much (Attempts that did not pay, below), which the 1 ps allowed against the
+present bench does not cover.
+
+The table compares the present bench with this one, corner by corner (schematic with the
+extracted bank, 2026-12-21, all beside other jobs). At tt both columns are `signoff sim
+signoff/qpll.toml loop --corner tt` runs, the "before" one above and the "after" one on this
+commit. At ss and ff the "before" column comes from the bench's own functions at the previous
+commit, run one ngspice process at a time with the corner's header and cells from `signoff sim`.
+The "after" transistor runs there are the same functions at this commit, with the calibration and
+operating point of the "before" run, whose code is unchanged. Their decks are the ones the bench
+writes, to the byte. The settling run and the model comparison are unchanged, and at tt the
+"after" run printed their figures to the last digit again.
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| band, pump code, lock point vd (V) | 4, 3, -0.1264 | same | 5, 4, +0.1338 | same | 2, 4, -0.0581 | same |
+| hold error (ps) | 3.243 | 3.243 | 14.82 | unchanged | 0.924 | unchanged |
+| settling time to 20 ps (us) | 0.764 | 0.764 | 0.954 | unchanged | 0.664 | unchanged |
+| peak error (ps) | -989.5 | -989.5 | -980.0 | unchanged | -998.0 | unchanged |
+| fb period in oscillator cycles | 32 to 32 | 32 to 32 | 32 to 32 | 32 to 32 | 32 to 32 | 32 to 32 |
+| C1 correction (mV) | 6.317 | 6.336 | 5.425 | 5.435 | 10.84 | 10.89 |
+| model settling and peak error (%) | 7.51, 1.07 | 7.51, 1.07 | not run | not run | not run | not run |
+| settling run, time points | 83,704 | 83,704 | 81,718 | unchanged | 85,942 | unchanged |
+| settling run, CPU (s) | 1,847 | 1,368 | 1,344 | unchanged | 1,475 | unchanged |
+| transistor run, time points | 36,348 | 26,102 | 36,644 | 26,384 | 36,304 | 26,059 |
+| transistor run, Newton iterations | 132,314 | 95,296 | 126,557 | 91,455 | 142,482 | 102,654 |
+| transistor run, CPU (s) | 1,143 | 605 | 864 | 554 | 804 | 573 |
+
+The transistor run takes 28% fewer time points and Newton iterations at every corner, and the
+correction moves by 0.4% at most. The CPU seconds fall by more than that, and the unchanged
+settling run by 26% at tt, only because the load was lighter during the later runs. The whole
+bench at tt took 2,911 s of user time (48.5 minutes) and 36 minutes of wall time after the change,
+against 3,674 s and 47 minutes before, so it stays far above its share of 20 CPU minutes a
+corner. The settling run is most of it.
+
+## Attempts that did not pay
+
+Five other changes were tried and left out. The runs are design runs of the bench's own
+functions with the calibration and operating point of the "before" runs above (2026-12-21,
+schematic with the extracted bank), beside other jobs.
+
+- The settling run released in the same run, as the transistor run now is, took 78,636 points
+  against 83,704 at tt and 76,588 against 81,718 at ss. Its hold error read 2.20 against 3.24 ps
+  at tt and 13.80 against 14.82 ps at ss, and its settling time 0.734 against 0.764 us and 0.984
+  against 0.954 us. The error records differ by 1 to 5 ps in single cycles of the step response,
+  which is the scatter of the error itself, and the hold error moved by just over the 1 ps
+  allowed.
+- A 200 ps maximum step in the settling run with a tighter truncation tolerance (trtol = 1)
+  took 32,320 points against 80,508, but 9,886 steps were rejected and every point needed 5.4
+  iterations, so the run took 1,090 s against 1,794 s. The error scattered by 1 to 2 ps from
+  cycle to cycle, and the hold error read 4.65 ps against 3.24 ps, outside the 1 ps we allow.
+- A pacing sine (8.5 GHz, gated onto a 1 pF capacitor of its own) held the settling run's step
+  at 20 ps or less from 1.6 ns before to 1.2 ns after each reference edge, with up to 200 ps in
+  between. The run took 74,852 points, 25,429 rejected steps and 1,722 s, so it saved nothing,
+  and the hold error read 2.00 ps.
+- Device bypass (bypass = 1) saved about 15% a point on the settling deck, but the transistor
+  run's C1 correction read 2.13 mV against 6.32 mV, so it changes what the run measures.
+- Eight calibration points to one ngspice run, each reached by alter, spared the model reading
+  but not the time: each transient after an alter took 17 to 30 s, as long as a separate run
+  with its own reading (13 to 20 s), and the frequencies moved by up to 1.2 kHz because each
+  operating point started from the last solution.
 
 ## Common mode at start
 
@@ -176,7 +312,7 @@ Three causes were found for the difference between the runs:
   stage and fb driver are now transistors in the settling run.
 - The pump's steered tail nodes follow the lines (Front end note, pump section).
 
-## Failures met
+## Design failures
 
 - The settling run first took ten Newton iterations a step. Its phase integrator put the
   oscillator frequency in amperes on a 1 F capacitor, so gigaamperes sat in the matrix beside
@@ -209,6 +345,18 @@ Three causes were found for the difference between the runs:
   are now absolute.
 - With 1.1 us after the step the hold error at ss read 12.3 ps, most of it the slow tail of the
   step response. The settling run now lasts 1.4 us after the step.
+- The first transistor run that paused on fb was refused, although it ran to its stop with all
+  four pauses. Its first pause printed "doAnalyses: Too many iterations without convergence" in
+  place of "pause requested", which we read as the last message ngspice had stored. The bench now
+  takes a doAnalyses line followed by "simulation interrupted" as a pause, requires exactly four,
+  and still fails on every other error line.
+- ngspice's compose stopped at a few hundred values ("compose: too many args"), and let cannot
+  assign a range of a vector, so the reference PWL after the release (1,146 values in the run of
+  `make loop-full`) is set one element a line.
+- The first anchor was two fb periods after the second fb edge past 20 ns. The fb period of the
+  whole core still grows by 1 to 1.6 ps a cycle there, so in the fb edges of the tt transistor run
+  above that anchor would have missed the edge by 4.3 ps. The run now pauses on the fb rise after
+  40 ns and predicts one period.
 
 ## Static phase offset
 
