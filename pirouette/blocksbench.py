@@ -140,6 +140,13 @@ def search(points, parameters):
 def calibrate(corner):
     """Band and tuning points as the controller calibrates at this corner."""
     points = TuningPoints(corner.folder / "calibration")
+    band = controller_band(points)
+    points.measure([(b, 0.0) for b in (band - 1, band + 1) if b in vcobench.BANDS])
+    return band, points
+
+
+def controller_band(points):
+    """The band that the controller's search and trim keep, from the points they count."""
     typical = model.LoopParameters.typical()
     band = search(points, typical)
     lock, _ = model.trim_band(points.fit(band), TRIM_VD, typical, TRIM_TARGET)
@@ -150,8 +157,7 @@ def calibrate(corner):
             band, lock = neighbour, other
     if abs(lock) > loopbench.LOCK_RANGE:
         raise loopbench.CalibrationError(f"calibration fails, the best band's lock point is {lock:+.3f} V")
-    points.measure([(b, 0.0) for b in (band - 1, band + 1) if b in vcobench.BANDS])
-    return band, points
+    return band
 
 
 def with_runs(points, step):

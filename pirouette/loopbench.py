@@ -121,20 +121,20 @@ def pump_code(fit, lock_vd):
 
 
 def calibrate(corner):
-    folder = corner.folder / "calibration"
-    frequencies = []
-    for band in vcobench.BANDS:
-        jobs = [(band, vd, 0.0, vcobench.TUNE_STOP, vcobench.WINDOW) for vd in (-TRIM_VD, TRIM_VD)]
-        frequencies.append(vcobench.run_all(folder, jobs))
-        progress(f"calibration band {band}: {frequencies[-1][0] / 1e9:.4f} GHz at vd -0.3 V, "
-                 f"{frequencies[-1][1] / 1e9:.4f} GHz at +0.3 V")
-    frequencies = np.array(frequencies)
-    band, lock_point, kvco = trim(frequencies)
+    # blocksbench imports this module, so it is imported here
+    from pirouette import blocksbench
+
+    # the points that the controller's search and trim count, as in the blocks bench
+    points = blocksbench.TuningPoints(corner.folder / "calibration")
+    band = blocksbench.controller_band(points)
+    for (searched, vd), frequency in sorted(points.frequencies.items()):
+        progress(f"calibration band {searched}: {frequency / 1e9:.4f} GHz at vd {vd:+.1f} V")
+    low, centre, high = points.measure([(band, -TRIM_VD), (band, 0.0), (band, TRIM_VD)])
+    _, lock_point, kvco = trim([[low, high]])
 
     # quadratic through the trim points and the centre, for the settling run's oscillator
-    centre = vcobench.run_point(folder, band, 0.0, 0.0, vcobench.TUNE_STOP, vcobench.WINDOW)
     points = np.array([-TRIM_VD, 0.0, TRIM_VD])
-    c2, c1, c0 = np.polyfit(points, [frequencies[band, 0], centre, frequencies[band, 1]], 2)
+    c2, c1, c0 = np.polyfit(points, [low, centre, high], 2)
     roots = np.roots([c2, c1, c0 - TARGET_HZ])
     roots = roots[np.isreal(roots)].real
     if roots.size == 0:
