@@ -651,6 +651,7 @@ def main():
     report(figures, ("hold_error_ps", "settle_us", "peak_error_ps", "fb_count_min", "fb_count_max", "correction_mv",
                      "settling_points", "settling_cpu_s", "transistor_points", "transistor_cpu_s",
                      "model_settle_us", "model_peak_ps", "settle_error_pct", "peak_error_pct"))
+    print(f"spice_cpu_s = {ngspice.children_cpu_seconds():.1f}")
 
 
 def model_comparison(corner, calibration):
