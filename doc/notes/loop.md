@@ -219,6 +219,34 @@ bench at tt took 2,911 s of user time (48.5 minutes) and 36 minutes of wall time
 against 3,674 s and 47 minutes before, so it stays far above its share of 20 CPU minutes a
 corner. The settling run is most of it.
 
+## Controller's calibration points and the joined switch fingers
+
+Two later changes reach the loop bench from outside it. The calibration now counts the points
+that the controller's own search and trim count, as the blocks bench does (the search at vd = 0
+MSB first, the trim points of the band it keeps and the neighbour's when the lock point lies
+beyond 0.15 V), so it runs about 5 oscillator points a corner in place of 17. The band, pump code
+and quadratic come from the same decks as before. The extracted banks also hold their switch
+fingers as one nf instance each now (layout note). The bench was run on both changes at tt and ss
+(`signoff sim signoff/qpll.toml loop --corner CORNER`, 2026-12-21, schematic with the extracted
+bank, the two corners beside two other benches):
+
+| Figure | tt | ss |
+|---|---|---|
+| oscillator runs of the calibration | 5 | 5 |
+| band, pump code, lock point vd (V) | 4, 3, -0.1266 | 5, 4, +0.1360 |
+| hold error (ps) | 1.864 (3.243 before) | 14.90 (14.82 before) |
+| settling time to 20 ps (us) | 0.764 | 0.944 |
+| peak error (ps) | -989.5 | -979.7 |
+| C1 correction (mV) | 6.336 | 5.433 |
+| model settling and peak error (%) | 7.51, 1.06 | 14.24, 2.07 |
+| settling run, time points and CPU (s) | 83,668 and 1,010 | 81,737 and 945 |
+| transistor run, time points and CPU (s) | 26,102 and 506 | 26,384 and 488 |
+
+The lock point moved by 0.2 mV at tt and 2.2 mV at ss with the joined switch fingers, and the hold error at tt by
+1.4 ps. That is the settling run's own scatter of 1 to 2 ps from cycle to cycle on the tail of
+the step, moved by a netlist that is equivalent but not identical, and not a change of its steps.
+ss moved by 0.08 ps. ff was not run on these changes before the sign-off run.
+
 ## Attempts that did not pay
 
 Five other changes were tried and left out. The runs are design runs of the bench's own

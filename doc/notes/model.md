@@ -186,7 +186,7 @@ tests/faults/model_c1_half_units.patch draws the C1 units of xschem/lf.sch 45 um
 
 With the patch applied to a copy of the tree (`make netlists`, then `signoff sim signoff/qpll.toml blocks --corner tt`), the filter run fitted C1 = 16.64 pF and the bench printed pm_deg = 51.39 against 58.15 without it (runs of 2026-12-21 with the 45 um units and the extracted bank), so phase_margin fails at tt. With the earlier 38.5 um units and the schematic bank the same run gave 48.09 against 59.92 deg. While phase_margin missed at ff on the extracted bank with 38.5 um units, the fault could catch nothing and stood on the pending list.
 
-The fault reran the whole bench at every corner, 10 to 13 CPU minutes each. The dynamics mode catches it as well (Dynamics mode), so a fault aimed at a row on dynamics.pm_deg needs the short runs alone.
+The fault reran the whole bench at every corner, 10 to 13 CPU minutes each. signoff/qpll.toml now holds the dynamics mode as the bench dynamics, with the project's row dynamics_phase_margin (dynamics.pm_deg, at least 55 deg), and the fault is aimed at that row, so it reruns the short runs alone. With the bank's switch fingers joined (layout note) the dynamics bench at tt gave pm_deg = 58.15, bw_min_mhz = 3.743 and bw_max_mhz = 5.017 in 229 s of ngspice CPU (`signoff sim signoff/qpll.toml dynamics --corner tt`, 2026-12-21, beside one other bench), and the full bench gave the same figures, jitter_ps = 1.2341, in 248 s.
 
 ## Design failures met
 

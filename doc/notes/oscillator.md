@@ -555,6 +555,12 @@ At ss and ff the bench was not run whole in its final form. The tuning, differen
 
 The gains before the change are the 55 to 70 ns windows of the 150 ns runs above, which share their first 70 ns with the bench's runs. The CMRR-only runs took 848 s (ss) and 1019 s (ff) of user CPU.
 
+### Joined switch fingers
+
+The merged extraction of the bank now also holds each bit's switch fingers as one nf instance, as the schematic does (layout note), which took about 40% off a point of the level. The vco bench at tt on it (`signoff sim signoff/qpll.toml vco --corner tt`, extracted bank, 2026-12-21, beside one other bench) gave band_low_ghz 3.009, band_high_ghz 3.405, band_overlap_pct 132.8, cmrr_db 30.4 and temp_margin_mhz 16.47, against 3.009, 3.4049, 132.9, 30.4 and 16.51 before. Its ngspice runs took 1,152 s of analysis, so the bench stays above its share of 10 CPU minutes a corner, and the common-mode runs (646 s of it) remain the place to cut.
+
+The switches now draw one mismatch value each in place of one a finger, so the kit's random draws fall differently on every device after them, and the 12 fixed-seed samples of the iq bench are a new set. At tt they gave iq_error 0.068 to 1.924 deg (worst sample 5) and output swing 1,279.6 mVppd without mismatch (`signoff sim signoff/qpll.toml iq --corner tt`, 2026-12-21), against a worst of 2.563 deg (sample 10) on the earlier draw.
+
 ## Design failures we met
 
 - **No oscillation in the first netlists.** nrd and nrs were set to 0.29 um over the finger width rather than over the whole width, which put tens of ohms in series with every finger. The bank Q at 3.2 GHz fell to 5 with the switches on and the loaded tank Q to about 4 (AC run of varbank, tt). With nrd = nrs = 0.29 / W the bank Q is 30 and the level oscillates at about 2 Vppd.
