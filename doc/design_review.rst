@@ -400,3 +400,38 @@ from the extracted layout unless said otherwise, and every run was made on 2026-
        (copy of the tree with the new sheet, 2026-12-21, and 57.03 deg worst in the clean-clone CI
        run of commit 5eeaac7); the model fault halves C1, gives 51.39 deg at tt and is caught in
        that CI run
+   * - L8
+     - After the varactors were joined, the 56 switch fingers of each bank, extracted one device
+       each with their own body-resistor nodes, still took about 40% of an oscillator point.
+     - medium
+     - The merge joins the parallel fingers of each switch and driver into one nf instance, the
+       schematic's form, with the fingers' junction areas added up. The switches keep one
+       mismatch draw each, as in the schematic.
+     - two vco points at tt on both netlists, within 0.02 MHz and about 40% cheaper (layout note);
+       vco, iq, loop, blocks and spur benches at tt on the joined netlist
+
+Review of the CI cost
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V7
+     - The whole CI cost 315 CPU minutes (59.5 minutes on 8 cores) against 200, so that it would
+       not land on a 2-core machine within 120 minutes. The model fault reran the whole blocks
+       bench at three corners.
+     - high
+     - Bench by bench: the vco bench reads the kit once per worker, every ngspice run sets the
+       kit switch, the spur search starts from the balance on record, the blocks and loop benches
+       calibrate on the controller's own points, the transistor run times its release in the same
+       run, the extraction joins the switch fingers, the power deck runs 120 ns, and the model
+       fault is aimed at the short dynamics bench. The settling run and the vco bench's
+       common-mode runs were not cut, and 220 CPU minutes remain.
+     - README bench table from the clean-clone CI run of commit 992ead3 (220 CPU minutes, 60.4
+       minutes wall); ci-cpu-budget and settling-run-cpu on the pending list
