@@ -389,7 +389,8 @@ def run_split(text, folder, name):
 
 
 def printed_value(log, label, name):
-    found = re.findall(rf"^{label}\s*=\s*(\S+)\s*$", log, re.M)
+    """The number printed once as label = value in a log."""
+    found = re.findall(rf"^\s*{re.escape(label)}\s*=\s*(\S+)\s*$", log, re.M | re.I)
     if len(found) != 1:
         raise ngspice.NgspiceError(f"{name} printed {label} {len(found)} times")
     try:
@@ -457,19 +458,7 @@ def fb_edges(table, column, level, after):
 
 def parse_operating_point(log, nodes=PRESET_NODES):
     """Node voltages from the print lines of an op run; every node must be there exactly once."""
-    values = {}
-    for node in nodes:
-        found = re.findall(rf"^\s*v\({re.escape(node)}\)\s*=\s*(\S+)\s*$", log, re.M | re.I)
-        if len(found) != 1:
-            raise ngspice.NgspiceError(f"the operating point printed v({node}) {len(found)} times")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise ngspice.NgspiceError(f"the operating point printed v({node}) as {found[0]!r}") from None
-        if not np.isfinite(value):
-            raise ngspice.NgspiceError(f"the operating point printed a non-finite v({node})")
-        values[node] = value
-    return values
+    return {node: printed_value(log, f"v({node})", "the operating point") for node in nodes}
 
 
 GMIN_STEPPING = ("", "gminfactor=3", "gminfactor=2")
