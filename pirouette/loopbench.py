@@ -5,7 +5,6 @@ import csv
 import json
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -358,32 +357,10 @@ def pause_lines(log):
 
 def run_split(text, folder, name):
     """ngspice.run for a deck of split_transient, which must pause exactly SPLIT_PAUSES times."""
-    folder.mkdir(parents=True, exist_ok=True)
-    deck_path, log_path = folder / f"{name}.sp", folder / f"{name}.log"
-    deck_path.write_text(text)
-    log_path.unlink(missing_ok=True)
-    spiceinit = folder / ".spiceinit"
-    if not spiceinit.exists():
-        spiceinit.write_text(ngspice.SPICEINIT)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck_path.name, "-o", log_path.name], cwd=folder,
-                                capture_output=True, text=True)
-    except FileNotFoundError:
-        raise ngspice.NgspiceError("ngspice is not on PATH") from None
-
-    log = log_path.read_text(errors="replace") if log_path.exists() else ""
-    output = "\n".join((result.stdout, result.stderr, log))
-    tail = "\n".join(output.splitlines()[-30:])
-    if result.returncode != 0:
-        raise ngspice.NgspiceError(f"ngspice exited with {result.returncode} on {deck_path}:\n{tail}")
-    if not log:
-        raise ngspice.NgspiceError(f"ngspice wrote no log for {deck_path}:\n{tail}")
+    log = ngspice.run(text, folder, name, expected=pause_lines)
     pauses = pause_lines(log)
-    kept = "\n".join(line for index, line in enumerate(log.splitlines()) if index not in pauses)
-    errors = ngspice.log_errors("\n".join((result.stdout, result.stderr, kept)))
-    if errors:
-        raise ngspice.NgspiceError(f"ngspice reported an error on {deck_path}: {errors[0]}\n{tail}")
     if len(pauses) != SPLIT_PAUSES:
+        tail = "\n".join(log.splitlines()[-30:])
         raise ngspice.NgspiceError(f"{name} paused {len(pauses)} times, expected {SPLIT_PAUSES}:\n{tail}")
     return log
 

@@ -42,8 +42,12 @@ def children_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run(deck_text, folder, name, timeout=None):
-    """Run a deck in batch mode in folder and return the log text."""
+def run(deck_text, folder, name, timeout=None, expected=None):
+    """Run a deck in batch mode in folder and return the log text.
+
+    expected, where given, takes the log and returns the indices of its lines that the deck
+    causes on purpose (the pauses of a stop and resume), which are then not read as errors.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -77,6 +81,10 @@ def run(deck_text, folder, name, timeout=None):
         raise NgspiceError(f"ngspice exited with {result.returncode} on {deck}:\n{_tail(output)}")
     if not text:
         raise NgspiceError(f"ngspice wrote no log for {deck}:\n{_tail(output)}")
+    if expected is not None:
+        skipped = set(expected(text))
+        kept = "\n".join(line for index, line in enumerate(text.splitlines()) if index not in skipped)
+        output = "\n".join((result.stdout, result.stderr, kept))
     errors = log_errors(output)
     if errors:
         raise NgspiceError(f"ngspice reported an error on {deck}: {errors[0]}\n{_tail(output)}")
