@@ -46,9 +46,9 @@ bkick_q xcore.xqvco.qn xcore.xqvco.qp i=4m*sin(2*pi*3.2e9*time)*(time<1n)
 .options method=trap noopiter
 .control
 set num_threads=1
-tran 6p 120n 0 6p
+tran 6p 100n 0 6p
 let supply_power = -v(vdd)*i(vsupply)
-meas tran power_w avg supply_power from=60n to=120n
+meas tran power_w avg supply_power from=60n to=100n
 let power_mw = power_w*1000
 print power_mw
 .endc

@@ -35,7 +35,10 @@ def points():
     found = []
     for code in CODES:
         for vd in VD_GRID:
-            for step_vd, step_cm in ((0, 0), (VD_STEP, 0), (-VD_STEP, 0), (0, CM_STEP), (0, -CM_STEP)):
+            # the centre itself is only printed, at vd = 0
+            if vd == 0.0:
+                found.append((code, 0.0, 0))
+            for step_vd, step_cm in ((VD_STEP, 0), (-VD_STEP, 0), (0, CM_STEP), (0, -CM_STEP)):
                 found.append((code, round(vd + step_vd, 6), step_cm))
     return found
 
@@ -114,11 +117,10 @@ def read_capacitances(log_text):
 
 
 def sensitivities(capacitance, code, vd, vd_step=VD_STEP, cm_step=CM_STEP):
-    """(C, dC/dvd, dC/dvcm) at one point, by central differences."""
-    centre = capacitance[code, round(vd, 6), 0.0]
+    """(dC/dvd, dC/dvcm) at one point, by central differences."""
     differential = (capacitance[code, round(vd + vd_step, 6), 0.0] - capacitance[code, round(vd - vd_step, 6), 0.0]) / (2 * vd_step)
     common = (capacitance[code, round(vd, 6), cm_step] - capacitance[code, round(vd, 6), -cm_step]) / (2 * cm_step)
-    return centre, differential, common
+    return differential, common
 
 
 def rejection_db(differential, common):
@@ -135,7 +137,7 @@ def worst_rejection(capacitance, codes=CODES, grid=VD_GRID):
     worst = None
     for code in codes:
         for vd in grid:
-            _, differential, common = sensitivities(capacitance, code, vd)
+            differential, common = sensitivities(capacitance, code, vd)
             value = rejection_db(differential, common)
             if worst is None or value < worst[0]:
                 worst = (value, code, vd)
@@ -158,7 +160,8 @@ def main():
         worst, worst_code, worst_vd = worst_rejection(capacitance)
         print("code  C at vd 0 (fF)  dC/dvd (fF/V)  dC/dvcm (fF/V)  worst rejection (dB) at vd (V)")
         for code in CODES:
-            centre, differential, common = sensitivities(capacitance, code, 0.0)
+            centre = capacitance[code, 0.0, 0]
+            differential, common = sensitivities(capacitance, code, 0.0)
             code_worst, _, code_vd = worst_rejection(capacitance, codes=[code])
             print(f"{code}  {centre * 1e15:.2f}  {differential * 1e15:.2f}  {common * 1e15:.3f}  "
                   f"{code_worst:.1f} at {code_vd:+.2f}")

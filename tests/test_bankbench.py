@@ -20,7 +20,7 @@ def linear(differential, common):
 def test_read_capacitances_known_answer():
     found = read_capacitances("ngspice says hello\n" + log_of(linear(-100e-15, 2e-15)))
     assert len(found) == len(bankbench.points())
-    assert found[3, 0.28, 0.0] == pytest.approx(1.2e-12 - 150e-15 - 28e-15)
+    assert found[3, 0.3, 0.0] == pytest.approx(1.2e-12 - 150e-15 - 30e-15)
     assert found[7, -0.56, bankbench.CM_STEP] == pytest.approx(1.2e-12 - 350e-15 + 56e-15 + 2e-15 * bankbench.CM_STEP)
 
 
@@ -28,6 +28,12 @@ def test_read_capacitances_fails_on_a_missing_point():
     lines = log_of(linear(-100e-15, 2e-15)).splitlines()
     with pytest.raises(BenchError, match="missing"):
         read_capacitances("\n".join(lines[:17] + lines[18:]))
+
+
+def test_points_hold_the_centre_only_at_vd_zero():
+    assert len(bankbench.points()) == len(bankbench.CODES) * (4 * len(bankbench.VD_GRID) + 1)
+    assert (4, 0.0, 0) in bankbench.points()
+    assert (4, 0.28, 0) not in bankbench.points()
 
 
 def test_read_capacitances_fails_on_an_empty_log():
@@ -53,8 +59,8 @@ def test_read_capacitances_fails_on_an_index_beyond_the_deck():
 
 def test_sensitivities_known_answer():
     found = read_capacitances(log_of(linear(-100e-15, 2e-15)))
-    centre, differential, common = sensitivities(found, 2, 0.14)
-    assert centre == pytest.approx(1.2e-12 - 100e-15 - 14e-15)
+    assert found[2, 0.0, 0] == pytest.approx(1.2e-12 - 100e-15)
+    differential, common = sensitivities(found, 2, 0.14)
     assert differential == pytest.approx(-100e-15, rel=1e-6)
     assert common == pytest.approx(2e-15, rel=1e-6)
 
@@ -62,7 +68,7 @@ def test_sensitivities_known_answer():
 def test_sensitivities_of_a_curve_keep_the_second_order_small():
     # C = C0 + k vd^2: the central difference gives 2 k vd exactly
     found = read_capacitances(log_of(lambda code, vd, step_cm: 1e-12 + 300e-15 * vd * vd + 1e-15 * step_cm))
-    assert sensitivities(found, 0, 0.42)[1] == pytest.approx(2 * 300e-15 * 0.42, rel=1e-6)
+    assert sensitivities(found, 0, 0.42)[0] == pytest.approx(2 * 300e-15 * 0.42, rel=1e-6)
 
 
 def test_rejection_db_known_answer_and_sign():

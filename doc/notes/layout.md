@@ -103,7 +103,7 @@ The bank bench gives the tank capacitance of the cell alone. At tt and vd = 0 th
 - **Uncontacted tap on every varactor (licon.16).** Magic's full rules count the varactor channel as an n-tap and flag it as uncontacted, on every finger. A lone finger from the kit's generator shows the same marker with any size or option, and the KLayout deck passes the cell. It is listed as a tool issue on the pending list.
 - **Varactor multiplier and LVS.** The schematic writes each varactor as one instance with VM = 40, which the kit's model takes as 40 fingers, and Magic extracts the 40 drawn fingers as 40 devices of 2 um. signoff's LVS multiplies by m only, so it compared W = 2 um against 80 um. The sheet keeps VM = 40, so ngspice sees exactly the capacitance it saw before, and `make layout` writes an LVS copy of the netlist (build/netlist/varbank.lvs.spice) in which VM is written as m. That copy is never simulated. Writing m = 40 in the sheet instead would not have been neutral: m repeats the kit's 0.15 fF from each terminal to the substrate once per finger, 5.85 fF more from gate and from well to vss per varactor (one-varactor AC run at 3.2 GHz, tt: 62.15, 65.46 and 154.60 fF with VM = 40 against 68.00, 71.31 and 160.45 fF with m = 40 or 40 instances, at -0.6, 0 and +0.6 V on the gate with well and substrate at 0 V), and it gives all fingers one mismatch draw, about six times the varactor mismatch of VM = 40.
 - **Larger pair B capacitors against the bank.** Pair B blocking MIMs of 18 um a side, at the same place or moved up by 0.4 or 0.7 um, broke capm.11 (MIM to unrelated metal 3 under 1.34 um) against the bank units or pair A. 17.5 um fits, and pair A was taken down to 16.5 um to get the rest of the balance.
-- **Simulation time of the extracted cell.** Magic's netlist holds 320 varactor devices in each bank, one for each finger. A 0.5 ns transient of the oscillator level with such banks took 111 s (40 instances per varactor, no wiring) and 114 s (extracted), and a 12 ns tuning point of the vco bench did not finish in 20 CPU minutes, against 7.4 s for the same point with VM = 40 (tt, band 4, vd = 0, design runs of the bench's deck, 2026-12-21). The wiring capacitance costs almost nothing, and the device count costs nearly all of it. The oscillator configuration therefore simulates build/extracted/varbank_merged.spice, Magic's extraction with the 40 fingers of each varactor joined into one VM = 40 instance (layout/varactor_fingers.py). It keeps every wiring capacitor of the extraction, leaves out the 5.85 fF per terminal described above, and keeps the schematic's mismatch model. The analog configuration of the cell simulates Magic's own netlist, since its bank bench is an AC run.
+- **Simulation time of the extracted cell.** Magic's netlist holds 320 varactor devices in each bank, one for each finger. A 0.5 ns transient of the oscillator level with such banks took 111 s (40 instances per varactor, no wiring) and 114 s (extracted), and a 12 ns tuning point of the vco bench did not finish in 20 CPU minutes, against 7.4 s for the same point with VM = 40 (tt, band 4, vd = 0, design runs of the bench's deck, 2026-12-21). The wiring capacitance costs almost nothing, and the device count costs nearly all of it. The oscillator configuration therefore simulates build/extracted/varbank_merged.spice, Magic's extraction with the 40 fingers of each varactor joined into one VM = 40 instance (layout/varactor_fingers.py). It keeps every wiring capacitor of the extraction, leaves out the 5.85 fF per terminal described above, and keeps the schematic's mismatch model. The analog configuration of the cell simulates Magic's own netlist, since its bank bench is an AC run. Each AC run finds its operating point again by gmin stepping, about 0.4 s on that netlist, so the bench takes the capacitance at the centre of each vd only at vd = 0, where the table prints it, and the differences around the other eight vd points alone. That is 296 AC runs in place of 360, and the printed figures of `signoff sim signoff/varbank.toml bank --corner tt` stayed the same to the last digit, in 110 s of CPU against about 140 s (2026-12-21). Without noopiter the runs took 83 s at tt with the same capacitances, but at ff direct Newton failed at 315 of the 360 points and the run took 295 s against 137 s, so noopiter stays.
 - **Memory of the bank bench.** Each of the bench's 360 AC runs left its plot of every node in ngspice's memory, and on Magic's netlist of the cell one run grew to about 5.4 GB by its last points. Six bank runs at once then exhausted the 23 GB of this machine and ngspice was killed (design runs of 2026-12-21). The deck now drops each plot once its capacitance is printed (`destroy all`), and a whole run holds about 110 MB.
 - **Bank joins with smaller units.** When the bank units went from 7.25 to 6.1 um, LVS found eight bank MIMs with their bottom plates on nets of their own. The metal 3 joins between the plates were drawn 4 um from each unit's centre, which the smaller plates no longer reached, and the upper row's plates no longer covered the bit 0 switch via. The joins now end at half the unit's side from its centre, inside the plate, and the upper row sits 0.5 um higher (`make layout`, 2026-12-21).
 - **Simulation time of the switch fingers.** After the varactors were merged, the 56 switch fingers of each bank (8, 16 and 32 fingers of 2 um for the three bits), which Magic extracts as one device each, still cost about 40% of a point of the oscillator level, because each BSIM4 instance brings its own body-resistor nodes. The merge now also joins parallel fingers of one transistor (same nets either way round, same w and l) into one instance with nf fingers, the form of the schematic, with the junction areas and perimeters of the fingers added up. A 12 ns point of the vco bench's deck then gave the same frequency within 0.02 MHz and took about 40% less CPU (tt, header and cells of a `signoff sim signoff/qpll.toml vco --corner tt` run with the extracted bank, 2026-12-21, four runs at once):
