@@ -180,7 +180,7 @@ def header(corner, title):
     return [title, f".include {corner.header}", f".include {corner.netlist}", ""]
 
 
-def front_end(vdd, cp_enable="en", icp=3, band=4):
+def front_end(vdd, cp_enable="en", icp=3, band=4, copy_bank=True):
     """Bias, pump, filter and both varactor ports, as in the core, with their bias loads."""
     lines = [
         "vsupply vdd 0 {vdd}",
@@ -193,8 +193,7 @@ def front_end(vdd, cp_enable="en", icp=3, band=4):
         "+ ib_c2c vcm vhi vlo bias",
         f"xcp vdd vss {cp_enable} up upb dn dnb icp0 icp1 icp2 ib_cp vcm vctp vctn cp",
         "xlf vdd vss vctp vctn vcm vhi vlo hold0 hold1 lf",
-        "xbank_i vdd vss vcm vcm vctp vctn vb1 vb2 band0 band1 band2 varbank",
-        "xbank_q vdd vss vcm vcm vctp vctn vb1 vb2 band0 band1 band2 varbank",
+        *loopbench.bank_pair("vss", copy_bank),
         "xvarbias vdd vss en vcm vb1 vb2 varbias",
         *(f"vband{bit} band{bit} 0 {vdd if band >> bit & 1 else 0.0:.4f}" for bit in range(3)),
         *(f"xsink_{pin} {pin} {pin} vss vss sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
@@ -411,7 +410,9 @@ def icp_current(code):
 
 def filter_deck(corner, icp, band, lock_vd, noise=True):
     vdd = corner.vdd
-    lines = header(corner, "filter impedance and loop noise") + front_end(vdd, icp=icp, band=band) + [
+    # a copied Q bank would add noise correlated with the I bank's, so the noise run keeps both
+    lines = header(corner, "filter impedance and loop noise") + front_end(vdd, icp=icp, band=band,
+                                                                          copy_bank=not noise) + [
         "vhold0 hold0 0 0",
         "vhold1 hold1 0 0",
         f"vrst pfd_rst 0 {vdd:.4f}",

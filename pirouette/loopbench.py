@@ -146,6 +146,29 @@ def calibrate(corner):
 
 # DECK PARTS
 
+# varbank pins but vss, and their nodes with the tank sides at vcm
+BANK_PINS = ("vdd", "tp", "tn", "vctp", "vctn", "vb1", "vb2", "band0", "band1", "band2")
+BANK_NODES = ("vdd", "vcm", "vcm", "vctp", "vctn", "vb1", "vb2", "band0", "band1", "band2")
+
+
+def bank_pair(vss, copy=True):
+    """Both varactor ports on BANK_NODES, with the Q bank's pin currents copied from the I bank.
+
+    xbank_i sits behind a zero-volt sense source on every pin but vss, and one F source a pin
+    draws the same current again from the same node into vss, which carries the Q bank's load
+    exactly while both banks share every node and mismatch is off. A deck with mismatch on, or
+    one that runs .noise, where the copy's noise would follow the I bank's, takes copy=False and
+    both instances.
+    """
+    if not copy:
+        return [f"xbank_{port} {BANK_NODES[0]} {vss} {' '.join(BANK_NODES[1:])} varbank" for port in ("i", "q")]
+    lines = [f"vbank_i_{pin} {node} bank_i_{pin} 0" for pin, node in zip(BANK_PINS, BANK_NODES)]
+    inner = [f"bank_i_{pin}" for pin in BANK_PINS]
+    lines.append(f"xbank_i {inner[0]} {vss} {' '.join(inner[1:])} varbank")
+    lines += [f"fbank_q_{pin} {node} {vss} vbank_i_{pin} 1" for pin, node in zip(BANK_PINS, BANK_NODES)]
+    return lines
+
+
 def code_drivers(levels, vdd):
     """Static register levels through kit buffers, standing for the controller's outputs."""
     lines = []

@@ -20,8 +20,32 @@ xlf vdd vss vctp vctn vcm vhi vlo hold0 hold1 lf
 * VARACTOR PORTS
 * Both banks load the control lines as in the oscillator. Their tank sides sit at the tank's
 * common mode, taken here as vcm.
-xbank_i vdd vss vcm vcm vctp vctn vb1 vb2 band0 band1 band2 varbank
-xbank_q vdd vss vcm vcm vctp vctn vb1 vb2 band0 band1 band2 varbank
+* Only the I bank is simulated. Every pin of it but vss has a zero-volt sense source, and an F
+* source on the same node draws that current again into vss as the Q bank's load. This is exact
+* because both banks share every node and the corners run with mismatch off, and it saves the
+* largest block of a time point. It is not an m= on the bank. A run with mismatch must keep xbank_q.
+vbank_i_vdd vdd bank_i_vdd 0
+vbank_i_tp vcm bank_i_tp 0
+vbank_i_tn vcm bank_i_tn 0
+vbank_i_vctp vctp bank_i_vctp 0
+vbank_i_vctn vctn bank_i_vctn 0
+vbank_i_vb1 vb1 bank_i_vb1 0
+vbank_i_vb2 vb2 bank_i_vb2 0
+vbank_i_band0 band0 bank_i_band0 0
+vbank_i_band1 band1 bank_i_band1 0
+vbank_i_band2 band2 bank_i_band2 0
+xbank_i bank_i_vdd vss bank_i_tp bank_i_tn bank_i_vctp bank_i_vctn bank_i_vb1 bank_i_vb2 bank_i_band0
++ bank_i_band1 bank_i_band2 varbank
+fbank_q_vdd vdd vss vbank_i_vdd 1
+fbank_q_tp vcm vss vbank_i_tp 1
+fbank_q_tn vcm vss vbank_i_tn 1
+fbank_q_vctp vctp vss vbank_i_vctp 1
+fbank_q_vctn vctn vss vbank_i_vctn 1
+fbank_q_vb1 vb1 vss vbank_i_vb1 1
+fbank_q_vb2 vb2 vss vbank_i_vb2 1
+fbank_q_band0 band0 vss vbank_i_band0 1
+fbank_q_band1 band1 vss vbank_i_band1 1
+fbank_q_band2 band2 vss vbank_i_band2 1
 xvarbias vdd vss en vcm vb1 vb2 varbias
 
 * BIAS LOADS

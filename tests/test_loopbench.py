@@ -258,3 +258,104 @@ def test_split_run_fails_when_fb_stops(tmp_path):
     # fb never rises after 40 ns, so the run reaches the end of its transient without the last pauses
     with pytest.raises(loopbench.ngspice.NgspiceError, match="expected 4"):
         loopbench.run_split(split_deck(45e-9, [0.0], fb_period=1e-6, fb_delay=-0.9e-6), tmp_path, "split")
+
+
+# VARACTOR BANK PAIR
+
+def continued(text):
+    """Deck lines with every + continuation joined to the line it continues."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def test_bank_pair_copies_every_pin_but_vss():
+    lines = loopbench.bank_pair("vss")
+    pins = [pin for pin in loopbench.BANK_PINS]
+    assert pins == ["vdd", "tp", "tn", "vctp", "vctn", "vb1", "vb2", "band0", "band1", "band2"]
+    for pin, node in zip(pins, loopbench.BANK_NODES):
+        assert f"vbank_i_{pin} {node} bank_i_{pin} 0" in lines
+        assert f"fbank_q_{pin} {node} vss vbank_i_{pin} 1" in lines
+    bank = [line for line in lines if line.startswith("x")]
+    assert bank == ["xbank_i bank_i_vdd vss bank_i_tp bank_i_tn bank_i_vctp bank_i_vctn bank_i_vb1 bank_i_vb2"
+                    " bank_i_band0 bank_i_band1 bank_i_band2 varbank"]
+    assert len(lines) == 2 * len(pins) + 1
+
+
+def test_every_deck_with_both_ports_holds_the_copy(tmp_path):
+    from pirouette import blocksbench, spurbench
+
+    settling = continued((loopbench.ROOT / "spice" / "settling_core.spice").read_text())
+    front_end = blocksbench.front_end(1.8)
+    spur = spurbench.deck(tmp_path / "h.spice", tmp_path / "c.spice", band=4, icp=3, clock_shift=0.0,
+                          preset=(0.9, 0.9, 0.8)).splitlines()
+    corner = loopbench.Corner(folder=tmp_path, header=tmp_path / "h.spice", netlist=tmp_path / "c.spice",
+                              name="tt", vdd=1.8)
+    impedance = blocksbench.filter_deck(corner, icp=3, band=4, lock_vd=0.1, noise=False).splitlines()
+    for lines, vss in ((settling, "vss"), (front_end, "vss"), (spur, "0"), (impedance, "vss")):
+        assert all(line in lines for line in loopbench.bank_pair(vss))
+        assert not any(line.startswith("xbank_q ") for line in lines)
+
+
+def test_noise_run_keeps_both_banks(tmp_path):
+    from pirouette import blocksbench
+
+    corner = loopbench.Corner(folder=tmp_path, header=tmp_path / "h.spice", netlist=tmp_path / "c.spice",
+                              name="tt", vdd=1.8)
+    lines = blocksbench.filter_deck(corner, icp=3, band=4, lock_vd=0.1, noise=True).splitlines()
+    assert "xbank_i vdd vss vcm vcm vctp vctn vb1 vb2 band0 band1 band2 varbank" in lines
+    assert "xbank_q vdd vss vcm vcm vctp vctn vb1 vb2 band0 band1 band2 varbank" in lines
+    assert not any(line.startswith(("fbank_q_", "vbank_i_")) for line in lines)
+
+
+STAND_IN_BANK = """\
+.model standin d(is=1e-14 cjo=1p rs=10)
+.subckt varbank vdd vss tp tn vctp vctn vb1 vb2 band0 band1 band2
+d1 vctp tp standin
+d2 tn vctn standin
+d3 vb2 vb1 standin
+r1 vb1 tp 10k
+r2 vb2 tn 20k
+c1 tp vss 1p
+c2 tn vdd 2p
+r3 band0 vss 30k
+r4 band1 vctp 40k
+r5 band2 vctn 50k
+r6 vdd vb2 60k
+c3 band0 band2 0.5p
+.ends varbank
+"""
+
+
+def bank_check_deck(bank_lines):
+    nodes = ["vdd", "vcm", "vctp", "vctn", "vb1", "vb2", "band0", "band1", "band2"]
+    lines = ["bank copy against two instances", STAND_IN_BANK,
+             f".subckt pair {' '.join(nodes)} vss", *bank_lines, ".ends pair",
+             f"xpair {' '.join(nodes)} vss pair", "vground vss 0 0"]
+    for number, node in enumerate(nodes):
+        offset, amplitude, frequency = 0.2 + 0.15 * number, 0.3, (1 + number) * 1e6
+        lines += [f"vsrc_{node} src_{node} 0 sin({offset:g} {amplitude:g} {frequency:g})",
+                  f"rsrc_{node} src_{node} {node} 1k"]
+    saves = " ".join(f"v({node})" for node in nodes)
+    lines += [".control", "tran 5n 2u", "linearize", "set wr_singlescale", f"wrdata waves.txt {saves} i(vground)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_bank_copy_loads_its_nodes_as_a_second_instance(tmp_path):
+    both = loopbench.bank_pair("vss", copy=False)
+    single = ["xbank_i vdd vss vcm vcm vctp vctn vb1 vb2 band0 band1 band2 varbank"]
+    tables = {}
+    for name, bank_lines in (("both", both), ("copy", loopbench.bank_pair("vss")), ("single", single)):
+        loopbench.ngspice.run(bank_check_deck(bank_lines), tmp_path / name, "check")
+        tables[name] = loopbench.ngspice.read_table(tmp_path / name / "waves.txt")
+    assert tables["copy"].shape == tables["both"].shape
+    assert np.max(np.abs(tables["copy"][:, 1:10] - tables["both"][:, 1:10])) < 1e-6
+    assert np.max(np.abs(tables["copy"][:, 10] - tables["both"][:, 10])) < 1e-9
+
+    # one bank alone loads the nodes visibly less, so the check can tell a missing copy
+    assert np.max(np.abs(tables["single"][:, 1:10] - tables["both"][:, 1:10])) > 1e-3
