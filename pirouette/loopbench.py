@@ -215,7 +215,8 @@ def preset_line(presets):
     return ".ic " + " ".join(f"v({node})={presets[node]:.5f}" for node in PRESET_NODES)
 
 
-def deck(corner, calibration, rises, pfd_release, settling, analysis, presets=None, extra=(), options=""):
+def deck(corner, calibration, rises, pfd_release, settling, analysis, presets=None, extra=(), options="",
+         bank_copy=True):
     levels = {"en": 1, "div_rst_n": 1, "hold0": 0, "hold1": 0}
     levels.update({f"band{bit}": calibration.band >> bit & 1 for bit in range(3)})
     levels.update({f"icp{bit}": calibration.icp >> bit & 1 for bit in range(3)})
@@ -226,11 +227,14 @@ def deck(corner, calibration, rises, pfd_release, settling, analysis, presets=No
         core = (f"xcore vdd vss en ref_in pfd_rst band0 band1 band2 icp0 icp1 icp2 hold0 hold1 div_rst_n"
                 f" ref_lost settling_core f0={c0:.6e} k1={c1:.6e} k2={c2:.6e}")
         loads = []
+        # the Q bank's pin currents are copied from the I bank unless bank_copy is 0
+        parameters = [f".param bank_copy={int(bank_copy)}"]
     else:
         levels_above = ["spice/coil.spice", "spice/qvco.spice", "spice/divider.spice", "spice/core.spice"]
         core = ("xcore vdd vss en ref_in pfd_rst band0 band1 band2 icp0 icp1 icp2 hold0 hold1 div_rst_n"
                 " out_ip out_in out_qp out_qn ref_lost qpll_core")
         loads = [*start_kick()] + [f"cload_{pin} out_{pin} 0 {OUTPUT_LOAD}" for pin in ("ip", "in", "qp", "qn")]
+        parameters = []
     lines = [
         "closed loop at one corner",
         f".include {corner.header}",
@@ -243,6 +247,7 @@ def deck(corner, calibration, rises, pfd_release, settling, analysis, presets=No
         f"vset_pfd_rst set_pfd_rst 0 pwl(0 {vdd:.4f} {pfd_release:.12e} {vdd:.4f} {pfd_release + 50e-12:.12e} 0)",
         "xreg_pfd_rst set_pfd_rst vss vss vdd vdd pfd_rst sky130_fd_sc_hd__buf_2",
         *reference_source(rises, vdd),
+        *parameters,
         core,
         *loads,
         *extra,
@@ -468,10 +473,11 @@ def operating_point(corner, calibration):
     hold = [f"vhold_vd xcore.vctp xcore.vctn {calibration.vd:.5f}", "ranchor xcore.vctp xcore.vcm 1e8"]
     analysis = ["op", *(f"print v({node})" for node in PRESET_NODES)]
     # Gmin stepping can overflow the varactor model's cosh on its way to the solution, which ngspice
-    # logs as an error. A slower gmin ramp is tried next, and only a clean log is accepted.
+    # logs as an error. A slower gmin ramp is tried next, and only a clean log is accepted. Both
+    # banks are instantiated here, because with the Q bank copied every ramp overflowed at ss.
     for attempt, stepping in enumerate(GMIN_STEPPING):
         text = deck(corner, calibration, [], 1.0, settling=True, analysis=analysis, extra=hold,
-                    options=f"rshunt=1e10 {stepping}".strip())
+                    options=f"rshunt=1e10 {stepping}".strip(), bank_copy=False)
         try:
             log = ngspice.run(text, corner.folder / "preset", f"preset{attempt}")
             break

@@ -118,7 +118,7 @@ def wire_loads(nets):
     return ["", "* WIRE LOADS"] + [f"cwire_{net} {net} 0 {WIRE_LOADS[net]}" for net in nets]
 
 
-def circuit(header, netlist, band, icp, clock_shift):
+def circuit(header, netlist, band, icp, clock_shift, copy_bank=True):
     levels = {"en": 1, "hold0": 0, "hold1": 0}
     levels.update({f"band{bit}": band >> bit & 1 for bit in range(3)})
     levels.update({f"icp{bit}": icp >> bit & 1 for bit in range(3)})
@@ -139,7 +139,7 @@ def circuit(header, netlist, band, icp, clock_shift):
         DETECTOR,
         "xcp vdd 0 en up upb dn dnb icp0 icp1 icp2 ib_cp vcm vctp vctn cp",
         "xlf vdd 0 vctp vctn vcm vhi vlo hold0 hold1 lf",
-        *loopbench.bank_pair("0"),
+        *loopbench.bank_pair("0", copy_bank),
         "xvarbias vdd 0 en vcm vb1 vb2 varbias",
         *edge_sources(clock_shift),
         *wire_loads(WIRE_LOADS),
@@ -176,7 +176,8 @@ def delay_deck(header, netlist):
 
 def preset_deck(header, netlist, band, icp, vd):
     """Operating point with the detector idle and vd held by a floating source, so the CMFB sets the common mode."""
-    lines = circuit(header, netlist, band, icp, 0.0)
+    # both banks, so that gmin stepping takes the path it took before the Q bank was copied
+    lines = circuit(header, netlist, band, icp, 0.0, copy_bank=False)
     lines += [
         f"vhold vctp vctn {vd:.4f}",
         "* Gmin stepping overflows the varactor model's cosh here, so Newton starts from a guess at the",

@@ -289,16 +289,42 @@ def test_bank_pair_copies_every_pin_but_vss():
 def test_every_deck_with_both_ports_holds_the_copy(tmp_path):
     from pirouette import blocksbench, spurbench
 
-    settling = continued((loopbench.ROOT / "spice" / "settling_core.spice").read_text())
     front_end = blocksbench.front_end(1.8)
     spur = spurbench.deck(tmp_path / "h.spice", tmp_path / "c.spice", band=4, icp=3, clock_shift=0.0,
                           preset=(0.9, 0.9, 0.8)).splitlines()
     corner = loopbench.Corner(folder=tmp_path, header=tmp_path / "h.spice", netlist=tmp_path / "c.spice",
                               name="tt", vdd=1.8)
     impedance = blocksbench.filter_deck(corner, icp=3, band=4, lock_vd=0.1, noise=False).splitlines()
-    for lines, vss in ((settling, "vss"), (front_end, "vss"), (spur, "0"), (impedance, "vss")):
+    for lines, vss in ((front_end, "vss"), (spur, "0"), (impedance, "vss")):
         assert all(line in lines for line in loopbench.bank_pair(vss))
         assert not any(line.startswith("xbank_q ") for line in lines)
+
+
+def test_settling_core_copies_the_bank_unless_told_not_to():
+    lines = continued((loopbench.ROOT / "spice" / "settling_core.spice").read_text())
+    start, middle, end = (lines.index(line) for line in (".if (bank_copy == 1)", ".else", ".endif"))
+    assert lines[start + 1:middle] == loopbench.bank_pair("vss")
+    assert lines[middle + 1:end] == loopbench.bank_pair("vss", copy=False)
+    assert sum(line.startswith("xbank_") for line in lines) == 3
+
+
+def test_settling_decks_set_the_bank_copy(tmp_path):
+    corner = loopbench.Corner(folder=tmp_path, header=tmp_path / "h.spice", netlist=tmp_path / "c.spice",
+                              name="tt", vdd=1.8)
+    calibration = loopbench.Calibration(band=4, icp=3, vd=-0.1, kvco=85e6, coefficients=(3.2e9, 85e6, 0.0))
+    run = loopbench.deck(corner, calibration, [5e-9], 1.0, settling=True, analysis=["op"]).splitlines()
+    held = loopbench.deck(corner, calibration, [5e-9], 1.0, settling=True, analysis=["op"],
+                          bank_copy=False).splitlines()
+    whole = loopbench.deck(corner, calibration, [5e-9], 1.0, settling=False, analysis=["op"]).splitlines()
+    assert ".param bank_copy=1" in run and ".param bank_copy=0" in held
+    assert not any("bank_copy" in line for line in whole)
+
+
+def test_spur_operating_point_keeps_both_banks(tmp_path):
+    from pirouette import spurbench
+
+    lines = spurbench.preset_deck(tmp_path / "h.spice", tmp_path / "c.spice", band=4, icp=3, vd=-0.16).splitlines()
+    assert all(line in lines for line in loopbench.bank_pair("0", copy=False))
 
 
 def test_noise_run_keeps_both_banks(tmp_path):
@@ -359,3 +385,19 @@ def test_bank_copy_loads_its_nodes_as_a_second_instance(tmp_path):
 
     # one bank alone loads the nodes visibly less, so the check can tell a missing copy
     assert np.max(np.abs(tables["single"][:, 1:10] - tables["both"][:, 1:10])) > 1e-3
+
+
+def test_operating_point_keeps_both_banks(monkeypatch, tmp_path):
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        return "\n".join(f"v({node}) = 9.000000e-01" for node in loopbench.PRESET_NODES) + "\n"
+
+    monkeypatch.setattr(loopbench.ngspice, "run", run)
+    corner = loopbench.Corner(folder=tmp_path, header=tmp_path / "h.spice", netlist=tmp_path / "c.spice",
+                              name="ss", vdd=1.71)
+    calibration = loopbench.Calibration(band=5, icp=4, vd=0.13, kvco=70e6, coefficients=(3.2e9, 70e6, 0.0))
+    presets = loopbench.operating_point(corner, calibration)
+    assert presets["xcore.xcp.cmfb"] == 0.9
+    assert len(decks) == 1 and ".param bank_copy=0" in decks[0].splitlines()
