@@ -227,19 +227,20 @@ def deck(corner, calibration, rises, pfd_release, settling, analysis, presets=No
         core = (f"xcore vdd vss en ref_in pfd_rst band0 band1 band2 icp0 icp1 icp2 hold0 hold1 div_rst_n"
                 f" ref_lost settling_core f0={c0:.6e} k1={c1:.6e} k2={c2:.6e}")
         loads = []
-        # the Q bank's pin currents are copied from the I bank unless bank_copy is 0
-        parameters = [f".param bank_copy={int(bank_copy)}"]
+        ports = [".subckt varactor_ports vdd vss vcm vctp vctn vb1 vb2 band0 band1 band2",
+                 *bank_pair("vss", bank_copy), ".ends varactor_ports"]
     else:
         levels_above = ["spice/coil.spice", "spice/qvco.spice", "spice/divider.spice", "spice/core.spice"]
         core = ("xcore vdd vss en ref_in pfd_rst band0 band1 band2 icp0 icp1 icp2 hold0 hold1 div_rst_n"
                 " out_ip out_in out_qp out_qn ref_lost qpll_core")
         loads = [*start_kick()] + [f"cload_{pin} out_{pin} 0 {OUTPUT_LOAD}" for pin in ("ip", "in", "qp", "qn")]
-        parameters = []
+        ports = []
     lines = [
         "closed loop at one corner",
         f".include {corner.header}",
         f".include {corner.netlist}",
         *(f".include {ROOT / level}" for level in levels_above),
+        *ports,
         "vsupply vdd 0 {vdd}",
         "vground vss 0 0",
         *code_drivers(levels, vdd),
@@ -247,7 +248,6 @@ def deck(corner, calibration, rises, pfd_release, settling, analysis, presets=No
         f"vset_pfd_rst set_pfd_rst 0 pwl(0 {vdd:.4f} {pfd_release:.12e} {vdd:.4f} {pfd_release + 50e-12:.12e} 0)",
         "xreg_pfd_rst set_pfd_rst vss vss vdd vdd pfd_rst sky130_fd_sc_hd__buf_2",
         *reference_source(rises, vdd),
-        *parameters,
         core,
         *loads,
         *extra,

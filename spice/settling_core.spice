@@ -2,8 +2,7 @@
 * divider's last stage with its fb driver as transistors, around an oscillator and divider that
 * follow the tuning curve fitted at the corner. f0, k1 and k2 give the oscillator frequency as
 * f0 + k1*vd + k2*vd^2 in the calibrated band, tabulated every 0.1 V from vd = -0.7 to +0.7 V.
-* vdd is the corner's supply parameter, bank_copy must be set (0 or 1), and spice/divider.spice
-* must be included first.
+* vdd is the corner's supply parameter, and spice/divider.spice must be included first.
 
 .subckt settling_core vdd vss en ref_in pfd_rst band0 band1 band2 icp0 icp1 icp2 hold0 hold1 div_rst_n
 + ref_lost f0=3.2e9 k1=90e6 k2=0
@@ -20,41 +19,12 @@ xlf vdd vss vctp vctn vcm vhi vlo hold0 hold1 lf
 
 * VARACTOR PORTS
 * Both banks load the control lines as in the oscillator. Their tank sides sit at the tank's
-* common mode, taken here as vcm.
-* In a transient only the I bank is simulated. Every pin of it but vss has a zero-volt sense
-* source, and an F source on the same node draws that current again into vss as the Q bank's load.
-* This is exact because both banks share every node and the corners run with mismatch off, and it
-* saves the largest block of a time point. It is not an m= on the bank.
-* The operating point keeps both instances (bank_copy = 0), because gmin stepping through the
-* sense sources' nodes took another path and overflowed the varactor model's cosh at ss. A run
-* with mismatch on must also set bank_copy = 0.
-.if (bank_copy == 1)
-vbank_i_vdd vdd bank_i_vdd 0
-vbank_i_tp vcm bank_i_tp 0
-vbank_i_tn vcm bank_i_tn 0
-vbank_i_vctp vctp bank_i_vctp 0
-vbank_i_vctn vctn bank_i_vctn 0
-vbank_i_vb1 vb1 bank_i_vb1 0
-vbank_i_vb2 vb2 bank_i_vb2 0
-vbank_i_band0 band0 bank_i_band0 0
-vbank_i_band1 band1 bank_i_band1 0
-vbank_i_band2 band2 bank_i_band2 0
-xbank_i bank_i_vdd vss bank_i_tp bank_i_tn bank_i_vctp bank_i_vctn bank_i_vb1 bank_i_vb2 bank_i_band0
-+ bank_i_band1 bank_i_band2 varbank
-fbank_q_vdd vdd vss vbank_i_vdd 1
-fbank_q_tp vcm vss vbank_i_tp 1
-fbank_q_tn vcm vss vbank_i_tn 1
-fbank_q_vctp vctp vss vbank_i_vctp 1
-fbank_q_vctn vctn vss vbank_i_vctn 1
-fbank_q_vb1 vb1 vss vbank_i_vb1 1
-fbank_q_vb2 vb2 vss vbank_i_vb2 1
-fbank_q_band0 band0 vss vbank_i_band0 1
-fbank_q_band1 band1 vss vbank_i_band1 1
-fbank_q_band2 band2 vss vbank_i_band2 1
-.else
-xbank_i vdd vss vcm vcm vctp vctn vb1 vb2 band0 band1 band2 varbank
-xbank_q vdd vss vcm vcm vctp vctn vb1 vb2 band0 band1 band2 varbank
-.endif
+* common mode, taken here as vcm. The deck defines varactor_ports. In a transient it simulates
+* the I bank alone and copies its pin currents into the same nodes as the Q bank's load, which is
+* exact because both banks share every node and the corners run with mismatch off. The operating
+* point keeps both instances, because gmin stepping through the copy overflowed the varactor model
+* at ss.
+xports vdd vss vcm vctp vctn vb1 vb2 band0 band1 band2 varactor_ports
 xvarbias vdd vss en vcm vb1 vb2 varbias
 
 * BIAS LOADS

@@ -300,15 +300,18 @@ def test_every_deck_with_both_ports_holds_the_copy(tmp_path):
         assert not any(line.startswith("xbank_q ") for line in lines)
 
 
-def test_settling_core_copies_the_bank_unless_told_not_to():
+def test_settling_core_takes_the_ports_from_the_deck():
     lines = continued((loopbench.ROOT / "spice" / "settling_core.spice").read_text())
-    start, middle, end = (lines.index(line) for line in (".if (bank_copy == 1)", ".else", ".endif"))
-    assert lines[start + 1:middle] == loopbench.bank_pair("vss")
-    assert lines[middle + 1:end] == loopbench.bank_pair("vss", copy=False)
-    assert sum(line.startswith("xbank_") for line in lines) == 3
+    assert "xports vdd vss vcm vctp vctn vb1 vb2 band0 band1 band2 varactor_ports" in lines
+    assert not any(line.startswith(("xbank_", ".subckt varactor_ports")) for line in lines)
 
 
-def test_settling_decks_set_the_bank_copy(tmp_path):
+def ports(lines):
+    start = lines.index(".subckt varactor_ports vdd vss vcm vctp vctn vb1 vb2 band0 band1 band2")
+    return lines[start + 1:lines.index(".ends varactor_ports")]
+
+
+def test_settling_decks_define_the_ports(tmp_path):
     corner = loopbench.Corner(folder=tmp_path, header=tmp_path / "h.spice", netlist=tmp_path / "c.spice",
                               name="tt", vdd=1.8)
     calibration = loopbench.Calibration(band=4, icp=3, vd=-0.1, kvco=85e6, coefficients=(3.2e9, 85e6, 0.0))
@@ -316,8 +319,9 @@ def test_settling_decks_set_the_bank_copy(tmp_path):
     held = loopbench.deck(corner, calibration, [5e-9], 1.0, settling=True, analysis=["op"],
                           bank_copy=False).splitlines()
     whole = loopbench.deck(corner, calibration, [5e-9], 1.0, settling=False, analysis=["op"]).splitlines()
-    assert ".param bank_copy=1" in run and ".param bank_copy=0" in held
-    assert not any("bank_copy" in line for line in whole)
+    assert ports(run) == loopbench.bank_pair("vss")
+    assert ports(held) == loopbench.bank_pair("vss", copy=False)
+    assert not any("varactor_ports" in line for line in whole)
 
 
 def test_spur_operating_point_keeps_both_banks(tmp_path):
@@ -400,4 +404,4 @@ def test_operating_point_keeps_both_banks(monkeypatch, tmp_path):
     calibration = loopbench.Calibration(band=5, icp=4, vd=0.13, kvco=70e6, coefficients=(3.2e9, 70e6, 0.0))
     presets = loopbench.operating_point(corner, calibration)
     assert presets["xcore.xcp.cmfb"] == 0.9
-    assert len(decks) == 1 and ".param bank_copy=0" in decks[0].splitlines()
+    assert len(decks) == 1 and ports(decks[0].splitlines()) == loopbench.bank_pair("vss", copy=False)
