@@ -216,7 +216,7 @@ def preset_line(presets):
 
 
 def deck(corner, calibration, rises, pfd_release, settling, analysis, presets=None, extra=(), options="",
-         bank_copy=True):
+         copy_bank=True):
     levels = {"en": 1, "div_rst_n": 1, "hold0": 0, "hold1": 0}
     levels.update({f"band{bit}": calibration.band >> bit & 1 for bit in range(3)})
     levels.update({f"icp{bit}": calibration.icp >> bit & 1 for bit in range(3)})
@@ -228,7 +228,7 @@ def deck(corner, calibration, rises, pfd_release, settling, analysis, presets=No
                 f" ref_lost settling_core f0={c0:.6e} k1={c1:.6e} k2={c2:.6e}")
         loads = []
         ports = [".subckt varactor_ports vdd vss vcm vctp vctn vb1 vb2 band0 band1 band2",
-                 *bank_pair("vss", bank_copy), ".ends varactor_ports"]
+                 *bank_pair("vss", copy_bank), ".ends varactor_ports"]
     else:
         levels_above = ["spice/coil.spice", "spice/qvco.spice", "spice/divider.spice", "spice/core.spice"]
         core = ("xcore vdd vss en ref_in pfd_rst band0 band1 band2 icp0 icp1 icp2 hold0 hold1 div_rst_n"
@@ -477,7 +477,7 @@ def operating_point(corner, calibration):
     # banks are instantiated here, because with the Q bank copied every ramp overflowed at ss.
     for attempt, stepping in enumerate(GMIN_STEPPING):
         text = deck(corner, calibration, [], 1.0, settling=True, analysis=analysis, extra=hold,
-                    options=f"rshunt=1e10 {stepping}".strip(), bank_copy=False)
+                    options=f"rshunt=1e10 {stepping}".strip(), copy_bank=False)
         try:
             log = ngspice.run(text, corner.folder / "preset", f"preset{attempt}")
             break

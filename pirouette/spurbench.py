@@ -134,8 +134,9 @@ def circuit(header, netlist, band, icp, clock_shift, copy_bank=True):
     lines += [
         "",
         "* DETECTOR, PUMP, FILTER AND VARACTOR PORTS",
-        "* The tank sides of both banks sit at the tank common mode, taken as vcm. The Q bank is an F",
-        "* source on each pin that copies the I bank's pin current, exact while mismatch is off.",
+        "* The tank sides of both banks sit at the tank common mode, taken as vcm. Outside the operating",
+        "* point the Q bank is an F source on each pin that copies the I bank's pin current, exact while",
+        "* mismatch is off.",
         DETECTOR,
         "xcp vdd 0 en up upb dn dnb icp0 icp1 icp2 ib_cp vcm vctp vctn cp",
         "xlf vdd 0 vctp vctn vcm vhi vlo hold0 hold1 lf",
@@ -176,7 +177,8 @@ def delay_deck(header, netlist):
 
 def preset_deck(header, netlist, band, icp, vd):
     """Operating point with the detector idle and vd held by a floating source, so the CMFB sets the common mode."""
-    # both banks, so that gmin stepping takes the path it took before the Q bank was copied
+    # both banks, as in the loop bench's operating point, where gmin stepping through the copy
+    # overflowed the varactor model
     lines = circuit(header, netlist, band, icp, 0.0, copy_bank=False)
     lines += [
         f"vhold vctp vctn {vd:.4f}",

@@ -317,7 +317,7 @@ def test_settling_decks_define_the_ports(tmp_path):
     calibration = loopbench.Calibration(band=4, icp=3, vd=-0.1, kvco=85e6, coefficients=(3.2e9, 85e6, 0.0))
     run = loopbench.deck(corner, calibration, [5e-9], 1.0, settling=True, analysis=["op"]).splitlines()
     held = loopbench.deck(corner, calibration, [5e-9], 1.0, settling=True, analysis=["op"],
-                          bank_copy=False).splitlines()
+                          copy_bank=False).splitlines()
     whole = loopbench.deck(corner, calibration, [5e-9], 1.0, settling=False, analysis=["op"]).splitlines()
     assert ports(run) == loopbench.bank_pair("vss")
     assert ports(held) == loopbench.bank_pair("vss", copy=False)

@@ -168,7 +168,8 @@ good to about 1 ms a point.
 | last divider stage and fb driver | +200 | +2.0 | +10% |
 | detector | +753 | +1.2 | +6% |
 
-The two extracted banks are the largest part of a settling point. The pump's 224 and 448 um
+The two extracted banks are the largest part of a settling point. The Q bank is now a copy of
+the I bank's pin currents (Q bank copied from the I bank, below). The pump's 224 and 448 um
 devices (nf = 112) are one BSIM4 instance each, because nf only sets the geometry in the kit's
 model, so they cost what any other device of the pump costs.
 
@@ -246,6 +247,87 @@ The lock point moved by 0.2 mV at tt and 2.2 mV at ss with the joined switch fin
 1.4 ps. That is the settling run's own scatter of 1 to 2 ps from cycle to cycle on the tail of
 the step, moved by a netlist that is equivalent but not identical, and not a change of its steps.
 ss moved by 0.08 ps. ff was not run on these changes before the sign-off run.
+
+## Q bank copied from the I bank
+
+In the settling core both varactor banks sit on exactly the same nodes: both tank pins on vcm,
+the same lines, biases, codes and supply. The corners run with mismatch off (MC_MM_SWITCH = 0
+in the corner header), so the two instances compute the same currents at every time point. The
+settling run now simulates the I bank alone and gives the Q bank's load as a copy of its pin
+currents:
+
+- xbank_i is connected through a zero-volt sense source on each of its pins but vss (vdd, both
+  tank pins, vctp, vctn, vb1, vb2 and band0 to band2).
+- One current-controlled current source a pin draws the same current again from the same node
+  into vss, so by KCL the vss current matches as well.
+- The deck defines these lines as the subcircuit varactor_ports (loopbench.bank_pair), and the
+  core instantiates it. The blocks and spur benches take the same lines for their front ends.
+
+This is not an m= on the bank, which ngspice can drop silently. It is twenty visible elements,
+and the unit tests check that every deck holds the copy for every pin and that a small ngspice
+run of the copy loads its nodes exactly as a second instance does. The copy holds only while both
+banks share every node without mismatch. The iq bench is the only bench that runs mismatch (its
+12 samples), and it simulates its own oscillator deck with each bank in its own tank, so none of
+the decks changed here runs with mismatch. A deck with mismatch on must keep both instances
+(bank_pair with copy=False).
+
+Two decks keep both instances:
+
+- The operating point. With the copy, gmin stepping also passes through the sense sources' own
+  nodes and takes another path. At ss the varactor model's cosh overflowed on all three gmin ramps
+  and the bench stopped, and at tt the first ramp overflowed. With both instances the presets are
+  those of the previous bench to the printed digit (ss 0.9320, 0.7960 and 0.8060 V for vctp,
+  vctn and the CMFB output), so the transistor run is unchanged too.
+- The blocks bench's filter run with .noise, because the copy's noise would follow the I bank's
+  instead of adding to it in power.
+
+We first checked the copy on the extracted bank alone at tt (a 6 ns transient at 2 ps, tank pins
+and lines driven through resistors by sines, band2 switched at 2 ns, design run of 2026-12-21).
+Two instances and the copy gave the same 3,014 time points and 6,279 Newton iterations, node
+voltages within 1 nV and supply and vss currents within 10 pA, which is the resolution of the
+written data. The analysis took 1.05 s against 1.79 s.
+
+The loop bench was then run at every corner (`signoff sim signoff/qpll.toml loop --corner
+CORNER --out build/signoff/loop3-CORNER`, schematic with the extracted bank, 2026-12-21, one
+bench at a time beside other helpers' jobs at a load average of about 3 on 8 cores). The
+previous bench ran the same command on an unchanged worktree of commit 115f373 at tt and ff
+(`--out build/signoff/base-loop-CORNER`), one after the other with these runs. The CI column is the clean-clone CI run of commit 992ead3.
+
+| Figure | tt, CI | tt, previous | tt, copy | ss, CI | ss, copy | ff, CI | ff, previous | ff, copy |
+|---|---|---|---|---|---|---|---|---|
+| band, pump code, lock point vd (V) | 4, 3, -0.1266 | same | same | 5, 4, +0.1360 | same | | 2, 4, -0.0520 | same |
+| hold error (ps) | 1.864 | 1.864 | 1.861 | 14.90 | 14.90 | 0.9035 | 0.9035 | 0.9767 |
+| settling time to 20 ps (us) | 0.764 | 0.7636 | 0.7636 | 0.944 | 0.9437 | | 0.6636 | 0.6636 |
+| peak error (ps) | -989.5 | -989.5 | -989.5 | -979.7 | -979.7 | | -998.1 | -998.1 |
+| fb period in oscillator cycles | | 32 to 32 | 32 to 32 | | 32 to 32 | | 32 to 32 | 32 to 32 |
+| C1 correction (mV) | | 6.336 | 6.336 | 5.433 | 5.433 | | 10.89 | 10.89 |
+| model settling and peak error (%) | | 7.514, 1.063 | 7.514, 1.063 | 14.24, 2.068 | 14.24, 2.068 | | 10.16, 0.190 | 10.16, 0.190 |
+| settling run, equations | | 2,725 | 2,638 | | 2,638 | | 2,725 | 2,638 |
+| settling run, time points | 83,668 | 83,668 | 83,667 | 81,737 | 81,736 | 85,913 | 85,913 | 85,905 |
+| settling run, Newton iterations | | 307,304 | 307,544 | | 291,391 | | 328,183 | 328,495 |
+| settling run, CPU (s) | 963 | 421.8 | 375.2 | 902 | 324.7 | 1,051 | 437.0 | 401.3 |
+| transistor run, CPU (s), unchanged | | 187.1 | 193.3 | | 163.4 | | 179.0 | 204.0 |
+
+Every figure that the loop rows read is unchanged within its scatter. The hold error moved by
+0.003 ps at tt, kept its printed digits at ss and moved by 0.073 ps at ff, far inside the 1 ps
+allowed. The time points and Newton iterations of the settling run changed by at most 8
+points and 0.1%, so the copy keeps the steps of the run, which the attempts below could not.
+
+The copy takes 87 equations off the settling run (2,725 to 2,638), because the bank holds 107 of
+its own and the copy adds 20. Its devices, above all the varactors with their charge expressions,
+cost far more than that share of the equations. At tt the settling run took 11% less CPU as
+measured (375.2 s against 421.8 s) and about 14% less once scaled by the unchanged transistor
+run, which shows the load (193.3 s against 187.1 s). At ff the same figures are 8% and 19% (401.3
+s against 437.0 s, transistor run 204.0 s against 179.0 s). The matrix load time at tt fell from
+267.0 to 238.8 s and the factor time from 70.3 to 61.8 s. A first run of the copy at tt, the same
+but for an operating point that needed a second gmin ramp, took 353.4 s for the same points, so
+one run scatters by about 6% with the load.
+
+Scaled by 14 to 19%, the CI's 963, 902 and 1,051 s become about 800, 750 and 880 s (12.5 to 14.7
+minutes), so in the terms of the CI run the settling run still misses its 8 CPU minutes a
+corner. Under the lighter load of these runs the copy took 5.4 to 6.7 minutes, but the previous
+bench also took 7.0 minutes at tt under that load, so the load decides the 8 minutes more than
+the copy does. This is the third attempt on the pending row settling-run-cpu.
 
 ## Attempts that did not pay
 

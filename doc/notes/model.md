@@ -164,6 +164,41 @@ Of the present runs at ss and ff, the pump run and its check take about 40% of t
 | pulse_gain | 1 % | 1.270 | 1.270 | 1.044 | 1.044 | 1.457 | 1.457 |
 | exit_vd_mv | none | 0.74 | 0.76 | -0.21 | -0.21 | 2.79 | 2.64 |
 
+### Q bank copied from the I bank
+
+The pump, standby exit and filter decks hold both varactor ports on the same nodes, as the
+settling run does. They now simulate the I bank alone and copy its pin currents into the same
+nodes as the Q bank's load (loopbench.bank_pair, described in the loop note under Q bank copied
+from the I bank). The copy is exact while both banks share every node and mismatch is off, as at
+every corner of this bench. The full bench's filter run keeps both instances, because it runs
+.noise and the copy's noise would follow the I bank's instead of adding to it in power. The
+dynamics mode's filter run has no .noise and takes the copy.
+
+We ran `signoff sim signoff/qpll.toml blocks --corner CORNER --out build/signoff/blocks-CORNER`
+and the same for dynamics at tt, ss and ff, each followed by the same command on an unchanged
+worktree of commit 115f373 (2026-12-21, model fitted to schematic runs with the extracted bank,
+load average about 3 to 5 on 8 cores). The kick run holds no bank, so it shows the load.
+
+| Corner | Pump run, time points | Pump run, iterations before and after | Pump run CPU before and after (s) | Kick run CPU before and after (s) | Whole bench, spice_cpu_s before and after |
+|---|---|---|---|---|---|
+| tt | 13,247 | 41,617 and 41,633 | 52.3 and 34.9 | 42.8 and 30.1 | 153.1 and 105.0 |
+| ss | 13,247 | 41,323 and 41,342 | 43.0 and 35.0 | 31.3 and 29.7 | 108.8 and 98.7 |
+| ff | 13,247 | 42,029 and 42,031 | 45.9 and 35.3 | 34.5 and 30.9 | 122.7 and 110.1 |
+
+The pump deck has 87 equations fewer (2,109 against 2,196 at ss), and with the load taken out by
+the kick run its CPU falls by about 13%. The dynamics mode took 82.1 and 72.8 s at tt, 76.9 and
+67.3 s at ss, and 83.8 and 83.9 s at ff, where the load rose during the later run. Every figure
+with a tolerance stayed inside it:
+
+- tt: bw_max_mhz and bw_mhz 5.017 to 5.018, jitter_ps 1.2341 to 1.2340, in both modes where printed.
+- ss: every figure the same to its printed digit.
+- ff: bw_min_mhz 3.115 to 3.114, bw_max_mhz 5.008 to 5.007, pm_deg 57.06 to 57.07, jitter_ps
+  1.1491 to 1.1494, in both modes where printed.
+
+The exit run's own figures moved at ff (exit_cm_worst_mv 431.9 to 431.4, exit_cm_end_mv 25.5 to
+25.3), as they did with the earlier change of its steps. The fitted values and pulse gain are the
+same to their printed digits at every corner.
+
 ## Dynamics mode
 
 `python3 -m pirouette.blocksbench --dynamics` runs the loop dynamics alone: the same calibration, the filter run without its .noise, the standby exit and the pump pulses. It fits the model as the full bench does and prints the same band, code, fitted values, bw_min_mhz, bw_max_mhz, bw_mhz and pm_deg, with no kicks, no .noise, no jitter and no relock or cold lock. It writes model.json as the full bench does, without the noise parts. A fault on a row of the loop dynamics can rerun this mode in place of the whole bench.

@@ -118,6 +118,30 @@ The reading column gives the CPU time of ngspice reading the deck without the ki
 
 None of these was kept (see Design failures). The analysis times in this table were measured under similar load within 35 minutes of each other. KLU (`.options klu`) gave the same points and figures and spent 14.2 s in factoring and solving against 15.9 s with the default solver on the same run, which is not worth a change of solver.
 
+### Q bank copied from the I bank
+
+The bench now simulates the I bank alone and copies its pin currents into the same nodes as the
+Q bank's load (loopbench.bank_pair, described in the loop note under Q bank copied from the I
+bank). The copy is exact while both banks share every node and mismatch is off, as at every
+corner of this bench. The preset operating point keeps both instances, so that gmin stepping
+takes the path it took before. The locked deck has 2,680 equations against 2,767.
+
+We ran `signoff sim signoff/qpll.toml spur --corner CORNER --out build/signoff/spur-CORNER`,
+each followed by the same command on an unchanged worktree of commit 115f373 (2026-12-21, load
+average about 3 to 5 on 8 cores).
+
+| Corner | Locked runs | Time points | Iterations before and after | Locked runs before and after (s) | spice_cpu_s before and after |
+|---|---|---|---|---|---|
+| tt | 1 | 6,210 | 23,454 and 23,469 | 29.3 and 23.9 | 59.0 and 52.7 |
+| ss | 1 | 6,187 | 23,276 and 23,278 | 27.5 and 27.3 | 59.1 and 59.0 |
+| ff | 2 | 12,418 | 49,901 and 49,901 | 58.0 and 50.7 | 91.5 and 83.6 |
+
+spur_dbc, kvco_mhz_per_v, offset_ps and the divider delay read the same at every corner. The
+ripple moved from 0.4182 to 0.4183 mV at tt and the drift from -3.21 to -3.211 mV/us at tt and
+from -3.563 to -3.562 mV/us at ss, which is the last printed digit. The locked runs took 0 to 18%
+less CPU, which is within the scatter that the load gives, so the saving is about a tenth of a
+locked run.
+
 ## Design failures met
 
 - **Common mode of the lines.** The first version preset only vctp and vctn. The CMFB output then started from the value that the operating point gives with the lines forced, and the common mode of the lines rose to 1.08 V and stayed there for the 240 ns of the run (tt). The preset operating point described above fixed it.
@@ -135,5 +159,5 @@ None of these was kept (see Design failures). The analysis times in this table w
 
 ## Open points
 
-- The bench runs at the three sign-off corners only. It has not been run with mismatch or at the crossings.
+- The bench runs at the three sign-off corners only. It has not been run with mismatch or at the crossings. A run with mismatch must keep both bank instances.
 - The ripple depends on the pump's leak and offset, which the pump rework may change, so the figures hold for the pump and detector netlists of these runs.
