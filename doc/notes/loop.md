@@ -263,6 +263,10 @@ currents:
 - The deck defines these lines as the subcircuit varactor_ports (loopbench.bank_pair), and the
   core instantiates it. The blocks and spur benches take the same lines for their front ends.
 
+A first form chose between the copy and two instances with .if in the core. With the kit's
+header ngspice then stopped on undefined kit parameters (crdlp1 and others) at ss, so the deck
+now defines the ports itself.
+
 This is not an m= on the bank, which ngspice can drop silently. It is twenty visible elements,
 and the unit tests check that every deck holds the copy for every pin and that a small ngspice
 run of the copy loads its nodes exactly as a second instance does. The copy holds only while both
