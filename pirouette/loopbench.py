@@ -146,6 +146,29 @@ def calibrate(corner):
 
 # DECK PARTS
 
+# varbank pins but vss, and their nodes with the tank sides at vcm
+BANK_PINS = ("vdd", "tp", "tn", "vctp", "vctn", "vb1", "vb2", "band0", "band1", "band2")
+BANK_NODES = ("vdd", "vcm", "vcm", "vctp", "vctn", "vb1", "vb2", "band0", "band1", "band2")
+
+
+def bank_pair(vss, copy=True):
+    """Both varactor ports on BANK_NODES, with the Q bank's pin currents copied from the I bank.
+
+    xbank_i sits behind a zero-volt sense source on every pin but vss, and one F source a pin
+    draws the same current again from the same node into vss, which carries the Q bank's load
+    exactly while both banks share every node and mismatch is off. A deck with mismatch on, or
+    one that runs .noise, where the copy's noise would follow the I bank's, takes copy=False and
+    both instances.
+    """
+    if not copy:
+        return [f"xbank_{port} {BANK_NODES[0]} {vss} {' '.join(BANK_NODES[1:])} varbank" for port in ("i", "q")]
+    lines = [f"vbank_i_{pin} {node} bank_i_{pin} 0" for pin, node in zip(BANK_PINS, BANK_NODES)]
+    inner = [f"bank_i_{pin}" for pin in BANK_PINS]
+    lines.append(f"xbank_i {inner[0]} {vss} {' '.join(inner[1:])} varbank")
+    lines += [f"fbank_q_{pin} {node} {vss} vbank_i_{pin} 1" for pin, node in zip(BANK_PINS, BANK_NODES)]
+    return lines
+
+
 def code_drivers(levels, vdd):
     """Static register levels through kit buffers, standing for the controller's outputs."""
     lines = []
@@ -192,7 +215,8 @@ def preset_line(presets):
     return ".ic " + " ".join(f"v({node})={presets[node]:.5f}" for node in PRESET_NODES)
 
 
-def deck(corner, calibration, rises, pfd_release, settling, analysis, presets=None, extra=(), options=""):
+def deck(corner, calibration, rises, pfd_release, settling, analysis, presets=None, extra=(), options="",
+         copy_bank=True):
     levels = {"en": 1, "div_rst_n": 1, "hold0": 0, "hold1": 0}
     levels.update({f"band{bit}": calibration.band >> bit & 1 for bit in range(3)})
     levels.update({f"icp{bit}": calibration.icp >> bit & 1 for bit in range(3)})
@@ -203,16 +227,20 @@ def deck(corner, calibration, rises, pfd_release, settling, analysis, presets=No
         core = (f"xcore vdd vss en ref_in pfd_rst band0 band1 band2 icp0 icp1 icp2 hold0 hold1 div_rst_n"
                 f" ref_lost settling_core f0={c0:.6e} k1={c1:.6e} k2={c2:.6e}")
         loads = []
+        ports = [".subckt varactor_ports vdd vss vcm vctp vctn vb1 vb2 band0 band1 band2",
+                 *bank_pair("vss", copy_bank), ".ends varactor_ports"]
     else:
         levels_above = ["spice/coil.spice", "spice/qvco.spice", "spice/divider.spice", "spice/core.spice"]
         core = ("xcore vdd vss en ref_in pfd_rst band0 band1 band2 icp0 icp1 icp2 hold0 hold1 div_rst_n"
                 " out_ip out_in out_qp out_qn ref_lost qpll_core")
         loads = [*start_kick()] + [f"cload_{pin} out_{pin} 0 {OUTPUT_LOAD}" for pin in ("ip", "in", "qp", "qn")]
+        ports = []
     lines = [
         "closed loop at one corner",
         f".include {corner.header}",
         f".include {corner.netlist}",
         *(f".include {ROOT / level}" for level in levels_above),
+        *ports,
         "vsupply vdd 0 {vdd}",
         "vground vss 0 0",
         *code_drivers(levels, vdd),
@@ -445,10 +473,11 @@ def operating_point(corner, calibration):
     hold = [f"vhold_vd xcore.vctp xcore.vctn {calibration.vd:.5f}", "ranchor xcore.vctp xcore.vcm 1e8"]
     analysis = ["op", *(f"print v({node})" for node in PRESET_NODES)]
     # Gmin stepping can overflow the varactor model's cosh on its way to the solution, which ngspice
-    # logs as an error. A slower gmin ramp is tried next, and only a clean log is accepted.
+    # logs as an error. A slower gmin ramp is tried next, and only a clean log is accepted. Both
+    # banks are instantiated here, because with the Q bank copied every ramp overflowed at ss.
     for attempt, stepping in enumerate(GMIN_STEPPING):
         text = deck(corner, calibration, [], 1.0, settling=True, analysis=analysis, extra=hold,
-                    options=f"rshunt=1e10 {stepping}".strip())
+                    options=f"rshunt=1e10 {stepping}".strip(), copy_bank=False)
         try:
             log = ngspice.run(text, corner.folder / "preset", f"preset{attempt}")
             break

@@ -19,9 +19,12 @@ xlf vdd vss vctp vctn vcm vhi vlo hold0 hold1 lf
 
 * VARACTOR PORTS
 * Both banks load the control lines as in the oscillator. Their tank sides sit at the tank's
-* common mode, taken here as vcm.
-xbank_i vdd vss vcm vcm vctp vctn vb1 vb2 band0 band1 band2 varbank
-xbank_q vdd vss vcm vcm vctp vctn vb1 vb2 band0 band1 band2 varbank
+* common mode, taken here as vcm. The deck defines varactor_ports. In a transient it simulates
+* the I bank alone and copies its pin currents into the same nodes as the Q bank's load, which is
+* exact because both banks share every node and the corners run with mismatch off. The operating
+* point keeps both instances, because gmin stepping through the copy overflowed the varactor model
+* at ss.
+xports vdd vss vcm vctp vctn vb1 vb2 band0 band1 band2 varactor_ports
 xvarbias vdd vss en vcm vb1 vb2 varbias
 
 * BIAS LOADS
