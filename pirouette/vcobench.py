@@ -15,9 +15,7 @@ DM_STEP = 0.05           # differential step either way for Kdm, V
 TARGET_HZ = 3.2e9
 TIME_STEP = 5e-12        # at least 50 steps a cycle up to 4 GHz
 TUNE_STOP = 12e-9
-CM_STOP = 70e-9
 WINDOW = 3e-9
-CM_WINDOW = 15e-9
 KICK_STOP = 1e-9
 # Oscillator decks find their operating point by source stepping alone: direct Newton and gmin
 # stepping can overflow the varactor model's cosh there, which ngspice logs as an error.
@@ -25,6 +23,20 @@ OPTIONS = ".options method=trap noopiter gminsteps=0"
 WORKERS = 2
 LEAD_RANGE = (45.0, 135.0)
 HOLD_TEMPERATURES = (-40.0, 105.0)
+
+# COMMON-MODE RUN
+CM_START = 40e-9         # start-up and first settle, ahead of the first window
+CM_START_HOLD = 15e-9
+CM_HOLD = 4e-9           # each later point: hold, fade, quiet time, window
+CM_FADE = 1e-9
+CM_QUIET = 5e-9
+CM_WINDOW = 3e-9
+CM_RAMP = 0.5e-9
+HOLD_CONDUCTANCE = 2e-3
+HOLD_FILTER = 0.3e-9     # keeps the hold off the second harmonic of the tank swing
+FLOATING_PAIRS = {"ga1": "vb1", "ga2": "vb1b", "wb1": "vb2", "wb2": "vb2b"}
+HELD_BIAS = ("ib_vco_i", "ib_vco_q")  # tail mirror gates of the two cores
+BIAS_TRACK = 2e-9
 
 OUTPUT_LOAD = "150f"
 DIVIDER_LOAD = "18f"     # clock input of the first divider stage at 3.2 GHz
@@ -136,6 +148,101 @@ def batch_deck(title, points, temperature=None):
     return "\n".join(lines) + "\n"
 
 
+def cm_schedule():
+    """Points of the common-mode run in order: (vd, vcm_step, step_time, window_start, window_end).
+
+    Each vd takes both signs of the step in turn, and the order of the signs alternates from one vd
+    to the next, so that each step changes either vd or the common mode, never both.
+    """
+    order = []
+    for index, vd in enumerate(CMRR_VD):
+        signs = (-1, 1) if index % 2 == 0 else (1, -1)
+        order += [(vd, sign * CM_STEP) for sign in signs]
+    points = []
+    time = 0.0
+    for index, (vd, vcm_step) in enumerate(order):
+        settle = CM_START if index == 0 else CM_HOLD + CM_FADE + CM_QUIET
+        points.append((vd, vcm_step, time, time + settle, time + settle + CM_WINDOW))
+        time += settle + CM_WINDOW
+    return points
+
+
+def pwl(corners):
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in corners) + ")"
+
+
+def hold_pairs():
+    """(name, positive node, negative node, bias line) of every floating varactor node pair."""
+    pairs = []
+    for bank in ("i", "q"):
+        prefix = f"xq.xbank_{bank}"
+        for pair, line in FLOATING_PAIRS.items():
+            bias = f"xq.{line}" if line in ("vb1", "vb2") else f"{prefix}.{line}"
+            pairs.append((f"{bank}_{pair}", f"{prefix}.{pair}p", f"{prefix}.{pair}n", bias))
+    return pairs
+
+
+def cm_deck(title, band):
+    """One run that steps through every common-mode point of a band after a single start."""
+    points = cm_schedule()
+    line_p, line_n = [(0.0, points[0][1] + points[0][0] / 2)], [(0.0, points[0][1] - points[0][0] / 2)]
+    hold = [(0.0, 1.0), (CM_START_HOLD, 1.0), (CM_START_HOLD + CM_FADE, 0.0)]
+    for vd, vcm_step, step_time, _, _ in points[1:]:
+        line_p += [(step_time, line_p[-1][1]), (step_time + CM_RAMP, vcm_step + vd / 2)]
+        line_n += [(step_time, line_n[-1][1]), (step_time + CM_RAMP, vcm_step - vd / 2)]
+        hold += [(step_time, 0.0), (step_time + CM_RAMP / 2, 1.0), (step_time + CM_HOLD, 1.0),
+                 (step_time + CM_HOLD + CM_FADE, 0.0)]
+    bits = [(band >> bit) & 1 for bit in range(3)]
+    controls = [
+        "bctp vctp 0 v=v(vcm)+v(line_p)",
+        "bctn vctn 0 v=v(vcm)+v(line_n)",
+        f"vline_p line_p 0 {pwl(line_p)}",
+        f"vline_n line_n 0 {pwl(line_n)}",
+        *(f"vband{bit} band{bit} 0 {'{vdd}' if bits[bit] else '0'}" for bit in range(3)),
+    ]
+    lines = circuit(f"qvco common-mode run {title}", controls) + [
+        "",
+        "* HOLD AFTER EACH STEP",
+        "* A step of the lines kicks the floating varactor nodes through the varactors, and the charge would",
+        "* take tens of ns to drain through the 10 k resistors. While vhold is high, each p/n pair is pulled",
+        "* to its own bias line. The current goes into vss, because a hold that fed the lines moved them.",
+        "* The pair average cancels the fundamental of the swing, and the filter the second harmonic.",
+        f"vhold hold 0 {pwl(hold)}",
+    ]
+    for name, positive, negative, bias in hold_pairs():
+        sense = f"sense_{name}"
+        lines += [
+            f"b{sense} 0 {sense} i=1m*((v({positive})+v({negative}))/2-v({bias}))",
+            f"r{sense} {sense} 0 1k",
+            f"c{sense} {sense} 0 {HOLD_FILTER / 1e3:g}",
+            f"bhold_{name}p {positive} 0 i={HOLD_CONDUCTANCE:g}*v({sense})*v(hold)",
+            f"bhold_{name}n {negative} 0 i={HOLD_CONDUCTANCE:g}*v({sense})*v(hold)",
+        ]
+    lines += [
+        "* A step also moves the tail mirror gates, which recover over several ns. Each is held at the",
+        "* value it tracked before the step. This hold stays off through the start, where no earlier value",
+        "* exists.",
+        f"vhold_bias hold_bias 0 {pwl([(0.0, 0.0)] + hold[3:])}",
+    ]
+    for node in HELD_BIAS:
+        target = f"target_{node}"
+        lines += [
+            f"b{target} 0 {target} i=1m*(v({node})-v({target}))*(1-v(hold_bias))",
+            f"c{target} {target} 0 {BIAS_TRACK / 1e3:g}",
+            f"bhold_{node} {node} 0 i={HOLD_CONDUCTANCE:g}*(v({node})-v({target}))*v(hold_bias)",
+        ]
+    lines += [
+        ".control",
+        "set num_threads=1",
+        f"tran {TIME_STEP:g} {points[-1][4]:g} 0 {TIME_STEP:g}",
+        f"wrdata {title}.txt v(xq.ip)-v(xq.in) v(xq.qp)-v(xq.qn)",
+        "rusage all",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 # ONE RUN
 
 def point_name(band, vd, vcm_step, temperature=None):
@@ -145,10 +252,14 @@ def point_name(band, vd, vcm_step, temperature=None):
     return name
 
 
-def point_frequency(folder, name, band, vd, vcm_step, stop, window):
-    table = ngspice.read_table(Path(folder) / f"{name}.txt")
+def point_frequency(folder, name, band, vd, vcm_step, stop, window, table=None):
+    if table is None:
+        table = ngspice.read_table(Path(folder) / f"{name}.txt")
     if table.shape[1] < 4:
         raise BenchError(f"{name}: expected time and two waveforms in the wrdata file")
+    if table[-1, 0] < stop * (1 - 1e-6):
+        raise BenchError(f"{name}: the waveforms end at {table[-1, 0]:g} s, before {stop:g} s")
+    table = table[table[:, 0] <= stop * (1 + 1e-9)]
     time, i_diff, q_diff = table[:, 0], table[:, 1], table[:, 3]
 
     start = stop - window
@@ -173,6 +284,15 @@ def run_batch(folder, jobs, temperature=None):
     points = [(name, band, vd, vcm_step, stop) for name, (band, vd, vcm_step, stop, _) in zip(names, jobs)]
     ngspice.run(batch_deck(title, points, temperature), folder, title)
     return [point_frequency(folder, name, *job) for name, job in zip(names, jobs)]
+
+
+def run_common_mode(folder, band):
+    """Frequencies of cm_schedule's points in one band, in the schedule's order."""
+    title = f"b{band}_common_mode"
+    ngspice.run(cm_deck(title, band), folder, title)
+    table = ngspice.read_table(Path(folder) / f"{title}.txt")
+    return [point_frequency(folder, title, band, vd, vcm_step, end, end - start, table)
+            for vd, vcm_step, _, start, end in cm_schedule()]
 
 
 def run_all(folder, jobs):
@@ -249,16 +369,20 @@ def lock_band(freq):
 def gains(folder, band):
     """Differential and common-mode tuning gains at CMRR_VD in one band, and the CMRR over them."""
     dm_jobs = [(band, vd + sign * DM_STEP, 0.0, TUNE_STOP, WINDOW) for vd in CMRR_VD for sign in (-1, 1)]
-    cm_jobs = [(band, vd, sign * CM_STEP, CM_STOP, CM_WINDOW) for vd in CMRR_VD for sign in (-1, 1)]
-    results = run_all(folder, dm_jobs + cm_jobs)
-    dm = np.array(results[:len(dm_jobs)]).reshape(-1, 2)
-    cm = np.array(results[len(dm_jobs):]).reshape(-1, 2)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        differential = pool.submit(run_batch, folder, dm_jobs)
+        common = pool.submit(run_common_mode, folder, band)
+        dm = np.array(differential.result()).reshape(-1, 2)
+        cm_points = common.result()
+    cm = {}
+    for (vd, vcm_step, *_), frequency in zip(cm_schedule(), cm_points):
+        cm[(vd, vcm_step)] = frequency
     kdm = (dm[:, 1] - dm[:, 0]) / (2 * DM_STEP)
-    kcm = (cm[:, 1] - cm[:, 0]) / (2 * CM_STEP)
+    kcm = np.array([(cm[(vd, CM_STEP)] - cm[(vd, -CM_STEP)]) / (2 * CM_STEP) for vd in CMRR_VD])
     with open(folder / "gains.csv", "w") as handle:
         handle.write("band,vd,kdm_hz_per_v,kcm_hz_per_v\n")
-        for vd, differential, common in zip(CMRR_VD, kdm, kcm):
-            handle.write(f"{band},{vd:.3f},{differential:.6e},{common:.6e}\n")
+        for vd, differential_gain, common_gain in zip(CMRR_VD, kdm, kcm):
+            handle.write(f"{band},{vd:.3f},{differential_gain:.6e},{common_gain:.6e}\n")
     return measure.cmrr_db(kdm, kcm)
 
 
@@ -297,8 +421,8 @@ def main(arguments):
     low, high, overlap = band_figures(freq)
 
     # COMMON-MODE AND DIFFERENTIAL GAINS
-    # The common-mode runs are long because a start-up moves the tank common mode, which reaches
-    # the varactor bias lines through the blocking capacitors and takes tens of ns to fade.
+    # The common-mode points share one run, because the start-up moves the tank common mode, which
+    # reaches the floating varactor nodes through the blocking capacitors and takes tens of ns to fade.
     band, crossing = lock_band(freq)
     print(f"cmrr in band {band}, which reaches {TARGET_HZ / 1e9:g} GHz at vd {crossing:+.3f} V", file=sys.stderr)
     cmrr = gains(folder, band)
