@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -182,6 +183,22 @@ def hold_pairs():
     return pairs
 
 
+def check_hold_nodes(netlist):
+    """Fail unless the bank in netlist has every node that the hold acts on.
+
+    ngspice would make a missing node a new one and run on with that hold doing nothing.
+    """
+    text = Path(netlist).read_text(errors="replace")
+    bank = re.search(r"^\.subckt\s+varbank\b(.*?)^\.ends", text, re.S | re.M | re.I)
+    if bank is None:
+        raise BenchError(f"{netlist} holds no varbank subcircuit")
+    tokens = set(bank.group(1).lower().split())
+    wanted = {f"{pair}{side}" for pair in FLOATING_PAIRS for side in "pn"} | set(FLOATING_PAIRS.values())
+    missing = sorted(wanted - tokens)
+    if missing:
+        raise BenchError(f"the varbank subcircuit in {netlist} has no node {', '.join(missing)} for the hold")
+
+
 def cm_deck(title, band):
     """One run that steps through every common-mode point of a band after a single start."""
     points = cm_schedule()
@@ -289,6 +306,7 @@ def run_batch(folder, jobs, temperature=None):
 def run_common_mode(folder, band):
     """Frequencies of cm_schedule's points in one band, in the schedule's order."""
     title = f"b{band}_common_mode"
+    check_hold_nodes(os.environ["SIGNOFF_NETLIST"])
     ngspice.run(cm_deck(title, band), folder, title)
     table = ngspice.read_table(Path(folder) / f"{title}.txt")
     return [point_frequency(folder, title, band, vd, vcm_step, end, end - start, table)

@@ -12,6 +12,28 @@ def pwl_value(line, time):
     return float(np.interp(time, numbers[0::2], numbers[1::2]))
 
 
+BANK = """.subckt varbank vdd vss tp tn vctp vctn vb1 vb2 band0 band1 band2
+XV0 vctn wb1p vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=40
+XV1 vctn wb1n vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=40
+XV2 vctn wb2p vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=40
+XV3 vctn wb2n vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=40
+XV4 ga1p vctp vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=40
+XV5 ga1n vctp vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=40
+XV6 ga2p vctp vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=40
+XV7 ga2n vctp vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=40
+XR0 vb1b vb1 vss sky130_fd_pr__res_high_po w=1.41 l=5.3
+XR1 vb2 vb2b vss sky130_fd_pr__res_high_po w=1.41 l=5.3
+.ends
+"""
+
+
+def write_netlist(monkeypatch, folder, text=BANK):
+    netlist = folder / "cells.spice"
+    netlist.write_text(text)
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+
+
 def deck_lines(monkeypatch, band=4):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
@@ -130,8 +152,7 @@ def write_stepped_waves(path, frequencies, lead_deg=90.0, step=5e-12):
 
 
 def test_run_common_mode_reads_each_window_known_answer(monkeypatch, tmp_path):
-    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    write_netlist(monkeypatch, tmp_path)
     frequencies = [3.2e9 + 1e6 * index for index in range(len(vcobench.cm_schedule()))]
 
     def fake_run(text, folder, name):
@@ -145,8 +166,7 @@ def test_run_common_mode_reads_each_window_known_answer(monkeypatch, tmp_path):
 
 
 def test_run_common_mode_fails_on_the_wrong_mode_or_a_short_run(monkeypatch, tmp_path):
-    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    write_netlist(monkeypatch, tmp_path)
     frequencies = [3.2e9] * len(vcobench.cm_schedule())
     monkeypatch.setattr(vcobench.ngspice, "run",
                         lambda text, folder, name: write_stepped_waves(tmp_path / f"{name}.txt", frequencies, -90.0))
@@ -159,6 +179,18 @@ def test_run_common_mode_fails_on_the_wrong_mode_or_a_short_run(monkeypatch, tmp
         np.savetxt(tmp_path / f"{name}.txt", table[: len(table) // 2])
 
     monkeypatch.setattr(vcobench.ngspice, "run", short_run)
+    with pytest.raises(BenchError):
+        vcobench.run_common_mode(tmp_path, 4)
+
+
+@pytest.mark.parametrize("text", [BANK.replace("ga2n", "gate2n"), BANK.replace("vb2b", "vb2c"), "* no bank\n"])
+def test_run_common_mode_refuses_a_bank_without_the_held_nodes(monkeypatch, tmp_path, text):
+    write_netlist(monkeypatch, tmp_path, text)
+
+    def no_run(text, folder, name):
+        raise AssertionError("ngspice must not run")
+
+    monkeypatch.setattr(vcobench.ngspice, "run", no_run)
     with pytest.raises(BenchError):
         vcobench.run_common_mode(tmp_path, 4)
 
