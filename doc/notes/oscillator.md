@@ -432,7 +432,7 @@ The tail resistors were ideal in these design runs, and the kit's MIM stood for 
 
 ## Simulation time
 
-The vco bench runs 56 tuning points (8 bands by 7 values of vd) of 12 ns, 10 differential points of 12 ns, 10 common-mode points of 70 ns and 2 temperature points of 12 ns, all with trap at a 5 ps maximum step and two ngspice runs at a time. Points of one temperature share one deck for each of the two workers. The deck sets the line offsets and the band bits with `alter` before each `tran`, so ngspice reads and expands the kit once per worker instead of once per point. The circuit and the analysis of each point are those of the single-point deck, which run_point and the blocks bench's kick runs keep. vcobench.run_all batches the same way for the calibrations of the loop, blocks and spur benches.
+The vco bench runs 56 tuning points (8 bands by 7 values of vd) of 12 ns, 10 differential points of 12 ns, one common-mode run of 160 ns that holds the 10 common-mode points (One common-mode run per band, below) and 2 temperature points of 12 ns, all with trap at a 5 ps maximum step and two ngspice runs at a time. Points of one temperature share one deck for each of the two workers, and the differential points run as one deck beside the common-mode run. The deck sets the line offsets and the band bits with `alter` before each `tran`, so ngspice reads and expands the kit once per worker instead of once per point. The circuit and the analysis of each point are those of the single-point deck, which run_point and the blocks bench's kick runs keep. vcobench.run_all batches the same way for the calibrations of the loop, blocks and spur benches.
 
 ### Where the time goes
 
@@ -561,6 +561,80 @@ The merged extraction of the bank now also holds each bit's switch fingers as on
 
 The switches now draw one mismatch value each in place of one a finger, so the kit's random draws fall differently on every device after them, and the 12 fixed-seed samples of the iq bench are a new set. At tt they gave iq_error 0.068 to 1.924 deg (worst sample 5) and output swing 1,279.6 mVppd without mismatch (`signoff sim signoff/qpll.toml iq --corner tt`, 2026-12-21), against a worst of 2.563 deg (sample 10) on the earlier draw.
 
+### One common-mode run per band
+
+The ten common-mode points now share one run. The oscillator starts once at vd = -0.56 V with a common-mode step of -50 mV, settles for 40 ns and is read from 40 to 43 ns. The run then steps through the other nine points. Each step changes either vd or the sign of the common-mode step, and the order of the signs alternates from one vd to the next. After each step the run waits 10 ns and reads a 3 ns window. The whole run lasts 160 ns (32,149 time points), where the ten runs lasted 700 ns (140,000).
+
+A bare step kicks the floating varactor nodes through the varactors, and the charge then drains through the 10 k resistors with 13 to 18 ns, as at the start. Two behavioural holds take that slow part out and fade to zero before each window:
+
+- The average of each p/n pair of floating nodes (ga1, ga2, wb1 and wb2 of each bank) is pulled to its own bias line (vb1, vb1b, vb2 and vb2b) with 2 mS. The difference is sensed through a 0.3 ns filter, and the current goes into vss, so the lines are never fed. Because the two nodes of a pair swing in opposite phase, their average carries only the second harmonic, which the filter removes. The hold is on from the start to 15 ns and for 4 ns after each step, and it fades out over 1 ns.
+- The tail mirror gates (ib_vco_i and ib_vco_q) are held with the same conductance and timing at the value that each tracked through a 2 ns filter before the step. This hold is off during the start, where no earlier value exists.
+
+We took the settled gains from plain runs of the bench's batched deck at the five vd points of each corner's lock band (band 4 at tt, band 5 at ss and band 2 at ff, as the bench chooses them), on the header and cells that `signoff sim` wrote for the runs under Results of this change (design runs, extracted bank, 2026-12-21). The attempts below were compared with runs of 120 ns read from 85 to 120 ns, and the final bench with runs of 150 ns read from 85 to 150 ns. The two sets differ by 0.015 MHz/V at most. Even in the 150 ns runs the gains move by up to 0.037 (tt), 0.048 (ss) and 0.019 MHz/V (ff) from the window of 85 to 100 ns to that of 120 to 150 ns, which bounds how well the settled gain is known. At the points of the table under The common-mode runs they agree with the runs there within 0.02 MHz/V.
+
+The attempts that led to the bench's settings are below. Each figure is the largest difference from the settled gain over the five points, from design runs of the common-mode deck and its drafts on the same files (extracted bank, 2026-12-21). The step times are the hold, the fade, the quiet time and the window after each step.
+
+| Change | Start (ns) | Step times (ns) | tt (MHz/V) | ss (MHz/V) | Time points |
+|---|---|---|---|---|---|
+| Bare steps, no hold | 50 | 0, 0, 14, 5 | 8.38 | | 45,349 |
+| Each floating node held alone against its line | 20 | 3, 1, 1, 3 | 0.586 | | 19,149 |
+| The same, longer | 30 | 5, 1, 3, 5 | 0.222 | | 32,349 |
+| The same, longer | 50 | 5, 1, 8, 5 | 0.164 | | 45,349 |
+| Pair average held | 50 | 5, 1, 8, 5 | 0.034 | | 45,349 |
+| Pair average held | 30 | 3, 1, 1, 3 | 0.182 | | 21,149 |
+| Pair average held | 20 | 2, 0.5, 0.5, 3 | 1.616 | | 15,549 |
+| Pair average held | 40 | 3, 1, 3, 3 | 0.129 | | 26,749 |
+| The same with a two-pole 0.2 ns filter | 40 | 3, 1, 3, 3 | 0.452 | | 26,749 |
+| The same with each pair held at its value before the step | 40 | 3, 1, 3, 3 | 0.169 | | 26,749 |
+| Pair average held | 35 | 4, 1, 4, 3 | 0.062 | | 29,349 |
+| Pair average held | 40 | 4, 1, 5, 3 | 0.044 | 0.223 | 32,149 |
+| Also the bank switch nodes and the buffer gates | 40 | 4, 1, 5, 3 | | 0.233 | 32,149 |
+| Pair average and tail mirror gates held (the bench) | 40 | 4, 1, 5, 3 | 0.059 | 0.073 | 32,149 |
+| The bench with a shorter quiet time | 40 | 4, 1, 3, 3 | 0.082 | 0.088 | 28,549 |
+| The bench with a shorter start | 30 | 4, 1, 5, 3 | | 0.063 | 30,149 |
+| The same with the mirror gates also held through the start | 30 | 4, 1, 5, 3 | | 0.098 | 30,152 |
+
+- A hold on each floating node alone fed the 3.2 GHz ripple left by the filter back into the tank, and the frequency sat 15 MHz off while it was on. With the pair average the offset during the hold is below 0.2 MHz.
+- At ss the pair hold alone left the first point after each vd step 20 to 30 kHz low, and its frequency was still rising through the window. A vd step changes the tail swing, which moved ib_vco_i by 0.27 mV about 4 ns after the step (799.42 mV against 799.15 mV settled at vd = 0, ss), and the gate recovered over several ns. Holding the bank switch nodes and the buffer gates as well changed no point by more than 1 kHz. Holding the mirror gates took the worst error from 0.223 to 0.073 MHz/V.
+- A whole bench run at ff with the pair hold alone and step times of 3, 1, 3 and 3 ns (`signoff sim signoff/qpll.toml vco --corner ff` on a draft of this change, 2026-12-21) gave cmrr_db 30.6 against 31.1 dB settled, with its largest error of 0.096 MHz/V at vd = -0.28 V.
+- The plain runs settle more slowly than the stepped one at ss. In a plain 120 ns run at vd = 0 and a step of -50 mV (ss), vcm falls from 856.9 mV at 40 ns to 852.3 mV at 120 ns and is still falling, and vb1 and vb2 follow it. In the stepped run vcm is 852.1 mV at 40 ns, because the start hold keeps the charge of the start-up out of the lines. The frequencies of the stepped run sit 0 to 15 kHz below those of the plain runs at ss, whose frequency still falls by about 2 kHz every 10 ns at 120 ns.
+
+### Results of this change
+
+The bench with one common-mode run per band (`signoff sim signoff/qpll.toml vco --corner CORNER --out build/signoff/vco-new-CORNER`, commit 952047a) against the bench before it (`--out build/signoff/vco-base-CORNER`, commit 115f373), extracted bank, 2026-12-21:
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| band_low_ghz | 3.009 | 3.009 | 2.9197 | 2.9197 | 3.0969 | 3.0969 |
+| band_high_ghz | 3.405 | 3.405 | 3.3347 | 3.3347 | 3.4736 | 3.4736 |
+| band_overlap_pct | 132.8 | 132.8 | 93 | 93 | 151.9 | 151.9 |
+| temp_drift_mhz | -11.89 | -11.89 | -11.9 | -11.9 | -7.18 | -7.18 |
+| temp_margin_mhz | 16.47 | 16.47 | 2.71 | 2.71 | 13.41 | 13.41 |
+| cmrr_db | 30.4 | 30.9 | 32.6 | 31.5 | 31.0 | 31.1 |
+| spice_cpu_s | 559.6 | 353.4 | 484.2 | 324.9 | 522.4 | 328.9 |
+| Time points | 303,824 | 195,893 | 303,824 | 195,893 | 303,824 | 195,893 |
+| Newton iterations | 1,092,953 | 691,733 | 1,067,989 | 670,462 | 1,135,067 | 721,818 |
+| Load average (1 min) at start and end | 2.0, 4.7 | 2.8, 3.1 | 1.8, 2.5 | 2.9, 2.9 | 2.9, 3.0 | 2.7, 3.0 |
+
+The settled CMRR from the bench's differential gains and the settled common-mode gains of the 150 ns runs is 31.1 dB at tt, 31.5 dB at ss and 31.1 dB at ff, so the bench now reads it within 0.2 dB at every corner. The common-mode gains at the five points (MHz/V):
+
+| Corner and source | vd = -0.56 V | -0.28 V | 0 | +0.28 V | +0.56 V |
+|---|---|---|---|---|---|
+| tt, settled | -0.408 | -0.560 | -0.670 | 0.734 | 1.922 |
+| tt, before (55-70 ns) | -0.493 | -0.549 | -0.580 | 0.876 | 2.063 |
+| tt, after | -0.413 | -0.585 | -0.658 | 0.676 | 1.963 |
+| ss, settled | 1.930 | 1.063 | -0.187 | -0.410 | -0.619 |
+| ss, before (55-70 ns) | 1.695 | 1.129 | 0.186 | 0.063 | -0.304 |
+| ss, after | 1.939 | 1.008 | -0.171 | -0.461 | -0.559 |
+| ff, settled | -1.140 | -1.717 | -2.046 | -1.180 | 0.407 |
+| ff, before (55-70 ns) | -1.143 | -1.683 | -2.006 | -1.149 | 0.428 |
+| ff, after | -1.136 | -1.713 | -2.065 | -1.186 | 0.389 |
+
+- The largest difference from the settled gain is 0.058 MHz/V at tt, 0.060 MHz/V at ss and 0.019 MHz/V at ff. Every point is within 0.1 MHz/V, which is larger than 5% of the settled gain at every point except ff at vd = 0, where 5% is 0.102 MHz/V.
+- Every tuning and temperature figure is the same as before, and so is every differential gain to the 0.01 MHz/V that gains.csv prints.
+- The bench made 64.5% of its earlier time points and 63 to 67% of its earlier ngspice CPU, with one bench at a time on the shared machine at a load average of 2 to 5. Scaled from the measured CPU of the clean-clone CI run of commit 992ead3 (pirouette-iq, section Sign-off), which was 17.5, 17.1 and 17.9 minutes at tt, ss and ff, that is about 11.0, 11.5 and 11.3 minutes, so the bench is still above its share of 10. The 68 points of 12 ns now hold 84% of its time points.
+- The check that the bank netlist holds every node of the hold (commit b712bd3) came after these runs and changes no deck.
+
 ## Design failures we met
 
 - **No oscillation in the first netlists.** nrd and nrs were set to 0.29 um over the finger width rather than over the whole width, which put tens of ohms in series with every finger. The bank Q at 3.2 GHz fell to 5 with the switches on and the loaded tank Q to about 4 (AC run of varbank, tt). With nrd = nrs = 0.29 / W the bank Q is 30 and the level oscillates at about 2 Vppd.
@@ -568,10 +642,11 @@ The switches now draw one mismatch value each in place of one a finger, so the k
 - **Simulation time of repeated varactors.** 48 repeated instances a group made a 2 ns transient take 15 times longer than one instance with VM = 48. We kept VM and dropped m from the netlist format as described above.
 - **Starved tails in the buffers.** With the buffers DC coupled to the tank (common mode about 0.9 V), their tails had 0.1 to 0.2 V across them and carried half their current (1.5 mA instead of 3 mA in outbuf, op run of the level, tt). AC coupling with a 1.3 V gate bias fixed it.
 - **Unequal varactor biases.** A first varbias used a PMOS source and an NMOS sink around vcm. Their mismatch left vb1 + vb2 13 mV below 2 vcm, and the tuning-gain CMRR at vd = +/-0.4 V was 21 dB at small signal (AC run of varbank, tt). The resistor string fixed it.
-- **Slow bias lines.** When the oscillator starts, the tank common mode rises from about 0.93 V to 1.02 V. Through the blocking capacitors this pushes both vb1 and vb2 up, so pair A and pair B see opposite offsets until the lines recover. With a 27 k string the recovery took over 100 ns and a 12 ns bench read a CMRR of 7 dB at vd = +/-0.4 V (vco bench, tt). We lowered the string to about 0.6 k at each output (0.4 mA) and lengthened the common-mode runs to 70 ns. The error still decays with about 15 ns, so the bench figure slightly understates the settled CMRR. Against 150 ns runs, the 70 ns bench reads the CMRR 0.5 dB low at tt and 1.1 dB high at ss (Simulation time).
+- **Slow bias lines.** When the oscillator starts, the tank common mode rises from about 0.93 V to 1.02 V. Through the blocking capacitors this pushes both vb1 and vb2 up, so pair A and pair B see opposite offsets until the lines recover. With a 27 k string the recovery took over 100 ns and a 12 ns bench read a CMRR of 7 dB at vd = +/-0.4 V (vco bench, tt). We lowered the string to about 0.6 k at each output (0.4 mA) and lengthened the common-mode runs to 70 ns. The error still decays with about 15 ns, so the bench figure slightly understates the settled CMRR. Against 150 ns runs, the 70 ns bench reads the CMRR 0.5 dB low at tt and 1.1 dB high at ss (Simulation time). The bench now reads it in one stepped run per band, within 0.2 dB of the settled value (One common-mode run per band).
 - **Control common mode in the vco bench.** The bench held the control lines at vdd/2 while the pump holds them at the bias leaf's vcm, a few mV lower. The 16 mV that this put between the two pair biases happened to cancel most of the pair A/B asymmetry, and a leaf that was balanced by construction would have missed tuning_cmrr at tt (about 23.5 dB). The bench now follows vcm, and varbias carries the offset by design.
 
-- **Held start of the common-mode runs.** A first hold of the floating varactor nodes sensed them against vb1 and vb2 and returned its current into those lines. The lines moved by up to 45 mV, and when the hold let go at 8 ns the floating nodes went 14 to 23 mV off and the common-mode gain at vd = +0.56 V read 6.9 MHz/V at 17-20 ns (tt, design run of 2026-12-21). A hold that stored each net's operating point and returned its current into vss fixed that at tt and ff, but the bench with it read tuning_cmrr 3.1 dB above the settled value at ss, because vb1 and vb2 kept drifting after the hold let go. The common-mode runs keep the plain start and 70 ns (Simulation time).
+- **Held start of the common-mode runs.** A first hold of the floating varactor nodes sensed them against vb1 and vb2 and returned its current into those lines. The lines moved by up to 45 mV, and when the hold let go at 8 ns the floating nodes went 14 to 23 mV off and the common-mode gain at vd = +0.56 V read 6.9 MHz/V at 17-20 ns (tt, design run of 2026-12-21). A hold that stored each net's operating point and returned its current into vss fixed that at tt and ff, but the bench with it read tuning_cmrr 3.1 dB above the settled value at ss, because vb1 and vb2 kept drifting after the hold let go. The common-mode runs kept the plain start and 70 ns until they became one stepped run (One common-mode run per band).
+- **Steps inside one common-mode run.** A hold that sensed each floating varactor node alone fed the 3.2 GHz ripple left by its 0.3 ns filter back into the tank. The frequency sat 15 MHz off while the hold was on, and the gains came out up to 0.59 MHz/V off at tt. Sensing the average of each p/n pair fixed it. At ss the first point after each vd step then still read 20 to 30 kHz low, because the step moves the tail mirror gates, which recover over several ns. Holding those gates at their value from before the step fixed it (design runs at tt and ss, 2026-12-21, One common-mode run per band).
 - **Operating point of the iq bench at ff.** With the smaller band step the lock point at ff moved to band 2 at vd = -0.06 V, and in 6 of the 12 mismatch samples gmin stepping overflowed the varactor model's cosh before source stepping found the point. ngspice logs that as an error, so the bench failed those samples although the runs were sound (`signoff sim signoff/qpll.toml iq --corner ff`, 2026-12-21). The bench now finds its operating point by source stepping alone, as the vco bench does, and all 12 samples run (worst 1.363 deg at ff).
 
 ## Open points
@@ -580,6 +655,6 @@ The switches now draw one mismatch value each in place of one a finger, so the k
 - band_hold_temperature is met at ss by 2.99 MHz on the extracted bank with the smaller band step (Band step). The varactor bias still does not follow the kit's varactor corner (see Tuning range across temperature), so ss keeps the least margin.
 - The varactor mismatch takes the CMRR below 26 dB in 6 of the 12 samples at tt (worst 22.2 dB). The row is judged without mismatch, but larger or more varactor fingers would give it a margin that holds.
 - Kvco is up to 20% above the 90 MHz/V first cut at tt, and higher in the upper bands. The pump trim covers this.
-- The vco bench takes about 16.8 CPU minutes a corner (Simulation time), above its 10 minutes of the sign-off's budget. Its 68 points of 12 ns alone hold 54% of the time points of the bench before batching, so the rest must come from a cheaper point or a shorter common-mode run. The varactors and the extracted bank's 56 switch fingers a bank take about 40% of a point each, and joining the switch fingers cut a 4 ns point by 39% in a knock-out run. A start that settles the common-mode runs sooner without reading high at ss is not found yet (A held start, tried and not kept).
-- At ss the 70 ns common-mode runs read tuning_cmrr 1.1 dB above its settled value (31.5 dB against 32.6 dB), and at tt 0.5 dB below it.
+- The vco bench takes about 11 to 11.5 CPU minutes a corner on the scale of the CI run (One common-mode run per band), above its share of 10 minutes. Its 68 points of 12 ns now hold 84% of its time points, so the rest must come from a cheaper point. The varactors take about 40% of a point (Where the time goes).
+- The common-mode run rests on behavioural holds of the floating varactor nodes and the tail mirror gates, set for the present bank and cores. After a change to either, its gains should be checked again against plain runs of 120 ns or more at tt, ss and ff.
 - iq_error is met by 0.35 degree on the present draw, and the varactor mismatch sets most of the remaining error (see What sets the remaining error).
