@@ -633,7 +633,7 @@ The settled CMRR from the bench's differential gains and the settled common-mode
 - The largest difference from the settled gain is 0.058 MHz/V at tt, 0.060 MHz/V at ss and 0.019 MHz/V at ff. Every point is within 0.1 MHz/V, which is larger than 5% of the settled gain at every point except ff at vd = 0, where 5% is 0.102 MHz/V.
 - Every tuning and temperature figure is the same as before, and so is every differential gain to the 0.01 MHz/V that gains.csv prints.
 - The bench made 64.5% of its earlier time points and 63 to 67% of its earlier ngspice CPU, with one bench at a time on the shared machine at a load average of 2 to 5. Scaled from the measured CPU of the clean-clone CI run of commit 992ead3 (pirouette-iq, section Sign-off), which was 17.5, 17.1 and 17.9 minutes at tt, ss and ff, that is about 11.0, 11.5 and 11.3 minutes, so the bench is still above its share of 10. The 68 points of 12 ns now hold 84% of its time points.
-- The check that the bank netlist holds every node of the hold (commit b712bd3) came after these runs and changes no deck.
+- The check that the bank netlist holds every node of the hold (commit b712bd3) came after these runs and changes no deck. A rerun at tt on it (`--out build/signoff/vco-final-tt`, load average 0.4 to 1.7) gave the same figures and the same gains.csv, with spice_cpu_s 332.0, of which the common-mode run took 60.2 s.
 
 ## Design failures we met
 
