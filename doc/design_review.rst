@@ -427,11 +427,16 @@ Review of the CI cost
        not land on a 2-core machine within 120 minutes. The model fault reran the whole blocks
        bench at three corners.
      - high
-     - Bench by bench: the vco bench reads the kit once per worker, every ngspice run sets the
-       kit switch, the spur search starts from the balance on record, the blocks and loop benches
-       calibrate on the controller's own points, the transistor run times its release in the same
-       run, the extraction joins the switch fingers, the power deck runs 120 ns, and the model
-       fault is aimed at the short dynamics bench. The settling run and the vco bench's
-       common-mode runs were not cut, and 220 CPU minutes remain.
-     - README bench table from the clean-clone CI run of commit 992ead3 (220 CPU minutes, 60.4
-       minutes wall); ci-cpu-budget and settling-run-cpu on the pending list
+     - Bench by bench: the vco bench reads the kit once per worker and takes its common-mode
+       points from one stepped run a band, every ngspice run sets the kit switch, the spur
+       search starts from the balance on record, the blocks and loop benches calibrate on the
+       controller's own points, the transistor run times its release in the same run, the
+       extraction joins the switch fingers, the decks that hold both banks on the same nodes
+       copy the Q bank's pin currents from the I bank, the bank bench skips the centre points it
+       does not use, the power deck runs 100 ns, and the model fault is aimed at the short
+       dynamics bench. The settling run still misses its 8 minutes on the scale of the earlier
+       machine.
+     - README bench table from the clean-clone CI run of commit 0216810 (86.5 CPU minutes, 23.9
+       minutes wall, on a machine that ran the same benches 1.8 to 2.9 times faster than the
+       one of commit 992ead3's run, about 195 CPU minutes on that scale); settling-run-cpu on
+       the pending list

@@ -333,6 +333,12 @@ corner. Under the lighter load of these runs the copy took 5.4 to 6.7 minutes, b
 bench also took 7.0 minutes at tt under that load, so the load decides the 8 minutes more than
 the copy does. This is the third attempt on the pending row settling-run-cpu.
 
+In the clean-clone CI run of commit 0216810 (`signoff run signoff/qpll.toml`, 2026-12-21) the
+settling run took 392.7, 364.3 and 375.3 s at tt, ss and ff with hold errors of 1.861, 14.9 and
+0.9767 ps, within the 8 minutes as measured on this machine. The same unchanged run took 2.3 to
+2.4 times as long on the machine of commit 992ead3's run, so the row stays on the pending list
+with both figures (README, bench costs).
+
 ## Attempts that did not pay
 
 Five other changes were tried and left out. The runs are design runs of the bench's own
