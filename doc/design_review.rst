@@ -438,5 +438,5 @@ Review of the CI cost
        machine.
      - README bench table from the clean-clone CI run of commit 0216810 (86.5 CPU minutes, 23.9
        minutes wall, on a machine that ran the same benches 1.8 to 2.9 times faster than the
-       one of commit 992ead3's run, about 195 CPU minutes on that scale); settling-run-cpu on
-       the pending list
+       one of commit 992ead3's run, about 195 CPU minutes on that scale); the settling run
+       within its 8 minutes as measured, about 13 to 15 on that scale (loop note)
