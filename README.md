@@ -12,6 +12,8 @@ pump's common-mode voltage. A common-mode step on the lines moves the two varact
 opposite directions and leaves the frequency nearly unchanged, which keeps serializer supply noise
 out of the oscillator's control.
 
+The datasheet for the chip team that integrates the IP is [doc/datasheet.md](doc/datasheet.md).
+
 ## Block diagram
 
 ```
