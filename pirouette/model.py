@@ -753,3 +753,115 @@ def cold_lock_time(parameters, fits, held_step, target):
     if acquisition is None:
         return None, band, code
     return elapsed + acquisition, band, code
+
+
+# COUNTING SCHEDULES
+# A study of faster frequency measurements for the cold lock. The controller still counts fb over
+# the windows above, so the bench reports cold_lock_time and not these.
+
+@dataclass(frozen=True)
+class CountSchedule:
+    """How the cold lock measures frequency: one count every count_ratio oscillator cycles."""
+    count_ratio: int = 32                  # oscillator cycles a count, 32 for fb
+    search_window: int = SEARCH_WINDOW     # reference cycles
+    search_settle: float = SEARCH_SETTLE
+    trim_window: int = TRIM_WINDOW         # reference cycles
+    trim_settle: float = TRIM_SETTLE       # before a count that moves the hold level
+    band_settle: float = TRIM_SETTLE       # before the first count of the searched band, at vd = 0
+    hold_residue: bool = False             # count the rest of the hold's settling inside the window
+    release_from_zero: bool = False        # the loop opens from vd = 0 and not from the last held level
+
+    def __post_init__(self):
+        for item in fields(self):
+            if item.name in ("hold_residue", "release_from_zero"):
+                continue
+            value = _finite(item.name, getattr(self, item.name))
+            if value < 0 or (value == 0 and item.name in ("count_ratio", "search_window", "trim_window")):
+                raise ValueError(f"{item.name} must be positive, got {value}")
+
+    def window_count(self, window, parameters):
+        """Counts in window reference cycles at exactly the target frequency."""
+        return window * parameters.ratio / self.count_ratio
+
+
+PRESENT_COUNTING = CountSchedule()
+
+
+def held_average_frequency(fit, level, start, settle, window_s, time_constant):
+    """Mean frequency over a window that opens settle after the hold moved vd from start to level.
+
+    vd approaches level exponentially, as the model's hold does. The mean is exact for a quadratic fit.
+    """
+    step = start - level
+    centre = fit.frequency(level)
+    if step == 0:
+        return centre
+    above, below = fit.frequency(level + step), fit.frequency(level - step)
+    decay = math.exp(-settle / time_constant)
+    first = time_constant / window_s * decay * (1 - math.exp(-window_s / time_constant))
+    second = time_constant / (2 * window_s) * decay ** 2 * (1 - math.exp(-2 * window_s / time_constant))
+    return centre + (above - below) / 2 * first + (above + below - 2 * centre) / 2 * second
+
+
+def scheduled_count(frequency, window, schedule, parameters):
+    cycles = frequency * window / (schedule.count_ratio * parameters.reference_hz)
+    return int(math.floor(cycles))
+
+
+def scheduled_search(fits, schedule, parameters):
+    band = 0
+    limit = schedule.window_count(schedule.search_window, parameters)
+    for bit in (2, 1, 0):
+        trial = band | (1 << bit)
+        if scheduled_count(fits[trial].centre, schedule.search_window, schedule, parameters) <= limit:
+            band = trial
+    return band
+
+
+def scheduled_trim(fit, held_step, level, band_changed, schedule, parameters, target):
+    """Lock point (V), code, time taken and the last held level for the counts at 0, +step and -step."""
+    period = parameters.reference_period
+    window_s = schedule.trim_window * period
+    counts = {}
+    durations = []
+    for vd in (0.0, held_step, -held_step):
+        settle = schedule.band_settle if vd == level and band_changed else schedule.trim_settle
+        if schedule.hold_residue:
+            frequency = held_average_frequency(fit, vd, level, settle, window_s, parameters.hold_time_constant)
+        else:
+            frequency = fit.frequency(vd)
+        counts[vd] = scheduled_count(frequency, schedule.trim_window, schedule, parameters)
+        durations.append(settle + window_s)
+        level, band_changed = vd, False
+
+    # the target register holds (code + 1) times the difference over the present trim window
+    scale = schedule.trim_window * parameters.ratio / (TRIM_WINDOW * schedule.count_ratio)
+    lock, code = trim_from_counts(counts[-held_step], counts[0.0], counts[held_step], target * scale,
+                                  window=schedule.window_count(schedule.trim_window, parameters))
+    return lock * held_step, code, math.fsum(durations), level
+
+
+def scheduled_cold_lock_time(parameters, fits, held_step, target, schedule=PRESENT_COUNTING):
+    """cold_lock_time with another frequency measurement. PRESENT_COUNTING gives the same result."""
+    period = parameters.reference_period
+    band = scheduled_search(fits, schedule, parameters)
+    elapsed = 3 * (schedule.search_settle + schedule.search_window * period)
+    lock, code, taken, level = scheduled_trim(fits[band], held_step, 0.0, True, schedule, parameters, target)
+    elapsed += taken
+    step = abs(fits[min(band + 1, len(fits) - 1)].centre - fits[max(band - 1, 0)].centre) / 2
+    if abs(fits[band].frequency(lock) - fits[band].centre) > step / 2:
+        neighbour = band + (1 if lock > 0 else -1)
+        if 0 <= neighbour < len(fits):
+            other, other_code, taken, level = scheduled_trim(fits[neighbour], held_step, level, True, schedule,
+                                                             parameters, target)
+            elapsed += taken
+            if abs(other) < abs(lock):
+                band, lock, code = neighbour, other, other_code
+    if code is None or abs(lock) > 0.56:
+        raise ValueError(f"calibration fails in the model: band {band}, lock point {lock:+.3f} V, code {code}")
+    acquisition = relock_time(parameters.with_values(oscillator_start=0.0), fits, band, code,
+                              fits[band].vd_at(3.2e9), start_vd=0.0 if schedule.release_from_zero else level,
+                              release_cycles=PUMP_LEAD_CYCLES)
+    if acquisition is None:
+        return None, band, code
+    return elapsed + acquisition, band, code

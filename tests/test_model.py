@@ -3,9 +3,10 @@ import math
 import numpy as np
 import pytest
 
-from pirouette.model import (BandFit, Controls, LinearLoop, LoopParameters, PhaseDomainLoop, TuningCurves,
-                             accepted_lock_points, count, fit_band, loop_figures, relock_time, search_band,
-                             step_response, trim_band, trim_code, trim_from_counts, worst)
+from pirouette.model import (PRESENT_COUNTING, BandFit, Controls, CountSchedule, LinearLoop, LoopParameters,
+                             PhaseDomainLoop, TuningCurves, accepted_lock_points, cold_lock_time, count, fit_band,
+                             held_average_frequency, loop_figures, relock_time, scheduled_cold_lock_time,
+                             scheduled_trim, search_band, step_response, trim_band, trim_code, trim_from_counts, worst)
 from pirouette.noise import (integrate_power_law, jitter_from_phase_noise, kick_sensitivities, oscillator_density,
                              resistor_density)
 
@@ -353,6 +354,61 @@ def test_relock_and_step_response_settle():
     assert after[0] == pytest.approx(-1e-9, abs=5e-12)
     assert abs(after[-1]) < 1e-12
 
+
+
+# COUNTING SCHEDULES
+
+def test_present_schedule_repeats_the_cold_lock():
+    p = LoopParameters.typical()
+    fits = band_fits()
+    assert scheduled_cold_lock_time(p, fits, 0.3, 173, PRESENT_COUNTING) == cold_lock_time(p, fits, 0.3, 173)
+    # band 4 at 3.155 GHz locks at +0.45 V, so band 5 is trimmed as well and kept (-0.15 V)
+    shifted = [BandFit(centre=fit.centre - 55e6, slope=fit.slope, curvature=0.0) for fit in fits]
+    result = scheduled_cold_lock_time(p, shifted, 0.3, 173)
+    assert result[1] == 5
+    assert result == cold_lock_time(p, shifted, 0.3, 173)
+
+
+def test_cycle_counts_read_the_same_counts_in_shorter_windows():
+    p = LoopParameters.typical()
+    fits = band_fits()
+    fast = CountSchedule(count_ratio=1, search_window=8, trim_window=64, band_settle=0.2e-6)
+    before, band, code = cold_lock_time(p, fits, 0.3, 173)
+    after, fast_band, fast_code = scheduled_cold_lock_time(p, fits, 0.3, 173, fast)
+    assert (fast_band, fast_code) == (band, code)
+    # 3 x (2.56 - 0.08) us of search, 3 x (20.48 - 0.64) us of trim and 0.8 us less before the first count
+    assert before - after == pytest.approx(7.44e-6 + 59.52e-6 + 0.8e-6, abs=1e-12)
+
+
+def test_held_average_frequency_is_the_mean_over_the_window():
+    fit = BandFit(centre=3.2e9, slope=100e6, curvature=-40e6)
+    tau, settle, window = 0.25e-6, 0.2e-6, 0.64e-6
+    times = np.linspace(settle, settle + window, 20001)
+    vd = -0.3 + 0.6 * np.exp(-times / tau)
+    mean = np.trapezoid([fit.frequency(v) for v in vd], times) / window
+    assert held_average_frequency(fit, -0.3, 0.3, settle, window, tau) == pytest.approx(mean, rel=1e-9)
+    assert held_average_frequency(fit, 0.3, 0.3, settle, window, tau) == fit.frequency(0.3)
+
+
+def test_short_settling_reads_a_smaller_difference():
+    p = LoopParameters.typical(hold_time_constant=0.25e-6)
+    fit = band_fits()[4]
+    settled = CountSchedule(count_ratio=1, search_window=8, trim_window=64, hold_residue=True)
+    hurried = CountSchedule(count_ratio=1, search_window=8, trim_window=64, trim_settle=0.2e-6, hold_residue=True)
+    _, code, taken, level = scheduled_trim(fit, 0.3, 0.0, True, settled, p, 173)
+    _, hurried_code, hurried_taken, _ = scheduled_trim(fit, 0.3, 0.0, True, hurried, p, 173)
+    assert code == trim_band(fit, 0.3, p, 173)[1]
+    assert hurried_code > code
+    assert taken - hurried_taken == pytest.approx(1.6e-6)
+    assert level == -0.3
+
+
+@pytest.mark.parametrize("field", ["count_ratio", "search_window", "trim_window"])
+def test_schedule_refuses_empty_windows(field):
+    with pytest.raises(ValueError):
+        CountSchedule(**{field: 0})
+    with pytest.raises(ValueError):
+        CountSchedule(trim_settle=float("nan"))
 
 # NOISE INTEGRATION
 # Flat L = -100 dBc/Hz over 10 kHz to 50 MHz: sigma_phi^2 = 2e-10 (50e6 - 1e4) = 9.998e-3 rad^2,

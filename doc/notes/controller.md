@@ -156,6 +156,84 @@ A relock from standby opens the hold 119 cycles after standby falls (3 for the s
 
 The third trim count adds one trim window of 2,214 cycles to every band trimmed. In the logic bench the cold lock took 9,044 cycles (90.4 µs) at ss and ff and 15,698 cycles (157.0 µs) at tt, where the neighbour was trimmed (`signoff sim signoff/qpll.toml logic --corner tt --out build/signoff/logic_wake`, 2026-12-20, model). In the same run a relock from standby at tt released the hold 119 cycles after standby fell and was declared 1,149 cycles after it, and the model's phase error was within 20 ps 230 cycles (2.30 µs) after standby fell. Both are 100 cycles longer than before the pump start was added. The lock flag always needs the full 10.24 µs window, so it comes well after the loop has settled.
 
+## Cold lock stretch attempts
+
+The stretch row cold_lock asks for 8 µs. The model's figure runs from the start of the search to the first reference edge after which the phase error stays within 20 ps. We reran the blocks bench at each corner (`signoff sim signoff/qpll.toml blocks --corner CORNER --out build/signoff/cold_CORNER`, 2026-12-21, model fitted to schematic runs with the extracted bank) and got 75.08 µs at tt, 75.54 µs at ss and 74.76 µs at ff, as in the CI run of commit 0216810. No neighbour is trimmed at these lock points.
+
+| Step in the model | Cycles | Time (µs) |
+|---|---|---|
+| band search, 3 × (20 + 256) | 828 | 8.28 |
+| trim, 3 × (100 + 2,048) | 6,444 | 64.44 |
+| neighbour trim, when tried | 6,444 | 64.44 |
+| pump start with the lines held | 100 | 1.00 |
+| acquisition from −0.3 V to 20 ps (tt, ss, ff) | 136, 182, 104 | 1.36, 1.82, 1.04 |
+
+The trim windows alone take 61.44 µs. The model leaves out the bias wait and oscillator start before the search (288 cycles), the 6-cycle wait after each window, SOLVE and CHOOSE (12 cycles) and PREPARE, and it settles each search window for 20 cycles and each trim count for 100, where the controller takes 8 and 160.
+
+Counting fb cannot reach 8 µs, because the count term of the trim (one count in the count difference, ±5% of the slope at 2,048 cycles and 100 MHz/V) fixes the product of the window and the count rate. Every attempt below keeps the counts that the present windows give (256 at the target over a search window, 2,048 over a trim window), so the count term stays at ±5% unless stated.
+
+### Hold settling
+
+The model moves vd to a held level with one time constant of 0.25 µs. The filter does not settle that way. The hold switches take the lines 75 to 80% of the way within 0.1 µs, and the rest follows C1 as it charges through R1 and the hold source, with a tail time constant of 0.49 µs (tt), 0.61 µs (ss) and 0.38 µs (ff). The present 20.48 µs windows average the tail away. Short windows read it as a smaller count difference, so the trim picks a higher code.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| left of the 0 to +0.3 V step after 1 µs | 4.2% | 7.0% | 2.0% |
+| left of the 0 to +0.3 V step after 2 µs | 0.56% | 1.4% | 0.14% |
+| count difference error, 1 µs settling, 2,048-cycle windows | −0.15% | −0.30% | −0.055% |
+| count difference error, 1 µs settling, 64-cycle windows | −3.6% | −6.7% | −1.5% |
+| count difference error, 2 µs settling, 64-cycle windows | −0.41% | −1.1% | −0.09% |
+
+C1 foot switches remove the tail. We put four nfet_01v8_lvt (W = 5 µm, L = 0.15 µm) between each C1 bank's bottom plate and vss, gated by hold1_n from the filter's own decoder, so C1 floats and keeps its charge at hold 10 and 11 and is connected otherwise. The step then leaves 0.15% (tt), 0.59% (ss) and 0.03% (ff) after 0.1 µs and 0.02% or less after 0.2 µs, and the count difference error over 64-cycle windows after 0.2 µs is 0.003% or less.
+
+These figures come from a design copy of the filter bench that steps the hold through 01, 10, 11 and 01 for 3 µs each, with 1.6 pF of MIM on each line in place of 1.0 pF to come nearer the extracted bank, once as drawn and once with the foot switches and 0.5 pF on each bottom plate (schematic, tt, ss and ff, 2026-12-21).
+
+### Attempts
+
+The schedules are in the model as CountSchedule and scheduled_cold_lock_time. The bench still reports cold_lock_time, because the controller counts fb, and with the present schedule the new function returns the same figure at all three corners. A scratch script ran it on each corner's model.json from the blocks runs above, with the hold residue taken from the filter copy's waveforms in place of the model's single time constant (model, 2026-12-21). The last column counts the cases, out of 21 accepted lock points by 8 count phases, whose trim code differs from the present scheme's.
+
+| Attempt | Oscillator cycles a count | Search, trim window (cycles) | Hold settling (µs) | tt (µs) | ss (µs) | ff (µs) | Codes moved of 168 (tt, ss, ff) |
+|---|---|---|---|---|---|---|---|
+| present, fb | 32 | 256, 2,048 | 1 | 75.08 | 75.54 | 74.76 | |
+| 1a, div8 (400 MHz) | 8 | 64, 512 | 1 | 22.44 | 22.90 | 22.12 | 0, 12, 1 |
+| 1b, div4 (800 MHz) | 4 | 32, 256 | 1 | 13.80 | 14.26 | 13.48 | 5, 28, 1 |
+| 1c, div4 and foot switches | 4 | 32, 256 | 0.2 | 12.32 | 12.84 | 11.93 | 0, 0, 0 |
+| 1d, as 1c with half the trim window | 4 | 32, 128 | 0.2 | 8.48 | 9.00 | 8.09 | 22, 47, 41 |
+| 2a, full divider state | 1 | 8, 64 | 1 | 7.32 | 7.78 | 7.00 | 26, 77, 15 |
+| 2b, as 2a with longer settling | 1 | 8, 64 | 2 | 9.32 | 9.78 | 9.00 | 0, 12, 0 |
+| 3, full divider state and foot switches | 1 | 8, 64 | 0.2 | 5.84 | 6.36 | 5.45 | 0, 0, 0 |
+
+Every attempt settles the first trim count for 0.2 µs, since only the band changes there. With foot switches C1 stays at vcm through the trim, so the loop is released from vd = 0. The other attempts start the acquisition from the last held level, as the bench does.
+
+- **1a and 1b, a faster tap.** The windows that keep the count term make the three trim counts take 15.36 µs at 400 MHz and 7.68 µs at 800 MHz. The moved codes only raise the lowest bandwidth (2.961 to 3.267 MHz at ss in 1b). Foot switches (1c) save the settling but not the windows. Half the trim window (1d) still misses at every corner and doubles the count term, and the bandwidth at ss spans 2.70 to 6.14 MHz against 2.96 to 5.81 MHz now.
+- **2a and 2b, the full divider state.** Reading the divider to one oscillator cycle at both ends of a window gives the present counts in 8 and 64 cycles. After 1 µs of settling the tail lowers the count difference, and the highest bandwidth rises to 5.755, 5.979 and 5.115 MHz (5.018, 5.812 and 5.007 MHz now). 2 µs restores the codes at tt and ff (12 still move at ss) and takes the figure to 9.0 to 9.8 µs.
+- **3, the full divider state and foot switches.** This is the best figure, with every trim code unchanged. At tt it is 0.84 µs of search, 2.52 µs of trim, 1 µs of pump lead and 1.48 µs of acquisition, so the pump lead and acquisition are now 42% of it. A neighbour trim adds 2.52 µs and gives 8.36, 8.88 and 7.97 µs. The controller's waits and SOLVE add about 0.5 µs. The bias wait and oscillator start (2.88 µs) stay outside the figure, as they are for the present one.
+
+### What attempt 3 would need
+
+The first two points come from a design copy of the div bench at 3.2 GHz (schematic, tt, ss and ff, 2026-12-21):
+
+- The CMOS taps are div4 (800 MHz, the converter output), div8 (400 MHz) and div16 (200 MHz). Stage 2's master and slave outputs (800 MHz CML, in quadrature) give four states a div4 period, one an oscillator cycle.
+- The CMOS stages ripple. fb changes up to 0.85 ns (tt), 1.21 ns (ss) and 0.63 ns (ff) after the div4 edge that causes it, against a div4 period of 1.25 ns, so their state cannot be read at an arbitrary reference edge. The converter delays div4 by 134 to 214 ps, and the first flip-flop adds 173 to 358 ps.
+- A sky130hd binary counter cannot count div4 at ss. With the 5% derate the period is 1.19 ns, and the slow Liberty gives the kit flip-flop 0.76 to 0.89 ns from clock to Q_N (see the divider note, Boundary sweep), which leaves room for a shift from flop to flop but not for an incrementer. Attempt 1b would therefore stop div4 with a clock gate, enabled from the div4 domain, before reading the ripple stages.
+
+The changes below were not made:
+
+- Divider: a Johnson counter of four flip-flops on div4 in place of stages 3 to 5, so that one bit changes on each edge, with fb taken from one output through the fb driver, and two clocked comparators on stage 2's outputs, enabled only during calibration. The CML and CMOS parts change 0.31 to 0.57 ns apart (1.0 to 1.8 oscillator cycles over the corners), so the Johnson bits need a delayed capture or a correction from the quadrature state. A second fb counter on the falling edge lets the fine state's top bit pick the count that was not changing.
+- Controller: the divider runs from START to the end of the trim, and its state is captured at the reference edges that open and close each window. A count is 32 times the fb count difference plus the difference of the fine states. The windows become 8 and 64 cycles (register 0x3 must accept 3), every count is settled for 20 cycles, and PREPARE merges into PUMP_ON. qpll_lock_point, register 0x5 and its default of 137 stay, because the counts keep their size.
+- Filter: the foot switches, which need no new control.
+
+A time-to-digital converter between the reference and fb edges could replace the comparators and the Johnson counter if its step were one oscillator cycle (312 ps) or finer at every corner. It would need its own calibration against the fb period and a placement that the flow leaves alone.
+
+Costs and risks:
+
+- The foot switches put 33 Ω (ff), 43 Ω (tt) and 59 Ω (ss) in series with C1, 0.35 to 0.43% of R1. A bottom plate goes to −0.15 V at hold 10 or 11, where the switches pass 0.07 nA (ff), 1.1 nA (tt) and 13 nA (ss), and at ss C1 moved by 0.9 mV in 2.5 µs (operating point and the filter copy, schematic, 2026-12-21). The switches change the filter under every loop row, so the loop, blocks and settling runs would all be repeated.
+- The div4 clock drives four flip-flops in place of one, so the converter must be resized and its duty cycle checked again. In a design copy with the kit netlist of dfrbp_1 and an 800 MHz clock (schematic, 2026-12-21), the Johnson counter drew 46 µA at tt against 42 µA for the three ripple stages, and both divided by 8 at tt, ss and ff. The kit netlist has no wiring capacitance, and the clock driver's current was not counted.
+- The comparators load stage 2 and kick it at each reference edge while they are enabled. The divider keeps its ratio at ss up to 4.2 GHz with the extracted flip-flop, but it has not been run with these loads.
+- The area is small. The divider gains one dfrbp_1 (28.8 µm²) and two comparators, the filter eight 5 µm switches, and the controller capture flops, a second fb counter and the fine-state arithmetic, which is little against its 5,600 gates but has not been synthesised.
+
+Attempt 3 reaches 8 µs in the model at tt, ss and ff when no neighbour is trimmed. The divider, controller and filter changes it needs are not designed, so cold_lock stays a printed miss at 75.08 µs (tt), 75.54 µs (ss) and 74.76 µs (ff).
+
 ## Verification
 
 The logic bench (`python3 -m pirouette.logicbench`) runs two simulations in Icarus Verilog 13. The cocotb bench (tests/logic/scenarios.py) closes the controller's loops around the phase-domain model. Each reference cycle it reads the controller's outputs just after the edge, when they hold for the cycle that follows, calls the model's advance for that cycle and drives fb with the returned edges (high for 5 ns). A refmon stand-in raises ref_lost 30 ns after the last reference edge. The tuning curves are the committed fits of tt, ss and ff (tests/cases). In every cycle of every scenario the bench checks that the outputs are known and that the release rule holds:
