@@ -207,7 +207,7 @@ Every attempt settles the first trim count for 0.2 µs, since only the band chan
 
 - **1a and 1b, a faster tap.** The windows that keep the count term make the three trim counts take 15.36 µs at 400 MHz and 7.68 µs at 800 MHz. The moved codes only raise the lowest bandwidth (2.961 to 3.267 MHz at ss in 1b). Foot switches (1c) save the settling but not the windows. Half the trim window (1d) still misses at every corner and doubles the count term, and the bandwidth at ss spans 2.70 to 6.14 MHz against 2.96 to 5.81 MHz now.
 - **2a and 2b, the full divider state.** Reading the divider to one oscillator cycle at both ends of a window gives the present counts in 8 and 64 cycles. After 1 µs of settling the tail lowers the count difference, and the highest bandwidth rises to 5.755, 5.979 and 5.115 MHz (5.018, 5.812 and 5.007 MHz now). 2 µs restores the codes at tt and ff (12 still move at ss) and takes the figure to 9.0 to 9.8 µs.
-- **3, the full divider state and foot switches.** This is the best figure, with every trim code unchanged. At tt it is 0.84 µs of search, 2.52 µs of trim, 1 µs of pump lead and 1.48 µs of acquisition, so the pump lead and acquisition are now 42% of it. A neighbour trim adds 2.52 µs and gives 8.36, 8.88 and 7.97 µs. The controller's waits and SOLVE add about 0.5 µs. The bias wait and oscillator start (2.88 µs) stay outside the figure, as they are for the present one.
+- **3, the full divider state and foot switches.** This is the best figure, with every trim code unchanged. At tt it is 0.84 µs of search, 2.52 µs of trim, 1 µs of pump lead and 1.48 µs of acquisition, so the pump lead and acquisition are now 42% of it. The 0.2 µs before each count must also cover the oscillator's own response to a vd step, which we did not simulate here. After a start-up its bias lines recover with about 15 ns (oscillator note, design failure Slow bias lines), so 0.2 µs is likely to be enough. A neighbour trim adds 2.52 µs and gives 8.36, 8.88 and 7.97 µs. The controller's waits and SOLVE add about 0.5 µs. The bias wait and oscillator start (2.88 µs) stay outside the figure, as they are for the present one.
 
 ### What attempt 3 would need
 
