@@ -67,7 +67,7 @@ We start the pump early because its top sources start more slowly than its tails
 
 A reference gap in PUMP_ON returns the sequencer to WAKE, so cp_en falls and a full window follows the gap. A gap in PREPARE or RELEASE starts a calibration, as in every other calibration state.
 
-The hold time constant is 0.25 µs, so 160 cycles (6.4 time constants) leave under 1 mV of a 0.6 V step, less than a tenth of a count at 2048 cycles.
+The hold settles the lines 75 to 80% of the way within 0.1 µs, but C1 charges through R1 with a tail of 0.38 to 0.61 µs. After 1 µs a 0.3 V step still has 4.2% left at tt, and 0.56% after 2 µs (filter bench with the hold stepped 01, 10, 11, 01, schematic, tt, ss and ff, design runs of 2026-12-21, Cold lock stretch attempts below), so the 160 cycles leave roughly 1 to 4 mV. The 2048-cycle windows average most of that tail out, and the trim codes of the model do not depend on it.
 
 ## Counting windows
 
