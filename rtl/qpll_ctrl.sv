@@ -113,6 +113,7 @@ module qpll_ctrl (
     logic [COUNT_BITS-1:0] fb_binary;
     logic [COUNT_BITS-1:0] fb_count;
     logic [COUNT_BITS-1:0] ref_count;
+    logic [COUNT_BITS-1:0] count_difference;   // ref_count - fb_count
 
     qpll_fb_counter #(.WIDTH(COUNT_BITS)) fb_counter (
         .fb    (fb),
@@ -127,11 +128,12 @@ module qpll_ctrl (
         .q     (fb_gray_sync)
     );
 
+    // Each bit is the XOR of the Gray bits above it, written as its own reduction so that synthesis
+    // builds trees and not one chain through all sixteen bits.
     function automatic logic [COUNT_BITS-1:0] gray_to_binary(input logic [COUNT_BITS-1:0] gray);
         logic [COUNT_BITS-1:0] binary;
-        binary[COUNT_BITS-1] = gray[COUNT_BITS-1];
-        for (int i = COUNT_BITS - 2; i >= 0; i--)
-            binary[i] = binary[i+1] ^ gray[i];
+        for (int i = 0; i < COUNT_BITS; i++)
+            binary[i] = ^(gray >> i);
         return binary;
     endfunction
 
@@ -139,11 +141,13 @@ module qpll_ctrl (
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            fb_count  <= '0;
-            ref_count <= '0;
+            fb_count         <= '0;
+            ref_count        <= '0;
+            count_difference <= '0;
         end else begin
-            fb_count  <= fb_binary;
-            ref_count <= ref_count + 1'b1;
+            fb_count         <= fb_binary;
+            ref_count        <= ref_count + 1'b1;
+            count_difference <= ref_count + 1'b1 - fb_binary;
         end
     end
 
@@ -201,7 +205,7 @@ module qpll_ctrl (
         .rst_n      (rst_n),
         .enable     (state == ACQUIRE || state == LOCKED),
         .restart    (detector_restart),
-        .difference (ref_count - fb_count),
+        .difference (count_difference),
         .locked     (detector_locked),
         .slip       (detector_slip)
     );
@@ -286,28 +290,70 @@ module qpll_ctrl (
     // PUMP CODE
     // code + 1 = round(T / D), with D the count difference across 0.6 V at the lock point and
     // T the trim target, so the code follows the local gain and not the chord.
+    // The choice, the products and their comparisons are registered in turn, because together
+    // they take three cycles at the slow corner. SOLVE waits two cycles after done for them.
     logic [21:0] target_scaled;   // 128 T against 64 D
+    logic [2:0]  chosen_band;
+    logic [7:0]  chosen_point;
+    logic [16:0] chosen_slope;
+    logic        chosen_valid;
+    logic [2:0]  product_band;
+    logic [7:0]  product_point;
+    logic        product_valid;
+    logic [8:0][21:0] multiples;   // (2j - 1) D for j = 1 to 8, then 17 D
+    logic [2:0]  code_band;
+    logic        code_point_ok;
+    logic        code_valid;
+    logic [8:0]  fits;            // (2j - 1) D <= 2 T for j = 1 to 8, then 17 D <= 2 T
+    logic [1:0]  solve_finished;
     logic [3:0]  steps;
     logic        steps_over;
     logic        icp_in_range;
     logic [2:0]  icp_code;
-    logic        lock_point_ok;
     logic        calibration_fails;
 
     assign target_scaled = {7'd0, trim_goal, 7'd0};
 
-    always_comb begin
-        steps = 4'd0;
-        for (int j = 1; j <= 8; j++)
-            if (22'(2 * j - 1) * 22'(final_slope) <= target_scaled)
-                steps = steps + 4'd1;
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            chosen_band    <= 3'd0;
+            chosen_point   <= 8'd0;
+            chosen_slope   <= 17'd0;
+            chosen_valid   <= 1'b0;
+            product_band   <= 3'd0;
+            product_point  <= 8'd0;
+            product_valid  <= 1'b0;
+            multiples      <= '0;
+            code_band      <= 3'd0;
+            code_point_ok  <= 1'b0;
+            code_valid     <= 1'b0;
+            fits           <= 9'd0;
+            solve_finished <= 2'd0;
+        end else begin
+            chosen_band    <= final_band;
+            chosen_point   <= final_point;
+            chosen_slope   <= final_slope;
+            chosen_valid   <= final_valid;
+            product_band   <= chosen_band;
+            product_point  <= chosen_point;
+            product_valid  <= chosen_valid;
+            for (int j = 1; j <= 8; j++)
+                multiples[j-1] <= 22'(2 * j - 1) * 22'(chosen_slope);
+            multiples[8]   <= 22'd17 * 22'(chosen_slope);
+            code_band      <= product_band;
+            code_point_ok  <= product_point <= POINT_LIMIT;
+            code_valid     <= product_valid;
+            for (int k = 0; k <= 8; k++)
+                fits[k] <= multiples[k] <= target_scaled;
+            solve_finished <= {solve_finished[0], solve_done};
+        end
     end
 
-    assign steps_over        = 22'd17 * 22'(final_slope) <= target_scaled;
+    assign steps             = 4'($countones(fits[7:0]));
+    assign steps_over        = fits[8];
     assign icp_in_range      = steps != 4'd0 && !steps_over;
     assign icp_code          = (steps == 4'd0) ? 3'd0 : steps_over ? 3'd7 : 3'(steps - 4'd1);
-    assign lock_point_ok     = final_point <= POINT_LIMIT;
-    assign calibration_fails = !final_valid || !lock_point_ok || (!force_icp_set && !icp_in_range);
+    assign calibration_fails = !code_valid || !code_point_ok || (!force_icp_set && !icp_in_range);
 
     // SEQUENCER
     phase_t      phase;
@@ -505,7 +551,7 @@ module qpll_ctrl (
                     end
 
                     SOLVE: begin
-                        if (solve_done)
+                        if (solve_finished[1])
                             state <= CHOOSE;
                     end
 
@@ -521,13 +567,13 @@ module qpll_ctrl (
                             band_select    <= neighbour_band;
                             state          <= TRIM_MID;
                         end else begin
-                            band_found <= final_band;
+                            band_found <= code_band;
                             icp_found  <= icp_code;
                             if (calibration_fails) begin
                                 cal_fail <= 1'b1;
                                 state    <= CAL_FAIL;
                             end else begin
-                                band_select <= final_band;
+                                band_select <= code_band;
                                 icp_select  <= force_icp_set ? icp_override_set : icp_code;
                                 codes_valid <= 1'b1;
                                 state       <= PREPARE;

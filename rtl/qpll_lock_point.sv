@@ -22,9 +22,25 @@ module qpll_lock_point #(
     // 128 a n + b' n^2 <= 32768 |W - M|, where b' is b with the sign of x.
     localparam int LIMIT = 255;  // three times the chord of any band over 4096 cycles
 
+    // The last count is written on the edge before start, so the differences are registered on
+    // every edge and the operands are taken one cycle after start.
     logic signed [WIDTH+1:0] offset;       // M - W
     logic signed [WIDTH+1:0] chord;        // H - L
     logic signed [WIDTH+2:0] bend;         // H + L - 2M
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            offset <= '0;
+            chord  <= '0;
+            bend   <= '0;
+        end else begin
+            offset <= $signed({2'b00, count_mid}) - $signed({2'b00, window});
+            chord  <= $signed({2'b00, count_high}) - $signed({2'b00, count_low});
+            bend   <= $signed({3'b000, count_high}) + $signed({3'b000, count_low})
+                      - $signed({2'b00, count_mid, 1'b0});
+        end
+    end
+
     logic [WIDTH+1:0]        offset_size;
     logic [WIDTH+2:0]        bend_size;
     logic                    in_range;
@@ -32,10 +48,6 @@ module qpll_lock_point #(
     logic [7:0]              chord_clip;
     logic signed [8:0]       bend_side;    // b'
 
-    assign offset      = $signed({2'b00, count_mid}) - $signed({2'b00, window});
-    assign chord       = $signed({2'b00, count_high}) - $signed({2'b00, count_low});
-    assign bend        = $signed({3'b000, count_high}) + $signed({3'b000, count_low})
-                         - $signed({2'b00, count_mid, 1'b0});
     assign offset_size = offset[WIDTH+1] ? -offset : offset;
     assign bend_size   = bend[WIDTH+2] ? -bend : bend;
     assign in_range    = !chord[WIDTH+1] && chord != 0 && chord <= LIMIT && offset_size <= LIMIT
@@ -45,59 +57,100 @@ module qpll_lock_point #(
     assign bend_side   = !in_range ? 9'sd0 : (offset[WIDTH+1] ? 9'(bend) : -9'(bend));
 
     // TRIAL POINT
+    // With p the point so far and m the mask, the trial t = p + m gives
+    //   128 a t + b' t^2 - 32768 |W - M| = m (128 a + 2 b' p + b' m) - residual m / 128
+    //   64 a + b' t = 64 a + b' p + b' m
+    // so a bit needs additions only. residual doubles every bit, which keeps the comparison
+    // aligned. The sums are registered halfway, so that a bit takes two cycles.
     logic [7:0]          mask;
+    logic                loading;
     logic                busy;
-    logic                finishing;
-    logic [8:0]          trial;
-    logic [17:0]         trial_square;
-    logic signed [25:0]  excess;        // 128 a n + b' n^2 - 32768 |W - M|
-    logic signed [17:0]  local_slope;   // 64 a + b' n
+    logic                deciding;
+    logic                range_held;
+    logic [7:0]          chord_held;    // a
+    logic signed [17:0]  bend_point;    // b' p
+    logic signed [16:0]  bend_mask;     // b' m
+    logic signed [33:0]  residual;      // (32768 |W - M| - 128 a p - b' p^2) 128 / m
+    logic signed [19:0]  step;          // 128 a + 2 b' p + b' m
+    logic signed [17:0]  local_slope;   // 64 a + b' t
+    logic signed [19:0]  step_held;
+    logic signed [17:0]  slope_held;
+    logic signed [33:0]  remainder;     // residual - 128 step
+    logic signed [17:0]  final_slope;   // 64 a + b' (n + 1) for the point n found
     logic                short;
 
-    assign trial        = finishing ? {1'b0, point} + 9'd1 : {1'b0, point | mask};
-    assign trial_square = 18'(trial) * 18'(trial);
-    assign excess       = $signed({11'd0, chord_clip, 7'd0}) * $signed({17'd0, trial})
-                          + 26'(bend_side) * $signed({8'd0, trial_square})
-                          - $signed({3'd0, distance, 15'd0});
-    assign local_slope  = $signed({4'd0, chord_clip, 6'd0}) + 18'(bend_side) * $signed({9'd0, trial});
+    assign step        = $signed({5'd0, chord_held, 7'd0}) + $signed({bend_point[17], bend_point, 1'b0})
+                         + 20'(bend_mask);
+    assign local_slope = $signed({4'd0, chord_held, 6'd0}) + bend_point + 18'(bend_mask);
+    assign remainder   = residual - $signed({{7{step_held[19]}}, step_held, 7'd0});
 
     // Points past the vertex of the quadratic count as beyond the lock point, so the search stays
     // on the rising part of the curve. A band that turns over before reaching the window is
     // refused through the slope test at the end.
-    assign short = excess <= 0 && local_slope > 0;
+    assign short = !remainder[33] && slope_held > 0;
 
-    // SEARCH, ONE BIT A CYCLE
+    // On the last bit m = 1 and b' m = b', so the slope one step above the point found follows
+    // from the same sums.
+    assign final_slope = short ? slope_held + 18'(bend_mask) : slope_held;
+
+    // SEARCH, ONE BIT IN TWO CYCLES
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            mask      <= 8'd0;
-            busy      <= 1'b0;
-            finishing <= 1'b0;
-            done      <= 1'b0;
-            valid     <= 1'b0;
-            above     <= 1'b0;
-            point     <= 8'd0;
-            slope     <= 17'd0;
+            mask       <= 8'd0;
+            loading    <= 1'b0;
+            busy       <= 1'b0;
+            deciding   <= 1'b0;
+            range_held <= 1'b0;
+            chord_held <= 8'd0;
+            bend_point <= 18'sd0;
+            bend_mask  <= 17'sd0;
+            residual   <= 34'sd0;
+            step_held  <= 20'sd0;
+            slope_held <= 18'sd0;
+            done       <= 1'b0;
+            valid      <= 1'b0;
+            above      <= 1'b0;
+            point      <= 8'd0;
+            slope      <= 17'd0;
         end else begin
             done <= 1'b0;
             if (start) begin
-                mask      <= 8'h80;
-                busy      <= 1'b1;
-                finishing <= 1'b0;
-                valid     <= 1'b0;
-                point     <= 8'd0;
-            end else if (busy && !finishing) begin
-                if (short)
-                    point <= trial[7:0];
-                mask <= mask >> 1;
-                if (mask == 8'd1)
-                    finishing <= 1'b1;
+                loading <= 1'b1;
+                busy    <= 1'b0;
+                valid   <= 1'b0;
+                point   <= 8'd0;
+            end else if (loading) begin
+                loading    <= 1'b0;
+                busy       <= 1'b1;
+                deciding   <= 1'b0;
+                mask       <= 8'h80;
+                range_held <= in_range;
+                chord_held <= chord_clip;
+                bend_point <= 18'sd0;
+                bend_mask  <= $signed({bend_side[8], bend_side, 7'd0});
+                residual   <= $signed({11'd0, distance, 15'd0});
+            end else if (busy && !deciding) begin
+                deciding   <= 1'b1;
+                step_held  <= step;
+                slope_held <= local_slope;
             end else if (busy) begin
-                busy      <= 1'b0;
-                finishing <= 1'b0;
-                done      <= 1'b1;
-                above     <= offset[WIDTH+1];
-                valid     <= in_range && local_slope > 0;
-                slope     <= local_slope > 0 ? 17'(local_slope) : 17'd0;
+                deciding <= 1'b0;
+                if (short) begin
+                    point      <= point | mask;
+                    bend_point <= bend_point + 18'(bend_mask);
+                    residual   <= remainder <<< 1;
+                end else begin
+                    residual   <= residual <<< 1;
+                end
+                mask      <= mask >> 1;
+                bend_mask <= bend_mask >>> 1;
+                if (mask == 8'd1) begin
+                    busy  <= 1'b0;
+                    done  <= 1'b1;
+                    above <= offset[WIDTH+1];
+                    valid <= range_held && final_slope > 0;
+                    slope <= final_slope > 0 ? 17'(final_slope) : 17'd0;
+                end
             end
         end
     end
