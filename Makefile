@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 SHELL := /bin/bash
 
-.PHONY: all setup netlists layout layout-plot test loop loop-full tuning clean
+.PHONY: all setup netlists layout layout-plot test loop loop-full tuning flow clean
 
 all: netlists layout
 
@@ -89,6 +89,13 @@ tuning: setup netlists layout
 	signoff sim signoff/qpll.toml vco --corner tt
 	$(PYTHON) doc/plots/make_plots.py tuning build/signoff/qpll.sim.vco/spec/vco/tt \
 		"schematic with the extracted bank, signoff sim vco, tt" doc/plots/tuning_tt.png
+
+# CONTROLLER THROUGH THE STOCK FLOW
+# Not part of all: the flow bench runs it in its own folder.
+FLOW_RESULTS := build/flow/results/sky130hd/qpll_ctrl/base
+flow:
+	flow/run.sh build/flow
+	klayout -zz -rd gds=$(FLOW_RESULTS)/6_final.gds -rd png=doc/plots/layout_ctrl.png -r doc/plots/layout_ctrl.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,30 @@
+export DESIGN_NAME = qpll_ctrl
+export PLATFORM    = sky130hd
+
+export VERILOG_FILES = $(sort $(wildcard $(QPLL_ROOT)/rtl/*.sv))
+export SDC_FILE      = $(QPLL_ROOT)/flow/qpll_ctrl.sdc
+export SYNTH_HDL_FRONTEND = slang
+export SYNTH_ARGS = -noabc
+
+# CORNERS
+LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# FLOORPLAN AND PLACEMENT
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.45
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# ROUTING
+export FASTROUTE_TCL = $(QPLL_ROOT)/flow/fastroute.tcl
+
+# TIMING REPAIR
+# The SDC is read again once the tree is built, so that port delays follow the tree.
+export HOLD_SLACK_MARGIN = 0.1
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(QPLL_ROOT)/flow/post_cts.tcl
+
+export OR_SEED = 7

@@ -1,0 +1,5 @@
+set ::clock_tree_built 1
+read_sdc $::env(QPLL_SDC)
+
+repair_timing_helper
+detailed_placement

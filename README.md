@@ -144,6 +144,15 @@ is described in doc/notes/controller.md.
 | 0xA | icp found | 2:0 | r | 0 |
 | 0xB | last count, low byte | 7:0 | r | 0 |
 
+The controller goes through the kit's stock OpenROAD flow on sky130hd with flow/run.sh
+(`make flow`), and the flow bench times the routed layout at the slow and fast Liberty corners
+with a 5% derate. It holds 5,682 cells (834 flops) in 58,446 µm² of cell area, on a core of
+176,114 µm² (about 420 µm square, 33% utilised). The flow took 8.0 minutes of wall time and
+13.5 CPU minutes with two threads (`signoff sim signoff/qpll.toml flow`, 2026-12-21, flow on the
+RTL). The constraints, slacks and the flow's history are in doc/notes/flow.md.
+
+![Routed controller](doc/plots/layout_ctrl.png)
+
 ## Sign-off
 
 The project needs the `signoff` command of this machine, which judges every row of the
@@ -168,7 +177,7 @@ run of commit 0216810 (2026-12-21, 8 cores, empty HOME).
 | iq | 12 mismatch samples at tt and the three corners | 2.3 in all | 6 |
 | faults | model fault on dynamics at every corner | 1.4, 1.2, 1.5 | 9 |
 | rest | power (tt), div, logic, the logic and divider faults, the varbank configuration, build and tests | 16.1 in all, not split | 40 |
-| flow | not built yet | | 10 |
+| flow | once, no corner (`signoff sim` and `make flow`, 2026-12-21, user and system CPU of the flow, load 4 to 7 on 8 cores) | 11.6 to 13.5 over three runs | 10 |
 | in all | | 86.5 | 200 |
 
 The whole run took 23.9 minutes of wall time and 86.5 CPU minutes (85.3 user, 1.2 system, as
