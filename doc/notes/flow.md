@@ -104,5 +104,5 @@ After the RTL changes the logic bench passes (`signoff sim signoff/qpll.toml log
 
 ## Open points
 
-- The flow bench is over its CPU budget (696 to 811 s against 600 s), see Results.
+- The flow bench is over its CPU budget (696 to 811 s against 600 s), see Results. In the 810.6 s run the second pass of the detailed router, after the 3 antenna diodes, took 146 s with its own pin access. Two remedies are untried: a ratio margin for the antenna repair after global routing, so that the detailed router needs no second pass, and then `-no_pin_access`, which is safe only without that pass.
 - The controller note still gives 11 cycles for SOLVE and 12 cycles for the lock point and choice in the cold lock, which are now 21 and 22. The logic bench's cold lock at tt grew from 15,698 to 15,718 cycles, and at ss and ff from 9,044 to 9,054.
