@@ -48,7 +48,7 @@ After en rises we wait for the bias cell, start the oscillator with the lines he
 | 3 | TRIM_MID | counting window at vd = 0 after 160 cycles of settling | 01 | on |
 | 4 | TRIM_HIGH | counting window at vd = +0.3 V after 160 cycles of settling | 10 | on |
 | 5 | TRIM_LOW | counting window at vd = −0.3 V after 160 cycles of settling | 11 | on |
-| 6 | SOLVE | lock point and slope from the three counts, 11 cycles | 11 | on |
+| 6 | SOLVE | lock point and slope from the three counts, 21 cycles | 11 | on |
 | 7 | CHOOSE | neighbour decision, band choice, pump code and calibration check | 11 | on |
 | 8 | PREPARE | 160 cycles back to vd = 0 with the final codes | 01 | on |
 | 15 | PUMP_ON | pump enabled for 100 cycles, lines held, detector in reset | 01 | on |
@@ -79,7 +79,7 @@ The search compares the count at the trial band with W (register 0x3, default 25
 
 With x = vd / 0.3 V, the quadratic through the three counts is M + (a/2) x + (b/2) x², where a = H − L and b = H + L − 2M. The lock point is its root nearest x = 0 at the count W, and D = a + 2 b x is the count difference across 0.6 V at the slope there. The phase-domain model trims with the same quadratic, so its loop figures follow the codes the controller picks.
 
-qpll_lock_point solves for the lock point without a divider. It finds n = ⌊128 |x|⌋ by successive approximation, one bit a cycle over 0 ≤ n < 256, keeping a bit while 128 a n + b′ n² ≤ 32768 |W − M| (b′ is b with the sign of x) and the local slope 64 a + b′ n is still positive. A trial past the vertex of the quadratic therefore counts as beyond the lock point, and a band that turns over before it reaches W ends with a slope that is not positive and is refused. One more cycle gives 64 D at n + 1. The counts must give 0 < a ≤ 255, |W − M| ≤ 255 and |b| ≤ 255, about three times the chord of any band over the longest window of 4,096 cycles. The resolution is 2.3 mV of vd.
+qpll_lock_point solves for the lock point without a divider. It finds n = ⌊128 |x|⌋ by successive approximation, two cycles a bit over 0 ≤ n < 256, keeping a bit while 128 a n + b′ n² ≤ 32768 |W − M| (b′ is b with the sign of x) and the local slope 64 a + b′ n is still positive. A trial past the vertex of the quadratic therefore counts as beyond the lock point, and a band that turns over before it reaches W ends with a slope that is not positive and is refused. Each trial is built by additions from the last, because the excess at p + m is the excess at p plus m(128 a + 2 b′ p + b′ m), so no product is formed within a cycle. The band choice and the pump code's comparisons are registered in turn after it (flow note, Design failures). One more step gives 64 D at n + 1. The counts must give 0 < a ≤ 255, |W − M| ≤ 255 and |b| ≤ 255, about three times the chord of any band over the longest window of 4,096 cycles. The resolution is 2.3 mV of vd.
 
 The search ends on the highest band whose frequency at vd = 0 lies at or below the target, which is not always the band whose lock point is nearest vd = 0 (design review, R1). We therefore trim the neighbour on the side of the lock point whenever the lock point lies beyond 0.15 V (n ≥ 64), and keep whichever of the two has the smaller n. Half a band step is 0.26 to 0.43 V of vd over the fitted curves of tt, ss and ff, so a nearer neighbour is never skipped.
 
@@ -145,8 +145,8 @@ With the default windows, a cold lock takes these reference cycles:
 | oscillator start and hold settling | 160 |
 | band search, 3 × (8 + 256 + 6) | 810 |
 | trim, 3 × (160 + 2048 + 6) | 6,642 |
-| lock point and choice | 12 |
-| trim, lock point and choice of the neighbour, when tried | 6,654 |
+| lock point and choice | 22 |
+| trim, lock point and choice of the neighbour, when tried | 6,664 |
 | return to vd = 0 | 160 |
 | pump start with the lines held | 100 |
 | release | 1 |
@@ -154,7 +154,7 @@ With the default windows, a cold lock takes these reference cycles:
 
 A relock from standby opens the hold 119 cycles after standby falls (3 for the synchroniser and the state change, 16 for the oscillator and 100 for the pump start) and then needs the lock window.
 
-The third trim count adds one trim window of 2,214 cycles to every band trimmed. In the logic bench the cold lock took 9,044 cycles (90.4 µs) at ss and ff and 15,698 cycles (157.0 µs) at tt, where the neighbour was trimmed (`signoff sim signoff/qpll.toml logic --corner tt --out build/signoff/logic_wake`, 2026-12-20, model). In the same run a relock from standby at tt released the hold 119 cycles after standby fell and was declared 1,149 cycles after it, and the model's phase error was within 20 ps 230 cycles (2.30 µs) after standby fell. Both are 100 cycles longer than before the pump start was added. The lock flag always needs the full 10.24 µs window, so it comes well after the loop has settled.
+The third trim count adds one trim window of 2,214 cycles to every band trimmed. In the logic bench the cold lock took 9,044 cycles (90.4 µs) at ss and ff and 15,698 cycles (157.0 µs) at tt, where the neighbour was trimmed (`signoff sim signoff/qpll.toml logic --corner tt --out build/signoff/logic_wake`, 2026-12-20, model). In the same run a relock from standby at tt released the hold 119 cycles after standby fell and was declared 1,149 cycles after it, and the model's phase error was within 20 ps 230 cycles (2.30 µs) after standby fell. Both are 100 cycles longer than before the pump start was added. The lock flag always needs the full 10.24 µs window, so it comes well after the loop has settled. Since the solver takes two cycles a bit and the choice is registered in steps (flow note), SOLVE lasts 21 cycles in place of 11, and the logic bench's cold lock grew to 15,718 cycles at tt and 9,054 at ss and ff (`signoff sim signoff/qpll.toml logic --out build/signoff/logic_flow`, 2026-12-21, model).
 
 ## Cold lock stretch attempts
 
