@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 SHELL := /bin/bash
 
-.PHONY: all setup netlists layout layout-plot test loop loop-full tuning clean
+.PHONY: all setup netlists layout layout-plot test loop loop-full crossings mismatch tuning clean
 
 all: netlists layout
 
@@ -69,18 +69,62 @@ loop: setup netlists layout
 	test $$status -eq 0 -o $$pending -gt 0
 
 # WHOLE LOOP ON TRANSISTORS
-# About 45 CPU minutes at tt, so it stays outside CI. It reuses the header and cells that the
-# loop bench's tt run wrote, and reruns that bench first when a leaf netlist is newer.
-$(LOOP_TT)/cells.spice: $(NETLISTS) build/extracted/varbank_merged.spice
-	$(MAKE) loop
+# About 45 CPU minutes a corner, so it stays outside CI. Each corner runs the loop bench first
+# into its own folder, for that corner's header and cells and for the settling run that the
+# whole loop is compared with. Any corner of signoff/qpll.toml can be given (CORNER=ss).
+CORNER ?= tt
+FULL := build/loop_full/$(CORNER)
+FULL_BENCH := $(FULL)/signoff/spec/loop/$(CORNER)
 
-loop-full: setup $(LOOP_TT)/cells.spice
-	mkdir -p build/loop_full
-	set -o pipefail; SIGNOFF_HEADER=$(CURDIR)/$(LOOP_TT)/header.spice SIGNOFF_NETLIST=$(CURDIR)/$(LOOP_TT)/cells.spice \
-		SIGNOFF_DIR=$(CURDIR)/build/loop_full SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 \
-		$(PYTHON) -m pirouette.loopbench --full | tee build/loop_full/figures.txt
-	$(PYTHON) doc/plots/make_plots.py lock build/loop_full "schematic with the extracted bank, loop-full, all transistors, tt" \
-		doc/plots/lock_full_tt.png
+# The loop bench's verdict is kept in loop.status and judged by long/loop_full.py, so that a
+# corner whose settling run misses still gets its whole-loop run.
+$(FULL_BENCH)/cells.spice: $(NETLISTS) build/extracted/varbank_merged.spice
+	@mkdir -p $(FULL)
+	signoff sim signoff/qpll.toml loop --corner $(CORNER) -j 1 --out $(FULL)/signoff > $(FULL)/loop.log 2>&1; \
+		echo $$? > $(FULL)/loop.status
+	@test -s $@ -a -s $(FULL_BENCH)/header.spice || { echo "make loop-full: the loop bench wrote no cells at $(CORNER)" >&2; exit 1; }
+
+loop-full: setup $(FULL_BENCH)/cells.spice
+	@mkdir -p $(FULL)/run; rm -f $(FULL)/run.status
+	SIGNOFF_HEADER=$(CURDIR)/$(FULL_BENCH)/header.spice SIGNOFF_NETLIST=$(CURDIR)/$(FULL_BENCH)/cells.spice \
+		SIGNOFF_DIR=$(CURDIR)/$(FULL)/run SIGNOFF_CORNER=$(CORNER) \
+		SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $(FULL_BENCH)/header.spice) \
+		$(PYTHON) -m pirouette.loopbench --full > $(FULL)/run.log 2> $(FULL)/run.err; echo $$? > $(FULL)/run.status
+	@cat $(FULL)/run.log
+	if test -s $(FULL)/run/phase_error.csv; then $(PYTHON) doc/plots/make_plots.py lock $(FULL)/run \
+		"schematic with the extracted bank, make loop-full, all transistors, $(CORNER)" doc/plots/lock_full_$(CORNER).png; fi
+	$(PYTHON) -m long.loop_full $(CORNER) $(FULL)
+
+# CROSSINGS
+# The two crossing corners are appended to a copy of signoff/qpll.toml in build/, because CI runs
+# every configuration under signoff/. The copy keeps the name qpll, so signoff/pending applies.
+# Each bench runs one corner at a time, and a bench that fails does not stop the next.
+CROSSINGS := build/crossings
+CROSSING_BENCHES := loop vco blocks
+CROSSING_CORNERS := sscold ffhot
+
+crossings: setup netlists layout
+	@rm -rf $(CROSSINGS); mkdir -p $(CROSSINGS)
+	cat signoff/qpll.toml long/crossings.toml > $(CROSSINGS)/qpll.toml
+	signoff validate $(CROSSINGS)/qpll.toml
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+		echo "make crossings: $$bench at $$corner" >&2; \
+		signoff sim $(CROSSINGS)/qpll.toml $$bench --corner $$corner -j 1 --out $(CROSSINGS)/$$bench-$$corner \
+			> $(CROSSINGS)/$$bench-$$corner.log 2>&1; echo $$? > $(CROSSINGS)/$$bench-$$corner.status; \
+	done; done
+	$(PYTHON) -m long.crossings $(CROSSINGS) "$(CROSSING_BENCHES)" "$(CROSSING_CORNERS)"
+
+# MISMATCH SWEEP OF THE OSCILLATOR
+# The iq bench at tt with more fixed-seed samples than the 12 of its sign-off row. The seed of
+# every sample is read back from the header that signoff wrote for it.
+SAMPLES ?= 30
+SEED ?= 1
+
+mismatch: setup netlists layout
+	@rm -rf build/mismatch; mkdir -p build/mismatch
+	signoff sim signoff/qpll.toml iq --corner tt --samples $(SAMPLES) --seed $(SEED) -j 1 --out build/mismatch/signoff \
+		> build/mismatch/sim.log 2>&1; echo $$? > build/mismatch/sim.status
+	$(PYTHON) -m long.mismatch build/mismatch $(SAMPLES)
 
 layout-plot: build/layout/varbank.gds
 	klayout -zz -rd gds=build/layout/varbank.gds -rd png=doc/plots/layout_varbank.png -r doc/plots/layout_varbank.py
