@@ -1,9 +1,11 @@
+import csv
 import json
 import sys
 from datetime import date
 from pathlib import Path
 
 from long.figures import commit, number, printed, read_status, spec_rows, table
+from pirouette.loopbench import HOLD_CYCLES, REFERENCE_PERIOD
 
 KEYS = ("hold_error_ps", "settle_us", "peak_error_ps", "fb_count_min", "fb_count_max")
 COST_KEYS = (("settling_points", "transistor_points"), ("settling_cpu_s", "transistor_cpu_s"))
@@ -29,6 +31,27 @@ def misses(figures, bounds):
     return found
 
 
+def error_record(folder):
+    """Phase error by reference cycle after the step, or None when the run left no record."""
+    try:
+        step = json.loads((folder / "phase_step.json").read_text())
+        with open(folder / "phase_error.csv", newline="") as handle:
+            rows = [(float(row["time_s"]), float(row["error_s"])) for row in csv.DictReader(handle)]
+    except (OSError, ValueError, KeyError):
+        return None
+    return {round((time - step["step_time_s"]) / REFERENCE_PERIOD): error for time, error in rows}
+
+
+def largest_difference(settling, whole, cycles=HOLD_CYCLES):
+    """Largest difference of the two records over the last cycles that both hold, in ps."""
+    if not settling or not whole:
+        return None
+    shared = sorted(set(settling) & set(whole))[-cycles:]
+    if len(shared) < cycles:
+        return None
+    return max(abs(whole[cycle] - settling[cycle]) for cycle in shared) * 1e12
+
+
 def main(arguments):
     if len(arguments) != 2:
         raise SystemExit("usage: python3 -m long.loop_full CORNER FOLDER")
@@ -47,6 +70,8 @@ def main(arguments):
                  ", ".join(number(bench.get(key)) for key in ("band", "icp", "lock_vd")),
                  ", ".join(number(full.get(key)) for key in ("band", "icp", "lock_vd"))])
     rows.append(["exit status", number(bench_status), number(full_status)])
+    difference = largest_difference(error_record(folder / "signoff" / "spec" / "loop" / corner),
+                                     error_record(folder / "run"))
 
     failures = []
     if bench_status != 0:
@@ -58,10 +83,11 @@ def main(arguments):
 
     record = {"corner": corner, "commit": commit(), "date": date.today().isoformat(), "loop_bench": bench,
               "whole_loop": full, "loop_bench_status": bench_status, "whole_loop_status": full_status,
-              "failures": failures}
+              "hold_difference_ps": difference, "failures": failures}
     (folder / "figures.json").write_text(json.dumps(record, indent=1) + "\n")
     text = (f"Corner {corner}, commit {record['commit']}, {record['date']}.\n\n"
             + table(["Figure", "Settling run (loop bench)", "Whole loop (loopbench --full)"], rows)
+            + f"\nLargest difference of the two error records over the last 20 cycles: {number(difference)} ps\n"
             + "".join(f"\n- {failure}" for failure in failures) + ("\n" if failures else ""))
     (folder / "figures.md").write_text(text)
     print(text)
