@@ -79,7 +79,7 @@ FULL_BENCH := $(FULL)/signoff/spec/loop/$(CORNER)
 # The loop bench's verdict is kept in loop.status and judged by long/loop_full.py, so that a
 # corner whose settling run misses still gets its whole-loop run.
 $(FULL_BENCH)/cells.spice: $(NETLISTS) build/extracted/varbank_merged.spice
-	@mkdir -p $(FULL)
+	@mkdir -p $(FULL); git describe --always --dirty > $(FULL)/commit
 	signoff sim signoff/qpll.toml loop --corner $(CORNER) -j 1 --out $(FULL)/signoff > $(FULL)/loop.log 2>&1; \
 		echo $$? > $(FULL)/loop.status
 	@test -s $@ -a -s $(FULL_BENCH)/header.spice || { echo "make loop-full: the loop bench wrote no cells at $(CORNER)" >&2; exit 1; }
@@ -104,7 +104,7 @@ CROSSING_BENCHES := loop vco blocks
 CROSSING_CORNERS := sscold ffhot
 
 crossings: setup netlists layout
-	@rm -rf $(CROSSINGS); mkdir -p $(CROSSINGS)
+	@rm -rf $(CROSSINGS); mkdir -p $(CROSSINGS); git describe --always --dirty > $(CROSSINGS)/commit
 	cat signoff/qpll.toml long/crossings.toml > $(CROSSINGS)/qpll.toml
 	signoff validate $(CROSSINGS)/qpll.toml
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
@@ -121,7 +121,7 @@ SAMPLES ?= 30
 SEED ?= 1
 
 mismatch: setup netlists layout
-	@rm -rf build/mismatch; mkdir -p build/mismatch
+	@rm -rf build/mismatch; mkdir -p build/mismatch; git describe --always --dirty > build/mismatch/commit
 	signoff sim signoff/qpll.toml iq --corner tt --samples $(SAMPLES) --seed $(SEED) -j 1 --out build/mismatch/signoff \
 		> build/mismatch/sim.log 2>&1; echo $$? > build/mismatch/sim.status
 	$(PYTHON) -m long.mismatch build/mismatch $(SAMPLES)

@@ -33,7 +33,7 @@ def main(arguments):
     folder, benches, corners = Path(arguments[0]), arguments[1].split(), arguments[2].split()
     records = [bench_record(folder, bench, corner) for bench in benches for corner in corners]
 
-    text = f"Crossing runs, commit {commit()}, {date.today().isoformat()}.\n"
+    text = f"Crossing runs, commit {commit(folder)}, {date.today().isoformat()}.\n"
     failures = []
     for bench in benches:
         chosen = [record for record in records if record["bench"] == bench]
@@ -53,7 +53,7 @@ def main(arguments):
 
     text += "".join(f"\n- {failure}" for failure in failures) + ("\n" if failures else "")
     (folder / "figures.md").write_text(text)
-    (folder / "figures.json").write_text(json.dumps({"commit": commit(), "records": records, "failures": failures},
+    (folder / "figures.json").write_text(json.dumps({"commit": commit(folder), "records": records, "failures": failures},
                                                     indent=1) + "\n")
     print(text)
     if failures:

@@ -33,8 +33,11 @@ def spec_rows(*paths):
     return rows
 
 
-def commit():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+def commit(folder=None):
+    """The commit that the target recorded when it started, else the present one."""
+    if folder is not None and (Path(folder) / "commit").exists():
+        return (Path(folder) / "commit").read_text().strip()
+    result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
     return result.stdout.strip() or "unknown"
 
 

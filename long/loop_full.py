@@ -81,7 +81,7 @@ def main(arguments):
     failures += [f"whole loop: {text}" for text in misses(full, bounds)]
     failures += [f"settling run: {text}" for text in misses(bench, {"hold_error_ps": bounds["hold_error_ps"]})]
 
-    record = {"corner": corner, "commit": commit(), "date": date.today().isoformat(), "loop_bench": bench,
+    record = {"corner": corner, "commit": commit(folder), "date": date.today().isoformat(), "loop_bench": bench,
               "whole_loop": full, "loop_bench_status": bench_status, "whole_loop_status": full_status,
               "hold_difference_ps": difference, "failures": failures}
     (folder / "figures.json").write_text(json.dumps(record, indent=1) + "\n")

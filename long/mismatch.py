@@ -73,7 +73,7 @@ def main(arguments):
         if isinstance(row.get("swing_mvppd"), float) and row["swing_mvppd"] < swing_limit:
             failures.append(f"seed {row['seed']}: swing_mvppd {row['swing_mvppd']:g} below {swing_limit:g}")
 
-    record = {"commit": commit(), "date": date.today().isoformat(), "status": status, "nominal": nominal,
+    record = {"commit": commit(folder), "date": date.today().isoformat(), "status": status, "nominal": nominal,
               "samples": rows,
               "statistics": statistics_rows, "failures": failures}
     (folder / "figures.json").write_text(json.dumps(record, indent=1) + "\n")
@@ -85,7 +85,9 @@ def main(arguments):
     sample_rows = [[row["seed"], *(row.get(key, "none") for key in FIGURES),
                     int(row["band"]) if isinstance(row.get("band"), float) else "none"]
                    for row in rows]
-    text = (f"iq bench at tt, {len(rows)} samples, commit {record['commit']}, {record['date']}.\n\n"
+    cpu = sum(row["cpu_s"] for row in rows if isinstance(row.get("cpu_s"), float))
+    text = (f"iq bench at tt, {len(rows)} samples, commit {record['commit']}, {record['date']}, "
+            f"{cpu:.0f} s of analysis in all.\n\n"
             + table(["Figure", "Samples", "Mean", "Sigma", "RMS", "Least (seed)", "Greatest (seed)", "Nominal"],
                     summary_rows) + "\n"
             + table(["Seed", *FIGURES, "band"], sample_rows)
