@@ -115,14 +115,15 @@ crossings: setup netlists layout
 	$(PYTHON) -m long.crossings $(CROSSINGS) "$(CROSSING_BENCHES)" "$(CROSSING_CORNERS)"
 
 # MISMATCH SWEEP OF THE OSCILLATOR
-# The iq bench at tt with more fixed-seed samples than the 12 of its sign-off row. The seed of
-# every sample is read back from the header that signoff wrote for it.
+# The iq bench at tt with more fixed-seed samples than the 12 of its sign-off row. Without SEED the
+# samples take seeds 1, 2 and so on, so the first 12 are those of the row. SEED=N is another draw.
+# The seed of every sample is read back from the header that signoff wrote for it.
 SAMPLES ?= 30
-SEED ?= 1
+SEED ?=
 
 mismatch: setup netlists layout
 	@rm -rf build/mismatch; mkdir -p build/mismatch; git describe --always --dirty > build/mismatch/commit
-	signoff sim signoff/qpll.toml iq --corner tt --samples $(SAMPLES) --seed $(SEED) -j 1 --out build/mismatch/signoff \
+	signoff sim signoff/qpll.toml iq --corner tt --samples $(SAMPLES) $(if $(SEED),--seed $(SEED)) -j 1 --out build/mismatch/signoff \
 		> build/mismatch/sim.log 2>&1; echo $$? > build/mismatch/sim.status
 	$(PYTHON) -m long.mismatch build/mismatch $(SAMPLES)
 
