@@ -44,6 +44,8 @@ def commit(folder=None):
 def number(value, digits=4):
     if value is None:
         return "none"
+    if isinstance(value, float) and value.is_integer() and abs(value) < 1e9:
+        return f"{int(value)}"
     if isinstance(value, float):
         return f"{value:.{digits}g}"
     return str(value)
