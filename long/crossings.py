@@ -1,9 +1,64 @@
 import json
+import re
 import sys
 from datetime import date
 from pathlib import Path
 
+import numpy as np
+
 from long.figures import commit, number, printed, read_status, table
+from pirouette import loopbench, measure, ngspice
+
+SETTLING_KEYS = ("hold_error_ps", "settle_us", "peak_error_ps")
+TRANSISTOR_KEYS = ("fb_count_min", "fb_count_max", "correction_mv")
+
+
+# LOOP FIGURES FROM THE RECORDS
+# The loop bench prints nothing until its model comparison is done, so a bench that stops there
+# leaves finished settling and transistor runs without figures. They are measured here from the
+# records those runs left, with the bench's own functions.
+
+def settling_record(folder):
+    step = json.loads((folder / "phase_step.json").read_text())
+    rows = np.loadtxt(folder / "phase_error.csv", delimiter=",", skiprows=1, ndmin=2)
+    times, errors = rows[:, 0], rows[:, 1]
+    peak, sign = measure.peak_error(times, errors, step["step_time_s"])
+    figures = {"hold_error_ps": measure.hold_error(errors, loopbench.HOLD_CYCLES) * 1e12,
+               "peak_error_ps": sign * peak * 1e12}
+    try:
+        figures["settle_us"] = measure.settling_time(times, errors, loopbench.LOCK_TOLERANCE,
+                                                     step["step_time_s"]) * 1e6
+    except measure.MeasureError:
+        pass
+    return figures
+
+
+def transistor_record(folder, vdd):
+    run = folder / "transistor"
+    table_ = loopbench.increasing(ngspice.read_table(run / "waves.txt"))
+    release = loopbench.parse_anchor((run / "transistor.log").read_text(), "transistor") - loopbench.REFERENCE_PERIOD / 2
+    time = table_[:, 0]
+    feedback = loopbench.fb_edges(table_, 2, vdd / 2, release)
+    oscillator = measure.crossings(time, table_[:, 5], 0.0, "rise")
+    counts = [int(np.count_nonzero((oscillator > a) & (oscillator <= b))) for a, b in zip(feedback, feedback[1:])]
+    start, settled = np.searchsorted(time, [release, release + loopbench.CORRECTION_CYCLES * loopbench.REFERENCE_PERIOD])
+    return {"fb_count_min": float(min(counts)), "fb_count_max": float(max(counts)),
+            "correction_mv": float(table_[settled, 6] - table_[start, 6]) * 1e3}
+
+
+def recovered(folder, figures):
+    """Loop figures that the bench did not print, measured from the runs it finished."""
+    found = {}
+    header = folder / "header.spice"
+    vdd = re.search(r"^\.param vdd=(\S+)", header.read_text(), re.M) if header.exists() else None
+    if not all(key in figures for key in SETTLING_KEYS) and (folder / "phase_step.json").exists():
+        found.update(settling_record(folder))
+    if not all(key in figures for key in TRANSISTOR_KEYS) and vdd and (folder / "transistor" / "waves.txt").exists():
+        try:
+            found.update(transistor_record(folder, float(vdd.group(1))))
+        except (measure.MeasureError, ngspice.NgspiceError, ValueError) as error:
+            print(f"crossings: no transistor-run figures from {folder}: {error}", file=sys.stderr)
+    return {key: value for key, value in found.items() if key not in figures}
 
 
 def bench_record(folder, bench, corner):
@@ -11,8 +66,10 @@ def bench_record(folder, bench, corner):
     log = folder / f"{bench}-{corner}.log"
     command_log = run / "spec" / bench / corner / "command.log"
     rows_file = run / "spec" / "table.md"
+    figures = printed(command_log.read_text()) if command_log.exists() else {}
     return {"bench": bench, "corner": corner, "status": read_status(folder / f"{bench}-{corner}.status"),
-            "figures": printed(command_log.read_text()) if command_log.exists() else {},
+            "figures": figures,
+            "recovered": recovered(run / "spec" / bench / corner, figures) if bench == "loop" else {},
             "rows": rows_file.read_text() if rows_file.exists() else "",
             "log": log.read_text() if log.exists() else ""}
 
@@ -42,6 +99,12 @@ def main(arguments):
                                              [[name, *(number(record["figures"].get(name)) for record in chosen)]
                                               for name in names])
         text += table(["", *corners], [["exit status", *(number(record["status"]) for record in chosen)]])
+        names = sorted({name for record in chosen for name in record["recovered"]})
+        if names:
+            text += ("\nMeasured from the records of the finished runs, because the bench stopped before it "
+                     "printed them:\n\n")
+            text += table(["Figure", *corners], [[name, *(number(record["recovered"].get(name)) for record in chosen)]
+                                                 for name in names])
         for record in chosen:
             if record["rows"]:
                 text += f"\nsignoff rows at {record['corner']}:\n\n{record['rows']}"

@@ -119,3 +119,16 @@ def test_crossings_fails_on_a_bench_that_did_not_run(tmp_path):
         crossings.main([str(tmp_path), "vco", "sscold"])
     text = (tmp_path / "figures.md").read_text()
     assert "signoff sim exited 2" in text and "corner sscold is unknown" in text
+
+
+def test_crossings_recover_settling_figures_from_the_record(tmp_path):
+    step = 30e-9
+    times = [index * 10e-9 for index in range(1, 60)]
+    errors = [0.0 if time < step else -1e-9 * 0.8 ** ((time - step) / 10e-9) for time in times]
+    (tmp_path / "phase_step.json").write_text(json.dumps({"step_time_s": step}))
+    (tmp_path / "phase_error.csv").write_text("time_s,error_s\n" + "".join(f"{t!r},{e!r}\n" for t, e in zip(times, errors)))
+    found = crossings.recovered(tmp_path, {"band": 0.0})
+    assert found["hold_error_ps"] == pytest.approx(abs(errors[-20]) * 1e12)
+    assert found["peak_error_ps"] == pytest.approx(-1000.0)
+    assert crossings.recovered(tmp_path, {key: 1.0 for key in crossings.SETTLING_KEYS}) == {}
+    assert crossings.recovered(tmp_path / "none", {}) == {}
