@@ -69,15 +69,16 @@ loop: setup netlists layout
 	test $$status -eq 0 -o $$pending -gt 0
 
 # WHOLE LOOP ON TRANSISTORS
-# About 45 CPU minutes a corner, so it stays outside CI. Each corner runs the loop bench first
-# into its own folder, for that corner's header and cells and for the settling run that the
-# whole loop is compared with. Any corner of signoff/qpll.toml can be given (CORNER=ss).
+# The whole loop takes about 30 CPU minutes a corner, so it stays outside CI. Each corner runs the
+# loop bench first into its own folder, for that corner's header and cells and for the settling
+# run that the whole loop is compared with. Any corner of signoff/qpll.toml can be given (CORNER=ss).
 CORNER ?= tt
 FULL := build/loop_full/$(CORNER)
 FULL_BENCH := $(FULL)/signoff/spec/loop/$(CORNER)
 
 # The loop bench's verdict is kept in loop.status and judged by long/loop_full.py, so that a
-# corner whose settling run misses still gets its whole-loop run.
+# corner whose settling run misses still gets its whole-loop run. The bench is not rerun while its
+# cells are newer than the netlists, so remove build/loop_full/CORNER after a failed bench.
 $(FULL_BENCH)/cells.spice: $(NETLISTS) build/extracted/varbank_merged.spice
 	@mkdir -p $(FULL); git describe --always --dirty > $(FULL)/commit
 	signoff sim signoff/qpll.toml loop --corner $(CORNER) -j 1 --out $(FULL)/signoff > $(FULL)/loop.log 2>&1; \
@@ -85,7 +86,7 @@ $(FULL_BENCH)/cells.spice: $(NETLISTS) build/extracted/varbank_merged.spice
 	@test -s $@ -a -s $(FULL_BENCH)/header.spice || { echo "make loop-full: the loop bench wrote no cells at $(CORNER)" >&2; exit 1; }
 
 loop-full: setup $(FULL_BENCH)/cells.spice
-	@mkdir -p $(FULL)/run; rm -f $(FULL)/run.status
+	@rm -rf $(FULL)/run $(FULL)/run.*; mkdir -p $(FULL)/run
 	SIGNOFF_HEADER=$(CURDIR)/$(FULL_BENCH)/header.spice SIGNOFF_NETLIST=$(CURDIR)/$(FULL_BENCH)/cells.spice \
 		SIGNOFF_DIR=$(CURDIR)/$(FULL)/run SIGNOFF_CORNER=$(CORNER) \
 		SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $(FULL_BENCH)/header.spice) \

@@ -35,15 +35,15 @@ def settling_record(folder):
 
 def transistor_record(folder, vdd):
     run = folder / "transistor"
-    table_ = loopbench.increasing(ngspice.read_table(run / "waves.txt"))
+    waves = loopbench.increasing(ngspice.read_table(run / "waves.txt"))
     release = loopbench.parse_anchor((run / "transistor.log").read_text(), "transistor") - loopbench.REFERENCE_PERIOD / 2
-    time = table_[:, 0]
-    feedback = loopbench.fb_edges(table_, 2, vdd / 2, release)
-    oscillator = measure.crossings(time, table_[:, 5], 0.0, "rise")
+    time = waves[:, 0]
+    feedback = loopbench.fb_edges(waves, 2, vdd / 2, release)
+    oscillator = measure.crossings(time, waves[:, 5], 0.0, "rise")
     counts = [int(np.count_nonzero((oscillator > a) & (oscillator <= b))) for a, b in zip(feedback, feedback[1:])]
     start, settled = np.searchsorted(time, [release, release + loopbench.CORRECTION_CYCLES * loopbench.REFERENCE_PERIOD])
     return {"fb_count_min": float(min(counts)), "fb_count_max": float(max(counts)),
-            "correction_mv": float(table_[settled, 6] - table_[start, 6]) * 1e3}
+            "correction_mv": float(waves[settled, 6] - waves[start, 6]) * 1e3}
 
 
 def recovered(folder, figures):
@@ -79,7 +79,7 @@ def missed_rows(rows):
     found = []
     for line in rows.splitlines()[2:]:
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if cells and cells[-1] not in ("met", "passed"):
+        if cells and not cells[-1].startswith(("met", "passed")):
             found.append(f"{cells[0]} ({cells[-1]}, worst {cells[2]} {cells[3]} against {cells[1]})")
     return found
 
@@ -96,14 +96,14 @@ def main(arguments):
         chosen = [record for record in records if record["bench"] == bench]
         names = sorted({name for record in chosen for name in record["figures"]})
         text += f"\n## {bench}\n\n" + table(["Figure", *corners],
-                                             [[name, *(number(record["figures"].get(name)) for record in chosen)]
+                                             [[name, *(number(record["figures"].get(name), 5) for record in chosen)]
                                               for name in names])
-        text += table(["", *corners], [["exit status", *(number(record["status"]) for record in chosen)]])
+        text += "\n" + table(["", *corners], [["exit status", *(number(record["status"]) for record in chosen)]])
         names = sorted({name for record in chosen for name in record["recovered"]})
         if names:
             text += ("\nMeasured from the records of the finished runs, because the bench stopped before it "
                      "printed them:\n\n")
-            text += table(["Figure", *corners], [[name, *(number(record["recovered"].get(name)) for record in chosen)]
+            text += table(["Figure", *corners], [[name, *(number(record["recovered"].get(name), 5) for record in chosen)]
                                                  for name in names])
         for record in chosen:
             if record["rows"]:

@@ -108,7 +108,8 @@ def test_crossings_missed_rows_from_the_signoff_table():
     rows = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
             "|---|---|---|---|---|---|---|---|\n"
             "| Band coverage low | at most 3.12 | 3.125 | GHz | sscold | 3.125 | 3.125 | missed |\n"
-            "| Band coverage high | at least 3.28 | 3.67 | GHz | sscold | 3.67 | 3.67 | met |\n")
+            "| Band coverage high | at least 3.28 | 3.67 | GHz | sscold | 3.67 | 3.67 | met |\n"
+            "| Band overlap | at least 30 | 120 | % | sscold | 120 | 120 | met on the schematic |\n")
     assert crossings.missed_rows(rows) == ["Band coverage low (missed, worst 3.125 GHz against at most 3.12)"]
 
 
