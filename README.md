@@ -56,8 +56,8 @@ run, where the bias, monitor, detector, pump, filter, both varactor banks and th
 stage with its fb driver are transistors, and an XSPICE oscillator follows the tuning curve
 fitted at that corner. Ten reference cycles with every block as transistors give the lock_count
 and lock_correction rows. The phase error is read at the detector's flip-flop clocks, behind its
-two matched receiving paths. `make loop-full` runs the whole loop on transistors at tt outside
-CI, and its record is in doc/notes/loop.md.
+two matched receiving paths. `make loop-full CORNER=tt` (or ss, ff) runs the whole loop on
+transistors outside CI, and its records at the three corners are in doc/long-runs.md.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 ![Whole loop on transistors at tt](doc/plots/lock_full_tt.png)
@@ -205,8 +205,12 @@ make loop     # the closed loop at tt: shows its progress, prints its figures, w
 make test     # the measurement, model and logic tests
 ```
 
-`make tuning` runs the oscillator bench at tt and draws the tuning curves, and `make loop-full`
-runs the whole closed loop on transistors at tt, which takes 45 to 60 CPU minutes. CI
+`make tuning` runs the oscillator bench at tt and draws the tuning curves. The runs that stay
+outside CI are make targets whose figures, misses included, are recorded in doc/long-runs.md:
+`make loop-full CORNER=X` (the whole closed loop on transistors, 28 to 34 CPU minutes a corner),
+`make crossings` (the loop, vco and blocks benches at sscold and ffhot) and `make mismatch` (30
+mismatch samples of the iq bench at tt). `make flow` takes the controller through the OpenROAD
+flow into build/flow. CI
 (`.ci/run`) installs Icarus and the Python packages, builds everything, runs the tests and then
 `signoff run` on each configuration.
 
