@@ -19,6 +19,12 @@ T {(code + 1) x 50 uA in 2 um fingers,
 twice the width of the first cut
 for 0.15 V of overdrive} -560 40 0 0 0.2 0.2 {}
 T {code switches, triode} -420 190 0 0 0.2 0.2 {}
+T {3 uA as at 1/1 um, but its noise
+reaches the line through the regulator,
+so the area keeps its flicker down} -120 -420 0 0 0.2 0.2 {}
+T {3 uA as at 1/1 um, but its noise
+reaches the line through the regulator,
+so the area keeps its flicker down} 920 -420 0 0 0.2 0.2 {}
 T {7/8 of the tail current, LVT and
 224 um for headroom at ss and 1.71 V} 220 -760 0 0 0.2 0.2 {}
 T {regulated cascode, 448 um so it stays
@@ -254,7 +260,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 -520 0 0 {name=Mcasc_p W=448 L=0.5 nf=112
 C {lab_pin.sym} 200 -520 2 0 {name=l22 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -620 0 1 {name=Mreg_p W=64 L=1 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0.00453 nrs=0.00453 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -120 -620 0 0 {name=l23 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -140 -460 0 0 {name=Mreg_sink_p W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -140 -460 0 0 {name=Mreg_sink_p W=2.5 L=4 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -160 -460 0 0 {name=l24 lab=ib_cp}
 C {lab_pin.sym} -120 -430 0 0 {name=l25 lab=reg_s}
 C {lab_pin.sym} -120 -460 2 0 {name=l26 lab=vss}
@@ -286,7 +292,7 @@ C {lab_pin.sym} 800 -520 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 800 -460 0 0 {name=l34 lab=vctn}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -620 0 0 {name=Mreg_n W=64 L=1 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0.00453 nrs=0.00453 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -620 2 0 {name=l35 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -460 0 0 {name=Mreg_sink_n W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -460 0 0 {name=Mreg_sink_n W=2.5 L=4 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 -460 0 0 {name=l36 lab=ib_cp}
 C {lab_pin.sym} 920 -430 2 0 {name=l37 lab=reg_s}
 C {lab_pin.sym} 920 -460 2 0 {name=l38 lab=vss}

@@ -57,7 +57,7 @@ The pump sheet is drawn by hand in xschem and has no generator script. The pump 
 
 The steering switches run in saturation and are the tails' only cascodes. Their gates swing between vss and vsw, a level taken from a replica: a switch-sized NMOS diode at the current density of code 3, standing on a res_high_po that puts the tail node about 0.4 V above vss at every corner. Each switch then stays saturated over the whole lock range, and the tail node stays where the replica puts it when the tail is steered from one line to the other, so the charge on the tail node no longer moves with vd. The input diode has a cascode of the same kind, so the mirror input sits at the drain voltage of the tails. Each switch gate is driven by a small inverter from the detector and a second inverter supplied from vsw, with a strong LVT pull-up and a weak pull-down, so the switches make before they break. vsw carries the gate charge of the four switches, so the replica runs at 200 uA and the node has 4 pF of MIM.
 
-The tails are 2 um finger units at L = 1 um, twice as wide as in the first cut, switched at their sources by the code bits (gated with en by kit and2 cells). Each PMOS cascode gate is driven by its own LVT PMOS amplifier whose gate is the cascode source, so top_p and top_n stay one small Vsg below vdd whatever the line voltage. The top sources (224 um) and cascodes (448 um) are wide so that the cascode of the higher line keeps about 0.1 V of margin at vcm + 0.28 V with a 1.71 V supply. The CMFB amplifier compares two LVT triode devices driven by vctp and vctn with two driven by vcm, in a degenerated pair with its own replica bias, and is compensated by 1 pF of MIM at its output (net cmfb).
+The tails are 2 um finger units at L = 1 um, twice as wide as in the first cut, switched at their sources by the code bits (gated with en by kit and2 cells). Each PMOS cascode gate is driven by its own LVT PMOS amplifier whose gate is the cascode source, so top_p and top_n stay one small Vsg below vdd whatever the line voltage. The amplifier's 3 uA sink (Mreg_sink_p, Mreg_sink_n) is 2.5/4 um. About three quarters of a sink's noise current reaches its line, and at 1/1 um their flicker gave 11% of the pump's jitter part at tt (Phase-domain model, Jitter stretch attempts). The top sources (224 um) and cascodes (448 um) are wide so that the cascode of the higher line keeps about 0.1 V of margin at vcm + 0.28 V with a 1.71 V supply. The CMFB amplifier compares two LVT triode devices driven by vctp and vctn with two driven by vcm, in a degenerated pair with its own replica bias, and is compensated by 1 pF of MIM at its output (net cmfb).
 
 The input diode, the CMFB amplifier and the vsw replica have no enable. They run whenever the bias cell delivers ib_cp, so while en is low the CMFB output and vsw stay at defined levels instead of floating.
 

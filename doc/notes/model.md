@@ -89,7 +89,7 @@ The bandwidth and margin are the worst over 21 lock points from half a band step
 ![Phase noise at tt](../plots/phase_noise_tt.png)
 
 doc/plots/phase_noise_tt.png is drawn by doc/plots/phase_noise.py from the phase_noise.csv that the tt run writes:
-`python3 doc/plots/phase_noise.py build/signoff/blocks_tt/spec/blocks/tt "signoff sim blocks, tt, fitted to schematic runs with the extracted bank" doc/plots/phase_noise_tt.png` (drawn last from a tt run of 2026-12-21 with 45 um C1 units).
+`python3 doc/plots/phase_noise.py build/signoff/blocks_tt/spec/blocks/tt "signoff sim blocks, tt, fitted to schematic runs with the extracted bank" doc/plots/phase_noise_tt.png` (drawn last from a tt run of 2026-12-22 with the 2.5/4 um regulator sinks, attempt 5 under Jitter stretch attempts).
 
 ## Trim target
 
@@ -223,6 +223,112 @@ With the patch applied to a copy of the tree (`make netlists`, then `signoff sim
 
 The fault reran the whole bench at every corner, 10 to 13 CPU minutes each. signoff/qpll.toml now holds the dynamics mode as the bench dynamics, with the project's row dynamics_phase_margin (dynamics.pm_deg, at least 55 deg), and the fault is aimed at that row, so it reruns the short runs alone. With the bank's switch fingers joined (layout note) the dynamics bench at tt gave pm_deg = 58.15, bw_min_mhz = 3.743 and bw_max_mhz = 5.017 in 229 s of ngspice CPU (`signoff sim signoff/qpll.toml dynamics --corner tt`, 2026-12-21, beside one other bench), and the full bench gave the same figures, jitter_ps = 1.2341, in 248 s.
 
+## Jitter stretch attempts
+
+On commit 60933c3 the stretch row jitter_stretch (at most 1.2 ps) read 1.234 ps at tt, 1.1954 ps at ss and 1.1494 ps at ff, as in the CI run of commit 0216810, and the pump part alone was 1.2049, 1.1607 and 1.1306 ps (`signoff sim signoff/qpll.toml blocks --corner CORNER`, 2026-12-21, model fitted to schematic runs with the extracted bank). Every blocks run in this section is of that kind, and the runs were made on 2026-12-21 and 2026-12-22.
+
+### Pump part by device
+
+We ran the filter deck of the tt run again with a noise summary at every point (`noise v(vctp,vctn) itest_p dec 5 1e4 1e8 1`), which lists the output noise of each device, and shaped each device's part by the fitted loop as the bench shapes the pump part. The parts add in power to the bench's pump part. A source that feeds both lines alike (the bias cell and input diode on ib_cp, top_bias, the CMFB output) leaves vd alone, so only devices of one line appear.
+
+| Device group at tt | 1/1 um sinks (ps) | Share | 2.5/4 um sinks (ps) | Share |
+|---|---|---|---|---|
+| steered tails, flicker | 0.897 | 55.4% | 0.899 | 61.9% |
+| steered tails, thermal | 0.526 | 19.1% | 0.527 | 21.3% |
+| regulator sinks (Mreg_sink_p, Mreg_sink_n), flicker | 0.400 | 11.0% | 0.110 | 0.9% |
+| regulator sinks, thermal | 0.219 | 3.3% | 0.209 | 3.3% |
+| top sources, thermal | 0.317 | 6.9% | 0.318 | 7.7% |
+| top sources, flicker | 0.114 | 0.9% | 0.114 | 1.0% |
+| the rest (regulators, trim devices, cascodes, switches) | 0.222 | 3.4% | 0.223 | 3.8% |
+| pump part | 1.2049 | | 1.1428 | |
+
+The right-hand columns come from the same deck with the two sinks redrawn, shaped by the loop of the tt run of attempt 5 below, and give that run's pump part to the last digit.
+
+The flicker of the tails sets most of the jitter. The 3 uA sinks of the cascode regulators come next, although they carry about 1.5% of the pump's current. The regulator holds its sink current by moving top_p, so a noise current in the sink moves top_p by that current over the regulator's gm (51 uS at tt), and the output conductance of the top source (38 uS) turns the move into line current. About three quarters of the sink's noise current therefore reaches the line, with the flicker of a 1/1 um device.
+
+### Attempts
+
+| # | Change in the pump sheet | jitter_ps, tt / ss / ff | Pump part, tt / ss / ff (ps) | Kept |
+|---|---|---|---|---|
+| | earlier pump | 1.234 / 1.1954 / 1.1494 | 1.2049 / 1.1607 / 1.1306 | |
+| 1 | every NMOS gated by ib_cp (tails, input diode, top replica, regulator sinks, Mamp_bias) at L = 2 um and twice the width, in 2 um fingers | 0.9117 / 0.9531 / none | 0.8713 / 0.9086 / none | no |
+| 2 | the same devices at L = 2 um with their widths unchanged | 0.8623 / 0.8931 / 0.7497 | 0.8213 / 0.8466 / 0.7221 | no |
+| 3 | attempt 1 in 4 um fingers | 0.9133 / 0.9521 / 0.7565 | 0.8734 / 0.9079 / 0.7293 | no |
+| 4 | regulator sinks alone at 3/5 um | 1.1717 / 1.1374 / none | 1.1409 / 1.1006 / none | no |
+| 5 | regulator sinks alone at 2.5/4 um | 1.1736 / 1.1398 / 1.1045 | 1.1428 / 1.1032 / 1.0849 | yes |
+
+| # | Pulse gain, tt / ss / ff | bw_min_mhz to bw_max_mhz at tt, ss and ff | pm_deg, tt / ss / ff |
+|---|---|---|---|
+| | 1.270 / 1.044 / 1.457 | 3.743 to 5.018, 2.961 to 5.812, 3.114 to 5.007 | 58.15 / 57.86 / 57.07 |
+| 1 | 1.246 / 1.033 / none | 3.675 to 4.928, 2.933 to 5.749, none | 58.28 / 57.82 / none |
+| 2 | 1.315 / 1.066 / 1.550 | 3.886 to 5.198, 3.022 to 5.919, 3.319 to 5.341 | 57.68 / 57.53 / 56.46 |
+| 3 | 1.264 / 1.043 / 1.559 | 3.728 to 4.996, 2.962 to 5.801, 3.343 to 5.379 | 58.10 / 57.69 / 56.37 |
+| 4 | 1.264 / 1.038 / none | 3.726 to 4.996, 2.939 to 5.773, none | 58.19 / 57.98 / none |
+| 5 | 1.266 / 1.039 / 1.453 | 3.730 to 5.000, 2.941 to 5.777, 3.106 to 4.994 | 58.19 / 57.97 / 57.08 |
+
+- Attempt 1 keeps the tails' saturation voltage (0.15 V at tt) and their headroom, and quarters their flicker. At ff the operating point of the standby exit run logged "out of range for cosh" with each of the bench's four option sets. ngspice recovered and finished every transient, but the bench refuses such a run, so ff printed no figure. At tt and ss the pulse gain fell by 1.9% and 1.1%, which took bw_min_mhz at ss from 2.961 to 2.933 MHz.
+- Attempt 2 doubles the gate area alone and raises the tails' saturation voltage from 0.15 to 0.21 V at tt and from 0.18 to 0.24 V at ss, which leaves their drains 0.14 V above it at ss in place of 0.21 V. Their thermal noise falls too, and this gave the lowest jitter. The pulse gain rose by 3.6%, 2.1% and 6.4%, bw_max_mhz reached 5.198 MHz at tt and 5.341 MHz at ff, and the phase margin at ff fell to 56.46 deg. `cp_current.sp` gives the same static currents as the earlier pump to 0.05% at ff, so the extra charge comes with the pulses. We have not traced it.
+- Attempt 3 ran at ff, where the pulse gain rose by 7.0% as in attempt 2. bw_max_mhz reached 5.379 MHz and the phase margin fell to 56.37 deg. At tt and ss the gain moved by less than 0.5%.
+- Attempts 4 and 5 leave the tails and the pulses as they were. Both sinks draw the current of the 1/1 um sink at tt (3.03 and 3.01 uA against 3.03 uA in the operating point of the filter deck), with 15 and 10 times its area. Attempt 4 met the exit run's overflow at ff, as attempt 1 did.
+
+### Attempt 5 against the earlier pump
+
+The figures below come from the blocks runs of the tables above, the dynamics and spur benches (`signoff sim signoff/qpll.toml dynamics --corner CORNER`, `signoff sim signoff/qpll.toml spur --corner CORNER`, on this tree and on an unchanged copy of commit 60933c3), and the block decks `cp_current.sp` and `cp_offset.sp` with the header and netlists of the blocks runs. All are schematic runs with the extracted bank. The CPU figures are ngspice's own, on a machine with a load of 6 to 8.
+
+| Figure | tt, before / after | ss, before / after | ff, before / after |
+|---|---|---|---|
+| jitter_ps (blocks) | 1.234 / 1.1736 | 1.1954 / 1.1398 | 1.1494 / 1.1045 |
+| pump part (ps) | 1.2049 / 1.1428 | 1.1607 / 1.1032 | 1.1306 / 1.0849 |
+| oscillator, R1 and detector parts (ps) | 0.2562, 0.0688, 0.0230 / 0.2565, 0.0689, 0.0229 | 0.2744, 0.0720, 0.0359 / 0.2750, 0.0721, 0.0358 | 0.2003, 0.0480, 0.0172 / 0.2005, 0.0481, 0.0172 |
+| pulse gain | 1.270 / 1.266 | 1.044 / 1.039 | 1.457 / 1.453 |
+| bw_mhz, the loop_bandwidth figure (MHz) | 5.018 / 5.000 | 5.812 / 5.777 | 5.007 / 4.994 |
+| bw_min_mhz (MHz) | 3.743 / 3.730 | 2.961 / 2.941 | 3.114 / 3.106 |
+| pm_deg | 58.15 / 58.19 | 57.86 / 57.97 | 57.07 / 57.08 |
+| relock_us | 3.19 / 3.19 | 4.27 / 4.27 | 2.69 / 2.69 |
+| exit_cm_worst_mv | 264.6 / 265.4 | 112.1 / 111.8 | 431.4 / 432.0 |
+| exit_cm_settle_ns | 128 / 130 | 120 / 122 | 150 / 150 |
+| dynamics pm_deg | 58.15 / 58.19 | 57.86 / 57.97 | 57.07 / 57.08 |
+| dynamics bw_min_mhz to bw_max_mhz | 3.743 to 5.018 / 3.730 to 5.000 | 2.961 to 5.812 / 2.941 to 5.777 | 3.114 to 5.007 / 3.106 to 4.994 |
+| spur_dbc | -74.90 / -75.14 | -74.07 / -74.32 | -73.87 / -74.01 |
+| cp_current.sp, largest current error (%) | 0.727 / 0.727 | 0.805 / 0.805 | 0.742 / 0.742 |
+| blocks time points, Newton iterations | 32,215, 111,442 / 32,216, 111,552 | 32,217, 110,022 / 32,217, 109,963 | 32,220, 112,858 / 32,222, 112,887 |
+| blocks spice_cpu_s (s) | 118.1 / 125.0 | 107.3 / 112.5 | 116.7 / 113.5 |
+| dynamics spice_cpu_s (s) | 77.9 / 80.8 | 69.0 / 74.5 | 78.1 / 82.5 |
+| spur spice_cpu_s (s) | 55.7 / 60.1 | 54.1 / 55.2 | 84.3 / 84.7 |
+
+The pulse gain fell by 0.3% to 0.5%, about as much as the pump run scatters between netlists that leave the pulses alone (attempt 4 moved it by as much). It moved bw_min_mhz down by 8 to 20 kHz, inside the bench's own tolerance of 0.02 MHz (Bench cost), and bw_max_mhz down by 13 to 35 kHz. loop_bandwidth now prints met at tt (5.000 MHz) and ff (4.994 MHz), by less than that scatter, so we do not count it as a design gain.
+
+`cp_offset.sp` ran at the points of the table under Charge pump, Static phase offset, in the note on the front end. Its reported offsets moved by up to 2.7 ps in both directions, because the search's last two runs lie 1 ps apart, where the drift's own scatter (about 2 mV/us) decides the zero. The two bracketing runs sit at the same skews on both pumps (about -25 and +15 ps), and the zero of the line through them moved by at most 0.7 ps at any point. The ends of the range at ff moved out by 0.6 and 0.7 ps and those at tt and ss by 0.2 ps or less.
+
+| vd (V) | tt code | tt, reported (ps) | tt, bracketing zero (ps) | ss code | ss, reported (ps) | ss, bracketing zero (ps) | ff code | ff, reported (ps) | ff, bracketing zero (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| -0.56 | 3 | +3.7 / +4.1 | +4.3 / +4.4 | 4 | -20.9 / -18.2 | -20.0 / -20.2 | 3 | +16.6 / +17.1 | +16.3 / +17.0 |
+| -0.30 | 3 | -7.1 / -7.1 | -5.0 / -5.0 | 4 | -15.5 / -15.5 | -12.6 / -12.6 | 3 | -1.4 / -0.9 | -1.8 / -1.6 |
+| 0 | 4 | -0.9 / -0.7 | -0.1 / -0.2 | 4 | -0.8 / -0.8 | -1.1 / -1.1 | 4 | -0.3 / -0.3 | -1.5 / -1.5 |
+| +0.30 | 4 | +3.5 / +3.5 | +3.1 / +3.7 | 4 | +8.1 / +7.6 | +10.5 / +10.5 | 4 | -2.0 / -2.6 | -2.8 / -3.1 |
+| +0.56 | 4 | -9.0 / -7.3 | -5.0 / -5.2 | 4 | +19.0 / +19.8 | +17.8 / +18.0 | 4 | -16.4 / -15.9 | -17.7 / -18.3 |
+
+Each cell gives the earlier pump, then attempt 5. At tt, vd = 0 and code 3 the offset read -0.8 ps on both. At ss, vd = -0.56 V and code 7 the reported offset was -27.9 / -30.3 ps and the bracketing zero -32.1 / -32.3 ps.
+
+The loop bench ran at tt on both pumps (`signoff sim signoff/qpll.toml loop --corner tt`, 2026-12-22, schematic with the extracted bank, settling run and transistor run), and both locked with 32 oscillator cycles in every fb period.
+
+| Figure | Earlier pump | Attempt 5 |
+|---|---|---|
+| hold_error_ps | 1.861 | 1.836 |
+| settle_us, settling run | 0.7636 | 0.7436 |
+| model_settle_us | 0.821 | 0.831 |
+| settle_error_pct | 7.514 | 13.27 |
+| peak_error_pct | 1.063 | 1.066 |
+| correction_mv | 6.336 | 6.326 |
+| settling run, time points and CPU (s) | 83,667, 339 | 83,701, 367.1 |
+| transistor run, time points and CPU (s) | 26,102, 174.7 | 26,102, 206.1 |
+
+The settling time moved by 20 ns (two reference cycles) and the model's by 10 ns, which took the model's settling error from 7.5% to 13.3% against the 20% of model_settling. The two runs were made about an hour apart under a load of 6 to 8, so their CPU figures compare only roughly, and the time points are the same to 0.05%.
+
+### Operating point of the exit run at ff
+
+On the earlier pump the exit deck at ff already overflows with the first option set and passes with the second (noopiter gmin=1e-10). Attempts 1 and 4 overflowed with all four, and attempts 2, 3 and 5 passed with the first. A copy of attempt 4's netlist in which nrd was 0.09667 in place of xschem's 0.0967 passed with the second set, so the outcome follows the Newton path of the gmin stepping and not the circuit. In every failed run ngspice recovered and the transient reached its end (733 to 738 time points). Any change to the front end can meet this at ff. A retry that accepts a logged overflow when the transient completes, or a further option set, would remove it, and the bench was not changed here.
+
 ## Design failures met
 
 - The first pump run measured the gain right after a standby exit and read g = 0.46 at ss. The common mode of the lines had fallen by 0.35 V when the hold opened and was still recovering, and the tails had no headroom. The gain run now starts settled, and the standby exit has its own run.
@@ -241,7 +347,7 @@ The fault reran the whole bench at every corner, 10 to 13 CPU minutes each. sign
 ## Open points
 
 - When the hold opens after the pump lead, the line common mode still swings by 0.14 to 0.44 V and needs 120 to 146 ns to come back within 50 mV. The relock figure does not include that swing, which starves the tails while it lasts. The exit run goes on for 320 ns after the hold opens so that the gain run starts settled, and the bench refuses the gain run when the common mode is still 0.1 V off at its end.
-- The pump's own noise sets the jitter. Both tails stay steered into the lines between pulses, so their current noise and flicker reach the filter all the time. A pump whose tails are idle outside the pulses, or larger tail devices, is needed before the stretch row of 1.2 ps can be met.
+- The pump's own noise still sets the jitter. Both tails stay steered into the lines between pulses, so their current noise and flicker reach the filter all the time, and they give 83% of the pump part at tt. Tails at L = 2 um brought the jitter to 0.75 to 0.95 ps, but their pulses carried up to 7% more charge at ff (Jitter stretch attempts). A pump whose tails are idle outside the pulses, or longer tails whose pulse charge is understood, would give the stretch row real margin.
 - At ss the accepted lock points reach vd = +0.48 V, where the local gain is far below its value at vd = 0 and the trim asks for a code above 7. A flatter bank at ss (the bank change planned for the temperature row) would close both the bandwidth and the relock rows there.
 - The trim counts give the local slope to about 3 counts in 35 at ss. A 4096-cycle window would halve that.
 - The pump run sets the cost of both modes. Its gain needs 10 ps steps through the pulses, and ngspice keeps one step limit for the whole run, so the quiet 8 ns of every cycle run at 10 ps as well.
