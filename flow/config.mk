@@ -20,6 +20,8 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # ROUTING
 export FASTROUTE_TCL = $(QPLL_ROOT)/flow/fastroute.tcl
+export POST_GLOBAL_ROUTE_TCL = $(QPLL_ROOT)/flow/post_grt.tcl
+export PRE_DETAIL_ROUTE_TCL = $(QPLL_ROOT)/flow/pre_route.tcl
 
 # TIMING REPAIR
 # The SDC is read again once the tree is built, so that port delays follow the tree.
@@ -28,3 +30,10 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(QPLL_ROOT)/flow/post_cts.tcl
 
 export OR_SEED = 7
+
+# REPORTS
+# The bench times the routed layout with flow/report.tcl, so the flow's own timing reports and IR
+# drop analysis are left out.
+export SKIP_REPORT_METRICS = 1
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =

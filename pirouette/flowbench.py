@@ -90,6 +90,20 @@ def parse_route_log(text):
     return int(value)
 
 
+def parse_antenna_check(text):
+    """Net and pin violations of the last antenna check in the routing log."""
+    checks = []
+    for code, kind in (("ANT-0002", "net"), ("ANT-0001", "pin")):
+        counts = re.findall(rf"\b{code}\]?\s+Found (\S+) {kind} violations\.?\s*$", text, re.MULTILINE)
+        if not counts:
+            raise BenchError(f"the routing log gives no antenna check of {kind}s")
+        value = number(counts[-1], f"the {kind} antenna violation count")
+        if value < 0 or value != int(value):
+            raise BenchError(f"the {kind} antenna violation count is {counts[-1]!r}")
+        checks.append(int(value))
+    return tuple(checks)
+
+
 def count_drc_report(text):
     """Violations listed in the router's DRC report, which is empty when clean."""
     return len(re.findall(r"^\s*violation type:", text, re.MULTILINE))
@@ -121,7 +135,11 @@ def read(path):
 
 
 def route_violations(logs, reports):
-    counted = parse_route_log(read(logs / "5_2_route.log"))
+    log = read(logs / "5_2_route.log")
+    counted = parse_route_log(log)
+    nets, pins = parse_antenna_check(log)
+    if nets or pins:
+        raise BenchError(f"the final antenna check finds {nets} net and {pins} pin violations")
     listed = count_drc_report(read(reports / "5_route_drc.rpt"))
     if listed != counted:
         raise BenchError(f"the routing log counts {counted} violations and its DRC report lists {listed}")

@@ -3,7 +3,8 @@ from pathlib import Path
 import pytest
 
 from pirouette import flowbench
-from pirouette.flowbench import BenchError, count_drc_report, parse_area, parse_route_log, parse_slack, section
+from pirouette.flowbench import (BenchError, count_drc_report, parse_antenna_check, parse_area, parse_route_log,
+                                 parse_slack, section)
 
 CASES = Path(__file__).resolve().parent / "cases" / "flow"
 
@@ -100,6 +101,19 @@ def test_route_log_without_a_count_fails():
         parse_route_log(text)
 
 
+def test_last_antenna_check_counts():
+    text = case("route_good.log")
+    assert parse_antenna_check(text) == (0, 0)
+    later = "[INFO ANT-0002] Found 2 net violations.\n[INFO ANT-0001] Found 3 pin violations.\n"
+    assert parse_antenna_check(text + later) == (2, 3)
+
+
+def test_route_log_without_an_antenna_check_fails():
+    text = "\n".join(line for line in case("route_good.log").splitlines() if "ANT-0001" not in line)
+    with pytest.raises(BenchError, match="no antenna check of pins"):
+        parse_antenna_check(text)
+
+
 def test_drc_report_entries_are_counted():
     assert count_drc_report("") == 0
     entry = "violation type: Short\n\tsrcs: net1 net2\n\tbbox = ( 1, 2 ) - ( 3, 4 ) on Layer met1\n"
@@ -145,6 +159,13 @@ def test_missing_drc_report_fails(tmp_path):
     _, reports = flowbench.flow_folders(tmp_path)
     (reports / "5_route_drc.rpt").unlink()
     assert "missing" in str(flowbench.figures(tmp_path)["route_violations"])
+
+
+def test_antenna_violation_in_the_final_layout_fails(tmp_path):
+    slow = case("good_slow.rpt")
+    route = case("route_good.log").replace("Found 0 net violations", "Found 1 net violations")
+    write_run(tmp_path, slow, slow.replace(" slow", " fast"), route)
+    assert "antenna" in str(flowbench.figures(tmp_path)["route_violations"])
 
 
 def test_drc_report_that_disagrees_with_the_log_fails(tmp_path):
