@@ -179,7 +179,7 @@ run of commit 0216810 (2026-12-21, 8 cores, empty HOME).
 | iq | 12 mismatch samples at tt and the three corners | 2.3 in all | 6 |
 | faults | model fault on dynamics at every corner | 1.4, 1.2, 1.5 | 9 |
 | rest | power (tt), div, logic, the logic and divider faults, the varbank configuration, build and tests | 16.1 in all, not split | 40 |
-| flow | once, no corner (`signoff sim` and `make flow`, 2026-12-21, user and system CPU of the flow, load 4 to 7 on 8 cores) | 11.6 to 13.5 over three runs | 10 |
+| flow | once, no corner (`signoff sim` and `make flow`, 2026-12-21, user and system CPU of the flow with NUM_CORES = 2, load average 6 to 8.5 on 8 cores) | 6.6 and 6.7 over two runs | 10 |
 | in all | | 86.5 | 200 |
 
 The whole run took 23.9 minutes of wall time and 86.5 CPU minutes (85.3 user, 1.2 system, as
