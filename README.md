@@ -148,9 +148,9 @@ is described in doc/notes/controller.md.
 
 The controller goes through the kit's stock OpenROAD flow on sky130hd with flow/run.sh
 (`make flow`), and the flow bench times the routed layout at the slow and fast Liberty corners
-with a 5% derate. It holds 5,682 cells (834 flops) in 58,446 µm² of cell area, on a core of
-176,114 µm² (about 420 µm square, 33% utilised). The flow took 8.0 minutes of wall time and
-13.5 CPU minutes with two threads (`signoff sim signoff/qpll.toml flow`, 2026-12-21, flow on the
+with a 5% derate. It holds 5,683 cells (834 flops) in 58,460 µm² of cell area, on a die of
+178,916 µm² (about 423 µm square, 33% utilised). The flow took 4.2 minutes of wall time and
+6.6 CPU minutes with two threads (`signoff sim signoff/qpll.toml flow`, 2026-12-21, flow on the
 RTL). The constraints, slacks and the flow's history are in doc/notes/flow.md.
 
 ![Routed controller](doc/plots/layout_ctrl.png)
@@ -163,8 +163,7 @@ ff at 1.89 V and −40 °C with low ones). Only a last line of SIGNOFF PASS is s
 signoff/pending holds rows, the verdict is SIGNOFF OPEN.
 
 Each bench has a CPU budget, so that the whole CI run stays under 200 CPU minutes and fits a
-2-core machine within CI's 120 minutes, with 10 minutes kept for the flow bench that is not built
-yet. CI runs three bench runs at a time (`signoff run -j 3`), because eight or more whole-core
+2-core machine within CI's 120 minutes. CI runs three bench runs at a time (`signoff run -j 3`), because eight or more whole-core
 simulations at once on the 8-core machine each took about 1.5 times the CPU they take alone. The
 measured column is the ngspice CPU that each bench printed (spice_cpu_s) in the clean-clone CI
 run of commit 0216810 (2026-12-21, 8 cores, empty HOME).
