@@ -141,6 +141,7 @@ tuning: setup netlists layout
 FLOW_RESULTS := build/flow/results/sky130hd/qpll_ctrl/base
 flow:
 	flow/run.sh build/flow
+	QPLL_RESULTS=$(FLOW_RESULTS) QPLL_SDC=flow/qpll_ctrl.sdc openroad -exit -no_init -threads 1 flow/power.tcl > build/flow/power_tt.rpt
 	klayout -zz -rd gds=$(FLOW_RESULTS)/6_final.gds -rd png=doc/plots/layout_ctrl.png -r doc/plots/layout_ctrl.py
 
 clean:

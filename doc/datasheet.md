@@ -258,7 +258,16 @@ extracted bank).
 The blocks add up to 31.850 mW, against 31.851 mW from the unchanged deck (`signoff sim
 signoff/qpll.toml power --corner tt`, 2026-12-21, schematic with the extracted bank). The bias
 figure includes the eleven reference currents of about 50 µA that the bias cell sources into the
-other blocks' mirrors. The controller is not in the deck, and its power will come from the flow.
+other blocks' mirrors.
+
+The controller is not in the deck. Its routed layout draws 10.78 mW at the typical Liberty
+corner (tt, 25 °C, 1.80 V): 3.97 mW in the flops, 4.25 mW in the clock tree and 2.56 mW in the
+logic (`make flow`, then flow/power.tcl on the routed database with its extracted parasitics,
+2026-12-21, extracted layout). This is OpenSTA's vectorless estimate. The clocks toggle at the
+constraint periods, so fb counts at 117.6 MHz where lock gives 100 MHz, and the data inputs toggle
+on one clock edge in ten. The IP with the controller is then about 42.6 mW against the 60 mW of the
+power row, which the power deck judges without the controller (controller-power on the pending
+list).
 
 ## Area
 
@@ -279,11 +288,15 @@ other blocks' mirrors. The controller is not in the deck, and its power will com
 | cml2cmos | estimate | 192 |
 | devices in the levels above the leaves | estimate | 65 |
 | analog core in all | | 186,197 |
-| qpll_ctrl | from the OpenROAD flow, see the flow note | |
+| qpll_ctrl | routed layout, die of the OpenROAD flow (58,460 µm² of cells) | 178,916 |
+| IP in all, controller and analog core | | 365,113 |
 | coils | outside the IP | not included |
 
 The drawn cell is 108.6 by 192.2 µm (20,873 µm²), the bounding box of the top cell of
 build/layout/varbank.gds after `make all`, read with KLayout's Python module.
+
+The controller's figure is the die of the flow's routed layout, about 423 µm square at 33%
+utilisation (`signoff sim signoff/qpll.toml flow`, 2026-12-21, flow note).
 
 The other blocks are an estimate from their netlists (`python3 doc/area_estimate.py` after `make
 all`, 2026-12-21):
@@ -322,32 +335,26 @@ comes from the OpenROAD flow.
 
 ## Pending
 
-These items stand on signoff/pending, so the sign-off verdict is SIGNOFF OPEN.
+These items stand on signoff/pending, which gives each in full with its run, so the sign-off
+verdict is SIGNOFF OPEN. `signoff run --release` failed on both configurations (README, Release).
 
-| Item | Reason |
+| Item | Reason in short |
 |---|---|
-| qpll:spec:loop_bandwidth | misses at all three corners (2.961 to 5.812 MHz at ss over the accepted lock points), because the gain spread, the 50 µA code steps and the count resolution give 1.96 between the ends against the row's 1.67 |
-| stretch-jitter | jitter_stretch (1.2 ps) is missed at tt with 1.234 ps, mostly pump noise |
+| qpll:spec:loop_bandwidth | misses at ss (2.941 to 5.777 MHz over the accepted lock points), while tt and ff sit on the 5 MHz limit, because the gain spread, the 50 µA code steps and the count resolution give about 1.96 between the ends against the row's 1.67 |
 | qpll:spec:relock | misses at all three corners (2.69 to 4.27 µs), because the relock starts from vd = 0 and 1.16 µs of it is the wake and pump lead |
-| stretch-cold-lock | cold_lock (8 µs) is missed with 74.76 to 75.54 µs, because counting windows cannot reach 8 µs |
-| qpll:spec:logic_setup_slow | the controller's OpenROAD flow script and flow bench are not built yet |
-| qpll:spec:logic_hold_slow | as logic_setup_slow |
-| qpll:spec:logic_setup_fast | as logic_setup_slow |
-| qpll:spec:logic_hold_fast | as logic_setup_slow |
-| qpll:spec:logic_route | as logic_setup_slow |
+| stretch-cold-lock | cold_lock (8 µs) is missed with 74.76 to 75.54 µs, because counting windows at fb cannot reach 8 µs; a design study in the model reaches 5.45 to 6.36 µs with the divider's full state read and C1 foot switches (controller note, Cold lock stretch attempts), not built |
 | controller-lock-point | the quadratic through the trim counts reads lock points beyond 0.45 V too near vd = 0, so a target just outside band 0 or 7 can be accepted at up to about 0.62 V |
-| crossing-runs | the loop bench has not run at the crossings, and the vco bench misses band_low at sscold (3.1251 GHz) and tuning_cmrr at ffhot (24.2 dB) |
+| crossing-runs | at sscold and ffhot the loop bench stops in its model comparison and the blocks bench gives no figure, and the vco bench misses band_low at sscold (3.1808 GHz) and tuning_cmrr at ffhot (25.5 dB) (doc/long-runs.md) |
 | cp-static-offset | the pump's static offset reaches −15.7 to +17.8 ps at the ends of the range at ss and ff against a ±5 ps target |
 | varbank:drc:varbank/licon.16 | Magic's full rules flag the channel of each varactor finger (320 markers), which the kit's KLayout deck passes |
-| varbank:spec:bank_cmrr | misses at all three corners (13.61 dB at ss), because of the −20 mV varbias skew that the oscillator needs against its tank's second harmonic |
+| varbank:spec:bank_cmrr | misses at all three corners (13.61 dB at ss), because of the −20 mV varbias skew that the oscillator needs against its tank's second harmonic; three attempts are recorded and the row is ready to be marked out of reach |
+| core-enables | the level that joins the controller's four enables and fb to the analog core is not built |
+| model-hold-tail | the model settles a held level with one 0.25 µs time constant, while the filter shows a tail of 0.38 to 0.61 µs |
+| iq-error-sweep | 30 mismatch samples at tt (`make mismatch`) give 4.082 degrees at one seed against the 4 degree row, which the 12 samples of CI pass |
+| controller-power | the power row's deck holds no controller, whose routed layout adds an estimated 10.78 mW at tt |
+| blocks-ff-exit-run | the blocks bench's standby-exit run at ff is refused on a logged cosh overflow with some option sets, so a small front-end change can leave ff without a figure |
 
-The figures of the first four items are the model's in the clean-clone CI run of commit 0216810
-(blocks bench, fitted to schematic runs with the extracted bank, 2026-12-21), which the run of
-commit 226c46d repeats. The crossing figures come from design runs of the vco bench on the
-schematic bank (2026-12-21), the pump offset from cp_offset.sp (schematic, 2026-12-20), the
-lock-point error from the committed tuning curves (2026-12-20), and the bank figures from run 2 of
-the specification table.
-
-The join of the controller and the core is also open. qpll_core takes one en for every block and
-has no fb pin, while qpll_ctrl drives separate pump, oscillator, divider and buffer enables and
-counts fb. Standby as described above needs that level.
+The join of the controller and the core (core-enables) matters to the integrator. qpll_core
+takes one en for every block and has no fb pin, while qpll_ctrl drives separate pump,
+oscillator, divider and buffer enables and counts fb. Standby as described above needs that
+level.
