@@ -384,8 +384,13 @@ plot shows the common mode at tt.
 
 ## Whole loop on transistors
 
-`make loop-full` runs the whole closed loop on transistors with the same step at tt, outside CI.
-The latest run used the final detector, pump and oscillator leaves (tree of commit cef99e0, which
+`make loop-full CORNER=X` runs the whole closed loop on transistors with the same step at tt, ss
+or ff, outside CI. Its runs on the drawn bank and the present filter at all three corners (commit
+60933c3, 2026-12-21) are recorded in doc/long-runs.md, and their plots are
+doc/plots/lock_full_tt.png, lock_full_ss.png and lock_full_ff.png. They held 2.609, 10.71 and
+1.205 ps, against 1.861, 14.90 and 0.977 ps in the settling runs of the same netlists.
+
+The runs below came before the drawn bank. The latest of them used the final detector, pump and oscillator leaves (tree of commit cef99e0, which
 the later commits leave unchanged for this run) and the 1.4 us budget (make loop-full, tt,
 2026-12-21, schematic). It took 3,578 s of analysis over 258,097 time points with its free run,
 on a machine shared with a CI run, locked with 32 oscillator cycles in every fb period and settled
@@ -413,7 +418,6 @@ from the settling core, whose tank sides sit at vcm.
 | settling run, 1.1 us budget | 1.9 | 0.62 | -992 | 67,551 | 462 |
 | make loop-full | 2.8 | 0.64 | -979 | 207,699 | 2,609 |
 
-![Lock transient of the whole loop at tt](../plots/lock_full_tt.png)
 
 The earlier runs read the error at the detector's pins. The first, on the first-cut pump and
 filter, took 3,458 s of analysis over 197,595 time points after a 164 s free run and held -72 ps,
