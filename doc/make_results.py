@@ -107,14 +107,14 @@ def table(configuration, values_path, pending_path, run):
             value, entry = found
             figure, corner, origin = f"{value:g}", entry["where"], source(row, entry["netlist"])
         if row.get("stretch"):
-            status = "stretch, gates nothing"
+            judged = "stretch, gates nothing" if found is None else status(row, value, None)
         elif key in pending:
-            status = "pending: " + re.sub(r"\s+", " ", pending[key])
+            judged = "pending: " + re.sub(r"\s+", " ", pending[key])
         elif found is None:
-            status = "not measured in this run"
+            judged = "not measured in this run"
         else:
-            status = "met"
-        lines.append(f"| {row['name']} | {limit(row)} | {figure} | {corner} | {origin} | {status} |")
+            judged = status(row, value, None)
+        lines.append(f"| {row['name']} | {limit(row)} | {figure} | {corner} | {origin} | {judged} |")
     return "\n".join([START, f"Figures from {run}.", "", *lines, END])
 
 

@@ -156,3 +156,20 @@ def test_readme_table_is_unchanged_by_the_datasheet_mode(tmp_path):
     assert lines[1] == "Figures from run one."
     assert ("| relock | at most 2 us | 4.27 | ss | model, fitted to schematic runs with the extracted bank | "
             "pending: slow wake |") in lines
+
+
+def test_readme_table_judges_each_figure(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n"
+                      "power,tt,61.0,mW,schematic\n"
+                      "jitter_stretch,tt,1.17,ps,schematic\n"
+                      "cold_lock,ss,75.5,us,schematic\n")
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    lines = make_results.table(make_results.ROOT / "signoff/qpll.toml", values, pending, "a test run").splitlines()
+    judged = {line.split(" | ")[0].lstrip("| "): line.rsplit(" | ", 1)[1].rstrip(" |") for line in lines
+              if line.startswith("| ") and " | " in line}
+    assert judged["power"] == "missed"
+    assert judged["jitter_stretch"] == "met, stretch row"
+    assert judged["cold_lock"] == "missed, stretch row that gates nothing"
+    assert judged["relock"] == "not measured in this run"
