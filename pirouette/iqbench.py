@@ -51,7 +51,7 @@ def deck(header, netlist, band, vd, stop=STOP):
           "nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1" for number, pin in enumerate(SINKS, 1)),
         "",
         "* OSCILLATOR AND LOADS",
-        "xq vdd 0 en vcm vctp vctn band0 band1 band2 ib_vco_i ib_vco_q ib_buf_i ib_buf_q ib_dbuf_i ib_dbuf_q",
+        "xq vdd 0 en en en en vcm vctp vctn band0 band1 band2 ib_vco_i ib_vco_q ib_buf_i ib_buf_q ib_dbuf_i ib_dbuf_q",
         "+ out_ip out_in out_qp out_qn div_p div_n qvco",
         *(f"cload_{pin} out_{pin} 0 {vcobench.OUTPUT_LOAD}" for pin in ("ip", "in", "qp", "qn")),
         f"cload_dp div_p 0 {vcobench.DIVIDER_LOAD}",

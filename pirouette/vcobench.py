@@ -84,7 +84,7 @@ def circuit(title, controls, temperature=None):
     lines += [
         "",
         "* OSCILLATOR AND LOADS",
-        "xq vdd 0 en vcm vctp vctn band0 band1 band2 ib_vco_i ib_vco_q ib_buf_i ib_buf_q ib_dbuf_i ib_dbuf_q",
+        "xq vdd 0 en en en en vcm vctp vctn band0 band1 band2 ib_vco_i ib_vco_q ib_buf_i ib_buf_q ib_dbuf_i ib_dbuf_q",
         "+ out_ip out_in out_qp out_qn div_p div_n qvco",
         f"cload_ip out_ip 0 {OUTPUT_LOAD}",
         f"cload_in out_in 0 {OUTPUT_LOAD}",

@@ -1,0 +1,114 @@
+// Bench wrapper that runs the controller's RTL inside ngspice through d_cosim.
+`timescale 1ps / 1fs
+
+module qpll_ctrl_cosim #(
+    parameter int DEPOSIT = 0,          // 1: start in DEPOSIT_STATE with the codes below
+    parameter int DEPOSIT_STATE = 12,   // STANDBY or PUMP_ON
+    parameter int DEPOSIT_TIMER = 0,
+    parameter int BAND = 0,
+    parameter int ICP = 4
+) (
+    input  logic [17:0] pins_in,
+    output logic [28:0] pins_out
+);
+
+    // PINS
+    // d_cosim takes one vector each way, so the order here is the order of the bench's
+    // bracketed node lists, most significant bit first.
+    logic       ref_clk, fb, en, standby, ref_lost, reg_we;
+    logic [3:0] reg_addr;
+    logic [7:0] reg_wdata;
+    logic [7:0] reg_rdata;
+    logic [2:0] band, icp;
+    logic [1:0] hold;
+    logic       pfd_rst, cp_en, osc_en, div_en, buf_en, div_rst_n, lock, lol;
+    logic [3:0] status;
+    logic       input_unknown;
+
+    assign {reg_we, reg_wdata, reg_addr, ref_lost, standby, en, fb, ref_clk} = pins_in;
+    assign pins_out = {input_unknown, status, lol, lock, div_rst_n, buf_en, div_en, osc_en, cp_en, pfd_rst,
+                       hold, icp, band, reg_rdata};
+
+    qpll_ctrl ctrl (
+        .ref_clk   (ref_clk),
+        .fb        (fb),
+        .en        (en),
+        .standby   (standby),
+        .ref_lost  (ref_lost),
+        .reg_addr  (reg_addr),
+        .reg_wdata (reg_wdata),
+        .reg_we    (reg_we),
+        .reg_rdata (reg_rdata),
+        .band      (band),
+        .icp       (icp),
+        .hold      (hold),
+        .pfd_rst   (pfd_rst),
+        .cp_en     (cp_en),
+        .osc_en    (osc_en),
+        .div_en    (div_en),
+        .buf_en    (buf_en),
+        .div_rst_n (div_rst_n),
+        .lock      (lock),
+        .lol       (lol),
+        .status    (status)
+    );
+
+    // UNKNOWN INPUTS
+    // An input between the bridge thresholds reaches Icarus as x, and 0 to x and x to 1 are both
+    // posedges, so every flop behind it would be clocked twice.
+    initial input_unknown = 1'b0;
+
+    always @(pins_in) begin
+        if ($time > 0 && $isunknown(pins_in) && !input_unknown) begin
+            input_unknown = 1'b1;
+            $display("qpll_ctrl_cosim: unknown input bits %b at %0t ps", pins_in, $time);
+        end
+    end
+
+    // DEPOSIT
+    // d_cosim holds every output at zero through the operating point, so a run that starts
+    // mid-sequence resets the registers for one picosecond and then writes the state.
+    localparam int STANDBY_STATE = 12;
+    localparam int PUMP_ON_STATE = 15;
+
+    initial begin
+        if (DEPOSIT != 0) begin
+            if (DEPOSIT_STATE != STANDBY_STATE && DEPOSIT_STATE != PUMP_ON_STATE) begin
+                $display("qpll_ctrl_cosim: state %0d cannot be deposited", DEPOSIT_STATE);
+                $finish;
+            end
+            force ctrl.rst_n = 1'b0;
+            force ctrl.flag_clear_n = 1'b0;
+            force ctrl.lost_clear_n = 1'b0;
+            #0.001;
+            ctrl.reset_sync.first = 1'b1;
+            ctrl.reset_sync.rst_n = 1'b1;
+            ctrl.standby_sync_stage.first = DEPOSIT_STATE == STANDBY_STATE;
+            ctrl.standby_sync_stage.q = DEPOSIT_STATE == STANDBY_STATE;
+            if (DEPOSIT_STATE == STANDBY_STATE)
+                ctrl.state = ctrl.STANDBY;
+            else
+                ctrl.state = ctrl.PUMP_ON;
+            ctrl.timer = 16'(DEPOSIT_TIMER);
+            ctrl.codes_valid = 1'b1;
+            ctrl.band_candidate = 3'(BAND);
+            ctrl.band_select = 3'(BAND);
+            ctrl.band_found = 3'(BAND);
+            ctrl.icp_select = 3'(ICP);
+            ctrl.icp_found = 3'(ICP);
+            ctrl.band = 3'(BAND);
+            ctrl.icp = 3'(ICP);
+            ctrl.hold = 2'b01;
+            ctrl.pfd_rst_q = 1'b1;
+            ctrl.cp_en = DEPOSIT_STATE == PUMP_ON_STATE;
+            ctrl.osc_en = DEPOSIT_STATE == PUMP_ON_STATE;
+            ctrl.div_en = DEPOSIT_STATE == PUMP_ON_STATE;
+            ctrl.buf_en = DEPOSIT_STATE == PUMP_ON_STATE;
+            ctrl.div_rst_n = 1'b0;
+            release ctrl.rst_n;
+            release ctrl.flag_clear_n;
+            release ctrl.lost_clear_n;
+        end
+    end
+
+endmodule
