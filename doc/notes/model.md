@@ -97,6 +97,29 @@ doc/plots/phase_noise_tt.png is drawn by doc/plots/phase_noise.py from the phase
 
 On the three corners above no target meets the bandwidth row at ss. The best over all three, 112, leaves ss at 5.64 MHz (margin -0.64 MHz, at vd = +0.48 V where the code is clipped to 7). Over tt and ff the best target is 128, which keeps 0.16 MHz of margin (ff, 4.84 MHz at vd = +0.28 V, code 3), against 3 kHz over the limit at ff with 137. A clean-clone CI run with 128 (signoff run, 2026-12-21) gave bandwidths of 3.53 to 4.97 MHz at tt and 3.18 to 4.84 MHz at ff, but the lower codes raised the jitter estimate to 1.34 ps at tt and ss and 1.58 ps at ff. With 137 the jitter row holds at every corner and the bandwidth misses at ff by 3 kHz, so the controller's default in register 0x5 and the bench's target stay at 137, the value of the table above. The spread at one corner (about 1.4 at tt) comes mostly from the 50 uA code steps.
 
+## Bandwidth and relock misses
+
+loop_bandwidth misses at ss and relock at every corner. The clean-clone CI run of commit 5350ade (2026-12-22, model fitted to runs with the extracted bank) printed 5.000, 5.777 and 4.994 MHz for loop_bandwidth and 3.19, 4.27 and 2.69 us for relock at tt, ss and ff. Those are the printed figures of the design runs of attempt 5 under Jitter stretch attempts, which also give the bandwidth over the accepted lock points.
+
+At ss the bandwidth runs from 2.941 to 5.777 MHz over the accepted lock points. Its ends lie 1.96 apart and the row allows 1.67, so no trim target can put both inside 3 to 5 MHz. The spread comes from the oscillator gain over the lock points, the 50 uA code steps and the count resolution (Controller algorithm in the model). tt and ff print met by less than the pump run's scatter of 0.02 MHz. The relock starts from vd = 0 and runs to the furthest accepted lock point, and 1.16 us of it is the controller's wake and pump lead.
+
+Two attempts on loop_bandwidth are recorded, and none on relock:
+
+1. Trim target (above). 128 met tt and ff on the schematic bank but took the jitter estimate to 1.58 ps at ff, and no target met ss, so 137 was kept.
+2. Smaller band step (oscillator note, Band step). The 75 fF bank units narrowed the accepted lock points and met tt, but phase margin then missed at ff. The 45 um C1 units that restored it took tt over the limit again by 16 kHz (front-end note, Design failures and fixes).
+
+The regulator sinks of attempt 5 were made for the jitter and moved the bandwidth by 35 kHz or less, so they are not counted here. Both rows moved with these design changes (blocks bench, model fitted to schematic runs, with the extracted bank from the second line on):
+
+| Design | Run | loop bandwidth at tt, ss, ff (MHz) | relock at tt, ss, ff (us) |
+|---|---|---|---|
+| schematic bank, trim target 137 | 2026-12-20 (Results) | 3.31 to 4.65, 2.79 to 6.11, 3.37 to 5.003 | 2.89, 4.96, 2.43 |
+| extracted bank, 105 fF bank units, 38.5 um C1 units | 2026-12-21 | 3.77 to 5.21, 2.90 to 5.98, 2.92 to 5.11 | 2.94, 5.54, 2.50 |
+| 75 fF bank units | 2026-12-21 | 3.77 to 5.00, 3.05 to 5.79, 3.21 to 5.02 | 2.79, 3.85, 2.37 |
+| 45 um C1 units | 2026-12-21 | 3.74 to 5.016, 3.01 to 5.82, 3.12 to 5.016 | 3.19, 4.26, 2.69 |
+| bank switch fingers joined | clean-clone CI run of commit 992ead3 | 3.743 to 5.017, 2.961 to 5.812, 3.115 to 5.008 | 3.19, 4.27, 2.69 |
+| Q bank copied from the I bank | clean-clone CI run of commit 0216810, 2026-12-21 | 3.743 to 5.018, 2.961 to 5.812, 3.114 to 5.007 | 3.19, 4.27, 2.69 |
+| regulator sinks at 2.5/4 um | design runs of attempt 5, 2026-12-21 and 2026-12-22 | 3.730 to 5.000, 2.941 to 5.777, 3.106 to 4.994 | 3.19, 4.27, 2.69 |
+
 ## Comparison with the settling run
 
 blocksbench.loop_comparison fits the model at the loop bench's corner from its own filter and pump runs, takes the settling run's oscillator quadratic, repeats the 1 ns reference step and compares settling time (to 20 ps about each run's final error) and peak error with the transistor run. The static offset of the transistor run is taken out before the settling time is read, since the model holds none.
