@@ -78,11 +78,11 @@ Figures from the clean-clone CI run of commit 7bfcd52 (signoff run signoff/qpll.
 | output_swing | at least 400 mVppd | 1155.7 | ss | schematic with the extracted bank | met |
 | divider_ratio | 32 | 32 | tt fin=2900000000.0 | schematic | met |
 | ref_spur | at most -45 dBc | -74.01 | ff | schematic with the extracted bank | met |
-| loop_bandwidth | 3 to 5 MHz | 5.777 | ss | model, fitted to schematic runs with the extracted bank | pending: misses at ss: with the pump's regulator sinks at 2.5/4 um the row reads 5.000 (tt), 5.777 (ss) and 4.994 MHz (ff) in the clean-clone CI run of commit 5350ade (2026-12-22), and the blocks bench spans tt 3.730 to 5.000, ss 2.941 to 5.777, ff 3.106 to 4.994 MHz over the accepted lock points (model fitted to runs with the extracted bank, design runs of 2026-12-21 that the CI run repeats at its printed figures, model note, Jitter stretch attempts), so tt and ff are met only by the pulse gain's scatter of about 0.02 MHz; before the sinks grew: trim target 137, tt 3.743 to 5.018, ss 2.961 to 5.812, ff 3.114 to 5.007 MHz over the accepted lock points (model fitted to runs with the extracted bank, switch fingers joined, Q bank copied from the I bank, blocks bench, clean-clone CI run of commit 0216810, 2026-12-21); 3.743 to 5.017, 2.961 to 5.812 and 3.115 to 5.008 MHz with two bank instances (CI run of commit 992ead3); 3.74 to 5.016, 3.01 to 5.82 and 3.12 to 5.016 MHz before the switch fingers were joined; the 38.5 um C1 units gave tt 3.77 to 5.00 (met), ss 3.05 to 5.79 and ff 3.21 to 5.02 MHz but missed phase_margin at ff, and the 105 fF units gave tt 3.77 to 5.21, ss 2.90 to 5.98, ff 2.92 to 5.11 MHz; the schematic bank gave tt 3.31 to 4.65, ss 2.79 to 6.11, ff 3.37 to 5.003 MHz; at ss the spread of the oscillator gain over the accepted lock points, the 50 uA code steps and the count resolution give a ratio of 1.96 between the ends, above the 1.67 of the row; target 128 met tt and ff on the schematic bank but took the jitter estimate to 1.58 ps at ff; second attempt (smaller band step) |
+| loop_bandwidth | 3 to 5 MHz | 5.777 | ss | model, fitted to schematic runs with the extracted bank | pending: misses at ss with 5.777 MHz, and tt (5.000) and ff (4.994 MHz) pass by less than the bench's scatter (clean-clone CI run of commit 5350ade, 2026-12-22, model fitted to runs with the extracted bank). At ss the spread of the oscillator gain over the accepted lock points, the 50 uA code steps and the count resolution give 1.96 between the ends against the row's 1.67. Two recorded attempts (model note, Bandwidth and relock misses) |
 | phase_margin | at least 55 deg | 57.08 | ff | model, fitted to schematic runs with the extracted bank | met |
 | jitter | at most 1.5 ps | 1.1736 | tt | model, fitted to schematic runs with the extracted bank | met |
 | jitter_stretch | at most 1.2 ps | 1.1736 | tt | model, fitted to schematic runs with the extracted bank | met, stretch row |
-| relock | at most 2 us | 4.27 | ss | model, fitted to schematic runs with the extracted bank | pending: misses at every corner: tt 3.19, ss 4.27, ff 2.69 us from vd = 0 to the furthest accepted lock point (model fitted to runs with the extracted bank, blocks bench, clean-clone CI runs of commits 0216810 and 5350ade, 2026-12-21 and 2026-12-22; 2.79, 3.85 and 2.37 us with 38.5 um C1 units, 2.94, 5.54 and 2.50 us with 105 fF bank units); 1.16 us of it is the controller's 16 wake cycles and 100 cycles of pump lead before the hold opens |
+| relock | at most 2 us | 4.27 | ss | model, fitted to schematic runs with the extracted bank | pending: misses at every corner with 3.19 (tt), 4.27 (ss) and 2.69 us (ff) from vd = 0 to the furthest accepted lock point (clean-clone CI run of commit 5350ade, 2026-12-22, model fitted to runs with the extracted bank). 1.16 us of it is the controller's 16 wake cycles and 100 cycles of pump lead before the hold opens. No recorded attempt (model note, Bandwidth and relock misses) |
 | cold_lock | at most 8 us | 75.54 | ss | model, fitted to schematic runs with the extracted bank | missed, stretch row that gates nothing |
 | power | at most 60 mW | 31.8504 | tt | schematic with the extracted bank | met |
 | lock_typical | at most 20 ps | 1.836 | tt | schematic with the extracted bank | met |

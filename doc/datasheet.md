@@ -344,7 +344,7 @@ verdict is SIGNOFF OPEN. `signoff run --release` failed on both configurations (
 | qpll:spec:relock | misses at all three corners (2.69 to 4.27 µs), because the relock starts from vd = 0 and 1.16 µs of it is the wake and pump lead |
 | stretch-cold-lock | cold_lock (8 µs) is missed with 74.76 to 75.54 µs, because counting windows at fb cannot reach 8 µs; a design study in the model reaches 5.45 to 6.36 µs with the divider's full state read and C1 foot switches (controller note, Cold lock stretch attempts), not built |
 | controller-lock-point | the quadratic through the trim counts reads lock points beyond 0.45 V too near vd = 0, so a target just outside band 0 or 7 can be accepted at up to about 0.62 V |
-| crossing-runs | at sscold and ffhot the loop bench stops in its model comparison and the blocks bench gives no figure, and the vco bench misses band_low at sscold (3.1808 GHz) and tuning_cmrr at ffhot (25.5 dB) (doc/long-runs.md) |
+| crossing-runs | at sscold and ffhot the loop bench stops in its model comparison and the blocks bench gives no figure, and the vco bench misses band_low at sscold (3.1808 GHz) and tuning_cmrr at ffhot (25.5 dB) (Long runs, Crossing corners) |
 | cp-static-offset | the pump's static offset reaches −15.7 to +17.8 ps at the ends of the range at ss and ff against a ±5 ps target |
 | varbank:drc:varbank/licon.16 | Magic's full rules flag the channel of each varactor finger (320 markers), which the kit's KLayout deck passes |
 | varbank:spec:bank_cmrr | misses at all three corners (13.61 dB at ss), because of the −20 mV varbias skew that the oscillator needs against its tank's second harmonic; three attempts are recorded and the row is ready to be marked out of reach |
