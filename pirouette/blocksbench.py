@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from pirouette import loopbench, measure, model, ngspice, noise, vcobench
+from pirouette import cosim, loopbench, measure, model, ngspice, noise, vcobench, wake
 
 TRIM_VD = 0.3
 TRIM_TARGET = model.TRIM_TARGET
@@ -19,13 +19,6 @@ PUMP_STEP = 10e-12            # the gain reads 0.6 % lower at 15 ps and 7 % lowe
 PUMP_TAIL = 1e-9              # after the last reference edge
 FB_PATH_DELAY = 105e-12       # the fb driver's inverter and 50 ohm, against the reference's 50 ohm alone
 GAIN_FIRST_EDGE = 8e-9
-STANDBY_EXIT = 20e-9          # pump enabled after standby, hold still at vcm
-HOLD_OPEN = STANDBY_EXIT + model.PUMP_LEAD_CYCLES * 10e-9   # the controller's pump lead
-EXIT_STOP = HOLD_OPEN + 320e-9  # the common mode needs about 200 ns after the hold opens
-# The lines are held or slowly settling for most of the exit run, so its steps may grow to 2 ns.
-# They still shrink to a few ps at the pump enable and where the hold opens.
-EXIT_STEP = 2e-9
-SETTLED_CM = 0.1              # V from vcm at the end of the exit run
 CYCLE_SKEWS = [0.0, 0.0, 1, 1, 1, 1, 0.0, 0.0, -1, -1, -1, -1, 0.0]   # in units of PULSE_SKEW
 FILTER_FREQUENCIES = np.logspace(4, 9, 26)
 FIT_BAND = (1e5, 1e8)
@@ -180,22 +173,28 @@ def header(corner, title):
     return [title, f".include {corner.header}", f".include {corner.netlist}", ""]
 
 
-def front_end(vdd, cp_enable="en", icp=3, band=4, copy_bank=True):
-    """Bias, pump, filter and both varactor ports, as in the core, with their bias loads."""
+def front_end(vdd, cp_enable="en", icp=3, band=4, copy_bank=True, codes=True):
+    """Bias, pump, filter and both varactor ports, as in the core, with their bias loads.
+
+    Without codes, band and icp are left to the controller.
+    """
+    drivers = [
+        *(f"vicp{bit} icp{bit}_set 0 {vdd if icp >> bit & 1 else 0.0:.4f}" for bit in range(3)),
+        *(f"xicp{bit} icp{bit}_set vss vss vdd vdd icp{bit} sky130_fd_sc_hd__buf_2" for bit in range(3)),
+        *(f"vband{bit} band{bit} 0 {vdd if band >> bit & 1 else 0.0:.4f}" for bit in range(3)),
+    ]
     lines = [
         "vsupply vdd 0 {vdd}",
         "vground vss 0 0",
         f"ven en_set 0 {vdd:.4f}",
         "xen en_set vss vss vdd vdd en sky130_fd_sc_hd__buf_2",
-        *(f"vicp{bit} icp{bit}_set 0 {vdd if icp >> bit & 1 else 0.0:.4f}" for bit in range(3)),
-        *(f"xicp{bit} icp{bit}_set vss vss vdd vdd icp{bit} sky130_fd_sc_hd__buf_2" for bit in range(3)),
+        *(drivers if codes else []),
         "xbias vdd vss en ib_cp ib_vco_i ib_vco_q ib_buf_i ib_buf_q ib_dbuf_i ib_dbuf_q ib_div1 ib_div2 ib_div3",
         "+ ib_c2c vcm vhi vlo bias",
         f"xcp vdd vss {cp_enable} up upb dn dnb icp0 icp1 icp2 ib_cp vcm vctp vctn cp",
         "xlf vdd vss vctp vctn vcm vhi vlo hold0 hold1 lf",
         *loopbench.bank_pair("vss", copy_bank),
         "xvarbias vdd vss en vcm vb1 vb2 varbias",
-        *(f"vband{bit} band{bit} 0 {vdd if band >> bit & 1 else 0.0:.4f}" for bit in range(3)),
         *(f"xsink_{pin} {pin} {pin} vss vss sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
           f" nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1"
           for pin in ("ib_vco_i", "ib_vco_q", "ib_buf_i", "ib_buf_q", "ib_dbuf_i", "ib_dbuf_q", "ib_div1",
@@ -268,32 +267,6 @@ def pump_deck(corner, icp, band, presets):
     return "\n".join(lines) + "\n", rises
 
 
-def exit_deck(corner, icp, band):
-    """Standby exit: pump enabled with the filter held at vcm, then the hold opens."""
-    vdd = corner.vdd
-    lines = header(corner, "pump standby exit") + front_end(vdd, cp_enable="cp_en", icp=icp, band=band) + [
-        f"vcp_en cp_en_set 0 {level_steps(vdd, [(0, 0), (STANDBY_EXIT, 1)])}",
-        "xcp_en cp_en_set vss vss vdd vdd cp_en sky130_fd_sc_hd__buf_2",
-        f"vhold0 hold0_set 0 {level_steps(vdd, [(0, 1), (HOLD_OPEN, 0)])}",
-        "xhold0 hold0_set vss vss vdd vdd hold0 sky130_fd_sc_hd__buf_2",
-        "vhold1 hold1 0 0",
-        f"vrst pfd_rst 0 {vdd:.4f}",
-        "vref ref_in 0 0",
-        "vfb fb 0 0",
-        "xpfd vdd vss en pfd_rst ref_in fb up upb dn dnb pfd",
-        ".options method=trap {options}",
-        ".control",
-        "set num_threads=1",
-        f"tran {EXIT_STEP:.3e} {EXIT_STOP:.6e} 0 {EXIT_STEP:.3e}",
-        "set wr_singlescale",
-        "wrdata exit.txt v(vctp)-v(vctn) (v(vctp)+v(vctn))/2-v(vcm) v(vhi)-v(vlo) v(vctp) v(vctn) v(xcp.cmfb)",
-        "rusage all",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
 @dataclass
 class PumpFit:
     pulse_gain: float
@@ -303,25 +276,10 @@ class PumpFit:
     slew: float               # V/s of the reference edge at the detector's input
 
 
-@dataclass
-class StandbyExit:
-    vd: float                 # when the hold opens
-    cm_at_open: float         # line common mode from vcm
-    cm_worst: float           # largest common-mode excursion after the hold opens
-    cm_end: float             # at the end of the run
-    cm_settle: float          # from the hold opening until the common mode stays within 50 mV, s
-    line_mean_end: float      # (vctp + vctn) / 2 at the end, V
-    cmfb_end: float           # CMFB output at the end, V
-
-    def presets(self, lock_vd):
-        high, low = self.line_mean_end + lock_vd / 2, self.line_mean_end - lock_vd / 2
-        return {"vctp": high, "vctn": low, "xlf.zero_p": high, "xlf.zero_n": low, "xcp.cmfb": self.cmfb_end}
-
-
 def pump_run(corner, icp, band, lock_vd, filter_fit, standby, runs):
-    if abs(standby.cm_end) > SETTLED_CM:
+    if abs(standby.cm_end) > wake.SETTLED_CM:
         raise BenchError(f"the line common mode is still {standby.cm_end * 1e3:.0f} mV from vcm "
-                         f"{(EXIT_STOP - HOLD_OPEN) * 1e9:.0f} ns after the hold opens, so the pump is not settled "
+                         f"{wake.STANDBY_TAIL * 1e9:.0f} ns after the hold opens, so the pump is not settled "
                          f"for its gain run")
     folder = corner.folder / "pump"
     text, rises = pump_deck(corner, icp, band, standby.presets(lock_vd))
@@ -367,22 +325,24 @@ def pump_run(corner, icp, band, lock_vd, filter_fit, standby, runs):
                    slew=edge_slew(time_s, table[:, 7], measure.crossings(time_s, table[:, 7], level, "rise"), level))
 
 
-def exit_run(corner, icp, band, runs):
-    folder = corner.folder / "exit"
-    log = run_operating_point(exit_deck(corner, icp, band), folder, "exit", runs)
-    cpu_seconds(log, "exit")
-    table = ngspice.read_table(folder / "exit.txt")
-    if table.shape[1] != 7 or table[-1, 0] < EXIT_STOP * 0.999:
-        raise BenchError("the standby exit run is incomplete")
-    opened = table[:, 0] >= HOLD_OPEN + 1e-9
-    outside = np.flatnonzero(opened & (np.abs(table[:, 2]) > SETTLED_CM / 2))
-    settle = table[min(outside[-1] + 1, len(table) - 1), 0] - HOLD_OPEN if outside.size else 0.0
-    # interpolated 1 ns into the opening, since the time points there may lie some 100 ps apart
-    vd, cm = (float(np.interp(HOLD_OPEN + 1e-9, table[:, 0], table[:, column])) for column in (1, 2))
-    return StandbyExit(vd=vd, cm_at_open=cm,
-                       cm_worst=float(table[opened, 2][np.argmax(np.abs(table[opened, 2]))]),
-                       cm_end=float(table[-1, 2]), cm_settle=float(settle),
-                       line_mean_end=float((table[-1, 4] + table[-1, 5]) / 2), cmfb_end=float(table[-1, 6]))
+# STANDBY AND WAKE ON THE TOP LEVEL
+# The controller's RTL sequences both runs. The standby run gives the state that presets the pump's
+# gain run and the whole-core run, and the whole-core run gives the state that the relock starts from.
+
+def standby_run(corner, icp, band, runs):
+    lines = front_end(corner.vdd, cp_enable="cp_en", copy_bank=True, codes=False)
+    return wake.standby_run(corner.folder / "standby", lines, header(corner, "standby and pump lead"), corner.netlist,
+                            corner.vdd, band, icp, runs, record)
+
+
+def standby_power(corner, icp, band, runs):
+    return wake.standby_power(corner.folder / "standby_power", header(corner, "standby power of the top level"),
+                              cosim.top_level_lines(), corner.vdd, band, icp, runs, record)
+
+
+def wake_run(corner, icp, band, standby, runs):
+    return wake.whole_run(corner.folder / "wake", header(corner, "wake of the top level"), cosim.top_level_lines(),
+                          corner.vdd, band, icp, standby, runs, record)
 
 
 def edge_slew(time_s, value, edges, level):
@@ -822,7 +782,7 @@ def loop_comparison(folder, header, netlist, corner, vdd, calibration, phase_err
     run.folder.mkdir(parents=True, exist_ok=True)
     runs = {}
     filter_fit, _ = filter_run(run, calibration.icp, calibration.band, calibration.vd, runs)
-    standby = exit_run(run, calibration.icp, calibration.band, runs)
+    standby = standby_run(run, calibration.icp, calibration.band, runs)
     pump_fit = pump_run(run, calibration.icp, calibration.band, calibration.vd, filter_fit, standby, runs)
     parameters = corner_parameters(filter_fit, pump_fit)
 
@@ -930,6 +890,21 @@ def report_base(corner, band, code, lock_vd, fits, filter_fit, pump_fit, standby
             "oscillator_runs": runs["calibration"]["runs"]}
 
 
+def wake_figures(woken, release_cycles):
+    first = woken.pulses[0] if woken.pulses else None
+    return [
+        f"wake_release_cycles = {release_cycles}",
+        f"wake_oscillator_running_ns = {woken.oscillator_running * 1e9:.1f}",
+        f"wake_first_fb_cycles = {woken.first_fb_cycles}",
+        f"wake_vd_at_release_mv = {woken.vd_at_open * 1e3:.2f}",
+        f"wake_cm_at_release_mv = {woken.cm_at_open * 1e3:.1f}",
+        f"wake_cm_worst_mv = {woken.cm_worst * 1e3:.1f}",
+        f"wake_vd_end_mv = {woken.vd_end * 1e3:.2f}",
+        *([f"wake_first_pulse_net_ps = {first.net * 1e12:.0f}"] if first else []),
+        f"wake_overflow_logged = {int(woken.overflow_logged)}",
+    ]
+
+
 def print_costs(runs, start):
     print(f"oscillator_runs = {runs['calibration']['runs']}")
     print(f"spice_cpu_s = {ngspice.children_cpu_seconds():.1f}")
@@ -946,7 +921,7 @@ def dynamics():
     band, points, lock_vd, code = calibration_runs(corner, runs)
     with ThreadPoolExecutor(max_workers=2) as pool:
         filtered = pool.submit(filter_run, corner, code, band, lock_vd, runs, False)
-        standby = exit_run(corner, code, band, runs)
+        standby = standby_run(corner, code, band, runs)
         filter_fit, _ = filtered.result()
     pump_fit = pump_run(corner, code, band, lock_vd, filter_fit, standby, runs)
 
@@ -968,15 +943,21 @@ def main():
 
     def front_end_runs():
         filter_fit, loop_noise = filter_run(corner, code, band, lock_vd, runs)
-        standby = exit_run(corner, code, band, runs)
-        return filter_fit, loop_noise, standby, pump_run(corner, code, band, lock_vd, filter_fit, standby, runs)
+        standby = standby_run(corner, code, band, runs)
+        pump_fit = pump_run(corner, code, band, lock_vd, filter_fit, standby, runs)
+        return filter_fit, loop_noise, standby, pump_fit
+
+    def noise_runs():
+        return oscillator_noise(corner, band, lock_vd, runs), detector_run(corner, runs), \
+            standby_power(corner, code, band, runs)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         front = pool.submit(front_end_runs)
-        oscillator = pool.submit(oscillator_noise, corner, band, lock_vd, runs)
+        noises = pool.submit(noise_runs)
         filter_fit, loop_noise, standby, pump_fit = front.result()
-        oscillator = oscillator.result()
-    detector_v2 = detector_run(corner, runs)
+        woken = pool.submit(wake_run, corner, code, band, standby, runs)
+        oscillator, detector_v2, standby_power_w = noises.result()
+        woken = woken.result()
 
     # BANDWIDTH AND MARGIN
     fits = points.fits()
@@ -991,7 +972,10 @@ def main():
     lock_points = model.accepted_lock_points(fits, band)
     ends = [(vd, model.code_at(fits[band], vd, pump_fit.held_step, parameters, TRIM_TARGET))
             for vd in (lock_points[0], lock_points[-1])]
-    relock = model.worst_relock(parameters, fits, band, ends, start_vd=standby.vd)
+    # the relock starts where the RTL's sequence on transistors leaves it
+    release_cycles = int(np.ceil((standby.timeline.hold_open - standby.timeline.standby_fall) / wake.PERIOD))
+    relock = model.worst_relock(parameters, fits, band, ends, start_vd=woken.vd_at_open,
+                                release_cycles=release_cycles)
     # the model's own search and neighbour rule may read bands that the calibration did not run
     before = ngspice.children_cpu_seconds()
     cold, _, _ = with_runs(points, lambda fits: model.cold_lock_time(parameters, fits, pump_fit.held_step,
@@ -1001,10 +985,17 @@ def main():
     fits = points.fits()
 
     report = report_base(corner, band, code, lock_vd, fits, filter_fit, pump_fit, standby, rows, runs)
-    report.update({"oscillator": asdict(oscillator), "detector_noise_v2": detector_v2, "jitter_parts_s": parts})
+    report.update({"oscillator": asdict(oscillator), "detector_noise_v2": detector_v2, "jitter_parts_s": parts,
+                   "wake": asdict(woken), "release_cycles": release_cycles, "standby_power_w": standby_power_w})
     (corner.folder / "model.json").write_text(json.dumps(report, indent=1))
+    timeline = wake.timeline_lines(standby, woken)
+    (corner.folder / "wake_timeline.txt").write_text("\n".join(timeline) + "\n")
+    print("blocksbench: wake on the top level, RTL in d_cosim, ns from standby falling:", file=sys.stderr)
+    print("\n".join(f"  {line}" for line in timeline), file=sys.stderr)
 
     print("\n".join(lines))
+    print("\n".join(wake_figures(woken, release_cycles)))
+    print(f"standby_power_mw = {standby_power_w * 1e3:.4f}")
     print("blocksbench: jitter is a model estimate from .noise and kicked sensitivities, since ngspice devices "
           "are silent in transient", file=sys.stderr)
     for name, value in parts.items():

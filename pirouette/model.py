@@ -687,13 +687,15 @@ def relock_time(parameters, fits, band, code, lock_vd, start_vd=0.0, first_fb_cy
     return settle_time(loop, closed, release_cycles * period, cycles)
 
 
-def worst_relock(parameters, fits, band, lock_codes, start_vd=0.0, phases=8):
+def worst_relock(parameters, fits, band, lock_codes, start_vd=0.0, phases=8,
+                 release_cycles=WAKE_CYCLES + PUMP_LEAD_CYCLES):
     """Longest relock over (lock point, code) pairs and divider phases; None if any run does not settle."""
     worst_time = 0.0
     for vd, code in lock_codes:
         for k in range(phases):
             cycles = 1 + (parameters.ratio - 1) * k // max(phases - 1, 1)
-            time = relock_time(parameters, fits, band, code, vd, start_vd, first_fb_cycles=cycles)
+            time = relock_time(parameters, fits, band, code, vd, start_vd, first_fb_cycles=cycles,
+                               release_cycles=release_cycles)
             if time is None:
                 return None
             worst_time = max(worst_time, time)
