@@ -890,6 +890,16 @@ def report_base(corner, band, code, lock_vd, fits, filter_fit, pump_fit, standby
             "oscillator_runs": runs["calibration"]["runs"]}
 
 
+def record_wake(corner, standby, woken):
+    """Write and show the wake's timeline; returns the reference cycles from standby falling to the release."""
+    release_cycles = int(np.ceil((standby.timeline.hold_open - standby.timeline.standby_fall) / wake.PERIOD))
+    timeline = wake.timeline_lines(standby, woken)
+    (corner.folder / "wake_timeline.txt").write_text("\n".join(timeline + wake_figures(woken, release_cycles)) + "\n")
+    print("blocksbench: wake on the top level, RTL in d_cosim, ns from standby falling:", file=sys.stderr)
+    print("\n".join(f"  {line}" for line in timeline), file=sys.stderr)
+    return release_cycles
+
+
 def wake_figures(woken, release_cycles):
     first = woken.pulses[0] if woken.pulses else None
     return [
@@ -941,23 +951,24 @@ def main():
 
     band, points, lock_vd, code = calibration_runs(corner, runs)
 
-    def front_end_runs():
+    def front_end_runs(standby):
         filter_fit, loop_noise = filter_run(corner, code, band, lock_vd, runs)
-        standby = standby_run(corner, code, band, runs)
-        pump_fit = pump_run(corner, code, band, lock_vd, filter_fit, standby, runs)
-        return filter_fit, loop_noise, standby, pump_fit
+        return filter_fit, loop_noise, pump_run(corner, code, band, lock_vd, filter_fit, standby, runs)
 
     def noise_runs():
         return oscillator_noise(corner, band, lock_vd, runs), detector_run(corner, runs), \
             standby_power(corner, code, band, runs)
 
+    # The wake is recorded first, so that a later fit that fails still leaves its timeline.
+    standby = standby_run(corner, code, band, runs)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        front = pool.submit(front_end_runs)
-        noises = pool.submit(noise_runs)
-        filter_fit, loop_noise, standby, pump_fit = front.result()
         woken = pool.submit(wake_run, corner, code, band, standby, runs)
-        oscillator, detector_v2, standby_power_w = noises.result()
+        front = pool.submit(front_end_runs, standby)
+        noises = pool.submit(noise_runs)
         woken = woken.result()
+        release_cycles = record_wake(corner, standby, woken)
+        filter_fit, loop_noise, pump_fit = front.result()
+        oscillator, detector_v2, standby_power_w = noises.result()
 
     # BANDWIDTH AND MARGIN
     fits = points.fits()
@@ -973,7 +984,6 @@ def main():
     ends = [(vd, model.code_at(fits[band], vd, pump_fit.held_step, parameters, TRIM_TARGET))
             for vd in (lock_points[0], lock_points[-1])]
     # the relock starts where the RTL's sequence on transistors leaves it
-    release_cycles = int(np.ceil((standby.timeline.hold_open - standby.timeline.standby_fall) / wake.PERIOD))
     relock = model.worst_relock(parameters, fits, band, ends, start_vd=woken.vd_at_open,
                                 release_cycles=release_cycles)
     # the model's own search and neighbour rule may read bands that the calibration did not run
@@ -988,10 +998,6 @@ def main():
     report.update({"oscillator": asdict(oscillator), "detector_noise_v2": detector_v2, "jitter_parts_s": parts,
                    "wake": asdict(woken), "release_cycles": release_cycles, "standby_power_w": standby_power_w})
     (corner.folder / "model.json").write_text(json.dumps(report, indent=1))
-    timeline = wake.timeline_lines(standby, woken)
-    (corner.folder / "wake_timeline.txt").write_text("\n".join(timeline) + "\n")
-    print("blocksbench: wake on the top level, RTL in d_cosim, ns from standby falling:", file=sys.stderr)
-    print("\n".join(f"  {line}" for line in timeline), file=sys.stderr)
 
     print("\n".join(lines))
     print("\n".join(wake_figures(woken, release_cycles)))

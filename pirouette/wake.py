@@ -33,8 +33,10 @@ PULSES_SHOWN = 6
 # point, so a pump preset at its lines alone restarted from off and dragged the common mode 0.6 V.
 PRESET_BLOCKS = {"xbias": "bias", "xcp": "cp", "xlf": "lf", "xvarbias": "varbias"}
 PRESET_NETS = ("vctp", "vctn", "vcm", "vhi", "vlo", "vb1", "vb2", "ib_cp", "up", "upb", "dn", "dnb")
-# controller outputs forced to the deposited PUMP_ON through the operating point
-HELD_CONTROLS = {"cp_en": 1, "hold0": 1, "hold1": 0, "pfd_rst": 1}
+# Controller outputs forced to the deposited PUMP_ON through the operating point. With div_en low
+# there, the divider's CML stages started from off at the release and gave no fb for 76 ns at sscold.
+HELD_CONTROLS = {"cp_en": 1, "osc_en": 1, "div_en": 1, "buf_en": 1, "hold0": 1, "hold1": 0, "pfd_rst": 1,
+                 "div_rst_n": 0}
 CONTROL_PINS = ("osc_en", "cp_en", "hold0", "hold1", "pfd_rst", "div_rst_n")
 REGISTER_INPUTS = ["reg_addr0", "reg_addr1", "reg_addr2", "reg_addr3", *(f"reg_wdata{bit}" for bit in range(8)),
                    "reg_we"]
