@@ -20,8 +20,11 @@ STANDBY_TAIL = 320e-9                   # the common mode needs about 200 ns aft
 SETTLED_CM = 0.1                        # V from vcm at the end of the standby run
 
 # The whole-core run starts SPLIT_EDGES reference edges before RELEASE, SPLIT_AFTER after an
-# edge, so the oscillator has about 50 ns from its own start before the divider is released.
-SPLIT_EDGES = 5
+# edge, so the oscillator has 30 ns from its own start before the divider is released. Started with
+# its cores enabled through the operating point, its amplitude settled within 10 % in 1.5 to 6 ns
+# at tt, ss and both crossings.
+SPLIT_EDGES = 3
+SETTLED_BEFORE_RELEASE = 10e-9
 SPLIT_AFTER = 3e-9
 WHOLE_STEP = 6e-12
 AFTER_RELEASE_CYCLES = 9                # reference cycles after the hold opens
@@ -33,10 +36,16 @@ PULSES_SHOWN = 6
 # point, so a pump preset at its lines alone restarted from off and dragged the common mode 0.6 V.
 PRESET_BLOCKS = {"xbias": "bias", "xcp": "cp", "xlf": "lf", "xvarbias": "varbias"}
 PRESET_NETS = ("vctp", "vctn", "vcm", "vhi", "vlo", "vb1", "vb2", "ib_cp", "up", "upb", "dn", "dnb")
-# Controller outputs forced to the deposited PUMP_ON through the operating point. With div_en low
-# there, the divider's CML stages started from off at the release and gave no fb for 76 ns at sscold.
-HELD_CONTROLS = {"cp_en": 1, "osc_en": 1, "div_en": 1, "buf_en": 1, "hold0": 1, "hold1": 0, "pfd_rst": 1,
-                 "div_rst_n": 0}
+# d_cosim holds every output at zero through the operating point, which would start a run at hold 00
+# with the detector live and every block off. The controller's output pins are therefore forced to
+# the deposited state's levels there. With div_en low at the operating point, the divider's CML
+# stages started from off at the release and gave no fb for 76 ns at sscold.
+HELD_CONTROLS = {
+    "STANDBY": {"cp_en": 0, "osc_en": 0, "div_en": 0, "buf_en": 0, "hold0": 1, "hold1": 0, "pfd_rst": 1,
+                "div_rst_n": 0},
+    "PUMP_ON": {"cp_en": 1, "osc_en": 1, "div_en": 1, "buf_en": 1, "hold0": 1, "hold1": 0, "pfd_rst": 1,
+                "div_rst_n": 0},
+}
 CONTROL_PINS = ("osc_en", "cp_en", "hold0", "hold1", "pfd_rst", "div_rst_n")
 REGISTER_INPUTS = ["reg_addr0", "reg_addr1", "reg_addr2", "reg_addr3", *(f"reg_wdata{bit}" for bit in range(8)),
                    "reg_we"]
@@ -117,6 +126,10 @@ def preset_line(values, prefix=""):
     return ".ic " + " ".join(f"v({prefix}{node})={value:.5f}" for node, value in values.items())
 
 
+def held_controls(state, vdd, prefix=""):
+    return preset_line({pin: vdd * level for pin, level in HELD_CONTROLS[state].items()}, prefix)
+
+
 def status_saves(prefix=""):
     return [f"v({prefix}{pin})" for pin in cosim.STATUS_PINS]
 
@@ -129,9 +142,6 @@ def status_saves(prefix=""):
 # detector's input buffers took about 35 time points, four fifths of the run, and refmon is left out
 # with ref_lost held low. The run goes on after the hold opens until the common mode has settled,
 # which presets the pump's gain run.
-
-LINES = ("vctp", "vctn", "xlf.zero_p", "xlf.zero_n")
-
 
 def standby_deck(front_end_lines, header_lines, vdd, band, icp, nodes):
     stop = hold_open_estimate() + STANDBY_TAIL
@@ -148,8 +158,7 @@ def standby_deck(front_end_lines, header_lines, vdd, band, icp, nodes):
         f"vpfd_hold pfd_hold 0 {vdd:.4f}",
         "xpfd vdd vss en pfd_hold fb_low fb_low up upb dn dnb pfd",
         *(f"cload_{pin} {pin} vss 10f" for pin in ("pfd_rst", "osc_en", "div_en", "buf_en", "div_rst_n")),
-        # d_cosim holds hold at 00 through the operating point, so the lines and C1 nodes are set there
-        ".ic " + " ".join(f"v({node})={vdd / 2:.4f}" for node in LINES),
+        held_controls("STANDBY", vdd),
         ".options method=trap noopiter",
         ".control",
         "set num_threads=1",
@@ -327,7 +336,7 @@ def whole_deck(header_lines, level_lines, vdd, band, icp, standby):
         f"bkick_i {TANK}.in {TANK}.ip i={burst.format('cos')}",
         f"bkick_q {TANK}.qn {TANK}.qp i={burst.format('sin')}",
         preset_line(standby.split, core),
-        ".ic " + " ".join(f"v(xtop.{pin})={vdd * level:.4f}" for pin, level in HELD_CONTROLS.items()),
+        held_controls("PUMP_ON", vdd, "xtop."),
         ".options method=trap noopiter",
         ".control",
         "set num_threads=1",
@@ -354,7 +363,7 @@ class Pulse:
 
 @dataclass
 class Wake:
-    oscillator_running: float    # whole-core run: tank amplitude within 10 % of its value before the release
+    oscillator_running: float    # whole-core run: every cycle's amplitude within 10 % of its value before the release
     hold_open: float             # whole-core run
     divider_release: float
     detector_release: float
@@ -390,6 +399,21 @@ def detector_pulses(time_s, up, dn, level, after):
     return sorted(pulses, key=lambda pulse: pulse.start)
 
 
+def settled_amplitude(time_s, tank, crossings, before, tolerance=0.1):
+    """Start of the first cycle from which every cycle's peak up to before stays within tolerance
+    of the peak in the last 10 ns before it."""
+    edges = crossings[crossings < before]
+    if edges.size < 20:
+        raise WakeError(f"the oscillator did not start in the whole-core run ({edges.size} cycles)")
+    peaks = np.array([np.max(np.abs(tank[(time_s >= start) & (time_s < stop)]))
+                      for start, stop in zip(edges[:-1], edges[1:])])
+    final = float(np.median(peaks[edges[1:] > before - 10e-9]))
+    if final < 0.1:
+        raise WakeError(f"the oscillator's amplitude is {final:.3f} V before the release")
+    outside = np.flatnonzero(np.abs(peaks / final - 1) > tolerance)
+    return float(edges[outside[-1] + 1]) if outside.size else float(edges[0])
+
+
 def whole_run(folder, header_lines, level_lines, vdd, band, icp, standby, runs=None, record=None):
     folder = Path(folder)
     text, saves, stop, first_rise = whole_deck(header_lines, level_lines, vdd, band, icp, standby)
@@ -412,13 +436,11 @@ def whole_run(folder, header_lines, level_lines, vdd, band, icp, standby, runs=N
     first_fb = first_crossing(time_s, column["v(xtop.fb)"], half, "rise", after=divider_release)
 
     tank = column[f"v({TANK}.ip)-v({TANK}.in)"]
-    before = (time_s > divider_release - 10e-9) & (time_s < divider_release)
-    amplitude = np.max(np.abs(tank[before]))
     crossings = measure.crossings(time_s, tank, 0.0, "rise")
-    if crossings.size < 20 or amplitude < 0.1:
-        raise WakeError(f"the oscillator did not start in the whole-core run (amplitude {amplitude:.3f} V)")
-    grown = np.flatnonzero(np.abs(tank) > 0.9 * amplitude)
-    oscillator_running = float(time_s[grown[0]])
+    oscillator_running = settled_amplitude(time_s, tank, crossings, divider_release)
+    if oscillator_running > divider_release - SETTLED_BEFORE_RELEASE:
+        raise WakeError(f"the oscillator settled {(divider_release - oscillator_running) * 1e9:.1f} ns before the "
+                        f"divider release, less than {SETTLED_BEFORE_RELEASE * 1e9:.0f} ns")
     cycles = crossings[(crossings > divider_release) & (crossings < first_fb)].size
 
     pulses = detector_pulses(time_s, column[f"v({core}up)"], column[f"v({core}dn)"], half, detector_release)
@@ -444,7 +466,6 @@ POWER_STOP = 60e-9
 
 
 def standby_power_deck(header_lines, level_lines, vdd, band, icp):
-    half = vdd / 2
     lines = header_lines + level_lines + [
         "vsupply vdd 0 {vdd}",
         "vground vss 0 0",
@@ -454,7 +475,7 @@ def standby_power_deck(header_lines, level_lines, vdd, band, icp):
         *register_inputs(),
         f"xtop vdd vss {' '.join(top_pins())} qpll",
         *(f"cload_{pin} out_{pin} 0 150f" for pin in ("ip", "in", "qp", "qn")),
-        ".ic " + " ".join(f"v(xtop.xcore.{node})={half:.4f}" for node in LINES),
+        held_controls("STANDBY", vdd, "xtop."),
         ".options method=trap noopiter",
         ".control",
         "set num_threads=1",
@@ -512,7 +533,7 @@ def timeline_lines(standby, wake):
               ("cp_en rises, pump on into the held lines", standby.timeline.cp_en_rise - origin,
                state_at(standby.timeline.cp_en_rise, standby.timeline.states)),
               ("whole-core run starts, oscillator kicked", offset, state_at(wake.split_time, standby.timeline.states)),
-              ("oscillator running (90 % of its amplitude)", offset + wake.oscillator_running,
+              ("oscillator running, amplitude settled within 10 %", offset + wake.oscillator_running,
                state_at(wake.oscillator_running, wake.states)),
               *((f"{name} entered", offset + entered, name) for name, entered in wake.states[1:]),
               ("hold opens, divider released", offset + wake.hold_open, state_at(wake.hold_open, wake.states)),
