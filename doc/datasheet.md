@@ -48,8 +48,9 @@ its extracted layout.
 
 ## Pins
 
-The analog core is the SPICE subcircuit qpll_core (spice/core.spice) and the controller is the
-module qpll_ctrl (rtl/qpll_ctrl.sv). The pins that the chip connects are these:
+The IP is the subcircuit qpll in spice/qpll.spice, which joins the analog core (qpll_core,
+spice/core.spice) to the controller (qpll_ctrl, rtl/qpll_ctrl.sv) and holds nothing else. Its pins
+are these:
 
 | Pin | Direction | Domain | Description |
 |---|---|---|---|
@@ -68,7 +69,7 @@ module qpll_ctrl (rtl/qpll_ctrl.sv). The pins that the chip connects are these:
 | lol | out | reference, set asynchronously by ref_lost | sticky loss of lock, cleared by clear_lol or en |
 | status[3:0] | out | reference | sequencer state (table under Registers) |
 
-The controller drives the core through these nets:
+The controller and the core are joined inside qpll by these nets:
 
 | Controller port | Core pin | Description |
 |---|---|---|
@@ -77,13 +78,15 @@ The controller drives the core through these nets:
 | hold[1:0] | hold0, hold1 | 00 loop, 01 vd = 0, 10 vd = +0.3 V, 11 vd = −0.3 V |
 | pfd_rst | pfd_rst | holds the detector idle, high whenever hold is not 00 |
 | div_rst_n | div_rst_n | low holds the divider's CMOS stages |
-| cp_en, osc_en, div_en, buf_en | en | pump, oscillator, divider and buffer enables |
-| fb | internal node fb | divided clock, counted by the controller |
+| cp_en | cp_en | the pump |
+| osc_en | osc_en | both oscillator cores |
+| div_en | div_en | the divider's CML stages and converter, and both divider buffers |
+| buf_en | buf_en | both output buffers |
+| fb | fb_out | divided clock from its own kit buffer (sky130_fd_sc_hd__buf_2), sized for the controller's pin and about 400 µm of wire (65 fF), counted by the controller |
 | ref_lost | ref_lost | from refmon, about 30 ns after the last reference edge |
 
-Note that qpll_core has a single en for every block and does not bring fb out as a pin. The level
-that joins the controller to the core, with separate enables and fb, is not in the project yet
-(see Pending).
+The IP's en reaches the core too. It keeps the bias cell, refmon, the detector and the varactor
+biases on through standby, so the lines stay held and the varactor nodes stay biased.
 
 ## Registers
 

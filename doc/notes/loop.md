@@ -3,12 +3,12 @@
 ## Two runs in place of one
 
 The whole core on transistors (about 700 devices with the kit cells) runs at about 20 ms a time
-point in ngspice on one thread. At the 6 ps step that the 3.2 GHz oscillator needs, that is
-about 3.3 s of CPU for each simulated nanosecond. We measured it on the first integrated core at
-tt: 120 ns of free run took 395 s over 20,180 time points (3.5 Newton iterations a point, 69% of
-the time in device evaluation). A settled phase step needs about 1.3 us, so one corner would take
-about 75 minutes, well over the 30 minutes a corner that the sign-off allows. KLU and device
-bypass gained 7% and 15% on a 20 ns run.
+point in ngspice on one thread. At the 6 ps step that the 3.2 GHz oscillator needs, a settled
+phase step of about 1.4 us takes 28.4 CPU minutes of analysis at tt and ss and 34.3 at ff on the
+drawn bank (`make loop-full`, design of commit 60933c3, Long runs, Whole loop on transistors).
+That is at or over the 30 minutes a corner that the sign-off allows, and three of them would take
+three quarters of the whole CI budget of 120 CPU minutes. KLU and device bypass gained 7% and
+15% on a 20 ns run.
 
 The loop bench therefore uses the two-run form of the specification at every corner:
 
