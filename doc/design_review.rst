@@ -440,3 +440,86 @@ Review of the CI cost
        minutes wall, on a machine that ran the same benches 1.8 to 2.9 times faster than the
        one of commit 992ead3's run, about 195 CPU minutes on that scale); the settling run
        within its 8 minutes as measured, about 13 to 15 on that scale (loop note)
+
+Review of the top level
+-----------------------
+
+The flow, the datasheet and the long runs were read as they landed, and the top level planned next
+was given to one further reviewer with the specification, the plan and the notes. W2, W3, W11 and
+W12 belong to later work and are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - No level joined the controller to the core. The core took one en and kept fb inside, so
+       standby could not be simulated, and every transistor run drove the controller's outputs
+       from a PWL copy of the RTL.
+     - high
+     - spice/qpll.spice joins the core, which takes cp_en, osc_en, div_en and buf_en apart and
+       gives fb out through a kit buffer, to the controller, which simulation supplies as its RTL
+       through d_cosim with a kit buffer at every output.
+     - the wake run on the top level in the blocks bench at tt, ss and ff (CI) and at sscold and
+       ffhot (design runs of commit 965c16c, loop note, Wake on the top level); it found the
+       detector's release on the reference edge at ff (detector-release-edge on the pending list)
+   * - W4
+     - The blocks bench gave no figure at either crossing. Its standby-exit run overflowed the
+       varactor model at sscold, and its filter fit missed its own tolerance at ffhot.
+     - medium
+     - The wake runs replace the exit run and finish at both crossings, and the bench records the
+       wake before the fits. The filter fit still misses its tolerance at both crossings (rms log
+       error 0.052 and 0.056 against 0.05), so the loop figures there are still open.
+     - blocks bench at sscold and ffhot (design runs of commit 965c16c); crossing-runs on the
+       pending list
+   * - W5
+     - The pending reasons carried the history of every attempt, and the README printed them.
+     - low
+     - Each reason gives the best figure with its run, the cause and the number of attempts, and
+       the history stands in the notes (model note, Bandwidth and relock misses).
+     - reading of signoff/pending (every reason under 550 characters)
+   * - W6
+     - CI took 96.2 CPU minutes here, but 175 to 280 on the scale of a slower machine.
+     - medium
+     - The budget of the whole CI run is 120 CPU minutes on this machine, so that a 2-core machine
+       half as fast still lands within CI's 120 minutes, and the wake runs were held to it.
+     - README bench table from a clean-clone CI run
+   * - W7
+     - A wake run on the whole core with the present standby would cost 40 to 50 CPU minutes a
+       corner, because the oscillator runs 1.15 µs before the release.
+     - high
+     - The run is split where the oscillator restarts. The standby run has no oscillator and takes
+       steps up to 2 ns, and the whole-core run starts three reference edges before RELEASE from
+       the standby run's nodes and ends nine cycles after the hold opens.
+     - the blocks bench's CPU in the README bench table, and the split's cost in the loop note
+   * - W8
+     - adc_bridge gave UNKNOWN between its thresholds, so a slow reference edge clocked every flop
+       of the controller twice.
+     - high
+     - in_low = in_high = vdd/2 on every bridge into d_cosim and out_high = vdd on every
+       dac_bridge, and a test that counts the sequencer's cycles.
+     - tests/test_cosim.py: 2 + 128 reference edges of BIAS and 100 of PUMP_ON from en, and with
+       split thresholds and a 2.5 ns edge BIAS ends after 65 edges and an unknown input is flagged
+   * - W9
+     - d_cosim holds its outputs at zero through the operating point, so a deposited run started
+       at hold 00 with the detector live and the pump off.
+     - medium
+     - Runs deposit STANDBY or PUMP_ON, every controller output is held at its deposited level
+       through the operating point, and the whole-core run starts from every node of the bias,
+       pump, filter and varbias as the standby run left them.
+     - the wake run's timeline at every corner; before the fix the pump restarted from off and
+       the common mode fell 0.67 V after the release at tt (loop note)
+   * - W10
+     - An oscillator that restarts microseconds into a run grows from round-off, so its restart
+       was a numerical accident.
+     - medium
+     - The whole-core run starts the oscillator at its own start from a 1 ns kick, with its cores
+       enabled through the operating point.
+     - the wake run's oscillator start at every corner: its amplitude settles within 10 % in 1.5
+       to 6.1 ns, where the vco bench reads its tuning points 9 to 12 ns after the start and its
+       common-mode points after 40 ns

@@ -137,8 +137,11 @@ releases the detector. Calibration fails (cal_fail) when the lock point lies bey
 trim asks for a code outside 0 to 7.
 
 Leaving standby restarts the oscillator, waits 16 cycles, runs the pump for 100 cycles and
-releases the loop with the held codes. If lock is not declared within the relock timeout, a full
-calibration follows. A reference gap raises ref_lost, clears lock, sets lol and holds the detector
+releases the loop with the held codes. On the top level with the RTL, the hold opens and the
+divider is released 1197 ns after standby falls, 120 reference cycles, and the detector is
+released 10 ns later (whole-core wake runs at tt, ss and ff, design runs of commit 965c16c,
+2026-12-22, schematic with the extracted bank). If lock is not declared within the relock timeout,
+a full calibration follows. A reference gap raises ref_lost, clears lock, sets lol and holds the detector
 in reset, so the filter keeps its charge.
 
 The model's lock times are the cold_lock and relock rows of the table below. The lock flag needs
@@ -169,8 +172,9 @@ The sign-off corners are:
 | ss | ss | 1.71 | 105 | high | 10 |
 | ff | ff | 1.89 | −40 | low | 12 |
 
-The crossings of these ranges (slow and cold, fast and hot at low supply) have not been run on the
-loop bench, and the vco bench misses two rows there (see Pending).
+At the crossings of these ranges (slow and cold, fast and hot at low supply) the wake on the top
+level runs to its end, but no loop row is judged there yet, and the vco bench misses two rows (see
+Pending).
 
 ## Specification
 
@@ -272,6 +276,12 @@ on one clock edge in ten. The IP with the controller is then about 42.6 mW again
 power row, which the power deck judges without the controller (controller-power on the pending
 list).
 
+In standby the IP draws 2.709 mW at tt (2.161 mW at ss, 3.469 mW at ff). That is the top level
+held in STANDBY with the reference running: bias, refmon, the detector in reset, varbias and the
+held lines, with the oscillator, divider, buffers and pump off (blocks bench, standby power deck,
+design runs of commit 965c16c, 2026-12-22, schematic with the extracted bank). The controller is
+its RTL in that run, so its own logic is not counted, only its output buffers.
+
 ## Area
 
 | Part | Basis | Area (µm²) |
@@ -343,22 +353,16 @@ verdict is SIGNOFF OPEN. `signoff run --release` failed on both configurations (
 
 | Item | Reason in short |
 |---|---|
-| qpll:spec:loop_bandwidth | misses at ss (2.941 to 5.777 MHz over the accepted lock points), while tt and ff sit on the 5 MHz limit, because the gain spread, the 50 µA code steps and the count resolution give about 1.96 between the ends against the row's 1.67 |
-| qpll:spec:relock | misses at all three corners (2.69 to 4.27 µs), because the relock starts from vd = 0 and 1.16 µs of it is the wake and pump lead |
+| qpll:spec:loop_bandwidth | misses at ss (2.942 to 5.776 MHz over the accepted lock points), while tt and ff sit on the 5 MHz limit, because the gain spread, the 50 µA code steps and the count resolution give about 1.96 between the ends against the row's 1.67 |
+| qpll:spec:relock | misses at all three corners (2.73 to 4.31 µs), because the relock starts from vd = 0 and 1.2 µs of it is the wake and pump lead |
+| detector-release-edge | at ff the controller releases the detector on the reference edge that the detector should see first, so the first pulse after a wake is an 8.6 ns DN pulse |
 | stretch-cold-lock | cold_lock (8 µs) is missed with 74.76 to 75.54 µs, because counting windows at fb cannot reach 8 µs; a design study in the model reaches 5.45 to 6.36 µs with the divider's full state read and C1 foot switches (controller note, Cold lock stretch attempts), not built |
 | controller-lock-point | the quadratic through the trim counts reads lock points beyond 0.45 V too near vd = 0, so a target just outside band 0 or 7 can be accepted at up to about 0.62 V |
-| crossing-runs | at sscold and ffhot the loop bench stops in its model comparison and the blocks bench gives no figure, and the vco bench misses band_low at sscold (3.1808 GHz) and tuning_cmrr at ffhot (25.5 dB) (Long runs, Crossing corners) |
+| crossing-runs | at sscold and ffhot the loop bench stops in its model comparison and the blocks bench stops at its filter fit after the wake, and the vco bench misses band_low at sscold (3.1808 GHz) and tuning_cmrr at ffhot (25.5 dB) (Long runs, Crossing corners) |
 | cp-static-offset | the pump's static offset reaches −15.7 to +17.8 ps at the ends of the range at ss and ff against a ±5 ps target |
 | varbank:drc:varbank/licon.16 | Magic's full rules flag the channel of each varactor finger (320 markers), which the kit's KLayout deck passes |
 | varbank:spec:bank_cmrr | misses at all three corners (13.61 dB at ss), because of the −20 mV varbias skew that the oscillator needs against its tank's second harmonic; three attempts are recorded and the row is ready to be marked out of reach |
-| core-enables | the level that joins the controller's four enables and fb to the analog core is not built |
 | model-hold-tail | the model settles a held level with one 0.25 µs time constant, while the filter shows a tail of 0.38 to 0.61 µs |
 | iq-error-sweep | 30 mismatch samples at tt (`make mismatch`) give 4.082 degrees at one seed against the 4 degree row, which the 12 samples of CI pass |
 | controller-power | the power row's deck holds no controller, whose routed layout adds an estimated 10.78 mW at tt |
 | ci-cpu-slow-machine | the CI run takes 94 to 111 CPU minutes here, but about 210 to 240 on the scale of a slower machine that ran an earlier commit, against a budget of 200 |
-| blocks-ff-exit-run | the blocks bench's standby-exit run at ff is refused on a logged cosh overflow with some option sets, so a small front-end change can leave ff without a figure |
-
-The join of the controller and the core (core-enables) matters to the integrator. qpll_core
-takes one en for every block and has no fb pin, while qpll_ctrl drives separate pump,
-oscillator, divider and buffer enables and counts fb. Standby as described above needs that
-level.

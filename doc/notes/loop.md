@@ -437,6 +437,103 @@ Three causes were found for the difference between the runs:
   stage and fb driver are now transistors in the settling run.
 - The pump's steered tail nodes follow the lines (Front end note, pump section).
 
+## Wake on the top level
+
+The IP's top level (spice/qpll.spice) joins the core to the controller and holds nothing else. The
+core takes the controller's enables apart: cp_en gates the pump, osc_en both cores, div_en the
+divider with its buffers, buf_en the output buffers, while en keeps the bias cell, refmon, the
+detector and varbias on through standby. fb leaves the core through a kit buf_2 of its own into
+65 fF of wire.
+
+In simulation the controller is its RTL in Icarus through d_cosim (benches/cosim). Every input
+crosses an adc_bridge with both thresholds at vdd/2, and every output leaves a dac_bridge at vdd
+into a kit buf_2, so each control reaches the core through a real gate. The wrapper can deposit
+STANDBY or PUMP_ON with the codes at time zero. It holds the registers in reset for 1 fs first,
+because a deposit alone leaves the register block unknown. tests/test_cosim.py runs the sequence
+from en in ngspice and counts 2 + 128 reference edges to the end of BIAS, 160 in START and
+PREPARE, 100 in PUMP_ON and one in RELEASE, with the band and pump codes at the pins. It fails on
+an unknown input, on split bridge thresholds with a slow reference edge (BIAS then ends 65
+edges after en and START lasts 80 cycles, because every flop is clocked twice) and on a wrapper
+without a timescale.
+
+The blocks bench runs the present standby and wake at every corner in two decks, split where the
+oscillator restarts, and a third deck for the standby power:
+
+| Deck | What it holds | Form | Analysis CPU at tt (s) |
+|---|---|---|---|
+| standby run | bias, pump, filter, detector, both varactor ports, RTL deposited in STANDBY | standby falls at 28 ns, the run goes through WAKE and PUMP_ON to 320 ns after the hold opens, steps up to 2 ns. No oscillator, divider or buffers, so the bench holds the detector in reset. The reference reaches only the controller, and refmon is left out with ref_lost low | 21 |
+| whole-core run | the top level, started from every node of the bias, pump, filter and varbias in the standby run three edges before RELEASE, RTL deposited in PUMP_ON with the same timer | 6 ps steps to nine reference cycles after the hold opens. The oscillator starts from a 1 ns kick at the run's own start, with its cores enabled through the operating point | 214 |
+| standby power | the top level held in STANDBY | 60 ns, mean supply power from 20 ns | 10 |
+
+The CPU figures come from `signoff sim signoff/qpll.toml blocks --corner tt` on commit 965c16c
+(2026-12-22), with four other benches running beside it. The standby run also presets the pump's
+gain run in the blocks and dynamics benches and in the loop bench's model comparison, in place of
+the PWL copy of the controller's exit that they used before. The relock row starts the model from
+vd at the hold opening in the whole-core run and counts the RTL's own 120 reference cycles from
+standby falling to the hold opening (116 before, from the controller's constants alone).
+
+Each run writes its timeline, in ns from standby falling and against the controller's state, to
+wake_timeline.txt in its folder. These are the design runs of commit 965c16c (`signoff sim` of
+blocks at tt, ss and ff, and at sscold and ffhot from a copy of the configuration with
+long/crossings.toml, 2026-12-22, schematic with the extracted bank):
+
+| Event or figure | tt | ss | ff | sscold | ffhot |
+|---|---|---|---|---|---|
+| WAKE entered (ns) | 26.96 | 26.96 | 26.97 | 26.92 | 26.96 |
+| osc_en rises (ns) | 36.98 | 36.99 | 37.00 | 36.98 | 37.00 |
+| cp_en rises (ns) | 197.04 | 197.05 | 197.05 | 197.05 | 197.06 |
+| oscillator settled within 10 % after its kick (ns) | 1.9 | 2.5 | 1.5 | 6.1 | 1.5 |
+| hold opens, divider released (ns) | 1196.97 | 1196.97 | 1196.97 | 1196.97 | 1196.98 |
+| first fb rise, oscillator cycles after the release | 6 | 8 | 5 | 7 | 4 |
+| detector released (ns) | 1206.95 | 1206.95 | 1206.96 | 1206.96 | 1206.96 |
+| vd at the hold opening (mV) | 3.62 | −1.02 | 1.26 | −2.45 | −0.82 |
+| common mode at the hold opening (mV from vcm) | 66.0 | 27.6 | 118.7 | 17.8 | 23.3 |
+| worst common mode after the opening (mV) | 275.3 | 116.4 | 383.8 | 49.3 | 171.9 |
+| first detector pulse, net (ps) | +1558 | +2059 | −8610 | +1584 | +705 |
+| vd nine cycles after the opening (mV) | 447 | 737 | −1764 | 283 | 178 |
+| standby power (mW) | 2.709 | 2.161 | 3.469 | | |
+| relock, model (µs) | 3.23 | 4.31 | 2.73 | | |
+
+The crossings give no relock figure, because the bench stops after the wake at the filter fit
+(crossing-runs on the pending list). No varactor overflow was logged in any of these runs. A
+logged overflow whose transient finishes is accepted, and the run says so (wake_overflow_logged).
+
+What the runs show:
+
+- At ff the detector misses the reference edge of its own release. The RTL lowers pfd_rst on a
+  reference edge, and at ff that edge passes the detector's input path before the reset has
+  gone, so fb comes first and the first pulse is DN for 8.6 ns, followed by five more of 8.0 to
+  8.6 ns. The bench's controller switches 5 ps after its clock edge and the routed controller's
+  clock tree and clock-to-output are not in it, so on silicon the release would come later still
+  and the race would be lost at every corner. The relock issue's release between reference edges
+  removes it (detector-release-edge on the pending list).
+- At the other corners the first pulses are UP of 0.7 to 2.1 ns net, because fb lags the
+  reference by that much after the release, and vd moves 0.2 to 0.7 V in nine cycles, away from
+  the lock point (−0.127 V at tt) before it turns. That is the release residue the relock issue
+  is to shrink.
+- The pump's start 1 µs ahead of the release drags vcm, and the held lines follow it through the
+  hold switches. At tt vcm falls from 0.90 to 0.41 V 66 ns after cp_en rises, and it is still
+  1.005 V when the hold opens, 105 mV above its rest, with the lines 40 mV above it. It is back at
+  0.897 V 300 ns after the opening (standby run at tt, commit 965c16c).
+
+Failures met on the way:
+
+- d_cosim with a delay of 1 ps logged "output scheduled with impossible delay" on its first
+  outputs. It switches 5 ps after the edge.
+- The standby run first took 71 s. Each reference edge that reached refmon and the detector's
+  input buffers took about 35 time points. With the reference at the controller's pin alone it
+  takes 18 to 21 s. The XSPICE events of each edge still restart the step at a few picoseconds.
+- The whole-core run first preset the lines, C1 nodes and CMFB output alone. d_cosim held cp_en
+  low through its operating point, so the pump started from off and the common mode fell 0.67 V
+  after the release, where the standby run had it 0.25 V high. The run now starts from every node
+  of the bias, pump, filter and varbias, and holds each controller output at its deposited level
+  through the operating point, which brought it within 20 mV of the standby run.
+- With div_en low at the operating point, the divider's CML stages started from off at the release
+  and gave no fb for 76 ns at sscold. Holding every output fixed it.
+- The oscillator's start was first read as 90 % of its final amplitude, which the kick itself
+  reached in under a nanosecond. It is now the first cycle from which every peak stays within
+  10 % of the peak before the release.
+
 ## Design failures
 
 - The settling run first took ten Newton iterations a step. Its phase integrator put the

@@ -34,15 +34,17 @@ The blocks bench makes these runs at the corner that signoff hands over. Benches
 |---|---|---|
 | calibration | oscillator level, transients of 12 ns at the controller's points (5 or 6 at tt, ss and ff) | vd = 0 of the bands that the search visits, vd = -0.3 and +0.3 V of the band it finds (and of its neighbour when that lock point lies beyond 0.15 V), vd = 0 of the chosen band's neighbours; a quadratic for each band with three points |
 | filter | bias, pump (idle), lf, both varactor ports, .ac and .noise | R1, C1 and C2 of one half, fitted from 100 kHz to 100 MHz; open-loop vd noise of pump, filter and bias |
-| pump | bias, pfd, pump, lf, ports, 129 ns from the exit run's last state, 10 ps steps | charge gain g from four up and four down blocks of 100 ps pulses, read as C1 vc1 + C2 vd; held step vhi - vlo; reference edge slope |
-| exit | bias, pump, lf, ports, 1.34 us, steps up to 2 ns | vd and common mode when the hold opens 1 us after the pump is enabled from standby, as the controller does |
+| pump | bias, pfd, pump, lf, ports, 129 ns from the standby run's last state, 10 ps steps | charge gain g from four up and four down blocks of 100 ps pulses, read as C1 vc1 + C2 vd; held step vhi - vlo; reference edge slope |
+| standby | bias, pump, lf, ports and the detector held in reset, with the controller's RTL from a deposited STANDBY, 1.54 us, steps up to 2 ns | vd and common mode when the hold opens after the RTL's wake and pump lead, and the node voltages where the whole-core run starts |
+| wake | the IP's top level with the RTL, from the standby run's state three edges before RELEASE to nine cycles after the hold opens, 6 ps steps | vd at the hold opening, where the relock starts, the first detector pulses and the wake's timeline (loop note, Wake on the top level) |
+| standby power | the top level held in STANDBY, 60 ns | standby power |
 | kicks | oscillator level, 30 charge kicks of 10 fC, 90 ns | impulse sensitivity of the I tank in rad/C at 30 phases of the cycle |
 | core | qvco_core with its tank nodes forced, .noise at 8 points of the cycle | differential noise current into the I tank, white and flicker |
 | detector | input buffer of the pfd behind 50 ohm at its threshold, .noise | input-referred noise over the bandwidth of a 100 ps edge |
 
 The calibration runs the oscillator only where the controller itself counts: the three search windows at vd = 0 (bands 4, then 2 or 6, then an odd band), the trim points of the band the search ends on, and those of its neighbour when that lock point lies beyond 0.15 V. The band with the nearer lock point is kept, and vd = 0 of its two neighbours bounds the accepted lock points. No band is estimated from another. The model's cold lock repeats the search and the trim on these fits, and when it reads a band that was not run (a neighbour trimmed by the model's half-step rule), the bench runs that band's points first. At tt, ss and ff this chose the same band as the earlier rule (the chord lock point nearest vd = 0 over all eight bands), and every fit of the chosen band and its neighbours came from the same decks, so the frequencies are identical.
 
-The exit run comes first. Its last state presets the pump run (lines and C1 nodes at the lock point about the settled common mode, and the CMFB output), so the gain is read with the common mode settled. The bench refuses the gain run when the common mode is still more than 0.1 V from vcm at the end of the exit run. We give g as charge against the nominal code current, so it contains the corner's static current as well as the pulse loss. Icp R1 is held by the V/R bias, so g R1 moves far less than g.
+The standby run comes first. Its last state presets the pump run (lines and C1 nodes at the lock point about the settled common mode, and the CMFB output), so the gain is read with the common mode settled. The bench refuses the gain run when the common mode is still more than 0.1 V from vcm at the end of the standby run. It replaced the exit run, which drove the same blocks from a PWL copy of the controller's exit and took about 2 s of analysis against 18 to 21 s. With it loop_bandwidth read 4.999 (tt), 5.776 (ss) and 4.993 MHz (ff) in the design runs of commit 965c16c (2026-12-22), against 5.000, 5.777 and 4.994 MHz in the clean-clone CI run of commit 5350ade. We give g as charge against the nominal code current, so it contains the corner's static current as well as the pulse loss. Icp R1 is held by the V/R bias, so g R1 moves far less than g.
 
 ## Noise estimate
 
