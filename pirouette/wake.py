@@ -220,10 +220,33 @@ def overflow_lines(text):
     return [index for index, line in enumerate(text.splitlines()) if OVERFLOW in line]
 
 
-def run_deck(text, folder, name, stop):
-    """Run a deck that may log a varactor overflow at its operating point; the transient must finish."""
+def simulate(folder, name, text, saves, stop, deposit, unknown, vdd, runs=None, record=None):
+    """Compile the controller with its deposit, run the deck and read its table.
+
+    A varactor overflow that ngspice logs during gmin stepping and recovers from is accepted, as
+    long as the transient reaches its stop. Returns the time, the columns by name and whether an
+    overflow was logged.
+    """
+    folder = Path(folder)
+    cosim.compile_controller(folder, deposit)
     log = ngspice.run(text, folder, name, expected=overflow_lines)
-    return log, bool(overflow_lines(log))
+    if record is not None:
+        record(runs, name, log, True)
+    table = ngspice.read_table(folder / f"{name}.txt")
+    if table.shape[1] != len(saves) + 1 or table[-1, 0] < stop * 0.999:
+        raise WakeError(f"the {name} run is incomplete")
+    column = dict(zip(saves, table[:, 1:].T))
+    if np.max(column[unknown]) > vdd / 2:
+        raise WakeError(f"the controller saw an unknown input in the {name} run")
+    return table[:, 0], column, bool(overflow_lines(log))
+
+
+def largest_excursion(values):
+    """The value farthest from zero, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise WakeError("no samples after the hold opens")
+    return float(values[np.argmax(np.abs(values))])
 
 
 def first_crossing(time_s, values, level, edge, after=0.0):
@@ -250,18 +273,8 @@ def standby_run(folder, front_end_lines, header_lines, netlist, vdd, band, icp, 
         if node not in nodes:
             raise WakeError(f"the standby run would not preset {node}")
     text, saves, stop = standby_deck(front_end_lines, header_lines, vdd, band, icp, nodes)
-    folder = Path(folder)
-    cosim.compile_controller(folder, cosim.Deposit("STANDBY", 0, band, icp))
-    log, overflow = run_deck(text, folder, "standby", stop)
-    if record is not None:
-        record(runs, "standby", log, True)
-    table = ngspice.read_table(folder / "standby.txt")
-    if table.shape[1] != len(saves) + 1 or table[-1, 0] < stop * 0.999:
-        raise WakeError("the standby run is incomplete")
-    time_s = table[:, 0]
-    column = {name: table[:, index + 1] for index, name in enumerate(saves)}
-    if np.max(column["v(xctrl.input_unknown)"]) > vdd / 2:
-        raise WakeError("the controller saw an unknown input in the standby run")
+    time_s, column, overflow = simulate(folder, "standby", text, saves, stop, cosim.Deposit("STANDBY", 0, band, icp),
+                                        "v(xctrl.input_unknown)", vdd, runs, record)
 
     half = vdd / 2
     states = read_states(time_s, [column[name] for name in status_saves()], vdd)
@@ -293,7 +306,7 @@ def standby_run(folder, front_end_lines, header_lines, netlist, vdd, band, icp, 
     settle = time_s[min(outside[-1] + 1, len(time_s) - 1)] - timeline.hold_open if outside.size else 0.0
     vd, cm_open = (float(np.interp(timeline.hold_open + 1e-9, time_s, column[name]))
                    for name in ("v(vctp)-v(vctn)", "(v(vctp)+v(vctn))/2-v(vcm)"))
-    return StandbyExit(vd=vd, cm_at_open=cm_open, cm_worst=float(cm[opened][np.argmax(np.abs(cm[opened]))]),
+    return StandbyExit(vd=vd, cm_at_open=cm_open, cm_worst=largest_excursion(cm[opened]),
                        cm_end=float(cm[-1]), cm_settle=float(settle),
                        line_mean_end=float((column["v(vctp)"][-1] + column["v(vctn)"][-1]) / 2),
                        cmfb_end=float(column["v(xcp.cmfb)"][-1]), overflow_logged=overflow, timeline=timeline,
@@ -415,19 +428,10 @@ def settled_amplitude(time_s, tank, crossings, before, tolerance=0.1):
 
 
 def whole_run(folder, header_lines, level_lines, vdd, band, icp, standby, runs=None, record=None):
-    folder = Path(folder)
     text, saves, stop, first_rise = whole_deck(header_lines, level_lines, vdd, band, icp, standby)
-    cosim.compile_controller(folder, cosim.Deposit("PUMP_ON", standby.split_timer, band, icp))
-    log, overflow = run_deck(text, folder, "wake", stop)
-    if record is not None:
-        record(runs, "wake", log, True)
-    table = ngspice.read_table(folder / "wake.txt")
-    if table.shape[1] != len(saves) + 1 or table[-1, 0] < stop * 0.999:
-        raise WakeError("the whole-core wake run is incomplete")
-    time_s = table[:, 0]
-    column = dict(zip(saves, table[:, 1:].T))
-    if np.max(column["v(xtop.xctrl.input_unknown)"]) > vdd / 2:
-        raise WakeError("the controller saw an unknown input in the whole-core run")
+    time_s, column, overflow = simulate(folder, "wake", text, saves, stop,
+                                        cosim.Deposit("PUMP_ON", standby.split_timer, band, icp),
+                                        "v(xtop.xctrl.input_unknown)", vdd, runs, record)
     half = vdd / 2
     core = "xtop.xcore."
     hold_open = first_crossing(time_s, column["v(xtop.hold0)"], half, "fall", after=2e-9)
@@ -450,7 +454,7 @@ def whole_run(folder, header_lines, level_lines, vdd, band, icp, standby, runs=N
                 detector_release=detector_release, first_fb=first_fb, first_fb_cycles=cycles,
                 pulses=pulses[:PULSES_SHOWN], vd_at_open=float(np.interp(hold_open + 1e-9, time_s, vd)),
                 cm_at_open=float(np.interp(hold_open + 1e-9, time_s, cm)), vd_end=float(vd[-1]),
-                cm_worst=float(cm[opened][np.argmax(np.abs(cm[opened]))]), cm_end=float(cm[-1]),
+                cm_worst=largest_excursion(cm[opened]), cm_end=float(cm[-1]),
                 states=read_states(time_s, [column[name] for name in status_saves()], vdd),
                 overflow_logged=overflow, split_time=standby.split_time)
 
@@ -495,8 +499,8 @@ def standby_power(folder, header_lines, level_lines, vdd, band, icp, runs=None, 
     """Supply power of the top level in STANDBY, W."""
     folder = Path(folder)
     cosim.compile_controller(folder, cosim.Deposit("STANDBY", 0, band, icp))
-    log, _ = run_deck(standby_power_deck(header_lines, level_lines, vdd, band, icp), folder, "standby_power",
-                      POWER_STOP)
+    log = ngspice.run(standby_power_deck(header_lines, level_lines, vdd, band, icp), folder, "standby_power",
+                      expected=overflow_lines)
     if record is not None:
         record(runs, "standby_power", log, True)
     values = {}

@@ -38,7 +38,9 @@ The datasheet for the chip team that integrates the IP is [doc/datasheet.md](doc
 | outbuf, divbuf | leaf | CML buffers to the 150 fF loads and to the divider |
 | cml_div2, cml2cmos, cmos_div2 | leaf | two CML divide-by-2 stages, a converter and three stages of kit flip-flops |
 | bias, refmon | leaf | V/R bias with start-up, vcm, and the missing-reference timer |
-| coil, qvco, divider, core | SPICE level | the coil pi model and the levels above the leaves |
+| coil, qvco, divider, core | SPICE level | the coil pi model and the levels above the leaves; the core takes the enables cp_en, osc_en, div_en and buf_en apart and gives fb out through a kit buffer |
+| qpll | SPICE level | the IP (spice/qpll.spice): the core and the controller, joined by nothing else |
+| qpll_ctrl | RTL | the controller (rtl/), in simulation its RTL in Icarus through d_cosim (benches/cosim) |
 
 ## Results
 
@@ -54,10 +56,8 @@ The whole closed loop on transistors took 28.4 CPU minutes of analysis at tt and
 ff in `make loop-full` (runs ended 2026-12-22, design of commit 60933c3, schematics with the
 extracted bank, Long runs, Whole loop on transistors). The specification allows its two-run form
 where the whole loop takes over 30 minutes a corner, which ff exceeds and tt and ss nearly reach.
-Three whole loops would also take 91 CPU minutes against the loop bench's budget of 60. In place
-of the settling and transistor runs they would bring the clean-clone CI run of commit 7bfcd52
-from 111 to about 165 of its 200 CPU minutes, and that run already comes to about 210 to 240 on
-the scale of the slower machine of commit 992ead3 (Sign-off, below). The loop bench therefore
+Three whole loops would also take 91 of the 120 CPU minutes that the whole CI run may take
+(Sign-off, below), where the two runs of the loop bench take about 40. The loop bench therefore
 uses the two-run form.
 
 lock_typical and lock_corners come from the loop bench's settling run, where the bias, monitor,
@@ -220,19 +220,20 @@ rows:
   and bank_cmrr (13.61 dB at ss) open. bank_cmrr has three recorded attempts and is ready to be
   marked out of reach (doc/notes/out-of-reach.md).
 
-The project's own rows on signoff/pending hold the release back as well: the controller's join
-to the core, the crossings, the static offset, the controller's lock point, the model's hold
-tail, the 30-sample mismatch sweep, the fragile exit run at ff, the controller's power and the CPU
-margin on a slower machine.
+The project's own rows on signoff/pending hold the release back as well: the detector's release
+on the reference edge at ff, the crossings, the static offset, the controller's lock point, the
+model's hold tail, the 30-sample mismatch sweep, the controller's power and the CPU margin on a
+slower machine.
 
 ## Using it
 
-A fresh machine needs the SKY130 PDK under PDK_ROOT, ngspice, xschem, Magic, Icarus Verilog,
-`signoff` and Python 3.11 with pip. Each command below installs the Python packages that it needs.
+A fresh machine needs the SKY130 PDK under PDK_ROOT, ngspice 45 with its d_cosim library for
+Icarus, xschem, Magic, Icarus Verilog 13 first on PATH (its vvp runs inside ngspice), `signoff`
+and Python 3.11 with pip. Each command below installs the Python packages that it needs.
 
 ```
 make loop     # the closed loop at tt: shows its progress, prints its figures, writes doc/plots/lock_tt.png
-make test     # the measurement, model and logic tests
+make test     # the measurement, model and logic tests, and the controller's sequence in ngspice
 ```
 
 `make tuning` runs the oscillator bench at tt and draws the tuning curves. The runs that stay
@@ -250,7 +251,7 @@ flow into build/flow. CI
 | layout/ | the Magic script of the varactor-and-bank cell and the finger merge of its extraction (`make layout`) |
 | spice/ | the levels above the leaves |
 | rtl/ | the controller |
-| benches/ | ngspice decks of the sign-off benches, and block decks under benches/blocks |
+| benches/ | ngspice decks of the sign-off benches, block decks under benches/blocks, and the controller's simulation model under benches/cosim (d_cosim wrapper and subcircuit) |
 | pirouette/ | measurements, the phase-domain model and the command benches |
 | tests/ | pytest cases, the controller's cocotb bench (tests/logic) and the planted faults (tests/faults) |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
