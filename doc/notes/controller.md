@@ -111,6 +111,8 @@ A gap flag, also clocked by ref_lost and cleared while en is low or once the syn
 
 Standby keeps band and icp, turns off the oscillator, divider, buffers and pump, and holds the filter at 01. vcm stays up because the bias cell follows en alone, and the pump keeps its CMFB amplifier biased from the bias cell, so its output does not float (design review, T5). Leaving standby restarts the oscillator, waits 16 cycles, runs the pump for 100 cycles with the lines held and releases the loop with the held codes. A standby that interrupts a calibration, or that is held through the bias wait, ends in a full calibration. In the second case the sequencer goes from BIAS straight to STANDBY, so no block is enabled while standby is held.
 
+On the IP's top level, with the RTL in d_cosim driving the transistor core, the hold opens and the divider is released 120 reference cycles after standby falls (1196.97 ns), and the detector one cycle later (loop note, Wake on the top level). At ff the detector's reference path is fast enough that the reference edge on which pfd_rst falls passes it before the reset has gone, so the first pulse after the wake is an 8.6 ns DN pulse (clean-clone CI run of commit 001d959, blocks bench at ff). Releasing the detector between reference edges removes the race (detector-release-edge on the pending list).
+
 If lock is not declared within the relock timeout (register 0x6, default 16 µs), the sequencer falls back to a full search. The timeout counts from the release and never goes below 13 µs, the 10.24 µs lock window plus 2 µs rounded up, because a shorter one would send every wake into a search.
 
 ## Reset

@@ -475,7 +475,8 @@ standby falling to the hold opening (116 before, from the controller's constants
 Each run writes its timeline, in ns from standby falling and against the controller's state, to
 wake_timeline.txt in its folder. These are the design runs of commit 965c16c (`signoff sim` of
 blocks at tt, ss and ff, and at sscold and ffhot from a copy of the configuration with
-long/crossings.toml, 2026-12-22, schematic with the extracted bank):
+long/crossings.toml, 2026-12-22, schematic with the extracted bank). The clean-clone CI run of
+commit 001d959 printed the same figures at tt, ss and ff.
 
 | Event or figure | tt | ss | ff | sscold | ffhot |
 |---|---|---|---|---|---|

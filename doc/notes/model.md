@@ -121,6 +121,9 @@ The regulator sinks of attempt 5 were made for the jitter and moved the bandwidt
 | bank switch fingers joined | clean-clone CI run of commit 992ead3 | 3.743 to 5.017, 2.961 to 5.812, 3.115 to 5.008 | 3.19, 4.27, 2.69 |
 | Q bank copied from the I bank | clean-clone CI run of commit 0216810, 2026-12-21 | 3.743 to 5.018, 2.961 to 5.812, 3.114 to 5.007 | 3.19, 4.27, 2.69 |
 | regulator sinks at 2.5/4 um | design runs of attempt 5, 2026-12-21 and 2026-12-22 | 3.730 to 5.000, 2.941 to 5.777, 3.106 to 4.994 | 3.19, 4.27, 2.69 |
+| top level: pump presets from the RTL's standby run, relock from the whole-core wake run with the RTL's 120 cycles to the release | clean-clone CI run of commit 001d959, 2026-12-22 | 3.729 to 4.999, 2.941 to 5.776, 3.106 to 4.993 | 3.23, 4.31, 2.73 |
+
+The relock grew by 40 ns at every corner with the top level, because the RTL takes 120 reference cycles from standby falling to the hold opening (the two synchroniser edges, the edge into WAKE and the decode of the hold one cycle late), where the model's constants gave 116.
 
 ## Comparison with the settling run
 
