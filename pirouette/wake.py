@@ -143,7 +143,7 @@ def status_saves(prefix=""):
 # with ref_lost held low. The run goes on after the hold opens until the common mode has settled,
 # which presets the pump's gain run.
 
-def standby_deck(front_end_lines, header_lines, vdd, band, icp, nodes):
+def standby_deck(front_end_lines, header_lines, vdd, nodes):
     stop = hold_open_estimate() + STANDBY_TAIL
     saves = ["v(vctp)-v(vctn)", "(v(vctp)+v(vctn))/2-v(vcm)", *(f"v({node})" for node in nodes),
              *status_saves(), *(f"v({pin})" for pin in CONTROL_PINS), "v(standby)", "v(ref_in)",
@@ -272,7 +272,7 @@ def standby_run(folder, front_end_lines, header_lines, netlist, vdd, band, icp, 
     for node in ("xlf.zero_p", "xlf.zero_n", "xcp.cmfb"):
         if node not in nodes:
             raise WakeError(f"the standby run would not preset {node}")
-    text, saves, stop = standby_deck(front_end_lines, header_lines, vdd, band, icp, nodes)
+    text, saves, stop = standby_deck(front_end_lines, header_lines, vdd, nodes)
     time_s, column, overflow = simulate(folder, "standby", text, saves, stop, cosim.Deposit("STANDBY", 0, band, icp),
                                         "v(xctrl.input_unknown)", vdd, runs, record)
 
@@ -326,9 +326,9 @@ def top_pins():
             "out_ip out_in out_qp out_qn lock lol status0 status1 status2 status3"]
 
 
-def whole_deck(header_lines, level_lines, vdd, band, icp, standby):
+def whole_deck(header_lines, level_lines, vdd, standby):
     first_rise = PERIOD - SPLIT_AFTER
-    hold_open = first_rise + (SPLIT_EDGES + 1 - 1) * PERIOD      # the edge after RELEASE
+    hold_open = first_rise + SPLIT_EDGES * PERIOD      # the edge after RELEASE
     stop = hold_open + AFTER_RELEASE_CYCLES * PERIOD
     burst = f"4m*{{}}(2*pi*3.2e9*time)*(time>{KICK[0]:.3e})*(time<{KICK[1]:.3e})"
     core = "xtop.xcore."
@@ -360,7 +360,7 @@ def whole_deck(header_lines, level_lines, vdd, band, icp, standby):
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", saves, stop, first_rise
+    return "\n".join(lines) + "\n", saves, stop
 
 
 @dataclass
@@ -428,7 +428,7 @@ def settled_amplitude(time_s, tank, crossings, before, tolerance=0.1):
 
 
 def whole_run(folder, header_lines, level_lines, vdd, band, icp, standby, runs=None, record=None):
-    text, saves, stop, first_rise = whole_deck(header_lines, level_lines, vdd, band, icp, standby)
+    text, saves, stop = whole_deck(header_lines, level_lines, vdd, standby)
     time_s, column, overflow = simulate(folder, "wake", text, saves, stop,
                                         cosim.Deposit("PUMP_ON", standby.split_timer, band, icp),
                                         "v(xtop.xctrl.input_unknown)", vdd, runs, record)
@@ -469,7 +469,7 @@ POWER_START = 20e-9
 POWER_STOP = 60e-9
 
 
-def standby_power_deck(header_lines, level_lines, vdd, band, icp):
+def standby_power_deck(header_lines, level_lines, vdd):
     lines = header_lines + level_lines + [
         "vsupply vdd 0 {vdd}",
         "vground vss 0 0",
@@ -499,7 +499,7 @@ def standby_power(folder, header_lines, level_lines, vdd, band, icp, runs=None, 
     """Supply power of the top level in STANDBY, W."""
     folder = Path(folder)
     cosim.compile_controller(folder, cosim.Deposit("STANDBY", 0, band, icp))
-    log = ngspice.run(standby_power_deck(header_lines, level_lines, vdd, band, icp), folder, "standby_power",
+    log = ngspice.run(standby_power_deck(header_lines, level_lines, vdd), folder, "standby_power",
                       expected=overflow_lines)
     if record is not None:
         record(runs, "standby_power", log, True)
