@@ -203,7 +203,9 @@ added about 11 CPU minutes to the blocks bench, and its standby run about 20 s t
 the dynamics bench, the model fault and the loop bench's model comparison, where the exit run it
 replaced took 2 s. The same decks have cost up to a fifth more CPU from one run to the next on
 this machine (94.1 and 111.2 CPU minutes for the identical runs of commits 5350ade and 7bfcd52),
-so the margin to 120 is about that spread.
+so the margin to 120 is about that spread. The clean-clone CI run of commit f939682, which
+changes only documents and the wake's code layout, gave identical values.csv files for both
+configurations in 30.3 minutes of wall time and 106.4 CPU minutes (104.6 user, 1.8 system).
 
 ### Release
 
