@@ -205,7 +205,11 @@ replaced took 2 s. The same decks have cost up to a fifth more CPU from one run 
 this machine (94.1 and 111.2 CPU minutes for the identical runs of commits 5350ade and 7bfcd52),
 so the margin to 120 is about that spread. The clean-clone CI run of commit f939682, which
 changes only documents and the wake's code layout, gave identical values.csv files for both
-configurations in 30.3 minutes of wall time and 106.4 CPU minutes (104.6 user, 1.8 system).
+configurations in 30.3 minutes of wall time and 106.4 CPU minutes (104.6 user, 1.8 system). The
+run of commit 2b899e0, the same benches again, gave identical values.csv files but took 34.1
+minutes and 122.5 CPU minutes (120.6 user, 1.9 system), over the budget, with every bench 10 to
+30% dearer than in the run of 001d959 (loop 39.5, blocks 19.7, vco 18.2, flow 9.0). The margin is
+therefore smaller than this machine's spread, and ci-cpu-budget stands on the pending list.
 
 ### Release
 
