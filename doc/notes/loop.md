@@ -342,7 +342,7 @@ The copy itself saved 14 to 19%.
 
 ## Attempts that did not pay
 
-Five other changes were tried and left out, and two more against the CI budget. The runs are design runs of the bench's own
+Five other changes were tried and left out. The runs are design runs of the bench's own
 functions with the calibration and operating point of the "before" runs above (2026-12-21,
 schematic with the extracted bank), beside other jobs.
 
@@ -366,16 +366,19 @@ schematic with the extracted bank), beside other jobs.
   but not the time: each transient after an alter took 17 to 30 s, as long as a separate run
   with its own reading (13 to 20 s), and the frequencies moved by up to 1.2 kHz because each
   operating point started from the last solution.
-- Against the CI budget (ci-cpu-budget on the pending list) the settling decks of the clean-clone
-  CI run of commit 001d959 were rerun with a 30 and a 40 ps maximum step, six at once (2026-12-22,
-  schematic with the extracted bank). They took 323 and 286 s of CPU at tt, 329 and 267 s at ss
-  and 368 and 318 s at ff, against 364, 341 and 384 s at 20 ps in CI, while the hold error moved
-  from 0.90 to 2.07 and 3.53 ps at ff and from 1.84 to 2.62 and 2.83 ps at tt, and the settling
-  time at ss from 0.954 to 1.084 and 1.014 us. The saving is smaller than this machine's spread
-  and the figures move, so the step stays at 20 ps.
-- The same decks with a save line limited to the written vectors (settling run at tt, wake's
-  whole-core run at tt) gave the same CPU within 3% (337 against 346 s and 193 against 191 s),
-  although the resident size fell from 1.5 to 0.44 GB and from 1.17 to 0.69 GB.
+
+Two more were tried against the CI budget (ci-cpu-budget on the pending list), on the settling
+and wake decks of the clean-clone CI run of commit 001d959, rerun four or six at once (2026-12-22,
+schematic with the extracted bank).
+
+- A 30 and a 40 ps maximum step in the settling run took 323 and 286 s of user CPU at tt, 329 and
+  267 s at ss and 368 and 318 s at ff, against 354, 332 and 372 s of ngspice time at 20 ps in CI.
+  The hold error moved from 1.84 to 2.62 and 2.83 ps at tt and from 0.90 to 2.07 and 3.53 ps at
+  ff, and the settling time at ss from 0.954 to 1.084 and 1.014 us. The saving is smaller than
+  this machine's spread and the figures move, so the step stays at 20 ps.
+- A save line limited to the written vectors took 337 s of user CPU against 346 s without it in
+  the settling run at tt, and 193 against 191 s in the wake's whole-core run at tt, although the
+  resident size fell from 1.5 to 0.44 GB and from 1.17 to 0.69 GB.
 
 ## Common mode at start
 
