@@ -150,7 +150,7 @@ The held step follows Icp R1 within 0.4% at every corner and crossing, so the tr
 
 The bias sheet is drawn by hand in xschem and has no generator script. A Vgs/R cell sets the reference current. An NMOS's gate-source voltage appears across four res_high_po units of the same geometry as the R1 unit, and a PMOS mirror closes the loop. A weak PMOS pull-up and a kick device start the cell, and the kick turns off once the cell conducts. Eleven PMOS outputs (L = 1 um) each source about 50 uA. A ladder of twelve equal res_high_po units gives vcm at vdd/2, with 1.8 pF of MIM on vcm. en low opens the ladder, pulls the mirror gate to vdd and turns the start-up off.
 
-The hold levels come from the same reference. A PMOS output at 19/20 of the others drives about 49 uA into vhi, through one R1 unit to vcm and through a second R1 unit to vlo, where an NMOS mirror fed by a matching PMOS output takes the same current back out. So vhi - vcm and vcm - vlo are each one R1 unit times a current that is Vgs/R, and the held step follows the pump's Icp R1 over process, supply and temperature. Because the source and the sink carry the same current, the ladder that sets vcm carries almost none of it. vhi and vlo each keep 1.8 pF of MIM.
+The hold levels come from the same reference. A binary PMOS array mirrored from the reference drives level/64 x 49 uA into vhi, through one R1 unit to vcm and through a second R1 unit to vlo, where a binary NMOS array takes the same current back out (Hold level, below). So vhi - vcm and vcm - vlo are each one R1 unit times a current that is Vgs/R, and the held step follows the pump's Icp R1 over process, supply and temperature. Because the source and the sink carry the same current, the ladder that sets vcm carries almost none of it. vhi and vlo each keep 1.8 pF of MIM.
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -158,7 +158,8 @@ The hold levels come from the same reference. A PMOS output at 19/20 of the othe
 | en | in | low turns every current off |
 | ib_cp, ib_vco_i, ib_vco_q, ib_buf_i, ib_buf_q, ib_dbuf_i, ib_dbuf_q, ib_div1, ib_div2, ib_div3, ib_c2c | out | 50 uA each into a diode-connected NMOS |
 | vcm | out | vdd/2 |
-| vhi, vlo | out | vcm plus and minus one R1 unit times the reference current, about 0.15 V |
+| vhi, vlo | out | vcm plus and minus level/64 times one R1 unit times 49 uA, about 0.15 V at code 64 |
+| level0 ... level6 | in | hold level code, level0 the LSB, at the end of the port list |
 
 Results from `benches/blocks/bias.sp` (supply ramped from 0 over 2 us, ten outputs into NMOS diodes, one into a source stepped from 0.5 to 0.9 V, en low from 5 to 7 us):
 
@@ -173,6 +174,53 @@ Results from `benches/blocks/bias.sp` (supply ramped from 0 over 2 us, ten outpu
 | vcm - vdd/2 (mV) | -4.0 | -3.4 | -5.2 | -0.4 | -5.3 |
 
 The crossings were run with the passives at the corner opposite the transistors (low resistors and capacitors at sscold, high at ffhot). The cell restarted after en was low for 2 us at every corner. The output current moves from -13% (ss) to +26% (ff) around 50 uA, because the Vgs of the reference device moves with process and temperature as well as the resistor. The pump's Icp R1 product and the held step follow only that Vgs, not the resistor corner. The hold branches add about 0.1 mA to the supply, and the 4 to 5 mV that vcm sits below vdd/2 is the mismatch of the hold source and sink flowing into the ladder.
+
+### Hold level
+
+The held step is set by the 7-bit code level[6:0], so that vhi - vcm = vcm - vlo = level/64 x 0.15 V. Code 64 gives the fixed step that the trim used before, and code 0 leaves both lines at vcm. Standby will hold the lines at the calibrated lock point with this code, with en high.
+
+Each bit has a PMOS source mirrored from pgate and an NMOS sink mirrored from the diode hold_n, each behind its own series switch. The unit is 1/64 of the code-64 current, about 0.77 uA at tt. Bits 6 to 3 are 8, 4, 2 and 1 fingers of one device, 2.56 um wide at L = 1 um, so their ratios hold at every corner and at no cost in length. The kit's narrow-width shift is large at L = 1 um: eight fingers of 2.375 um gave 5.6% less current than the old 19 um source and sixteen of 1.19 um 17% more (operating point against pgate, 2026-12-22, schematic). Eight fingers of 2.56 um match the old source within 0.5% at tt, ss and ff, and bits 2 to 0 use one finger of the same width at a longer L in place of half a finger. The sink diode was redrawn with the same fingers as the sinks, and the PMOS that feeds it copies the bit 6 source. The source switches are LVT PMOS and the sink switches NMOS, both scaled with the bit down to bit 4, so bits 6 to 4 drop the same few millivolts. Each bit has a minimum-size inverter for its PMOS switch. With en low, pgate goes to vdd and hold_n to vss, so the arrays draw nothing whatever the code.
+
+| Bit | Source (pfet_01v8) | Sink (nfet_01v8) | Switches |
+|---|---|---|---|
+| 6 | 8 x 2.56 / 1 | 8 x 2.56 / 1 | LVT PMOS 4 x 4 / 0.35, NMOS 4 x 2 / 0.15 |
+| 5 | 4 x 2.56 / 1 | 4 x 2.56 / 1 | 2 x 4 / 0.35, 2 x 2 / 0.15 |
+| 4 | 2 x 2.56 / 1 | 2 x 2.56 / 1 | 4 / 0.35, 2 / 0.15 |
+| 3 | 2.56 / 1 | 2.56 / 1 | 4 / 0.35, 2 / 0.15 |
+| 2 | 2.56 / 1.8 | 2.56 / 2.75 | 4 / 0.35, 2 / 0.15 |
+| 1 | 2.56 / 3.4 | 2.56 / 6.2 | 4 / 0.35, 2 / 0.15 |
+| 0 | 2.56 / 6.4 | 2.56 / 13 | 4 / 0.35, 2 / 0.15 |
+
+The sweep in `benches/blocks/bias.sp` holds code 64 for the first 10 us (the figures of the table above), then steps through all 128 codes, 2 us each, starting at 64 so that the steps 63 to 64 and 127 to 0 are included. Each code is read over the last 0.5 us of its window. The step error is vhi - vlo minus level/64 times vhi - vlo at code 64, and the common-mode error is (vhi + vlo)/2 - vcm. The deck was run at each corner with the corner's models, temperature and vdd from signoff/qpll.limits.toml, written as signoff writes its header, ahead of the sheet's netlist (design deck, 2026-12-22, schematic). The figures are in mV unless marked.
+
+| Code | vhi - vlo, tt | error, tt | vhi - vlo, ss | error, ss | vhi - vlo, ff | error, ff |
+|---|---|---|---|---|---|---|
+| 0 | 0.15 | +0.15 | 0.97 | +0.97 | 0.02 | +0.02 |
+| 1 | 4.98 | +0.22 | 5.71 | +0.95 | 5.05 | +0.18 |
+| 2 | 9.82 | +0.30 | 10.51 | +0.99 | 10.06 | +0.32 |
+| 4 | 19.43 | +0.38 | 20.21 | +1.19 | 19.85 | +0.37 |
+| 8 | 38.55 | +0.46 | 38.71 | +0.65 | 39.91 | +0.95 |
+| 16 | 76.81 | +0.62 | 76.90 | +0.80 | 78.98 | +1.06 |
+| 32 | 153.17 | +0.77 | 153.10 | +0.89 | 156.93 | +1.09 |
+| 63 | 300.43 | +0.40 | 298.80 | -0.86 | 308.90 | +2.09 |
+| 64 | 304.79 | 0 | 304.41 | 0 | 311.68 | 0 |
+| 65 | 309.57 | +0.01 | 309.10 | -0.07 | 316.65 | +0.10 |
+| 96 | 454.80 | -2.39 | 453.55 | -3.08 | 465.36 | -2.16 |
+| 119 | 561.97 | -4.75 | 559.73 | -6.29 | 575.72 | -3.81 |
+| 127 | 598.88 | -5.94 | 595.98 | -8.09 | 613.99 | -4.49 |
+| worst step error over all 128 codes | | 5.94 | | 8.09 | | 4.51 |
+| worst common-mode error over all 128 codes | | 1.04 | | 0.81 | | 1.54 |
+| largest change of vhi - vlo from 1 us after a step to the end of its window | | 0.008 | | 0.014 | | 0.007 |
+
+The step error stays within +/-5 mV at ff but not at tt (-5.94 mV) or ss (-8.09 mV), where it misses only at the top codes (127 at tt, 119 and 127 at ss among the printed ones). The common mode stays within 1.6 mV of vcm and every step has settled within 1 us. Code 64 reproduces the fixed step of the previous sheet: vhi - vcm and vcm - vlo were 151.46 and 153.19 mV at tt, 151.70 and 153.19 mV at ss and 154.18 and 156.20 mV at ff on that sheet, and are 151.51 and 153.29, 151.67 and 152.74, and 154.74 and 156.94 mV on this one (same deck's first 10 us on both sheets, 2026-12-22, schematic). The 1 mV at code 0 at ss is the leakage of the seven off LVT source switches at 105 C.
+
+| Supply (uA) | tt | ss | ff |
+|---|---|---|---|
+| code 0 | 720.5 | 611.0 | 877.9 |
+| code 64 | 770.9 | 653.7 | 939.5 |
+| code 127 | 819.7 | 694.7 | 999.3 |
+
+The arrays add 50.4, 42.7 and 61.6 uA at code 64 and 99.2, 83.7 and 121.4 uA at code 127 over code 0 (tt, ss, ff, the same runs). With all outputs loaded and code 64, the cell draws 0.771, 0.654 and 0.940 mA, within 0.6 uA of the previous sheet at each corner, so code 64 costs what the fixed hold branch did.
 
 ## Reference monitor (refmon)
 
@@ -225,11 +273,13 @@ Results from `benches/blocks/refmon.sp` (100 MHz reference through 50 ohm, stopp
 - **PMOS headroom at the high line.** At ss, 1.71 V and vd = 0.56 V the higher line sits at 1.135 V. With 112 um cascodes the cascode of that line was 20 mV into triode at code 7, and the offset at vd = +/-0.56 V was +/-13 ps at tt. Top sources of 224 um, cascodes of 448 um and 64 um regulator devices (smaller Vsg, so top_p sits higher) give the cascode 0.1 V of margin at ss and code 4 (operating point, 2026-12-20, schematic), and the offset at tt fell to +4.9 and -7.6 ps.
 - **Offset measurement noise.** The earlier deck's two-point gain ranged from 1.05 to 4.4 mV/us a ps. Five fixed skews at the default reltol gave drifts that did not rise monotonically with skew, and two identical decks differed by up to 30 mV/us. At reltol = 1e-4 the same sweep rises monotonically and a run with a 20 ps step agrees within 2 mV/us (cp_offset.sp sweep, tt, vd = +0.3 V, 2026-12-20, schematic).
 - **Hold mirror in the bias cell.** The first hold sink mirrored the reference NMOS (gate ref_a). That device runs far below the mirror's current, because the PMOS mirror above it sits in triode, and the sink carried about 1 uA instead of 49 uA, so vcm rose by 0.43 V (bias.sp, tt, 2026-12-20, schematic). The sink now mirrors an NMOS diode fed by its own PMOS output.
+- **Hold level at the top codes.** The step error of the hold level reaches -5.94 mV at tt and -8.09 mV at ss at code 127, against +/-5 mV (bias.sp sweep, 2026-12-22, schematic). It grows with the square of the code because the L = 1 um sources and sinks lose current through their output conductance as vhi rises and vlo falls, and both ends add. A cascode on each bit with its gate at vcm, tried as an edit of the netlist and not drawn, flattened the curve (+1.9 mV at code 127 at tt, +0.05 mV at ss) but put the sources 0.22 V and the sinks 0.16 V from their rails at ss, so code 64 fell to 138 and 135 mV a side at tt. A cascode bias that tracks the saturation voltage of the sources and sinks, with the bit 6 fingers retuned against the previous source, is the fix we expect to need. It is not done.
 - **CMFB in standby.** The CMFB amplifier and the ib_cp input diode had en switches, so with en low the ib_cp pin had no path to vss and cmfb floated. Both switches are gone (the diode keeps a series device with its gate at vdd to match the code switches), and cmfb now sits at about 0.5 V in standby at ss. The compensation was cut from 4 to 1 pF and the amplifier bias doubled. With cmfb preset 0.33 V from its settled value, the common mode is back within 35 mV after 200 ns at tt, where 2 pF left it at 150 mV (cp_offset.sp deck, 2026-12-20, schematic).
 
 ## Not run
 
 - cp_loop.sp ran at ss only, on the present pump.
+- The hold-level sweep ran at tt, ss and ff only, not at the crossings, and with no mismatch samples.
 - No block has been simulated on an extracted netlist, and no mismatch samples were run.
 - The pump's short-pulse gain against pulse width and the spur with the loop locked are left to the spur and blocks benches.
 - `cp_offset.sp` was not run at the crossings, and `cp_share.sp`, `cp_leak.sp` and `cp_cap.sp` were not rerun on the present pump.
