@@ -1,8 +1,18 @@
 .subckt divider vdd vss en rst_n inp inn fb ib_div1 ib_div2 ib_div3
 
+* CML RESET
+* Stage 2 takes its clock through coupling capacitors, and a div2 held at one level through reset
+* charged them apart, so stage 2 missed its first div2 edges after the release. The switch holds
+* div2p and div2n together in reset to keep them charged alike.
+xreset_driver rst_n vss vss vdd vdd reset sky130_fd_sc_hd__inv_1
+xbalance div2p rst_n div2n vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 mult=1 m=1
+
 * CML STAGES
-xstage1 vdd vss en inp inn div2p div2n ib_div1 cml_div2
-xstage2 vdd vss en div2p div2n div4p div4n ib_div2 cml_div2
+* Reset holds outp low in each stage. Stage 2 drives div4 from its outn, so that div4 is high in
+* reset. div2 settles low after the release, and the first div4 rise comes on the fourth falling
+* input edge after it.
+xstage1 vdd vss en reset inp inn div2p div2n ib_div1 cml_div2
+xstage2 vdd vss en reset div2p div2n div4n div4p ib_div2 cml_div2
 
 * CML TO CMOS
 xconvert vdd vss en div4p div4n div4 cml2cmos
@@ -18,6 +28,7 @@ xoutput vdd vss rst_n div16 fb divider_output
 xspare ib_div3 ib_div3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
 * WIRE LOADS
+cwire_reset reset vss 5f
 cwire_div2p div2p vss 4f
 cwire_div2n div2n vss 4f
 cwire_div4p div4p vss 4f

@@ -23,6 +23,10 @@ T {sense pair, 8 um for gain above 1 at 350 uA} -780 -620 0 0 0.2 0.2 {}
 T {hold pair, 8 um holds the full swing} -320 -620 0 0 0.2 0.2 {}
 T {clock pair, 8 um steers 350 uA with 0.5 Vppd} -400 -430 0 0 0.2 0.2 {}
 T {slave latch, sized as the master} 320 -620 0 0 0.2 0.2 {}
+T {reset takes the master tail into master_p,
+4 um at vdd lifts the tail above the clock gates} 180 -520 0 0 0.2 0.2 {}
+T {reset takes the slave tail into outp,
+sized as the master's} 1240 -460 0 0 0.2 0.2 {}
 N -1700 -960 1060 -960 {lab=vdd}
 N -1700 -100 600 -100 {lab=vss}
 N -1700 -860 -1530 -860 {lab=clkp}
@@ -131,9 +135,20 @@ N 600 -240 600 -100 {lab=vss}
 N 490 -210 490 -100 {lab=vss}
 N 1060 -840 1300 -840 {lab=outp}
 N 300 -800 1300 -800 {lab=outn}
+N -40 -770 120 -770 {lab=master_p}
+N 120 -770 120 -530 {lab=master_p}
+N 120 -470 120 -390 {lab=master_tail}
+N 120 -390 -420 -390 {lab=master_tail}
+N 120 -500 40 -500 {lab=vss}
+N 1060 -770 1220 -770 {lab=outp}
+N 1220 -770 1220 -530 {lab=outp}
+N 1220 -470 1220 -390 {lab=slave_tail}
+N 1220 -390 680 -390 {lab=slave_tail}
+N 1220 -500 1300 -500 {lab=vss}
 C {iopin.sym} -1700 -960 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -1700 -100 0 1 {name=p2 lab=vss}
 C {ipin.sym} -1700 -480 0 0 {name=p3 lab=en}
+C {ipin.sym} -1700 -400 0 0 {name=p9 lab=reset}
 C {ipin.sym} -1700 -860 0 0 {name=p4 lab=clkp}
 C {ipin.sym} -1700 -680 0 0 {name=p5 lab=clkn}
 C {opin.sym} 1300 -840 0 0 {name=p6 lab=outp}
@@ -219,3 +234,9 @@ C {lab_wire.sym} 400 -560 0 0 {name=l47 lab=slave_sense}
 C {lab_wire.sym} 750 -600 0 0 {name=l48 lab=slave_hold}
 C {lab_wire.sym} 340 -390 0 0 {name=l49 lab=slave_tail}
 C {lab_wire.sym} -1060 -650 0 0 {name=l50 lab=clock_bias_foot}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 140 -500 0 1 {name=M21 W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 160 -500 0 1 {name=l51 lab=reset}
+C {lab_pin.sym} 40 -500 0 0 {name=l52 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -500 0 0 {name=M22 W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1180 -500 0 0 {name=l53 lab=reset}
+C {lab_pin.sym} 1300 -500 0 1 {name=l54 lab=vss}

@@ -17,7 +17,7 @@ The currents come from a split-supply copy of the level at tt with a 3.2 GHz inp
 |---|---|
 | vdd, vss | supply |
 | en | high to run. Low turns off both CML tails, the clock bias dividers and the converter tail, and the level then draws no supply current |
-| rst_n | active-low reset of the three flip-flops. The CML stages have no reset |
+| rst_n | active-low reset of the whole divider. It presets the three flip-flops to 1 and, through a kit inverter (xreset_driver) in the level, holds both CML stages |
 | inp, inn | CML clock from divbuf. Any common mode from vdd-0.45 V to vdd-0.2 V is accepted, because the clock is AC-coupled inside cml_div2 |
 | fb | CMOS output to the phase detector |
 | ib_div1, ib_div2 | 50 uA from the bias block into each CML stage |
@@ -25,17 +25,33 @@ The currents come from a split-supply copy of the level at tt with a 3.2 GHz inp
 
 The input looks like about 18 fF per side in parallel with about 55 uS at 3.2 GHz (fundamental of the source current in the div bench stimulus, tt, 2026-12-20, schematic). The small-signal value at the balanced operating point is 15 fF. The dummy load on the Q side's divider buffer should match the large-signal value.
 
-No initial condition is needed. Started from the operating point with no .ic, the level divides by 32 from the first fb period at tt, ss, ff and ss at -40 C (2.9 GHz, design copy of the div bench, 2026-12-20, schematic). The flip-flops count down from the reset state, so fb rises on the first rising edge of div4 after rst_n is released and then every 32 input periods.
+## Reset and the first fb period
 
-The CML stages need a few nanoseconds to start after en rises. With rst_n released 5 ns after en, every fb period holds 32 input periods at ss and ff, and the first fb edge follows rst_n by about 1 ns. With rst_n already high when en rose, the first fb period at ff held 30 input periods (2.9 GHz, design copy of the div bench, 2026-12-20, schematic), so rst_n should be released only after the CML stages are running.
+In reset every stage is held at a known state, and fb is high. The detector is held in reset at the same time, so the high fb does no harm. The chain is a ripple down-counter that starts from all ones, so fb first rises on the 32nd falling input edge after rst_n is released and then every 32 input periods. A release on a reference edge therefore puts the first fb rise one fb period later, on the next reference edge, plus the divider's own delay.
+
+| Stage | State in reset | Held by |
+|---|---|---|
+| xstage1 | both latches with outp low, div2p and div2n tied together | reset devices in cml_div2, xbalance in the level |
+| xstage2 | both latches with outp low, div4 high (outputs taken crossed) | reset devices in cml_div2 |
+| xstage3 to xstage5 | 1 | RESET_B of each flip-flop, output from Q_N |
+
+After the release div2 settles low, stage 1 toggles on each falling input edge and stage 2 on each falling edge of div2, so the first div4 rise comes on the fourth falling input edge. The three flip-flops then need eight div4 rises to wrap from 111 to 111, which is the remaining 28 input periods.
+
+The count moves by one when the release lands close to a falling input edge, because the inverter and the switches take part of a cycle to turn off. With the release swept over one input period in quarter steps at tt, ss and ff, 2.9 and 3.5 GHz, the count was 32 for a release 0.5 or 0.75 period before a falling edge, 33 for a release on the edge, and 32 (tt at 2.9 GHz, ff) or 33 (tt at 3.5 GHz, ss) a quarter period before it (design copies of the div bench, 2026-12-22, schematic).
+
+The CML stages should be running before rst_n is released. In the div bench en is high from the start and rst_n rises 10 ns later.
 
 The chain still divides by 32 at ss with the source swing halved to 0.3 Vppd, at 2.9 and 3.5 GHz (design copy of the div bench, 2026-12-20, schematic).
 
 ## CML divide-by-2
 
-Each stage is a master-slave pair of CML latches in a loop, all on nfet_01v8_lvt at L = 0.15 um. Each latch has its own tail, a 7x mirror (W = 7 um, L = 0.3 um) of the 50 uA diode, so a stage takes about 0.7 mA in its tails plus its clock bias. The loads are res_high_po, 0.69 um by 2 um (about 1.5 kohm), for a swing of about 0.5 V per side. Clock, sense and hold pairs are all 8 um wide.
+Each stage is a master-slave pair of CML latches in a loop, all on nfet_01v8_lvt at L = 0.15 um. The master is transparent while clkp is high and the slave while clkn is high, so the output changes on falling clock edges. Each latch has its own tail, a 7x mirror (W = 7 um, L = 0.3 um) of the 50 uA diode, so a stage takes about 0.7 mA in its tails plus its clock bias. The loads are res_high_po, 0.69 um by 2 um (about 1.5 kohm), for a swing of about 0.5 V per side. Clock, sense and hold pairs are all 8 um wide.
 
 The clock reaches the clock pairs through 133 fF MIM capacitors, and each gate is biased through 20 kohm from a divider at 0.71 vdd (about 35 uA). The divider's foot switch opens with en low. AC coupling keeps the clock gates about 0.5 V below vdd whatever the common mode of the stage in front. At the top of divbuf's range a DC-coupled clock pair falls into triode (see the design failures below).
+
+Each latch has a reset device, a 4 um nfet_01v8_lvt from one output to the latch's own tail (master_p in the master, outp in the slave), with its gate on the reset port. With reset at vdd it takes the whole tail current and lifts the tail node to about 1.2 V, above the clock gates at 0.71 vdd plus the clock swing, so the clock pairs carry almost no current and the latch stays put whatever the clock does. Because it only steers the tail, it draws nothing with en low (about 1 nA from vdd with en and rst_n low at tt, operating point of a design copy of the div bench, 2026-12-22, schematic). The master fights its reset device while it is transparent, so the master's device must beat the sense pair, and 4 um does that with margin.
+
+In reset, stage 1's output would sit at full swing for as long as the divider is held, and stage 2's coupling capacitors would charge to that static level. A pfet_01v8 switch (xbalance, 8 um) in the level ties div2p to div2n while rst_n is low, so that the capacitors are charged alike at the release. In reset div2 then sits at -0.11 to -0.15 V instead of -0.6 V (ss, 3.5 GHz, 0.45 V amplitude per side at the input, design copy of the div bench, 2026-12-22, schematic).
 
 ## Converter
 
@@ -49,7 +65,17 @@ These come from a design copy of the div bench with the level (2026-12-20, schem
 
 ## CMOS divide-by-2
 
-cmos_div2 is one sky130_fd_sc_hd__dfrbp_1 with Q_N fed back to D and RESET_B on rst_n. Q drives the next stage's clock, and the last Q is fb.
+cmos_div2 is one sky130_fd_sc_hd__dfrbp_1 with Q_N fed back to D and RESET_B on rst_n. The output is taken from Q_N, so the stage is 1 in reset, and it drives the next stage's clock. Q is left open. The last stage drives fb through a kit buffer.
+
+## Leaf ports
+
+| Leaf | Ports, in order |
+|---|---|
+| cml_div2 | vdd vss en reset clkp clkn outp outn ib_div |
+| cml2cmos | vdd vss en inp inn out |
+| cmos_div2 | vdd vss rst_n clk out |
+
+reset is new in cml_div2 and is active high. cmos_div2 keeps its ports.
 
 ## Schematics
 
@@ -79,14 +105,35 @@ We place the boundary after two CML stages. After one stage the first flip-flop 
 
 ## Results
 
-| fin | tt | ss | ff | ss at -40 C | ff at 105 C, 1.71 V |
-|---|---|---|---|---|---|
-| 2.9 GHz | 32 | 32 | 32 | 32 | 32 |
-| 3.5 GHz | 32 | 32 | 32 | 32 | 32 |
+The div bench (benches/div.sp) runs the level from a divbuf-like source with en high from the start and releases rst_n at 10 ns, on a rising zero crossing of the input at both frequencies. It prints two figures:
+- ratio, the rising input edges in the first fb period after the first fb rise,
+- first_cycles, the falling input edges after the rst_n crossing up to and including the edge that starts the first fb rise.
 
-The tt, ss and ff columns are `signoff sim signoff/qpll.toml div` (2026-12-20, schematic). The two crossing corners are the same deck run directly with the corner's models at the other temperature and supply, on the same date.
+The starting edge is found by walking back from the first fb rise through div32, div16, div8, div4, the differential div4 and the falling edges of div2, taking at each step the last clock edge at or before the stage's output edge. Each stage toggles well within its own clock period, so the walk is unambiguous. The count leaves out the divider's delay from that edge to fb.
 
-The level costs 16 s of CPU for 50 ns of simulated time at a 6 ps maximum step at tt, or 0.32 s per simulated ns (8348 time points, 1.9 ms each). About two thirds of the transistors are in the three flip-flops.
+| fin | Figure | tt | ss | ff |
+|---|---|---|---|---|
+| 2.9 GHz | ratio | 32 | 32 | 32 |
+| 2.9 GHz | first_cycles | 32 | 32 | 32 |
+| 3.5 GHz | ratio | 32 | 32 | 32 |
+| 3.5 GHz | first_cycles | 32 | 32 | 32 |
+
+These are `signoff sim signoff/qpll.toml div --corner tt -j 1` (and ss, ff), 2026-12-22, schematic. first_cycles has no row.
+
+Design copies of the same deck on 2026-12-22 (schematic) also gave the following:
+- ratio 32 and first_cycles 32 at tt, ss and ff at 3.2 GHz with 0.3 and 0.45 V amplitude per side at the input (1.2 and 1.8 Vppd), released at 0 and 0.75 input periods after a rising zero crossing,
+- ratio 32 and first_cycles 32 at ss at 4.2 and 4.5 GHz, so the reset devices and the switch leave the CML stages fast enough at ss.
+
+The crossing columns below and the boundary sweep are from the divider before the reset (2026-12-20) and were not rerun.
+
+| fin | ss at -40 C | ff at 105 C, 1.71 V |
+|---|---|---|
+| 2.9 GHz | 32 | 32 |
+| 3.5 GHz | 32 | 32 |
+
+The two crossing corners are the div bench of that date run directly with the corner's models at the other temperature and supply.
+
+The level cost 16 s of CPU for 50 ns of simulated time at a 6 ps maximum step at tt, or 0.32 s per simulated ns, before the reset was added. The bench now stops at 40 ns.
 
 ## Crossing runs
 
@@ -97,24 +144,25 @@ The crossings put the passives at the corner opposite the transistors, which the
 | sscold | ss | 1.71 V | -40 C | low | 12 |
 | ffhot | ff | 1.71 V | 105 C | high | 10 |
 
-The configuration is signoff/qpll.toml with these two [[corner]] entries appended, kept outside the project so that CI does not run it. The command was `signoff sim CONFIG div --corner sscold,ffhot -j 1` (2026-12-20, schematic, with the divider level that ends in the fb buffer of the output stage).
+The configuration is signoff/qpll.toml with these two [[corner]] entries appended, kept outside the project so that CI does not run it. The command was `signoff sim CONFIG div --corner sscold,ffhot -j 1` (2026-12-20, schematic, with the divider level that ends in the fb buffer of the output stage, before the reset). The crossings were not rerun with the reset.
 
 | fin | sscold | ffhot |
 |---|---|---|
 | 2.9 GHz | 32 | 32 |
 | 3.5 GHz | 32 | 32 |
 
-The divider keeps its ratio at both crossings.
+The divider kept its ratio at both crossings.
 
 ## Planted fault
 
-The sign-off configuration carries one divider fault, tests/faults/divider_reset_on_clock.patch. It lands the wire of the flip-flop's RESET_B pin in cmos_div2 on the clk wire instead of the rst_n wire, as a wire dragged to the wrong net would. RESET_B then follows the clock, so each CMOS stage passes its clock on instead of dividing it, and the div bench counts 4 input cycles in an fb period. `signoff run` with only the faults check, on a copy of the project with this entry, found the ratio at 4 for both input frequencies at tt, ss and ff, against 32 on the clean copy (2026-12-20, schematic).
+The sign-off configuration carries one divider fault, tests/faults/divider_reset_on_clock.patch. It lands the wire of the flip-flop's RESET_B pin in cmos_div2 on the clk wire instead of the rst_n wire, as a wire dragged to the wrong net would. RESET_B then follows the clock, so each CMOS stage passes its clock on instead of dividing it, and the div bench counts 4 input cycles in an fb period. The patch was regenerated for the sheet with the Q_N output. Applied to a copied folder of the project, `make netlists` and `signoff sim signoff/qpll.toml div --corner tt -j 1` gave a ratio of 4 at both input frequencies, and no first_cycles because the walk back through the stages breaks (2026-12-22, schematic). The faults check itself was not run at ss and ff with the new sheet.
 
 ## Design failures
 
 - **Latch that did not regenerate.** The first latches used 4 um devices at 0.4 mA per latch. Their hold pairs could not hold the full swing, the first stage's output sagged by half in every hold phase, and the second stage never divided (tt, 3.2 GHz, prototype deck, 2026-12-20, schematic). Widening the clock, sense and hold pairs to 8 um fixed it.
 - **Clock pair in triode.** With the clock DC-coupled, an input common mode of vdd-0.2 V put the clock pair's source within 0.05 V of its drain at ss. The latches stayed partly transparent in hold, and the first stage divided by 2 only near 3.5 GHz, locking like an injection-locked oscillator. At 2.9 GHz it gave no steady ratio (ss, prototype deck, 2026-12-20, schematic). AC coupling with the gates biased at 0.71 vdd fixed it at every corner and common mode.
 - **Converter duty cycle.** A 0.7 um by 0.5 um tail on en gave a converter duty cycle of 38.5% at ff because of its higher current there (ff, 3.5 GHz, design copy of the div bench, 2026-12-20, schematic). A 0.42 um by 0.6 um tail brought it to between 46.6% and 53.7% over the corners.
+- **Stage 2 missing its first edges after reset.** With only the reset devices, div2 sat at -0.6 V through reset and stage 2's AC-coupled clock gates settled to equal voltages. After the release the clock gate difference stayed above zero for about 1 ns, so stage 2's slave never opened and stage 2 missed its first div2 edge. first_cycles came out at 34 at 3.5 GHz and 32 at 2.9 GHz (tt, div bench, 2026-12-22, schematic). The xbalance switch across div2p and div2n in reset fixed it, with 32 at both frequencies and every corner.
 - **Flip-flop speed in the kit netlist.** The boundary sweep with the kit's SPICE netlist showed a boundary after one CML stage toggling at ss. It fails with the layout capacitance included, as the sweep table shows. The boundary was chosen on the extracted flip-flop.
 
 ## Open items
