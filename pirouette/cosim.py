@@ -20,7 +20,7 @@ STATES = {
     "CAL_FAIL": 14, "PUMP_ON": 15,
 }
 STATE_NAMES = {code: name for name, code in STATES.items()}
-DEPOSITS = ("STANDBY", "PUMP_ON")
+DEPOSITS = ("STANDBY", "WAKE", "PUMP_ON")
 
 # controller pins of the top level, with the node inside the controller's subcircuit that
 # flags an unknown input
@@ -38,6 +38,15 @@ class Deposit:
     timer: int
     band: int
     icp: int
+    point: int | None = None      # held lock point |vd| in 0.3 V / 128, None for the hold at vcm
+    above: bool = False           # lock point above vd = 0
+
+    @property
+    def level(self):
+        """The hold level that STANDBY and WAKE drive, |vd| = level x 4.6875 mV."""
+        if self.point is None or self.state == "PUMP_ON":
+            return 64
+        return min((self.point + 1) // 2, 127)
 
 
 def compile_controller(folder, deposit=None, wrapper=WRAPPER):
@@ -53,8 +62,13 @@ def compile_controller(folder, deposit=None, wrapper=WRAPPER):
             raise CosimError(f"state {deposit.state} cannot be deposited, only {', '.join(DEPOSITS)}")
         if not 0 <= deposit.band <= 7 or not 0 <= deposit.icp <= 7 or not 0 <= deposit.timer < 1 << 16:
             raise CosimError(f"deposit {deposit} is out of range")
+        if deposit.point is not None and not 0 <= deposit.point <= 255:
+            raise CosimError(f"deposit {deposit}: the lock point must lie in 0 to 255")
+        if deposit.above and deposit.point is None:
+            raise CosimError(f"deposit {deposit}: above needs a lock point")
         values = {"DEPOSIT": 1, "DEPOSIT_STATE": STATES[deposit.state], "DEPOSIT_TIMER": deposit.timer,
-                  "BAND": deposit.band, "ICP": deposit.icp}
+                  "BAND": deposit.band, "ICP": deposit.icp, "POINT_VALID": int(deposit.point is not None),
+                  "POINT": deposit.point or 0, "ABOVE": int(bool(deposit.above))}
         parameters = [f"-Pqpll_ctrl_cosim.{name}={value}" for name, value in values.items()]
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -17,8 +17,9 @@ SCENARIOS = (
     "cold_start_tt", "cold_start_ss", "cold_start_ff", "band_edge_tt", "band_edge_ss", "band_edge_ff",
     "between_bands_ss", "end_bands", "cal_fail_lock_point", "unreachable_ss", "cal_fail_trim_code", "slow_slip",
     "slip_after_wake", "drift", "reference_gap", "lol_through_reset", "reference_absent", "standby_relock",
-    "standby_reference_gap", "wake_reference_gap", "standby_through_bias", "standby_fallback", "registers",
-    "calibration_writes", "reset_mid_search",
+    "standby_reference_gap", "wake_reference_gap", "relock_range_ends", "held_band_short",
+    "long_standby_without_reference", "standby_in_acquisition", "standby_through_bias", "standby_fallback",
+    "registers", "calibration_writes", "reset_mid_search",
 )
 RESET_TIMEOUT_S = 120
 SCENARIO_TIMEOUT_S = 900

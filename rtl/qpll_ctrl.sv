@@ -14,6 +14,7 @@ module qpll_ctrl (
     output logic [2:0] band,
     output logic [2:0] icp,
     output logic [1:0] hold,
+    output logic [6:0] level,     // hold level, |vd| = level x 4.6875 mV at hold 10 and 11
     output logic       pfd_rst,
     output logic       cp_en,
     output logic       osc_en,
@@ -30,7 +31,8 @@ module qpll_ctrl (
     localparam int BIAS_WAIT     = 128;   // reference cycles for the bias cell after en
     localparam int HOLD_SETTLE   = 160;   // 6.4 hold time constants of 0.25 us
     localparam int OSC_START     = 16;
-    localparam int PUMP_LEAD     = 100;   // pump on 1 us before the hold opens
+    localparam int PUMP_LEAD     = 100;   // pump on 1 us before a cold release
+    localparam int RELEASE_CYCLES = 3;    // first fb one period after the release, then the synchroniser
     localparam int BAND_SETTLE   = 8;
     localparam int DRAIN_CYCLES  = 6;     // fb count through the synchroniser and decoder
     localparam int LOCK_WINDOW   = 1024;
@@ -40,6 +42,7 @@ module qpll_ctrl (
     localparam logic [1:0] HOLD_MID  = 2'b01;
     localparam logic [1:0] HOLD_HIGH = 2'b10;
     localparam logic [1:0] HOLD_LOW  = 2'b11;
+    localparam logic [6:0] LEVEL_TRIM = 7'd64;   // vd = +-0.3 V
 
     typedef enum logic [3:0] {
         BIAS      = 4'd0,
@@ -273,17 +276,20 @@ module qpll_ctrl (
     // BAND CHOICE
     logic [2:0]  saved_band;
     logic [7:0]  saved_point;
+    logic        saved_above;
     logic [16:0] saved_slope;
     logic        saved_valid;
     logic        current_nearer;
     logic [2:0]  final_band;
     logic [7:0]  final_point;
+    logic        final_above;
     logic [16:0] final_slope;
     logic        final_valid;
 
     assign current_nearer = !neighbour_pass || (point_valid && (!saved_valid || point < saved_point));
     assign final_band     = current_nearer ? band_candidate : saved_band;
     assign final_point    = current_nearer ? point : saved_point;
+    assign final_above    = current_nearer ? point_above : saved_above;
     assign final_slope    = current_nearer ? point_slope : saved_slope;
     assign final_valid    = current_nearer ? point_valid : saved_valid;
 
@@ -295,14 +301,18 @@ module qpll_ctrl (
     logic [21:0] target_scaled;   // 128 T against 64 D
     logic [2:0]  chosen_band;
     logic [7:0]  chosen_point;
+    logic        chosen_above;
     logic [16:0] chosen_slope;
     logic        chosen_valid;
     logic [2:0]  product_band;
     logic [7:0]  product_point;
+    logic        product_above;
     logic        product_valid;
     logic [8:0][21:0] multiples;   // (2j - 1) D for j = 1 to 8, then 17 D
     logic [2:0]  code_band;
     logic        code_point_ok;
+    logic [7:0]  code_point;
+    logic        code_above;
     logic        code_valid;
     logic [8:0]  fits;            // (2j - 1) D <= 2 T for j = 1 to 8, then 17 D <= 2 T
     logic [1:0]  solve_finished;
@@ -312,36 +322,56 @@ module qpll_ctrl (
     logic [2:0]  icp_code;
     logic        calibration_fails;
 
+    // HELD LOCK POINT
+    // Standby holds the lines at the chosen band's lock point. The point is in 0.3 V / 128 of vd
+    // and the level in 0.3 V / 64, so the level is the point halved and rounded.
+    logic [8:0]  point_rounded;
+    logic [6:0]  point_level;
+    logic        held_valid;
+    logic        held_above;
+    logic [6:0]  held_level;
+
+    assign point_rounded = {1'b0, code_point} + 9'd1;
+    assign point_level   = point_rounded[8] ? 7'd127 : point_rounded[7:1];
+
     assign target_scaled = {7'd0, trim_goal, 7'd0};
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             chosen_band    <= 3'd0;
             chosen_point   <= 8'd0;
+            chosen_above   <= 1'b0;
             chosen_slope   <= 17'd0;
             chosen_valid   <= 1'b0;
             product_band   <= 3'd0;
             product_point  <= 8'd0;
+            product_above  <= 1'b0;
             product_valid  <= 1'b0;
             multiples      <= '0;
             code_band      <= 3'd0;
             code_point_ok  <= 1'b0;
+            code_point     <= 8'd0;
+            code_above     <= 1'b0;
             code_valid     <= 1'b0;
             fits           <= 9'd0;
             solve_finished <= 2'd0;
         end else begin
             chosen_band    <= final_band;
             chosen_point   <= final_point;
+            chosen_above   <= final_above;
             chosen_slope   <= final_slope;
             chosen_valid   <= final_valid;
             product_band   <= chosen_band;
             product_point  <= chosen_point;
+            product_above  <= chosen_above;
             product_valid  <= chosen_valid;
             for (int j = 1; j <= 8; j++)
                 multiples[j-1] <= 22'(2 * j - 1) * 22'(chosen_slope);
             multiples[8]   <= 22'd17 * 22'(chosen_slope);
             code_band      <= product_band;
             code_point_ok  <= product_point <= POINT_LIMIT;
+            code_point     <= product_point;
+            code_above     <= product_above;
             code_valid     <= product_valid;
             for (int k = 0; k <= 8; k++)
                 fits[k] <= multiples[k] <= target_scaled;
@@ -370,7 +400,9 @@ module qpll_ctrl (
     logic        counting;
     logic [COUNT_BITS-1:0] window_length;
 
-    assign search_next   = (window_count <= search_window) ? (search_result | search_mask) : search_result;
+    // The divider's preset puts the first fb rise one fb period after the window opens, so the
+    // count is rounded down and a band at or below the target counts less than the window.
+    assign search_next   = (window_count < search_window) ? (search_result | search_mask) : search_result;
     assign counting      = state == SEARCH || state == TRIM_MID || state == TRIM_HIGH || state == TRIM_LOW;
     assign window_length = (state == SEARCH) ? search_window : trim_window;
 
@@ -397,6 +429,7 @@ module qpll_ctrl (
             neighbour_pass   <= 1'b0;
             saved_band       <= 3'd0;
             saved_point      <= 8'd0;
+            saved_above      <= 1'b0;
             saved_slope      <= 17'd0;
             saved_valid      <= 1'b0;
             count_mid        <= '0;
@@ -406,6 +439,9 @@ module qpll_ctrl (
             fb_start         <= '0;
             last_count       <= 8'd0;
             codes_valid      <= 1'b0;
+            held_valid       <= 1'b0;
+            held_above       <= 1'b0;
+            held_level       <= LEVEL_TRIM;
             cal_fail         <= 1'b0;
             detector_restart <= 1'b0;
             prescale         <= 7'd0;
@@ -437,10 +473,13 @@ module qpll_ctrl (
                     detector_restart <= 1'b1;
                     prescale         <= 7'd0;
                     elapsed_us       <= 8'd0;
-                end else if (state == WAKE || state == PUMP_ON) begin
-                    // Back to WAKE, so cp_en falls and a whole pump window follows the gap.
+                end else if (state == WAKE) begin
                     state <= WAKE;
                     timer <= 16'(OSC_START - 1);
+                end else if (state == PUMP_ON) begin
+                    // Back to PREPARE, so cp_en falls and a whole pump window follows the gap.
+                    state <= PREPARE;
+                    timer <= 16'(HOLD_SETTLE - 1);
                 end else begin
                     state <= START;
                     timer <= 16'(HOLD_SETTLE - 1);
@@ -460,6 +499,7 @@ module qpll_ctrl (
                     START: begin
                         // Settings are taken here, so a write during the calibration waits for the next one.
                         codes_valid      <= 1'b0;
+                        held_valid       <= 1'b0;
                         cal_fail         <= 1'b0;
                         neighbour_pass   <= 1'b0;
                         phase            <= SETTLE;
@@ -560,6 +600,7 @@ module qpll_ctrl (
                         if (try_neighbour) begin
                             saved_band     <= band_candidate;
                             saved_point    <= point;
+                            saved_above    <= point_above;
                             saved_slope    <= point_slope;
                             saved_valid    <= point_valid;
                             neighbour_pass <= 1'b1;
@@ -576,6 +617,9 @@ module qpll_ctrl (
                                 band_select <= code_band;
                                 icp_select  <= force_icp_set ? icp_override_set : icp_code;
                                 codes_valid <= 1'b1;
+                                held_valid  <= 1'b1;
+                                held_above  <= code_above;
+                                held_level  <= point_level;
                                 state       <= PREPARE;
                             end
                         end
@@ -591,21 +635,30 @@ module qpll_ctrl (
                     end
 
                     // The pump's top sources start slower than its tails, and enabling it with the
-                    // hold release dips the common mode of the lines. The pump therefore runs into
-                    // the held lines for 1 us first, with the detector still in reset.
+                    // hold release dips the common mode of the lines. After the trims the pump
+                    // therefore runs into the held lines for 1 us first, with the detector in reset.
                     PUMP_ON: begin
-                        if (timer == 16'd0)
+                        if (timer == 16'd0) begin
                             state <= RELEASE;
-                        else
+                            timer <= 16'(RELEASE_CYCLES - 1);
+                        end else begin
                             timer <= timer - 16'd1;
+                        end
                     end
 
+                    // The first fb rise comes one fb period after the release and needs two more
+                    // edges through the synchroniser, so the lock window takes its baseline once
+                    // the count difference has settled.
                     RELEASE: begin
-                        state            <= ACQUIRE;
-                        slipped          <= 1'b0;
-                        detector_restart <= 1'b1;
-                        prescale         <= 7'd0;
-                        elapsed_us       <= 8'd0;
+                        if (timer != 16'd0) begin
+                            timer <= timer - 16'd1;
+                        end else begin
+                            state            <= ACQUIRE;
+                            slipped          <= 1'b0;
+                            detector_restart <= 1'b1;
+                            prescale         <= 7'd0;
+                            elapsed_us       <= 8'd0;
+                        end
                     end
 
                     ACQUIRE: begin
@@ -645,8 +698,9 @@ module qpll_ctrl (
                         if (timer != 16'd0) begin
                             timer <= timer - 16'd1;
                         end else if (codes_valid) begin
-                            state <= PUMP_ON;
-                            timer <= 16'(PUMP_LEAD - 1);
+                            // the pump ran through standby, so no lead
+                            state <= RELEASE;
+                            timer <= 16'(RELEASE_CYCLES - 1);
                         end else begin
                             state <= START;
                             timer <= 16'(HOLD_SETTLE - 1);
@@ -661,43 +715,63 @@ module qpll_ctrl (
 
     // ANALOG CONTROLS
     // Decoded from the state one cycle late, so that every control is a flop output. hold and
-    // pfd_rst change on the same edge, and the detector stays in reset whenever hold is not 00.
-    // cp_en leads the hold release by PUMP_LEAD cycles at hold 01 and is low at every other hold.
-    logic pfd_rst_q;
+    // loop_closed change on the same edge, and the detector stays in reset whenever hold is not 00.
+    // cp_en is low at hold 10 and 11 except while standby holds the lines at the lock point.
+    logic       loop_closed;
+    logic       detector_free;
+    logic       held_standby;
+    logic [1:0] standby_hold;
+
+    assign held_standby = (state == STANDBY || state == WAKE) && codes_valid;
+    assign standby_hold = !held_valid ? HOLD_MID : held_above ? HOLD_HIGH : HOLD_LOW;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            band      <= 3'd0;
-            icp       <= 3'd4;
-            hold      <= HOLD_MID;
-            pfd_rst_q <= 1'b1;
-            cp_en     <= 1'b0;
-            osc_en    <= 1'b0;
-            div_en    <= 1'b0;
-            buf_en    <= 1'b0;
-            div_rst_n <= 1'b0;
+            band        <= 3'd0;
+            icp         <= 3'd4;
+            hold        <= HOLD_MID;
+            level       <= LEVEL_TRIM;
+            loop_closed <= 1'b0;
+            cp_en       <= 1'b0;
+            osc_en      <= 1'b0;
+            div_en      <= 1'b0;
+            buf_en      <= 1'b0;
+            div_rst_n   <= 1'b0;
         end else begin
-            band      <= band_select;
-            icp       <= icp_select;
-            osc_en    <= state != BIAS && state != STANDBY;
-            div_en    <= state != BIAS && state != STANDBY;
-            buf_en    <= state != BIAS && state != STANDBY;
-            pfd_rst_q <= !(state == ACQUIRE || state == LOCKED);
-            cp_en     <= state == PUMP_ON || state == RELEASE || state == ACQUIRE || state == LOCKED;
-            div_rst_n <= state == RELEASE || state == ACQUIRE || state == LOCKED
-                         || (counting && phase == COUNT);
+            band        <= band_select;
+            icp         <= icp_select;
+            osc_en      <= state != BIAS && state != STANDBY;
+            div_en      <= state != BIAS && state != STANDBY;
+            buf_en      <= state != BIAS && state != STANDBY;
+            loop_closed <= state == RELEASE || state == ACQUIRE || state == LOCKED;
+            cp_en       <= state == PUMP_ON || state == RELEASE || state == ACQUIRE || state == LOCKED
+                           || held_standby;
+            div_rst_n   <= state == RELEASE || state == ACQUIRE || state == LOCKED
+                           || (counting && phase == COUNT);
+            level       <= (held_standby && held_valid) ? held_level : LEVEL_TRIM;
             case (state)
                 TRIM_HIGH:                 hold <= HOLD_HIGH;
                 TRIM_LOW, SOLVE, CHOOSE:   hold <= HOLD_LOW;
                 RELEASE, ACQUIRE, LOCKED:  hold <= HOLD_LOOP;
+                STANDBY, WAKE:             hold <= held_standby ? standby_hold : HOLD_MID;
                 default:                   hold <= HOLD_MID;
             endcase
         end
     end
 
+    // The detector leaves reset on the falling edge after the release, so its first edges are the
+    // next reference rise and the first fb rise. It returns to reset on the rising edge that
+    // moves the hold, because the AND follows loop_closed down at once.
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            detector_free <= 1'b0;
+        else
+            detector_free <= loop_closed;
+    end
+
     // The detector is also reset straight from ref_lost, so the filter keeps its charge
     // through a reference gap and the loop resumes near its lock point.
-    assign pfd_rst = pfd_rst_q | ref_lost;
+    assign pfd_rst = !(loop_closed && detector_free) || ref_lost;
 
     // LOCK AND LOSS OF LOCK
     logic lock_clear_n;

@@ -3,10 +3,11 @@ import json
 import os
 
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import ReadOnly, Timer
+import cocotb
+from cocotb.triggers import FallingEdge, ReadOnly, Timer
 
 from pirouette.model import Controls, LoopParameters, PhaseDomainLoop
-from predict import nearest_band, trim_outcomes
+from predict import FIRST_FB_CYCLES, HOLD_LEVEL, nearest_band, trim_outcomes
 
 PERIOD_PS = 10_000
 REFMON_TRIP_PS = 30_000       # refmon stand-in: ref_lost after the last rising edge
@@ -38,12 +39,16 @@ STATES = ("BIAS", "START", "SEARCH", "TRIM_MID", "TRIM_HIGH", "TRIM_LOW", "SOLVE
 STATE = {name: code for code, name in enumerate(STATES)}
 CALIBRATING = {STATE[name] for name in ("SEARCH", "TRIM_MID", "TRIM_HIGH", "TRIM_LOW", "SOLVE", "CHOOSE")}
 
-OUTPUTS = ("band", "icp", "hold", "pfd_rst", "cp_en", "osc_en", "div_en", "buf_en",
+OUTPUTS = ("band", "icp", "hold", "level", "pfd_rst", "cp_en", "osc_en", "div_en", "buf_en",
            "div_rst_n", "lock", "lol", "status", "reg_rdata")
-RESET_OUTPUTS = {"hold": 1, "pfd_rst": 1, "cp_en": 0, "osc_en": 0, "div_en": 0, "buf_en": 0,
+RESET_OUTPUTS = {"hold": 1, "level": 64, "pfd_rst": 1, "cp_en": 0, "osc_en": 0, "div_en": 0, "buf_en": 0,
                  "div_rst_n": 0, "lock": 0, "lol": 0, "status": 0}
 
-PUMP_LEAD = 100               # reference cycles of pump at hold 01 before every release
+PUMP_LEAD = 100               # reference cycles of pump at hold 01 before a cold release
+OSC_START = 16                # reference cycles of WAKE before the release from standby
+GAP_RESTART = 4               # edges after a reference gap before WAKE starts again
+LEVEL_TRIM = 64               # the level of the trim holds, vd = +-0.3 V
+HELD = (STATE["STANDBY"], STATE["WAKE"])
 
 DEFAULT_TRIM_TARGET = 137     # (code + 1) times the count difference over 2048 cycles
 DEFAULT_TRIM_LOG2 = 11
@@ -58,7 +63,8 @@ class Bench:
         self.dut = dut
         self.name = name
         self.curves = curves
-        self.parameters = LoopParameters.typical()
+        self.parameters = LoopParameters.typical(first_fb_cycles=FIRST_FB_CYCLES)
+        self.held_parameters = {LEVEL_TRIM: self.parameters}
         self.loop = PhaseDomainLoop(self.parameters, curves, **loop_options)
         self.handles = {signal: getattr(dut, signal) for signal in OUTPUTS}
         self.origin_ps = None
@@ -84,10 +90,10 @@ class Bench:
         self.failures = []
         self.notes = []
         self.timeline = []
-        self.last_hold = None
-        self.pump_lead = 0
-        self.releases = []
-        self.released = False
+        self.reset_rule()
+        self.pfd_falls = []
+        self.release_ps = None
+        cocotb.start_soon(self.watch_detector())
 
     def new_loop(self, curves=None, **loop_options):
         """A fresh plant for the next run of a scenario."""
@@ -222,37 +228,102 @@ class Bench:
         self.expect(not unknown, f"unknown output bits on {', '.join(unknown)}")
         return values
 
+    def reset_rule(self):
+        self.last_values = None
+        self.last_driving = None
+        self.pump_lead = 0
+        self.wake_cycles = 0
+        self.wake_gap = False
+        self.asleep = None
+        self.releases = []
+        self.released = False
+
     def check_release_rule(self, values):
-        """Detector in reset and pump off whenever hold is not 00, except for the pump window at hold 01
-        that must precede every release (design review, R7 and T5)."""
-        hold, pfd_rst, cp_en = values["hold"], values["pfd_rst"], values["cp_en"]
+        """The hold, level, pump, detector and divider rules of every cycle and every release
+        (design review, R7, T5 and V1 to V3).
+
+        Outputs are decoded from the state of the cycle before, so the status read one cycle
+        earlier names the state that drives them.
+        """
+        last = self.last_values
+        driving = last["status"] if last is not None else None
+        hold, level, pfd_rst, cp_en = values["hold"], values["level"], values["pfd_rst"], values["cp_en"]
+        held = driving in HELD
         if hold != 0:
             self.expect(pfd_rst == 1, f"hold {hold:02b} with pfd_rst 0")
-            self.expect(hold == 1 or cp_en == 0, f"hold {hold:02b} with cp_en 1")
+        if hold in (2, 3) and cp_en:
+            self.expect(held, f"hold {hold:02b} with cp_en 1 outside standby")
+        if level != LEVEL_TRIM:
+            self.expect(held and hold in (2, 3) and cp_en,
+                        f"level {level} at hold {hold:02b} with cp_en {cp_en} outside the standby hold")
 
-        # pump window, counted in reference cycles only
-        if hold == 1 and cp_en:
+        # pump lead of a cold release, counted in reference cycles only
+        if hold == 1 and cp_en and not held:
             if self.reference_on:
                 self.pump_lead += 1
             self.expect(self.pump_lead <= PUMP_LEAD,
                         f"cp_en high at hold 01 for {self.pump_lead} cycles, window {PUMP_LEAD}")
-        elif hold == 0 and self.last_hold not in (None, 0):
-            self.expect(self.last_hold == 1 and self.pump_lead == PUMP_LEAD,
-                        f"hold released from {self.last_hold:02b} after {self.pump_lead} cycles of pump, "
-                        f"expected {PUMP_LEAD} at hold 01")
-            self.expect(cp_en == 1 and pfd_rst == 1,
-                        f"release with cp_en {cp_en} and pfd_rst {pfd_rst}, expected the pump on and the "
-                        f"detector in reset")
-            self.releases.append(self.cycle)
-            self.pump_lead = 0
-        else:
+        elif hold != 0:
             self.pump_lead = 0
 
-        # detector out of reset on the edge after the release
+        # standby hold, kept through WAKE
+        if driving == STATE["STANDBY"]:
+            self.asleep = (hold, level, cp_en)
+            self.wake_cycles = 0
+            self.wake_gap = False
+        elif driving == STATE["WAKE"]:
+            awake = (values["osc_en"], values["div_en"], values["buf_en"], values["div_rst_n"])
+            self.expect(awake == (1, 1, 1, 0), f"osc_en, div_en, buf_en and div_rst_n {awake} in WAKE")
+            self.expect(self.asleep is None or (hold, level, cp_en) == self.asleep,
+                        f"hold {hold:02b}, level {level}, cp_en {cp_en} in WAKE, standby held {self.asleep}")
+            if self.reference_on:
+                self.wake_cycles += 1
+            else:
+                self.wake_cycles = 0
+                self.wake_gap = True
+
+        # the release
+        if hold == 0 and last is not None and last["hold"] != 0:
+            if self.last_driving == STATE["WAKE"]:
+                window = range(OSC_START, OSC_START + GAP_RESTART + 1) if self.wake_gap else (OSC_START,)
+                self.expect(self.wake_cycles in window and last["cp_en"] == 1,
+                            f"release after {self.wake_cycles} cycles of WAKE with cp_en {last['cp_en']}, "
+                            f"expected {OSC_START} with the pump on")
+            else:
+                self.expect(last["hold"] == 1 and self.pump_lead == PUMP_LEAD,
+                            f"hold released from {last['hold']:02b} after {self.pump_lead} cycles of pump, "
+                            f"expected {PUMP_LEAD} at hold 01")
+            self.expect(last["div_rst_n"] == 0, "divider running before the release")
+            self.expect(cp_en == 1 and pfd_rst == 1 and values["div_rst_n"] == 1 and level == LEVEL_TRIM,
+                        f"release with cp_en {cp_en}, pfd_rst {pfd_rst}, div_rst_n {values['div_rst_n']} and "
+                        f"level {level}, expected the pump on, the detector in reset and the divider released")
+            self.releases.append(self.cycle)
+            self.pump_lead = 0
+            self.asleep = None
+
+        # detector out of reset from the falling edge of the release cycle
         if self.released and hold == 0 and self.reference_on and not self.ref_lost:
             self.expect(pfd_rst == 0, "detector still in reset one cycle after the release")
         self.released = bool(self.releases) and self.releases[-1] == self.cycle
-        self.last_hold = hold
+        self.last_values = values
+        self.last_driving = driving
+
+    async def watch_detector(self):
+        while True:
+            await FallingEdge(self.dut.pfd_rst)
+            self.pfd_falls.append(int(get_sim_time("ps")))
+
+    def check_detector_release(self, start):
+        """pfd_rst falls exactly on the falling reference edge of the release cycle."""
+        if self.release_ps is None:
+            return
+        release, self.release_ps = self.release_ps, None
+        if self.ref_lost or not self.reference_on:
+            return
+        falls = [time for time in self.pfd_falls if release < time <= start]
+        self.expect(falls == [release + PERIOD_PS // 2],
+                    f"pfd_rst fell at {[time - release for time in falls]} ps after the release edge, "
+                    f"expected {PERIOD_PS // 2} ps")
 
     def expect_reset_outputs(self, when):
         values = self.read_outputs()
@@ -260,10 +331,17 @@ class Bench:
         self.expect(not wrong, f"{when}: outputs not at their reset levels ({', '.join(wrong)})")
 
     def controls(self, values):
+        """The model's controls, with its hold level set from the level code."""
+        hold, level = values["hold"], values["level"]
+        if hold in (2, 3) and level == 0:
+            hold = 1
+        if level not in self.held_parameters:
+            self.held_parameters[level] = self.parameters.with_values(hold_level=HOLD_LEVEL * level / LEVEL_TRIM)
+        self.loop.parameters = self.held_parameters[level]
         return Controls(
             band=values["band"],
             icp=values["icp"],
-            hold=values["hold"],
+            hold=hold,
             detector_reset=bool(values["pfd_rst"]),
             pump_enabled=bool(values["cp_en"]),
             oscillator_enabled=bool(values["osc_en"]),
@@ -296,7 +374,10 @@ class Bench:
         await ReadOnly()
         values = self.read_outputs()
         self.outputs = values
+        self.check_detector_release(start)
         self.check_release_rule(values)
+        if self.released:
+            self.release_ps = start
         self.expect(values["status"] < len(STATES), f"status {values['status']} is no state")
 
         if self.origin_ps is None:
@@ -322,6 +403,23 @@ class Bench:
         self.next_ps = start + PERIOD_PS
         await Timer(1, "ps")
         self.now_ps = start + 1
+        return values
+
+    async def idle(self, cycles):
+        """A stretch of cycles without a reference, run as one step of the model and one bench step.
+
+        The outputs must not move while the reference is stopped.
+        """
+        assert not self.reference_on and cycles > 1
+        before = await self.step()
+        start = self.next_ps
+        span = (cycles - 1) * PERIOD_PS
+        await self.run_events(start + span - PERIOD_PS // 2)
+        values = self.read_outputs()
+        moved = [name for name in OUTPUTS if name not in ("lol", "reg_rdata") and values[name] != before[name]]
+        self.expect(not moved, f"outputs {', '.join(moved)} moved without a reference")
+        self.loop.advance(None, self.controls(values), span * 1e-12)
+        self.next_ps = start + span
         return values
 
     async def run(self, cycles, until=None):

@@ -7,6 +7,13 @@ from pirouette.model import TuningCurves
 ROOT = Path(__file__).resolve().parents[2]
 TARGET_HZ = 3.2e9
 HOLD_LEVEL = 0.3
+POINT_STEPS = 128             # the controller's lock point in 0.3 V / 128
+
+# The divider is preset so that fb first rises one fb period after its release, which the
+# bench takes as 33 oscillator cycles (32 after the first div4 rise). A window of N oscillator
+# cycles then counts floor((N - 1) / 32).
+FIRST_FB_CYCLES = 33
+COUNT_LAG = (FIRST_FB_CYCLES - 32) / 32
 
 
 def curves_for(corner):
@@ -78,11 +85,11 @@ def solve_counts(low, middle, high, window, target):
 
 
 def trim_outcomes(curves, band, trim_log2, target, offset_hz=0.0):
-    """Lock points and codes for every rounding of the three counts (each one up or down)."""
+    """Lock points and codes for every rounding of the three counts (the divider's count or one more)."""
     window = 1 << trim_log2
     ideal = trim_counts(curves, band, trim_log2, offset_hz)
     points, codes = [], set()
-    for phases in itertools.product((0.0, 0.999), repeat=3):
+    for phases in itertools.product((-COUNT_LAG, 1.0 - COUNT_LAG), repeat=3):
         counts = [math.floor(value + phase) for value, phase in zip(ideal, phases)]
         vd, code = solve_counts(*counts, window, target)
         if vd is not None:
@@ -90,3 +97,20 @@ def trim_outcomes(curves, band, trim_log2, target, offset_hz=0.0):
         if code is not None:
             codes.add(code)
     return points, codes
+
+
+def held_levels(curves, band, trim_log2, target, offset_hz=0.0):
+    """hold and level codes of the standby hold for every rounding of the three counts.
+
+    The controller keeps n = floor(128 |x|) and holds at level round(n / 2), on hold 10 for a
+    lock point above vd = 0 and hold 11 otherwise.
+    """
+    points, _ = trim_outcomes(curves, band, trim_log2, target, offset_hz)
+    levels = set()
+    for vd in points:
+        steps = math.floor(POINT_STEPS * abs(vd) / HOLD_LEVEL + 1e-9)
+        level = min((steps + 1) // 2, 127)
+        levels.add((2 if vd > 0 else 3, level))
+        if steps <= 1:
+            levels.add((2 if vd <= 0 else 3, level))
+    return levels

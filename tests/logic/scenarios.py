@@ -4,9 +4,10 @@ import os
 import cocotb
 
 from harness import (BAND_FOUND, BAND_OVERRIDE, CALIBRATING, CLEAR_LOL, CONTROL, DEFAULT_TRIM_LOG2,
-                     DEFAULT_TRIM_TARGET, FORCE_BAND, FORCE_ICP, ICP_FOUND, ICP_OVERRIDE, LAST_COUNT, PERIOD_PS,
-                     RELOCK_TIMEOUT, SEARCH_LOG2, SKIP_TRIM, STATE, STATUS, TRIM_LOG2, TRIM_TARGET, Bench)
-from predict import ROOT, TARGET_HZ, curves_for, lock_point, nearest_band, trim_outcomes
+                     DEFAULT_TRIM_TARGET, FORCE_BAND, FORCE_ICP, ICP_FOUND, ICP_OVERRIDE, LAST_COUNT, OSC_START,
+                     PERIOD_PS, RELOCK_TIMEOUT, SEARCH_LOG2, SKIP_TRIM, STATE, STATUS, TRIM_LOG2, TRIM_TARGET, Bench)
+from predict import (HOLD_LEVEL, ROOT, TARGET_HZ, curves_for, held_levels, lock_point, nearest_band,
+                     trim_outcomes)
 
 LOCK_WINDOW = 1024
 CYCLES_PER_US = 100
@@ -21,6 +22,13 @@ SHORT = [(TRIM_LOG2, SHORT_TRIM_LOG2), (TRIM_TARGET, SHORT_TRIM_TARGET)]
 
 COLD_LOCK_CYCLES = 19_000     # default windows with the neighbour trimmed take about 15,500
 SHORT_LOCK_CYCLES = 9_000
+
+# Wake from standby in reference cycles: the standby pin falls half a cycle before an edge,
+# passes the synchroniser and the state change, WAKE runs OSC_START cycles, and the release
+# opens the hold. A clean relock is declared a fixed number of cycles after the release.
+WAKE_TO_RELEASE = 3 + OSC_START
+RELEASE_TO_LOCK = 1029
+LEVEL_VOLTS = HOLD_LEVEL / 64
 
 
 def scenario(function):
@@ -284,6 +292,9 @@ async def expect_no_false_lock(bench, cycles, reason, after_lol=8000):
             lol_dropped = bench.cycle
         if first_lol is not None and (values["status"] == STATE["START"] or bench.cycle - first_lol >= after_lol):
             break
+        if first_lock is None and values["status"] == STATE["START"] and bench.releases[-1:] >= [start]:
+            bench.note(f"{reason}: full calibration {bench.cycle - start} cycles in, without a lock")
+            break
         if first_lock is not None and first_lol is None and bench.cycle - first_lock > 4 * LOCK_WINDOW:
             break
 
@@ -464,28 +475,68 @@ async def reference_absent(dut, opened):
 
 # 7. STANDBY WITH A RELOCK FROM THE HELD CODES
 
-async def enter_standby(bench, cycles):
+async def enter_standby(bench, cycles, offset_hz=0.0, trim_log2=SHORT_TRIM_LOG2, trim_target=SHORT_TRIM_TARGET):
+    """Standby with valid codes: blocks off, pump on, lines held at the calibrated lock point.
+
+    Returns the band, the pump code and the hold and level held.
+    """
     band, icp = bench.outputs["band"], bench.outputs["icp"]
     await bench.standby(1)
     await bench.run(cycles)
     values = bench.outputs
-    asleep = {"osc_en": 0, "div_en": 0, "buf_en": 0, "cp_en": 0, "pfd_rst": 1, "hold": 1,
-              "div_rst_n": 0, "lock": 0, "band": band, "icp": icp, "status": STATE["STANDBY"]}
+    asleep = {"osc_en": 0, "div_en": 0, "buf_en": 0, "cp_en": 1, "pfd_rst": 1, "div_rst_n": 0, "lock": 0,
+              "band": band, "icp": icp, "status": STATE["STANDBY"]}
     wrong = [f"{name} {values[name]}" for name, level in asleep.items() if values[name] != level]
     bench.expect(not wrong, f"outputs in standby: {', '.join(wrong)}")
-    return band, icp
+    held = (values["hold"], values["level"])
+    expected = held_levels(bench.curves, band, trim_log2, trim_target, offset_hz)
+    bench.expect(held in expected, f"standby holds hold {held[0]:02b} at level {held[1]}, expected one of "
+                                   f"{sorted(expected)} from the counts")
+    true_vd = lock_point(bench.curves, band, offset_hz)
+    held_vd = (1 if held[0] == 2 else -1) * held[1] * LEVEL_VOLTS
+    bench.note(f"standby holds vd {held_vd:+.4f} V (hold {held[0]:02b}, level {held[1]}) in band {band}, "
+               f"lock point {true_vd:+.4f} V on the curves")
+    return band, icp, held
+
+
+async def wake(bench, cycles=TIMEOUT_FLOOR + 300):
+    """Standby falls, and the relock is awaited. Returns the cycle at which standby fell and the lock cycle."""
+    await bench.standby(0)
+    fell = bench.cycle
+    taken = await bench.until_lock(cycles)
+    woken = [cycle for cycle in bench.releases if cycle >= fell]
+    if bench.expect(len(woken) == 1, f"{len(woken)} releases after standby fell, expected one"):
+        risen = next((cycle for cycle in range(fell, bench.cycle) if bench.enables[cycle][0]), None)
+        bench.note(f"wake: osc_en high {risen - fell if risen is not None else None} and the release "
+                   f"{woken[0] - fell} edges after the first edge that sees standby low")
+        bench.expect(woken[0] - fell == WAKE_TO_RELEASE,
+                     f"release {woken[0] - fell} edges after standby fell, expected {WAKE_TO_RELEASE}")
+    if not bench.expect(taken is not None, "no relock from the held codes"):
+        return fell, None
+    bench.note(f"relock declared {bench.cycle - fell} cycles after standby fell"
+               + (f", {bench.cycle - 1 - woken[0]} after the release" if len(woken) == 1 else ""))
+    bench.expect(not bench.states_seen(fell) & CALIBRATING, "a search ran on a relock that should hold")
+    return fell, bench.cycle
+
+
+def expect_clean_relock(bench, fell, locked):
+    """A relock that never slips is declared RELEASE_TO_LOCK cycles after the release (V4, V5)."""
+    woken = [cycle for cycle in bench.releases if cycle >= fell]
+    if locked is not None and woken:
+        bench.expect(locked - 1 - woken[0] == RELEASE_TO_LOCK,
+                     f"relock declared {locked - 1 - woken[0]} cycles after the release, expected {RELEASE_TO_LOCK}")
 
 
 @scenario
 async def standby_relock(dut, opened):
-    """2 us of standby in lock (tt), then a relock from the held codes."""
+    """2 us of standby in lock (tt), then a relock from the held lock point and codes."""
     bench = open_bench(dut, opened, "standby_relock")
     if await calibrate_and_lock(bench, SHORT) is None:
         return
-    band, icp = await enter_standby(bench, 200)
+    band, icp, _ = await enter_standby(bench, 200)
 
     await bench.standby(0)
-    release = bench.cycle
+    fell = bench.cycle
     settled = None
     for _ in range(TIMEOUT_FLOOR + 300):
         values = await bench.step()
@@ -498,14 +549,17 @@ async def standby_relock(dut, opened):
         if values["lock"]:
             break
     if bench.expect(bench.outputs["lock"] == 1, "no relock from the held codes"):
-        bench.note(f"relock declared {bench.cycle - release} cycles after standby fell")
-    woken = [cycle for cycle in bench.releases if cycle >= release]
+        bench.note(f"relock declared {bench.cycle - fell} cycles after standby fell")
+    woken = [cycle for cycle in bench.releases if cycle >= fell]
     if bench.expect(len(woken) == 1, f"{len(woken)} releases after standby fell, expected one"):
-        bench.note(f"hold released {woken[0] - release} cycles after standby fell")
+        bench.note(f"hold released {woken[0] - fell} cycles after standby fell")
+        bench.expect(woken[0] - fell == WAKE_TO_RELEASE,
+                     f"release {woken[0] - fell} edges after standby fell, expected {WAKE_TO_RELEASE}")
     if settled is not None:
-        bench.note(f"phase error within 20 ps from {settled - release} cycles after standby fell (model)")
-    bench.expect(not bench.states_seen(release) & CALIBRATING, "a search ran on a relock that should hold")
+        bench.note(f"phase error within 20 ps from {settled - fell} cycles after standby fell (model)")
+    bench.expect(not bench.states_seen(fell) & CALIBRATING, "a search ran on a relock that should hold")
     bench.expect((bench.outputs["band"], bench.outputs["icp"]) == (band, icp), "codes changed by standby")
+    expect_clean_relock(bench, fell, bench.cycle)
     await bench.check_locked()
 
 
@@ -515,60 +569,162 @@ async def standby_reference_gap(dut, opened):
     bench = open_bench(dut, opened, "standby_reference_gap")
     if await calibrate_and_lock(bench, SHORT) is None:
         return
-    band, icp = await enter_standby(bench, 100)
+    band, icp, held = await enter_standby(bench, 100)
     bench.reference_on = False
     await bench.run(100)
     bench.expect(bench.outputs["lol"] == 1 and bench.outputs["lock"] == 0, "lol or lock wrong in the gap")
+    bench.expect((bench.outputs["hold"], bench.outputs["level"], bench.outputs["cp_en"]) == held + (1,),
+                 "standby hold moved in the gap")
     bench.reference_on = True
     await bench.run(100)
     bench.expect(bench.outputs["status"] == STATE["STANDBY"], "standby left during the gap")
 
-    await bench.standby(0)
-    release = bench.cycle
-    taken = await bench.until_lock(TIMEOUT_FLOOR + 300)
-    if bench.expect(taken is not None, "no relock after standby with a gap"):
-        bench.note(f"relock declared {bench.cycle - release} cycles after standby fell")
-    bench.expect(not bench.states_seen(release) & CALIBRATING, "a search ran after standby with a gap")
+    fell, locked = await wake(bench)
     bench.expect((bench.outputs["band"], bench.outputs["icp"]) == (band, icp), "codes changed")
     bench.expect(bench.outputs["lol"] == 1, "lol from the gap not kept")
+    expect_clean_relock(bench, fell, locked)
     await bench.write(CONTROL, CLEAR_LOL)
     await bench.check_locked()
 
 
 @scenario
 async def wake_reference_gap(dut, opened):
-    """A 500 ns reference gap in the pump window of a wake from 1 us of standby (tt)."""
+    """A 500 ns reference gap that starts 5 cycles into WAKE after 1 us of standby (tt)."""
     bench = open_bench(dut, opened, "wake_reference_gap")
     if await calibrate_and_lock(bench, SHORT) is None:
         return
-    band, icp = await enter_standby(bench, 100)
+    band, icp, held = await enter_standby(bench, 100)
 
     await bench.standby(0)
-    wake = bench.cycle
-    taken = await bench.run(100, until=lambda values: values["status"] == STATE["PUMP_ON"])
-    if not bench.expect(taken is not None, "no pump window after standby fell"):
+    fell = bench.cycle
+    taken = await bench.run(10, until=lambda values: values["status"] == STATE["WAKE"])
+    if not bench.expect(taken is not None, "no WAKE after standby fell"):
         return
-    await bench.run(50)
-    bench.expect(bench.outputs["cp_en"] == 1 and bench.outputs["hold"] == 1, "pump not on in its window")
+    await bench.run(5)
     bench.reference_on = False
     await bench.run(50)
     bench.reference_on = True
 
-    # the gap must end the window and send the sequencer back to WAKE
-    taken = await bench.run(10, until=lambda values: values["status"] == STATE["WAKE"])
-    if bench.expect(taken is not None, "no return to WAKE after a gap in the pump window"):
-        await bench.step()
-        bench.expect(bench.outputs["cp_en"] == 0, "cp_en still high after the gap")
-
+    # WAKE starts again once the gap has passed the synchroniser, with the hold and pump kept
+    back = bench.cycle
+    await bench.run(OSC_START)
+    bench.expect(not [cycle for cycle in bench.releases if cycle >= fell], "release within OSC_START of the gap")
+    bench.expect((bench.outputs["hold"], bench.outputs["level"], bench.outputs["cp_en"]) == held + (1,),
+                 "standby hold or pump changed by the gap in WAKE")
     taken = await bench.until_lock(TIMEOUT_FLOOR + 300)
-    if bench.expect(taken is not None, "no relock after a gap in the pump window"):
-        bench.note(f"relock declared {bench.cycle - wake} cycles after standby fell")
-    woken = [cycle for cycle in bench.releases if cycle >= wake]
-    bench.expect(len(woken) == 1, f"{len(woken)} releases after standby fell, expected one")
-    bench.expect(not bench.states_seen(wake) & CALIBRATING, "a search ran after a gap in the pump window")
+    if bench.expect(taken is not None, "no relock after a gap in WAKE"):
+        bench.note(f"relock declared {bench.cycle - back} cycles after the reference returned")
+    woken = [cycle for cycle in bench.releases if cycle >= fell]
+    if bench.expect(len(woken) == 1, f"{len(woken)} releases after standby fell, expected one"):
+        bench.note(f"release {woken[0] - back} cycles after the reference returned")
+    bench.expect(not bench.states_seen(fell) & CALIBRATING, "a search ran after a gap in WAKE")
     bench.expect((bench.outputs["band"], bench.outputs["icp"]) == (band, icp), "codes changed")
     await bench.write(CONTROL, CLEAR_LOL)
     await bench.check_locked()
+
+
+# 8. STANDBY AT THE LOCK POINT
+
+@scenario
+async def relock_range_ends(dut, opened):
+    """Lock points at +0.55 V in band 7 and -0.56 V in band 0 on the curves (tt, default windows),
+    each locked, held in standby for 2 us and relocked from the held level.
+
+    Band 7 at +0.56 V reads beyond the 0.56 V limit once the counts are rounded down.
+    """
+    bench = open_bench(dut, opened, "relock_range_ends")
+    curves = bench.curves
+    for band, vd in ((7, 0.55), (0, -0.56)):
+        offset = TARGET_HZ - curves.frequency(band, vd)
+        best, _ = nearest_band(curves, offset)
+        bench.expect(best == band, f"bench error: band {best} nearest for a lock point of {vd:+.2f} V")
+        bench.new_loop(frequency_offset_hz=offset)
+        if await calibrate_and_lock(bench, [], offset_hz=offset, trim_log2=DEFAULT_TRIM_LOG2,
+                                    trim_target=DEFAULT_TRIM_TARGET, cycles=COLD_LOCK_CYCLES) is None:
+            continue
+        bench.expect(bench.outputs["band"] == band, f"band {bench.outputs['band']}, expected band {band}")
+        _, _, held = await enter_standby(bench, 200, offset_hz=offset, trim_log2=DEFAULT_TRIM_LOG2,
+                                         trim_target=DEFAULT_TRIM_TARGET)
+        bench.expect(held[0] == (2 if vd > 0 else 3), f"hold {held[0]:02b} for a lock point at {vd:+.2f} V")
+        fell, locked = await wake(bench)
+        expect_clean_relock(bench, fell, locked)
+        if locked is not None:
+            await bench.check_locked()
+
+
+@scenario
+async def held_band_short(dut, opened):
+    """Lock at tt, standby, then the oscillator moves so that the held band tops out 10 MHz short of
+    the target. The wake must never show lock and must fall back to a search (V4)."""
+    bench = open_bench(dut, opened, "held_band_short")
+    if await calibrate_and_lock(bench, SHORT) is None:
+        return
+    band, _, _ = await enter_standby(bench, 100)
+    offset = TARGET_HZ - 10e6 - bench.curves.frequency(band, bench.curves.vd_range)
+    bench.loop.frequency_offset_hz += offset
+    best, points = nearest_band(bench.curves, offset)
+    bench.note(f"held band {band}, offset {offset / 1e6:+.1f} MHz, band {best} now locks at {points[best]:+.3f} V")
+
+    await bench.standby(0)
+    fell = bench.cycle
+    taken = await bench.run(3 * TIMEOUT_FLOOR, until=lambda values: values["status"] == STATE["START"])
+    woken = [cycle for cycle in bench.releases if cycle >= fell]
+    shown = sum(lock for _, lock, _ in bench.history[fell:])
+    bench.expect(shown == 0, f"lock high for {shown} cycles on a held band 10 MHz short")
+    if bench.expect(taken is not None and woken, "no release and fallback to the search"):
+        bench.note(f"fallback {bench.cycle - woken[0]} cycles after the release")
+        bench.expect(bench.cycle - woken[0] <= 16 * CYCLES_PER_US + 60,
+                     f"fallback {bench.cycle - woken[0]} cycles after the release, the timeout is 16 us")
+    taken = await bench.until_lock(SHORT_LOCK_CYCLES)
+    if bench.expect(taken is not None, "no lock after the fallback"):
+        bench.check_calibration(offset, SHORT_TRIM_LOG2, SHORT_TRIM_TARGET)
+        bench.expect(bench.outputs["band"] != band, "the search kept the band that cannot reach the target")
+        await bench.write(CONTROL, CLEAR_LOL)
+        await bench.check_locked()
+
+
+@scenario
+async def long_standby_without_reference(dut, opened):
+    """10 ms of standby in lock (tt) with the reference stopped for all but its first and last 1 us (V5)."""
+    bench = open_bench(dut, opened, "long_standby_without_reference")
+    if await calibrate_and_lock(bench, SHORT) is None:
+        return
+    band, icp, held = await enter_standby(bench, 100)
+    bench.reference_on = False
+    values = await bench.idle(1_000_000 - 200)
+    bench.expect(values["lol"] == 1 and values["lock"] == 0, "lol or lock wrong without a reference")
+    bench.expect((values["hold"], values["level"], values["cp_en"]) == held + (1,),
+                 "standby hold moved without a reference")
+    bench.note(f"vd {bench.loop.vd:+.4f} V after 10 ms at the held level")
+    bench.reference_on = True
+    await bench.run(100)
+    bench.expect(bench.outputs["status"] == STATE["STANDBY"], "standby left when the reference returned")
+
+    fell, locked = await wake(bench)
+    bench.expect((bench.outputs["band"], bench.outputs["icp"]) == (band, icp), "codes changed")
+    bench.expect(bench.outputs["lol"] == 1, "lol from the stopped reference not kept")
+    expect_clean_relock(bench, fell, locked)
+    await bench.write(CONTROL, CLEAR_LOL)
+    await bench.check_locked()
+
+
+@scenario
+async def standby_in_acquisition(dut, opened):
+    """Standby 200 cycles after a cold release (tt), before lock, then a relock from the held codes."""
+    bench = open_bench(dut, opened, "standby_in_acquisition")
+    await bench.power_up(SHORT)
+    taken = await bench.run(SHORT_LOCK_CYCLES, until=lambda values: values["status"] == STATE["ACQUIRE"])
+    if not bench.expect(taken is not None, "no release after the calibration"):
+        return
+    await bench.run(200)
+    bench.expect(bench.outputs["status"] == STATE["ACQUIRE"] and not bench.outputs["lock"],
+                 "not acquiring when standby rises")
+    band, icp, _ = await enter_standby(bench, 200)
+    fell, locked = await wake(bench)
+    bench.expect((bench.outputs["band"], bench.outputs["icp"]) == (band, icp), "codes changed")
+    if locked is not None:
+        bench.check_calibration(0.0, SHORT_TRIM_LOG2, SHORT_TRIM_TARGET)
+        await bench.check_locked()
 
 
 @scenario
@@ -592,7 +748,7 @@ async def standby_through_bias(dut, opened):
         bench.check_calibration(0.0, SHORT_TRIM_LOG2, SHORT_TRIM_TARGET)
 
 
-# 8. STANDBY WHOSE RELOCK FAILS
+# 9. STANDBY WHOSE RELOCK FAILS
 
 @scenario
 async def standby_fallback(dut, opened):
@@ -603,7 +759,7 @@ async def standby_fallback(dut, opened):
     bench = open_bench(dut, opened, "standby_fallback")
     if await calibrate_and_lock(bench, SHORT + [(RELOCK_TIMEOUT, 5)]) is None:
         return
-    band, _ = await enter_standby(bench, 100)
+    band, _, _ = await enter_standby(bench, 100)
     offset = 120e6
     bench.loop.frequency_offset_hz += offset
     bench.expect(lock_point(bench.curves, band, offset) is None, "bench error: held band still reaches the target")
@@ -702,7 +858,7 @@ async def calibration_writes(dut, opened):
         bench.expect(bench.outputs["band"] == 4, f"band {bench.outputs['band']} after trim writes, expected band 4")
 
 
-# 9. RESET IN THE MIDDLE OF A SEARCH
+# 10. RESET IN THE MIDDLE OF A SEARCH
 
 @scenario
 async def reset_mid_search(dut, opened):
