@@ -16,6 +16,7 @@ module reset_tb;
     logic [2:0] band;
     logic [2:0] icp;
     logic [1:0] hold;
+    logic [6:0] level;
     logic       pfd_rst;
     logic       cp_en;
     logic       osc_en;
@@ -39,6 +40,7 @@ module reset_tb;
         .band      (band),
         .icp       (icp),
         .hold      (hold),
+        .level     (level),
         .pfd_rst   (pfd_rst),
         .cp_en     (cp_en),
         .osc_en    (osc_en),
@@ -58,9 +60,9 @@ module reset_tb;
     integer wrong_values = 0;
 
     task automatic check(input string name);
-        logic [37:0] outputs;
+        logic [44:0] outputs;
         integer count;
-        outputs = {reg_rdata, band, icp, hold, pfd_rst, cp_en, osc_en, div_en, buf_en,
+        outputs = {reg_rdata, band, icp, hold, level, pfd_rst, cp_en, osc_en, div_en, buf_en,
                    div_rst_n, lock, lol, status};
         count = 0;
         for (int i = 0; i < $bits(outputs); i++)
