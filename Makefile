@@ -11,11 +11,11 @@ all: netlists layout
 netlists: $(NETLISTS)
 
 # The kit's lvs_format drops junction areas, so the plain SPICE format is used and the
-# top cell's commented .subckt and .ends lines are restored afterwards.
+# top cell's commented .subckt and .ends lines, with a wrapped port list, are restored afterwards.
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist/raw "$(HOME)/.xschem"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist/raw $<
-	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends $*/' -e '/^\.end$$/d' build/netlist/raw/$*.spice > $@
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends $*/' -e '/^\.end$$/d' build/netlist/raw/$*.spice > $@
 	grep -q '^\.subckt $* ' $@
 
 # LAYOUT

@@ -61,7 +61,7 @@ foreach node reset fb div32 div16 div8 div4 div4_cml in
   let high = high_$node
   let rise_$node = high[1,$&last] gt high[0,$&before]
 end
-foreach node div2_cml in
+foreach node div8 div2_cml in
   let high = high_$node
   let fall_$node = high[0,$&before] gt high[1,$&last]
 end
@@ -86,10 +86,10 @@ echo ratio = $&edges
 * INPUT EDGE THAT STARTS THE FIRST FB RISE
 * Each stage toggles well within its own clock period, so the edge that caused a stage's output
 * edge is the last clock edge at or before it. The first stage changes state on falling input
-* edges, and the second stage on falling edges of div2.
+* edges, the second stage on falling edges of div2, and stage 4 on falling edges of div8.
 let cause = first_rise
 let lost = 0
-foreach edge rise_div32 rise_div16 rise_div8 rise_div4 rise_div4_cml fall_div2_cml fall_in
+foreach edge rise_div32 rise_div16 fall_div8 rise_div4 rise_div4_cml fall_div2_cml fall_in
   let edge_count = floor(avg($edge) * count + 0.5)
   let index = floor(mean($edge * (sample_time le cause)) * last + 0.5)
   if index < 1

@@ -29,8 +29,8 @@ vset_rst set_rst 0 pwl(0 {vdd} 40n {vdd} 40.05n 0)
 xreg_rst set_rst vss vss vdd vdd pfd_rst sky130_fd_sc_hd__buf_2
 
 * CORE AND LOADS
-xcore vdd vss en en en en en ref_in pfd_rst band0 band1 band2 icp0 icp1 icp2 hold0 hold1 div_rst_n
-+ fb_out out_ip out_in out_qp out_qn ref_lost qpll_core
+xcore vdd vss en en en en en ref_in pfd_rst band0 band1 band2 icp0 icp1 icp2 hold0 hold1
++ low low low low low low high div_rst_n fb_out out_ip out_in out_qp out_qn ref_lost qpll_core
 cload_ip out_ip 0 150f
 cload_in out_in 0 150f
 cload_qp out_qp 0 150f

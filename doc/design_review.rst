@@ -410,6 +410,62 @@ from the extracted layout unless said otherwise, and every run was made on 2026-
      - two vco points at tt on both netlists, within 0.02 MHz and about 40% cheaper (layout note);
        vco, iq, loop, blocks and spur benches at tt on the joined netlist
 
+Review of the relock plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Relock missed at every corner (2.69 to 4.26 µs against 2 µs), because standby held the
+       filter at vcm, so every wake was a frequency acquisition from vd = 0 after 16 wake cycles
+       and a 1 µs pump lead.
+     - high
+     - In standby the pump stays enabled with the detector in reset, and the lines are held at
+       the calibrated lock point through hold 10 or 11 at a level code that sets vhi and vlo in
+       the bias cell. The wake has no pump lead.
+     - relock from the blocks bench's standby and whole-core wake runs: 0.88, 1.38 and 0.72 µs at
+       tt, ss and ff (2026-12-22, model fitted to schematic runs); the held vd misses ±10 mV at
+       tt with 14.89 mV (standby-hold-accuracy on the pending list)
+   * - V2
+     - The pump could not keep its bias with its outputs off, and enabling it with the hold open
+       dipped the lines by 0.82 V at ss.
+     - high
+     - The pump runs through standby, so the wake never starts it. Cold lock keeps its pump lead.
+     - the standby and whole-core runs at tt, ss and ff: the common mode stays within 46 mV at ss
+       but reaches 88 and 162 mV at tt and ff after the hold opens (wake-common-mode on the
+       pending list); ffhot not run (standby-exit-crossings on the pending list)
+   * - V3
+     - The first fb rise came 16 oscillator cycles after the divider's release, mid-period, and
+       the CML stages had no reset.
+     - high
+     - The CML stages reset with the CMOS stages, the CMOS stages are preset so that fb first
+       rises 28 input cycles after the release (four cycles held back for the release path and
+       the divider's delay), the release comes on a reference edge and the detector is released
+       on the following falling edge. The model starts from the residue of the transistor run.
+     - div bench: ratio 32 and first_cycles 28 at tt, ss and ff; whole-core wake run: residue
+       +318, +911 and −48 ps at tt, ss and ff (2026-12-22, schematic)
+   * - V4
+     - A short lock window after relock would declare lock on an unreachable band.
+     - high
+     - Lock is still declared on the 1024-cycle count window after a relock.
+     - logic bench scenario held_band_short: lock never shown, fallback 1,604 cycles after the
+       release (2026-12-22, model)
+   * - V5
+     - A standby limit counted on the reference misreads a standby whose reference stops, and a
+       long standby at vcm relocked late.
+     - medium
+     - The held lock point makes the relock independent of the standby's length, and a reference
+       lost in standby keeps the present rules.
+     - logic bench scenario long_standby_without_reference: 10 ms of standby with the reference
+       stopped for all but 2 µs, clean relock (2026-12-22, model)
+
 Review of the CI cost
 ---------------------
 

@@ -176,8 +176,10 @@ def header(corner, title):
 def front_end(vdd, cp_enable="en", icp=3, band=4, copy_bank=True, codes=True):
     """Bias, pump, filter and both varactor ports, as in the core, with their bias loads.
 
-    Without codes, band and icp are left to the controller.
+    Without codes, band, icp and the hold level are left to the controller. With them, the hold
+    level sits at the trim's code 64.
     """
+    level = " ".join(f"level{bit}" for bit in range(7)) if not codes else "vss vss vss vss vss vss vdd"
     drivers = [
         *(f"vicp{bit} icp{bit}_set 0 {vdd if icp >> bit & 1 else 0.0:.4f}" for bit in range(3)),
         *(f"xicp{bit} icp{bit}_set vss vss vdd vdd icp{bit} sky130_fd_sc_hd__buf_2" for bit in range(3)),
@@ -190,7 +192,7 @@ def front_end(vdd, cp_enable="en", icp=3, band=4, copy_bank=True, codes=True):
         "xen en_set vss vss vdd vdd en sky130_fd_sc_hd__buf_2",
         *(drivers if codes else []),
         "xbias vdd vss en ib_cp ib_vco_i ib_vco_q ib_buf_i ib_buf_q ib_dbuf_i ib_dbuf_q ib_div1 ib_div2 ib_div3",
-        "+ ib_c2c vcm vhi vlo bias",
+        f"+ ib_c2c vcm vhi vlo {level} bias",
         f"xcp vdd vss {cp_enable} up upb dn dnb icp0 icp1 icp2 ib_cp vcm vctp vctn cp",
         "xlf vdd vss vctp vctn vcm vhi vlo hold0 hold1 lf",
         *loopbench.bank_pair("vss", copy_bank),
@@ -219,10 +221,9 @@ def level_steps(vdd, steps):
 
 
 # PUMP RUNS
-# The standby exit runs first: the pump is enabled with the filter held at vcm, the hold opens and
-# the common mode recovers. Its last state presets the gain run (lines and C1 nodes at the lock
-# point about the settled common mode, and the CMFB output), so the lock-sized pulses meet a
-# settled pump. An operating point with vd held by a floating source overflowed the varactor
+# The standby run comes first: the pump runs with the detector in reset and the lines held. Its
+# last state presets the gain run (lines and C1 nodes at the lock point about the settled common
+# mode, and the CMFB output), so the lock-sized pulses meet a settled pump. An operating point with vd held by a floating source overflowed the varactor
 # model at ff on the present pump. The fb driver is a kit inverter behind 50 ohm, as in the pump's
 # own block decks.
 
@@ -278,9 +279,8 @@ class PumpFit:
 
 def pump_run(corner, icp, band, lock_vd, filter_fit, standby, runs):
     if abs(standby.cm_end) > wake.SETTLED_CM:
-        raise BenchError(f"the line common mode is still {standby.cm_end * 1e3:.0f} mV from vcm "
-                         f"{wake.STANDBY_TAIL * 1e9:.0f} ns after the hold opens, so the pump is not settled "
-                         f"for its gain run")
+        raise BenchError(f"the line common mode is {standby.cm_end * 1e3:.0f} mV from vcm at the end of the "
+                         f"standby run, so the pump is not settled for its gain run")
     folder = corner.folder / "pump"
     text, rises = pump_deck(corner, icp, band, standby.presets(lock_vd))
     log = run_operating_point(text, folder, "pump", runs, operating_point_check(text, PUMP_STEP))
@@ -326,23 +326,31 @@ def pump_run(corner, icp, band, lock_vd, filter_fit, standby, runs):
 
 
 # STANDBY AND WAKE ON THE TOP LEVEL
-# The controller's RTL sequences both runs. The standby run gives the state that presets the pump's
-# gain run and the whole-core run, and the whole-core run gives the state that the relock starts from.
+# The controller's RTL sequences both runs, deposited in STANDBY with the codes and the lock point
+# that its trim counts give at this corner. The standby run gives the held state, which presets the
+# pump's gain run and the whole-core run, and the whole-core run gives the release's residue.
 
-def standby_run(corner, icp, band, runs):
+def standby_deposit(fits, band, icp):
+    counts = model.held_counts(fits[band], TRIM_VD, 0.0, model.LoopParameters.typical())
+    lock_steps, _ = model.trim_from_counts(*counts, TRIM_TARGET, clip=True)
+    point = min(int(np.floor(abs(lock_steps) * model.POINT_UNITS)), 255)
+    return cosim.Deposit("STANDBY", 0, band, icp, point=point, above=int(lock_steps >= 0))
+
+
+def standby_run(corner, deposit, lock_vd, runs, stop=wake.STANDBY_TIME):
     lines = front_end(corner.vdd, cp_enable="cp_en", copy_bank=True, codes=False)
-    return wake.standby_run(corner.folder / "standby", lines, header(corner, "standby and pump lead"), corner.netlist,
-                            corner.vdd, band, icp, runs, record)
+    return wake.standby_run(corner.folder / "standby", lines, header(corner, "standby at the held lock point"),
+                            corner.netlist, corner.vdd, deposit, lock_vd, runs, record, stop)
 
 
-def standby_power(corner, icp, band, runs):
+def standby_power(corner, deposit, runs):
     return wake.standby_power(corner.folder / "standby_power", header(corner, "standby power of the top level"),
-                              cosim.top_level_lines(), corner.vdd, band, icp, runs, record)
+                              cosim.top_level_lines(), corner.vdd, deposit, runs, record)
 
 
-def wake_run(corner, icp, band, standby, runs):
+def wake_run(corner, deposit, standby, runs):
     return wake.whole_run(corner.folder / "wake", header(corner, "wake of the top level"), cosim.top_level_lines(),
-                          corner.vdd, band, icp, standby, runs, record)
+                          corner.vdd, deposit, standby, runs, record)
 
 
 def edge_slew(time_s, value, edges, level):
@@ -782,12 +790,12 @@ def loop_comparison(folder, header, netlist, corner, vdd, calibration, phase_err
     run.folder.mkdir(parents=True, exist_ok=True)
     runs = {}
     filter_fit, _ = filter_run(run, calibration.icp, calibration.band, calibration.vd, runs)
-    standby = standby_run(run, calibration.icp, calibration.band, runs)
-    pump_fit = pump_run(run, calibration.icp, calibration.band, calibration.vd, filter_fit, standby, runs)
-    parameters = corner_parameters(filter_fit, pump_fit)
-
     c0, c1, c2 = calibration.coefficients
     fits = [model.BandFit(centre=c0, slope=c1, curvature=c2)] * len(vcobench.BANDS)
+    deposit = standby_deposit(fits, calibration.band, calibration.icp)
+    standby = standby_run(run, deposit, calibration.vd, runs, wake.PRESET_TIME)
+    pump_fit = pump_run(run, calibration.icp, calibration.band, calibration.vd, filter_fit, standby, runs)
+    parameters = corner_parameters(filter_fit, pump_fit)
     model_times, model_errors, model_step = model.step_response(parameters, fits, calibration.band,
                                                                 calibration.icp, calibration.vd,
                                                                 step=loopbench.PHASE_STEP)
@@ -853,6 +861,24 @@ def calibration_runs(corner, runs):
     return band, points, lock_vd, code
 
 
+def standby_level_error(standby, pump_fit):
+    """Held vd less the level the controller asked for, in the trim's own held step."""
+    sign = 1 if standby.above else -1
+    return standby.vd_end - sign * standby.level / model.LEVEL_FULL * pump_fit.held_step
+
+
+def standby_figures(standby, lock_vd, pump_fit):
+    return [
+        f"standby_level = {standby.level}",
+        f"standby_vd_mv = {standby.vd_end * 1e3:.2f}",
+        f"standby_held_error_mv = {(standby.vd_end - lock_vd) * 1e3:.2f}",
+        f"standby_level_error_mv = {standby_level_error(standby, pump_fit) * 1e3:.2f}",
+        f"standby_settle_ns = {standby.settle * 1e9:.0f}",
+        f"standby_cm_worst_mv = {standby.cm_worst * 1e3:.1f}",
+        f"standby_cm_end_mv = {standby.cm_end * 1e3:.1f}",
+    ]
+
+
 def dynamics_figures(fits, band, lock_vd, filter_fit, pump_fit, standby):
     """Loop parameters, pump code, rows over the accepted lock points and the lines to print."""
     parameters = corner_parameters(filter_fit, pump_fit)
@@ -868,10 +894,6 @@ def dynamics_figures(fits, band, lock_vd, filter_fit, pump_fit, standby):
         f"c2_pf = {filter_fit.c2 * 1e12:.3f}",
         f"pulse_gain = {pump_fit.pulse_gain:.3f}",
         f"held_step_v = {pump_fit.held_step:.4f}",
-        f"exit_vd_mv = {standby.vd * 1e3:.2f}",
-        f"exit_cm_worst_mv = {standby.cm_worst * 1e3:.1f}",
-        f"exit_cm_end_mv = {standby.cm_end * 1e3:.1f}",
-        f"exit_cm_settle_ns = {standby.cm_settle * 1e9:.0f}",
         f"bw_min_mhz = {min(row['bw'] for row in rows) / 1e6:.3f}",
         f"bw_max_mhz = {max(row['bw'] for row in rows) / 1e6:.3f}",
         f"bw_mhz = {model.worst(rows, 'bw_margin')['bw'] / 1e6:.3f}",
@@ -883,17 +905,17 @@ def dynamics_figures(fits, band, lock_vd, filter_fit, pump_fit, standby):
 def report_base(corner, band, code, lock_vd, fits, filter_fit, pump_fit, standby, rows, runs):
     return {"corner": corner.name, "band": band, "code": code, "lock_vd": lock_vd,
             "fits": [fit_to_report(fit) for fit in fits], "filter": asdict(filter_fit), "pump": asdict(pump_fit),
-            "standby_exit": asdict(standby), "rows": rows,
+            "standby": asdict(standby), "rows": rows,
             "cpu_s": {name: entry["cpu_s"] for name, entry in runs.items()},
             "time_points": {name: entry.get("time_points", 0) for name, entry in runs.items()},
             "iterations": {name: entry.get("iterations", 0) for name, entry in runs.items()},
             "oscillator_runs": runs["calibration"]["runs"]}
 
 
-def record_wake(corner, standby, woken):
+def record_wake(corner, woken):
     """Write and show the wake's timeline; returns the reference cycles from standby falling to the release."""
-    release_cycles = int(np.ceil((standby.timeline.hold_open - standby.timeline.standby_fall) / wake.PERIOD))
-    timeline = wake.timeline_lines(standby, woken)
+    release_cycles = wake.release_cycles(woken)
+    timeline = wake.timeline_lines(woken)
     (corner.folder / "wake_timeline.txt").write_text("\n".join(timeline + wake_figures(woken, release_cycles)) + "\n")
     print("blocksbench: wake on the top level, RTL in d_cosim, ns from standby falling:", file=sys.stderr)
     print("\n".join(f"  {line}" for line in timeline), file=sys.stderr)
@@ -904,8 +926,9 @@ def wake_figures(woken, release_cycles):
     first = woken.pulses[0] if woken.pulses else None
     return [
         f"wake_release_cycles = {release_cycles}",
-        f"wake_oscillator_running_ns = {woken.oscillator_running * 1e9:.1f}",
+        f"wake_oscillator_running_ns = {(woken.oscillator_running - woken.osc_en_rise) * 1e9:.1f}",
         f"wake_first_fb_cycles = {woken.first_fb_cycles}",
+        f"wake_residue_ps = {woken.residue * 1e12:.0f}",
         f"wake_vd_at_release_mv = {woken.vd_at_open * 1e3:.2f}",
         f"wake_cm_at_release_mv = {woken.cm_at_open * 1e3:.1f}",
         f"wake_cm_worst_mv = {woken.cm_worst * 1e3:.1f}",
@@ -929,9 +952,10 @@ def dynamics():
     runs = {}
 
     band, points, lock_vd, code = calibration_runs(corner, runs)
+    deposit = standby_deposit(points.fits(), band, code)
     with ThreadPoolExecutor(max_workers=2) as pool:
         filtered = pool.submit(filter_run, corner, code, band, lock_vd, runs, False)
-        standby = standby_run(corner, code, band, runs)
+        standby = standby_run(corner, deposit, lock_vd, runs, wake.PRESET_TIME)
         filter_fit, _ = filtered.result()
     pump_fit = pump_run(corner, code, band, lock_vd, filter_fit, standby, runs)
 
@@ -955,18 +979,20 @@ def main():
         filter_fit, loop_noise = filter_run(corner, code, band, lock_vd, runs)
         return filter_fit, loop_noise, pump_run(corner, code, band, lock_vd, filter_fit, standby, runs)
 
+    deposit = standby_deposit(points.fits(), band, code)
+
     def noise_runs():
         return oscillator_noise(corner, band, lock_vd, runs), detector_run(corner, runs), \
-            standby_power(corner, code, band, runs)
+            standby_power(corner, deposit, runs)
 
     # The wake is recorded first, so that a later fit that fails still leaves its timeline.
-    standby = standby_run(corner, code, band, runs)
+    standby = standby_run(corner, deposit, lock_vd, runs)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        woken = pool.submit(wake_run, corner, code, band, standby, runs)
+        woken = pool.submit(wake_run, corner, deposit, standby, runs)
         front = pool.submit(front_end_runs, standby)
         noises = pool.submit(noise_runs)
         woken = woken.result()
-        release_cycles = record_wake(corner, standby, woken)
+        release_cycles = record_wake(corner, woken)
         filter_fit, loop_noise, pump_fit = front.result()
         oscillator, detector_v2, standby_power_w = noises.result()
 
@@ -980,12 +1006,11 @@ def main():
     jitter, parts, edge_sigma = jitter_estimate(corner, linear, oscillator, loop_noise, detector_v2, pump_fit.slew)
 
     # RELOCK AND COLD LOCK
-    lock_points = model.accepted_lock_points(fits, band)
-    ends = [(vd, model.code_at(fits[band], vd, pump_fit.held_step, parameters, TRIM_TARGET))
-            for vd in (lock_points[0], lock_points[-1])]
-    # the relock starts where the RTL's sequence on transistors leaves it
-    relock = model.worst_relock(parameters, fits, band, ends, start_vd=woken.vd_at_open,
-                                release_cycles=release_cycles)
+    # The relock starts from the held level with the standby run's error and the whole-core run's
+    # residue, worst over the accepted lock points, the trim's count phases and the release's landing.
+    relock, relock_case = model.worst_wake_relock(parameters, fits, band, pump_fit.held_step, TRIM_TARGET,
+                                                  standby_level_error(standby, pump_fit), woken.residue,
+                                                  release_cycles)
     # the model's own search and neighbour rule may read bands that the calibration did not run
     before = ngspice.children_cpu_seconds()
     cold, _, _ = with_runs(points, lambda fits: model.cold_lock_time(parameters, fits, pump_fit.held_step,
@@ -996,10 +1021,12 @@ def main():
 
     report = report_base(corner, band, code, lock_vd, fits, filter_fit, pump_fit, standby, rows, runs)
     report.update({"oscillator": asdict(oscillator), "detector_noise_v2": detector_v2, "jitter_parts_s": parts,
-                   "wake": asdict(woken), "release_cycles": release_cycles, "standby_power_w": standby_power_w})
+                   "wake": asdict(woken), "release_cycles": release_cycles, "standby_power_w": standby_power_w,
+                   "relock_case": relock_case})
     (corner.folder / "model.json").write_text(json.dumps(report, indent=1))
 
     print("\n".join(lines))
+    print("\n".join(standby_figures(standby, lock_vd, pump_fit)))
     print("\n".join(wake_figures(woken, release_cycles)))
     print(f"standby_power_mw = {standby_power_w * 1e3:.4f}")
     print("blocksbench: jitter is a model estimate from .noise and kicked sensitivities, since ngspice devices "
@@ -1008,6 +1035,9 @@ def main():
         print(f"jitter_{name.lower()}_ps = {value * 1e12:.4f}")
     print(f"detector_edge_fs = {edge_sigma * 1e15:.2f}")
     print(f"jitter_ps = {jitter * 1e12:.4f}")
+    start_vd, lock_case, residue = relock_case
+    print(f"relock_start_error_mv = {(start_vd - lock_case) * 1e3:.2f}")
+    print(f"relock_residue_ps = {residue * 1e12:.0f}")
     if relock is None:
         print("blocksbench: the model's relock did not reach 20 ps, so relock_us is not given", file=sys.stderr)
     else:

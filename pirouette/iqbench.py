@@ -46,7 +46,7 @@ def deck(header, netlist, band, vd, stop=STOP):
         "",
         "* BIAS AND ITS OTHER LOADS",
         "xbias vdd 0 en ib_cp ib_vco_i ib_vco_q ib_buf_i ib_buf_q ib_dbuf_i ib_dbuf_q ib_div1 ib_div2 ib_div3",
-        "+ ib_c2c vcm vhi vlo bias",
+        "+ ib_c2c vcm vhi vlo 0 0 0 0 0 0 vdd bias",
         *(f"xsink{number} {pin} {pin} 0 0 sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 "
           "nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1" for number, pin in enumerate(SINKS, 1)),
         "",

@@ -231,8 +231,8 @@ def deck(corner, calibration, rises, pfd_release, settling, analysis, presets=No
                  *bank_pair("vss", copy_bank), ".ends varactor_ports"]
     else:
         levels_above = ["spice/coil.spice", "spice/qvco.spice", "spice/divider.spice", "spice/core.spice"]
-        core = ("xcore vdd vss en en en en en ref_in pfd_rst band0 band1 band2 icp0 icp1 icp2 hold0 hold1 div_rst_n"
-                " fb_out out_ip out_in out_qp out_qn ref_lost qpll_core")
+        core = ("xcore vdd vss en en en en en ref_in pfd_rst band0 band1 band2 icp0 icp1 icp2 hold0 hold1"
+                " vss vss vss vss vss vss vdd div_rst_n fb_out out_ip out_in out_qp out_qn ref_lost qpll_core")
         loads = [*start_kick()] + [f"cload_{pin} out_{pin} 0 {OUTPUT_LOAD}" for pin in ("ip", "in", "qp", "qn")]
         ports = []
     lines = [

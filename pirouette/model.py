@@ -702,6 +702,81 @@ def worst_relock(parameters, fits, band, lock_codes, start_vd=0.0, phases=8,
     return worst_time
 
 
+# RELOCK FROM THE HELD LOCK POINT
+# Standby holds the lines at the lock point that the controller solved from its trim counts,
+# rounded to the hold level's unit. The wake releases the divider on a reference edge with the hold
+# opening, the first fb rise follows one fb period later plus the release's residue, and the
+# detector is released half a period after the release edge.
+
+LEVEL_FULL = 64               # hold-level code of the trim's held step
+LEVEL_TOP = 127
+POINT_UNITS = 128             # the controller's lock point, in units of the held step / 128
+
+
+def held_level(lock_steps):
+    """Hold-level code and sign for a lock point given in held steps."""
+    point = min(int(math.floor(abs(lock_steps) * POINT_UNITS)), 255)
+    return min((point + 1) // 2, LEVEL_TOP), (1 if lock_steps >= 0 else -1)
+
+
+def wake_relock_time(parameters, fits, band, code, lock_vd, start_vd, residue_s, release_cycles, cycles=700):
+    """Time from standby falling to 20 ps of phase error, for a wake that releases the divider
+    release_cycles reference edges after standby falls, with the lines at start_vd and the first
+    fb rise residue_s after the reference edge that follows the release."""
+    curves = curves_from_fits(fits, parameters.vd_range)
+    offset = 3.2e9 - fits[band].frequency(lock_vd)
+    period = parameters.reference_period
+    frequency = fits[band].frequency(start_vd) + offset
+    first = (period + residue_s) * frequency
+    if first <= 1:
+        raise ValueError(f"a residue of {residue_s * 1e12:.0f} ps puts the first fb rise before the release")
+    p = parameters.with_values(oscillator_start=0.0, first_fb_cycles=first)
+    loop = PhaseDomainLoop(p, curves, vd=start_vd, frequency_offset_hz=offset)
+    release = release_cycles * period
+    released = Controls(band=band, icp=code, hold=0, detector_reset=True, pump_enabled=True,
+                        oscillator_enabled=True, divider_reset=False)
+    loop.advance(release, released, period / 2)
+    loop.advance(None, replace(released, detector_reset=False), period / 2)
+    closed = replace(released, detector_reset=False)
+    return settle_time(loop, closed, release + period, cycles)
+
+
+def worst_wake_relock(parameters, fits, band, held_step, target, held_error, residue_s, release_cycles,
+                      lock_points=None, residue_spread=1.0):
+    """Longest wake relock over the accepted lock points, the trim's count phases and the release's
+    residue, with (start vd, lock vd, residue) of the worst; None if any case does not settle.
+
+    Each lock point's trim counts give the controller's lock point and code, the held level rounds
+    it, and held_error (the transistor run's held vd less the level it was given) is added. The
+    residue spans residue_s plus and minus residue_spread oscillator cycles, because the release
+    lands anywhere in the oscillator's cycle.
+    """
+    fit = fits[band]
+    if lock_points is None:
+        points = accepted_lock_points(fits, band)
+        lock_points = (points[0], points[len(points) // 2], points[-1])
+    cycle = 1.0 / 3.2e9
+    residues = [residue_s + k * residue_spread * cycle for k in (-1.0, -0.5, 0.0, 0.5, 1.0)]
+    worst = (0.0, None)
+    cases = set()
+    for lock_vd in lock_points:
+        shift = 3.2e9 - fit.frequency(lock_vd)
+        for phases in COUNT_PHASES:
+            counts = held_counts(fit, held_step, shift, parameters, phases)
+            lock_steps, code = trim_from_counts(*counts, target, clip=True)
+            level, sign = held_level(lock_steps)
+            start_vd = sign * level / LEVEL_FULL * held_step + held_error
+            cases.add((round(lock_vd, 6), code, round(start_vd, 6)))
+    for lock_vd, code, start_vd in sorted(cases):
+        for residue in residues:
+            time = wake_relock_time(parameters, fits, band, code, lock_vd, start_vd, residue, release_cycles)
+            if time is None:
+                return None, (start_vd, lock_vd, residue)
+            if time > worst[0]:
+                worst = (time, (start_vd, lock_vd, residue))
+    return worst
+
+
 def code_at(fit, lock_vd, held_step, parameters, target):
     """The code the trim picks when the band's lock point is lock_vd."""
     counts = held_counts(fit, held_step, 3.2e9 - fit.frequency(lock_vd), parameters)

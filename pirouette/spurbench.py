@@ -12,7 +12,7 @@ REFERENCE_HZ = 100e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
 REFERENCE_EDGE = 100e-12
 REFERENCE_FIRST = 5e-9           # first rising reference edge
-DIVIDER_RELEASE = 13e-9          # between two divider clock edges, so fb rises with the reference grid
+DIVIDER_RELEASE = 5.5e-9         # between two divider clock edges, so that the preset stages give fb on the reference grid
 DETECTOR_RELEASE = 21e-9         # while ref and fb are low
 STOP = 111e-9                    # 9 reference cycles after release
 TIME_STEP = 20e-12               # 500 steps a reference cycle
@@ -126,7 +126,7 @@ def circuit(header, netlist, band, icp, clock_shift, copy_bank=True):
         "",
         "* BIAS AND ITS OTHER LOADS",
         "xbias vdd 0 en ib_cp ib_vco_i ib_vco_q ib_buf_i ib_buf_q ib_dbuf_i ib_dbuf_q ib_div1 ib_div2 ib_div3",
-        "+ ib_c2c vcm vhi vlo bias",
+        "+ ib_c2c vcm vhi vlo 0 0 0 0 0 0 vdd bias",
     ]
     for number, pin in enumerate(SINKS, 1):
         lines.append(f"xsink{number} {pin} {pin} 0 0 sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 "

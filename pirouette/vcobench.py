@@ -77,7 +77,7 @@ def circuit(title, controls, temperature=None):
         "",
         "* BIAS AND ITS OTHER LOADS",
         "xbias vdd 0 en ib_cp ib_vco_i ib_vco_q ib_buf_i ib_buf_q ib_dbuf_i ib_dbuf_q ib_div1 ib_div2 ib_div3",
-        "+ ib_c2c vcm vhi vlo bias",
+        "+ ib_c2c vcm vhi vlo 0 0 0 0 0 0 vdd bias",
     ]
     for number, pin in enumerate(BIAS_SINKS, 1):
         lines.append(f"xsink{number} {pin} {pin} 0 0 {SINK_DIODE}")

@@ -1,7 +1,7 @@
 """Standby exit and wake of the IP on transistors, sequenced by the controller's RTL in d_cosim."""
 
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -10,46 +10,57 @@ from pirouette import cosim, measure, ngspice
 
 PERIOD = 10e-9
 REFERENCE_EDGE = 100e-12
-FIRST_RISE = 5e-9                       # reference rises at FIRST_RISE + k PERIOD in the standby run
-STANDBY_FALL = FIRST_RISE + 2 * PERIOD + 3e-9
-# The RTL enters WAKE on the third edge after standby falls (two synchroniser edges), leaves it
-# after OSC_START, runs PUMP_LEAD cycles in PUMP_ON and opens the hold one edge after RELEASE.
-HOLD_OPEN_EDGES = 3 + 16 + 100 + 1
+FIRST_RISE = 5e-9                       # reference rises at FIRST_RISE + k PERIOD in both runs
+STANDBY_TIME = 2e-6                     # the standby run, from the lock point to the held level
+PRESET_TIME = 0.4e-6                    # a standby run that only presets the pump's gain run
 STANDBY_STEP = 2e-9
-STANDBY_TAIL = 320e-9                   # the common mode needs about 200 ns after the hold opens
-SETTLED_CM = 0.1                        # V from vcm at the end of the standby run
+SETTLED_CM = 0.05                       # V from vcm, the lines' common mode through standby and the wake
 
-# The whole-core run starts SPLIT_EDGES reference edges before RELEASE, SPLIT_AFTER after an
-# edge, so the oscillator has 30 ns from its own start before the divider is released. Started with
-# its cores enabled through the operating point, its amplitude settled within 10 % in 1.5 to 6 ns
-# at tt, ss and both crossings.
-SPLIT_EDGES = 3
+# The whole-core run starts in WAKE, deposited WAKE_TIMER cycles before the release with the
+# oscillator's cores enabled through the operating point, so the oscillator runs from a kick at the
+# run's start for two reference cycles before the divider is released on the run's third edge. On
+# silicon that release comes on the tenth edge after standby falls: two synchroniser edges, the
+# state change, the decode and OSC_START = 6 cycles of WAKE, with the pin falling half a cycle
+# before the first of them.
+WAKE_TIMER = 1
+RELEASE_EDGES = 3
+STANDBY_TO_RELEASE = 9.5 * 10e-9
 SETTLED_BEFORE_RELEASE = 10e-9
-SPLIT_AFTER = 3e-9
 WHOLE_STEP = 6e-12
-AFTER_RELEASE_CYCLES = 9                # reference cycles after the hold opens
-KICK = (0.2e-9, 1.2e-9)                 # after osc_en has reached the cores
+AFTER_RELEASE_CYCLES = 5                # reference cycles after the divider release
+KICK = (0.2e-9, 1.2e-9)
 PULSES_SHOWN = 6
 
 # The whole-core run starts from every node of these blocks and nets as the standby run left them.
-# The pump's bias settles for most of the lead, and d_cosim holds cp_en low through the operating
-# point, so a pump preset at its lines alone restarted from off and dragged the common mode 0.6 V.
 PRESET_BLOCKS = {"xbias": "bias", "xcp": "cp", "xlf": "lf", "xvarbias": "varbias"}
 PRESET_NETS = ("vctp", "vctn", "vcm", "vhi", "vlo", "vb1", "vb2", "ib_cp", "up", "upb", "dn", "dnb")
-# d_cosim holds every output at zero through the operating point, which would start a run at hold 00
-# with the detector live and every block off. The controller's output pins are therefore forced to
-# the deposited state's levels there. With div_en low at the operating point, the divider's CML
-# stages started from off at the release and gave no fb for 76 ns at sscold.
-HELD_CONTROLS = {
-    "STANDBY": {"cp_en": 0, "osc_en": 0, "div_en": 0, "buf_en": 0, "hold0": 1, "hold1": 0, "pfd_rst": 1,
-                "div_rst_n": 0},
-    "PUMP_ON": {"cp_en": 1, "osc_en": 1, "div_en": 1, "buf_en": 1, "hold0": 1, "hold1": 0, "pfd_rst": 1,
-                "div_rst_n": 0},
-}
+LEVEL_PINS = tuple(f"level{bit}" for bit in range(7))
 CONTROL_PINS = ("osc_en", "cp_en", "hold0", "hold1", "pfd_rst", "div_rst_n")
 REGISTER_INPUTS = ["reg_addr0", "reg_addr1", "reg_addr2", "reg_addr3", *(f"reg_wdata{bit}" for bit in range(8)),
                    "reg_we"]
 OVERFLOW = "out of range for cosh"
+
+
+def standby_controls(deposit):
+    """Controller outputs in a deposited STANDBY or WAKE with valid codes: the pump on, the detector
+    and divider in reset, the lines held at the lock point, and the oscillator, divider and buffers
+    off in STANDBY and on in WAKE.
+
+    d_cosim holds every output at zero through the operating point, which would start a run at
+    hold 00 with the detector live and every block off, so these levels are forced there.
+    """
+    level = held_code(deposit.point)
+    hold = (0, 1) if deposit.above else (1, 1)
+    awake = int(deposit.state == "WAKE")
+    controls = {"cp_en": 1, "osc_en": awake, "div_en": awake, "buf_en": awake, "hold0": hold[0], "hold1": hold[1],
+                "pfd_rst": 1, "div_rst_n": 0}
+    controls.update({pin: level >> bit & 1 for bit, pin in enumerate(LEVEL_PINS)})
+    return controls
+
+
+def held_code(point):
+    """Hold-level code of a lock point's magnitude in the controller's units (held step / 128)."""
+    return min((point + 1) // 2, 127)
 
 
 class WakeError(RuntimeError):
@@ -64,11 +75,10 @@ def reference(vdd, first_rise):
             "rref ref_source ref_in 50"]
 
 
-def pin_driver(name, vdd, fall=None):
-    """A control input of the IP through a kit buffer, high, or falling at fall."""
-    level = f"{vdd:.4f}" if fall is None else \
-        f"pwl(0 {vdd:.4f} {fall:.6e} {vdd:.4f} {fall + 100e-12:.6e} 0)"
-    return [f"v{name} {name}_set 0 {level}", f"x{name} {name}_set vss vss vdd vdd {name} sky130_fd_sc_hd__buf_2"]
+def pin_driver(name, vdd, high=True):
+    """A control input of the IP through a kit buffer."""
+    return [f"v{name} {name}_set 0 {vdd if high else 0.0:.4f}",
+            f"x{name} {name}_set vss vss vdd vdd {name} sky130_fd_sc_hd__buf_2"]
 
 
 def register_inputs():
@@ -78,8 +88,8 @@ def register_inputs():
 def controller_instance(fb):
     rdata = " ".join(f"reg_rdata{bit}" for bit in range(8))
     return [f"xctrl vdd vss ref_in {fb} en standby ref_lost {' '.join(REGISTER_INPUTS)}",
-            f"+ {rdata} band0 band1 band2 icp0 icp1 icp2 hold0 hold1 pfd_rst cp_en osc_en div_en buf_en div_rst_n",
-            "+ lock lol status0 status1 status2 status3 qpll_ctrl"]
+            f"+ {rdata} band0 band1 band2 icp0 icp1 icp2 hold0 hold1 {' '.join(LEVEL_PINS)}",
+            "+ pfd_rst cp_en osc_en div_en buf_en div_rst_n lock lol status0 status1 status2 status3 qpll_ctrl"]
 
 
 def internal_nodes(netlist, name):
@@ -126,8 +136,8 @@ def preset_line(values, prefix=""):
     return ".ic " + " ".join(f"v({prefix}{node})={value:.5f}" for node, value in values.items())
 
 
-def held_controls(state, vdd, prefix=""):
-    return preset_line({pin: vdd * level for pin, level in HELD_CONTROLS[state].items()}, prefix)
+def held_controls(deposit, vdd, prefix=""):
+    return preset_line({pin: vdd * level for pin, level in standby_controls(deposit).items()}, prefix)
 
 
 def status_saves(prefix=""):
@@ -135,30 +145,29 @@ def status_saves(prefix=""):
 
 
 # STANDBY RUN
-# The pump, filter, bias, detector and both varactor ports, with the controller's RTL started in a
-# deposited STANDBY. The oscillator, divider and buffers are left out, so there is no fb, and the
-# bench holds the detector in reset past the release, where the RTL would let it go with nothing to
-# compare. The reference reaches only the controller's pin: every edge that reached refmon and the
-# detector's input buffers took about 35 time points, four fifths of the run, and refmon is left out
-# with ref_lost held low. The run goes on after the hold opens until the common mode has settled,
-# which presets the pump's gain run.
+# The pump, filter, bias, detector and both varactor ports, with the controller's RTL deposited in
+# STANDBY with the chosen band's codes and lock point. The lines start at the lock point, as they
+# leave lock, and settle to the held level through the hold switches while the pump runs with the
+# detector in reset. The oscillator, divider and buffers are left out, so there is no fb. The
+# reference reaches only the controller's pin, and refmon is left out with ref_lost held low. The
+# run's last state presets the whole-core run and the pump's gain run.
 
-def standby_deck(front_end_lines, header_lines, vdd, nodes):
-    stop = hold_open_estimate() + STANDBY_TAIL
-    saves = ["v(vctp)-v(vctn)", "(v(vctp)+v(vctn))/2-v(vcm)", *(f"v({node})" for node in nodes),
-             *status_saves(), *(f"v({pin})" for pin in CONTROL_PINS), "v(standby)", "v(ref_in)",
-             "v(xctrl.input_unknown)"]
+def standby_deck(front_end_lines, header_lines, vdd, nodes, deposit, lock_vd, stop=STANDBY_TIME):
+    saves = ["v(vctp)-v(vctn)", "(v(vctp)+v(vctn))/2-v(vcm)", "v(vhi)-v(vlo)", *(f"v({node})" for node in nodes),
+             *status_saves(), *(f"v({pin})" for pin in CONTROL_PINS), "v(xctrl.input_unknown)"]
+    half = vdd / 2
     lines = header_lines + [f".include {cosim.CONTROLLER}"] + front_end_lines + [
         *reference(vdd, FIRST_RISE),
-        *pin_driver("standby", vdd, STANDBY_FALL),
+        *pin_driver("standby", vdd),
         *register_inputs(),
         *controller_instance("fb_low"),
         "rref_lost reg_low ref_lost 1",
         "rfb_low reg_low fb_low 1",
-        f"vpfd_hold pfd_hold 0 {vdd:.4f}",
-        "xpfd vdd vss en pfd_hold fb_low fb_low up upb dn dnb pfd",
-        *(f"cload_{pin} {pin} vss 10f" for pin in ("pfd_rst", "osc_en", "div_en", "buf_en", "div_rst_n")),
-        held_controls("STANDBY", vdd),
+        "xpfd vdd vss en pfd_rst fb_low fb_low up upb dn dnb pfd",
+        *(f"cload_{pin} {pin} vss 10f" for pin in ("osc_en", "div_en", "buf_en", "div_rst_n")),
+        held_controls(deposit, vdd),
+        preset_line({"vctp": half + lock_vd / 2, "vctn": half - lock_vd / 2, "xlf.zero_p": half + lock_vd / 2,
+                     "xlf.zero_n": half - lock_vd / 2}),
         ".options method=trap noopiter",
         ".control",
         "set num_threads=1",
@@ -172,43 +181,21 @@ def standby_deck(front_end_lines, header_lines, vdd, nodes):
     return "\n".join(lines) + "\n", saves, stop
 
 
-def hold_open_estimate():
-    first_after = FIRST_RISE + PERIOD * np.ceil((STANDBY_FALL - FIRST_RISE) / PERIOD)
-    return float(first_after + (HOLD_OPEN_EDGES - 1) * PERIOD)
-
-
 @dataclass
-class Timeline:
-    """Times in s from the standby run's start, or from the whole-core run's start where named so."""
-    standby_fall: float
-    states: list                 # (state, entered) read from the status pins
-    osc_en_rise: float
-    cp_en_rise: float
-    hold_open: float
-    divider_release: float
-    detector_release: float
-
-    def entered(self, state):
-        times = [time for name, time in self.states if name == state]
-        if not times:
-            raise WakeError(f"the controller never entered {state}")
-        return times[0]
-
-
-@dataclass
-class StandbyExit:
-    vd: float                    # when the hold opens
-    cm_at_open: float            # line common mode from vcm
-    cm_worst: float              # largest common-mode excursion after the hold opens
+class Standby:
+    vd_start: float              # at the run's first point, the lock point it leaves
+    vd_end: float                # held vd at the end
+    target_end: float            # vhi - vlo at the end, the bias cell's held difference at the level
+    level: int
+    above: bool
+    cm_worst: float              # largest excursion of the lines' common mode from vcm
     cm_end: float
-    cm_settle: float             # from the hold opening until the common mode stays within 50 mV, s
     line_mean_end: float         # (vctp + vctn) / 2 at the end, V
     cmfb_end: float              # CMFB output at the end, V
+    settle: float                # s until vd stays within 2 mV of its end value
+    states: list
     overflow_logged: bool
-    timeline: Timeline = field(repr=False)
     split: dict = field(repr=False)   # node voltages where the whole-core run starts
-    split_time: float = 0.0
-    split_timer: int = 0
 
     def presets(self, lock_vd):
         high, low = self.line_mean_end + lock_vd / 2, self.line_mean_end - lock_vd / 2
@@ -267,56 +254,37 @@ def read_states(time_s, columns, vdd):
     return [(span.state, span.start) for span in spans]
 
 
-def standby_run(folder, front_end_lines, header_lines, netlist, vdd, band, icp, runs=None, record=None):
+def standby_run(folder, front_end_lines, header_lines, netlist, vdd, deposit, lock_vd, runs=None, record=None,
+                stop=STANDBY_TIME):
     nodes = preset_nodes(netlist)
     for node in ("xlf.zero_p", "xlf.zero_n", "xcp.cmfb"):
         if node not in nodes:
             raise WakeError(f"the standby run would not preset {node}")
-    text, saves, stop = standby_deck(front_end_lines, header_lines, vdd, nodes)
-    time_s, column, overflow = simulate(folder, "standby", text, saves, stop, cosim.Deposit("STANDBY", 0, band, icp),
-                                        "v(xctrl.input_unknown)", vdd, runs, record)
-
-    half = vdd / 2
+    text, saves, stop = standby_deck(front_end_lines, header_lines, vdd, nodes, deposit, lock_vd, stop)
+    time_s, column, overflow = simulate(folder, "standby", text, saves, stop, deposit, "v(xctrl.input_unknown)",
+                                        vdd, runs, record)
     states = read_states(time_s, [column[name] for name in status_saves()], vdd)
-    timeline = Timeline(
-        standby_fall=first_crossing(time_s, column["v(standby)"], half, "fall"),
-        states=states,
-        osc_en_rise=first_crossing(time_s, column["v(osc_en)"], half, "rise"),
-        cp_en_rise=first_crossing(time_s, column["v(cp_en)"], half, "rise"),
-        hold_open=first_crossing(time_s, column["v(hold0)"], half, "fall", after=STANDBY_FALL),
-        divider_release=first_crossing(time_s, column["v(div_rst_n)"], half, "rise"),
-        detector_release=first_crossing(time_s, column["v(pfd_rst)"], half, "fall", after=STANDBY_FALL))
-    expected = ["STANDBY", "WAKE", "PUMP_ON", "RELEASE", "ACQUIRE"]
-    if [name for name, _ in states][:len(expected)] != expected:
-        raise WakeError(f"the controller went through {[name for name, _ in states]}, expected {expected}")
-    if stop - timeline.hold_open < STANDBY_TAIL * 0.9:
-        raise WakeError(f"the hold opened at {timeline.hold_open * 1e9:.1f} ns, too late for the standby run's tail")
+    if [name for name, _ in states] != ["STANDBY"]:
+        raise WakeError(f"the controller went through {[name for name, _ in states]} in the standby run")
+    for pin, level in standby_controls(deposit).items():
+        if pin in CONTROL_PINS and abs(column[f"v({pin})"][-1] - level * vdd) > 0.1 * vdd:
+            raise WakeError(f"{pin} ends at {column[f'v({pin})'][-1]:.2f} V in the standby run, not {level}")
 
-    # where the whole-core run starts: SPLIT_EDGES edges before RELEASE, SPLIT_AFTER after an edge
-    pump_on_edge = FIRST_RISE + PERIOD * np.floor((timeline.entered("PUMP_ON") - FIRST_RISE) / PERIOD + 0.5)
-    release_edge = FIRST_RISE + PERIOD * np.floor((timeline.entered("RELEASE") - FIRST_RISE) / PERIOD + 0.5)
-    lead = int(round((release_edge - pump_on_edge) / PERIOD))
-    split_time = float(release_edge - SPLIT_EDGES * PERIOD + SPLIT_AFTER)
-    split_timer = lead - 1 - (lead - SPLIT_EDGES)
-    split = {node: float(np.interp(split_time, time_s, column[f"v({node})"])) for node in nodes}
-
-    opened = time_s >= timeline.hold_open + 1e-9
+    vd = column["v(vctp)-v(vctn)"]
     cm = column["(v(vctp)+v(vctn))/2-v(vcm)"]
-    outside = np.flatnonzero(opened & (np.abs(cm) > SETTLED_CM / 2))
-    settle = time_s[min(outside[-1] + 1, len(time_s) - 1)] - timeline.hold_open if outside.size else 0.0
-    vd, cm_open = (float(np.interp(timeline.hold_open + 1e-9, time_s, column[name]))
-                   for name in ("v(vctp)-v(vctn)", "(v(vctp)+v(vctn))/2-v(vcm)"))
-    return StandbyExit(vd=vd, cm_at_open=cm_open, cm_worst=largest_excursion(cm[opened]),
-                       cm_end=float(cm[-1]), cm_settle=float(settle),
-                       line_mean_end=float((column["v(vctp)"][-1] + column["v(vctn)"][-1]) / 2),
-                       cmfb_end=float(column["v(xcp.cmfb)"][-1]), overflow_logged=overflow, timeline=timeline,
-                       split=split, split_time=split_time, split_timer=split_timer)
+    outside = np.flatnonzero(np.abs(vd - vd[-1]) > 2e-3)
+    settle = float(time_s[min(outside[-1] + 1, len(time_s) - 1)]) if outside.size else 0.0
+    return Standby(vd_start=float(vd[0]), vd_end=float(vd[-1]), target_end=float(column["v(vhi)-v(vlo)"][-1]),
+                   level=held_code(deposit.point), above=bool(deposit.above), cm_worst=largest_excursion(cm),
+                   cm_end=float(cm[-1]), line_mean_end=float((column["v(vctp)"][-1] + column["v(vctn)"][-1]) / 2),
+                   cmfb_end=float(column["v(xcp.cmfb)"][-1]), settle=settle, states=states,
+                   overflow_logged=overflow, split={node: float(column[f"v({node})"][-1]) for node in nodes})
 
 
 # WHOLE-CORE RUN
-# The IP's top level from the standby run's node voltages SPLIT_EDGES edges ahead of RELEASE,
-# with the RTL deposited in PUMP_ON at the same timer. The oscillator starts from a kick at this
-# run's own start, which stands for the noise that starts it on silicon.
+# The IP's top level from the standby run's last node voltages, with the RTL deposited in WAKE and
+# the standby pin low. The oscillator starts from a kick at the run's start, which stands for the
+# noise that starts it on silicon, and the run goes on past the release.
 
 TANK = "xtop.xcore.xqvco"
 
@@ -326,10 +294,12 @@ def top_pins():
             "out_ip out_in out_qp out_qn lock lol status0 status1 status2 status3"]
 
 
-def whole_deck(header_lines, level_lines, vdd, standby):
-    first_rise = PERIOD - SPLIT_AFTER
-    hold_open = first_rise + SPLIT_EDGES * PERIOD      # the edge after RELEASE
-    stop = hold_open + AFTER_RELEASE_CYCLES * PERIOD
+def wake_deposit(deposit):
+    return replace(deposit, state="WAKE", timer=WAKE_TIMER)
+
+
+def whole_deck(header_lines, level_lines, vdd, standby, deposit):
+    stop = FIRST_RISE + (RELEASE_EDGES - 1 + AFTER_RELEASE_CYCLES) * PERIOD
     burst = f"4m*{{}}(2*pi*3.2e9*time)*(time>{KICK[0]:.3e})*(time<{KICK[1]:.3e})"
     core = "xtop.xcore."
     saves = [f"v({core}vctp)-v({core}vctn)", f"(v({core}vctp)+v({core}vctn))/2-v({core}vcm)",
@@ -339,17 +309,16 @@ def whole_deck(header_lines, level_lines, vdd, standby):
     lines = header_lines + level_lines + [
         "vsupply vdd 0 {vdd}",
         "vground vss 0 0",
-        *reference(vdd, first_rise),
+        *reference(vdd, FIRST_RISE),
         *pin_driver("en", vdd),
-        "vstandby_low standby_set 0 0",
-        "xstandby standby_set vss vss vdd vdd standby sky130_fd_sc_hd__buf_2",
+        *pin_driver("standby", vdd, high=False),
         *register_inputs(),
         f"xtop vdd vss {' '.join(top_pins())} qpll",
         *(f"cload_{pin} out_{pin} 0 150f" for pin in ("ip", "in", "qp", "qn")),
         f"bkick_i {TANK}.in {TANK}.ip i={burst.format('cos')}",
         f"bkick_q {TANK}.qn {TANK}.qp i={burst.format('sin')}",
         preset_line(standby.split, core),
-        held_controls("PUMP_ON", vdd, "xtop."),
+        held_controls(wake_deposit(deposit), vdd, "xtop."),
         ".options method=trap noopiter",
         ".control",
         "set num_threads=1",
@@ -376,12 +345,16 @@ class Pulse:
 
 @dataclass
 class Wake:
-    oscillator_running: float    # whole-core run: every cycle's amplitude within 10 % of its value before the release
-    hold_open: float             # whole-core run
+    osc_en_rise: float           # times in s from the whole-core run's start
+    oscillator_running: float    # every cycle's amplitude within 10 % of its value before the release
+    hold_open: float
     divider_release: float
     detector_release: float
     first_fb: float              # at the IP's fb net
     first_fb_cycles: float       # oscillator cycles from the divider release to the first fb rise
+    first_reference: float       # the reference rise at the detector that pairs with the first fb rise
+    residue: float               # first fb rise less that reference rise, at the detector's clocks, s
+    release_edges: int           # reference edges of the run up to the release edge
     pulses: list
     vd_at_open: float
     cm_at_open: float
@@ -390,7 +363,6 @@ class Wake:
     cm_end: float
     states: list
     overflow_logged: bool
-    split_time: float            # in the standby run
 
 
 def detector_pulses(time_s, up, dn, level, after):
@@ -427,17 +399,31 @@ def settled_amplitude(time_s, tank, crossings, before, tolerance=0.1):
     return float(edges[outside[-1] + 1]) if outside.size else float(edges[0])
 
 
-def whole_run(folder, header_lines, level_lines, vdd, band, icp, standby, runs=None, record=None):
-    text, saves, stop = whole_deck(header_lines, level_lines, vdd, standby)
-    time_s, column, overflow = simulate(folder, "wake", text, saves, stop,
-                                        cosim.Deposit("PUMP_ON", standby.split_timer, band, icp),
+def whole_run(folder, header_lines, level_lines, vdd, deposit, standby, runs=None, record=None):
+    text, saves, stop = whole_deck(header_lines, level_lines, vdd, standby, deposit)
+    time_s, column, overflow = simulate(folder, "wake", text, saves, stop, wake_deposit(deposit),
                                         "v(xtop.xctrl.input_unknown)", vdd, runs, record)
     half = vdd / 2
     core = "xtop.xcore."
-    hold_open = first_crossing(time_s, column["v(xtop.hold0)"], half, "fall", after=2e-9)
-    divider_release = first_crossing(time_s, column["v(xtop.div_rst_n)"], half, "rise", after=2e-9)
-    detector_release = first_crossing(time_s, column["v(xtop.pfd_rst)"], half, "fall", after=2e-9)
+    osc_en_rise = 0.0
+    if np.min(column["v(xtop.osc_en)"][time_s > 1e-9]) < half:
+        raise WakeError("osc_en fell in the whole-core run")
+    divider_release = first_crossing(time_s, column["v(xtop.div_rst_n)"], half, "rise", after=1e-9)
+    hold_open = first_crossing(time_s, column["v(xtop.hold1)"], half, "fall", after=1e-9)
+    detector_release = first_crossing(time_s, column["v(xtop.pfd_rst)"], half, "fall", after=divider_release)
+    if stop - divider_release < (AFTER_RELEASE_CYCLES - 0.5) * PERIOD or divider_release > stop:
+        raise WakeError(f"the divider was released at {divider_release * 1e9:.1f} ns, too late for "
+                        f"{AFTER_RELEASE_CYCLES} cycles after it in the whole-core run")
     first_fb = first_crossing(time_s, column["v(xtop.fb)"], half, "rise", after=divider_release)
+    release_edges = int(round(STANDBY_TO_RELEASE / PERIOD + 0.5))
+
+    # the first comparison, at the detector's own flip-flop clocks
+    fb_clock = first_crossing(time_s, column[f"v({core}xpfd.fb_clk)"], half, "rise", after=divider_release)
+    reference_clocks = measure.crossings(time_s, column[f"v({core}xpfd.ref_clk)"], half, "rise")
+    reference_clocks = reference_clocks[reference_clocks > detector_release]
+    if reference_clocks.size == 0:
+        raise WakeError("no reference edge reached the detector after its release")
+    first_reference = float(reference_clocks[np.argmin(np.abs(reference_clocks - fb_clock))])
 
     tank = column[f"v({TANK}.ip)-v({TANK}.in)"]
     crossings = measure.crossings(time_s, tank, 0.0, "rise")
@@ -450,18 +436,21 @@ def whole_run(folder, header_lines, level_lines, vdd, band, icp, standby, runs=N
     pulses = detector_pulses(time_s, column[f"v({core}up)"], column[f"v({core}dn)"], half, detector_release)
     vd, cm = column[f"v({core}vctp)-v({core}vctn)"], column[f"(v({core}vctp)+v({core}vctn))/2-v({core}vcm)"]
     opened = time_s >= hold_open
-    return Wake(oscillator_running=oscillator_running, hold_open=hold_open, divider_release=divider_release,
-                detector_release=detector_release, first_fb=first_fb, first_fb_cycles=cycles,
-                pulses=pulses[:PULSES_SHOWN], vd_at_open=float(np.interp(hold_open + 1e-9, time_s, vd)),
+    return Wake(osc_en_rise=osc_en_rise, oscillator_running=oscillator_running, hold_open=hold_open,
+                divider_release=divider_release, detector_release=detector_release, first_fb=first_fb,
+                first_fb_cycles=cycles, first_reference=first_reference, residue=fb_clock - first_reference,
+                release_edges=release_edges, pulses=pulses[:PULSES_SHOWN],
+                vd_at_open=float(np.interp(hold_open + 1e-9, time_s, vd)),
                 cm_at_open=float(np.interp(hold_open + 1e-9, time_s, cm)), vd_end=float(vd[-1]),
-                cm_worst=largest_excursion(cm[opened]), cm_end=float(cm[-1]),
+                cm_worst=largest_excursion(cm), cm_end=float(cm[-1]),
                 states=read_states(time_s, [column[name] for name in status_saves()], vdd),
-                overflow_logged=overflow, split_time=standby.split_time)
+                overflow_logged=overflow)
 
 
 # STANDBY POWER
-# The whole top level held in STANDBY with the reference running: bias, refmon, the detector in
-# reset, the varactor biases and the held lines, with the oscillator, divider, buffers and pump off.
+# The whole top level held in STANDBY with the reference running: bias, refmon, the pump with the
+# detector in reset, the varactor biases and the lines held at the lock point, with the oscillator,
+# divider and buffers off.
 # The RTL's own logic draws nothing in d_cosim, so the figure holds the core and the controller's
 # output buffers.
 
@@ -469,7 +458,7 @@ POWER_START = 20e-9
 POWER_STOP = 60e-9
 
 
-def standby_power_deck(header_lines, level_lines, vdd):
+def standby_power_deck(header_lines, level_lines, vdd, deposit):
     lines = header_lines + level_lines + [
         "vsupply vdd 0 {vdd}",
         "vground vss 0 0",
@@ -479,7 +468,7 @@ def standby_power_deck(header_lines, level_lines, vdd):
         *register_inputs(),
         f"xtop vdd vss {' '.join(top_pins())} qpll",
         *(f"cload_{pin} out_{pin} 0 150f" for pin in ("ip", "in", "qp", "qn")),
-        held_controls("STANDBY", vdd, "xtop."),
+        held_controls(deposit, vdd, "xtop."),
         ".options method=trap noopiter",
         ".control",
         "set num_threads=1",
@@ -495,11 +484,11 @@ def standby_power_deck(header_lines, level_lines, vdd):
     return "\n".join(lines) + "\n"
 
 
-def standby_power(folder, header_lines, level_lines, vdd, band, icp, runs=None, record=None):
+def standby_power(folder, header_lines, level_lines, vdd, deposit, runs=None, record=None):
     """Supply power of the top level in STANDBY, W."""
     folder = Path(folder)
-    cosim.compile_controller(folder, cosim.Deposit("STANDBY", 0, band, icp))
-    log = ngspice.run(standby_power_deck(header_lines, level_lines, vdd), folder, "standby_power",
+    cosim.compile_controller(folder, deposit)
+    log = ngspice.run(standby_power_deck(header_lines, level_lines, vdd, deposit), folder, "standby_power",
                       expected=overflow_lines)
     if record is not None:
         record(runs, "standby_power", log, True)
@@ -517,35 +506,35 @@ def standby_power(folder, header_lines, level_lines, vdd, band, icp, runs=None, 
 
 # TIMELINE
 
-def timeline_lines(standby, wake):
-    """The wake's events against the controller's state, in ns from standby falling."""
-    origin = standby.timeline.standby_fall
-    offset = wake.split_time - origin
+def timeline_lines(wake):
+    """The wake's events against the controller's state, in ns from standby falling, placed
+    STANDBY_TO_RELEASE before the run's release edge."""
+    origin = FIRST_RISE + (RELEASE_EDGES - 1) * PERIOD - STANDBY_TO_RELEASE
 
-    def state_at(time, states):
-        current = states[0][0]
-        for name, entered in states:
+    def state_at(time):
+        current = wake.states[0][0]
+        for name, entered in wake.states:
             if entered <= time:
                 current = name
         return current
 
-    events = [("standby falls", standby.timeline.standby_fall - origin, "STANDBY"),
-              *((f"{name} entered", entered - origin, name) for name, entered in standby.timeline.states[1:]
-                if entered < wake.split_time),
-              ("osc_en rises, oscillator enabled", standby.timeline.osc_en_rise - origin,
-               state_at(standby.timeline.osc_en_rise, standby.timeline.states)),
-              ("cp_en rises, pump on into the held lines", standby.timeline.cp_en_rise - origin,
-               state_at(standby.timeline.cp_en_rise, standby.timeline.states)),
-              ("whole-core run starts, oscillator kicked", offset, state_at(wake.split_time, standby.timeline.states)),
-              ("oscillator running, amplitude settled within 10 %", offset + wake.oscillator_running,
-               state_at(wake.oscillator_running, wake.states)),
-              *((f"{name} entered", offset + entered, name) for name, entered in wake.states[1:]),
-              ("hold opens, divider released", offset + wake.hold_open, state_at(wake.hold_open, wake.states)),
-              (f"first fb rise, {wake.first_fb_cycles} oscillator cycles after the divider release",
-               offset + wake.first_fb, state_at(wake.first_fb, wake.states)),
-              ("detector released", offset + wake.detector_release, state_at(wake.detector_release, wake.states)),
+    events = [("standby falls", origin, "STANDBY"),
+              *((f"{name} entered", entered, name) for name, entered in wake.states[1:]),
+              ("whole-core run starts in WAKE, oscillator kicked", wake.osc_en_rise, state_at(wake.osc_en_rise)),
+              ("oscillator running, amplitude settled within 10 %", wake.oscillator_running,
+               state_at(wake.oscillator_running)),
+              ("divider released", wake.divider_release, state_at(wake.divider_release)),
+              ("hold opens", wake.hold_open, state_at(wake.hold_open)),
+              ("detector released", wake.detector_release, state_at(wake.detector_release)),
+              (f"first fb rise, {wake.first_fb_cycles} oscillator cycles after the divider release, "
+               f"{wake.residue * 1e12:+.0f} ps from its reference at the detector", wake.first_fb,
+               state_at(wake.first_fb)),
               *((f"detector pulse, up {pulse.up * 1e12:.0f} ps, dn {pulse.dn * 1e12:.0f} ps, "
-                 f"net {pulse.net * 1e12:+.0f} ps", offset + pulse.start, state_at(pulse.start, wake.states))
-                for pulse in wake.pulses)]
+                 f"net {pulse.net * 1e12:+.0f} ps", pulse.start, state_at(pulse.start)) for pulse in wake.pulses)]
     events.sort(key=lambda event: event[1])
-    return [f"{time * 1e9:9.2f} ns  {state:8s} {name}" for name, time, state in events]
+    return [f"{(time - origin) * 1e9:9.2f} ns  {state:8s} {name}" for name, time, state in events]
+
+
+def release_cycles(wake):
+    """Reference periods from standby falling to the release edge, rounded up."""
+    return wake.release_edges

@@ -30,7 +30,7 @@ module qpll_ctrl (
     localparam int COUNT_BITS    = 16;
     localparam int BIAS_WAIT     = 128;   // reference cycles for the bias cell after en
     localparam int HOLD_SETTLE   = 160;   // 6.4 hold time constants of 0.25 us
-    localparam int OSC_START     = 16;
+    localparam int OSC_START     = 6;     // 60 ns: the oscillator settles within 10 ns of its start, the model takes 50
     localparam int PUMP_LEAD     = 100;   // pump on 1 us before a cold release
     localparam int RELEASE_CYCLES = 3;    // first fb one period after the release, then the synchroniser
     localparam int BAND_SETTLE   = 8;
@@ -694,9 +694,13 @@ module qpll_ctrl (
                         end
                     end
 
+                    // A gap that ends near the end of WAKE is still in the synchroniser when the
+                    // timer runs out, so the release waits for it and WAKE starts again.
                     WAKE: begin
                         if (timer != 16'd0) begin
                             timer <= timer - 16'd1;
+                        end else if (gap_flag) begin
+                            timer <= 16'd0;
                         end else if (codes_valid) begin
                             // the pump ran through standby, so no lead
                             state <= RELEASE;

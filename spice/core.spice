@@ -1,14 +1,16 @@
 * Analog core of the quadrature PLL: every block as transistors, with estimated wire loads.
 * The controller's enables are taken apart here. en keeps the bias cell, refmon, the detector and
 * the varactor biases on through standby, cp_en gates the pump, osc_en the cores, div_en the
-* divider and its buffers, and buf_en the output buffers.
+* divider and its buffers, and buf_en the output buffers. The controller's hold-level code sets
+* vhi and vlo in the bias cell, so that standby holds the lines at the calibrated lock point.
 
 .subckt qpll_core vdd vss en cp_en osc_en div_en buf_en ref_in pfd_rst band0 band1 band2 icp0 icp1 icp2
-+ hold0 hold1 div_rst_n fb_out out_ip out_in out_qp out_qn ref_lost
++ hold0 hold1 level0 level1 level2 level3 level4 level5 level6 div_rst_n fb_out out_ip out_in out_qp out_qn
++ ref_lost
 
 * BIAS AND MONITOR
 xbias vdd vss en ib_cp ib_vco_i ib_vco_q ib_buf_i ib_buf_q ib_dbuf_i ib_dbuf_q ib_div1 ib_div2 ib_div3
-+ ib_c2c vcm vhi vlo bias
++ ib_c2c vcm vhi vlo level0 level1 level2 level3 level4 level5 level6 bias
 xrefmon vdd vss en ref_in ref_lost refmon
 
 * DETECTOR, PUMP AND FILTER

@@ -18,8 +18,13 @@ xstage2 vdd vss en reset div2p div2n div4n div4p ib_div2 cml_div2
 xconvert vdd vss en div4p div4n div4 cml2cmos
 
 * CMOS STAGES
+* Every stage is 1 in reset. Stage 4 counts on the falls of div8, so fb first rises on the seventh
+* div4 rise after the release, 28 input cycles in. The release path and the divider's own delay
+* add about 1.3 ns, which brings that rise near the next reference edge. With stage 4 on the
+* rises of div8 it came 1.2 to 2.2 ns after that edge (whole-core wake run, 2026-12-22).
 xstage3 vdd vss rst_n div4 div8 cmos_div2
-xstage4 vdd vss rst_n div8 div16 cmos_div2
+xinvert8 div8 vss vss vdd vdd div8_n sky130_fd_sc_hd__inv_1
+xstage4 vdd vss rst_n div8_n div16 cmos_div2
 xoutput vdd vss rst_n div16 fb divider_output
 
 * SPARE BIAS INPUT
@@ -35,6 +40,7 @@ cwire_div4p div4p vss 4f
 cwire_div4n div4n vss 4f
 cwire_div4 div4 vss 3f
 cwire_div8 div8 vss 3f
+cwire_div8_n div8_n vss 2f
 cwire_div16 div16 vss 3f
 .ends divider
 

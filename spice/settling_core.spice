@@ -8,8 +8,9 @@
 + ref_lost f0=3.2e9 k1=90e6 k2=0
 
 * BIAS AND MONITOR
+* The hold level is tied to the trim's code 64.
 xbias vdd vss en ib_cp ib_vco_i ib_vco_q ib_buf_i ib_buf_q ib_dbuf_i ib_dbuf_q ib_div1 ib_div2 ib_div3
-+ ib_c2c vcm vhi vlo bias
++ ib_c2c vcm vhi vlo vss vss vss vss vss vss vdd bias
 xrefmon vdd vss en ref_in ref_lost refmon
 
 * DETECTOR, PUMP AND FILTER

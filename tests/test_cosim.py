@@ -20,7 +20,7 @@ SYNC_EDGES = 2
 
 # wake from a deposited STANDBY: the standby pin falls between reference edges, and WAKE lasts OSC_START
 STANDBY_FALL = 102e-9
-OSC_START = 16
+OSC_START = 6
 POINT = 101                                        # +0.237 V, level 51
 LEVEL_PINS = [f"level{bit}" for bit in range(7)]
 

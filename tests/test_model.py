@@ -5,7 +5,8 @@ import pytest
 
 from pirouette.model import (PRESENT_COUNTING, BandFit, Controls, CountSchedule, LinearLoop, LoopParameters,
                              PhaseDomainLoop, TuningCurves, accepted_lock_points, cold_lock_time, count, fit_band,
-                             held_average_frequency, loop_figures, relock_time, scheduled_cold_lock_time,
+                             held_average_frequency, held_level, loop_figures, relock_time,
+                             wake_relock_time, worst_wake_relock, scheduled_cold_lock_time,
                              scheduled_trim, search_band, step_response, trim_band, trim_code, trim_from_counts, worst)
 from pirouette.noise import (integrate_power_law, jitter_from_phase_noise, kick_sensitivities, oscillator_density,
                              resistor_density)
@@ -355,6 +356,31 @@ def test_relock_and_step_response_settle():
     assert abs(after[-1]) < 1e-12
 
 
+
+def test_held_level_follows_the_controller_rounding():
+    assert held_level(1.0) == (64, 1)
+    assert held_level(-1.0) == (64, -1)
+    assert held_level(101.5 / 128) == (51, 1)
+    assert held_level(3.0) == (127, 1)
+
+
+def test_wake_relock_from_the_lock_point_is_fast_and_a_far_start_is_slower():
+    p = LoopParameters.typical()
+    fits = band_fits()
+    near = wake_relock_time(p, fits, 4, 3, 0.2, 0.2, 0.3e-9, 10)
+    far = wake_relock_time(p, fits, 4, 3, 0.2, 0.0, 0.3e-9, 10)
+    assert near is not None and far is not None
+    assert 0.1e-6 < near < far
+    with pytest.raises(ValueError):
+        wake_relock_time(p, fits, 4, 3, 0.2, 0.2, -20e-9, 10)
+
+
+def test_worst_wake_relock_names_its_case():
+    p = LoopParameters.typical()
+    time, (start_vd, lock_vd, residue) = worst_wake_relock(p, band_fits(), 4, 0.3, 137, 0.0, 0.3e-9, 10)
+    assert time is not None and time < 2e-6
+    assert abs(start_vd - lock_vd) < 0.02
+    assert -0.1e-9 < residue < 0.7e-9
 
 # COUNTING SCHEDULES
 

@@ -110,7 +110,7 @@ def test_deck_takes_its_bias_from_the_bias_leaf(monkeypatch):
     text = vcobench.deck("point", 4, -0.16, 0.0, 12e-9)
     lines = text.splitlines()
     assert "xbias vdd 0 en ib_cp ib_vco_i ib_vco_q ib_buf_i ib_buf_q ib_dbuf_i ib_dbuf_q" in text
-    assert "+ ib_c2c vcm vhi vlo bias" in lines
+    assert "+ ib_c2c vcm vhi vlo 0 0 0 0 0 0 vdd bias" in lines
     assert not [line for line in lines if line[:1].lower() == "i"]
     assert not [line for line in lines if line.lower().startswith("vvcm")]
     for pin in vcobench.BIAS_SINKS:

@@ -118,31 +118,47 @@ def test_first_crossing_after_a_time():
         wake.first_crossing(time_s, wave, VDD / 2, "fall", after=5e-9)
 
 
-def test_hold_opens_on_the_rtl_edge():
-    # standby falls 3 ns after the edge at 25 ns, and the hold opens 120 edges on
-    assert wake.hold_open_estimate() == pytest.approx(35e-9 + 119 * wake.PERIOD)
+# STANDBY CONTROLS
+
+class Deposit:
+    def __init__(self, point, above, state="STANDBY"):
+        self.point, self.above, self.state = point, above, state
+
+
+def test_held_code_rounds_half_points_up_and_stops_at_the_top():
+    assert wake.held_code(0) == 0
+    assert wake.held_code(127) == 64
+    assert wake.held_code(128) == 64
+    assert wake.held_code(238) == 119
+    assert wake.held_code(255) == 127
+
+
+def test_standby_holds_the_lock_point_with_the_pump_on():
+    controls = wake.standby_controls(Deposit(point=101, above=1))
+    assert controls["cp_en"] == 1 and controls["pfd_rst"] == 1 and controls["div_rst_n"] == 0
+    assert (controls["hold1"], controls["hold0"]) == (1, 0)
+    assert sum(controls[f"level{bit}"] << bit for bit in range(7)) == 51
+    assert controls["osc_en"] == 0
+    below = wake.standby_controls(Deposit(point=101, above=0, state="WAKE"))
+    assert (below["hold1"], below["hold0"]) == (1, 1)
+    assert below["osc_en"] == 1 and below["div_rst_n"] == 0
 
 
 # TIMELINE
 
 def test_timeline_is_ordered_from_standby_falling_with_the_controller_state():
-    timeline = wake.Timeline(standby_fall=28e-9, states=[("STANDBY", 0.0), ("WAKE", 55e-9), ("PUMP_ON", 215e-9),
-                                                         ("RELEASE", 1215e-9), ("ACQUIRE", 1225e-9)],
-                             osc_en_rise=65e-9, cp_en_rise=225e-9, hold_open=1225e-9, divider_release=1225e-9,
-                             detector_release=1235e-9)
-    standby = wake.StandbyExit(vd=0.0, cm_at_open=0.0, cm_worst=0.0, cm_end=0.0, cm_settle=0.0, line_mean_end=0.9,
-                               cmfb_end=0.9, overflow_logged=False, timeline=timeline, split={}, split_time=1188e-9,
-                               split_timer=2)
-    woken = wake.Wake(oscillator_running=2e-9, hold_open=37e-9, divider_release=37e-9, detector_release=47e-9,
-                      first_fb=39e-9, first_fb_cycles=6, pulses=[wake.Pulse(47.5e-9, 1.8e-9, 0.3e-9)],
-                      vd_at_open=0.0, cm_at_open=0.0, vd_end=0.4, cm_worst=0.2, cm_end=0.1,
-                      states=[("PUMP_ON", 0.0), ("RELEASE", 27e-9), ("ACQUIRE", 37e-9)], overflow_logged=False,
-                      split_time=1188e-9)
-    lines = wake.timeline_lines(standby, woken)
+    woken = wake.Wake(osc_en_rise=15.1e-9, oscillator_running=18e-9, hold_open=75.1e-9, divider_release=75.1e-9,
+                      detector_release=80.1e-9, first_fb=86e-9, first_fb_cycles=32, first_reference=85.2e-9,
+                      residue=0.6e-9, release_edges=8, pulses=[wake.Pulse(85.2e-9, 0.8e-9, 0.2e-9)],
+                      vd_at_open=0.3, cm_at_open=0.0, vd_end=0.31, cm_worst=0.02, cm_end=0.01,
+                      states=[("STANDBY", 0.0), ("WAKE", 5.1e-9), ("RELEASE", 65.1e-9), ("ACQUIRE", 75.1e-9)],
+                      overflow_logged=False)
+    lines = wake.timeline_lines(woken)
     times = [float(line.split()[0]) for line in lines]
     assert times == sorted(times)
     assert lines[0].split()[2] == "STANDBY" and times[0] == 0.0
     released = [line for line in lines if "detector released" in line][0]
-    assert released.split()[0] == f"{1188 + 47 - 28:.2f}" and released.split()[2] == "ACQUIRE"
-    pulse = [line for line in lines if "net +1500 ps" in line]
+    assert released.split()[0] == "150.10" and released.split()[2] == "ACQUIRE"
+    pulse = [line for line in lines if "net +600 ps" in line]
     assert len(pulse) == 1 and pulse[0].split()[2] == "ACQUIRE"
+    assert wake.release_cycles(woken) == 8

@@ -414,7 +414,9 @@ C {lab_pin.sym} 1260 -130 0 0 {name=l56 lab=vdd}
 C {lab_pin.sym} 1290 -80 2 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 1260 130 0 0 {name=l58 lab=vss}
 C {lab_pin.sym} 1290 80 2 0 {name=l59 lab=vss}
-T {16 units: 2 fingers} 1700 -470 0 0 0.2 0.2 {}
+T {16 units: 2 fingers,
+as two devices, because the
+kit fails its bin at nf = 2} 1700 -470 0 0 0.2 0.2 {}
 T {one finger} 1700 -330 0 0 0.2 0.2 {}
 T {one finger} 1700 240 0 0 0.2 0.2 {}
 T {16 units: 2 fingers} 1700 380 0 0 0.2 0.2 {}
@@ -424,7 +426,7 @@ N 1660 -300 1690 -300 {lab=vdd}
 N 1690 -300 1690 -500 {lab=vdd}
 N 1660 -370 1660 -330 {}
 N 1660 -270 1660 -200 {lab=vhi}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 -400 0 0 {name=Mlvl_src4 W=5.12 L=1 nf=2 mult=1 ad=0.7424 as=1.4848 pd=5.7 ps=11.4 nrd=0.05664 nrs=0.05664 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 -400 0 0 {name=Mlvl_src4 W=2.56 L=1 nf=1 mult=2 ad=0.7424 as=0.7424 pd=5.7 ps=5.7 nrd=0.1133 nrs=0.1133 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -400 0 0 {name=l60 lab=pgate}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1640 -300 0 0 {name=Mlvl_hi_sw4 W=4 L=0.35 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 -300 0 0 {name=l61 lab=level4_n}

@@ -7,7 +7,7 @@ vsupply vdd 0 {vdd}
 vbias_en bias_en_in 0 {vdd}
 xbias_en bias_en_in 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_1
 xbias vdd 0 bias_en ib_cp ib_vco_i ib_vco_q ib_buf_i ib_buf_q ib_dbuf_i ib_dbuf_q ib_div1 ib_div2 ib_div3 ib_c2c
-+ vcm vhi vlo bias
++ vcm vhi vlo 0 0 0 0 0 0 vdd bias
 xload1 ib_vco_i ib_vco_i 0 0 sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 m=1
 xload2 ib_vco_q ib_vco_q 0 0 sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 m=1
 xload3 ib_buf_i ib_buf_i 0 0 sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 m=1

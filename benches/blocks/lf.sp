@@ -4,7 +4,8 @@ Loop filter: impedance of one half and the hold states
 * SUPPLY AND BIAS BLOCK
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
-xbias vdd 0 en ib_cp ib_vco_i ib_vco_q ib_buf_i ib_buf_q ib_dbuf_i ib_dbuf_q ib_div1 ib_div2 ib_div3 ib_c2c vcm vhi vlo bias
+xbias vdd 0 en ib_cp ib_vco_i ib_vco_q ib_buf_i ib_buf_q ib_dbuf_i ib_dbuf_q ib_div1 ib_div2 ib_div3 ib_c2c vcm vhi vlo
++ 0 0 0 0 0 0 vdd bias
 vib ib_cp 0 0.75
 vib2 ib_vco_i 0 0.75
 vib3 ib_vco_q 0 0.75

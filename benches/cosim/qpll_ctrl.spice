@@ -24,10 +24,12 @@ abridge_in [reg_we reg_wdata7 reg_wdata6 reg_wdata5 reg_wdata4 reg_wdata3 reg_wd
 + [d_we d_wd7 d_wd6 d_wd5 d_wd4 d_wd3 d_wd2 d_wd1 d_wd0 d_ad3 d_ad2 d_ad1 d_ad0 d_lost d_stby d_en d_fb d_ref] ctrl_in
 
 * RTL
+* Icarus's shim reads at most 32 bits a port, so the level code leaves through a second output
+* port, whose bits follow the first port's in the list.
 artl [d_we d_wd7 d_wd6 d_wd5 d_wd4 d_wd3 d_wd2 d_wd1 d_wd0 d_ad3 d_ad2 d_ad1 d_ad0 d_lost d_stby d_en d_fb d_ref]
 + [q_unknown q_st3 q_st2 q_st1 q_st0 q_lol q_lock q_divrst q_bufen q_diven q_oscen q_cpen q_pfdrst
-+ q_lvl6 q_lvl5 q_lvl4 q_lvl3 q_lvl2 q_lvl1 q_lvl0 q_hold1 q_hold0
-+ q_icp2 q_icp1 q_icp0 q_band2 q_band1 q_band0 q_rd7 q_rd6 q_rd5 q_rd4 q_rd3 q_rd2 q_rd1 q_rd0] ctrl_rtl
++ q_hold1 q_hold0 q_icp2 q_icp1 q_icp0 q_band2 q_band1 q_band0 q_rd7 q_rd6 q_rd5 q_rd4 q_rd3 q_rd2 q_rd1 q_rd0
++ q_lvl6 q_lvl5 q_lvl4 q_lvl3 q_lvl2 q_lvl1 q_lvl0] ctrl_rtl
 
 * OUTPUT BRIDGES
 abridge_out [q_unknown q_st3 q_st2 q_st1 q_st0 q_lol q_lock q_divrst q_bufen q_diven q_oscen q_cpen q_pfdrst

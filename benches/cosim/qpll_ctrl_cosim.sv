@@ -12,7 +12,8 @@ module qpll_ctrl_cosim #(
     parameter int ABOVE = 0             // 1: lock point above vd = 0
 ) (
     input  logic [17:0] pins_in,
-    output logic [35:0] pins_out
+    output logic [28:0] pins_out,
+    output logic [6:0]  level_out     // a port of its own, because the shim takes at most 32 bits a port
 );
 
     // PINS
@@ -31,7 +32,8 @@ module qpll_ctrl_cosim #(
 
     assign {reg_we, reg_wdata, reg_addr, ref_lost, standby, en, fb, ref_clk} = pins_in;
     assign pins_out = {input_unknown, status, lol, lock, div_rst_n, buf_en, div_en, osc_en, cp_en, pfd_rst,
-                       level, hold, icp, band, reg_rdata};
+                       hold, icp, band, reg_rdata};
+    assign level_out = level;
 
     qpll_ctrl ctrl (
         .ref_clk   (ref_clk),

@@ -45,7 +45,7 @@ RESET_OUTPUTS = {"hold": 1, "level": 64, "pfd_rst": 1, "cp_en": 0, "osc_en": 0, 
                  "div_rst_n": 0, "lock": 0, "lol": 0, "status": 0}
 
 PUMP_LEAD = 100               # reference cycles of pump at hold 01 before a cold release
-OSC_START = 16                # reference cycles of WAKE before the release from standby
+OSC_START = 6                 # reference cycles of WAKE before the release from standby
 GAP_RESTART = 4               # edges after a reference gap before WAKE starts again
 LEVEL_TRIM = 64               # the level of the trim holds, vd = +-0.3 V
 HELD = (STATE["STANDBY"], STATE["WAKE"])

@@ -142,8 +142,9 @@ bias, searches the band with the lines held at vd = 0, trims the pump from three
 vd = −0.3, 0 and +0.3 V, keeps the band whose lock point lies nearest vd = 0, enables the pump
 with the detector in reset for 1 µs and then releases the loop. Lock is declared when the
 reference and fb edge counts stay within one count of each other over a 1024-cycle window, and
-loss of lock is a drift of two counts from the moment of lock. Standby keeps the codes, holds
-the filter at vcm and relocks from them, with a full search after the relock timeout. The design
+loss of lock is a drift of two counts from the moment of lock. Standby keeps the codes and
+holds the lines at the calibrated lock point with the pump on, and the wake relocks from there
+without a pump lead, with a full search after the relock timeout. The design
 is described in doc/notes/controller.md.
 
 | Address | Register | Bits | Access | Reset |

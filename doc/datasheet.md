@@ -58,7 +58,7 @@ are these:
 | vss | ground | | |
 | ref_in | in | reference | 100 MHz reference, CMOS levels. Clocks the controller and the detector and feeds refmon |
 | en | in | asynchronous | low resets the controller's registers and turns the analog blocks off |
-| standby | in | asynchronous | high keeps band and icp and powers the oscillator, divider, buffers and pump down. Synchronised inside |
+| standby | in | asynchronous | high keeps band and icp, powers the oscillator, divider and buffers down, and holds the control lines at the calibrated lock point with the pump on. Synchronised inside |
 | reg_addr[3:0] | in | reference | register address |
 | reg_wdata[7:0] | in | reference | write data |
 | reg_we | in | reference | writes reg_wdata on the rising reference edge |
@@ -136,11 +136,14 @@ nearest vd = 0, enables the pump for 1 µs with the detector in reset, then open
 releases the detector. Calibration fails (cal_fail) when the lock point lies beyond ±0.56 V or the
 trim asks for a code outside 0 to 7.
 
-Leaving standby restarts the oscillator, waits 16 cycles, runs the pump for 100 cycles and
-releases the loop with the held codes. On the top level with the RTL, the hold opens and the
-divider is released 1197 ns after standby falls, 120 reference cycles, and the detector is
-released 10 ns later (whole-core wake runs at tt, ss and ff, clean-clone CI run of commit
-001d959, 2026-12-22, schematic with the extracted bank). If lock is not declared within the
+In standby the pump stays on with the detector in reset, and the control lines are held at the
+lock point that the calibration found, through the hold switches at a level from the bias cell.
+Leaving standby restarts the oscillator with the whole divider in reset, waits 6 cycles, then
+releases the divider and opens the hold on one reference edge and releases the detector half a
+cycle later. The release comes about 95 ns after standby falls, and the first fb rise lands
+within −0.05 to +0.91 ns of its reference edge (whole-core wake runs of the blocks bench at tt,
+ss and ff, 2026-12-22, design of the relock change, schematic with the extracted bank). Relock
+to 20 ps takes 0.72 to 1.38 µs in the model over those runs. If lock is not declared within the
 relock timeout, a full calibration follows. A reference gap raises ref_lost, clears lock, sets lol
 and holds the detector in reset, so the filter keeps its charge.
 
@@ -278,10 +281,11 @@ on one clock edge in ten. The IP with the controller is then about 42.6 mW again
 power row, which the power deck judges without the controller (controller-power on the pending
 list).
 
-In standby the IP draws 2.709 mW at tt (2.161 mW at ss, 3.469 mW at ff). That is the top level
-held in STANDBY with the reference running: bias, refmon, the detector in reset, varbias and the
-held lines, with the oscillator, divider, buffers and pump off (blocks bench, standby power deck,
-clean-clone CI run of commit 001d959, 2026-12-22, schematic with the extracted bank). The controller is
+In standby the IP draws 3.434 mW at tt (2.879 mW at ss, 4.665 mW at ff). That is the top level
+held in STANDBY with the reference running: bias, refmon, the pump with the detector in reset,
+varbias and the lines held at the lock point, with the oscillator, divider and buffers off
+(blocks bench, standby power deck, 2026-12-22, design of the relock change, schematic with the
+extracted bank). The controller is
 its RTL in that run, so its own logic is not counted, only its output buffers.
 
 ## Area

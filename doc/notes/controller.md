@@ -57,7 +57,7 @@ After en rises we wait for the bias cell, start the oscillator with the lines he
 | 10 | ACQUIRE | detector released, lock window running, relock timeout running | 00 | on |
 | 11 | LOCKED | lock high, slip detection | 00 | on |
 | 12 | STANDBY | codes kept, oscillator, divider and buffers off, pump on at the lock point | 10 or 11 at the level | off |
-| 13 | WAKE | 16 cycles for the oscillator, divider in reset, standby hold kept | as STANDBY | on |
+| 13 | WAKE | 6 cycles for the oscillator, divider in reset, standby hold kept | as STANDBY | on |
 | 14 | CAL_FAIL | cal_fail set, loop held | 01 | on |
 
 PUMP_ON was added after the other states and takes the free code 15, so their codes are unchanged.
@@ -116,7 +116,7 @@ Standby with valid codes (a calibration that passed, or forced codes) keeps band
 
 Standby without valid codes holds 01 with the pump off, and the wake runs a full calibration. A standby that interrupts a calibration, or that is held through the bias wait, is of this kind. In the second case the sequencer goes from BIAS straight to STANDBY, so no block is enabled while standby is held.
 
-Leaving standby starts WAKE with osc_en, div_en and buf_en high, the whole divider in reset and the hold, level and pump as in standby, for OSC_START = 16 cycles. The release follows at once. The wake, in reference cycles, with edge 0 the first rising edge after the standby pin falls (it falls half a cycle before it in the bench):
+Leaving standby starts WAKE with osc_en, div_en and buf_en high, the whole divider in reset and the hold, level and pump as in standby, for OSC_START = 6 cycles (60 ns). The oscillator's amplitude settles within 10 % in 1.5 to 6.1 ns of its start in the whole-core wake run, and the model takes 50 ns, so 6 cycles leave it running at the release with margin. The release follows at once, unless a reference gap is still in the synchroniser, in which case it waits and WAKE starts again. The wake, in reference cycles, with edge 0 the first rising edge after the standby pin falls (it falls half a cycle before it in the bench):
 
 | Edge | Event |
 |---|---|
@@ -124,18 +124,18 @@ Leaving standby starts WAKE with osc_en, div_en and buf_en high, the whole divid
 | 1 | standby_sync low |
 | 2 | state WAKE |
 | 3 | osc_en, div_en and buf_en high, hold and level unchanged, cp_en high |
-| 19 | release: hold 00, level 64, div_rst_n high (WAKE outputs on edges 3 to 18) |
-| 19.5 | pfd_rst falls on the falling reference edge |
-| 20 | first detector edges: the reference rise, and fb one fb period after the release |
-| 21 | state ACQUIRE, window restarted, relock timeout starts |
-| 22 | lock window baseline taken from the count difference registered on edge 21 |
-| 23 | first cycle counted in the window |
-| 1046 | detector declares lock after 1024 steady cycles |
-| 1048 | lock output high |
+| 9 | release: hold 00, level 64, div_rst_n high (WAKE outputs on edges 3 to 8) |
+| 9.5 | pfd_rst falls on the falling reference edge |
+| 10 | first detector edges: the reference rise, and fb one fb period after the release |
+| 11 | state ACQUIRE, window restarted, relock timeout starts |
+| 12 | lock window baseline taken from the count difference registered on edge 11 |
+| 13 | first cycle counted in the window |
+| 1036 | detector declares lock after 1024 steady cycles |
+| 1038 | lock output high |
 
-The first fb rise lands near edge 20 and passes the two synchroniser stages by edge 22, so the count difference registered on edge 21 is already one of the two values that the difference takes in lock. RELEASE therefore lasts three cycles before ACQUIRE restarts the window. Taken on the release edge, as before, the baseline lay two or three counts below the lock value and the window started again once or twice at random.
+The first fb rise lands near edge 10 and passes the two synchroniser stages by edge 12, so the count difference registered on edge 11 is already one of the two values that the difference takes in lock. RELEASE therefore lasts three cycles before ACQUIRE restarts the window. Taken on the release edge, as before, the baseline lay two or three counts below the lock value and the window started again once or twice at random.
 
-With a clean relock the lock output rises 1,029 cycles after the release and 1,048 after edge 0 (logic bench run below). The cold release follows the same edges from the end of PUMP_ON.
+With a clean relock the lock output rises 1,029 cycles after the release and 1,038 after edge 0 (logic bench run below). The cold release follows the same edges from the end of PUMP_ON.
 
 If lock is not declared within the relock timeout (register 0x6, default 16 µs), the sequencer falls back to a full search. The timeout counts from the release and never goes below 13 µs, the 10.24 µs lock window plus 2 µs rounded up, because a shorter one would send every wake into a search.
 
@@ -178,9 +178,9 @@ With the default windows, a cold lock takes these reference cycles:
 | release | 1 |
 | lock window from the release | 1,031 |
 
-A relock from standby opens the hold 19 cycles after the first edge that sees standby low (3 for the synchroniser and the state change and 16 for the oscillator) and then needs the lock window (Standby).
+A relock from standby opens the hold 9 cycles after the first edge that sees standby low (3 for the synchroniser and the state change and 6 for the oscillator) and then needs the lock window (Standby).
 
-The third trim count adds one trim window of 2,214 cycles to every band trimmed. In the logic bench the cold lock took 9,044 cycles (90.4 µs) at ss and ff and 15,698 cycles (157.0 µs) at tt, where the neighbour was trimmed (`signoff sim signoff/qpll.toml logic --corner tt --out build/signoff/logic_wake`, 2026-12-20, model). In the same run a relock from standby at tt released the hold 119 cycles after standby fell and was declared 1,149 cycles after it, and the model's phase error was within 20 ps 230 cycles (2.30 µs) after standby fell. Both are 100 cycles longer than before the pump start was added. The lock flag always needs the full 10.24 µs window, so it comes well after the loop has settled. Since the solver takes two cycles a bit and the choice is registered in steps (flow note), SOLVE lasts 21 cycles in place of 11, and the logic bench's cold lock grew to 15,718 cycles at tt and 9,054 at ss and ff (`signoff sim signoff/qpll.toml logic --out build/signoff/logic_flow`, 2026-12-21, model). With the standby at the lock point and the divider's preset, a relock from standby at tt released the hold 19 edges after the first edge that saw standby low, and was declared 1,029 cycles after the release, with the model's phase error within 20 ps 97 cycles after standby fell (`signoff sim signoff/qpll.toml logic --out /tmp/rtl/logic2`, 2026-12-22, model).
+The third trim count adds one trim window of 2,214 cycles to every band trimmed. In the logic bench the cold lock took 9,044 cycles (90.4 µs) at ss and ff and 15,698 cycles (157.0 µs) at tt, where the neighbour was trimmed (`signoff sim signoff/qpll.toml logic --corner tt --out build/signoff/logic_wake`, 2026-12-20, model). In the same run a relock from standby at tt released the hold 119 cycles after standby fell and was declared 1,149 cycles after it, and the model's phase error was within 20 ps 230 cycles (2.30 µs) after standby fell. Both are 100 cycles longer than before the pump start was added. The lock flag always needs the full 10.24 µs window, so it comes well after the loop has settled. Since the solver takes two cycles a bit and the choice is registered in steps (flow note), SOLVE lasts 21 cycles in place of 11, and the logic bench's cold lock grew to 15,718 cycles at tt and 9,054 at ss and ff (`signoff sim signoff/qpll.toml logic --out build/signoff/logic_flow`, 2026-12-21, model). With the standby at the lock point, the divider's preset and 6 cycles of WAKE, a relock from standby at tt released the hold 9 edges after the first edge that saw standby low, and was declared 1,029 cycles after the release, with the model's phase error within 20 ps 87 cycles after standby fell (`signoff sim signoff/qpll.toml logic --out /tmp/lead/logic`, 2026-12-22, model).
 
 The falling-edge flop of pfd_rst goes through the stock flow without a change of constraints. `signoff sim signoff/qpll.toml flow --out /tmp/rtl/flow` (2026-12-22, flow on the RTL) gave 5,754 cells in 59,322 µm² of cell area on a die of 181,932 µm² (33.2% utilised), setup slack 0.247 ns slow and 1.325 ns fast, hold slack 0.342 ns slow and 0.132 ns fast, and no routing violations, in 521 s of wall time and 887 s of CPU.
 
@@ -270,7 +270,7 @@ The logic bench (`python3 -m pirouette.logicbench`) runs two simulations in Icar
 - cp_en is low at hold 10 and 11, and level is 64, except in the standby hold driven by STANDBY or WAKE;
 - outside standby, cp_en is high at hold 01 for at most 100 reference cycles in a row;
 - every WAKE cycle has osc_en, div_en and buf_en high, div_rst_n low and the hold, level and cp_en of the standby before it;
-- every change of hold to 00 follows either exactly 100 cycles of pump at hold 01 (cold) or exactly 16 cycles of WAKE with the pump on (16 to 20 when a reference gap restarted WAKE), with div_rst_n low before it, and its first cycle has cp_en, pfd_rst and div_rst_n high and level 64;
+- every change of hold to 00 follows either exactly 100 cycles of pump at hold 01 (cold) or exactly 6 cycles of WAKE with the pump on (6 to 10 when a reference gap restarted WAKE), with div_rst_n low before it, and its first cycle has cp_en, pfd_rst and div_rst_n high and level 64;
 - pfd_rst falls exactly on the falling reference edge of the release cycle (recorded from the pin's edges), and is low one cycle after the release, unless ref_lost is high.
 
 Cycles without a reference edge are not counted in these windows. The model's hold level follows the level pins (vd = ±0.3 V × level / 64), and the divider gives its first fb rise 33 oscillator cycles after its release. Long stretches without a reference are run as one step of the model.
@@ -297,7 +297,7 @@ Scenarios that do not depend on the trim resolution use a trim window of 512 cyc
 | reference_gap | 1 µs gap in lock | lock low and lol high as ref_lost rises, lock back with the same codes and no search, status bits until clear_lol |
 | lol_through_reset | en falls 2 ns before refmon releases ref_lost | reset outputs, lol low once en returns |
 | reference_absent | en high with no reference for 3 µs, then the reference starts | reset outputs with lol high, then lock |
-| standby_relock | 2 µs of standby in lock | standby outputs and level, release 19 edges after standby falls, relock 1,029 cycles after the release, no search |
+| standby_relock | 2 µs of standby in lock | standby outputs and level, release 9 edges after standby falls, relock 1,029 cycles after the release, no search |
 | standby_reference_gap | 1 µs reference gap inside 3 µs of standby | lol set in standby, standby hold kept, clean relock from the held codes |
 | wake_reference_gap | 500 ns reference gap 5 cycles into WAKE | hold, level and pump kept, WAKE restarted, one release, relock, no search |
 | relock_range_ends | lock points at +0.55 V in band 7 and −0.56 V in band 0, default windows | hold sign and level, clean relock from each |
@@ -318,17 +318,18 @@ Three pytest files stand beside the bench. tests/logic/test_synthesis.py runs a 
 
 The planted fault (tests/faults/logic_window_baseline.patch) renews the baseline every window once lock is declared. It still applies, and slow_slip catches it with 2 failures (`signoff sim signoff/qpll.toml logic --out /tmp/rtl/logic_fault` on a patched copy of the tree with the standby at the lock point, 2026-12-22, model). slip_after_wake no longer does, because the wake from the held lock point of a band that now tops out 2.5 MHz short never declares lock and falls back to a search at the timeout.
 
-With the standby at the lock point, `signoff sim signoff/qpll.toml logic --out /tmp/rtl/logic2` (2026-12-22, model) gave the figures below. Every clean relock (standby_relock, standby_reference_gap, long_standby_without_reference, relock_range_ends and standby_in_acquisition) was declared 1,029 cycles after the release, and the model's phase error was within 20 ps 97 cycles after standby fell in standby_relock. held_band_short fell back 1,604 cycles after the release without showing lock. With the 512-cycle trim of most scenarios, band 4 at tt held vd = −0.122 V against a lock point of −0.157 V on the curves, and with the default windows band 7 held +0.520 V against +0.550 V and band 0 −0.473 V against −0.560 V. The loop relocked from each without a slip.
+With the standby at the lock point and OSC_START = 6, `signoff sim signoff/qpll.toml logic --out /tmp/lead/logic` (2026-12-22, model) gave the figures below. Every clean relock (standby_relock, standby_reference_gap, long_standby_without_reference, relock_range_ends and standby_in_acquisition) was declared 1,029 cycles after the release, and the model's phase error was within 20 ps 87 cycles after standby fell in standby_relock. held_band_short fell back 1,604 cycles after the release without showing lock. With the 512-cycle trim of most scenarios, band 4 at tt held vd = −0.122 V against a lock point of −0.157 V on the curves, and with the default windows band 7 held +0.520 V against +0.550 V and band 0 −0.473 V against −0.560 V. The loop relocked from each without a slip.
 
 | Figure | Value |
 |---|---|
 | failures | 0 |
 | scenarios | 29 |
 | reset_unknown_bits | 0 |
-| CPU time of both simulations | 211.7 s |
+| CPU time of both simulations | 227.9 s |
 
 ## Design failures
 
+- **Gap at the end of WAKE.** With WAKE cut from 16 to 6 cycles, a 500 ns reference gap that started 5 cycles into WAKE let the timer run out on the first edge after the gap, before the gap had passed its synchroniser, so the release came after one cycle of WAKE (wake_reference_gap, 8 failed checks, logic bench, 2026-12-22, model). WAKE now holds its release while the gap flag is set, and starts again once the gap is seen.
 - **Pump enabled with the hold release.** RELEASE raised cp_en on the same edge as the hold opened. The transistor run of the pump (cp_loop.sp, schematic, ss, 1.71 V, 2026-12-20) showed a 0.82 V dip of the common mode and 97% of the charge lost in the first ten cycles, because the top sources start more slowly than the tails. The pump now runs for 1 µs in PUMP_ON before every release, with the lines held and the detector in reset.
 
 - **Two asynchronous controls on one flop.** lol and the gap flag were first written with an asynchronous reset from en and an asynchronous set from ref_lost. yosys's read_slang refused the process ("multiple asynchronous loads unsupported"). They were then given a single asynchronous load from en or ref_lost. That load fired only on its rising edge, so lol and the gap flag survived en low while ref_lost was still high, and Icarus and the mapped netlist disagreed. Each flop now has one asynchronous control (see Loss of reference).

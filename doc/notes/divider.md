@@ -27,7 +27,7 @@ The input looks like about 18 fF per side in parallel with about 55 uS at 3.2 GH
 
 ## Reset and the first fb period
 
-In reset every stage is held at a known state, and fb is high. The detector is held in reset at the same time, so the high fb does no harm. The chain is a ripple down-counter that starts from all ones, so fb first rises on the 32nd falling input edge after rst_n is released and then every 32 input periods. A release on a reference edge therefore puts the first fb rise one fb period later, on the next reference edge, plus the divider's own delay.
+In reset every stage is held at a known state, and fb is high. The detector is held in reset at the same time, so the high fb does no harm. The chain is a ripple down-counter that starts from all ones, with stage 4 clocked on the falls of div8 through a kit inverter, so fb first rises on the 28th falling input edge after rst_n is released and then every 32 input periods. The four cycles held back stand for the release path and the divider's own delay (about 1.3 ns), so that a release on a reference edge puts the first fb rise near the next reference edge.
 
 | Stage | State in reset | Held by |
 |---|---|---|
@@ -109,18 +109,18 @@ The div bench (benches/div.sp) runs the level from a divbuf-like source with en 
 - ratio, the rising input edges in the first fb period after the first fb rise,
 - first_cycles, the falling input edges after the rst_n crossing up to and including the edge that starts the first fb rise.
 
-The starting edge is found by walking back from the first fb rise through div32, div16, div8, div4, the differential div4 and the falling edges of div2, taking at each step the last clock edge at or before the stage's output edge. Each stage toggles well within its own clock period, so the walk is unambiguous. The count leaves out the divider's delay from that edge to fb.
+The starting edge is found by walking back from the first fb rise through div32, div16, the falling edges of div8, div4, the differential div4 and the falling edges of div2, taking at each step the last clock edge at or before the stage's output edge. Each stage toggles well within its own clock period, so the walk is unambiguous. The count leaves out the divider's delay from that edge to fb.
 
 | fin | Figure | tt | ss | ff |
 |---|---|---|---|---|
 | 2.9 GHz | ratio | 32 | 32 | 32 |
-| 2.9 GHz | first_cycles | 32 | 32 | 32 |
+| 2.9 GHz | first_cycles | 28 | 28 | 28 |
 | 3.5 GHz | ratio | 32 | 32 | 32 |
-| 3.5 GHz | first_cycles | 32 | 32 | 32 |
+| 3.5 GHz | first_cycles | 28 | 28 | 28 |
 
-These are `signoff sim signoff/qpll.toml div --corner tt -j 1` (and ss, ff), 2026-12-22, schematic. first_cycles has no row.
+These are `signoff sim signoff/qpll.toml div --corner tt -j 1` (and ss, ff), 2026-12-22, schematic, with stage 4 on the falls of div8. first_cycles has no row.
 
-Design copies of the same deck on 2026-12-22 (schematic) also gave the following:
+Design copies of the same deck on 2026-12-22 (schematic), with stage 4 still on the rises of div8, also gave the following (first_cycles 32 there is 28 with the inverter):
 - ratio 32 and first_cycles 32 at tt, ss and ff at 3.2 GHz with 0.3 and 0.45 V amplitude per side at the input (1.2 and 1.8 Vppd), released at 0 and 0.75 input periods after a rising zero crossing,
 - ratio 32 and first_cycles 32 at ss at 4.2 and 4.5 GHz, so the reset devices and the switch leave the CML stages fast enough at ss.
 
@@ -159,6 +159,7 @@ The sign-off configuration carries one divider fault, tests/faults/divider_reset
 
 ## Design failures
 
+- **First fb rise late after the wake.** With every stage preset to 1 and stage 4 on the rises of div8, fb first rose 32 input cycles after the release edge plus the release path and the divider's own delay, 1.21 to 2.17 ns after the next reference edge at the detector (whole-core wake runs of the blocks bench at tt, ss and ff, 2026-12-22, schematic). Each first detector pulse then drove vd 0.3 to 0.7 V off the held lock point. A kit inverter between stage 3 and stage 4 makes fb rise one div4 period (four input cycles, 1.25 ns) earlier, and the loop takes the inverter's delay into its lock point.
 - **Latch that did not regenerate.** The first latches used 4 um devices at 0.4 mA per latch. Their hold pairs could not hold the full swing, the first stage's output sagged by half in every hold phase, and the second stage never divided (tt, 3.2 GHz, prototype deck, 2026-12-20, schematic). Widening the clock, sense and hold pairs to 8 um fixed it.
 - **Clock pair in triode.** With the clock DC-coupled, an input common mode of vdd-0.2 V put the clock pair's source within 0.05 V of its drain at ss. The latches stayed partly transparent in hold, and the first stage divided by 2 only near 3.5 GHz, locking like an injection-locked oscillator. At 2.9 GHz it gave no steady ratio (ss, prototype deck, 2026-12-20, schematic). AC coupling with the gates biased at 0.71 vdd fixed it at every corner and common mode.
 - **Converter duty cycle.** A 0.7 um by 0.5 um tail on en gave a converter duty cycle of 38.5% at ff because of its higher current there (ff, 3.5 GHz, design copy of the div bench, 2026-12-20, schematic). A 0.42 um by 0.6 um tail brought it to between 46.6% and 53.7% over the corners.

@@ -461,92 +461,63 @@ detector and varbias on through standby. fb leaves the core through a kit buf_2 
 In simulation the controller is its RTL in Icarus through d_cosim (benches/cosim). Every input
 crosses an adc_bridge with both thresholds at vdd/2, and every output leaves a dac_bridge at vdd
 into a kit buf_2, so each control reaches the core through a real gate. The wrapper can deposit
-STANDBY or PUMP_ON with the codes at time zero. It holds the registers in reset for 1 fs first,
-because a deposit alone leaves the register block unknown. tests/test_cosim.py runs the sequence
-from en in ngspice and counts 2 + 128 reference edges to the end of BIAS, 160 in START and
-PREPARE, 100 in PUMP_ON and one in RELEASE, with the band and pump codes at the pins. It fails on
+STANDBY, WAKE or PUMP_ON with the codes and the lock point at time zero. It holds the registers in
+reset for 1 fs first, because a deposit alone leaves the register block unknown. The level code
+leaves through a second output port, because Icarus's shim reads at most 32 bits a port.
+tests/test_cosim.py runs the sequence from en in ngspice and counts 2 + 128 reference edges to the
+end of BIAS, 160 in START and PREPARE, 100 in PUMP_ON and three in RELEASE, with the band, pump
+and level codes at the pins, and runs a wake from a deposited STANDBY. It fails on
 an unknown input, on split bridge thresholds with a slow reference edge (BIAS then ends 65
 edges after en and START lasts 80 cycles, because every flop is clocked twice) and on a wrapper
 without a timescale.
 
-The blocks bench runs the present standby and wake at every corner in two decks, split where the
-oscillator restarts, and a third deck for the standby power:
+The standby keeps the pump enabled with the detector in reset, and the lines are held at the calibrated lock point through the filter's hold switches: hold 10 or 11 with the level code from the controller, which sets vhi and vlo in the bias cell to vcm ± level/64 of the trim's held step. The wake enables the oscillator with the whole divider in reset (the CML stages included), waits six reference cycles, then releases the divider and opens the hold on one reference edge, and releases the detector on the following falling edge. The CMOS stages are preset so that fb first rises near the next reference edge (divider note). There is no pump lead and no acquisition from vd = 0.
+
+The blocks bench runs it at every corner in two decks, and a third for the standby power:
 
 | Deck | What it holds | Form | Analysis CPU at tt (s) |
 |---|---|---|---|
-| standby run | bias, pump, filter, detector, both varactor ports, RTL deposited in STANDBY | standby falls at 28 ns, the run goes through WAKE and PUMP_ON to 320 ns after the hold opens, steps up to 2 ns. No oscillator, divider or buffers, so the bench holds the detector in reset. The reference reaches only the controller, and refmon is left out with ref_lost low | 21 |
-| whole-core run | the top level, started from every node of the bias, pump, filter and varbias in the standby run three edges before RELEASE, RTL deposited in PUMP_ON with the same timer | 6 ps steps to nine reference cycles after the hold opens. The oscillator starts from a 1 ns kick at the run's own start, with its cores enabled through the operating point | 214 |
-| standby power | the top level held in STANDBY | 60 ns, mean supply power from 20 ns | 10 |
+| standby run | bias, pump, filter, detector, both varactor ports, RTL deposited in STANDBY with the calibration's codes and lock point | the lines start at the lock point and the run holds them for 2 µs, steps up to 2 ns. The reference reaches only the controller, refmon is left out with ref_lost low | 55 |
+| whole-core run | the top level, started from every node of the bias, pump, filter and varbias at the end of the standby run, RTL deposited in WAKE one cycle before its last | the oscillator is kicked at the run's start with its cores enabled through the operating point, the divider is released on the run's third edge, and the run ends five reference cycles later, 6 ps steps | 277 |
+| standby power | the top level held in STANDBY | 60 ns, mean supply power from 20 ns | 22 |
 
-The CPU figures come from `signoff sim signoff/qpll.toml blocks --corner tt` on commit 965c16c
-(2026-12-22), with four other benches running beside it. The standby run also presets the pump's
-gain run in the blocks and dynamics benches and in the loop bench's model comparison, in place of
-the PWL copy of the controller's exit that they used before. The relock row starts the model from
-vd at the hold opening in the whole-core run and counts the RTL's own 120 reference cycles from
-standby falling to the hold opening (116 before, from the controller's constants alone).
+The CPU figures come from `signoff sim signoff/qpll.toml blocks --corner tt` (2026-12-22, design of the relock change), with the ss and ff runs of the same bench and other benches running beside it, so they read high against a quiet machine. The dynamics bench and the loop bench's model comparison run the standby deck for 0.4 µs, which is enough to preset the pump's gain run. The whole-core run ends five cycles after the release, not ten, because it costs about 3.5 s of CPU a simulated nanosecond and the CI budget has no room for another 50 ns a corner. Five cycles show the residue and the first pulses, which is what the relock takes from it.
 
-Each run writes its timeline, in ns from standby falling and against the controller's state, to
-wake_timeline.txt in its folder. These are the design runs of commit 965c16c (`signoff sim` of
-blocks at tt, ss and ff, and at sscold and ffhot from a copy of the configuration with
-long/crossings.toml, 2026-12-22, schematic with the extracted bank). The clean-clone CI run of
-commit 001d959 printed the same figures at tt, ss and ff.
+Each run writes its timeline, in ns from standby falling and against the controller's state, to wake_timeline.txt in its folder. The figures below are the blocks bench at tt, ss and ff (2026-12-22, design of the relock change, schematic with the extracted bank). The whole-core run's times are placed so that its release lands on the tenth edge after standby falls, as in the RTL's own timeline (controller note, Standby).
 
-| Event or figure | tt | ss | ff | sscold | ffhot |
-|---|---|---|---|---|---|
-| WAKE entered (ns) | 26.96 | 26.96 | 26.97 | 26.92 | 26.96 |
-| osc_en rises (ns) | 36.98 | 36.99 | 37.00 | 36.98 | 37.00 |
-| cp_en rises (ns) | 197.04 | 197.05 | 197.05 | 197.05 | 197.06 |
-| oscillator settled within 10 % after its kick (ns) | 1.9 | 2.5 | 1.5 | 6.1 | 1.5 |
-| hold opens, divider released (ns) | 1196.97 | 1196.97 | 1196.97 | 1196.97 | 1196.98 |
-| first fb rise, oscillator cycles after the release | 6 | 8 | 5 | 7 | 4 |
-| detector released (ns) | 1206.95 | 1206.95 | 1206.96 | 1206.96 | 1206.96 |
-| vd at the hold opening (mV) | 3.62 | −1.02 | 1.26 | −2.45 | −0.82 |
-| common mode at the hold opening (mV from vcm) | 66.0 | 27.6 | 118.7 | 17.8 | 23.3 |
-| worst common mode after the opening (mV) | 275.3 | 116.4 | 383.8 | 49.3 | 171.9 |
-| first detector pulse, net (ps) | +1558 | +2059 | −8610 | +1584 | +705 |
-| vd nine cycles after the opening (mV) | 447 | 737 | −1764 | 283 | 178 |
-| standby power (mW) | 2.709 | 2.161 | 3.469 | | |
-| relock, model (µs) | 3.23 | 4.31 | 2.73 | | |
-
-The crossings give no relock figure, because the bench stops after the wake at the filter fit
-(crossing-runs on the pending list). No varactor overflow was logged in any of these runs. A
-logged overflow whose transient finishes is accepted, and the run says so (wake_overflow_logged).
+| Event or figure | tt | ss | ff |
+|---|---|---|---|
+| lock point of the calibration, vd (mV) | −126.6 | 136.0 | −52.0 |
+| hold level code | 24 | 30 | 9 |
+| held vd after 2 µs of standby (mV) | −111.7 | 139.1 | −46.3 |
+| held vd less the lock point (mV) | 14.89 | 3.08 | 5.74 |
+| held vd less the level asked for (mV) | 3.12 | −4.89 | −2.37 |
+| held vd within 2 mV of its end after (ns) | 761 | 554 | 544 |
+| common mode at the end of standby (mV from vcm) | 24.8 | 12.7 | 41.6 |
+| oscillator settled within 10 % after its kick (ns) | 1.9 | 2.5 | 1.5 |
+| hold opens, divider released (ns) | 95.1 | 95.2 | 95.1 |
+| detector released (ns) | 100.1 | 100.1 | 100.1 |
+| first fb rise, oscillator cycles after the release | 34 | 36 | 33 |
+| residue: first fb rise less its reference at the detector (ps) | +318 | +911 | −48 |
+| first detector pulse, net (ps) | +322 | +916 | −49 |
+| vd five cycles after the release (mV) | 1.2 | 478.7 | −70.8 |
+| worst common mode in the whole-core run (mV from vcm) | 88.4 | 46.0 | 162.0 |
+| standby power (mW) | see the README | | |
+| relock, model (µs) | 0.88 | 1.38 | 0.72 |
 
 What the runs show:
 
-- At ff the detector misses the reference edge of its own release. The RTL lowers pfd_rst on a
-  reference edge, and at ff that edge passes the detector's input path before the reset has
-  gone, so fb comes first and the first pulse is DN for 8.6 ns, followed by five more of 8.0 to
-  8.6 ns. The bench's controller switches 5 ps after its clock edge and the routed controller's
-  clock tree and clock-to-output are not in it, so on silicon the release would come later still
-  and the race would be lost at every corner. The relock issue's release between reference edges
-  removes it (detector-release-edge on the pending list).
-- At the other corners the first pulses are UP of 0.7 to 2.1 ns net, because fb lags the
-  reference by that much after the release, and vd moves 0.2 to 0.7 V in nine cycles, away from
-  the lock point (−0.127 V at tt) before it turns. That is the release residue the relock issue
-  is to shrink.
-- The pump's start 1 µs ahead of the release drags vcm, and the held lines follow it through the
-  hold switches. At tt vcm falls from 0.90 to 0.41 V 66 ns after cp_en rises, and it is still
-  1.005 V when the hold opens, 105 mV above its rest, with the lines 40 mV above it. It is back at
-  0.897 V 300 ns after the opening (standby run at tt, commit 965c16c).
+- The relock row is met at every corner. It starts from the held level, with the standby run's own error, and from the residue of the whole-core run, worst over the accepted lock points, the trim's count phases and a residue one oscillator cycle either side (model note, Relock from the held lock point).
+- The held vd misses ±10 mV of the lock point at tt (standby-hold-accuracy on the pending list). The level lands within 5 mV of what the controller asks for at every corner. The rest is the lock point that the controller solves from three 2048-cycle counts, where one count is about 18 mV of vd at tt. The 8192-cycle trim windows of the bandwidth issue bring that to about 4.5 mV.
+- The common mode misses 50 mV at tt and ff (wake-common-mode on the pending list). In standby the pump's common-mode feedback pulls against the held lines, which sit 13 to 42 mV off vcm, and once the hold opens the common mode swings for about 30 ns.
+- At ss the first pulse is still 0.9 ns, because the divider's delay there is longer than the four input cycles it is preset to cover, and vd moves 0.34 V in five cycles. The relock at ss is 1.38 µs.
 
 Failures met on the way:
 
-- d_cosim with a delay of 1 ps logged "output scheduled with impossible delay" on its first
-  outputs. It switches 5 ps after the edge.
-- The standby run first took 71 s. Each reference edge that reached refmon and the detector's
-  input buffers took about 35 time points. With the reference at the controller's pin alone it
-  takes 18 to 21 s. The XSPICE events of each edge still restart the step at a few picoseconds.
-- The whole-core run first preset the lines, C1 nodes and CMFB output alone. d_cosim held cp_en
-  low through its operating point, so the pump started from off and the common mode fell 0.67 V
-  after the release, where the standby run had it 0.25 V high. The run now starts from every node
-  of the bias, pump, filter and varbias, and holds each controller output at its deposited level
-  through the operating point, which brought it within 20 mV of the standby run.
-- With div_en low at the operating point, the divider's CML stages started from off at the release
-  and gave no fb for 76 ns at sscold. Holding every output fixed it.
-- The oscillator's start was first read as 90 % of its final amplitude, which the kick itself
-  reached in under a nanosecond. It is now the first cycle from which every peak stays within
-  10 % of the peak before the release.
+- Icarus's shim in ngspice reads at most 32 bits a port, and with the seven level bits the output vector had 36. The deck then never finished: 300 ns took more than 300 s where it had taken 8 s. The level now leaves through a second output port of the wrapper.
+- The kit's pfet_01v8 bin failed its parameter check (Vsat negative) at L = 1 µm, W = 5.12 µm and nf = 2 in the bias cell's level source for bit 4, while the same finger at nf = 1 and at nf = 4 passed. Bit 4 is now two devices of one finger (mult = 2).
+- With stage 4 of the divider on the rises of div8, the first fb rise came 1.21 to 2.17 ns after its reference, and vd left the held lock point by 0.3 to 0.7 V in the first cycles (divider note, Design failures).
+- The whole-core run first started in STANDBY and took osc_en, the release and nine cycles after it in one deck of 195 ns, which cost 709 s of CPU at tt. It now starts in WAKE two cycles before the release and runs five cycles after it.
 
 ## Design failures
 

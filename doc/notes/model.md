@@ -22,7 +22,8 @@ The model runs the controller's sequence on counts of its own fb:
 - band search: three windows of 256 cycles with vd held at 0, MSB first, keeping a bit while the count is at most the window;
 - trim: counts over 2048 cycles at vd = -step, 0 and +step of the hold (one count is 1.5625 MHz), a quadratic through the three counts, the lock point where it reaches 2048, and the code (code + 1) = target / D, where D is the quadratic's slope at the lock point over two held steps (in counts);
 - the neighbouring band is trimmed too when the lock point lies beyond half a band step, and the nearer lock point is kept;
-- relock and acquisition run the cycle-by-cycle loop to 20 ps of phase error held for 20 cycles, after the controller's 16 wake cycles and its 100 cycles of pump lead.
+- cold acquisition runs the cycle-by-cycle loop to 20 ps of phase error held for 20 cycles after the controller's 100 cycles of pump lead;
+- relock from standby starts the same loop from the held lock point at the controller's release, as described under Relock from the held lock point.
 
 A trim on the chord between the two held points alone (the first version) left the ss bandwidth spread from 2.4 to 6.1 MHz over the accepted lock points on the netlists of the first runs, because the ss tuning curve bends by about -31 MHz/V² and the local gain at the edge of the band falls to 59 MHz/V. The slope at the lock point removes most of that spread. What is left comes from the 50 uA code steps (12 to 33% a step), from count resolution (the three counts give the local slope to about 3 counts in 35 at ss) and from lock points at ss whose local gain asks for a code above 7.
 
@@ -35,9 +36,9 @@ The blocks bench makes these runs at the corner that signoff hands over. Benches
 | calibration | oscillator level, transients of 12 ns at the controller's points (5 or 6 at tt, ss and ff) | vd = 0 of the bands that the search visits, vd = -0.3 and +0.3 V of the band it finds (and of its neighbour when that lock point lies beyond 0.15 V), vd = 0 of the chosen band's neighbours; a quadratic for each band with three points |
 | filter | bias, pump (idle), lf, both varactor ports, .ac and .noise | R1, C1 and C2 of one half, fitted from 100 kHz to 100 MHz; open-loop vd noise of pump, filter and bias |
 | pump | bias, pfd, pump, lf, ports, 129 ns from the standby run's last state, 10 ps steps | charge gain g from four up and four down blocks of 100 ps pulses, read as C1 vc1 + C2 vd; held step vhi - vlo; reference edge slope |
-| standby | bias, pump, lf, ports and the detector held in reset, with the controller's RTL from a deposited STANDBY, 1.54 us, steps up to 2 ns | vd and common mode when the hold opens after the RTL's wake and pump lead, and the node voltages where the whole-core run starts |
-| wake | the IP's top level with the RTL, from the standby run's state three edges before RELEASE to nine cycles after the hold opens, 6 ps steps | vd at the hold opening, where the relock starts, the first detector pulses and the wake's timeline (loop note, Wake on the top level) |
-| standby power | the top level held in STANDBY, 60 ns | standby power |
+| standby | bias, pump, lf, ports and the detector, with the controller's RTL deposited in STANDBY with the calibration's codes and lock point, lines started at the lock point, 2 us, steps up to 2 ns | held vd against the lock point and against the level the controller asked for, the common mode, and the node voltages where the whole-core run and the pump run start |
+| wake | the IP's top level with the RTL deposited in WAKE one cycle before its last, from the standby run's last state, the oscillator kicked at the run's start, to five cycles after the divider release, 6 ps steps | the release's residue (first fb rise against its reference at the detector), the first detector pulses, the common mode through the wake and the wake's timeline (loop note, Wake on the top level) |
+| standby power | the top level held in STANDBY with the pump on, 60 ns | standby power |
 | kicks | oscillator level, 30 charge kicks of 10 fC, 90 ns | impulse sensitivity of the I tank in rad/C at 30 phases of the cycle |
 | core | qvco_core with its tank nodes forced, .noise at 8 points of the cycle | differential noise current into the I tank, white and flicker |
 | detector | input buffer of the pfd behind 50 ohm at its threshold, .noise | input-referred noise over the bandwidth of a 100 ps edge |
@@ -86,7 +87,7 @@ Runs: `signoff sim signoff/qpll.toml blocks --corner CORNER --out build/signoff/
 
 The jitter parts add in power. g R1 stays within 5% over the corners (14.7, 15.1 and 14.9 kohm), as the V/R bias intends, while g alone moves by 42%. The relock figures hold 1.16 us of the controller's wake and pump lead before the loop is closed. On the pump as it stood before its schematic was redrawn by hand, target 137 gave codes 2, 3 and 2 with jitter of 1.55, 1.37 and 1.56 ps, and target 169 gave codes 3, 4 and 3 with 1.41, 1.29 and 1.41 ps, so a lower code trades bandwidth against the pump's noise.
 
-The bandwidth and margin are the worst over 21 lock points from half a band step below the band's centre to half a step above it, each with the code the trim picks there and with every count phase of the three counts (8 sets). relock_us follows the controller's wake: the oscillator starts at the standby exit, the pump runs for 1 us with the filter held at vcm from the 16th cycle, and the hold opens with the divider release at the 116th. It starts from the vd that the exit run shows when the hold opens, at the furthest lock point at either end, with the first fb edge 1 to 32 oscillator cycles after the divider release (8 phases), and runs to 20 ps. cold_lock_us is search, trim (three counts a band, with 1 us of hold settling before each) and acquisition from the last held level.
+The bandwidth and margin are the worst over 21 lock points from half a band step below the band's centre to half a step above it, each with the code the trim picks there and with every count phase of the three counts (8 sets). relock_us is described under Relock from the held lock point. cold_lock_us is search, trim (three counts a band, with 1 us of hold settling before each) and acquisition from the last held level.
 
 ![Phase noise at tt](../plots/phase_noise_tt.png)
 
@@ -98,6 +99,17 @@ doc/plots/phase_noise_tt.png is drawn by doc/plots/phase_noise.py from the phase
 `python3 -m pirouette.blocksbench --centre-target build/signoff/blocks_*/spec/blocks/*/model.json` evaluates every target from 100 to 300 on the fitted corners and prints the one whose worst corner keeps the largest margin inside 3 to 5 MHz.
 
 On the three corners above no target meets the bandwidth row at ss. The best over all three, 112, leaves ss at 5.64 MHz (margin -0.64 MHz, at vd = +0.48 V where the code is clipped to 7). Over tt and ff the best target is 128, which keeps 0.16 MHz of margin (ff, 4.84 MHz at vd = +0.28 V, code 3), against 3 kHz over the limit at ff with 137. A clean-clone CI run with 128 (signoff run, 2026-12-21) gave bandwidths of 3.53 to 4.97 MHz at tt and 3.18 to 4.84 MHz at ff, but the lower codes raised the jitter estimate to 1.34 ps at tt and ss and 1.58 ps at ff. With 137 the jitter row holds at every corner and the bandwidth misses at ff by 3 kHz, so the controller's default in register 0x5 and the bench's target stay at 137, the value of the table above. The spread at one corner (about 1.4 at tt) comes mostly from the 50 uA code steps.
+
+## Relock from the held lock point
+
+Standby holds the lines at the lock point that the controller solved from its trim counts, and the wake releases the divider, opens the hold and, half a cycle later, releases the detector, with no pump lead. relock_us is the time from standby falling to 20 ps of phase error held for 20 cycles, worst over these cases:
+
+- the lock points at both ends of the accepted range and at its centre;
+- the eight count phases of the trim's three counts, each giving the controller's lock point (rounded down to 1/128 of the held step, as qpll_lock_point does), the code, and the hold level (the point halved and rounded, in 1/64 of the held step);
+- the held vd of that level plus the standby run's own error (its held vd less the level the controller asked for, in the pump run's held step), which holds the hold path's offset and the level's non-linearity at that corner;
+- the release's residue from the whole-core wake run (first fb rise less its reference at the detector's clocks), moved by -1, -0.5, 0, 0.5 and 1 oscillator cycle, because the release lands anywhere in the oscillator's cycle.
+
+The loop starts with vd at the held level, the oscillator running and the divider released on the reference edge ten periods after standby falls (the RTL's edge 9, with the pin falling half a period before edge 0). The first fb rise comes one reference period plus the residue after that edge, and the detector is released half a period after it. The blocks bench prints the worst case's start error and residue beside relock_us. The model's band fits are quadratics through the same three points that the controller counts, so this figure leaves out the quadratic's own error against the real tuning curve, which reads lock points beyond 0.45 V up to 0.06 V short (controller-lock-point on the pending list). At ss the accepted range reaches +0.48 V, so there the figure does not bound that error.
 
 ## Bandwidth and relock misses
 
