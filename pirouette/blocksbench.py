@@ -793,7 +793,7 @@ def loop_comparison(folder, header, netlist, corner, vdd, calibration, phase_err
     c0, c1, c2 = calibration.coefficients
     fits = [model.BandFit(centre=c0, slope=c1, curvature=c2)] * len(vcobench.BANDS)
     deposit = standby_deposit(fits, calibration.band, calibration.icp)
-    standby = standby_run(run, deposit, calibration.vd, runs, wake.PRESET_TIME)
+    standby = standby_run(run, deposit, calibration.vd, runs)
     pump_fit = pump_run(run, calibration.icp, calibration.band, calibration.vd, filter_fit, standby, runs)
     parameters = corner_parameters(filter_fit, pump_fit)
     model_times, model_errors, model_step = model.step_response(parameters, fits, calibration.band,
@@ -955,7 +955,7 @@ def dynamics():
     deposit = standby_deposit(points.fits(), band, code)
     with ThreadPoolExecutor(max_workers=2) as pool:
         filtered = pool.submit(filter_run, corner, code, band, lock_vd, runs, False)
-        standby = standby_run(corner, deposit, lock_vd, runs, wake.PRESET_TIME)
+        standby = standby_run(corner, deposit, lock_vd, runs)
         filter_fit, _ = filtered.result()
     pump_fit = pump_run(corner, code, band, lock_vd, filter_fit, standby, runs)
 

@@ -12,7 +12,6 @@ PERIOD = 10e-9
 REFERENCE_EDGE = 100e-12
 FIRST_RISE = 5e-9                       # reference rises at FIRST_RISE + k PERIOD in both runs
 STANDBY_TIME = 2e-6                     # the standby run, from the lock point to the held level
-PRESET_TIME = 0.4e-6                    # a standby run that only presets the pump's gain run
 STANDBY_STEP = 2e-9
 SETTLED_CM = 0.05                       # V from vcm, the lines' common mode through standby and the wake
 

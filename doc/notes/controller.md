@@ -347,6 +347,7 @@ With the standby at the lock point and OSC_START = 6, `signoff sim signoff/qpll.
 
 ## Open points
 
+- The clean-clone CI run of commit 99ecfcf (2026-12-22) gave −0.0342 ns of setup slack at the flow's slow corner, on the half-cycle path from the reset synchroniser's output to the detector-release flop on the falling reference edge (logic_setup_slow on the pending list). The flow run before the last change to WAKE gave +0.247 ns. Not yet fixed.
 - The quadratic through the counts at −0.3, 0 and +0.3 V reads lock points beyond ±0.45 V nearer vd = 0 than the fitted curves, by up to 0.059 V at ±0.56 V (ss and tt, 0.044 V at ff) and 0.097 V at ±0.65 V (computed from the committed tuning curves, 2026-12-20). The curves bend more steeply there than the quadratic. A target just outside the tuning range can therefore be accepted with a lock point up to about 0.62 V. Only bands 0 and 7 are affected, because inside the range a neighbour is always nearer.
 - The model holds no static phase offset, so the bench's 20 ps limit in lock checks only that the loop settled.
 - Rounded-down counts put M about half a count low, which moves every lock point estimate outward by half a count of the trim window (about 8 mV at 2,048 cycles, 30 mV at 512). Taking 16384 |2(W − M) − 1| in place of 32768 |W − M| in qpll_lock_point would remove it. It was not made, and test_lock_point.py would need new answers.

@@ -210,6 +210,8 @@ The sweep in `benches/blocks/bias.sp` holds code 64 for the first 10 us (the fig
 | 127 | 598.88 | -5.94 | 595.98 | -8.09 | 613.99 | -4.49 |
 | worst step error over all 128 codes | | 5.94 | | 8.09 | | 4.51 |
 | worst common-mode error over all 128 codes | | 1.04 | | 0.81 | | 1.54 |
+
+The sweep was made with bit 4's source as one device of two fingers (nf = 2). In the bench decks of the blocks and spur benches that device failed the kit model's parameter check (Vsat negative in its bin), so it is now two devices of one finger each (mult = 2), the same area and geometry as a finger of bits 3 and 5. The sweep was not rerun after that change. The blocks bench's standby runs put the held vd within 3.1, −4.9 and −2.4 mV of the level asked for at codes 24, 30 and 9 (tt, ss, ff, 2026-12-22, schematic).
 | largest change of vhi - vlo from 1 us after a step to the end of its window | | 0.008 | | 0.014 | | 0.007 |
 
 The step error stays within +/-5 mV at ff but not at tt (-5.94 mV) or ss (-8.09 mV), where it misses only at the top codes (127 at tt, 119 and 127 at ss among the printed ones). The common mode stays within 1.6 mV of vcm and every step has settled within 1 us. Code 64 reproduces the fixed step of the previous sheet: vhi - vcm and vcm - vlo were 151.46 and 153.19 mV at tt, 151.70 and 153.19 mV at ss and 154.18 and 156.20 mV at ff on that sheet, and are 151.51 and 153.29, 151.67 and 152.74, and 154.74 and 156.94 mV on this one (same deck's first 10 us on both sheets, 2026-12-22, schematic). The 1 mV at code 0 at ss is the leakage of the seven off LVT source switches at 105 C.

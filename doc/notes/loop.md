@@ -481,7 +481,7 @@ The blocks bench runs it at every corner in two decks, and a third for the stand
 | whole-core run | the top level, started from every node of the bias, pump, filter and varbias at the end of the standby run, RTL deposited in WAKE one cycle before its last | the oscillator is kicked at the run's start with its cores enabled through the operating point, the divider is released on the run's third edge, and the run ends five reference cycles later, 6 ps steps | 277 |
 | standby power | the top level held in STANDBY | 60 ns, mean supply power from 20 ns | 22 |
 
-The CPU figures come from `signoff sim signoff/qpll.toml blocks --corner tt` (2026-12-22, design of the relock change), with the ss and ff runs of the same bench and other benches running beside it, so they read high against a quiet machine. The dynamics bench and the loop bench's model comparison run the standby deck for 0.4 µs, which is enough to preset the pump's gain run. The whole-core run ends five cycles after the release, not ten, because it costs about 3.5 s of CPU a simulated nanosecond and the CI budget has no room for another 50 ns a corner. Five cycles show the residue and the first pulses, which is what the relock takes from it.
+The CPU figures come from `signoff sim signoff/qpll.toml blocks --corner tt` (2026-12-22, design of the relock change), with the ss and ff runs of the same bench and other benches running beside it, so they read high against a quiet machine. The dynamics bench and the loop bench's model comparison run the same 2 µs standby deck to preset the pump's gain run. The whole-core run ends five cycles after the release, not ten, because it costs about 3.5 s of CPU a simulated nanosecond and the CI budget has no room for another 50 ns a corner. Five cycles show the residue and the first pulses, which is what the relock takes from it.
 
 Each run writes its timeline, in ns from standby falling and against the controller's state, to wake_timeline.txt in its folder. The figures below are the blocks bench at tt, ss and ff (2026-12-22, design of the relock change, schematic with the extracted bank). The whole-core run's times are placed so that its release lands on the tenth edge after standby falls, as in the RTL's own timeline (controller note, Standby).
 
@@ -517,6 +517,7 @@ Failures met on the way:
 - Icarus's shim in ngspice reads at most 32 bits a port, and with the seven level bits the output vector had 36. The deck then never finished: 300 ns took more than 300 s where it had taken 8 s. The level now leaves through a second output port of the wrapper.
 - The kit's pfet_01v8 bin failed its parameter check (Vsat negative) at L = 1 µm, W = 5.12 µm and nf = 2 in the bias cell's level source for bit 4, while the same finger at nf = 1 and at nf = 4 passed. Bit 4 is now two devices of one finger (mult = 2).
 - With stage 4 of the divider on the rises of div8, the first fb rise came 1.21 to 2.17 ns after its reference, and vd left the held lock point by 0.3 to 0.7 V in the first cycles (divider note, Design failures).
+- A 0.4 µs standby deck for the dynamics bench and the loop bench's model comparison left the common mode 72 mV from vcm at tt, and both benches refused their gain run (clean-clone CI run of commit 99ecfcf, 2026-12-22). They now run the 2 µs deck, which ends within 42 mV at tt, ss and ff.
 - The whole-core run first started in STANDBY and took osc_en, the release and nine cycles after it in one deck of 195 ns, which cost 709 s of CPU at tt. It now starts in WAKE two cycles before the release and runs five cycles after it.
 
 ## Design failures
