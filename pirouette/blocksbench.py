@@ -333,8 +333,7 @@ def pump_run(corner, icp, band, lock_vd, filter_fit, standby, runs):
 def standby_deposit(fits, band, icp):
     counts = model.held_counts(fits[band], TRIM_VD, 0.0, model.LoopParameters.typical())
     lock_steps, _ = model.trim_from_counts(*counts, TRIM_TARGET, clip=True)
-    point = min(int(np.floor(abs(lock_steps) * model.POINT_UNITS)), 255)
-    return cosim.Deposit("STANDBY", 0, band, icp, point=point, above=int(lock_steps >= 0))
+    return cosim.Deposit("STANDBY", 0, band, icp, point=model.controller_point(lock_steps), above=lock_steps >= 0)
 
 
 def standby_run(corner, deposit, lock_vd, runs, stop=wake.STANDBY_TIME):
@@ -926,7 +925,7 @@ def wake_figures(woken, release_cycles):
     first = woken.pulses[0] if woken.pulses else None
     return [
         f"wake_release_cycles = {release_cycles}",
-        f"wake_oscillator_running_ns = {(woken.oscillator_running - woken.osc_en_rise) * 1e9:.1f}",
+        f"wake_oscillator_running_ns = {woken.oscillator_running * 1e9:.1f}",
         f"wake_first_fb_cycles = {woken.first_fb_cycles}",
         f"wake_residue_ps = {woken.residue * 1e12:.0f}",
         f"wake_vd_at_release_mv = {woken.vd_at_open * 1e3:.2f}",

@@ -490,7 +490,6 @@ SEARCH_SETTLE = 0.2e-6
 TRIM_WINDOW = 2048
 TRIM_TARGET = 137             # (code + 1) times the local count difference, the controller's register 0x5
 TRIM_SETTLE = 1.0e-6          # four hold time constants before each trim count
-WAKE_CYCLES = 16              # oscillator start after standby, reference cycles
 PUMP_LEAD_CYCLES = 100        # pump on with the detector in reset before the hold opens
 LOCK_TOLERANCE = 20e-12
 
@@ -667,10 +666,9 @@ def settle_time(loop, controls, start, cycles, tolerance=LOCK_TOLERANCE, hold_cy
 
 
 def relock_time(parameters, fits, band, code, lock_vd, start_vd=0.0, first_fb_cycles=16,
-                release_cycles=WAKE_CYCLES + PUMP_LEAD_CYCLES, cycles=700):
-    """Standby exit with the codes held: oscillator on at t = 0 with the filter held at vcm, the pump
-    on after the wake cycles, divider and detector released after release_cycles, time to 20 ps
-    of phase error."""
+                release_cycles=PUMP_LEAD_CYCLES, cycles=700):
+    """Cold acquisition with the codes chosen: oscillator on at t = 0 with the filter held at vcm and
+    the pump on, divider and detector released after release_cycles, time to 20 ps of phase error."""
     curves = curves_from_fits(fits, parameters.vd_range)
     offset = 3.2e9 - fits[band].frequency(lock_vd)
     p = parameters.with_values(first_fb_cycles=first_fb_cycles)
@@ -687,21 +685,6 @@ def relock_time(parameters, fits, band, code, lock_vd, start_vd=0.0, first_fb_cy
     return settle_time(loop, closed, release_cycles * period, cycles)
 
 
-def worst_relock(parameters, fits, band, lock_codes, start_vd=0.0, phases=8,
-                 release_cycles=WAKE_CYCLES + PUMP_LEAD_CYCLES):
-    """Longest relock over (lock point, code) pairs and divider phases; None if any run does not settle."""
-    worst_time = 0.0
-    for vd, code in lock_codes:
-        for k in range(phases):
-            cycles = 1 + (parameters.ratio - 1) * k // max(phases - 1, 1)
-            time = relock_time(parameters, fits, band, code, vd, start_vd, first_fb_cycles=cycles,
-                               release_cycles=release_cycles)
-            if time is None:
-                return None
-            worst_time = max(worst_time, time)
-    return worst_time
-
-
 # RELOCK FROM THE HELD LOCK POINT
 # Standby holds the lines at the lock point that the controller solved from its trim counts,
 # rounded to the hold level's unit. The wake releases the divider on a reference edge with the hold
@@ -713,10 +696,15 @@ LEVEL_TOP = 127
 POINT_UNITS = 128             # the controller's lock point, in units of the held step / 128
 
 
+def controller_point(lock_steps):
+    """The controller's lock point magnitude, rounded down to 1/128 of the held step, as
+    qpll_lock_point gives it."""
+    return min(int(math.floor(abs(lock_steps) * POINT_UNITS)), 255)
+
+
 def held_level(lock_steps):
     """Hold-level code and sign for a lock point given in held steps."""
-    point = min(int(math.floor(abs(lock_steps) * POINT_UNITS)), 255)
-    return min((point + 1) // 2, LEVEL_TOP), (1 if lock_steps >= 0 else -1)
+    return min((controller_point(lock_steps) + 1) // 2, LEVEL_TOP), (1 if lock_steps >= 0 else -1)
 
 
 def wake_relock_time(parameters, fits, band, code, lock_vd, start_vd, residue_s, release_cycles, cycles=700):

@@ -48,18 +48,13 @@ def standby_controls(deposit):
     d_cosim holds every output at zero through the operating point, which would start a run at
     hold 00 with the detector live and every block off, so these levels are forced there.
     """
-    level = held_code(deposit.point)
+    level = deposit.level
     hold = (0, 1) if deposit.above else (1, 1)
     awake = int(deposit.state == "WAKE")
     controls = {"cp_en": 1, "osc_en": awake, "div_en": awake, "buf_en": awake, "hold0": hold[0], "hold1": hold[1],
                 "pfd_rst": 1, "div_rst_n": 0}
     controls.update({pin: level >> bit & 1 for bit, pin in enumerate(LEVEL_PINS)})
     return controls
-
-
-def held_code(point):
-    """Hold-level code of a lock point's magnitude in the controller's units (held step / 128)."""
-    return min((point + 1) // 2, 127)
 
 
 class WakeError(RuntimeError):
@@ -274,7 +269,7 @@ def standby_run(folder, front_end_lines, header_lines, netlist, vdd, deposit, lo
     outside = np.flatnonzero(np.abs(vd - vd[-1]) > 2e-3)
     settle = float(time_s[min(outside[-1] + 1, len(time_s) - 1)]) if outside.size else 0.0
     return Standby(vd_start=float(vd[0]), vd_end=float(vd[-1]), target_end=float(column["v(vhi)-v(vlo)"][-1]),
-                   level=held_code(deposit.point), above=bool(deposit.above), cm_worst=largest_excursion(cm),
+                   level=deposit.level, above=bool(deposit.above), cm_worst=largest_excursion(cm),
                    cm_end=float(cm[-1]), line_mean_end=float((column["v(vctp)"][-1] + column["v(vctn)"][-1]) / 2),
                    cmfb_end=float(column["v(xcp.cmfb)"][-1]), settle=settle, states=states,
                    overflow_logged=overflow, split={node: float(column[f"v({node})"][-1]) for node in nodes})
@@ -344,7 +339,7 @@ class Pulse:
 
 @dataclass
 class Wake:
-    osc_en_rise: float           # times in s from the whole-core run's start
+    # times in s from the whole-core run's start, where osc_en is already high
     oscillator_running: float    # every cycle's amplitude within 10 % of its value before the release
     hold_open: float
     divider_release: float
@@ -404,7 +399,6 @@ def whole_run(folder, header_lines, level_lines, vdd, deposit, standby, runs=Non
                                         "v(xtop.xctrl.input_unknown)", vdd, runs, record)
     half = vdd / 2
     core = "xtop.xcore."
-    osc_en_rise = 0.0
     if np.min(column["v(xtop.osc_en)"][time_s > 1e-9]) < half:
         raise WakeError("osc_en fell in the whole-core run")
     divider_release = first_crossing(time_s, column["v(xtop.div_rst_n)"], half, "rise", after=1e-9)
@@ -435,7 +429,7 @@ def whole_run(folder, header_lines, level_lines, vdd, deposit, standby, runs=Non
     pulses = detector_pulses(time_s, column[f"v({core}up)"], column[f"v({core}dn)"], half, detector_release)
     vd, cm = column[f"v({core}vctp)-v({core}vctn)"], column[f"(v({core}vctp)+v({core}vctn))/2-v({core}vcm)"]
     opened = time_s >= hold_open
-    return Wake(osc_en_rise=osc_en_rise, oscillator_running=oscillator_running, hold_open=hold_open,
+    return Wake(oscillator_running=oscillator_running, hold_open=hold_open,
                 divider_release=divider_release, detector_release=detector_release, first_fb=first_fb,
                 first_fb_cycles=cycles, first_reference=first_reference, residue=fb_clock - first_reference,
                 release_edges=release_edges, pulses=pulses[:PULSES_SHOWN],
@@ -519,7 +513,7 @@ def timeline_lines(wake):
 
     events = [("standby falls", origin, "STANDBY"),
               *((f"{name} entered", entered, name) for name, entered in wake.states[1:]),
-              ("whole-core run starts in WAKE, oscillator kicked", wake.osc_en_rise, state_at(wake.osc_en_rise)),
+              ("whole-core run starts in WAKE, oscillator kicked", 0.0, state_at(0.0)),
               ("oscillator running, amplitude settled within 10 %", wake.oscillator_running,
                state_at(wake.oscillator_running)),
               ("divider released", wake.divider_release, state_at(wake.divider_release)),

@@ -294,6 +294,8 @@ def test_deposit_out_of_range_is_refused(tmp_path):
 def test_deposit_levels():
     assert cosim.Deposit("STANDBY", 0, 4, 3).level == 64
     assert cosim.Deposit("WAKE", 5, 4, 3, point=0).level == 0
+    assert cosim.Deposit("STANDBY", 0, 4, 3, point=127).level == 64
+    assert cosim.Deposit("STANDBY", 0, 4, 3, point=128).level == 64
     assert cosim.Deposit("STANDBY", 0, 4, 3, point=238).level == 119
     assert cosim.Deposit("STANDBY", 0, 4, 3, point=255).level == 127
     assert cosim.Deposit("PUMP_ON", 0, 4, 3, point=100).level == 64

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pirouette import measure, wake
+from pirouette import cosim, measure, wake
 
 VDD = 1.8
 
@@ -120,26 +120,13 @@ def test_first_crossing_after_a_time():
 
 # STANDBY CONTROLS
 
-class Deposit:
-    def __init__(self, point, above, state="STANDBY"):
-        self.point, self.above, self.state = point, above, state
-
-
-def test_held_code_rounds_half_points_up_and_stops_at_the_top():
-    assert wake.held_code(0) == 0
-    assert wake.held_code(127) == 64
-    assert wake.held_code(128) == 64
-    assert wake.held_code(238) == 119
-    assert wake.held_code(255) == 127
-
-
 def test_standby_holds_the_lock_point_with_the_pump_on():
-    controls = wake.standby_controls(Deposit(point=101, above=1))
+    controls = wake.standby_controls(cosim.Deposit("STANDBY", 0, 4, 3, point=101, above=True))
     assert controls["cp_en"] == 1 and controls["pfd_rst"] == 1 and controls["div_rst_n"] == 0
     assert (controls["hold1"], controls["hold0"]) == (1, 0)
     assert sum(controls[f"level{bit}"] << bit for bit in range(7)) == 51
     assert controls["osc_en"] == 0
-    below = wake.standby_controls(Deposit(point=101, above=0, state="WAKE"))
+    below = wake.standby_controls(cosim.Deposit("WAKE", 1, 4, 3, point=101, above=False))
     assert (below["hold1"], below["hold0"]) == (1, 1)
     assert below["osc_en"] == 1 and below["div_rst_n"] == 0
 
@@ -147,7 +134,7 @@ def test_standby_holds_the_lock_point_with_the_pump_on():
 # TIMELINE
 
 def test_timeline_is_ordered_from_standby_falling_with_the_controller_state():
-    woken = wake.Wake(osc_en_rise=15.1e-9, oscillator_running=18e-9, hold_open=75.1e-9, divider_release=75.1e-9,
+    woken = wake.Wake(oscillator_running=18e-9, hold_open=75.1e-9, divider_release=75.1e-9,
                       detector_release=80.1e-9, first_fb=86e-9, first_fb_cycles=32, first_reference=85.2e-9,
                       residue=0.6e-9, release_edges=8, pulses=[wake.Pulse(85.2e-9, 0.8e-9, 0.2e-9)],
                       vd_at_open=0.3, cm_at_open=0.0, vd_end=0.31, cm_worst=0.02, cm_end=0.01,

@@ -563,6 +563,20 @@ async def standby_relock(dut, opened):
     await bench.check_locked()
 
 
+async def relock_after_lost_reference(bench, band, icp, left_standby, lol_lost):
+    """The reference back in standby, then a wake that keeps the codes and lol and relocks cleanly."""
+    bench.reference_on = True
+    await bench.run(100)
+    bench.expect(bench.outputs["status"] == STATE["STANDBY"], left_standby)
+
+    fell, locked = await wake(bench)
+    bench.expect((bench.outputs["band"], bench.outputs["icp"]) == (band, icp), "codes changed")
+    bench.expect(bench.outputs["lol"] == 1, lol_lost)
+    expect_clean_relock(bench, fell, locked)
+    await bench.write(CONTROL, CLEAR_LOL)
+    await bench.check_locked()
+
+
 @scenario
 async def standby_reference_gap(dut, opened):
     """A 1 us reference gap in the middle of 3 us of standby (tt), then a relock from the held codes."""
@@ -575,16 +589,7 @@ async def standby_reference_gap(dut, opened):
     bench.expect(bench.outputs["lol"] == 1 and bench.outputs["lock"] == 0, "lol or lock wrong in the gap")
     bench.expect((bench.outputs["hold"], bench.outputs["level"], bench.outputs["cp_en"]) == held + (1,),
                  "standby hold moved in the gap")
-    bench.reference_on = True
-    await bench.run(100)
-    bench.expect(bench.outputs["status"] == STATE["STANDBY"], "standby left during the gap")
-
-    fell, locked = await wake(bench)
-    bench.expect((bench.outputs["band"], bench.outputs["icp"]) == (band, icp), "codes changed")
-    bench.expect(bench.outputs["lol"] == 1, "lol from the gap not kept")
-    expect_clean_relock(bench, fell, locked)
-    await bench.write(CONTROL, CLEAR_LOL)
-    await bench.check_locked()
+    await relock_after_lost_reference(bench, band, icp, "standby left during the gap", "lol from the gap not kept")
 
 
 @scenario
@@ -696,16 +701,8 @@ async def long_standby_without_reference(dut, opened):
     bench.expect((values["hold"], values["level"], values["cp_en"]) == held + (1,),
                  "standby hold moved without a reference")
     bench.note(f"vd {bench.loop.vd:+.4f} V after 10 ms at the held level")
-    bench.reference_on = True
-    await bench.run(100)
-    bench.expect(bench.outputs["status"] == STATE["STANDBY"], "standby left when the reference returned")
-
-    fell, locked = await wake(bench)
-    bench.expect((bench.outputs["band"], bench.outputs["icp"]) == (band, icp), "codes changed")
-    bench.expect(bench.outputs["lol"] == 1, "lol from the stopped reference not kept")
-    expect_clean_relock(bench, fell, locked)
-    await bench.write(CONTROL, CLEAR_LOL)
-    await bench.check_locked()
+    await relock_after_lost_reference(bench, band, icp, "standby left when the reference returned",
+                                      "lol from the stopped reference not kept")
 
 
 @scenario
