@@ -185,7 +185,9 @@ def reference_source(rises, vdd):
         fall = rise + REFERENCE_PERIOD / 2
         points += [(rise - REFERENCE_EDGE / 2, 0.0), (rise + REFERENCE_EDGE / 2, vdd),
                    (fall - REFERENCE_EDGE / 2, vdd), (fall + REFERENCE_EDGE / 2, 0.0)]
-    body = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+    # Written in full, because a reference corner rounded to six digits fell 5e-18 s from the
+    # detector release at ff, and ngspice could not step between the two breakpoints.
+    body = " ".join(f"{t:.12e} {v:.4f}" for t, v in points)
     return [f"vref ref_source 0 pwl({body})", "rref ref_source ref_in 50"]
 
 

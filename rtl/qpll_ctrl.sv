@@ -765,12 +765,12 @@ module qpll_ctrl (
 
     // The detector leaves reset on the falling edge after the release, so its first edges are the
     // next reference rise and the first fb rise. It returns to reset on the rising edge that
-    // moves the hold, because the AND follows loop_closed down at once.
-    always_ff @(negedge ref_clk or negedge rst_n) begin
-        if (!rst_n)
-            detector_free <= 1'b0;
-        else
-            detector_free <= loop_closed;
+    // moves the hold, because the AND follows loop_closed down at once. The flop has no reset of
+    // its own: loop_closed is cleared by rst_n and holds the detector in reset through the AND,
+    // and the flop follows it on the next falling edge. An asynchronous clear here would be timed
+    // as a half-cycle recovery path from the reset synchroniser across the whole reset tree.
+    always_ff @(negedge ref_clk) begin
+        detector_free <= loop_closed;
     end
 
     // The detector is also reset straight from ref_lost, so the filter keeps its charge
