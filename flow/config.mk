@@ -18,6 +18,11 @@ export PLACE_DENSITY = 0.45
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
+# PINS
+# No pins on the right edge, where every met3 pin made a spacing marker against the power grid's
+# VSS met3 and the detailed router spent most of its time on them.
+export PLACE_PINS_ARGS = -exclude right:*
+
 # ROUTING
 export FASTROUTE_TCL = $(QPLL_ROOT)/flow/fastroute.tcl
 export POST_GLOBAL_ROUTE_TCL = $(QPLL_ROOT)/flow/post_grt.tcl

@@ -36,8 +36,8 @@ STEP_SLOPE = 4e3 / 1e-12         # V/s of drift a second of skew, for the step f
 # delay. Starting there ends the search on its first run while the circuit stays as it was. Near
 # balance at ff the drift changes by about 7 mV/us a ps, so both runs of the pair start there.
 BALANCE_SKEWS = {
-    "tt": (-18.88e-12,),
-    "ss": (-24.12e-12,),
+    "tt": (-17.76e-12,),
+    "ss": (-25.20e-12,),
     "ff": (-5.00e-12, -7.91e-12),
 }
 STILL_DRIFT = 4e3                # V/s, 1 to 2 ps of detector offset
