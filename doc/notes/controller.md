@@ -331,7 +331,6 @@ With the standby at the lock point and OSC_START = 6, `signoff sim signoff/qpll.
 
 - **Gap at the end of WAKE.** With WAKE cut from 16 to 6 cycles, a 500 ns reference gap that started 5 cycles into WAKE let the timer run out on the first edge after the gap, before the gap had passed its synchroniser, so the release came after one cycle of WAKE (wake_reference_gap, 8 failed checks, logic bench, 2026-12-22, model). WAKE now holds its release while the gap flag is set, and starts again once the gap is seen.
 - **Pump enabled with the hold release.** RELEASE raised cp_en on the same edge as the hold opened. The transistor run of the pump (cp_loop.sp, schematic, ss, 1.71 V, 2026-12-20) showed a 0.82 V dip of the common mode and 97% of the charge lost in the first ten cycles, because the top sources start more slowly than the tails. The pump now runs for 1 µs in PUMP_ON before every release, with the lines held and the detector in reset.
-
 - **Two asynchronous controls on one flop.** lol and the gap flag were first written with an asynchronous reset from en and an asynchronous set from ref_lost. yosys's read_slang refused the process ("multiple asynchronous loads unsupported"). They were then given a single asynchronous load from en or ref_lost. That load fired only on its rising edge, so lol and the gap flag survived en low while ref_lost was still high, and Icarus and the mapped netlist disagreed. Each flop now has one asynchronous control (see Loss of reference).
 - **Drift check aimed at the wrong moment.** The first drift scenario expected lol within four lock windows of lock. At 2 MHz/µs the loop was still tracking inside the band then, and the check failed on a correct design. The drift is now 5 MHz/µs, lock must hold while the loop tracks, and lol must rise within 10 µs of the rail (it rose after 425 cycles).
 - **False lock after a slip reset the timeout.** LOCKED returned to ACQUIRE with a fresh relock timeout. A loop held on a band that cannot reach the target locked falsely within 1,024 to 1,480 cycles, slipped and locked again, and never reached the 13 µs timeout (12 lock declarations in 300 µs after a wake). A second slip since the release now starts a full calibration.
@@ -344,12 +343,12 @@ With the standby at the lock point and OSC_START = 6, `signoff sim signoff/qpll.
 - **Range end refused after the preset.** Band 7 with its lock point at +0.56 V on the curves reads +0.69 V from its short-window counts and +0.567 V from its default-window counts once they are rounded down, beyond the 0.56 V limit, so relock_range_ends failed to lock there. The scenario now puts band 7 at +0.55 V with the default windows (read as +0.518 V). The bias is an open point below.
 - **Bench exit that hid the slip.** The false-lock check was first given an exit on START without a lock, for the wake that falls back without ever locking. slow_slip starts in START, so it ran 134 cycles and checked nothing. The exit now needs a release since the check began.
 - **Band-edge expectation tuned at tt.** band_edge expected one band trimmed at 10 MHz below an edge. At ss that lock point is 0.13 V, and the count rounding puts the estimate on either side of the 0.15 V neighbour threshold. The bench now takes the bands trimmed from the same rounding of the counts.
+- **Half-cycle recovery path on the release flop.** The detector-release flop (negedge) first took its asynchronous clear from the reset synchroniser, whose output on the rising edge fans out through the whole reset tree. The flow's slow corner timed that recovery check as a half-cycle path and missed by 0.0342 ns (clean-clone CI run of commit 99ecfcf, 2026-12-22). The flop has no clear now. loop_closed is cleared by the reset and holds the detector in reset through the AND on its own, and the flop follows it on the next falling edge. Setup slack at the slow corner is now 0.363 ns (flow note, Results), and the logic bench passes (29 scenarios, no failure, `signoff sim signoff/qpll.toml logic`, 2026-12-23, model).
+- **Co-simulation output wider than 32 bits.** With the seven level bits the wrapper's output vector had 36 bits, and the deck never finished (300 ns took more than 300 s where it had taken 8 s), because Icarus's shim in ngspice reads at most 32 bits a port. The level now leaves through a second output port (loop note, Wake on the top level).
 
 ## Open points
 
-- The clean-clone CI run of commit 99ecfcf (2026-12-22) gave −0.0342 ns of setup slack at the flow's slow corner, on the half-cycle path from the reset synchroniser's output to the detector-release flop on the falling reference edge (logic_setup_slow on the pending list). The flow run before the last change to WAKE gave +0.247 ns. Not yet fixed.
 - The quadratic through the counts at −0.3, 0 and +0.3 V reads lock points beyond ±0.45 V nearer vd = 0 than the fitted curves, by up to 0.059 V at ±0.56 V (ss and tt, 0.044 V at ff) and 0.097 V at ±0.65 V (computed from the committed tuning curves, 2026-12-20). The curves bend more steeply there than the quadratic. A target just outside the tuning range can therefore be accepted with a lock point up to about 0.62 V. Only bands 0 and 7 are affected, because inside the range a neighbour is always nearer.
 - The model holds no static phase offset, so the bench's 20 ps limit in lock checks only that the loop settled.
 - Rounded-down counts put M about half a count low, which moves every lock point estimate outward by half a count of the trim window (about 8 mV at 2,048 cycles, 30 mV at 512). Taking 16384 |2(W − M) − 1| in place of 32768 |W − M| in qpll_lock_point would remove it. It was not made, and test_lock_point.py would need new answers.
 - The held level differs from the lock point by the estimate's error and the 4.7 mV level step. At the ends of the range the quadratic's own error adds up to 0.059 V, and the model relocked without a slip from 0.087 V away (band 0 at −0.56 V). The transistor wake run is still to measure the release's residue with the new divider and detector release.
-- The co-simulation wrapper with the seven level bits (36 output bits) and the falling-edge flop does not finish in ngspice. test_sequence_from_en_matches_the_rtl of tests/test_cosim.py stopped at its 1,200 s timeout, and 300 ns of its deck did not end in 300 s, where the deck of the previous commit ran 300 ns in 8 s (ngspice 45 with Icarus, 2026-12-22). Whether the output vector's width past 32 bits or the falling-edge event is the cause was not found, so the wrapper is not usable for the wake decks yet.

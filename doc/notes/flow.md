@@ -19,6 +19,7 @@ flow/config.mk is the design configuration. The flow's scripts and platform file
 | SYNTH_ARGS | -noabc | yosys's own abc step is left out, and the flow still maps with its abc script afterwards |
 | CORE_UTILIZATION, PLACE_DENSITY | 30, 0.45 | fewer shorts for the detailed router (see Routing time below) |
 | CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 1, 1 | one free site beside each cell, for the same reason |
+| PLACE_PINS_ARGS | -exclude right:* | no pins on the right edge, where the met3 pins made spacing markers against the power grid's VSS met3 (see Design failures) |
 | FASTROUTE_TCL | flow/fastroute.tcl | met1 capacity adjusted to 0.9 in global routing, for fewer met1 shorts and for antenna ratios that the detailed routes keep (see CPU time below) |
 | POST_GLOBAL_ROUTE_TCL | flow/post_grt.tcl | after the flow's own antenna repair, diodes on every net within 20% of an antenna limit, so that the detailed router runs once |
 | PRE_DETAIL_ROUTE_TCL | flow/pre_route.tcl | the first pass of the detailed router takes its pin access from global routing |
@@ -72,28 +73,30 @@ The flow repairs both corners in one session. The bench's slack comes from a sep
 
 ## Results
 
-The figures come from `signoff sim signoff/qpll.toml flow --out build/signoff/flow2_final1` (2026-12-21, flow on the RTL, extracted routed layout for the slack). All five rows are met.
+The figures come from `signoff sim signoff/qpll.toml flow --out /tmp/s2/flow2` on the controller of the relock change with the release flop of Design failures below (2026-12-23, flow on the RTL, extracted routed layout for the slack), beside other benches at a load average of about 7. All five rows are met.
 
 | Figure | Value | Row |
 |---|---|---|
-| setup slack, slow corner | 0.532 ns (fits to icp_select) | logic_setup_slow, at least 0 |
-| hold slack, slow corner | 0.281 ns (removal of slipped) | logic_hold_slow, at least 0 |
-| setup slack, fast corner | 5.309 ns | logic_setup_fast, at least 0 |
-| hold slack, fast corner | 0.101 ns (removal of slipped) | logic_hold_fast, at least 0 |
+| setup slack, slow corner | 0.363 ns | logic_setup_slow, at least 0 |
+| hold slack, slow corner | 0.295 ns | logic_hold_slow, at least 0 |
+| setup slack, fast corner | 1.372 ns | logic_setup_fast, at least 0 |
+| hold slack, fast corner | 0.114 ns | logic_hold_fast, at least 0 |
 | routing violations | 0 | logic_route, at most 0 |
-| logic cells (no fill, tap or antenna cells) | 5,683, of which 834 flops | |
-| cell area | 58,460 µm² | |
-| core area | 176,114 µm² | |
-| die area | 178,916 µm² (about 423 µm square) | |
-| utilisation (cell area over core area) | 33.2% | |
-| wall time | 252 s | |
-| CPU time, user and system of the whole process tree | 394.5 s (6.6 min) | |
+| logic cells (no fill, tap or antenna cells) | 5,658 | |
+| cell area | 58,936 µm² | |
+| core area | 176,690 µm² | |
+| die area | 180,020 µm² (about 424 µm square) | |
+| utilisation (cell area over core area) | 33.4% | |
+| wall time | 617 s | |
+| CPU time, user and system of the whole process tree | 1,085.5 s (18.1 min) | |
 
-Antenna repair after global routing inserted 5 jumpers (the flow's own pass) and 14 diodes (the 20% margin). The detailed router's own repair found no violation, so the router ran once, and check_antennas finds no violation in the final layout. check_setup reports no unclocked register and no unconstrained endpoint at either corner, and no pin breaks a slew, capacitance or fanout limit.
+The detailed router's own antenna repair found one violation after its first pass and inserted a diode, so pin access and a second pass ran again (about 350 s of the CPU above), and check_antennas finds no violation in the final layout. The run before it on the same RTL, with pins on all four edges, took 1,367.6 s, and the clean-clone CI run of commit 99ecfcf took 1,976.6 s (below).
+
+The 2026-12-21 run of the controller before the relock change (`signoff sim signoff/qpll.toml flow --out build/signoff/flow2_final1`) gave 0.532, 0.281, 5.309 and 0.101 ns with 5,683 cells and took 394.5 s of CPU, with the router running once. check_setup reports no unclocked register and no unconstrained endpoint at either corner, and no pin breaks a slew, capacitance or fanout limit.
 
 ## CPU time
 
-The bench has 10 CPU minutes (600 s). Its CPU is the user and system time of the whole process tree with NUM_CORES = 2, and it depends on the load of the machine. The table compares the final run above with a run of the previous configuration (commit 1077964, `python3 -m pirouette.flowbench` in a scratch folder) made side by side with it, 2026-12-21, while other jobs kept the load average of the 8 cores at 6 to 7.5. Stage figures are the CPU that each stage's log gives. The rest is the two corner reports of flow/report.tcl and the flow's make and copy steps.
+The bench has 10 CPU minutes (600 s). Its CPU is the user and system time of the whole process tree with NUM_CORES = 2, and it depends on the load of the machine. The table compares the 2026-12-21 run named under Results with a run of the previous configuration (commit 1077964, `python3 -m pirouette.flowbench` in a scratch folder) made side by side with it, 2026-12-21, while other jobs kept the load average of the 8 cores at 6 to 7.5. Stage figures are the CPU that each stage's log gives. The rest is the two corner reports of flow/report.tcl and the flow's make and copy steps.
 
 | Stage | Before (s) | After (s) |
 |---|---|---|
@@ -140,11 +143,13 @@ The figures below are from design runs of the same script (`flow/run.sh build/fl
 - **Gray decode chain.** At 30% utilisation fb_count[0] showed −0.75 ns after global routing, at the end of a 16-stage XOR chain. Each binary bit is now its own XOR reduction of the Gray bits above it, which gives the same value for all 65,536 codes.
 - **Hold through ref_lost.** With ref_lost timed in step with ref_clk, pfd_rst missed hold by 0.214 ns (slow) and 0.138 ns (fast), and lock's clear missed removal by 0.638 ns, which the flow's hold repair could not mend. Both are dropped with the reasons given under Constraints, and their setup and recovery are still timed.
 - **Routing time.** At 40% utilisation and a placement density of 0.6, the detailed router began with 2,222 violations (1,101 met1 shorts) and the whole run took 954 CPU seconds. At 30% and 0.45 it began with 1,954 and took 832 s. The met1 adjustment of 0.6 gave 1,443 and 808 s, and one site of cell padding gave 1,252 and 728 s. The met1 adjustment of 0.9 later brought the start down to 916 (see CPU time).
+- **Pins against the power grid.** With the relock change's seven level outputs the pins reached the right edge of the die, and every met3 pin there made a spacing marker against the power grid's VSS met3 at x = 422.8 µm. The detailed router worked 9 such markers for 60 iterations, and the flow took 1,976.6 CPU seconds in the clean-clone CI run of commit 99ecfcf (2026-12-22), 1,502 of them in detailed routing. The next run, on the RTL with the release flop below, kept one such marker on ref_lost for 30 iterations and took 1,367.6 s. The pins now keep off the right edge (PLACE_PINS_ARGS), and the router ended its first pass with no violation (1,085.5 s, Results).
+- **Half-cycle recovery path.** The detector-release flop of the relock change, on the falling reference edge, took its asynchronous clear from the reset synchroniser, whose output on the rising edge fans out through the whole reset tree. At the slow corner that recovery check missed by 0.0342 ns in the clean-clone CI run of commit 99ecfcf (2026-12-22). The flop has no clear now, because loop_closed is cleared by the reset and holds the detector in reset through the AND, and the flop follows it on the next falling edge. Setup slack at the slow corner is 0.423 ns with pins on all edges (`signoff sim signoff/qpll.toml flow`, 2026-12-23) and 0.363 ns in the run of Results. The logic bench passes with it (29 scenarios, no failure, `signoff sim signoff/qpll.toml logic`, 2026-12-23).
 - **Pin access reused.** Routing with `-no_pin_access`, which takes the access points from global routing, saved 170 CPU seconds. When the router was run again after antenna diodes were inserted, it stopped with DRT-0218 (guide not connected) on the nets of the new diodes. It is now used on the first pass only (see CPU time).
 
 After the RTL changes the logic bench passes (`signoff sim signoff/qpll.toml logic --out build/signoff/logic_flow`, 2026-12-21, 25 scenarios, no failure, no unknown bit after reset).
 
 ## Open points
 
-- The margin of 20% spared the second pass of the detailed router on this netlist only. If a later change leaves an antenna violation after detailed routing, the second pass will cost about 100 s more (run G), which still fits the budget.
+- The margin of 20% spared the second pass of the detailed router on the netlist of 2026-12-21 only. The relock change's netlist leaves one antenna violation after the first pass, and the second pass costs about 350 s of CPU on this machine today. Which net it is was not traced, because drt_antennas.log is written empty.
 - The controller note still gives 11 cycles for SOLVE and 12 cycles for the lock point and choice in the cold lock, which are now 21 and 22. The logic bench's cold lock at tt grew from 15,698 to 15,718 cycles, and at ss and ff from 9,044 to 9,054.

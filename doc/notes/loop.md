@@ -565,6 +565,13 @@ Failures met on the way:
   whole core still grows by 1 to 1.6 ps a cycle there, so in the fb edges of the tt transistor run
   above that anchor would have missed the edge by 4.3 ps. The run now pauses on the fb rise after
   40 ns and predicts one period.
+- With the divider of the relock change the settling run at ff stopped at 52.99 ns, 50 ps after
+  the detector's release, with "Timestep too small" (`signoff sim signoff/qpll.toml loop --corner
+  ff`, 2026-12-22, schematic with the extracted bank). The release ends 50 ps after the falling
+  reference edge's midpoint, which is where the reference's fall ends too, but the reference PWL
+  was written to six digits and the two breakpoints lay 5e-18 s apart. The reference is now
+  written in full precision, so both are one breakpoint. The same deck cut at 120 ns ran through
+  with it, and so did a 100 ps release ramp.
 
 ## Static phase offset
 

@@ -13,7 +13,7 @@ The bench has the pfd, cp, lf and bias leaves and both varactor banks with varbi
 
 The pump's CMFB output slews at about 1 V/us, so a run that starts from preset lines must preset it too. An operating point with the detector idle and vd held by a floating source gives the settled line voltages and CMFB output, and every transient starts from them.
 
-The divider is released at 13 ns and the detector at 21 ns, and each locked run lasts 9 reference cycles after that (111 ns) with a 20 ps maximum step. The last 6 cycles give the drift of vd (slope of its cycle means) and its ripple.
+The divider is released at 5.5 ns, between two divider clock edges so that its preset stages give fb on the reference grid, and the detector at 21 ns, and each locked run lasts 9 reference cycles after that (111 ns) with a 20 ps maximum step. The last 6 cycles give the drift of vd (slope of its cycle means) and its ripple.
 
 ## Phase search
 
@@ -24,6 +24,8 @@ A short run first measures the delay from the divider clock to fb at the detecto
 - Further steps interpolate between the nearest runs on either side of zero drift once there are such, and otherwise go through the two runs nearest zero drift. After a single run the step follows a slope of 4 mV/us a ps.
 
 BALANCE_SKEWS holds each skew as clock shift plus divider delay. The runs read about 0.25 ps further ahead at the pins, because the delay run times the first fb edges before the detector starts. When the pump, detector or divider changes, the first run may no longer hold the lines, and the search then goes on with secant steps. The figures stay measured and only the run count grows. To set an entry again, we empty it, which makes the bench run the full search at that corner, and enter where that search ended.
+
+With the relock change's divider and bias cell the first run at tt and at ss drifted by 4.39 and 4.25 mV/us, just past the end rule, and each search took a second run (clean-clone CI run of commit 99ecfcf, 2026-12-22). The entries now hold where those searches ended, −17.76 ps at tt and −25.20 ps at ss, and the bench ends on its first run there with −80.75 dBc at tt and −74.59 dBc at ss (`signoff sim signoff/qpll.toml spur --corner tt`, and ss, 2026-12-23, schematic with the extracted bank), against −80.59 and −74.64 dBc from the second runs of the CI run. The ff pair still ends that corner's search.
 
 ## Measurement
 
@@ -152,7 +154,7 @@ locked run.
 - **Steep balance at ff.** With only the drift limit as the end of the search, ff missed 4 mV/us in 5 runs, because the drift changes by about 13 mV/us a ps near the balance point. The close pair on either side now ends the search.
 - **Larger maximum step.** With a 50 ps or 100 ps maximum step and trtol = 1, so that the truncation error still shortens the steps on the edges, a locked run at tt had 21% and 27% fewer time points (plus 886 and 979 rejected ones) and took 25% less analysis. The skew at the pins moved by 2.3 and 2.7 ps, the drift changed sign and the ripple fell by 15 dB, so the bench keeps 20 ps and the default trtol.
 - **Device bypass.** `.options bypass=1` cut the load time of the same run by 18%, but the drift moved from -3.21 to -1.43 mV/us and the second and third harmonics by 10%. The drift decides where the search ends, so bypass is not used.
-- **Earlier release.** Releasing the divider and the detector 10 ns earlier (at 3 ns and 11 ns, runs of 101 ns) saved 9% of the time points and left skew and ripple as they were at tt. The drift of the run that ends the search moved from -3.21 to -2.83 mV/us at tt and from -3.56 to -4.24 mV/us at ss, past the 4 mV/us of the end rule, and ss then needed a second run at another skew. The releases stay at 13 ns and 21 ns.
+- **Earlier release.** Releasing the divider and the detector 10 ns earlier (at 3 ns and 11 ns, runs of 101 ns) saved 9% of the time points and left skew and ripple as they were at tt. The drift of the run that ends the search moved from -3.21 to -2.83 mV/us at tt and from -3.56 to -4.24 mV/us at ss, past the 4 mV/us of the end rule, and ss then needed a second run at another skew. The releases stayed at 13 ns and 21 ns then. The divider's release moved to 5.5 ns with the relock change's preset divider.
 - **Shorter oscillator runs.** Read from the 12 ns records cut short, Kvco moved by 0.6% at tt and 2.0% at ss when the window ended at 10 ns, and by 7% at ss at 9 ns. The oscillator runs keep 12 ns and their 3 ns window.
 - **Model check skipped.** `ng_nomodcheck` took another 0.8 s off reading the deck, but at ff every oscillator waveform changed, and Kvco read 77.21 MHz/V against 77.22 and the drift of the last run -6.13 mV/us against -6.22. The kit's BSIM4 check sets A2 to 1 and A1 to 0 where A2 exceeds 1 at ff, and the switch skips that check too. The bench sets `skywaterpdk` alone.
 - **Fewer cycles in a locked run.** The drift is read from cycle means and still decays during the run. Over the 6 cycles ending 10 ns earlier, the run that ends the search at tt read -4.86 mV/us instead of -3.21, and the runs 15 to 35 ps from balance read about a third more. The end rule would then judge a different drift, so the runs keep 9 cycles.
