@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 SHELL := /bin/bash
 
-.PHONY: all setup netlists layout layout-plot test loop loop-full crossings mismatch tuning flow clean
+.PHONY: all setup netlists layout layout-plot test loop loop-full crossings mismatch tuning tuning-full flow clean
 
 all: netlists layout
 
@@ -135,6 +135,24 @@ tuning: setup netlists layout
 	signoff sim signoff/qpll.toml vco --corner tt
 	$(PYTHON) doc/plots/make_plots.py tuning build/signoff/qpll.sim.vco/spec/vco/tt \
 		"schematic with the extracted bank, signoff sim vco, tt" doc/plots/tuning_tt.png
+
+# FULL TUNING CURVES
+# In CI the vco bench reads each band at vd = -0.7, 0 and +0.7 V only. This target runs it with
+# --full-curves, the 7-point grid of the tuning plot, from a copy of signoff/qpll.toml in build/
+# whose vco command carries the option. Any corner of signoff/qpll.toml can be given (CORNER=ss).
+TUNING_FULL := build/tuning_full/$(CORNER)
+
+tuning-full: setup netlists layout
+	@rm -rf $(TUNING_FULL); mkdir -p $(TUNING_FULL); git describe --always --dirty > $(TUNING_FULL)/commit
+	sed 's/^command = "python3 -m pirouette.vcobench"$$/command = "python3 -m pirouette.vcobench --full-curves"/' \
+		signoff/qpll.toml > $(TUNING_FULL)/qpll.toml
+	grep -q '^command = "python3 -m pirouette.vcobench --full-curves"$$' $(TUNING_FULL)/qpll.toml
+	signoff sim $(TUNING_FULL)/qpll.toml vco --corner $(CORNER) -j 1 --out $(TUNING_FULL)/signoff \
+		> $(TUNING_FULL)/sim.log 2>&1; echo $$? > $(TUNING_FULL)/sim.status
+	@grep ' = ' $(TUNING_FULL)/signoff/spec/vco/$(CORNER)/command.log || true
+	$(PYTHON) doc/plots/make_plots.py tuning $(TUNING_FULL)/signoff/spec/vco/$(CORNER) \
+		"schematic with the extracted bank, make tuning-full, $(CORNER)" doc/plots/tuning_$(CORNER).png
+	@test "$$(cat $(TUNING_FULL)/sim.status)" = 0 || { echo "make tuning-full: signoff sim failed, see $(TUNING_FULL)/sim.log" >&2; exit 1; }
 
 # CONTROLLER THROUGH THE STOCK FLOW
 # Not part of all: the flow bench runs it in its own folder.

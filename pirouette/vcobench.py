@@ -6,10 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-from pirouette import measure, ngspice
+from pirouette import measure, model, ngspice
 
 BANDS = range(8)
-VD_GRID = np.round(np.linspace(-0.7, 0.7, 7), 4)
+VD_GRID = np.array([-0.7, 0.0, 0.7])                  # the ends and centre that the figures read
+FULL_GRID = np.round(np.linspace(-0.7, 0.7, 7), 4)    # --full-curves, for the tuning plot
 CMRR_VD = (-0.56, -0.28, 0.0, 0.28, 0.56)
 CM_STEP = 0.05           # control common-mode step either way, V
 DM_STEP = 0.05           # differential step either way for Kdm, V
@@ -337,17 +338,41 @@ def run_all(folder, jobs):
 
 # FIGURES
 
+def on_grid(curves, grid):
+    """The values at VD_GRID of curves taken over grid."""
+    columns = []
+    for vd in VD_GRID:
+        found = np.flatnonzero(np.isclose(grid, vd))
+        if found.size != 1:
+            raise BenchError(f"the tuning grid has no point at vd {vd:+g} V")
+        columns.append(int(found[0]))
+    return [[curve[column] for column in columns] for curve in curves]
+
+
+def check_rising(freq):
+    """Fail unless every band rises through VD_GRID, whose ends then hold its lowest and highest frequency."""
+    for band, curve in enumerate(freq):
+        if len(curve) != len(VD_GRID):
+            raise BenchError(f"band {band} has {len(curve)} frequencies for the {len(VD_GRID)} vd points")
+        if np.any(np.diff(curve) <= 0):
+            points = ", ".join(f"{value / 1e9:.4f}" for value in curve)
+            grid = ", ".join(f"{vd:+g}" for vd in VD_GRID)
+            raise BenchError(f"band {band} does not rise monotonically with vd ({points} GHz at {grid} V), "
+                             f"so its ends are not its lowest and highest frequencies")
+
+
 def band_figures(freq):
     """freq[band][k] over VD_GRID. Returns low, high and the worst neighbour overlap in percent."""
+    check_rising(freq)
     centre = int(np.flatnonzero(np.isclose(VD_GRID, 0.0))[0])
-    low = min(min(curve) for curve in freq)
-    high = max(max(curve) for curve in freq)
+    low = min(curve[0] for curve in freq)
+    high = max(curve[-1] for curve in freq)
     overlaps = []
     for band in range(len(freq) - 1):
         step = freq[band + 1][centre] - freq[band][centre]
         if step <= 0:
             raise BenchError(f"band {band + 1} is not above band {band} at vd 0")
-        overlaps.append(100.0 * (max(freq[band]) - min(freq[band + 1])) / step)
+        overlaps.append(100.0 * (freq[band][-1] - freq[band + 1][0]) / step)
     return low, high, min(overlaps)
 
 
@@ -369,14 +394,16 @@ def hold_margin(curve, step, drift):
 
 
 def lock_band(freq):
-    """Band whose tuning curve holds the target with its crossing nearest vd 0."""
+    """Band whose tuning curve holds the target with its crossing nearest vd 0.
+
+    The crossing is the root nearest vd 0 of the quadratic through the three points, as the
+    controller finds its lock point. It lies between the ends, since the curve rises through them.
+    """
+    check_rising(freq)
     best = None
     for band, curve in enumerate(freq):
-        curve = np.asarray(curve)
-        if np.any(np.diff(curve) <= 0):
-            raise BenchError(f"band {band} does not rise monotonically with vd")
         if curve[0] <= TARGET_HZ <= curve[-1]:
-            crossing = float(np.interp(TARGET_HZ, curve, VD_GRID))
+            crossing = model.fit_band(*curve, vd=VD_GRID[-1]).vd_at(TARGET_HZ)
             if best is None or abs(crossing) < abs(best[1]):
                 best = (band, crossing)
     if best is None:
@@ -404,17 +431,19 @@ def gains(folder, band):
     return measure.cmrr_db(kdm, kcm)
 
 
-def cmrr_band(arguments):
-    """Band given by --cmrr-band, or None for the whole bench."""
+def options(arguments):
+    """(band given by --cmrr-band or None for the whole bench, whether --full-curves was given)."""
     if not arguments:
-        return None
+        return None, False
+    if arguments == ["--full-curves"]:
+        return None, True
     if len(arguments) != 2 or arguments[0] != "--cmrr-band" or arguments[1] not in [str(band) for band in BANDS]:
-        raise BenchError(f"usage: vcobench [--cmrr-band 0..{BANDS[-1]}], got {' '.join(arguments)}")
-    return int(arguments[1])
+        raise BenchError(f"usage: vcobench [--cmrr-band 0..{BANDS[-1]} | --full-curves], got {' '.join(arguments)}")
+    return int(arguments[1]), False
 
 
 def main(arguments):
-    only_band = cmrr_band(arguments)
+    only_band, full_curves = options(arguments)
     for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         if not os.environ.get(variable):
             raise BenchError(f"{variable} is not set")
@@ -428,14 +457,17 @@ def main(arguments):
         return
 
     # TUNING CURVES
-    jobs = [(band, float(vd), 0.0, TUNE_STOP, WINDOW) for band in BANDS for vd in VD_GRID]
+    # The figures read each band at VD_GRID alone. FULL_GRID adds the points between for the plot.
+    grid = FULL_GRID if full_curves else VD_GRID
+    jobs = [(band, float(vd), 0.0, TUNE_STOP, WINDOW) for band in BANDS for vd in grid]
     results = run_all(folder, jobs)
-    freq = [results[band * len(VD_GRID):(band + 1) * len(VD_GRID)] for band in BANDS]
+    curves = [results[band * len(grid):(band + 1) * len(grid)] for band in BANDS]
     with open(folder / "tuning.csv", "w") as handle:
         handle.write("band,vd,f_hz\n")
         for band in BANDS:
-            for vd, value in zip(VD_GRID, freq[band]):
+            for vd, value in zip(grid, curves[band]):
                 handle.write(f"{band},{vd:.4f},{value:.6e}\n")
+    freq = on_grid(curves, grid)
     low, high, overlap = band_figures(freq)
 
     # COMMON-MODE AND DIFFERENTIAL GAINS

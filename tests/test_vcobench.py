@@ -5,8 +5,12 @@ from pirouette import vcobench
 from pirouette.vcobench import BenchError, band_figures, lock_band
 
 
-def linear_bands(centres, gain=100e6):
-    return [[centre + gain * vd for vd in vcobench.VD_GRID] for centre in centres]
+def linear_bands(centres, gain=100e6, grid=vcobench.VD_GRID):
+    return [[centre + gain * vd for vd in grid] for centre in centres]
+
+
+def quadratic_band(centre, slope, curvature):
+    return [centre + slope * vd + curvature * vd * vd for vd in vcobench.VD_GRID]
 
 
 # BAND FIGURES
@@ -37,6 +41,24 @@ def test_band_figures_reject_a_band_below_its_neighbour():
         band_figures(linear_bands(centres))
 
 
+@pytest.mark.parametrize("curve", [[3.10e9, 3.20e9, 3.15e9], [3.15e9, 3.10e9, 3.20e9], [3.10e9, 3.10e9, 3.20e9]])
+def test_band_figures_and_lock_band_reject_a_curve_that_does_not_rise(curve):
+    # with three points the lowest and highest frequency are read at the ends
+    curves = linear_bands([3.0e9 + 60e6 * band for band in range(8)])
+    curves[3] = curve
+    with pytest.raises(BenchError, match="band 3 does not rise"):
+        band_figures(curves)
+    with pytest.raises(BenchError, match="band 3 does not rise"):
+        lock_band(curves)
+
+
+def test_band_figures_refuse_a_curve_of_the_wrong_length():
+    curves = linear_bands([3.0e9 + 60e6 * band for band in range(8)])
+    curves[0] = curves[0][:2]
+    with pytest.raises(BenchError):
+        band_figures(curves)
+
+
 # LOCK BAND
 
 def test_lock_band_picks_the_crossing_nearest_zero():
@@ -55,6 +77,19 @@ def test_lock_band_takes_the_nearer_neighbour_on_either_side(first_centre, band_
     assert crossing == pytest.approx(crossing_wanted)
 
 
+@pytest.mark.parametrize("centre, curvature, crossing_wanted", [(3.16e9, -40e6, 0.5), (3.24e9, 40e6, -0.5)])
+def test_lock_band_crossing_from_the_quadratic_known_answer(centre, curvature, crossing_wanted):
+    # centre + 100 MHz/V * vd + curvature * vd^2 meets 3.2 GHz at +0.5 or -0.5 V exactly, where the
+    # chord from vd 0 to the near end would give +0.556 or -0.556 V
+    curves = [quadratic_band(3.6e9 + 50e6 * band, 100e6, curvature) for band in range(8)]
+    curves[4] = quadratic_band(centre, 100e6, curvature)
+    for band in range(4):
+        curves[band] = quadratic_band(2.6e9 + 50e6 * band, 100e6, curvature)
+    band, crossing = lock_band(curves)
+    assert band == 4
+    assert crossing == pytest.approx(crossing_wanted, abs=1e-9)
+
+
 def test_lock_band_fails_when_no_band_reaches_the_target():
     centres = [2.5e9 + 10e6 * band for band in range(8)]
     with pytest.raises(BenchError):
@@ -69,9 +104,20 @@ def test_lock_band_fails_on_a_falling_curve():
 
 
 def test_grid_holds_zero_and_both_ends():
-    assert np.isclose(vcobench.VD_GRID, 0.0).sum() == 1
-    assert vcobench.VD_GRID[0] == pytest.approx(-0.7)
-    assert vcobench.VD_GRID[-1] == pytest.approx(0.7)
+    assert list(vcobench.VD_GRID) == [-0.7, 0.0, 0.7]
+    assert len(vcobench.FULL_GRID) == 7
+    assert vcobench.FULL_GRID[0] == pytest.approx(-0.7)
+    assert vcobench.FULL_GRID[-1] == pytest.approx(0.7)
+
+
+def test_full_curves_give_the_figures_of_the_three_points():
+    centres = [3.0e9 + 60e6 * band for band in range(8)]
+    full = linear_bands(centres, grid=vcobench.FULL_GRID)
+    freq = vcobench.on_grid(full, vcobench.FULL_GRID)
+    assert freq == [pytest.approx(curve) for curve in linear_bands(centres)]
+    assert vcobench.on_grid(freq, vcobench.VD_GRID) == freq
+    with pytest.raises(BenchError):
+        vcobench.on_grid(freq, np.array([-0.7, 0.1, 0.7]))
 
 
 # HOLD ACROSS TEMPERATURE
@@ -95,7 +141,8 @@ def test_hold_margin_takes_the_shorter_side(short_side):
     assert vcobench.hold_margin(curve, 60e6, 0.0) == pytest.approx(5e6)
 
 
-@pytest.mark.parametrize("bad", [dict(curve=[3.2e9] * 3, step=60e6), dict(curve=None, step=0.0)])
+@pytest.mark.parametrize("bad", [dict(curve=[3.2e9] * 7, step=60e6), dict(curve=[3.1e9, np.nan, 3.3e9], step=60e6),
+                                 dict(curve=None, step=0.0)])
 def test_hold_margin_refuses_bad_input(bad):
     curve = bad["curve"] if bad["curve"] is not None else linear_bands([3.2e9])[0]
     with pytest.raises(BenchError):
@@ -134,17 +181,19 @@ def test_deck_holds_the_lines_at_the_bias_leaf_vcm(monkeypatch):
     assert not [line for line in lines if "vdd/2" in line and not line.startswith("*")]
 
 
-# CMRR ALONE
+# OPTIONS
 
-def test_cmrr_band_option():
-    assert vcobench.cmrr_band([]) is None
-    assert vcobench.cmrr_band(["--cmrr-band", "4"]) == 4
+def test_options():
+    assert vcobench.options([]) == (None, False)
+    assert vcobench.options(["--cmrr-band", "4"]) == (4, False)
+    assert vcobench.options(["--full-curves"]) == (None, True)
 
 
-@pytest.mark.parametrize("arguments", [["--cmrr-band"], ["--cmrr-band", "8"], ["--cmrr-band", "x"], ["--band", "4"]])
-def test_cmrr_band_option_refuses_bad_input(arguments):
+@pytest.mark.parametrize("arguments", [["--cmrr-band"], ["--cmrr-band", "8"], ["--cmrr-band", "x"], ["--band", "4"],
+                                       ["--full-curves", "--cmrr-band", "4"], ["--full-curves", "1"]])
+def test_options_refuse_bad_input(arguments):
     with pytest.raises(BenchError):
-        vcobench.cmrr_band(arguments)
+        vcobench.options(arguments)
 
 
 # BATCHED DECKS

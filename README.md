@@ -241,14 +241,16 @@ make loop     # the closed loop at tt: shows its progress, prints its figures, w
 make test     # the measurement, model and logic tests, and the controller's sequence in ngspice
 ```
 
-`make tuning` runs the oscillator bench at tt and draws the tuning curves. The runs that stay
-outside CI are make targets whose figures, misses included, are recorded in doc/long-runs.md:
-`make loop-full CORNER=X` (the whole closed loop on transistors, 28 to 34 CPU minutes a corner),
-`make crossings` (the loop, vco and blocks benches at sscold and ffhot) and `make mismatch` (30
-mismatch samples of the iq bench at tt). `make flow` takes the controller through the OpenROAD
-flow into build/flow. CI
-(`.ci/run`) installs Icarus and the Python packages, builds everything, runs the tests and then
-`signoff run` on each configuration.
+`make tuning` runs the oscillator bench at tt as CI does and draws its curves, three points a
+band. The runs that stay outside CI are make targets whose figures, misses included, are recorded
+in doc/long-runs.md: `make loop-full CORNER=X` (the whole closed loop on transistors, 28 to 34 CPU
+minutes a corner), `make crossings` (the loop, vco and blocks benches at sscold and ffhot) and
+`make mismatch` (30 mismatch samples of the iq bench at tt). The data of the tuning plot comes
+from `make tuning-full CORNER=X`, which runs the vco bench with `--full-curves` (seven points of
+vd a band, about 5 CPU minutes more than CI's bench) and draws doc/plots/tuning_X.png from the
+run's tuning.csv, the file that tests/cases/tuning_X.csv were copied from. `make flow` takes the
+controller through the OpenROAD flow into build/flow. CI (`.ci/run`) installs Icarus and the
+Python packages, builds everything, runs the tests and then `signoff run` on each configuration.
 
 | Path | Contents |
 |---|---|

@@ -432,7 +432,7 @@ The tail resistors were ideal in these design runs, and the kit's MIM stood for 
 
 ## Simulation time
 
-The vco bench runs 56 tuning points (8 bands by 7 values of vd) of 12 ns, 10 differential points of 12 ns, one common-mode run of 160 ns that holds the 10 common-mode points (One common-mode run per band, below) and 2 temperature points of 12 ns, all with trap at a 5 ps maximum step and two ngspice runs at a time. Points of one temperature share one deck for each of the two workers, and the differential points run as one deck beside the common-mode run. The deck sets the line offsets and the band bits with `alter` before each `tran`, so ngspice reads and expands the kit once per worker instead of once per point. The circuit and the analysis of each point are those of the single-point deck, which run_point and the blocks bench's kick runs keep. vcobench.run_all batches the same way for the calibrations of the loop, blocks and spur benches.
+The vco bench runs 24 tuning points (8 bands at vd = -0.7, 0 and +0.7 V, Three tuning points a band, below) of 12 ns, 10 differential points of 12 ns, one common-mode run of 160 ns that holds the 10 common-mode points (One common-mode run per band, below) and 2 temperature points of 12 ns, all with trap at a 5 ps maximum step and two ngspice runs at a time. Points of one temperature share one deck for each of the two workers, and the differential points run as one deck beside the common-mode run. The deck sets the line offsets and the band bits with `alter` before each `tran`, so ngspice reads and expands the kit once per worker instead of once per point. The circuit and the analysis of each point are those of the single-point deck, which run_point and the blocks bench's kick runs keep. vcobench.run_all batches the same way for the calibrations of the loop, blocks and spur benches.
 
 ### Where the time goes
 
@@ -635,6 +635,31 @@ The settled CMRR from the bench's differential gains and the settled common-mode
 - The bench made 64.5% of its earlier time points and 63 to 67% of its earlier ngspice CPU, with one bench at a time on the shared machine at a load average of 2 to 5. Scaled from the measured CPU of the clean-clone CI run of commit 992ead3 (pirouette-iq, section Sign-off), which was 17.5, 17.1 and 17.9 minutes at tt, ss and ff, that is about 11.0, 11.5 and 11.3 minutes, so the bench is still above its share of 10. The 68 points of 12 ns now hold 84% of its time points.
 - The check that the bank netlist holds every node of the hold (commit b712bd3) came after these runs and changes no deck. A rerun at tt on it (`--out build/signoff/vco-final-tt`, load average 0.4 to 1.7) gave the same figures and the same gains.csv, with spice_cpu_s 332.0, of which the common-mode run took 60.2 s.
 
+### Three tuning points a band
+
+The bench's figures read each band's curve only at its ends and at vd = 0 (band_low, band_high, band_overlap and the hold margin), and the lock crossing sets the vd of the two temperature points. The bench now runs the tuning points at vd = -0.7, 0 and +0.7 V only, 24 points where it ran 56. The crossing is the root nearest vd = 0 of the quadratic through the three points (model.fit_band), as the controller solves its lock point, in place of a linear interpolation over seven points. The bench fails when a band does not rise through its three points, because its lowest and highest frequencies are then no longer at the ends. The option `--full-curves` runs the seven-point grid for the tuning plot (`make tuning-full`) and takes its figures from the same three points.
+
+We ran the bench at each corner on this change (`signoff sim signoff/qpll.toml vco --corner CORNER -j 1 --out /tmp/h-vco/CORNER`, schematic with the extracted bank, 2026-12-22), one corner at a time, and compared it with the clean-clone CI run of commit 99ecfcf, whose bench, leaves and levels are those of this change:
+
+| Figure | tt, CI run | tt, three points | ss, CI run | ss, three points | ff, CI run | ff, three points |
+|---|---|---|---|---|---|---|
+| band_low_ghz | 3.0090 | 3.0090 | 2.9197 | 2.9197 | 3.0969 | 3.0969 |
+| band_high_ghz | 3.4050 | 3.4050 | 3.3347 | 3.3347 | 3.4736 | 3.4736 |
+| band_overlap_pct | 132.8 | 132.8 | 93.0 | 93.0 | 151.9 | 151.9 |
+| cmrr_db | 30.8 | 30.8 | 31.1 | 31.1 | 30.9 | 30.9 |
+| Lock band, crossing (V) | 4, -0.125 | 4, -0.146 | 5, +0.138 | 5, +0.159 | 2, -0.055 | 2, -0.058 |
+| temp_drift_mhz | -11.90 | -11.96 | -11.90 | -12.02 | -7.20 | -7.21 |
+| temp_margin_mhz | 16.46 | 16.41 | 2.71 | 2.60 | 13.39 | 13.39 |
+| spice_cpu_s | 849.8 | 456.3 | 796.6 | 524.1 | 840.8 | 544.8 |
+| Analysis CPU of the tuning decks (s) | 593.5 | 232.1 | 549.2 | 249.8 | 579.7 | 244.3 |
+| Time points | 195,893 | 118,837 | 195,893 | 118,837 | 195,893 | 118,837 |
+
+- Every tuning point that both runs hold agrees to the 1 kHz that tuning.csv prints, and gains.csv is identical at every corner.
+- The crossing moved by 21 mV at tt and ss and by 3 mV at ff. The curves flatten toward both ends, so the quadratic through the ends and the centre misses the seven points of the CI run by up to 3.5 MHz (tt), 4.9 MHz (ss) and 2.9 MHz (ff). A cubic spline through those seven points crosses 3.2 GHz at -0.123, +0.132 and -0.051 V, so the quadratic puts the temperature points 23, 27 and 7 mV from it, where the linear interpolation was 3 to 6 mV away. temp_drift and temp_margin moved by 0.12 MHz at most, and temp_margin stays above zero at ss by 2.60 MHz.
+- Other benches ran on the machine at the same time (load average 3.7 to 6.0), so the CPU figures carry that load and compare only roughly with the CI run. The tuning decks took 9.7 to 10.4 s a point here and 9.8 to 10.6 s in the CI run. At the CI run's cost a point, the 32 points left out are 314 to 339 s, which puts the bench at about 510 s (tt), 483 s (ss) and 510 s (ff), or 8.0 to 8.5 CPU minutes a corner.
+
+`make tuning-full CORNER=tt` was run once after these runs (2026-12-22, schematic with the extracted bank, load average 2.1 to 3.7). It gave the same six figures as the three-point run at tt, and its 56 tuning points equal those of the CI run to the printed 1 kHz. It took 681.3 s of ngspice CPU, 472.7 s of it in the tuning decks. The bench with `--full-curves` was not run at ss or ff, and neither `make tuning`, `make crossings` nor a whole CI run was made on this change.
+
 ## Design failures we met
 
 - **No oscillation in the first netlists.** nrd and nrs were set to 0.29 um over the finger width rather than over the whole width, which put tens of ohms in series with every finger. The bank Q at 3.2 GHz fell to 5 with the switches on and the loaded tank Q to about 4 (AC run of varbank, tt). With nrd = nrs = 0.29 / W the bank Q is 30 and the level oscillates at about 2 Vppd.
@@ -655,6 +680,6 @@ The settled CMRR from the bench's differential gains and the settled common-mode
 - band_hold_temperature is met at ss by 2.99 MHz on the extracted bank with the smaller band step (Band step). The varactor bias still does not follow the kit's varactor corner (see Tuning range across temperature), so ss keeps the least margin.
 - The varactor mismatch takes the CMRR below 26 dB in 6 of the 12 samples at tt (worst 22.2 dB). The row is judged without mismatch, but larger or more varactor fingers would give it a margin that holds.
 - Kvco is up to 20% above the 90 MHz/V first cut at tt, and higher in the upper bands. The pump trim covers this.
-- The vco bench takes about 11 to 11.5 CPU minutes a corner on the scale of the CI run (One common-mode run per band), above its share of 10 minutes. Its 68 points of 12 ns now hold 84% of its time points, so the rest must come from a cheaper point. The varactors take about 40% of a point (Where the time goes).
+- The vco bench takes about 8.0 to 8.5 CPU minutes a corner on the scale of the CI run (Three tuning points a band). Its 36 points of 12 ns hold 73% of its time points, so a further cut must come from a cheaper point. The varactors take about 40% of a point (Where the time goes).
 - The common-mode run rests on behavioural holds of the floating varactor nodes and the tail mirror gates, set for the present bank and cores. After a change to either, its gains should be checked again against plain runs of 120 ns or more at tt, ss and ff.
 - iq_error is met by 0.35 degree on the present draw, and the varactor mismatch sets most of the remaining error (see What sets the remaining error).
