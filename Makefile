@@ -131,10 +131,9 @@ mismatch: setup netlists layout
 layout-plot: build/layout/varbank.gds
 	klayout -zz -rd gds=build/layout/varbank.gds -rd png=doc/plots/layout_varbank.png -r doc/plots/layout_varbank.py
 
-tuning: setup netlists layout
-	signoff sim signoff/qpll.toml vco --corner tt
-	$(PYTHON) doc/plots/make_plots.py tuning build/signoff/qpll.sim.vco/spec/vco/tt \
-		"schematic with the extracted bank, signoff sim vco, tt" doc/plots/tuning_tt.png
+# The tuning plot at tt, from the 7-point curves
+tuning:
+	$(MAKE) tuning-full CORNER=tt
 
 # FULL TUNING CURVES
 # In CI the vco bench reads each band at vd = -0.7, 0 and +0.7 V only. This target runs it with

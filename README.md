@@ -241,8 +241,8 @@ make loop     # the closed loop at tt: shows its progress, prints its figures, w
 make test     # the measurement, model and logic tests, and the controller's sequence in ngspice
 ```
 
-`make tuning` runs the oscillator bench at tt as CI does and draws its curves, three points a
-band. The runs that stay outside CI are make targets whose figures, misses included, are recorded
+`make tuning` draws the tuning plot at tt from the seven-point curves (`make tuning-full
+CORNER=tt`). The runs that stay outside CI are make targets whose figures, misses included, are recorded
 in doc/long-runs.md: `make loop-full CORNER=X` (the whole closed loop on transistors, 28 to 34 CPU
 minutes a corner), `make crossings` (the loop, vco and blocks benches at sscold and ffhot) and
 `make mismatch` (30 mismatch samples of the iq bench at tt). The data of the tuning plot comes

@@ -1,6 +1,6 @@
 # Long runs
 
-Some checks cost too much CPU for CI or use corners that are not signed off. Three make targets
+Some checks cost too much CPU for CI or use corners that are not signed off. Four make targets
 run them:
 
 | Target | What it runs | Figures |
@@ -8,12 +8,13 @@ run them:
 | `make loop-full CORNER=tt` (or ss, ff) | the loop bench at the corner, then the whole closed loop on transistors (`python3 -m pirouette.loopbench --full`) on that run's header and cells | build/loop_full/CORNER/figures.md |
 | `make crossings` | the loop, vco and blocks benches at the crossing corners sscold and ffhot | build/crossings/figures.md |
 | `make mismatch` (SAMPLES=30, optional SEED) | the iq bench at tt with 30 fixed-seed mismatch samples | build/mismatch/figures.md, samples.csv |
+| `make tuning-full CORNER=tt` (or ss, ff) | the vco bench with its seven-point tuning curves (`--full-curves`), and the tuning plot drawn from them | build/tuning_full/CORNER/, doc/plots/tuning_CORNER.png |
 
 Each target keeps its raw runs under build/ and writes its figures there, also when a run fails.
 It exits non-zero when a simulation fails, when a figure is missing, or when a figure misses its
 row. The limits are read from the sign-off configuration.
 
-We ran every target once. The design (leaves, levels, benches and sign-off configuration) is that
+We ran the first three targets once. `make tuning-full` was run once at tt (oscillator note, Three tuning points a band). The design (leaves, levels, benches and sign-off configuration) is that
 of commit 60933c3 in every run, because branch long changes only the Makefile, long/, the tests of
 long/ and this note. Each run names the commit that the target recorded when it started. Every
 run simulates the schematics with the extracted varactor bank, as the sign-off configuration
