@@ -221,11 +221,12 @@ def level_steps(vdd, steps):
 
 
 # PUMP RUNS
-# The standby run comes first: the pump runs with the detector in reset and the lines held. Its
-# last state presets the gain run (lines and C1 nodes at the lock point about the settled common
-# mode, and the CMFB output), so the lock-sized pulses meet a settled pump. An operating point with vd held by a floating source overflowed the varactor
-# model at ff on the present pump. The fb driver is a kit inverter behind 50 ohm, as in the pump's
-# own block decks.
+# The held standby state comes first: the pump runs with the detector in reset and the lines held.
+# It presets the gain run (lines and C1 nodes at the lock point about the settled common mode, and
+# the CMFB output), so the lock-sized pulses meet a settled pump. The blocks bench takes it from the
+# end of its standby run, the dynamics bench and the model comparison from the standby point. An
+# operating point with vd held by a floating source overflowed the varactor model at ff on the
+# present pump. The fb driver is a kit inverter behind 50 ohm, as in the pump's own block decks.
 
 def fb_source(vdd, rises):
     points = [(0.0, vdd)]
@@ -278,9 +279,10 @@ class PumpFit:
 
 
 def pump_run(corner, icp, band, lock_vd, filter_fit, standby, runs):
+    """The pump's gain with lock-sized pulses, preset from a standby run or a standby point."""
     if abs(standby.cm_end) > wake.SETTLED_CM:
-        raise BenchError(f"the line common mode is {standby.cm_end * 1e3:.0f} mV from vcm at the end of the "
-                         f"standby run, so the pump is not settled for its gain run")
+        raise BenchError(f"the line common mode is {standby.cm_end * 1e3:.0f} mV from vcm in the held "
+                         f"standby state, so the pump is not settled for its gain run")
     folder = corner.folder / "pump"
     text, rises = pump_deck(corner, icp, band, standby.presets(lock_vd))
     log = run_operating_point(text, folder, "pump", runs, operating_point_check(text, PUMP_STEP))
@@ -340,6 +342,66 @@ def standby_run(corner, deposit, lock_vd, runs, stop=wake.STANDBY_TIME):
     lines = front_end(corner.vdd, cp_enable="cp_en", copy_bank=True, codes=False)
     return wake.standby_run(corner.folder / "standby", lines, header(corner, "standby at the held lock point"),
                             corner.netlist, corner.vdd, deposit, lock_vd, runs, record, stop)
+
+
+# STANDBY POINT
+# The dynamics bench and the model comparison take only the held state from standby, which is the
+# DC operating point with the controller's STANDBY outputs. Those are driven here as static levels
+# through kit buffers, as the controller's own output buffers drive them, so the RTL is left out.
+# Both varactor instances are kept, because gmin stepping through the copy's sense sources took
+# another path and overflowed the varactor model at ss in the loop bench's operating point.
+
+POINT_NODES = (*PRESETS, "vcm", "vhi", "vlo")
+
+
+def standby_point_deck(corner, deposit):
+    vdd = corner.vdd
+    controls = wake.standby_controls(deposit)
+    levels = {**{f"band{bit}": deposit.band >> bit & 1 for bit in range(3)},
+              **{f"icp{bit}": deposit.icp >> bit & 1 for bit in range(3)},
+              **{pin: controls[pin] for pin in ("cp_en", "pfd_rst", "hold0", "hold1", *wake.LEVEL_PINS)}}
+    lines = header(corner, "standby state at DC") + front_end(vdd, cp_enable="cp_en", copy_bank=False,
+                                                              codes=False) + [
+        *loopbench.code_drivers(levels, vdd),
+        "vfb_low fb_low 0 0",
+        "xpfd vdd vss en pfd_rst fb_low fb_low up upb dn dnb pfd",
+        ".options {options}",
+        ".control",
+        "set num_threads=1",
+        "op",
+        *(f"print v({node})" for node in POINT_NODES),
+        "rusage all",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+@dataclass
+class StandbyPoint:
+    """The held standby state at DC, named as pump_run and the level error read a standby run."""
+    level: int
+    above: bool
+    vd_end: float                # held vd
+    target_end: float            # vhi - vlo
+    cm_end: float                # lines' common mode less vcm
+    line_mean_end: float
+    cmfb_end: float
+    nodes: dict
+
+    def presets(self, lock_vd):
+        high, low = self.line_mean_end + lock_vd / 2, self.line_mean_end - lock_vd / 2
+        return {"vctp": high, "vctn": low, "xlf.zero_p": high, "xlf.zero_n": low, "xcp.cmfb": self.cmfb_end}
+
+
+def standby_point(corner, deposit, runs):
+    log = run_operating_point(standby_point_deck(corner, deposit), corner.folder / "standby_point", "standby_point",
+                              runs)
+    nodes = {node: loopbench.printed_value(log, f"v({node})", "the standby point") for node in POINT_NODES}
+    line_mean = (nodes["vctp"] + nodes["vctn"]) / 2
+    return StandbyPoint(level=deposit.level, above=bool(deposit.above), vd_end=nodes["vctp"] - nodes["vctn"],
+                        target_end=nodes["vhi"] - nodes["vlo"], cm_end=line_mean - nodes["vcm"],
+                        line_mean_end=line_mean, cmfb_end=nodes["xcp.cmfb"], nodes=nodes)
 
 
 def standby_power(corner, deposit, runs):
@@ -792,7 +854,7 @@ def loop_comparison(folder, header, netlist, corner, vdd, calibration, phase_err
     c0, c1, c2 = calibration.coefficients
     fits = [model.BandFit(centre=c0, slope=c1, curvature=c2)] * len(vcobench.BANDS)
     deposit = standby_deposit(fits, calibration.band, calibration.icp)
-    standby = standby_run(run, deposit, calibration.vd, runs)
+    standby = standby_point(run, deposit, runs)
     pump_fit = pump_run(run, calibration.icp, calibration.band, calibration.vd, filter_fit, standby, runs)
     parameters = corner_parameters(filter_fit, pump_fit)
     model_times, model_errors, model_step = model.step_response(parameters, fits, calibration.band,
@@ -944,7 +1006,7 @@ def print_costs(runs, start):
 
 
 def dynamics():
-    """Loop dynamics alone: the calibration points, filter impedance, standby exit and pump pulses."""
+    """Loop dynamics alone: the calibration points, filter impedance, standby point and pump pulses."""
     start = time.process_time()
     corner = loopbench.corner_from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
@@ -954,7 +1016,7 @@ def dynamics():
     deposit = standby_deposit(points.fits(), band, code)
     with ThreadPoolExecutor(max_workers=2) as pool:
         filtered = pool.submit(filter_run, corner, code, band, lock_vd, runs, False)
-        standby = standby_run(corner, deposit, lock_vd, runs)
+        standby = standby_point(corner, deposit, runs)
         filter_fit, _ = filtered.result()
     pump_fit = pump_run(corner, code, band, lock_vd, filter_fit, standby, runs)
 

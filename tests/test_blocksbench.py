@@ -1,10 +1,11 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from pirouette import blocksbench, loopbench, model
+from pirouette import blocksbench, cosim, loopbench, model
 from pirouette.blocksbench import BenchError
 
 
@@ -278,3 +279,70 @@ def test_operating_point_check_spares_the_long_run(monkeypatch, tmp_path):
                     ("pump_check", ".options method=trap noopiter gmin=1e-10"),
                     ("pump", ".options method=trap noopiter gmin=1e-10")]
     assert runs["pump"] == {"cpu_s": 2.5, "time_points": 40, "iterations": 90}
+
+
+# STANDBY POINT
+
+def standby_corner(tmp_path):
+    return loopbench.Corner(folder=tmp_path, header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice",
+                            name="tt", vdd=1.8)
+
+
+def driven_levels(deck):
+    """Static levels of the pins that a source drives through a kit buffer."""
+    sources = dict(re.findall(r"^vset_(\w+) set_\1 0 (\S+)$", deck, re.M))
+    buffered = set(re.findall(r"^xreg_(\w+) set_\1 vss vss vdd vdd \1 sky130_fd_sc_hd__buf_2$", deck, re.M))
+    return {pin: float(value) for pin, value in sources.items() if pin in buffered}
+
+
+def test_standby_point_deck_holds_the_deposited_codes(tmp_path):
+    # level 51 from point 101, held above vd = 0 with hold 10
+    deposit = cosim.Deposit("STANDBY", 0, 5, 3, point=101, above=True)
+    deck = blocksbench.standby_point_deck(standby_corner(tmp_path), deposit)
+    levels = driven_levels(deck)
+    high = {"cp_en", "pfd_rst", "hold1", "band0", "band2", "icp0", "icp1",
+            "level0", "level1", "level4", "level5"}
+    low = {"hold0", "band1", "icp2", "level2", "level3", "level6"}
+    assert set(levels) == high | low
+    assert all(levels[pin] == 1.8 for pin in high) and all(levels[pin] == 0.0 for pin in low)
+    assert "xcp vdd vss cp_en up upb dn dnb icp0 icp1 icp2 ib_cp vcm vctp vctn cp" in deck
+    assert "xlf vdd vss vctp vctn vcm vhi vlo hold0 hold1 lf" in deck
+    assert "+ ib_c2c vcm vhi vlo level0 level1 level2 level3 level4 level5 level6 bias" in deck
+    assert "xpfd vdd vss en pfd_rst fb_low fb_low up upb dn dnb pfd" in deck
+
+
+def test_standby_point_deck_is_an_operating_point_without_the_controller(tmp_path):
+    below = cosim.Deposit("STANDBY", 0, 4, 3, point=20, above=False)
+    deck = blocksbench.standby_point_deck(standby_corner(tmp_path), below)
+    levels = driven_levels(deck)
+    assert (levels["hold1"], levels["hold0"]) == (1.8, 1.8)
+    assert sum(int(levels[f"level{bit}"] > 0) << bit for bit in range(7)) == below.level == 10
+    control = deck.split(".control\n")[1].splitlines()
+    assert "op" in control and not any(line.startswith("tran") for line in control)
+    assert {f"print v({node})" for node in blocksbench.POINT_NODES} <= set(control)
+    assert ".options {options}" in deck
+    assert "qpll_ctrl" not in deck and "d_cosim" not in deck and ".ic" not in deck
+    # both varactor instances, no copied pin currents
+    assert deck.count(" varbank") == 2 and "fbank_q" not in deck
+
+
+def test_standby_point_reads_the_preset_and_the_common_mode(monkeypatch, tmp_path):
+    printed = {"vctp": 0.851, "vctn": 0.989, "xlf.zero_p": 0.8515, "xlf.zero_n": 0.9885, "xcp.cmfb": 0.955,
+               "vcm": 0.9, "vhi": 0.84, "vlo": 0.98}
+
+    def fake_run(text, folder, name, timeout=None):
+        return "\n".join(f"v({node}) = {value:.6e}" for node, value in printed.items()) + \
+            "\nTotal analysis time (seconds) = 1.5\n"
+
+    monkeypatch.setattr(blocksbench.ngspice, "run", fake_run)
+    runs = {}
+    deposit = cosim.Deposit("STANDBY", 0, 4, 3, point=60, above=False)
+    point = blocksbench.standby_point(standby_corner(tmp_path), deposit, runs)
+    assert point.vd_end == pytest.approx(-0.138)
+    assert point.target_end == pytest.approx(-0.14)
+    assert point.cm_end == pytest.approx(0.02)
+    assert (point.level, point.above) == (30, False)
+    presets = point.presets(-0.15)
+    assert presets["vctp"] == pytest.approx(0.845) and presets["xlf.zero_n"] == pytest.approx(0.995)
+    assert presets["xcp.cmfb"] == 0.955
+    assert runs["standby_point"]["cpu_s"] == 1.5
