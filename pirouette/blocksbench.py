@@ -353,6 +353,11 @@ def standby_run(corner, deposit, lock_vd, runs, stop=wake.STANDBY_TIME):
 
 POINT_NODES = (*PRESETS, "vcm", "vhi", "vlo")
 
+# Gmin stepping overflowed the varactor model's cosh at ss with the default ramp and at ff with
+# ramps of 10, 5, 3 and 2, all on the way to the same solution. A ramp of 1.5 gave a clean log at
+# tt, ss and ff with node voltages equal to the printed digits, so it comes first.
+STANDBY_POINT_OPTIONS = ("noopiter gminfactor=1.5", "noopiter gminfactor=3", "noopiter")
+
 
 def standby_point_deck(corner, deposit):
     vdd = corner.vdd
@@ -396,7 +401,7 @@ class StandbyPoint:
 
 def standby_point(corner, deposit, runs):
     log = run_operating_point(standby_point_deck(corner, deposit), corner.folder / "standby_point", "standby_point",
-                              runs)
+                              runs, option_sets=STANDBY_POINT_OPTIONS)
     nodes = {node: loopbench.printed_value(log, f"v({node})", "the standby point") for node in POINT_NODES}
     line_mean = (nodes["vctp"] + nodes["vctn"]) / 2
     return StandbyPoint(level=deposit.level, above=bool(deposit.above), vd_end=nodes["vctp"] - nodes["vctn"],
@@ -532,14 +537,14 @@ def fit_filter(frequencies, impedance):
 OPERATING_POINT_OPTIONS = ("noopiter", "noopiter gmin=1e-10", "noopiter itl1=1000", "noopiter gmin=1e-10 itl1=1000")
 
 
-def run_operating_point(text, folder, name, runs=None, check=None):
+def run_operating_point(text, folder, name, runs=None, check=None, option_sets=OPERATING_POINT_OPTIONS):
     """Run a deck whose .options line holds {options}, with each set of options until one is clean.
 
     check is the same deck with a transient of two steps. It is run first with each set, so a set
     whose operating point overflows is dropped before the long transient is spent on it.
     """
     errors = []
-    for options in OPERATING_POINT_OPTIONS:
+    for options in option_sets:
         deck = name
         try:
             if check is not None:

@@ -326,15 +326,13 @@ def test_standby_point_deck_is_an_operating_point_without_the_controller(tmp_pat
     assert deck.count(" varbank") == 2 and "fbank_q" not in deck
 
 
+POINT_LOG = "\n".join(f"v({node}) = {value:.6e}" for node, value in {
+    "vctp": 0.851, "vctn": 0.989, "xlf.zero_p": 0.8515, "xlf.zero_n": 0.9885, "xcp.cmfb": 0.955, "vcm": 0.9,
+    "vhi": 0.84, "vlo": 0.98}.items()) + "\nTotal analysis time (seconds) = 1.5\n"
+
+
 def test_standby_point_reads_the_preset_and_the_common_mode(monkeypatch, tmp_path):
-    printed = {"vctp": 0.851, "vctn": 0.989, "xlf.zero_p": 0.8515, "xlf.zero_n": 0.9885, "xcp.cmfb": 0.955,
-               "vcm": 0.9, "vhi": 0.84, "vlo": 0.98}
-
-    def fake_run(text, folder, name, timeout=None):
-        return "\n".join(f"v({node}) = {value:.6e}" for node, value in printed.items()) + \
-            "\nTotal analysis time (seconds) = 1.5\n"
-
-    monkeypatch.setattr(blocksbench.ngspice, "run", fake_run)
+    monkeypatch.setattr(blocksbench.ngspice, "run", lambda text, folder, name, timeout=None: POINT_LOG)
     runs = {}
     deposit = cosim.Deposit("STANDBY", 0, 4, 3, point=60, above=False)
     point = blocksbench.standby_point(standby_corner(tmp_path), deposit, runs)
@@ -346,3 +344,19 @@ def test_standby_point_reads_the_preset_and_the_common_mode(monkeypatch, tmp_pat
     assert presets["vctp"] == pytest.approx(0.845) and presets["xlf.zero_n"] == pytest.approx(0.995)
     assert presets["xcp.cmfb"] == 0.955
     assert runs["standby_point"]["cpu_s"] == 1.5
+
+
+def test_standby_point_takes_a_slower_gmin_ramp_after_an_overflow(monkeypatch, tmp_path):
+    seen = []
+
+    def fake_run(text, folder, name, timeout=None):
+        seen.append(re.search(r"^\.options (.*)$", text, re.M).group(1))
+        if len(seen) == 1:
+            raise blocksbench.ngspice.NgspiceError("Error: -851.938 out of range for cosh")
+        return POINT_LOG
+
+    monkeypatch.setattr(blocksbench.ngspice, "run", fake_run)
+    deposit = cosim.Deposit("STANDBY", 0, 5, 4, point=48, above=True)
+    point = blocksbench.standby_point(standby_corner(tmp_path), deposit, {})
+    assert seen == ["noopiter gminfactor=1.5", "noopiter gminfactor=3"]
+    assert point.cmfb_end == 0.955
