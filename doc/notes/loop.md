@@ -173,6 +173,89 @@ the I bank's pin currents (Q bank copied from the I bank, below). The pump's 224
 devices (nf = 112) are one BSIM4 instance each, because nf only sets the geometry in the kit's
 model, so they cost what any other device of the pump costs.
 
+### Pump preset from the standby point
+
+The dynamics bench and the loop bench's model comparison used the 2 µs standby run only to preset
+the pump's gain run (lines and C1 nodes at the lock point about the held common mode, and the
+CMFB output). That held state is the DC operating point of the same blocks with the controller's
+STANDBY outputs, so both benches now solve it with `op` (blocksbench.standby_point), which takes
+about 0.6 s of analysis in place of 66 to 72 s.
+
+| Bench | Held state that presets the pump's gain run |
+|---|---|
+| blocks | 2 µs standby run with the RTL in d_cosim, unchanged, since its held vd, common mode and level error are figures of their own and its last node voltages start the whole-core run |
+| dynamics | standby point |
+| loop, model comparison | standby point |
+
+The standby point holds the front end of the standby run (bias, pump, filter, detector and both
+varactor ports) with cp_en and the detector's reset high, hold0 and hold1 at 10 or 11, the level
+code that the controller holds (cosim.Deposit.level) and the band and pump codes. Each is a static
+level through a kit buf_2, as the controller's output buffers drive them, and the RTL, which adds
+nothing to a DC state, is left out. Both varactor instances are kept, because the copied Q bank
+gave gmin stepping another path in the loop bench's operating point. The gain run refuses the
+preset as before when its common mode lies more than 50 mV from vcm.
+
+Gmin stepping overflowed the varactor model's cosh on its way to the solution at ss with the
+default ramp, and at ff with ramps of 10, 5, 3 and 2, with rshunt, with a smaller gmin floor, with a
+nodeset at the lock point and with the copied Q bank. The ramps of 10, 5, 3 and 2 ended on the same
+node voltages to the printed digits. A ramp of 1.5 (gminfactor) gives a clean log at tt, ss and ff
+with those node voltages, so the standby point tries it first, then 3, then the default.
+
+We compared the two forms at every corner (schematic with the extracted bank, 2026-12-22, beside
+other helpers' benches on the same machine). At tt the 2 µs column is `signoff sim
+signoff/qpll.toml dynamics --corner tt -j 1` on commit 10ea0e2 and the point column the same
+command on this commit. At ss and ff the point column is that command on this commit, and the 2 µs
+column comes from the bench's own functions at this change (standby_run, pump_run and
+dynamics_figures) on the calibration and filter fit of the point run, one ngspice process at a
+time with the corner's header and cells from `signoff sim`.
+
+| Figure | tt, 2 µs run | tt, point | ss, 2 µs run | ss, point | ff, 2 µs run | ff, point |
+|---|---|---|---|---|---|---|
+| vctp (mV) | 896.56 | 897.19 | 953.14 | 954.12 | 1009.61 | 1009.85 |
+| vctn (mV) | 1008.26 | 1008.78 | 814.09 | 815.04 | 1055.87 | 1056.11 |
+| held vd (mV) | -111.70 | -111.59 | 139.05 | 139.08 | -46.27 | -46.26 |
+| common mode from vcm (mV) | 24.80 | 25.06 | 12.70 | 13.17 | 41.61 | 41.71 |
+| xlf.zero_p (mV) | 898.48 | 897.19 | 957.92 | 954.12 | 1009.97 | 1009.85 |
+| xlf.zero_n (mV) | 1010.55 | 1008.78 | 818.76 | 815.04 | 1056.28 | 1056.11 |
+| xcp.cmfb (mV) | 911.59 | 909.97 | 797.68 | 792.93 | 970.26 | 969.95 |
+| pulse_gain | 1.274 | 1.274 | 1.046 | 1.046 | 1.470 | 1.470 |
+| held_step_v | 0.3062 | 0.3062 | 0.3071 | 0.3071 | 0.3122 | 0.3122 |
+| bw_mhz | 4.826 | 4.824 | 2.699 | 2.700 | 3.091 | 3.090 |
+| pm_deg | 58.6 | 58.6 | 59.57 | 59.57 | 57.87 | 57.87 |
+| standby analysis CPU (s) | 71.6 | 0.72 | 65.7 | 0.65 | 66.6 | 0.54 |
+| standby, ngspice CPU with model reading (s) | not measured | 4.4 | 72.6 | 5.0 | 72.0 | 4.4 |
+| spice_cpu_s of the bench | 247 | 144.8 | not run | 147.6 | not run | 143.6 |
+
+The lines, the held vd and the common mode of the two forms agree within 1 mV at every corner.
+The C1 nodes and the CMFB output do not, by up to 4.8 mV at ss, because they had not settled at
+the end of the 2 µs run. Over its last 0.5 µs they approach the operating point with time
+constants of 0.29 to 0.34 µs at tt, 0.44 to 0.54 µs at ss and 0.15 to 0.22 µs at ff, and at 2 µs
+they still lay 1.3 to 1.8, 3.7 to 4.8 and 0.1 to 0.3 mV short of it. The DC state is the same.
+The gain run takes the lines' mean and the CMFB output from the preset, and its pulse gain and
+held step keep their printed digits. The bandwidth moves by 2 kHz at most.
+
+The standby point saves about 67 s of ngspice CPU a corner in each run of the dynamics bench, of
+the model fault and of the loop bench's model comparison: the 2 µs run took 72.6 and 72.0 s at ss
+and ff with its model reading and the controller's compile, and the operating point 4.4 to 5.0 s
+(its deck run alone under `time`). The point runs at tt and ss in the table ran at a load average
+below 1 and the 2 µs run at tt at about 4 to 5, so their spice_cpu_s figures also hold the load.
+Under the same load as that 2 µs run, a first form of the standby point, which took the default
+ramp at tt, printed the same figures in 155 s against 247 s, 92 s less.
+
+The loop bench was run once at tt, on that first form (`signoff sim signoff/qpll.toml loop
+--corner tt -j 1`, 2026-12-22, schematic with the extracted bank). It printed a hold error of 2.171 ps,
+settling in 0.7436 µs, a C1 correction of 6.31 mV, model settling and peak errors of 10.41 % and
+1.034 %, and spice_cpu_s = 1,562.8. The model comparison was then repeated on that run's
+calibration, settling run and phase step with each preset (the bench's own loop_comparison, one
+ngspice process each, the point in its final form). Both gave 10.41 % and 1.034 %, with pulse gains of 1.2739 and 1.2743, and the
+point took 103.5 s of ngspice CPU against 157.6 s for the 2 µs run, 54 s less (1.0 s of analysis
+against 67.0 s). The figures printed earlier for the present bench at tt (2.206 ps and 11.91 %)
+were not reproduced with either preset. The settling run does not read the preset, so that
+difference lies outside this change, and it was not traced.
+
+The loop bench was not run at ss or ff, and the model fault and the blocks bench were not rerun.
+The blocks bench keeps its code and decks, and the model fault's patch still applies.
+
 ## Changes for run cost
 
 The transistor run no longer repeats its free run. It starts with the detector held, pauses on
@@ -481,7 +564,7 @@ The blocks bench runs it at every corner in two decks, and a third for the stand
 | whole-core run | the top level, started from every node of the bias, pump, filter and varbias at the end of the standby run, RTL deposited in WAKE one cycle before its last | the oscillator is kicked at the run's start with its cores enabled through the operating point, the divider is released on the run's third edge, and the run ends five reference cycles later, 6 ps steps | 277 |
 | standby power | the top level held in STANDBY | 60 ns, mean supply power from 20 ns | 22 |
 
-The CPU figures come from `signoff sim signoff/qpll.toml blocks --corner tt` (2026-12-22, design of the relock change), with the ss and ff runs of the same bench and other benches running beside it, so they read high against a quiet machine. The dynamics bench and the loop bench's model comparison run the same 2 µs standby deck to preset the pump's gain run. The whole-core run ends five cycles after the release, not ten, because it costs about 3.5 s of CPU a simulated nanosecond and the CI budget has no room for another 50 ns a corner. Five cycles show the residue and the first pulses, which is what the relock takes from it.
+The CPU figures come from `signoff sim signoff/qpll.toml blocks --corner tt` (2026-12-22, design of the relock change), with the ss and ff runs of the same bench and other benches running beside it, so they read high against a quiet machine. The dynamics bench and the loop bench's model comparison take the same held state from an operating point to preset the pump's gain run (Run cost, Pump preset from the standby point). The whole-core run ends five cycles after the release, not ten, because it costs about 3.5 s of CPU a simulated nanosecond and the CI budget has no room for another 50 ns a corner. Five cycles show the residue and the first pulses, which is what the relock takes from it.
 
 Each run writes its timeline, in ns from standby falling and against the controller's state, to wake_timeline.txt in its folder. The figures below are the blocks bench at tt, ss and ff (2026-12-22, design of the relock change, schematic with the extracted bank). The whole-core run's times are placed so that its release lands on the tenth edge after standby falls, as in the RTL's own timeline (controller note, Standby).
 
@@ -517,7 +600,7 @@ Failures met on the way:
 - Icarus's shim in ngspice reads at most 32 bits a port, and with the seven level bits the output vector had 36. The deck then never finished: 300 ns took more than 300 s where it had taken 8 s. The level now leaves through a second output port of the wrapper.
 - The kit's pfet_01v8 bin failed its parameter check (Vsat negative) at L = 1 µm, W = 5.12 µm and nf = 2 in the bias cell's level source for bit 4, while the same finger at nf = 1 and at nf = 4 passed. Bit 4 is now two devices of one finger (mult = 2).
 - With stage 4 of the divider on the rises of div8, the first fb rise came 1.21 to 2.17 ns after its reference, and vd left the held lock point by 0.3 to 0.7 V in the first cycles (divider note, Design failures).
-- A 0.4 µs standby deck for the dynamics bench and the loop bench's model comparison left the common mode 72 mV from vcm at tt, and both benches refused their gain run (clean-clone CI run of commit 99ecfcf, 2026-12-22). They now run the 2 µs deck, which ends within 42 mV at tt, ss and ff.
+- A 0.4 µs standby deck for the dynamics bench and the loop bench's model comparison left the common mode 72 mV from vcm at tt, and both benches refused their gain run (clean-clone CI run of commit 99ecfcf, 2026-12-22). They then ran the 2 µs deck, which ends within 42 mV at tt, ss and ff, and now take the same state from an operating point.
 - The whole-core run first started in STANDBY and took osc_en, the release and nine cycles after it in one deck of 195 ns, which cost 709 s of CPU at tt. It now starts in WAKE two cycles before the release and runs five cycles after it.
 
 ## Design failures
@@ -540,6 +623,10 @@ Failures met on the way:
   to vcm cured it for one version of the pump and not for the next, so the operating point also
   sets rshunt = 10 Gohm. Together they move the preset by less than 0.1 mV. The runs in the
   results table were made before rshunt was added.
+- The first standby point stopped the dynamics bench at ss and then at ff, because gmin stepping
+  overflowed the varactor model's cosh on every option set it tried (the default ramp and a
+  smaller gmin floor at ss, ramps of 10, 3 and 2 at ff), although each reached the same solution.
+  It now takes a gmin ramp of 1.5 first, which is clean at tt, ss and ff.
 - The clean-clone CI run of 2026-12-21 (commit 54b8f60) stopped the loop bench at ss: with the
   oscillator's new bias inputs the operating point at the lock point overflowed the varactor
   model's cosh during gmin stepping again ("2411.84 out of range for cosh"), although it reached
