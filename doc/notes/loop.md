@@ -253,8 +253,10 @@ against 67.0 s). The figures printed earlier for the present bench at tt (2.206 
 were not reproduced with either preset. The settling run does not read the preset, so that
 difference lies outside this change, and it was not traced.
 
-The loop bench was not run at ss or ff, and the model fault and the blocks bench were not rerun.
-The blocks bench keeps its code and decks, and the model fault's patch still applies.
+The model fault's patch still applies. On a copy of this commit with the patch applied, `signoff
+sim signoff/qpll.toml dynamics --corner tt -j 1` gave pm_deg = 51.54 against the row's 55 (2026-12-22,
+schematic), so the row still catches it at tt. The fault was not run at ss or ff, the loop bench
+was not run at ss or ff, and the blocks bench, which keeps its code and decks, was not rerun.
 
 ## Changes for run cost
 
