@@ -332,8 +332,8 @@ def pump_run(corner, icp, band, lock_vd, filter_fit, standby, runs):
 # that its trim counts give at this corner. The standby run gives the held state, which presets the
 # pump's gain run and the whole-core run, and the whole-core run gives the release's residue.
 
-def standby_deposit(fits, band, icp):
-    counts = model.held_counts(fits[band], TRIM_VD, 0.0, model.LoopParameters.typical())
+def standby_deposit(fits, band, icp, held_step):
+    counts = model.held_counts(fits[band], held_step, 0.0, model.LoopParameters.typical())
     lock_steps, _ = model.trim_from_counts(*counts, TRIM_TARGET, clip=True)
     return cosim.Deposit("STANDBY", 0, band, icp, point=model.controller_point(lock_steps), above=lock_steps >= 0)
 
@@ -399,14 +399,23 @@ class StandbyPoint:
         return {"vctp": high, "vctn": low, "xlf.zero_p": high, "xlf.zero_n": low, "xcp.cmfb": self.cmfb_end}
 
 
-def standby_point(corner, deposit, runs):
-    log = run_operating_point(standby_point_deck(corner, deposit), corner.folder / "standby_point", "standby_point",
-                              runs, option_sets=STANDBY_POINT_OPTIONS)
+def standby_point(corner, deposit, runs, name="standby_point"):
+    log = run_operating_point(standby_point_deck(corner, deposit), corner.folder / name, name, runs,
+                              option_sets=STANDBY_POINT_OPTIONS)
     nodes = {node: loopbench.printed_value(log, f"v({node})", "the standby point") for node in POINT_NODES}
     line_mean = (nodes["vctp"] + nodes["vctn"]) / 2
     return StandbyPoint(level=deposit.level, above=bool(deposit.above), vd_end=nodes["vctp"] - nodes["vctn"],
                         target_end=nodes["vhi"] - nodes["vlo"], cm_end=line_mean - nodes["vcm"],
                         line_mean_end=line_mean, cmfb_end=nodes["xcp.cmfb"], nodes=nodes)
+
+
+# The controller takes its trim counts with the lines held at vhi and vlo on the trim's own level
+# code, so its lock point and hold level are in units of that step, which is 0.21 V at sscold and
+# 0.31 V at ff. The deposit is solved in the same step, read here at DC.
+
+def trim_step(corner, band, icp, runs):
+    deposit = cosim.Deposit("STANDBY", 0, band, icp, point=2 * model.LEVEL_FULL, above=True)
+    return standby_point(corner, deposit, runs, "trim_point").target_end
 
 
 def standby_power(corner, deposit, runs):
@@ -858,7 +867,8 @@ def loop_comparison(folder, header, netlist, corner, vdd, calibration, phase_err
     filter_fit, _ = filter_run(run, calibration.icp, calibration.band, calibration.vd, runs)
     c0, c1, c2 = calibration.coefficients
     fits = [model.BandFit(centre=c0, slope=c1, curvature=c2)] * len(vcobench.BANDS)
-    deposit = standby_deposit(fits, calibration.band, calibration.icp)
+    held_step = trim_step(run, calibration.band, calibration.icp, runs)
+    deposit = standby_deposit(fits, calibration.band, calibration.icp, held_step)
     standby = standby_point(run, deposit, runs)
     pump_fit = pump_run(run, calibration.icp, calibration.band, calibration.vd, filter_fit, standby, runs)
     parameters = corner_parameters(filter_fit, pump_fit)
@@ -1018,7 +1028,7 @@ def dynamics():
     runs = {}
 
     band, points, lock_vd, code = calibration_runs(corner, runs)
-    deposit = standby_deposit(points.fits(), band, code)
+    deposit = standby_deposit(points.fits(), band, code, trim_step(corner, band, code, runs))
     with ThreadPoolExecutor(max_workers=2) as pool:
         filtered = pool.submit(filter_run, corner, code, band, lock_vd, runs, False)
         standby = standby_point(corner, deposit, runs)
@@ -1045,7 +1055,7 @@ def main():
         filter_fit, loop_noise = filter_run(corner, code, band, lock_vd, runs)
         return filter_fit, loop_noise, pump_run(corner, code, band, lock_vd, filter_fit, standby, runs)
 
-    deposit = standby_deposit(points.fits(), band, code)
+    deposit = standby_deposit(points.fits(), band, code, trim_step(corner, band, code, runs))
 
     def noise_runs():
         return oscillator_noise(corner, band, lock_vd, runs), detector_run(corner, runs), \

@@ -35,8 +35,9 @@ The blocks bench makes these runs at the corner that signoff hands over. Benches
 |---|---|---|
 | calibration | oscillator level, transients of 12 ns at the controller's points (5 or 6 at tt, ss and ff) | vd = 0 of the bands that the search visits, vd = -0.3 and +0.3 V of the band it finds (and of its neighbour when that lock point lies beyond 0.15 V), vd = 0 of the chosen band's neighbours; a quadratic for each band with three points |
 | filter | bias, pump (idle), lf, both varactor ports, .ac and .noise | R1, C1 and C2 of one half, fitted from 100 kHz to 100 MHz; open-loop vd noise of pump, filter and bias |
-| pump | bias, pfd, pump, lf, ports, 129 ns from the standby run's last state, 10 ps steps | charge gain g from four up and four down blocks of 100 ps pulses, read as C1 vc1 + C2 vd; held step vhi - vlo; reference edge slope |
-| standby | bias, pump, lf, ports and the detector, with the controller's RTL deposited in STANDBY with the calibration's codes and lock point, lines started at the lock point, 2 us, steps up to 2 ns | held vd against the lock point and against the level the controller asked for, the common mode, and the node voltages where the whole-core run and the pump run start |
+| pump | bias, pfd, pump, lf, ports, 129 ns from the held standby state (the standby run's last state in the blocks bench, the standby point in the dynamics bench and the model comparison), 10 ps steps | charge gain g from four up and four down blocks of 100 ps pulses, read as C1 vc1 + C2 vd; held step vhi - vlo; reference edge slope |
+| trim point | bias, pump, lf, ports and the detector at DC, hold 10 on the trim's level code 64 | vhi - vlo, the step that the controller's trim counts are taken at, in which the deposited lock point and hold level are solved |
+| standby | bias, pump, lf, ports and the detector, with the controller's RTL deposited in STANDBY with the calibration's codes and lock point, lines started at the lock point, 2 us, steps up to 2 ns (blocks bench); the same blocks at DC with the STANDBY outputs as static levels (standby point, dynamics bench and model comparison) | held vd against the lock point and against the level the controller asked for, the common mode, and the node voltages where the whole-core run and the pump run start |
 | wake | the IP's top level with the RTL deposited in WAKE one cycle before its last, from the standby run's last state, the oscillator kicked at the run's start, to five cycles after the divider release, 6 ps steps | the release's residue (first fb rise against its reference at the detector), the first detector pulses, the common mode through the wake and the wake's timeline (loop note, Wake on the top level) |
 | standby power | the top level held in STANDBY with the pump on, 60 ns | standby power |
 | kicks | oscillator level, 30 charge kicks of 10 fC, 90 ns | impulse sensitivity of the I tank in rad/C at 30 phases of the cycle |
@@ -45,7 +46,7 @@ The blocks bench makes these runs at the corner that signoff hands over. Benches
 
 The calibration runs the oscillator only where the controller itself counts: the three search windows at vd = 0 (bands 4, then 2 or 6, then an odd band), the trim points of the band the search ends on, and those of its neighbour when that lock point lies beyond 0.15 V. The band with the nearer lock point is kept, and vd = 0 of its two neighbours bounds the accepted lock points. No band is estimated from another. The model's cold lock repeats the search and the trim on these fits, and when it reads a band that was not run (a neighbour trimmed by the model's half-step rule), the bench runs that band's points first. At tt, ss and ff this chose the same band as the earlier rule (the chord lock point nearest vd = 0 over all eight bands), and every fit of the chosen band and its neighbours came from the same decks, so the frequencies are identical.
 
-The standby run comes first. Its last state presets the pump run (lines and C1 nodes at the lock point about the settled common mode, and the CMFB output), so the gain is read with the common mode settled. The bench refuses the gain run when the common mode is still more than 0.1 V from vcm at the end of the standby run. It replaced the exit run, which drove the same blocks from a PWL copy of the controller's exit and took about 2 s of analysis against 18 to 21 s. With it loop_bandwidth read 4.999 (tt), 5.776 (ss) and 4.993 MHz (ff) in the design runs of commit 965c16c (2026-12-22), against 5.000, 5.777 and 4.994 MHz in the clean-clone CI run of commit 5350ade. We give g as charge against the nominal code current, so it contains the corner's static current as well as the pulse loss. Icp R1 is held by the V/R bias, so g R1 moves far less than g.
+The held standby state comes first, from the standby run in the blocks bench and from the standby point in the dynamics bench and the model comparison (loop note, Pump preset from the standby point). It presets the pump run (lines and C1 nodes at the lock point about the settled common mode, and the CMFB output), so the gain is read with the common mode settled. The bench refuses the gain run when the common mode is still more than 0.1 V from vcm at the end of the standby run. It replaced the exit run, which drove the same blocks from a PWL copy of the controller's exit and took about 2 s of analysis against 18 to 21 s. With it loop_bandwidth read 4.999 (tt), 5.776 (ss) and 4.993 MHz (ff) in the design runs of commit 965c16c (2026-12-22), against 5.000, 5.777 and 4.994 MHz in the clean-clone CI run of commit 5350ade. We give g as charge against the nominal code current, so it contains the corner's static current as well as the pulse loss. Icp R1 is held by the V/R bias, so g R1 moves far less than g.
 
 ## Noise estimate
 
