@@ -568,36 +568,57 @@ The blocks bench runs it at every corner in two decks, and a third for the stand
 
 The CPU figures come from `signoff sim signoff/qpll.toml blocks --corner tt` (2026-12-22, design of the relock change), with the ss and ff runs of the same bench and other benches running beside it, so they read high against a quiet machine. The dynamics bench and the loop bench's model comparison take the same held state from an operating point to preset the pump's gain run (Run cost, Pump preset from the standby point). The whole-core run ends five cycles after the release, not ten, because it costs about 3.5 s of CPU a simulated nanosecond and the CI budget has no room for another 50 ns a corner. Five cycles show the residue and the first pulses, which is what the relock takes from it.
 
-Each run writes its timeline, in ns from standby falling and against the controller's state, to wake_timeline.txt in its folder. The figures below are the blocks bench at tt, ss and ff (2026-12-22, design of the relock change, schematic with the extracted bank). The whole-core run's times are placed so that its release lands on the tenth edge after standby falls, as in the RTL's own timeline (controller note, Standby).
+Each run writes its timeline, in ns from standby falling and against the controller's state, to wake_timeline.txt in its folder. The figures below are the blocks bench at tt, ss and ff (`signoff sim signoff/qpll.toml blocks --corner tt`, and ss, ff, 2026-12-23, schematic with the extracted bank), with the deposit solved in the trim's held step (Failures met on the way, below). The whole-core run's times are placed so that its release lands on the tenth edge after standby falls, as in the RTL's own timeline (controller note, Standby).
 
 | Event or figure | tt | ss | ff |
 |---|---|---|---|
 | lock point of the calibration, vd (mV) | −126.6 | 136.0 | −52.0 |
-| hold level code | 24 | 30 | 9 |
-| held vd after 2 µs of standby (mV) | −111.7 | 139.1 | −46.3 |
-| held vd less the lock point (mV) | 14.89 | 3.08 | 5.74 |
-| held vd less the level asked for (mV) | 3.12 | −4.89 | −2.37 |
-| held vd within 2 mV of its end after (ns) | 761 | 554 | 544 |
+| hold level code | 24 | 30 | 8 |
+| held vd after 2 µs of standby (mV) | −111.7 | 139.1 | −41.1 |
+| held vd less the lock point (mV) | 14.89 | 3.08 | 10.94 |
+| held vd less the level asked for (mV) | 3.12 | −4.89 | −2.04 |
+| held vd within 2 mV of its end after (ns) | 761 | 554 | 569 |
 | common mode at the end of standby (mV from vcm) | 24.8 | 12.7 | 41.6 |
 | oscillator settled within 10 % after its kick (ns) | 1.9 | 2.5 | 1.5 |
 | hold opens, divider released (ns) | 95.1 | 95.2 | 95.1 |
 | detector released (ns) | 100.1 | 100.1 | 100.1 |
 | first fb rise, oscillator cycles after the release | 34 | 36 | 33 |
-| residue: first fb rise less its reference at the detector (ps) | +318 | +911 | −48 |
-| first detector pulse, net (ps) | +322 | +916 | −49 |
-| vd five cycles after the release (mV) | 1.2 | 478.7 | −70.8 |
-| worst common mode in the whole-core run (mV from vcm) | 88.4 | 46.0 | 162.0 |
+| residue: first fb rise less its reference at the detector (ps) | +318 | +911 | −52 |
+| first detector pulse, net (ps) | +322 | +916 | −53 |
+| vd five cycles after the release (mV) | 1.2 | 478.7 | −69.2 |
+| worst common mode in the whole-core run (mV from vcm) | 88.4 | 46.0 | 163 |
 | standby power (mW) | see the README | | |
 | relock, model (µs) | 0.88 | 1.38 | 0.72 |
 
 What the runs show:
 
 - The relock row is met at every corner. It starts from the held level, with the standby run's own error, and from the residue of the whole-core run, worst over the accepted lock points, the trim's count phases and a residue one oscillator cycle either side (model note, Relock from the held lock point).
-- The held vd misses ±10 mV of the lock point at tt (standby-hold-accuracy on the pending list). The level lands within 5 mV of what the controller asks for at every corner. The rest is the lock point that the controller solves from three 2048-cycle counts, where one count is about 18 mV of vd at tt. The 8192-cycle trim windows of the bandwidth issue bring that to about 4.5 mV.
+- The held vd misses ±10 mV of the lock point at tt and ff (standby-hold-accuracy on the pending list). The level lands within 5 mV of what the controller asks for at every corner. The rest is the lock point that the controller solves from three 2048-cycle counts, where one count is about 18 mV of vd at tt. The 8192-cycle trim windows of the bandwidth issue bring that to about 4.5 mV.
 - The common mode misses 50 mV at tt and ff (wake-common-mode on the pending list). In standby the pump's common-mode feedback pulls against the held lines, which sit 13 to 42 mV off vcm, and once the hold opens the common mode swings for about 30 ns.
 - At ss the first pulse is still 0.9 ns, because the divider's delay there is longer than the four input cycles it is preset to cover, and vd moves 0.34 V in five cycles. The relock at ss is 1.38 µs.
 
+The same bench ran once at the crossing corners (`signoff sim` on signoff/qpll.toml with long/crossings.toml appended, blocks at sscold and ffhot, 2026-12-23, schematic with the extracted bank). At both it stops after the wake, at the filter's fit tolerance (crossing-runs on the pending list), so the figures below were read from the runs' own tables and timelines and no relock was computed.
+
+| Figure | sscold | ffhot |
+|---|---|---|
+| lock point of the calibration, vd (mV) | −392.6 | −7.7 |
+| trim step, vhi − vlo at level code 64 (mV) | 214.1 | 333.4 |
+| hold level code | 105 | 0 |
+| held vd after 2 µs of standby (mV) | −355.2 | 22.0 |
+| held vd less the lock point (mV) | 37.4 | 29.7 |
+| held vd within 2 mV of its end after (ns) | 744 | 891 |
+| common mode at the end of standby (mV from vcm) | 14.8 | 18.5 |
+| first fb rise, oscillator cycles after the release | 36 | 33 |
+| residue at the detector (ps) | +912 | +182 |
+| worst common mode in the whole-core run (mV from vcm) | 65.5 | 56.5 |
+
+- At sscold the lock point lies beyond 0.35 V, where the quadratic through the trim counts reads it nearer vd = 0 (controller-lock-point on the pending list), and the held vd is 37 mV short of it.
+- At ffhot the level code is 0, yet vhi and vlo sit 27.6 and 5.6 mV above vcm, so the lines are held 22 mV apart. With every level source off, only the off sources' leakage sets vhi and vlo at 105 °C on the fast process. It was not traced further.
+- The common mode misses 50 mV at both crossings too.
+
 Failures met on the way:
+
+- The bench first solved the deposited lock point and hold level from trim counts at ±0.3 V, while the controller takes its counts with the lines at vhi and vlo on level code 64, whose step is 0.306 to 0.312 V at tt, ss and ff and 0.214 V at sscold. At sscold the level asked for (80) held vd at −265.6 mV against a lock point of −392.6 mV (blocks at sscold, 2026-12-23). The bench now reads the step at DC (trim point) and solves the deposit in it. At sscold the level became 105 and the error 37.4 mV, at ff the level moved from 9 to 8, and tt and ss kept theirs.
 
 - Icarus's shim in ngspice reads at most 32 bits a port, and with the seven level bits the output vector had 36. The deck then never finished: 300 ns took more than 300 s where it had taken 8 s. The level now leaves through a second output port of the wrapper.
 - The kit's pfet_01v8 bin failed its parameter check (Vsat negative) at L = 1 µm, W = 5.12 µm and nf = 2 in the bias cell's level source for bit 4, while the same finger at nf = 1 and at nf = 4 passed. Bit 4 is now two devices of one finger (mult = 2).
