@@ -355,8 +355,9 @@ POINT_NODES = (*PRESETS, "vcm", "vhi", "vlo")
 
 # Gmin stepping overflowed the varactor model's cosh at ss with the default ramp and at ff with
 # ramps of 10, 5, 3 and 2, all on the way to the same solution. A ramp of 1.5 gave a clean log at
-# tt, ss and ff with node voltages equal to the printed digits, so it comes first.
-STANDBY_POINT_OPTIONS = ("noopiter gminfactor=1.5", "noopiter gminfactor=3", "noopiter")
+# tt, ss and ff with node voltages equal to the printed digits, so it comes first. At ff on level
+# code 8 it overflowed as well, and a ramp of 1.2 gave a clean log with the same lines to 0.01 mV.
+STANDBY_POINT_OPTIONS = ("noopiter gminfactor=1.5", "noopiter gminfactor=1.2", "noopiter gminfactor=3", "noopiter")
 
 
 def standby_point_deck(corner, deposit):

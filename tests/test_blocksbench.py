@@ -358,5 +358,5 @@ def test_standby_point_takes_a_slower_gmin_ramp_after_an_overflow(monkeypatch, t
     monkeypatch.setattr(blocksbench.ngspice, "run", fake_run)
     deposit = cosim.Deposit("STANDBY", 0, 5, 4, point=48, above=True)
     point = blocksbench.standby_point(standby_corner(tmp_path), deposit, {})
-    assert seen == ["noopiter gminfactor=1.5", "noopiter gminfactor=3"]
+    assert seen == ["noopiter gminfactor=1.5", "noopiter gminfactor=1.2"]
     assert point.cmfb_end == 0.955

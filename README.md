@@ -178,39 +178,36 @@ ff at 1.89 V and −40 °C with low ones). Only a last line of SIGNOFF PASS is s
 signoff/pending holds rows, the verdict is SIGNOFF OPEN.
 
 Each bench has a CPU budget, so that the whole CI run stays under 120 CPU minutes on this 8-core
-machine and a 2-core machine half as fast still lands within CI's 120 minutes. CI runs three
-bench runs at a time (`signoff run -j 3`), because eight or more whole-core simulations at once on
-the 8-core machine each took about 1.5 times the CPU they take alone. The measured column is the
-CPU that each bench printed (ngspice's spice_cpu_s, and flow_cpu_s for the flow) in the
-clean-clone CI run of commit 001d959 (2026-12-22, 8 cores, empty HOME).
+machine and a 2-core machine half as fast still lands within CI's 120 minutes. CI runs two bench
+runs at a time (`signoff run -j 2`), each with up to two ngspice workers, because the decks took
+20 to 30% more CPU with three at a time. The measured column is the CPU that each bench printed
+(ngspice's spice_cpu_s, and flow_cpu_s for the flow) in the clean-clone CI run of commit 72ae751
+(2026-12-23, 8 cores, empty HOME). That run took 73.5 minutes of wall time and 191.0 CPU minutes
+(189.0 user, 2.0 system) and failed, because the standby point of the dynamics bench and of the
+loop bench's model comparison overflowed the varactor model at ff (fixed since, see
+ci-cpu-budget on the pending list). The loop bench at ff stopped after its settling and
+transistor runs, and the dynamics bench at ff and its model fault after the calibration, so a
+whole run would take about 8 CPU minutes more. The budget is not met.
 
 | Bench | Runs | Measured CPU (min) | Budget (min) |
 |---|---|---|---|
-| vco | tt, ss, ff | 5.5, 5.3, 5.6 | 18 |
-| loop | tt, ss, ff | 11.0, 10.4, 11.7 (settling run 6.1, 5.7, 6.4; transistor run 3.2, 3.0, 3.4) | 36 |
-| blocks | tt, ss, ff | 5.7, 5.4, 6.0 (standby run 0.4, 0.3, 0.4; whole-core wake run 3.1, 3.0, 3.4) | 19 |
-| dynamics | tt, ss, ff | 1.6, 1.5, 1.6 | 5 |
-| spur | tt, ss, ff | 0.9, 0.9, 1.4 | 4 |
-| iq | 12 mismatch samples at tt and the three corners | 2.2 in all | 3 |
-| faults | model fault on dynamics at every corner | 1.6, 1.5, 1.7, 4.8 in all | 5 |
-| flow | once, no corner (OpenROAD with two threads, then one OpenROAD session a Liberty corner) | 6.8 | 9 |
-| rest | power (tt), div, logic, the logic and divider faults, the varbank configuration, build and tests | 15.4 in all, not split | 20 |
-| in all | | 103.4 | 119 |
+| vco | tt, ss, ff | 6.8, 6.6, 6.2 | 18 |
+| loop | tt, ss, ff | 22.9, 22.3, not printed at ff (settling run 12.8, 12.2, 14.9; transistor run 7.4, 7.1, 7.8) | 36 |
+| blocks | tt, ss, ff | 9.0, 8.7, 9.7 | 19 |
+| dynamics | tt, ss, ff | 3.2, 3.0, not printed at ff | 5 |
+| spur | tt, ss, ff | 1.9, 1.7, 3.0 | 4 |
+| iq | 12 mismatch samples at tt and the three corners | 4.0 in all | 3 |
+| flow | once, no corner (OpenROAD with two threads, then one OpenROAD session a Liberty corner) | 20.9 | 9 |
+| rest | the loop and dynamics benches at ff, which printed no total, power (tt), div, logic, the faults, the varbank configuration, build and tests | 61.1 in all, not split | 20 |
+| in all | | 191.0 | 119 |
 
-The run took 28.8 minutes of wall time and 103.4 CPU minutes (101.8 user, 1.7 system, as `times`
-in .ci/run reports them), and ended SIGNOFF OPEN for both configurations. The rest is the
-difference between the total and the benches that print their CPU. The wake on the top level
-added about 11 CPU minutes to the blocks bench, and its standby run about 20 s to each run of
-the dynamics bench, the model fault and the loop bench's model comparison, where the exit run it
-replaced took 2 s. The same decks have cost up to a fifth more CPU from one run to the next on
-this machine (94.1 and 111.2 CPU minutes for the identical runs of commits 5350ade and 7bfcd52),
-so the margin to 120 is about that spread. The clean-clone CI run of commit f939682, which
-changes only documents and the wake's code layout, gave identical values.csv files for both
-configurations in 30.3 minutes of wall time and 106.4 CPU minutes (104.6 user, 1.8 system). The
-run of commit 2b899e0, the same benches again, gave identical values.csv files but took 34.1
-minutes and 122.5 CPU minutes (120.6 user, 1.9 system), over the budget, with every bench 10 to
-30% dearer than in the run of 001d959 (loop 39.5, blocks 19.7, vco 18.2, flow 9.0). The margin is
-therefore smaller than this machine's spread, and ci-cpu-budget stands on the pending list.
+Against the clean-clone CI run of commit 99ecfcf (2026-12-22, three bench runs at a time, 234.0
+CPU minutes), the oscillator bench takes its tuning curves at three points a band (oscillator
+note, Three tuning points a band), the dynamics bench and the model comparison take the pump's
+preset from an operating point in place of a 2 µs standby run (loop note, Pump preset from the
+standby point), the spur bench starts where the relock design's search ended, and the flow keeps
+its pins off the right edge of the die, where the router spent 20 minutes (flow note, Design
+failures). The loop bench alone is over a third of the run.
 
 ### Release
 

@@ -650,6 +650,12 @@ Failures met on the way:
   overflowed the varactor model's cosh on every option set it tried (the default ramp and a
   smaller gmin floor at ss, ramps of 10, 3 and 2 at ff), although each reached the same solution.
   It now takes a gmin ramp of 1.5 first, which is clean at tt, ss and ff.
+- With the deposit solved in the trim's step the level at ff became 8, and the standby point
+  overflowed the varactor model with ramps of 1.5 and 3 and the default ramp alike, which stopped
+  the dynamics bench and the loop bench at ff in the clean-clone CI run of commit 72ae751
+  (2026-12-23). On that deck a ramp of 1.2 gave a clean log with the lines within 0.01 mV of the
+  other ramps' solution, and a ramp of 4 and source stepping alone overflowed. The ramp of 1.2 is
+  now tried second.
 - The clean-clone CI run of 2026-12-21 (commit 54b8f60) stopped the loop bench at ss: with the
   oscillator's new bias inputs the operating point at the lock point overflowed the varactor
   model's cosh during gmin stepping again ("2411.84 out of range for cosh"), although it reached
