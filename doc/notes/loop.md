@@ -655,7 +655,10 @@ Failures met on the way:
   the dynamics bench and the loop bench at ff in the clean-clone CI run of commit 72ae751
   (2026-12-23). On that deck a ramp of 1.2 gave a clean log with the lines within 0.01 mV of the
   other ramps' solution, and a ramp of 4 and source stepping alone overflowed. The ramp of 1.2 is
-  now tried second.
+  now tried second. With it the dynamics bench at ff gives 57.87 deg, the loop bench at ff meets
+  every row (hold error 0.85 ps, model_settling 3.9 %), and the model fault on a patched copy
+  gives 45.39 deg at ff (`signoff sim signoff/qpll.toml dynamics --corner ff`, and loop, commit
+  07f43bc, 2026-12-23, schematic with the extracted bank). The whole CI was not rerun.
 - The clean-clone CI run of 2026-12-21 (commit 54b8f60) stopped the loop bench at ss: with the
   oscillator's new bias inputs the operating point at the lock point overflowed the varactor
   model's cosh during gmin stepping again ("2411.84 out of range for cosh"), although it reached
