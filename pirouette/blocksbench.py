@@ -396,8 +396,7 @@ class StandbyPoint:
     nodes: dict
 
     def presets(self, lock_vd):
-        high, low = self.line_mean_end + lock_vd / 2, self.line_mean_end - lock_vd / 2
-        return {"vctp": high, "vctn": low, "xlf.zero_p": high, "xlf.zero_n": low, "xcp.cmfb": self.cmfb_end}
+        return wake.held_presets(self.line_mean_end, self.cmfb_end, lock_vd)
 
 
 def standby_point(corner, deposit, runs, name="standby_point"):

@@ -175,6 +175,12 @@ def standby_deck(front_end_lines, header_lines, vdd, nodes, deposit, lock_vd, st
     return "\n".join(lines) + "\n", saves, stop
 
 
+def held_presets(line_mean, cmfb, lock_vd):
+    """Lines and C1 nodes at the lock point about the held common mode, and the CMFB output."""
+    high, low = line_mean + lock_vd / 2, line_mean - lock_vd / 2
+    return {"vctp": high, "vctn": low, "xlf.zero_p": high, "xlf.zero_n": low, "xcp.cmfb": cmfb}
+
+
 @dataclass
 class Standby:
     vd_start: float              # at the run's first point, the lock point it leaves
@@ -192,8 +198,7 @@ class Standby:
     split: dict = field(repr=False)   # node voltages where the whole-core run starts
 
     def presets(self, lock_vd):
-        high, low = self.line_mean_end + lock_vd / 2, self.line_mean_end - lock_vd / 2
-        return {"vctp": high, "vctn": low, "xlf.zero_p": high, "xlf.zero_n": low, "xcp.cmfb": self.cmfb_end}
+        return held_presets(self.line_mean_end, self.cmfb_end, lock_vd)
 
 
 def overflow_lines(text):
