@@ -19,6 +19,7 @@ TIME_STEP = 20e-12               # 500 steps a reference cycle
 HARMONICS = 3
 RIPPLE_CYCLES = 6
 DRIFT_CYCLES = 6
+LOCKED_COLUMNS = ("time", "v(ref_in)", "v(fb)", "v(vctp)", "v(vctn)", "v(vcm)")
 
 # The controller's trim points, vd = +/-0.3 V and 0
 TRIM_VD = 0.3
@@ -189,7 +190,7 @@ def preset_deck(header, netlist, band, icp, vd):
         ".control",
         "set num_threads=1",
         "op",
-        "print v(vctp) v(vctn) v(xcp.cmfb)",
+        "print v(vctp) v(vctn) v(xcp.cmfb) v(vcm)",
         ".endc",
         ".end",
     ]
@@ -208,7 +209,7 @@ def deck(header, netlist, band, icp, clock_shift, preset):
         "set num_threads=1",
         f"tran {TIME_STEP:g} {STOP:.4e} 0 {TIME_STEP:g}",
         "set wr_singlescale",
-        "wrdata waves.txt v(ref_in) v(fb) v(vctp) v(vctn)",
+        "wrdata waves.txt v(ref_in) v(fb) v(vctp) v(vctn) v(vcm)",
         "rusage all",
         ".endc",
         ".end",
@@ -242,24 +243,31 @@ def oscillator(folder, band, vd):
 
 # LOCKED RUN
 
-def preset(folder, header, netlist, band, icp, vd):
+def preset(folder, header, netlist, band, icp, vd, name="preset"):
+    """vctp, vctn, the CMFB output and vcm at the operating point of preset_deck."""
     try:
-        log = ngspice.run(preset_deck(header, netlist, band, icp, vd), run_folder(folder / "preset"), "preset")
+        log = ngspice.run(preset_deck(header, netlist, band, icp, vd), run_folder(folder / name), name)
     except ngspice.NgspiceError:
         # Gmin or source stepping can overflow the varactor model's cosh on its way and still
         # converge. That message alone is accepted, and only once the stepping has completed.
-        log = (folder / "preset" / "preset.log").read_text(errors="replace")
+        log = (folder / name / f"{name}.log").read_text(errors="replace")
         errors = ngspice.log_errors(log)
         if not errors or not all("out of range for cosh" in line for line in errors) \
                 or "stepping completed" not in log:
             raise
     values = {}
-    for name in ("vctp", "vctn", "xcp.cmfb"):
-        match = re.search(rf"^v\({re.escape(name)}\)\s*=\s*(\S+)", log, re.M)
+    for node in ("vctp", "vctn", "xcp.cmfb", "vcm"):
+        match = re.search(rf"^v\({re.escape(node)}\)\s*=\s*(\S+)", log, re.M)
         if not match:
-            raise BenchError(f"the preset run printed no value for v({name})")
-        values[name] = float(match.group(1))
-    return values["vctp"], values["vctn"], values["xcp.cmfb"]
+            raise BenchError(f"the {name} run printed no value for v({node})")
+        values[node] = float(match.group(1))
+    return values["vctp"], values["vctn"], values["xcp.cmfb"], values["vcm"]
+
+
+def common_mode(point):
+    """Common mode of the lines above vcm at an operating point from preset."""
+    vctp, vctn, _, vcm = point
+    return (vctp + vctn) / 2 - vcm
 
 
 def divider_delay(folder, header, netlist):
@@ -291,22 +299,29 @@ def locked_run(folder, header, netlist, band, icp, clock_shift, lines):
     log = ngspice.run(deck(header, netlist, band, icp, clock_shift, lines), run_folder(folder / name), name)
     cpu = re.search(r"^Total analysis time \(seconds\)\s*=\s*(\S+)", log, re.M)
     table = ngspice.read_table(folder / name / "waves.txt")
-    if table.shape[1] != 5:
-        raise BenchError(f"{name}: waves.txt has {table.shape[1]} columns, expected time and four waveforms")
     time = table[:, 0]
     if time[-1] < STOP * (1 - 1e-6):
         raise BenchError(f"{name}: the run stopped at {time[-1]:g} s")
-    return {"shift": clock_shift, "cpu": float(cpu.group(1)) if cpu else None, **lock_figures(table)}
+    try:
+        figures = lock_figures(table)
+    except BenchError as error:
+        raise BenchError(f"{name}: {error}") from None
+    return {"shift": clock_shift, "cpu": float(cpu.group(1)) if cpu else None, **figures}
 
 
 def lock_figures(table):
-    """Skew at the detector pins, drift of vd and its tones over the last cycles of a locked run."""
-    time, vd = table[:, 0], table[:, 3] - table[:, 4]
+    """Skew at the detector pins, drift of vd, its tones and the lines' common mode over the last cycles."""
+    if table.shape[1] != len(LOCKED_COLUMNS):
+        raise BenchError(f"waves.txt has {table.shape[1]} columns, expected {', '.join(LOCKED_COLUMNS)}")
+    time, vctp, vctn, vcm = table[:, 0], table[:, 3], table[:, 4], table[:, 5]
+    vd = vctp - vctn
+    common = (vctp + vctn) / 2 - vcm
     return {
         "skew": pin_skew(table, time[-1] - DRIFT_CYCLES * REFERENCE_PERIOD),
         "drift": spectrum.drift(time, vd, REFERENCE_HZ, DRIFT_CYCLES),
         "vd": float(np.mean(spectrum.cycle_means(time, vd, REFERENCE_HZ, RIPPLE_CYCLES))),
         "amplitudes": spectrum.tone_amplitudes(time, vd, REFERENCE_HZ, HARMONICS, RIPPLE_CYCLES),
+        "common_mode": float(np.mean(spectrum.cycle_means(time, common, REFERENCE_HZ, DRIFT_CYCLES))),
     }
 
 
@@ -379,6 +394,44 @@ def search(run, first_shifts):
     return found, points
 
 
+# TUNING CMRR AT THE PUMP'S COMMON MODE
+
+def range_points(folder, header, netlist, band, icp):
+    """Operating points of preset_deck at each vd of vcobench.CMRR_VD, two at a time."""
+    names = [f"op_vd{vd:+.2f}".replace("+", "p").replace("-", "m").replace(".", "_") for vd in vcobench.CMRR_VD]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return list(pool.map(lambda vd, name: preset(folder, header, netlist, band, icp, vd, name),
+                             vcobench.CMRR_VD, names))
+
+
+def pump_offsets(cm_range, cm_op_lock, cm_lock):
+    """Line offset from vcm at each vd of vcobench.CMRR_VD.
+
+    cm_range holds the common mode of the operating points at those vd, cm_op_lock that of the
+    operating point at the lock point and cm_lock that of the locked run. The locked run's own
+    shift from its operating point is carried over to every vd.
+    """
+    values = np.asarray(cm_range, dtype=float) + (float(cm_lock) - float(cm_op_lock))
+    if values.shape != (len(vcobench.CMRR_VD),) or not np.all(np.isfinite(values)):
+        raise BenchError(f"expected a finite common mode at each of the {len(vcobench.CMRR_VD)} vd points")
+    return values
+
+
+def pump_cm_figures(offsets, kdm, kcm):
+    """Worst CMRR over the vd points and the smallest and largest line offset used."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.shape != (len(vcobench.CMRR_VD),) or np.size(kdm) != offsets.size or np.size(kcm) != offsets.size:
+        raise BenchError(f"expected an offset, kdm and kcm at each of the {len(vcobench.CMRR_VD)} vd points")
+    return {"cmrr": measure.cmrr_db(kdm, kcm), "low": float(offsets.min()), "high": float(offsets.max())}
+
+
+def write_pump_cm(path, offsets, kdm, kcm):
+    with open(path, "w") as handle:
+        handle.write("vd_v,offset_v,kdm_hz_per_v,kcm_hz_per_v\n")
+        for vd, offset, differential, common in zip(vcobench.CMRR_VD, offsets, kdm, kcm):
+            handle.write(f"{vd:.3f},{offset:.6f},{differential:.6e},{common:.6e}\n")
+
+
 # RUN
 
 def main():
@@ -395,7 +448,8 @@ def main():
         raise BenchError(str(error)) from None
 
     gain, icp = oscillator(folder, band, vd)
-    lines = preset(folder, header, netlist, band, icp, vd)
+    lock_point = preset(folder, header, netlist, band, icp, vd)
+    lines = lock_point[:3]
 
     def run(shifts):
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -424,6 +478,21 @@ def main():
     print(f"search_runs = {len(points)}")
     if all(point["cpu"] is not None for point in points):
         print(f"locked_cpu_s = {sum(point['cpu'] for point in points):.1f}")
+
+    # TUNING CMRR AT THE PUMP'S COMMON MODE
+    # The oscillator runs take the lines at the common mode that the locked runs held, carried
+    # over the range by operating points of the same deck.
+    cm_folder = run_folder(folder / "pump_cm")
+    cm_lock = float(np.mean([point["common_mode"] for point in found]))
+    cm_range = [common_mode(point) for point in range_points(cm_folder, header, netlist, band, icp)]
+    offsets = pump_offsets(cm_range, common_mode(lock_point), cm_lock)
+    kdm, kcm = vcobench.gain_points(cm_folder, band, offsets)
+    write_pump_cm(folder / "pump_cm.csv", offsets, kdm, kcm)
+    figures = pump_cm_figures(offsets, kdm, kcm)
+    print(f"cmrr_pump_cm_db = {figures['cmrr']:.1f}")
+    print(f"cm_lock_mv = {cm_lock * 1e3:.2f}")
+    print(f"cm_low_mv = {figures['low'] * 1e3:.2f}")
+    print(f"cm_high_mv = {figures['high'] * 1e3:.2f}")
     print(f"spice_cpu_s = {ngspice.children_cpu_seconds():.1f}")
 
 

@@ -200,14 +200,30 @@ def check_hold_nodes(netlist):
         raise BenchError(f"the varbank subcircuit in {netlist} has no node {', '.join(missing)} for the hold")
 
 
-def cm_deck(title, band):
-    """One run that steps through every common-mode point of a band after a single start."""
+def line_offsets(offsets=None):
+    """Offset of both lines from vcm at each vd of CMRR_VD, zero where none is given."""
+    if offsets is None:
+        return dict.fromkeys(CMRR_VD, 0.0)
+    values = [float(offset) for offset in offsets]
+    if len(values) != len(CMRR_VD) or not all(np.isfinite(values)):
+        raise BenchError(f"expected a finite line offset at each of the {len(CMRR_VD)} vd points, got {values}")
+    return dict(zip(CMRR_VD, values))
+
+
+def cm_deck(title, band, offsets=None):
+    """One run that steps through every common-mode point of a band after a single start.
+
+    offsets moves the two line sources at each vd (line_offsets) and leaves the holds as they are.
+    """
     points = cm_schedule()
-    line_p, line_n = [(0.0, points[0][1] + points[0][0] / 2)], [(0.0, points[0][1] - points[0][0] / 2)]
+    shift = line_offsets(offsets)
+    first_vd, first_step = points[0][:2]
+    line_p = [(0.0, shift[first_vd] + first_step + first_vd / 2)]
+    line_n = [(0.0, shift[first_vd] + first_step - first_vd / 2)]
     hold = [(0.0, 1.0), (CM_START_HOLD, 1.0), (CM_START_HOLD + CM_FADE, 0.0)]
     for vd, vcm_step, step_time, _, _ in points[1:]:
-        line_p += [(step_time, line_p[-1][1]), (step_time + CM_RAMP, vcm_step + vd / 2)]
-        line_n += [(step_time, line_n[-1][1]), (step_time + CM_RAMP, vcm_step - vd / 2)]
+        line_p += [(step_time, line_p[-1][1]), (step_time + CM_RAMP, shift[vd] + vcm_step + vd / 2)]
+        line_n += [(step_time, line_n[-1][1]), (step_time + CM_RAMP, shift[vd] + vcm_step - vd / 2)]
         hold += [(step_time, 0.0), (step_time + CM_RAMP / 2, 1.0), (step_time + CM_HOLD, 1.0),
                  (step_time + CM_HOLD + CM_FADE, 0.0)]
     bits = [(band >> bit) & 1 for bit in range(3)]
@@ -304,11 +320,11 @@ def run_batch(folder, jobs, temperature=None):
     return [point_frequency(folder, name, *job) for name, job in zip(names, jobs)]
 
 
-def run_common_mode(folder, band):
+def run_common_mode(folder, band, offsets=None):
     """Frequencies of cm_schedule's points in one band, in the schedule's order."""
     title = f"b{band}_common_mode"
     check_hold_nodes(os.environ["SIGNOFF_NETLIST"])
-    ngspice.run(cm_deck(title, band), folder, title)
+    ngspice.run(cm_deck(title, band, offsets), folder, title)
     table = ngspice.read_table(Path(folder) / f"{title}.txt")
     return [point_frequency(folder, title, band, vd, vcm_step, end, end - start, table)
             for vd, vcm_step, _, start, end in cm_schedule()]
@@ -411,12 +427,16 @@ def lock_band(freq):
     return best
 
 
-def gains(folder, band):
-    """Differential and common-mode tuning gains at CMRR_VD in one band, and the CMRR over them."""
-    dm_jobs = [(band, vd + sign * DM_STEP, 0.0, TUNE_STOP, WINDOW) for vd in CMRR_VD for sign in (-1, 1)]
+def gain_points(folder, band, offsets=None):
+    """Differential and common-mode tuning gains at each vd of CMRR_VD in one band.
+
+    offsets, one for each vd, moves both lines of every point there away from vcm.
+    """
+    shift = line_offsets(offsets)
+    dm_jobs = [(band, vd + sign * DM_STEP, shift[vd], TUNE_STOP, WINDOW) for vd in CMRR_VD for sign in (-1, 1)]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         differential = pool.submit(run_batch, folder, dm_jobs)
-        common = pool.submit(run_common_mode, folder, band)
+        common = pool.submit(run_common_mode, folder, band, offsets)
         dm = np.array(differential.result()).reshape(-1, 2)
         cm_points = common.result()
     cm = {}
@@ -428,7 +448,12 @@ def gains(folder, band):
         handle.write("band,vd,kdm_hz_per_v,kcm_hz_per_v\n")
         for vd, differential_gain, common_gain in zip(CMRR_VD, kdm, kcm):
             handle.write(f"{band},{vd:.3f},{differential_gain:.6e},{common_gain:.6e}\n")
-    return measure.cmrr_db(kdm, kcm)
+    return kdm, kcm
+
+
+def gains(folder, band, offsets=None):
+    """CMRR in dB over the gains of gain_points."""
+    return measure.cmrr_db(*gain_points(folder, band, offsets))
 
 
 def options(arguments):

@@ -137,14 +137,15 @@ def test_search_fails_when_the_lines_never_hold():
 
 # LOCKED RUN FIGURES
 
-def locked_table(skew=-20e-12, drift=3e3, ripple=2e-3, vdd=1.8, cycles=11, points=400):
+def locked_table(skew=-20e-12, drift=3e3, ripple=2e-3, vdd=1.8, cycles=11, points=400, common=None, vcm=0.895):
     time = np.linspace(0, cycles * PERIOD, cycles * points + 1)
     phase = (time * F_REF) % 1
     reference = np.clip((phase - 0.5) * 50 + 0.5, 0, 1) * vdd
     shifted = ((time - skew) * F_REF) % 1
     feedback = np.clip((shifted - 0.5) * 50 + 0.5, 0, 1) * vdd
     vd = -0.16 + drift * time + ripple * np.cos(2 * np.pi * F_REF * time)
-    return np.column_stack([time, reference, feedback, 0.9 + vd / 2, 0.9 - vd / 2])
+    middle = vcm + 0.025 if common is None else common(time)
+    return np.column_stack([time, reference, feedback, middle + vd / 2, middle - vd / 2, np.full_like(time, vcm)])
 
 
 def test_lock_figures_known_answer():
@@ -158,6 +159,49 @@ def test_lock_figures_known_answer():
 @pytest.mark.parametrize("skew", [-30e-12, 30e-12])
 def test_lock_figures_keep_the_sign_of_the_skew(skew):
     assert lock_figures(locked_table(skew=skew))["skew"] == pytest.approx(skew, abs=0.5e-12)
+
+
+def test_lock_figures_common_mode_known_answer():
+    # 20 mV above vcm in the first five cycles, then 30 mV with a 4 mV ripple at 100 MHz and one
+    # of 1 mV at 300 MHz, which average out over whole cycles
+    def common(time):
+        level = np.where(time < 5 * PERIOD, 0.020, 0.030)
+        return 0.895 + level + 4e-3 * np.sin(2 * np.pi * F_REF * time) + 1e-3 * np.cos(6 * np.pi * F_REF * time)
+    figures = lock_figures(locked_table(common=common))
+    assert figures["common_mode"] == pytest.approx(0.030, abs=1e-6)
+    assert figures["drift"] == pytest.approx(3e3, rel=1e-3)
+
+
+def test_lock_figures_common_mode_takes_the_last_cycles_alone():
+    # a common mode that rises by 1 mV a cycle: the mean of the last six cycles of eleven is its
+    # value at 8 cycles
+    figures = lock_figures(locked_table(common=lambda time: 0.895 + 0.010 + 1e-3 * time * F_REF))
+    assert figures["common_mode"] == pytest.approx(0.010 + 8e-3, abs=1e-6)
+
+
+def test_lock_figures_fail_without_the_vcm_column():
+    with pytest.raises(BenchError, match="v\\(vcm\\)"):
+        lock_figures(locked_table()[:, :5])
+
+
+def test_locked_run_fails_without_the_vcm_column(tmp_path, monkeypatch):
+    def run(text, folder, name):
+        assert "wrdata waves.txt v(ref_in) v(fb) v(vctp) v(vctn) v(vcm)" in text.splitlines()
+        np.savetxt(folder / "waves.txt", locked_table(cycles=12)[:, :5])
+        return "Total analysis time (seconds) = 1.0\n"
+    monkeypatch.setattr(spurbench.ngspice, "run", run)
+    with pytest.raises(BenchError, match="columns"):
+        spurbench.locked_run(tmp_path, "h", "c", 4, 3, -0.7e-9, (0.82, 0.98, 0.80))
+
+
+def test_locked_run_reads_its_common_mode(tmp_path, monkeypatch):
+    def run(text, folder, name):
+        np.savetxt(folder / "waves.txt", locked_table(cycles=12))
+        return "Total analysis time (seconds) = 1.0\n"
+    monkeypatch.setattr(spurbench.ngspice, "run", run)
+    figures = spurbench.locked_run(tmp_path, "h", "c", 4, 3, -0.7e-9, (0.82, 0.98, 0.80))
+    assert figures["common_mode"] == pytest.approx(0.025, abs=1e-9)
+    assert figures["cpu"] == 1.0
 
 
 def test_lock_figures_fail_without_fb_edges():
@@ -223,20 +267,35 @@ Note: Dynamic gmin stepping completed
 v(vctp) = 8.298179e-01
 v(vctn) = 9.898179e-01
 v(xcp.cmfb) = 8.039727e-01
+v(vcm) = 8.944200e-01
 """
 
 
-def failing_run(tmp_path, error):
+def failing_run(tmp_path, error, log=PRESET_LOG):
     def run(text, folder, name):
-        (tmp_path / "preset").mkdir(exist_ok=True)
-        (tmp_path / "preset" / "preset.log").write_text(PRESET_LOG.format(error=error))
+        (tmp_path / name).mkdir(exist_ok=True)
+        (tmp_path / name / f"{name}.log").write_text(log.format(error=error))
         raise spurbench.ngspice.NgspiceError("ngspice reported an error")
     return run
 
 
 def test_preset_accepts_a_cosh_overflow_during_stepping(tmp_path, monkeypatch):
     monkeypatch.setattr(spurbench.ngspice, "run", failing_run(tmp_path, "Error: -764.4 out of range for cosh"))
-    assert spurbench.preset(tmp_path, "h", "c", 4, 3, -0.16) == pytest.approx((0.8298179, 0.9898179, 0.8039727))
+    point = spurbench.preset(tmp_path, "h", "c", 4, 3, -0.16)
+    assert point == pytest.approx((0.8298179, 0.9898179, 0.8039727, 0.89442))
+    assert spurbench.common_mode(point) == pytest.approx(0.015397900)
+
+
+def test_preset_deck_prints_vcm():
+    text = spurbench.preset_deck("h.spice", "c.spice", band=4, icp=3, vd=0.28)
+    assert "print v(vctp) v(vctn) v(xcp.cmfb) v(vcm)" in text.splitlines()
+
+
+def test_preset_fails_without_vcm(tmp_path, monkeypatch):
+    log = PRESET_LOG.replace("v(vcm) = 8.944200e-01\n", "")
+    monkeypatch.setattr(spurbench.ngspice, "run", failing_run(tmp_path, "Error: -764.4 out of range for cosh", log))
+    with pytest.raises(BenchError, match="v\\(vcm\\)"):
+        spurbench.preset(tmp_path, "h", "c", 4, 3, -0.16)
 
 
 def test_preset_refuses_any_other_error(tmp_path, monkeypatch):
@@ -249,3 +308,63 @@ def test_next_skew_interpolates_between_runs_either_side_of_zero():
     # the two positive runs alone would extrapolate past the balance point at -19 ps
     points = [point(0.0, -35.3e-12, -4.75e4), point(0.0, -5.2e-12, 2.92e4), point(0.0, -16.7e-12, 0.99e4)]
     assert next_skew(points) == pytest.approx(-16.7e-12 - 0.99e4 * 18.6e-12 / 5.74e4, abs=0.1e-12)
+
+
+# TUNING CMRR AT THE PUMP'S COMMON MODE
+
+def test_pump_offsets_carry_the_locked_shift_to_every_vd():
+    # operating points 33, 27, 21.5, 27 and 33 mV above vcm, 22 mV at the lock point and 25 mV in lock
+    offsets = spurbench.pump_offsets([0.033, 0.027, 0.0215, 0.027, 0.033], 0.022, 0.025)
+    assert offsets == pytest.approx([0.036, 0.030, 0.0245, 0.030, 0.036])
+
+
+def test_pump_offsets_follow_a_locked_run_below_its_operating_point():
+    offsets = spurbench.pump_offsets([0.019, 0.015, 0.011, 0.015, 0.019], 0.012, 0.010)
+    assert offsets == pytest.approx([0.017, 0.013, 0.009, 0.013, 0.017])
+
+
+@pytest.mark.parametrize("cm_range", [[0.03] * 4, [0.03, 0.03, float("nan"), 0.03, 0.03]])
+def test_pump_offsets_need_a_finite_value_at_every_vd(cm_range):
+    with pytest.raises(BenchError):
+        spurbench.pump_offsets(cm_range, 0.02, 0.025)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pump_cm_figures_take_the_worst_cmrr_in_either_order(order):
+    # 40, 30, 20, 25 and 35 dB
+    kdm = np.array([70e6, 80e6, 90e6, 80e6, 70e6])
+    kcm = kdm / 10 ** (np.array([40.0, 30.0, 20.0, 25.0, 35.0]) / 20)
+    offsets = np.array([0.036, 0.030, 0.0245, 0.031, 0.037])
+    figures = spurbench.pump_cm_figures(offsets[::order], kdm[::order], kcm[::order])
+    assert figures["cmrr"] == pytest.approx(20.0)
+    assert figures["low"] == pytest.approx(0.0245)
+    assert figures["high"] == pytest.approx(0.037)
+
+
+def test_pump_cm_figures_need_every_point():
+    with pytest.raises(BenchError):
+        spurbench.pump_cm_figures([0.03] * 5, [70e6] * 4, [1e6] * 4)
+
+
+def test_write_pump_cm_known_answer(tmp_path):
+    spurbench.write_pump_cm(tmp_path / "pump_cm.csv", [0.036, 0.030, 0.0245, 0.030, 0.036], [70e6] * 5, [1e6] * 5)
+    lines = (tmp_path / "pump_cm.csv").read_text().splitlines()
+    assert lines[0] == "vd_v,offset_v,kdm_hz_per_v,kcm_hz_per_v"
+    assert lines[1] == "-0.560,0.036000,7.000000e+07,1.000000e+06"
+    assert len(lines) == 1 + len(spurbench.vcobench.CMRR_VD)
+
+
+def test_range_points_run_each_vd_in_its_own_folder(tmp_path, monkeypatch):
+    made = []
+
+    def run(text, folder, name):
+        vd = float(next(line for line in text.splitlines() if line.startswith("vhold ")).split()[-1])
+        made.append((folder.name, name, vd))
+        return f"v(vctp) = {0.93 + vd / 2}\nv(vctn) = {0.93 - vd / 2}\nv(xcp.cmfb) = 0.8\nv(vcm) = 0.9\n"
+    monkeypatch.setattr(spurbench.ngspice, "run", run)
+    points = spurbench.range_points(tmp_path, "h", "c", 4, 3)
+    assert sorted(vd for _, _, vd in made) == sorted(spurbench.vcobench.CMRR_VD)
+    assert len({folder for folder, _, _ in made}) == len(spurbench.vcobench.CMRR_VD)
+    assert all(folder == name for folder, name, _ in made)
+    assert [point[0] - point[1] for point in points] == pytest.approx(list(spurbench.vcobench.CMRR_VD))
+    assert [spurbench.common_mode(point) for point in points] == pytest.approx([0.03] * 5)

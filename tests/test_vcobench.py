@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -291,3 +294,84 @@ def test_run_batch_fails_on_a_missing_point_or_the_wrong_mode(monkeypatch, tmp_p
                         lambda text, folder, name: write_waves(tmp_path / "b4_vdp0_000_cmp0_000.txt", 3.2e9, -90.0))
     with pytest.raises(BenchError):
         vcobench.run_batch(tmp_path, [(4, 0.0, 0.0, 12e-9, 3e-9)])
+
+
+# LINE OFFSETS
+
+CASES = Path(__file__).parent / "cases"
+OFFSETS = [0.036, 0.030, 0.0245, 0.031, 0.037]
+
+
+def pwl_value(line, time):
+    numbers = [float(field) for field in re.search(r"pwl\((.*)\)", line).group(1).split()]
+    return float(np.interp(time, numbers[0::2], numbers[1::2]))
+
+
+def captured_decks(monkeypatch, folder, offsets=None):
+    """Deck texts that gains writes in band 4, with the project root written as ROOT."""
+    monkeypatch.chdir(folder)
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    decks = {}
+
+    def fake_run(text, run_folder, name, **_):
+        decks[name] = text.replace(str(folder), "ROOT")
+        return ""
+
+    def fake_frequency(run_folder, name, band, vd, vcm_step, *_, **__):
+        return 3.2e9 + 70e6 * vd + 2e6 * vcm_step
+
+    monkeypatch.setattr(vcobench.ngspice, "run", fake_run)
+    monkeypatch.setattr(vcobench.ngspice, "read_table", lambda path: np.zeros((2, 5)))
+    monkeypatch.setattr(vcobench, "check_hold_nodes", lambda netlist: None)
+    monkeypatch.setattr(vcobench, "point_frequency", fake_frequency)
+    cmrr = vcobench.gains(folder, 4, offsets)
+    return cmrr, decks
+
+
+@pytest.mark.parametrize("offsets", [None, [0.0] * 5])
+def test_gains_without_an_offset_write_the_decks_of_before(monkeypatch, tmp_path, offsets):
+    cmrr, decks = captured_decks(monkeypatch, tmp_path, offsets)
+    assert sorted(decks) == ["b4_common_mode", "b4_vdm0_610_cmp0_000_x10"]
+    assert decks["b4_common_mode"] == (CASES / "vco_gains_common_mode.sp").read_text()
+    assert decks["b4_vdm0_610_cmp0_000_x10"] == (CASES / "vco_gains_differential.sp").read_text()
+    assert cmrr == pytest.approx(20 * np.log10(70 / 2))
+
+
+def test_gains_move_both_lines_of_every_differential_point(monkeypatch, tmp_path):
+    _, decks = captured_decks(monkeypatch, tmp_path, OFFSETS)
+    differential = next(text for name, text in decks.items() if name.endswith("_x10")).splitlines()
+    p_lines = [float(line.split()[-1]) for line in differential if line.startswith("alter vline_p")]
+    n_lines = [float(line.split()[-1]) for line in differential if line.startswith("alter vline_n")]
+    wanted = [(offset, vd + sign * vcobench.DM_STEP) for vd, offset in zip(vcobench.CMRR_VD, OFFSETS)
+              for sign in (-1, 1)]
+    assert p_lines == pytest.approx([offset + vd / 2 for offset, vd in wanted])
+    assert n_lines == pytest.approx([offset - vd / 2 for offset, vd in wanted])
+
+
+def test_cm_deck_moves_the_line_sources_alone(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    plain = vcobench.cm_deck("run", 4).splitlines()
+    moved = vcobench.cm_deck("run", 4, OFFSETS).splitlines()
+    lines = ("vline_p ", "vline_n ")
+    assert [line for line in plain if not line.startswith(lines)] == \
+        [line for line in moved if not line.startswith(lines)]
+    shift = dict(zip(vcobench.CMRR_VD, OFFSETS))
+    line_p = next(line for line in moved if line.startswith("vline_p "))
+    line_n = next(line for line in moved if line.startswith("vline_n "))
+    for vd, vcm_step, _, start, end in vcobench.cm_schedule():
+        for time in (start, end):
+            assert pwl_value(line_p, time) == pytest.approx(shift[vd] + vcm_step + vd / 2, abs=1e-6)
+            assert pwl_value(line_n, time) == pytest.approx(shift[vd] + vcm_step - vd / 2, abs=1e-6)
+
+
+@pytest.mark.parametrize("offsets", [[0.03] * 4, [0.03, 0.03, float("inf"), 0.03, 0.03]])
+def test_line_offsets_need_a_finite_value_at_every_vd(offsets):
+    with pytest.raises(BenchError):
+        vcobench.line_offsets(offsets)
+
+
+def test_gains_refuse_an_offset_list_of_the_wrong_length(monkeypatch, tmp_path):
+    with pytest.raises(BenchError):
+        captured_decks(monkeypatch, tmp_path, OFFSETS[:3])

@@ -201,7 +201,7 @@ def test_gains_pairs_each_point_with_its_own_sign(monkeypatch, tmp_path):
     def fake_batch(folder, jobs, temperature=None):
         return [3.2e9 + 70e6 * vd for _, vd, *_ in jobs]
 
-    def fake_common_mode(folder, band):
+    def fake_common_mode(folder, band, offsets=None):
         # 2 MHz/V of common-mode gain at every point, in the schedule's own order
         return [3.2e9 + 70e6 * vd + 2e6 * vcm_step for vd, vcm_step, *_ in vcobench.cm_schedule()]
 
