@@ -65,6 +65,57 @@ The ripple is not smallest where the drift vanishes. At tt it was 0.16 mV at -15
 
 The offset at which the lines hold is the detector's static phase offset with the divider's own fb edge, the effect that the loop note describes for the whole transistor loop.
 
+## Tuning CMRR at the pump's common mode
+
+The vco bench reads tuning_cmrr with the control lines driven by sources that follow the bias leaf's vcm. In lock the pump's triode common-mode feedback sets the lines' common mode instead, and it sits tens of mV above vcm, on which varbias centres the varactor biases. The common-mode gain grows with that offset, so the spur bench reads the CMRR again in the lock band with the lines where the pump holds them (row tuning_cmrr_pump_cm).
+
+- The locked runs also write v(vcm). The locked common mode is the mean of (vctp + vctn)/2 − vcm over the last 6 reference cycles of the run that ends the search, or the mean of the two runs of a closing pair.
+- Operating points of the preset deck (band and pump code of the lock, detector idle, vd held by the floating source) give the common mode at each vd of the vco bench's CMRR points (0, ±0.28 and ±0.56 V). Each is its own deck, two at a time, because each needs its nodeset at its own vd and `alter` cannot move a nodeset.
+- The offset at each vd is the common mode of its operating point plus the difference between the locked run and the operating point at the lock point.
+- The vco bench's differential points and its common-mode run (vcobench.gain_points) then run in the lock band with both line sources moved by the offset at each vd, in the bench's folder pump_cm. The holds of the common-mode run are left as they are. Without an offset the vco bench writes the same decks as before.
+
+The bench prints cmrr_pump_cm_db (the worst over the five points), cm_lock_mv, and cm_low_mv and cm_high_mv (the smallest and largest offset used), and writes pump_cm.csv with the offset and both gains at each vd.
+
+### Results
+
+From `signoff sim signoff/qpll.toml spur --corner tt --out build/signoff/spur-cm-tt` (and ss, ff), schematic with the extracted bank, 2026-12-23:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Lock band, pump code, lock point (V) | 4, 3, −0.13 | 5, 4, +0.14 | 2, 4, −0.06 |
+| Operating point at vd = 0, ±0.28, ±0.56 V (mV above vcm) | 21.50, 24.87, 33.04 | 11.10, 14.42, 18.84 | 34.88, 39.80, 54.04 |
+| Operating point at the lock point (mV) | 22.26 | 11.97 | 35.10 |
+| Locked run, cm_lock_mv | 25.77 | 20.44 | 38.80 (38.79 and 38.81) |
+| Offsets used at vd = 0, ±0.28, ±0.56 V (mV) | 25.02, 28.38, 36.55 | 19.57, 22.89, 27.31 | 38.58, 43.50, 57.74 |
+| cmrr_pump_cm_db | 14.1 | 12.0 | 8.3 |
+| Point that sets it (V) | −0.56 | +0.56 | −0.56 |
+
+The gains at each point (pump_cm.csv of the same runs):
+
+| vd (V) | tt Kdm, Kcm (MHz/V) | tt CMRR (dB) | ss Kdm, Kcm (MHz/V) | ss CMRR (dB) | ff Kdm, Kcm (MHz/V) | ff CMRR (dB) |
+|---|---|---|---|---|---|---|
+| −0.56 | 56.73, 11.158 | 14.1 | 72.70, 11.212 | 16.2 | 40.77, 15.676 | 8.3 |
+| −0.28 | 78.55, 7.073 | 20.9 | 90.54, 4.017 | 27.1 | 61.44, 10.883 | 15.0 |
+| 0 | 89.40, 0.307 | 49.3 | 85.61, −4.199 | 26.2 | 80.83, 5.515 | 23.3 |
+| +0.28 | 84.51, −3.667 | 27.3 | 64.16, −8.899 | 17.2 | 88.12, −0.440 | 46.0 |
+| +0.56 | 69.09, −8.570 | 18.1 | 39.85, −9.992 | 12.0 | 84.23, −6.034 | 22.9 |
+
+- The row misses at every corner and stands on the pending list. The vco bench with the lines at vcm gave 30.8, 31.1 and 30.9 dB (oscillator note, Three tuning points a band).
+- Against the settled common-mode gains at vcm at the worst points (−0.408 MHz/V at tt and −0.56 V, −0.619 at ss and +0.56 V, −1.140 at ff and −0.56 V, oscillator note, Results of this change), the gain moves by about 0.3 MHz/V a mV of offset at each corner.
+- The locked run sits 3.5 mV (tt), 8.5 mV (ss) and 3.7 mV (ff) above its operating point.
+- The operating points are symmetric in vd to the printed digit at every corner.
+- Every spur figure of these runs equals that of the bench before this change, run just before each of them (`--out build/signoff/spur-base2-tt`, and ss, ff, same tree and date), and the locked waveforms are the same to the last digit.
+
+The added runs are four operating points, the differential deck of 10 points of 12 ns (24,080 time points, 43 to 50 s of analysis) and the common-mode run of 160 ns (32,149 time points, 63 to 73 s). They run beside each other, and the bench's wall time grew by 68 to 82 s.
+
+| Corner | spice_cpu_s before | spice_cpu_s after | Added (s) |
+|---|---|---|---|
+| tt | 66.9 | 181.9 | 115.0 |
+| ss | 63.5 | 201.4 | 137.9 |
+| ff | 108.0 | 244.3 | 136.3 |
+
+Each pair was run one after the other at a load average of 1.6 to 3.8 on 8 cores. Added to the bench's measured CPU in the last clean-clone CI run (README, Sign-off), the added runs give about 3.8, 4.0 and 5.3 CPU minutes at tt, ss and ff, so the bench is at or over its budget of 4 minutes at ss and ff.
+
 ## CPU
 
 We timed the bench as it stood before this change (the previous bench below) with `signoff sim signoff/qpll.toml spur --corner tt` and then ss and ff, one corner after another with one worker and so one ngspice process at a time, while other benches shared the 8 cores (2026-12-21). The block costs and the settings below come from copies of its decks at tt made the same day. CPU seconds inflate with that load by up to a third, so we compare runs by time points and Newton iterations (ngspice `rusage all`) and give CPU seconds as measured.
@@ -163,3 +214,4 @@ locked run.
 
 - The bench runs at the three sign-off corners only. It has not been run with mismatch or at the crossings. A run with mismatch must keep both bank instances.
 - The ripple depends on the pump's leak and offset, which the pump rework may change, so the figures hold for the pump and detector netlists of these runs.
+- tuning_cmrr_pump_cm rests on the pump's common mode in lock, so it must be read again after any change to the pump's common-mode feedback, the bias leaf's vcm or varbias.
