@@ -15,6 +15,9 @@ REFERENCE_FIRST = 5e-9           # first rising reference edge
 DIVIDER_RELEASE = 5.5e-9         # between two divider clock edges, so that the preset stages give fb on the reference grid
 DETECTOR_RELEASE = 21e-9         # while ref and fb are low
 STOP = 111e-9                    # 9 reference cycles after release
+# The CMFB output needs about 200 ns at ss to take up the charge of the first pulses, so the
+# common mode in lock is read from one longer run at the balance point.
+COMMON_MODE_STOP = 331e-9
 TIME_STEP = 20e-12               # 500 steps a reference cycle
 HARMONICS = 3
 RIPPLE_CYCLES = 6
@@ -197,7 +200,7 @@ def preset_deck(header, netlist, band, icp, vd):
     return "\n".join(lines) + "\n"
 
 
-def deck(header, netlist, band, icp, clock_shift, preset):
+def deck(header, netlist, band, icp, clock_shift, preset, stop=STOP):
     lines = circuit(header, netlist, band, icp, clock_shift)
     vctp, vctn, cmfb = preset
     lines += [
@@ -207,7 +210,7 @@ def deck(header, netlist, band, icp, clock_shift, preset):
         f".ic v(vctp)={vctp:.5f} v(vctn)={vctn:.5f} v(xcp.cmfb)={cmfb:.5f}",
         ".control",
         "set num_threads=1",
-        f"tran {TIME_STEP:g} {STOP:.4e} 0 {TIME_STEP:g}",
+        f"tran {TIME_STEP:g} {stop:.4e} 0 {TIME_STEP:g}",
         "set wr_singlescale",
         "wrdata waves.txt v(ref_in) v(fb) v(vctp) v(vctn) v(vcm)",
         "rusage all",
@@ -294,13 +297,13 @@ def pin_skew(table, after):
     return float(np.mean(errors))
 
 
-def locked_run(folder, header, netlist, band, icp, clock_shift, lines):
-    name = f"shift_{clock_shift * 1e12:+.1f}ps".replace("+", "p").replace("-", "m").replace(".", "_")
-    log = ngspice.run(deck(header, netlist, band, icp, clock_shift, lines), run_folder(folder / name), name)
+def locked_run(folder, header, netlist, band, icp, clock_shift, lines, stop=STOP, prefix="shift"):
+    name = f"{prefix}_{clock_shift * 1e12:+.1f}ps".replace("+", "p").replace("-", "m").replace(".", "_")
+    log = ngspice.run(deck(header, netlist, band, icp, clock_shift, lines, stop), run_folder(folder / name), name)
     cpu = re.search(r"^Total analysis time \(seconds\)\s*=\s*(\S+)", log, re.M)
     table = ngspice.read_table(folder / name / "waves.txt")
     time = table[:, 0]
-    if time[-1] < STOP * (1 - 1e-6):
+    if time[-1] < stop * (1 - 1e-6):
         raise BenchError(f"{name}: the run stopped at {time[-1]:g} s")
     try:
         figures = lock_figures(table)
@@ -396,12 +399,17 @@ def search(run, first_shifts):
 
 # TUNING CMRR AT THE PUMP'S COMMON MODE
 
-def range_points(folder, header, netlist, band, icp):
-    """Operating points of preset_deck at each vd of vcobench.CMRR_VD, two at a time."""
+def range_points(folder, header, netlist, band, icp, settle):
+    """Operating points of preset_deck at each vd of vcobench.CMRR_VD, two at a time, beside settle.
+
+    settle is a function run in the same pool, whose result comes first.
+    """
     names = [f"op_vd{vd:+.2f}".replace("+", "p").replace("-", "m").replace(".", "_") for vd in vcobench.CMRR_VD]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        return list(pool.map(lambda vd, name: preset(folder, header, netlist, band, icp, vd, name),
-                             vcobench.CMRR_VD, names))
+        settled = pool.submit(settle)
+        points = [pool.submit(preset, folder, header, netlist, band, icp, vd, name)
+                  for vd, name in zip(vcobench.CMRR_VD, names)]
+        return settled.result(), [point.result() for point in points]
 
 
 def pump_offsets(cm_range, cm_op_lock, cm_lock):
@@ -480,17 +488,22 @@ def main():
         print(f"locked_cpu_s = {sum(point['cpu'] for point in points):.1f}")
 
     # TUNING CMRR AT THE PUMP'S COMMON MODE
-    # The oscillator runs take the lines at the common mode that the locked runs held, carried
-    # over the range by operating points of the same deck.
+    # The oscillator runs take the lines at the common mode of a longer locked run at the balance
+    # point, carried over the range by operating points of the same deck.
     cm_folder = run_folder(folder / "pump_cm")
-    cm_lock = float(np.mean([point["common_mode"] for point in found]))
-    cm_range = [common_mode(point) for point in range_points(cm_folder, header, netlist, band, icp)]
+    balance_shift = shift_for(points, offset)
+    settled, range_ops = range_points(
+        cm_folder, header, netlist, band, icp,
+        lambda: locked_run(cm_folder, header, netlist, band, icp, balance_shift, lines, COMMON_MODE_STOP, "settle"))
+    cm_lock = settled["common_mode"]
+    cm_range = [common_mode(point) for point in range_ops]
     offsets = pump_offsets(cm_range, common_mode(lock_point), cm_lock)
     kdm, kcm = vcobench.gain_points(cm_folder, band, offsets)
     write_pump_cm(folder / "pump_cm.csv", offsets, kdm, kcm)
     figures = pump_cm_figures(offsets, kdm, kcm)
     print(f"cmrr_pump_cm_db = {figures['cmrr']:.1f}")
     print(f"cm_lock_mv = {cm_lock * 1e3:.2f}")
+    print(f"cm_short_mv = {np.mean([point['common_mode'] for point in found]) * 1e3:.2f}")
     print(f"cm_low_mv = {figures['low'] * 1e3:.2f}")
     print(f"cm_high_mv = {figures['high'] * 1e3:.2f}")
     print(f"spice_cpu_s = {ngspice.children_cpu_seconds():.1f}")

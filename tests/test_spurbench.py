@@ -362,9 +362,35 @@ def test_range_points_run_each_vd_in_its_own_folder(tmp_path, monkeypatch):
         made.append((folder.name, name, vd))
         return f"v(vctp) = {0.93 + vd / 2}\nv(vctn) = {0.93 - vd / 2}\nv(xcp.cmfb) = 0.8\nv(vcm) = 0.9\n"
     monkeypatch.setattr(spurbench.ngspice, "run", run)
-    points = spurbench.range_points(tmp_path, "h", "c", 4, 3)
+    settled, points = spurbench.range_points(tmp_path, "h", "c", 4, 3, lambda: "settled")
+    assert settled == "settled"
     assert sorted(vd for _, _, vd in made) == sorted(spurbench.vcobench.CMRR_VD)
     assert len({folder for folder, _, _ in made}) == len(spurbench.vcobench.CMRR_VD)
     assert all(folder == name for folder, name, _ in made)
     assert [point[0] - point[1] for point in points] == pytest.approx(list(spurbench.vcobench.CMRR_VD))
     assert [spurbench.common_mode(point) for point in points] == pytest.approx([0.03] * 5)
+
+
+def test_locked_run_reads_the_common_mode_of_a_longer_run(tmp_path, monkeypatch):
+    stops = []
+
+    def run(text, folder, name):
+        stops.append(float(next(line for line in text.splitlines() if line.startswith("tran ")).split()[2]))
+        np.savetxt(folder / "waves.txt", locked_table(cycles=34, common=lambda time: 0.895 + 0.002 + 0 * time))
+        return ""
+    monkeypatch.setattr(spurbench.ngspice, "run", run)
+    figures = spurbench.locked_run(tmp_path, "h", "c", 4, 3, -0.7e-9, (0.82, 0.98, 0.80),
+                                   spurbench.COMMON_MODE_STOP, "settle")
+    assert stops == [pytest.approx(spurbench.COMMON_MODE_STOP)]
+    assert (tmp_path / "settle_m700_0ps").is_dir()
+    assert figures["common_mode"] == pytest.approx(0.002, abs=1e-5)
+
+
+def test_locked_run_fails_when_the_longer_run_stops_short(tmp_path, monkeypatch):
+    def run(text, folder, name):
+        np.savetxt(folder / "waves.txt", locked_table(cycles=12))
+        return ""
+    monkeypatch.setattr(spurbench.ngspice, "run", run)
+    with pytest.raises(spurbench.BenchError, match="stopped"):
+        spurbench.locked_run(tmp_path, "h", "c", 4, 3, -0.7e-9, (0.82, 0.98, 0.80),
+                             spurbench.COMMON_MODE_STOP, "settle")
