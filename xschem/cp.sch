@@ -46,9 +46,25 @@ T {matches the code switches} 1460 -70 0 0 0.2 0.2 {}
 T {12.5 uA a branch, biased whenever
 the bias cell runs, en or not} 1740 -330 0 0 0.2 0.2 {}
 T {eighth-scale copy of the tail} 1060 440 0 0 0.2 0.2 {}
-T {triode pairs sum the lines} 1080 880 0 0 0.2 0.2 {}
-T {1 pF, CMFB settles
-in about 150 ns} 1560 580 0 0 0.2 0.2 {}
+T {triode pairs sum the lines, 1 um / 3 um with
+their drains near 0.19 V, where the lower
+line's approach to saturation offsets the
+mobility loss; linear within 4 mV over
+vd = +/-0.56 V at every corner and code} 1580 860 0 0 0.2 0.2 {}
+T {1 pF, common mode within 5 mV
+about 150 ns after a 50 mV step} 1600 690 0 0 0.2 0.2 {}
+T {cascodes on both sides hold the two
+input drains at one voltage; the error
+at vd = 0 stays under 0.6 mV} 1600 500 0 0 0.2 0.2 {}
+T {16 um / 2 um as the replica diode,
+long for output resistance} 1600 760 0 0 0.2 0.2 {}
+T {14 k on 12.5 uA from the V/R cell
+puts every triode drain near 0.18 V} 1760 0 0 0 0.2 0.2 {}
+T {1/8 of the mirror's W/L,
+so each mirror device
+keeps about 0.2 V} 660 740 0 0 0.2 0.2 {}
+T {small diode puts the
+input drains near 0.3 V} 880 760 0 0 0.2 0.2 {}
 C {iopin.sym} -1700 -1100 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -1700 1000 0 1 {name=p2 lab=vss}
 C {ipin.sym} -1700 -700 0 0 {name=p3 lab=en}
@@ -475,22 +491,15 @@ N 1660 -200 1660 -260 {lab=amp_nbias}
 N 1660 -260 1720 -260 {lab=amp_nbias}
 N 1720 -170 1720 -120 {lab=amp_x}
 N 1720 -120 1720 -90 {lab=amp_x}
-N 1720 -120 1820 -120 {lab=amp_x}
-N 1820 -120 1820 -90 {lab=amp_x}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -400 0 0 {name=Mamp_psrc W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 -400 0 0 {name=l104 lab=amp_pbias}
 C {lab_pin.sym} 1720 -400 2 0 {name=l105 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -200 0 0 {name=Mamp_ndiode W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -200 0 0 {name=Mamp_ndiode W=16 L=2 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 -200 2 0 {name=l106 lab=vss}
 C {lab_wire.sym} 1660 -260 0 0 {name=l107 lab=amp_nbias}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 -60 0 0 {name=Mtri_b1 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 -60 0 0 {name=Mtri_b2 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1680 -60 0 0 {name=l108 lab=vcm}
-C {lab_pin.sym} 1780 -60 0 0 {name=l109 lab=vcm}
-C {lab_pin.sym} 1720 -60 2 0 {name=l110 lab=vss}
-C {lab_pin.sym} 1820 -60 2 0 {name=l111 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1720 -60 0 0 {name=Rrep W=1.41 L=54 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1700 -60 0 0 {name=l108 lab=vss}
 C {lab_pin.sym} 1720 -30 0 0 {name=l112 lab=vss}
-C {lab_pin.sym} 1820 -30 0 0 {name=l113 lab=vss}
 N 1100 130 1100 160 {lab=top_bias}
 N 1100 160 1100 220 {lab=top_bias}
 N 1060 100 1040 100 {lab=top_bias}
@@ -559,53 +568,95 @@ C {lab_pin.sym} 1680 300 0 0 {name=l143 lab=en}
 C {lab_pin.sym} 1720 300 2 0 {name=l144 lab=vss}
 C {lab_pin.sym} 1720 330 0 0 {name=l145 lab=vss}
 T {6 uA sinks for the regulators} 1620 360 0 0 0.2 0.2 {}
-N 1200 590 1200 620 {lab=sense_d}
-N 1200 620 1200 670 {lab=sense_d}
-N 1240 560 1300 560 {lab=sense_d}
-N 1300 560 1360 560 {lab=sense_d}
-N 1300 560 1300 620 {lab=sense_d}
-N 1300 620 1200 620 {lab=sense_d}
-N 1400 590 1400 630 {lab=cmfb}
-N 1400 630 1400 670 {lab=cmfb}
-N 1400 630 1460 630 {lab=cmfb}
-N 1460 630 1520 630 {lab=cmfb}
-N 1200 730 1200 760 {lab=sense_x}
-N 1120 760 1200 760 {lab=sense_x}
-N 1200 760 1240 760 {lab=sense_x}
-N 1120 760 1120 790 {lab=sense_x}
-N 1240 760 1240 790 {lab=sense_x}
-N 1400 730 1400 760 {lab=ref_x}
-N 1400 760 1520 760 {lab=ref_x}
-N 1400 760 1400 790 {lab=ref_x}
-N 1520 760 1520 790 {lab=ref_x}
-N 1120 850 1120 1000 {lab=vss}
-N 1240 850 1240 1000 {lab=vss}
-N 1400 850 1400 1000 {lab=vss}
-N 1520 850 1520 1000 {lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1220 560 0 1 {name=Msense_load W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1200 530 0 0 {name=l146 lab=vdd}
-C {lab_pin.sym} 1200 560 0 0 {name=l147 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1380 560 0 0 {name=Mref_load W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1400 530 0 0 {name=l148 lab=vdd}
-C {lab_pin.sym} 1400 560 2 0 {name=l149 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1180 700 0 0 {name=Msense W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 700 0 0 {name=l150 lab=amp_nbias}
-C {lab_pin.sym} 1200 700 2 0 {name=l151 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1420 700 0 1 {name=Mref W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1440 700 2 0 {name=l152 lab=amp_nbias}
-C {lab_pin.sym} 1400 700 0 0 {name=l153 lab=vss}
-C {lab_wire.sym} 1460 630 0 0 {name=l154 lab=cmfb}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 600 0 0 {name=Ccomp1 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1520 570 0 0 {name=l155 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 820 0 0 {name=Mtri_p W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 820 0 0 {name=Mtri_n W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 820 0 0 {name=Mtri_r1 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 820 0 0 {name=Mtri_r2 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1080 820 0 0 {name=l156 lab=vctp}
-C {lab_pin.sym} 1200 820 0 0 {name=l157 lab=vctn}
-C {lab_pin.sym} 1360 820 0 0 {name=l158 lab=vcm}
-C {lab_pin.sym} 1480 820 0 0 {name=l159 lab=vcm}
-C {lab_pin.sym} 1120 820 2 0 {name=l160 lab=vss}
-C {lab_pin.sym} 1240 820 2 0 {name=l161 lab=vss}
-C {lab_pin.sym} 1400 820 2 0 {name=l162 lab=vss}
-C {lab_pin.sym} 1520 820 2 0 {name=l163 lab=vss}
+N 1200 570 1200 590 {lab=sense_top}
+N 1200 650 1200 660 {lab=sense_d}
+N 1200 660 1200 670 {lab=sense_d}
+N 1240 540 1300 540 {lab=sense_d}
+N 1300 540 1360 540 {lab=sense_d}
+N 1300 540 1300 660 {lab=sense_d}
+N 1300 660 1200 660 {lab=sense_d}
+N 1200 730 1200 750 {lab=sense_n}
+N 1200 810 1200 820 {lab=sense_x}
+N 1120 820 1200 820 {lab=sense_x}
+N 1200 820 1240 820 {lab=sense_x}
+N 1120 820 1120 850 {lab=sense_x}
+N 1240 820 1240 850 {lab=sense_x}
+N 1120 910 1120 1000 {lab=vss}
+N 1240 910 1240 1000 {lab=vss}
+N 1400 570 1400 590 {lab=ref_top}
+N 1400 650 1400 660 {lab=cmfb}
+N 1400 660 1400 670 {lab=cmfb}
+N 1400 660 1460 660 {lab=cmfb}
+N 1460 660 1580 660 {lab=cmfb}
+N 1400 730 1400 750 {lab=ref_n}
+N 1400 810 1400 820 {lab=ref_x}
+N 1400 820 1520 820 {lab=ref_x}
+N 1400 820 1400 850 {lab=ref_x}
+N 1520 820 1520 850 {lab=ref_x}
+N 1400 910 1400 1000 {lab=vss}
+N 1520 910 1520 1000 {lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1220 540 0 1 {name=Msense_load W=16 L=1 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1200 510 0 0 {name=l146 lab=vdd}
+C {lab_pin.sym} 1200 540 0 0 {name=l147 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 540 0 0 {name=Mref_load W=16 L=1 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1400 510 0 0 {name=l148 lab=vdd}
+C {lab_pin.sym} 1400 540 2 0 {name=l149 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 620 0 0 {name=Msense_casc W=16 L=0.5 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 620 0 0 {name=l234 lab=amp_pcasc}
+C {lab_pin.sym} 1200 620 2 0 {name=l235 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1420 620 0 1 {name=Mref_casc W=16 L=0.5 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1440 620 2 0 {name=l236 lab=amp_pcasc}
+C {lab_pin.sym} 1400 620 0 0 {name=l237 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1180 700 0 0 {name=Msense_nc W=16 L=0.5 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1160 700 0 0 {name=l238 lab=amp_ncasc}
+C {lab_pin.sym} 1200 700 2 0 {name=l239 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 700 0 1 {name=Mref_nc W=16 L=0.5 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1440 700 2 0 {name=l240 lab=amp_ncasc}
+C {lab_pin.sym} 1400 700 0 0 {name=l241 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1180 780 0 0 {name=Msense W=16 L=2 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 780 0 0 {name=l150 lab=amp_nbias}
+C {lab_pin.sym} 1200 780 2 0 {name=l151 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1420 780 0 1 {name=Mref W=16 L=2 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1440 780 2 0 {name=l152 lab=amp_nbias}
+C {lab_pin.sym} 1400 780 0 0 {name=l153 lab=vss}
+C {lab_wire.sym} 1460 660 0 0 {name=l154 lab=cmfb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 630 0 0 {name=Ccomp1 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1580 600 0 0 {name=l155 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 880 0 0 {name=Mtri_p W=1 L=3 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 880 0 0 {name=Mtri_n W=1 L=3 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 880 0 0 {name=Mtri_r1 W=1 L=3 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 880 0 0 {name=Mtri_r2 W=1 L=3 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1080 880 0 0 {name=l156 lab=vctp}
+C {lab_pin.sym} 1200 880 0 0 {name=l157 lab=vctn}
+C {lab_pin.sym} 1360 880 0 0 {name=l158 lab=vcm}
+C {lab_pin.sym} 1480 880 0 0 {name=l159 lab=vcm}
+C {lab_pin.sym} 1120 880 2 0 {name=l160 lab=vss}
+C {lab_pin.sym} 1240 880 2 0 {name=l161 lab=vss}
+C {lab_pin.sym} 1400 880 2 0 {name=l162 lab=vss}
+C {lab_pin.sym} 1520 880 2 0 {name=l163 lab=vss}
+N 780 570 780 600 {lab=amp_pcasc}
+N 780 600 780 650 {lab=amp_pcasc}
+N 740 540 720 540 {lab=amp_pcasc}
+N 720 540 720 600 {lab=amp_pcasc}
+N 720 600 780 600 {lab=amp_pcasc}
+N 780 710 780 1000 {lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 760 540 0 0 {name=Mcasc_diode W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 510 0 0 {name=l242 lab=vdd}
+C {lab_pin.sym} 780 540 2 0 {name=l243 lab=vdd}
+C {lab_wire.sym} 720 600 0 0 {name=l244 lab=amp_pcasc}
+C {sky130_fd_pr/nfet_01v8.sym} 760 680 0 0 {name=Mcasc_sink W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 680 0 0 {name=l245 lab=ib_cp}
+C {lab_pin.sym} 780 680 2 0 {name=l246 lab=vss}
+N 1000 570 1000 620 {lab=amp_ncasc}
+N 1000 620 1000 650 {lab=amp_ncasc}
+N 960 680 940 680 {lab=amp_ncasc}
+N 940 680 940 620 {lab=amp_ncasc}
+N 940 620 1000 620 {lab=amp_ncasc}
+N 1000 710 1000 1000 {lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 980 540 0 0 {name=Mncasc_src W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 540 0 0 {name=l247 lab=amp_pbias}
+C {lab_pin.sym} 1000 510 0 0 {name=l248 lab=vdd}
+C {lab_pin.sym} 1000 540 2 0 {name=l249 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 980 680 0 0 {name=Mncasc_diode W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1000 680 2 0 {name=l250 lab=vss}
+C {lab_wire.sym} 940 620 0 0 {name=l251 lab=amp_ncasc}
