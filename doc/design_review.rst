@@ -248,6 +248,11 @@ covered with the drawn cell.
        settles well inside the relock time.
      - settling and transistor runs at every corner, which preset the CMFB output from an
        operating point (loop note)
+   * - Line CM
+     - The pump held the lines 11 to 54 mV above vcm, where tuning_cmrr misses 26 dB.
+     - high
+     - Cascoded CMFB with its triode drains set near 0.18 V.
+     - tuning_cmrr_pump_cm, spur bench (29.7 to 34.2 dB)
    * - Sources
      - The leaf schematics were written by Python scripts, so the circuits were Python and not
        xschem.

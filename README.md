@@ -112,9 +112,9 @@ Figures from the clean-clone CI run of commit 001d959 (signoff run signoff/qpll.
 | dynamics_phase_margin | at least 55 deg | 57.08 | ff | model, fitted to schematic runs with the extracted bank | met |
 <!-- end of results -->
 
-In standby the IP on transistors draws 2.709 mW at tt, beside the 31.874 mW of the power row in
-lock (blocks bench, standby power deck of the top level held in STANDBY, clean-clone CI run of
-commit 001d959, schematic with the extracted bank). The controller runs as its RTL there, so its
+In standby the IP on transistors draws 3.438 mW at tt, beside the 31.826 mW of the power row in
+lock (blocks bench, standby power deck of the top level held in STANDBY, and power bench,
+`signoff sim` at tt on 2026-12-23, schematic with the extracted bank). The controller runs as its RTL there, so its
 own logic is not in either figure. The wake on the top level with the RTL and its timeline at
 every corner and both crossings are in the loop note (Wake on the top level).
 

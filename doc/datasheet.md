@@ -281,11 +281,11 @@ on one clock edge in ten. The IP with the controller is then about 42.6 mW again
 power row, which the power deck judges without the controller (controller-power on the pending
 list).
 
-In standby the IP draws 3.434 mW at tt (2.879 mW at ss, 4.665 mW at ff). That is the top level
+In standby the IP draws 3.438 mW at tt (2.870 mW at ss, 4.687 mW at ff). That is the top level
 held in STANDBY with the reference running: bias, refmon, the pump with the detector in reset,
 varbias and the lines held at the lock point, with the oscillator, divider and buffers off
-(blocks bench, standby power deck, 2026-12-22, design of the relock change, schematic with the
-extracted bank). The controller is
+(blocks bench, standby power deck, 2026-12-23, pump with the cascoded common-mode feedback,
+schematic with the extracted bank). The controller is
 its RTL in that run, so its own logic is not counted, only its output buffers.
 
 ## Area

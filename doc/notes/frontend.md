@@ -57,7 +57,7 @@ The pump sheet is drawn by hand in xschem and has no generator script. The pump 
 
 The steering switches run in saturation and are the tails' only cascodes. Their gates swing between vss and vsw, a level taken from a replica: a switch-sized NMOS diode at the current density of code 3, standing on a res_high_po that puts the tail node about 0.4 V above vss at every corner. Each switch then stays saturated over the whole lock range, and the tail node stays where the replica puts it when the tail is steered from one line to the other, so the charge on the tail node no longer moves with vd. The input diode has a cascode of the same kind, so the mirror input sits at the drain voltage of the tails. Each switch gate is driven by a small inverter from the detector and a second inverter supplied from vsw, with a strong LVT pull-up and a weak pull-down, so the switches make before they break. vsw carries the gate charge of the four switches, so the replica runs at 200 uA and the node has 4 pF of MIM.
 
-The tails are 2 um finger units at L = 1 um, twice as wide as in the first cut, switched at their sources by the code bits (gated with en by kit and2 cells). Each PMOS cascode gate is driven by its own LVT PMOS amplifier whose gate is the cascode source, so top_p and top_n stay one small Vsg below vdd whatever the line voltage. The amplifier's 3 uA sink (Mreg_sink_p, Mreg_sink_n) is 2.5/4 um. About three quarters of a sink's noise current reaches its line, and at 1/1 um their flicker gave 11% of the pump's jitter part at tt (Phase-domain model, Jitter stretch attempts). The top sources (224 um) and cascodes (448 um) are wide so that the cascode of the higher line keeps about 0.1 V of margin at vcm + 0.28 V with a 1.71 V supply. The CMFB amplifier compares two LVT triode devices driven by vctp and vctn with two driven by vcm, in a degenerated pair with its own replica bias, and is compensated by 1 pF of MIM at its output (net cmfb).
+The tails are 2 um finger units at L = 1 um, twice as wide as in the first cut, switched at their sources by the code bits (gated with en by kit and2 cells). Each PMOS cascode gate is driven by its own LVT PMOS amplifier whose gate is the cascode source, so top_p and top_n stay one small Vsg below vdd whatever the line voltage. The amplifier's 3 uA sink (Mreg_sink_p, Mreg_sink_n) is 2.5/4 um. About three quarters of a sink's noise current reaches its line, and at 1/1 um their flicker gave 11% of the pump's jitter part at tt (Phase-domain model, Jitter stretch attempts). The top sources (224 um) and cascodes (448 um) are wide so that the cascode of the higher line keeps about 0.1 V of margin at vcm + 0.28 V with a 1.71 V supply. The CMFB amplifier compares two LVT triode devices driven by vctp and vctn with two driven by vcm.
 
 The input diode, the CMFB amplifier and the vsw replica have no enable. They run whenever the bias cell delivers ib_cp, so while en is low the CMFB output and vsw stay at defined levels instead of floating.
 
@@ -77,10 +77,25 @@ Results from `cp_current.sp`, where the bias cell feeds ib_cp, the lines are for
 |---|---|---|---|---|---|
 | current error, all codes, lines at vcm +/-0.35 V (%) | 0.73 | 0.81 | 0.74 | 0.92 | 0.93 |
 | current error at code 7 (%) | 0.65 | 0.68 | 0.74 | 0.66 | 0.93 |
-| CMFB output (cmfb) settled at vd = 0, code 4 (V) | 0.963 | 0.834 | 1.059 | | |
-| common-mode error settled at vd = 0, code 4 (mV) | +19 | +9 | +30 | | |
 
-The cmfb and common-mode rows come from the last run of `cp_offset.sp` at vd = 0 and code 4. A run that starts from preset line voltages should preset cmfb to these values. The up/dn mismatch of the schematic is below 0.001%, because both halves are the same circuit, so only mismatch samples (not run) would show a figure.
+A run that starts from preset line voltages should preset cmfb to its settled value (Common-mode feedback, below). The up/dn mismatch of the schematic is below 0.001%, because both halves are the same circuit, so only mismatch samples (not run) would show a figure.
+
+### Common-mode feedback
+
+The lines must sit at vcm, because varbias centres the varactor biases on vcm and the oscillator's common-mode gain grows by about 0.3 MHz/V for each mV that the lines sit away from it (spur note, Tuning CMRR at the pump's common mode). Each triode pair (1 um by 3 um devices) degenerates a 16/2 um NMOS, and a replica diode of the same size, standing on 14 k of res_high_po fed with 12.5 uA from the V/R bias, sets their gates. The triode drains therefore sit near 0.18 V at every corner (0.188, 0.203 and 0.175 V at tt, ss and ff). At that drain voltage the approach of the lower line's device to saturation offsets the mobility loss of the higher one, and the sum of the two conductances follows the lines' mean within a few mV over vd = +/-0.56 V. At 46 mV of drain voltage the same sum put the lines 8 to 12 mV higher at the ends of the range than at vd = 0. Both branches carry LVT NMOS cascodes, which hold the two input drains at one voltage, and a cascoded PMOS mirror of 16 um devices, whose cascode gate comes from a diode of 1/8 the mirror's W/L. The output (net cmfb) is compensated by 1 pF of MIM.
+
+Operating points of the spur bench's preset deck (bias cell, detector idle, pump, filter and both varactor ports, vd held by a floating source, schematic with the extracted bank, 2026-12-23), in mV of (vctp + vctn)/2 - vcm:
+
+| Figure | tt | ss | ff | sscold | ffhot |
+|---|---|---|---|---|---|
+| vd = 0, code 4 (mV) | +0.16 | +0.05 | +0.31 | +0.10 | +0.64 (code 0) |
+| vd = +/-0.28 V, codes 0, 4 (or 3) and 7 (mV) | +1.40 to +1.64 | +1.30 to +2.06 | +2.23 to +2.49 | -1.65 to -1.55 | +3.07 (code 0) |
+| vd = +/-0.56 V, codes 0, 4 (or 3) and 7 (mV) | -1.11 to -0.81 | -1.95 to -1.04 | +3.52 to +3.83 | -43.4 to -43.2 (vd = -0.56 V) | +7.78 (code 0) |
+| cmfb at vd = 0, code 4 (V) | 0.935 | 0.803 | 1.030 | 0.737 | |
+
+- tt ran code 3 in place of code 4 in the two range rows, since band 4 locks with code 3 there. Bands 4, 5 and 2 were used at tt, ss and ff, the lock bands of those corners.
+- In the locked runs of the spur bench the lines move up by 3 to 10 mV once the detector starts, and the CMFB output takes them back within about 200 ns at ss and 100 ns at tt (runs of 1 us from the preset). The spur bench therefore reads the locked common mode from a 331 ns run: +0.50, +0.02 and +0.43 mV at tt, ss and ff.
+- At sscold the lower line's device at vd = -0.56 V is close to its threshold, and the sense reads the lines 43 mV low. At ffhot the trim reaches its limit above code 3 (cmfb 0.48 V at code 3, 0 V at code 4) and the lines fall 0.5 V below vcm at codes 4 and 7. The pump before this change did the same at ffhot, so it is the top replica's ratio there and not the amplifier. Both stand under crossing-runs on the pending list.
 
 ### Static phase offset
 
@@ -98,24 +113,26 @@ The skew is read at ref_clk and fb_clk, behind the detector's identical receivin
 
 The codes are those that the trim picks for the bands locking near each vd, from the tuning curves of the last oscillator runs (code 3 for the bands below vd = 0 at tt and ff, code 4 elsewhere). Read at the pins, every offset is 9 to 12 ps more positive, because the reference reaches its pin through 50 ohm with a slower edge than fb. At ss, 1.71 V, vd = -0.56 V and code 7 the offset is -29.9 ps.
 
+With the common-mode feedback of the section above, `cp_offset.sp` at vd = 0 and code 4 gives -0.82 (tt), -0.81 (ss) and -0.16 ps (ff) (2026-12-23, schematic). The other rows were run on the pump before that change.
+
 The tail nodes no longer follow the lines, and the offset stays within +/-8 ps over the whole range at tt and within +/-4 ps over +/-0.3 V at ff, against 76 ps/V (+44.3 ps at vd = +0.3 V, tt, code 4) on the pump before this change. The target of +/-5 ps over +/-0.56 V is not met: the slope left at ss is about 28 ps/V, and the ends of the range at ff and ss reach 16 to 18 ps. At the ends the static leak of the pump is about 0.3 uA a line at code 4 (forced lines, tt), about 11 ps, split about 2:1 between the NMOS tails and the PMOS side, and the line that sits at vcm + 0.28 V leaves the cascode of its top source only about 0.1 V of margin at ss.
 
 ### Standby and wake
 
-With en low the tails, top sources and trim devices are off, while the input diode, the CMFB amplifier and vsw stay biased from ib_cp. The controller holds the detector in reset and the filter at hold code 01, so the lines sit at vcm and cmfb rests at the amplifier's balance point (0.50 V at ss). `cp_loop.sp` starts in that state at ss and 1.71 V, opens the hold and releases the detector at 1.2 us, and then runs fb 1 ns late for ten cycles and 1 ns early for the next ten, three times over. Each block of ten cycles gives the charge per cycle from the C1 voltage difference. The deck runs two sequences: the pump enabled at the same moment as the hold opens, and the pump enabled 1 us before.
+With en low the tails, top sources and trim devices are off, while the input diode, the CMFB amplifier and vsw stay biased from ib_cp. `cp_loop.sp` holds the detector in reset and the filter at hold code 01, so the lines sit at vcm, which is the earlier standby of the controller. It starts in that state at ss and 1.71 V, opens the hold and releases the detector at 1.2 us, and then runs fb 1 ns late for ten cycles and 1 ns early for the next ten, three times over. Each block of ten cycles gives the charge per cycle from the C1 voltage difference. The deck runs two sequences: the pump enabled at the same moment as the hold opens, and the pump enabled 1 us before. The present controller keeps the pump enabled through standby (controller note), so the wake that the loop sees is the second sequence without its start-up, and the blocks bench runs it on the top level.
 
-| Figure | pump enabled with the hold release | pump enabled 1 us before |
+| Figure (cp_loop.sp, ss, schematic, 2026-12-23) | pump enabled with the hold release | pump enabled 1 us before |
 |---|---|---|
-| cmfb in standby (V) | 0.505 | 0.505 |
-| largest common-mode excursion after the hold opens (mV) | -816 | +221 |
-| common mode within 10 mV of its final value, cycle averages (ns) | 440 | 220 |
-| charge in the first ten cycles against the settled charge (%) | -97 | +4.5 |
-| settled vd step a cycle, fb 1 ns off, code 4 (mV) | 10.3 | 10.4 |
-| common mode in the last block (mV) | +19 | +12 |
+| cmfb in standby (V) | 0.738 | 0.738 |
+| largest common-mode excursion after the hold opens (mV) | -817 | +51.5 |
+| common mode within 10 mV of its final value, cycle averages (ns) | 510 | 190 |
+| charge in the first ten cycles against the settled charge (%) | -97.1 | +19.0 |
+| settled vd step a cycle, fb 1 ns off, code 4 (mV) | 7.54 | 7.57 |
+| common mode in the last block (mV) | -0.61 | +0.02 |
 
-With both enabled together the tails draw from the lines at once, while the top sources wait for top_bias to fall from vdd across the gates of the 224 um devices and for the regulated cascode gates to come down. The lines fall by about 0.8 V, the first ten cycles deliver almost no charge, and the common mode takes 440 ns to settle. When the pump is enabled 1 us before the hold opens, that start-up happens while the hold switches tie the lines to vcm, and the pump delivers its full charge from the first cycle after the release. The common mode still moves by up to 0.22 V in the first 100 ns after the release. We have not traced that part, and it is a common-mode move that the tuning CMRR rejects. So the controller should raise the pump's en at least 1 us before it opens the hold, with the detector still in reset, and the pump should not be started with the hold open.
+With both enabled together the tails draw from the lines at once, while the top sources wait for top_bias to fall from vdd across the gates of the 224 um devices and for the regulated cascode gates to come down. The lines fall by about 0.8 V, the first ten cycles deliver almost no charge, and the common mode takes about 500 ns to settle. When the pump is enabled 1 us before the hold opens, that start-up happens while the hold switches tie the lines to vcm. The common mode then moves by up to 52 mV after the release and the first ten cycles deliver 19% more charge than the settled ones. So the controller raises the pump's en at least 1 us before it opens the hold, with the detector still in reset, and the pump is never started with the hold open.
 
-The CMFB output net is cmfb (xcp.cmfb in a level above). Its settled values at vd = 0 and code 4 are in the table at the top of this section: 0.963 V (tt), 0.834 V (ss) and 1.059 V (ff).
+The CMFB output net is cmfb (xcp.cmfb in a level above). Its settled values are under Common-mode feedback.
 
 ## Loop filter (lf)
 
@@ -276,6 +293,7 @@ Results from `benches/blocks/refmon.sp` (100 MHz reference through 50 ohm, stopp
 - **Offset measurement noise.** The earlier deck's two-point gain ranged from 1.05 to 4.4 mV/us a ps. Five fixed skews at the default reltol gave drifts that did not rise monotonically with skew, and two identical decks differed by up to 30 mV/us. At reltol = 1e-4 the same sweep rises monotonically and a run with a 20 ps step agrees within 2 mV/us (cp_offset.sp sweep, tt, vd = +0.3 V, 2026-12-20, schematic).
 - **Hold mirror in the bias cell.** The first hold sink mirrored the reference NMOS (gate ref_a). That device runs far below the mirror's current, because the PMOS mirror above it sits in triode, and the sink carried about 1 uA instead of 49 uA, so vcm rose by 0.43 V (bias.sp, tt, 2026-12-20, schematic). The sink now mirrors an NMOS diode fed by its own PMOS output.
 - **Hold level at the top codes.** The step error of the hold level reaches -5.94 mV at tt and -8.09 mV at ss at code 127, against +/-5 mV (bias.sp sweep, 2026-12-22, schematic). It grows with the square of the code because the L = 1 um sources and sinks lose current through their output conductance as vhi rises and vlo falls, and both ends add. A cascode on each bit with its gate at vcm, tried as an edit of the netlist and not drawn, flattened the curve (+1.9 mV at code 127 at tt, +0.05 mV at ss) but put the sources 0.22 V and the sinks 0.16 V from their rails at ss, so code 64 fell to 138 and 135 mV a side at tt. A cascode bias that tracks the saturation voltage of the sources and sinks, with the bit 6 fingers retuned against the previous source, is the fix we expect to need. It is not done.
+- **Common mode of the lines.** The first CMFB amplifier (4/1 um PMOS diode load, 4/0.5 um inputs, 1/1 um triode pairs at about 46 mV of drain voltage) had a gain near 20 and a 0.45 V offset between its zero-input output and the trim gate voltage the pump needs, so the lines sat 21.5, 11.1 and 34.9 mV above vcm at vd = 0 and 33.0, 18.8 and 54.0 mV at vd = +/-0.56 V (tt, ss, ff, preset operating points, 2026-12-23, schematic). The sense pairs' curvature gave the part that grows with vd. varbias centres the varactors on vcm, and tuning_cmrr_pump_cm read 15.0, 14.9 and 8.9 dB (`signoff sim ... spur`, the bench of commit aee976b on the pump before the change, schematic with the extracted bank). A cascoded mirror alone took the error at vd = 0 to 2 to 5 mV and left 8 to 16 mV of curvature. Triode drains set near 0.18 V by a replica resistor, longer sense devices (1/3 um) to keep the branch current near the replica's, and input cascodes bring it within 4 mV at every code (Common-mode feedback), and the row reads 29.7, 34.2 and 32.0 dB. Fixed.
 - **CMFB in standby.** The CMFB amplifier and the ib_cp input diode had en switches, so with en low the ib_cp pin had no path to vss and cmfb floated. Both switches are gone (the diode keeps a series device with its gate at vdd to match the code switches), and cmfb now sits at about 0.5 V in standby at ss. The compensation was cut from 4 to 1 pF and the amplifier bias doubled. With cmfb preset 0.33 V from its settled value, the common mode is back within 35 mV after 200 ns at tt, where 2 pF left it at 150 mV (cp_offset.sp deck, 2026-12-20, schematic).
 
 ## Not run

@@ -568,34 +568,34 @@ The blocks bench runs it at every corner in two decks, and a third for the stand
 
 The CPU figures come from `signoff sim signoff/qpll.toml blocks --corner tt` (2026-12-22, design of the relock change), with the ss and ff runs of the same bench and other benches running beside it, so they read high against a quiet machine. The dynamics bench and the loop bench's model comparison take the same held state from an operating point to preset the pump's gain run (Run cost, Pump preset from the standby point). The whole-core run ends five cycles after the release, not ten, because it costs about 3.5 s of CPU a simulated nanosecond and the CI budget has no room for another 50 ns a corner. Five cycles show the residue and the first pulses, which is what the relock takes from it.
 
-Each run writes its timeline, in ns from standby falling and against the controller's state, to wake_timeline.txt in its folder. The figures below are the blocks bench at tt, ss and ff (`signoff sim signoff/qpll.toml blocks --corner tt`, and ss, ff, 2026-12-23, schematic with the extracted bank), with the deposit solved in the trim's held step (Failures met on the way, below). The whole-core run's times are placed so that its release lands on the tenth edge after standby falls, as in the RTL's own timeline (controller note, Standby).
+Each run writes its timeline, in ns from standby falling and against the controller's state, to wake_timeline.txt in its folder. The figures below are the blocks bench at tt, ss and ff (`signoff sim signoff/qpll.toml blocks --corner tt --out build/s28/blocks-new-tt`, and ss, ff, 2026-12-23, schematic with the extracted bank, pump with the common-mode feedback of the front-end note), with the deposit solved in the trim's held step (Failures met on the way, below). The whole-core run's times are placed so that its release lands on the tenth edge after standby falls, as in the RTL's own timeline (controller note, Standby).
 
 | Event or figure | tt | ss | ff |
 |---|---|---|---|
 | lock point of the calibration, vd (mV) | −126.6 | 136.0 | −52.0 |
 | hold level code | 24 | 30 | 8 |
-| held vd after 2 µs of standby (mV) | −111.7 | 139.1 | −41.1 |
-| held vd less the lock point (mV) | 14.89 | 3.08 | 10.94 |
-| held vd less the level asked for (mV) | 3.12 | −4.89 | −2.04 |
-| held vd within 2 mV of its end after (ns) | 761 | 554 | 569 |
-| common mode at the end of standby (mV from vcm) | 24.8 | 12.7 | 41.6 |
+| held vd after 2 µs of standby (mV) | −108.7 | 136.9 | −39.5 |
+| held vd less the lock point (mV) | 17.91 | 0.93 | 12.53 |
+| held vd less the level asked for (mV) | 6.14 | −7.04 | −0.45 |
+| held vd within 2 mV of its end after (ns) | 574 | 781 | 204 |
+| common mode at the end of standby (mV from vcm) | 0.3 | −0.7 | 0.4 |
 | oscillator settled within 10 % after its kick (ns) | 1.9 | 2.5 | 1.5 |
 | hold opens, divider released (ns) | 95.1 | 95.2 | 95.1 |
 | detector released (ns) | 100.1 | 100.1 | 100.1 |
 | first fb rise, oscillator cycles after the release | 34 | 36 | 33 |
-| residue: first fb rise less its reference at the detector (ps) | +318 | +911 | −52 |
-| first detector pulse, net (ps) | +322 | +916 | −53 |
-| vd five cycles after the release (mV) | 1.2 | 478.7 | −69.2 |
-| worst common mode in the whole-core run (mV from vcm) | 88.4 | 46.0 | 163 |
-| standby power (mW) | see the README | | |
-| relock, model (µs) | 0.88 | 1.38 | 0.72 |
+| residue: first fb rise less its reference at the detector (ps) | +314 | +913 | −51 |
+| first detector pulse, net (ps) | +318 | +918 | −52 |
+| vd five cycles after the release (mV) | 0.5 | 470.3 | −59.7 |
+| worst common mode in the whole-core run (mV from vcm) | 45.0 | 32.5 | 50.0 |
+| standby power (mW) | 3.438 | 2.870 | 4.687 |
+| relock, model (µs) | 0.90 | 1.39 | 0.72 |
 
 What the runs show:
 
 - The relock row is met at every corner. It starts from the held level, with the standby run's own error, and from the residue of the whole-core run, worst over the accepted lock points, the trim's count phases and a residue one oscillator cycle either side (model note, Relock from the held lock point).
-- The held vd misses ±10 mV of the lock point at tt and ff (standby-hold-accuracy on the pending list). The level lands within 5 mV of what the controller asks for at every corner. The rest is the lock point that the controller solves from three 2048-cycle counts, where one count is about 18 mV of vd at tt. The 8192-cycle trim windows of the bandwidth issue bring that to about 4.5 mV.
-- The common mode misses 50 mV at tt and ff (wake-common-mode on the pending list). In standby the pump's common-mode feedback pulls against the held lines, which sit 13 to 42 mV off vcm, and once the hold opens the common mode swings for about 30 ns.
-- At ss the first pulse is still 0.9 ns, because the divider's delay there is longer than the four input cycles it is preset to cover, and vd moves 0.34 V in five cycles. The relock at ss is 1.38 µs.
+- The held vd misses ±10 mV of the lock point at tt and ff (standby-hold-accuracy on the pending list). The level lands within 7.04 mV of what the controller asks for at every corner. On the pump before its common-mode feedback was changed it landed within 4.89 mV and the held vd missed by 14.89 and 10.94 mV at tt and ff. That change of about 3 mV was not traced. The rest is the lock point that the controller solves from three 2048-cycle counts, where one count is about 18 mV of vd at tt. The 8192-cycle trim windows of the bandwidth issue bring that to about 4.5 mV.
+- The common mode reaches 50.0 mV at ff, at the 50 mV target, and stays inside it at tt and ss (wake-common-mode on the pending list). In standby the common-mode feedback holds the lines within 0.7 mV of vcm, and the swing comes in the first 30 ns after the hold opens.
+- At ss the first pulse is still 0.9 ns, because the divider's delay there is longer than the four input cycles it is preset to cover, and vd moves 0.33 V in five cycles. The relock at ss is 1.39 µs.
 
 The same bench ran once at the crossing corners (`signoff sim` on signoff/qpll.toml with long/crossings.toml appended, blocks at sscold and ffhot, 2026-12-23, schematic with the extracted bank). At both it stops after the wake, at the filter's fit tolerance (crossing-runs on the pending list), so the figures below were read from the runs' own tables and timelines and no relock was computed.
 

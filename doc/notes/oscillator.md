@@ -56,7 +56,7 @@ The swings come from design runs of the level (tt at 3.2 GHz, ss at 3.28 GHz). B
 | Kvco over vd = +/-0.5 V (MHz/V) | 92 to 105 | 62 to 101 | 70 to 111 |
 | Tuning-gain CMRR over vd = +/-0.56 V (dB) | 31.5 | 30.9 | 37.3 |
 
-These come from the vco bench (`python3 -m pirouette.vcobench`) at each corner. The CMRR is taken in the band that holds 3.2 GHz nearest vd = 0 at that corner, from common-mode steps of +/-50 mV on both control lines with vcm held, against the differential gain from +/-50 mV steps of vd at the same points.
+These come from the vco bench (`python3 -m pirouette.vcobench`) at each corner. The CMRR is taken in the band that holds 3.2 GHz nearest vd = 0 at that corner, from common-mode steps of +/-50 mV on both control lines about vcm, against the differential gain from +/-50 mV steps of vd at the same points. The row tuning_cmrr_pump_cm of the spur bench reads the same gains with the lines where the pump holds them in lock.
 
 Free-running frequency of each band at vd = 0 (vco bench, GHz):
 
@@ -214,7 +214,7 @@ The lengths were found with operating points of the level (bias leaf, both banks
 | vb1 - vcm, and vcm - vb2 (V) | 0.4450, 0.4650 | 0.4233, 0.4423 | 0.4669, 0.4881 |
 | vb1 + vb2 - 2 vcm (mV) | -20.0 | -19.0 | -21.2 |
 
-The vco bench now holds the control lines at the bias leaf's vcm (a source on each line that follows v(vcm)), as the pump's common-mode feedback does in the loop. It used to hold them at vdd/2, which lies 8 mV above vcm at tt, 6 mV at ss and 11 mV at ff. That was the source of the 16 mV difference between the two pair biases recorded in the open points, and the enable switches gave only 2.7 mV of it (vb1 + vb2 - 2 vcm = -2.7 mV in an op run of the old leaf, tt). The iq and spur benches take their short oscillator runs from the same deck, so their lines now also sit at vcm.
+The vco bench now holds the control lines at the bias leaf's vcm (a source on each line that follows v(vcm)). In the loop the pump's common-mode feedback holds them within 4 mV of vcm over vd = +/-0.56 V and every pump code at tt, ss and ff (front-end note, Common-mode feedback), and the spur bench reads tuning_cmrr again at that common mode (spur note, Tuning CMRR at the pump's common mode). It used to hold them at vdd/2, which lies 8 mV above vcm at tt, 6 mV at ss and 11 mV at ff. That was the source of the 16 mV difference between the two pair biases recorded in the open points, and the enable switches gave only 2.7 mV of it (vb1 + vb2 - 2 vcm = -2.7 mV in an op run of the old leaf, tt). The iq and spur benches take their short oscillator runs from the same deck, so their lines now also sit at vcm.
 
 ### What sets the common-mode rejection
 

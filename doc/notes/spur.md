@@ -35,31 +35,19 @@ The ripple amplitude at the reference frequency and its second and third harmoni
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Reference spur, worst harmonic (dBc) | -74.91 | -74.06 | -73.85 |
+| Reference spur, worst harmonic (dBc) | -72.88 | -73.95 | -73.77 |
 | Harmonic | 1 | 1 | 1 |
-| Ripple of vd at 100 MHz (mV) | 0.418 | 0.520 | 0.526 |
-| Kvco at the lock point (MHz/V) | 85.97 | 76.22 | 77.22 |
+| Ripple of vd at 100 MHz (mV) | 0.528 | 0.527 | 0.531 |
+| Kvco at the lock point (MHz/V) | 85.98 | 76.14 | 77.08 |
 | Pump code | 3 | 4 | 4 |
-| Time from ref to fb at the pins when the lines hold (ps) | -19.17 | -24.83 | -7.29 |
-| Drift of vd in the run that gives the figure (mV/us) | -3.21 | -3.56 | -6.22 |
-| Delay from divider clock to fb (ps) | 696.9 | 977.6 | 546.2 |
-| Locked runs | 1 | 1 | 2 |
+| Time from ref to fb at the pins when the lines hold (ps) | -19.24 | -25.22 | -7.95 |
+| Drift of vd in the run that gives the figure (mV/us) | -3.87 | -1.99 | -3.37 |
+| Delay from divider clock to fb (ps) | 874.4 | 1215.7 | 688.5 |
+| Locked runs | 2 | 1 | 2 |
 
-These come from the bench at each corner (2026-12-21), called with signoff's header and netlist of `signoff sim signoff/qpll.toml spur --corner tt` (and ss, ff) and with one worker for the locked and the oscillator runs. At ff the search ends on two runs 2.9 ps apart on either side of the balance point, which gave -73.85 dBc (8.1 ps ahead, -6.2 mV/us) and -83.3 dBc (5.3 ps ahead, +15.0 mV/us), and the bench reports the worse of the two.
+These come from `signoff sim signoff/qpll.toml spur --corner tt --out build/s28/spur-new2-tt` (and ss, ff), schematic with the extracted bank, 2026-12-23. At tt and ff the search ends on two runs on either side of the balance point, and the bench reports the worse of the two. The first runs start where the search ended on the pump before its common-mode feedback was changed (BALANCE_SKEWS), and the search took one more run at tt.
 
-The previous bench, which started every corner from 35 ps and 5 ps ahead, ran on the same tree the same day. Its figures are the tolerance reference of this change:
-
-| Figure | Tolerance | tt previous | tt present | ss previous | ss present | ff previous | ff present |
-|---|---|---|---|---|---|---|---|
-| spur_dbc (dBc) | 1 dB | -74.91 | -74.91 | -74.06 | -74.06 | -73.85 | -73.85 |
-| offset_ps | 1 ps | -19.17 | -19.17 | -24.83 | -24.83 | -7.29 | -7.29 |
-| kvco_mhz_per_v | 0.5% | 85.97 | 85.97 | 76.22 | 76.22 | 77.22 | 77.22 |
-| icp | the same | 3 | 3 | 4 | 4 | 4 | 4 |
-| Run that ends the search | the same rule | drift -3.21 mV/us | the same run | drift -3.56 mV/us | the same run | pair at -5.26 and -8.13 ps | the same pair |
-
-The present bench places its first runs where the previous one ended, and the waveforms of those runs are identical to the last digit, so every figure is the same. The previous bench needed 4, 3 and 3 runs.
-
-The limit is -45 dBc, and the worst corner has about 29 dB of margin. At the balance point the up and dn pulses carry nearly equal charge, and the differential pump cancels most of it before it reaches C2.
+The limit is -45 dBc, and the worst corner has about 28 dB of margin. At the balance point the up and dn pulses carry nearly equal charge, and the differential pump cancels most of it before it reaches C2.
 
 The ripple is not smallest where the drift vanishes. At tt it was 0.16 mV at -15.7 ps (drift +14 mV/us) and 0.42 mV at -19.2 ps (drift -3.2 mV/us), and at ff 0.18 mV and 0.53 mV at -5.3 ps and -8.1 ps. The spur figure therefore moves by 2 to 3 dB across the window that the end rule accepts, and it follows the run that ends the search, not only the balance point.
 
@@ -67,54 +55,43 @@ The offset at which the lines hold is the detector's static phase offset with th
 
 ## Tuning CMRR at the pump's common mode
 
-The vco bench reads tuning_cmrr with the control lines driven by sources that follow the bias leaf's vcm. In lock the pump's triode common-mode feedback sets the lines' common mode instead, and it sits tens of mV above vcm, on which varbias centres the varactor biases. The common-mode gain grows with that offset, so the spur bench reads the CMRR again in the lock band with the lines where the pump holds them (row tuning_cmrr_pump_cm).
+The vco bench reads tuning_cmrr with the control lines driven by sources that follow the bias leaf's vcm. In lock the pump's triode common-mode feedback sets the lines' common mode instead, and varbias centres the varactor biases on vcm, so a common mode away from vcm raises the common-mode gain (about 0.3 MHz/V a mV). The spur bench therefore reads the CMRR again in the lock band with the lines where the pump holds them (row tuning_cmrr_pump_cm).
 
-- The locked runs also write v(vcm). The locked common mode is the mean of (vctp + vctn)/2 − vcm over the last 6 reference cycles of the run that ends the search, or the mean of the two runs of a closing pair.
-- Operating points of the preset deck (band and pump code of the lock, detector idle, vd held by the floating source) give the common mode at each vd of the vco bench's CMRR points (0, ±0.28 and ±0.56 V). Each is its own deck, two at a time, because each needs its nodeset at its own vd and `alter` cannot move a nodeset.
+- After the phase search, one locked run of 331 ns at the balance point writes v(vcm) beside the lines. The locked common mode is the mean of (vctp + vctn)/2 - vcm over its last 6 reference cycles. The CMFB output takes about 200 ns at ss to settle once the detector starts, and the 111 ns runs of the search read the common mode 3 to 10 mV high (printed as cm_short_mv).
+- Operating points of the preset deck (band and pump code of the lock, detector idle, vd held by the floating source) give the common mode at each vd of the vco bench's CMRR points (0, +/-0.28 and +/-0.56 V). Each is its own deck, run two at a time beside the long locked run, because each needs its nodeset at its own vd and `alter` cannot move a nodeset.
 - The offset at each vd is the common mode of its operating point plus the difference between the locked run and the operating point at the lock point.
 - The vco bench's differential points and its common-mode run (vcobench.gain_points) then run in the lock band with both line sources moved by the offset at each vd, in the bench's folder pump_cm. The holds of the common-mode run are left as they are. Without an offset the vco bench writes the same decks as before.
 
-The bench prints cmrr_pump_cm_db (the worst over the five points), cm_lock_mv, and cm_low_mv and cm_high_mv (the smallest and largest offset used), and writes pump_cm.csv with the offset and both gains at each vd.
+The bench prints cmrr_pump_cm_db (the worst over the five points), cm_lock_mv, cm_short_mv, and cm_low_mv and cm_high_mv (the smallest and largest offset used), and writes pump_cm.csv with the offset and both gains at each vd.
 
 ### Results
 
-From `signoff sim signoff/qpll.toml spur --corner tt --out build/signoff/spur-cm-tt` (and ss, ff), schematic with the extracted bank, 2026-12-23:
+From `signoff sim signoff/qpll.toml spur --corner tt --out build/s28/spur-new2-tt` (and ss, ff), schematic with the extracted bank, 2026-12-23:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Lock band, pump code, lock point (V) | 4, 3, −0.13 | 5, 4, +0.14 | 2, 4, −0.06 |
-| Operating point at vd = 0, ±0.28, ±0.56 V (mV above vcm) | 21.50, 24.87, 33.04 | 11.10, 14.42, 18.84 | 34.88, 39.80, 54.04 |
-| Operating point at the lock point (mV) | 22.26 | 11.97 | 35.10 |
-| Locked run, cm_lock_mv | 25.77 | 20.44 | 38.80 (38.79 and 38.81) |
-| Offsets used at vd = 0, ±0.28, ±0.56 V (mV) | 25.02, 28.38, 36.55 | 19.57, 22.89, 27.31 | 38.58, 43.50, 57.74 |
-| cmrr_pump_cm_db | 14.1 | 12.0 | 8.3 |
-| Point that sets it (V) | −0.56 | +0.56 | −0.56 |
+| Lock band, pump code, lock point (V) | 4, 3, -0.13 | 5, 4, +0.14 | 2, 4, -0.06 |
+| Locked run of 331 ns, cm_lock_mv | +0.50 | +0.02 | +0.43 |
+| Runs of the search, cm_short_mv | +3.43 | +10.31 | +1.75 |
+| Offsets used at vd = 0, +/-0.28, +/-0.56 V (mV) | +0.17, +1.52, -0.97 | -0.50, +1.34, -1.80 | +0.33, +2.36, +3.67 |
+| cmrr_pump_cm_db | 29.7 | 34.2 | 32.0 |
+| Point that sets it (V) | +0.56 | -0.56 | 0 |
 
 The gains at each point (pump_cm.csv of the same runs):
 
-| vd (V) | tt Kdm, Kcm (MHz/V) | tt CMRR (dB) | ss Kdm, Kcm (MHz/V) | ss CMRR (dB) | ff Kdm, Kcm (MHz/V) | ff CMRR (dB) |
-|---|---|---|---|---|---|---|
-| −0.56 | 56.73, 11.158 | 14.1 | 72.70, 11.212 | 16.2 | 40.77, 15.676 | 8.3 |
-| −0.28 | 78.55, 7.073 | 20.9 | 90.54, 4.017 | 27.1 | 61.44, 10.883 | 15.0 |
-| 0 | 89.40, 0.307 | 49.3 | 85.61, −4.199 | 26.2 | 80.83, 5.515 | 23.3 |
-| +0.28 | 84.51, −3.667 | 27.3 | 64.16, −8.899 | 17.2 | 88.12, −0.440 | 46.0 |
-| +0.56 | 69.09, −8.570 | 18.1 | 39.85, −9.992 | 12.0 | 84.23, −6.034 | 22.9 |
-
-- The row misses at every corner and stands on the pending list. The vco bench with the lines at vcm gave 30.8, 31.1 and 30.9 dB (oscillator note, Three tuning points a band).
-- Against the settled common-mode gains at vcm at the worst points (−0.408 MHz/V at tt and −0.56 V, −0.619 at ss and +0.56 V, −1.140 at ff and −0.56 V, oscillator note, Results of this change), the gain moves by about 0.3 MHz/V a mV of offset at each corner.
-- The locked run sits 3.5 mV (tt), 8.5 mV (ss) and 3.7 mV (ff) above its operating point.
-- The operating points are symmetric in vd to the printed digit at every corner.
-- Every spur figure of these runs equals that of the bench before this change, run just before each of them (`--out build/signoff/spur-base2-tt`, and ss, ff, same tree and date), and the locked waveforms are the same to the last digit.
-
-The added runs are four operating points, the differential deck of 10 points of 12 ns (24,080 time points, 43 to 50 s of analysis) and the common-mode run of 160 ns (32,149 time points, 63 to 73 s). They run beside each other, and the bench's wall time grew by 68 to 82 s.
-
-| Corner | spice_cpu_s before | spice_cpu_s after | Added (s) |
+| vd (V) | tt Kdm, Kcm (MHz/V) | ss Kdm, Kcm (MHz/V) | ff Kdm, Kcm (MHz/V) |
 |---|---|---|---|
-| tt | 66.9 | 181.9 | 115.0 |
-| ss | 63.5 | 201.4 | 137.9 |
-| ff | 108.0 | 244.3 | 136.3 |
+| -0.56 | 56.60, -0.724 | 72.59, +1.408 | 40.75, -0.094 |
+| -0.28 | 78.16, -0.189 | 90.10, +1.202 | 61.43, -1.073 |
+| 0 | 88.71, -0.656 | 85.16, -0.122 | 80.41, -2.028 |
+| +0.28 | 83.98, +0.432 | 64.00, -1.034 | 87.61, -1.160 |
+| +0.56 | 68.62, +2.241 | 40.04, -0.027 | 83.91, +0.008 |
 
-Each pair was run one after the other at a load average of 1.6 to 3.8 on 8 cores. Added to the bench's measured CPU in the last clean-clone CI run (README, Sign-off), the added runs give about 3.8, 4.0 and 5.3 CPU minutes at tt, ss and ff, so the bench is at or over its budget of 4 minutes at ss and ff.
+- The operating points are symmetric in vd to the printed digit at every corner.
+- The vco bench with the lines at vcm gives 30.8, 31.1 and 30.9 dB (oscillator note, Three tuning points a band), so the row reads within 1.2 dB of it at tt and above it at ss and ff.
+- Every spur figure of the runs that end the search is that of the search alone. The spur figures of these runs are -72.88, -73.95 and -73.77 dBc (Results, above).
+
+The added runs are five operating points, the 331 ns locked run (about 80 s of analysis at ss), the differential deck of 10 points of 12 ns (43 to 50 s) and the common-mode run of 160 ns (63 to 73 s). The bench took 312.4, 280.6 and 325.0 s of ngspice CPU at tt, ss and ff, against 85.2, 90.8 and 135.5 s without the row.
 
 ## CPU
 
@@ -215,3 +192,4 @@ locked run.
 - The bench runs at the three sign-off corners only. It has not been run with mismatch or at the crossings. A run with mismatch must keep both bank instances.
 - The ripple depends on the pump's leak and offset, which the pump rework may change, so the figures hold for the pump and detector netlists of these runs.
 - tuning_cmrr_pump_cm rests on the pump's common mode in lock, so it must be read again after any change to the pump's common-mode feedback, the bias leaf's vcm or varbias.
+- The long locked run starts from the preset deck's operating point. A bench whose lines start elsewhere would need it longer.
