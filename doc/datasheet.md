@@ -83,7 +83,7 @@ The controller and the core are joined inside qpll by these nets:
 | div_en | div_en | the divider's CML stages and converter, and both divider buffers |
 | buf_en | buf_en | both output buffers |
 | fb | fb_out | divided clock from its own kit buffer (sky130_fd_sc_hd__buf_2), sized for the controller's pin and about 400 µm of wire (65 fF), counted by the controller |
-| ref_lost | ref_lost | from refmon, about 30 ns after the last reference edge |
+| ref_lost | ref_lost | from refmon, 15 to 36 ns after the last reference edge, by corner (front-end note, Reference monitor) |
 
 The IP's en reaches the core too. It keeps the bias cell, refmon, the detector and the varactor
 biases on through standby, so the lines stay held and the varactor nodes stay biased.

@@ -104,7 +104,7 @@ lol is sticky. It is cleared by writing clear_lol, or by en.
 
 ## Loss of reference
 
-refmon raises ref_lost about 30 ns after the last reference edge and releases it about 1 ns after the first edge back. ref_lost clears lock asynchronously and forces pfd_rst high at once, so the filter keeps its charge through the gap and the loop resumes near its lock point.
+refmon raises ref_lost 15 to 36 ns after the last reference edge, by corner (front-end note, Reference monitor), and releases it about 1 ns after the first edge back. ref_lost clears lock asynchronously and forces pfd_rst high at once, so the filter keeps its charge through the gap and the loop resumes near its lock point.
 
 lol is the OR of two flops, each with a single asynchronous control. One is clocked by the rising edge of ref_lost and cleared while en is low or clear_lol is high, so it is set without a reference and cleared by en even while ref_lost is still high. The other is set by a slip on the reference clock and reset with the synchronised reset.
 
