@@ -400,9 +400,10 @@ def search(run, first_shifts):
 # TUNING CMRR AT THE PUMP'S COMMON MODE
 
 def range_points(folder, header, netlist, band, icp, settle):
-    """Operating points of preset_deck at each vd of vcobench.CMRR_VD, two at a time, beside settle.
+    """settle's result and the operating points of preset_deck at each vd of vcobench.CMRR_VD.
 
-    settle is a function run in the same pool, whose result comes first.
+    settle runs in the same pool of WORKERS, so the operating points take the other worker while it
+    runs and both once it has finished.
     """
     names = [f"op_vd{vd:+.2f}".replace("+", "p").replace("-", "m").replace(".", "_") for vd in vcobench.CMRR_VD]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
